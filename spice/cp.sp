@@ -1,0 +1,180 @@
+* cp: current-steering charge pump with a 6-bit binary DAC, a replica (unity-gain) dump amplifier
+* and a vctrl clamp.
+*
+* Ports: up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd vss
+*   up/upb   up high: the source current goes to vctrl, else to the dump node.
+*   dn/dnb   dn high: the sink current comes from vctrl, else from the dump node.
+*   code5..0 static binary code: Icp = code x Iunit (codes 20..63 used; 40 gives ~20 uA).
+*   iunit    a CURRENT input: bias sources Iiu = 10 x Iunit (5 uA at tt) into the diode Mref
+*            (nfin 10, l 80n) here; every unit fin (l 80n) of the DAC then carries Iunit = 0.5 uA.
+*            With no current on iunit (bias en low) every current here is off.
+*   vctrl    the loop filter node.
+* The source and the sink never switch off: each is steered between vctrl and the dump node, and the
+* dump node is held at v(vctrl) by a two-stage amplifier (complementary input pairs, so it follows
+* over 0.25..0.75 VDD, design review DR-10) so the DAC drains see the same voltage either way.
+* The code selects the DAC bits in their gate lines (no switch in series with the current), which
+* keeps the drain headroom for the window: at VL the sink has 0.3 VDD, at VH the source has 0.3 VDD.
+* Clamp (DR-9): two comparators against ladder taps 0.25 and 0.75 VDD turn on a pull-up or a pull-down
+* on vctrl (each stronger than the full pump current), so vctrl stays inside 0.25..0.75 VDD when the
+* reference stops with one of up, dn held.
+
+.subckt cp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd vss
+
+* ================= reference and bias lines =================
+Mref iunit iunit vss vss nmos_lvt l=80n nfin=10  $ diode for Iiu = 10 Iunit: 0.5 uA/fin, 4 Lmin for mirror accuracy
+Cbn iunit vss {0.5p*cs}                          $ holds the NMOS gate line against steering kick-back
+Mnpb pbd iunit vss vss nmos_lvt l=80n nfin=10    $ copies Iiu into the PMOS diode
+Mpbd pbd pbd vdd vdd pmos_lvt l=80n nfin=10      $ PMOS diode: vbp = pbd, 0.5 uA/fin as the source fins
+Cbp pbd vdd {0.5p*cs}                            $ holds the PMOS gate line
+
+* ================= code inverters =================
+Mci5p cb5 code5 vdd vdd pmos_lvt l=20n nfin=1    $ static logic: minimum
+Mci5n cb5 code5 vss vss nmos_lvt l=20n nfin=1
+Mci4p cb4 code4 vdd vdd pmos_lvt l=20n nfin=1
+Mci4n cb4 code4 vss vss nmos_lvt l=20n nfin=1
+Mci3p cb3 code3 vdd vdd pmos_lvt l=20n nfin=1
+Mci3n cb3 code3 vss vss nmos_lvt l=20n nfin=1
+Mci2p cb2 code2 vdd vdd pmos_lvt l=20n nfin=1
+Mci2n cb2 code2 vss vss nmos_lvt l=20n nfin=1
+Mci1p cb1 code1 vdd vdd pmos_lvt l=20n nfin=1
+Mci1n cb1 code1 vss vss nmos_lvt l=20n nfin=1
+Mci0p cb0 code0 vdd vdd pmos_lvt l=20n nfin=1
+Mci0n cb0 code0 vss vss nmos_lvt l=20n nfin=1
+
+* ================= sink DAC (into node ns) =================
+* bit k: 2^k unit fins, gate line gnk tied to iunit when code_k is high, to vss when low
+Msn0 ns gn0 vss vss nmos_lvt l=80n nfin=1        $ 1 unit: Iunit
+Msn1 ns gn1 vss vss nmos_lvt l=80n nfin=2        $ 2 units
+Msn2 ns gn2 vss vss nmos_lvt l=80n nfin=4        $ 4 units
+Msn3 ns gn3 vss vss nmos_lvt l=80n nfin=8        $ 8 units
+Msn4 ns gn4 vss vss nmos_lvt l=80n nfin=16       $ 16 units
+Msn5 ns gn5 vss vss nmos_lvt l=80n nfin=32       $ 32 units
+Mgn0a gn0 code0 iunit vss nmos_lvt l=20n nfin=1  $ gate-line switch: carries no DC current, minimum
+Mgn0b gn0 cb0 vss vss nmos_lvt l=20n nfin=1      $ gate-line pull-down: bit off
+Mgn1a gn1 code1 iunit vss nmos_lvt l=20n nfin=1
+Mgn1b gn1 cb1 vss vss nmos_lvt l=20n nfin=1
+Mgn2a gn2 code2 iunit vss nmos_lvt l=20n nfin=1
+Mgn2b gn2 cb2 vss vss nmos_lvt l=20n nfin=1
+Mgn3a gn3 code3 iunit vss nmos_lvt l=20n nfin=1
+Mgn3b gn3 cb3 vss vss nmos_lvt l=20n nfin=1
+Mgn4a gn4 code4 iunit vss nmos_lvt l=20n nfin=1
+Mgn4b gn4 cb4 vss vss nmos_lvt l=20n nfin=1
+Mgn5a gn5 code5 iunit vss nmos_lvt l=20n nfin=1
+Mgn5b gn5 cb5 vss vss nmos_lvt l=20n nfin=1
+
+* ================= source DAC (out of node ps) =================
+Msp0 ps gp0 vdd vdd pmos_lvt l=80n nfin=1        $ 1 unit, same density as the PMOS diode
+Msp1 ps gp1 vdd vdd pmos_lvt l=80n nfin=2        $ 2 units
+Msp2 ps gp2 vdd vdd pmos_lvt l=80n nfin=4        $ 4 units
+Msp3 ps gp3 vdd vdd pmos_lvt l=80n nfin=8        $ 8 units
+Msp4 ps gp4 vdd vdd pmos_lvt l=80n nfin=16       $ 16 units
+Msp5 ps gp5 vdd vdd pmos_lvt l=80n nfin=32       $ 32 units
+Mgp0a gp0 cb0 pbd vdd pmos_lvt l=20n nfin=1      $ gate-line switch to vbp: no DC current, minimum
+Mgp0b gp0 code0 vdd vdd pmos_lvt l=20n nfin=1    $ gate-line pull-up: bit off
+Mgp1a gp1 cb1 pbd vdd pmos_lvt l=20n nfin=1
+Mgp1b gp1 code1 vdd vdd pmos_lvt l=20n nfin=1
+Mgp2a gp2 cb2 pbd vdd pmos_lvt l=20n nfin=1
+Mgp2b gp2 code2 vdd vdd pmos_lvt l=20n nfin=1
+Mgp3a gp3 cb3 pbd vdd pmos_lvt l=20n nfin=1
+Mgp3b gp3 code3 vdd vdd pmos_lvt l=20n nfin=1
+Mgp4a gp4 cb4 pbd vdd pmos_lvt l=20n nfin=1
+Mgp4b gp4 code4 vdd vdd pmos_lvt l=20n nfin=1
+Mgp5a gp5 cb5 pbd vdd pmos_lvt l=20n nfin=1
+Mgp5b gp5 code5 vdd vdd pmos_lvt l=20n nfin=1
+
+* ================= steering switches =================
+Mswdn ns dn vctrl vss nmos_lvt l=20n nfin=4      $ dn: sink from vctrl; 4 fins keep the drop < 10 mV at 31.5 uA
+Mswdd ns dnb dump vss nmos_lvt l=20n nfin=4      $ !dn: sink from the dump node (same size: same drain voltage)
+Mswup ps upb vctrl vdd pmos_lvt l=20n nfin=4     $ up: source into vctrl
+Mswud ps up dump vdd pmos_lvt l=20n nfin=4       $ !up: source into the dump node
+Cdump dump vss {1p*cs}                           $ dump reservoir: a 100 ps, 31.5 uA pulse moves it 3 mV
+
+* ================= dump amplifier: dump follows vctrl =================
+* first stage: NMOS pair (works from ~0.35 V up) and PMOS pair (works up to ~0.4 V) in parallel,
+* both outputs on node ax; second stage: NMOS common source into dump with a PMOS current load.
+Mtn tn iunit vss vss nmos_lvt l=80n nfin=10      $ NMOS pair tail: Iiu = 5 uA
+Mna da dump tn vss nmos_lvt l=40n nfin=4         $ NMOS pair, diode side: the output (negative input)
+Mnb ax vctrl tn vss nmos_lvt l=40n nfin=4        $ NMOS pair, output side: vctrl (positive input)
+Mla da da vdd vdd pmos_lvt l=40n nfin=2          $ PMOS mirror load, diode
+Mlb ax da vdd vdd pmos_lvt l=40n nfin=2          $ PMOS mirror load, output
+Mtp tp pbd vdd vdd pmos_lvt l=80n nfin=10        $ PMOS pair tail: 5 uA
+Mpa db dump tp vdd pmos_lvt l=40n nfin=4         $ PMOS pair, diode side: the output
+Mpb ax vctrl tp vdd pmos_lvt l=40n nfin=4        $ PMOS pair, output side: vctrl
+Mlc db db vss vss nmos_lvt l=40n nfin=2          $ NMOS mirror load, diode (sits near the second stage's Vgs)
+Mld ax db vss vss nmos_lvt l=40n nfin=2          $ NMOS mirror load, output
+Mo dump ax vss vss nmos_lvt l=40n nfin=16        $ second stage: sinks up to ~100 uA, 2.5 uA/fin at rest
+Mol dump pbd vdd vdd pmos_lvt l=80n nfin=80      $ second stage load: 40 uA, covers the full sink current
+Cc dump cz {0.4p*cs}                             $ Miller compensation: GBW ~ gm1/Cc ~ 50 MHz
+Rz cz ax {2k*rs}                                 $ nulling resistor ~ 2/gm2: moves the RHP zero out
+
+* ================= vctrl clamp =================
+Rk1 vdd kh {50k*rs}                              $ ladder: kh = 0.75 VDD, 3.5 uA
+Rk2 kh km {50k*rs}                               $ ladder
+Rk3 km kl {50k*rs}                               $ ladder
+Rk4 kl vss {50k*rs}                              $ ladder: kl = 0.25 VDD
+* high clamp: NMOS-input comparator (kh ~ 0.5 V), output through two inverters to a pull-down
+Mhct hct iunit vss vss nmos_lvt l=80n nfin=2     $ tail 1 uA
+Mhca hda vctrl hct vss nmos_lvt l=40n nfin=2     $ diode side gets vctrl: hout rises as vctrl passes kh
+Mhcb hout kh hct vss nmos_lvt l=40n nfin=2       $ reference side
+Mhla hda hda vdd vdd pmos_lvt l=40n nfin=1       $ mirror load
+Mhlb hout hda vdd vdd pmos_lvt l=40n nfin=1      $ mirror load
+Mhi1p hi1 hout vdd vdd pmos_lvt l=20n nfin=1     $ inverter: full-swing gate for the clamp, minimum
+Mhi1n hi1 hout vss vss nmos_lvt l=20n nfin=1
+Mhi2p hi2 hi1 vdd vdd pmos_lvt l=20n nfin=1      $ inverter
+Mhi2n hi2 hi1 vss vss nmos_lvt l=20n nfin=1
+Mchi vctrl hi2 vss vss nmos_lvt l=40n nfin=2     $ pull-down: ~60 uA, over the 31.5 uA pump; 0 V gate when off
+* low clamp: PMOS-input comparator (kl ~ 0.17 V), output through two inverters to a pull-up
+Mlct lct pbd vdd vdd pmos_lvt l=80n nfin=2       $ tail 1 uA
+Mlca lda vctrl lct vdd pmos_lvt l=40n nfin=2     $ diode side gets vctrl: lout falls as vctrl passes kl
+Mlcb lout kl lct vdd pmos_lvt l=40n nfin=2       $ reference side
+Mlla lda lda vss vss nmos_lvt l=40n nfin=1       $ mirror load
+Mllb lout lda vss vss nmos_lvt l=40n nfin=1      $ mirror load
+Mli1p li1 lout vdd vdd pmos_lvt l=20n nfin=1     $ inverter, minimum
+Mli1n li1 lout vss vss nmos_lvt l=20n nfin=1
+Mli2p li2 li1 vdd vdd pmos_lvt l=20n nfin=1      $ inverter
+Mli2n li2 li1 vss vss nmos_lvt l=20n nfin=1
+Mclo vctrl li2 vdd vdd pmos_lvt l=40n nfin=2     $ pull-up: ~60 uA; vdd on its gate when off
+
+* ================= wire load on every internal net =================
+Cw1 pbd vss {cw}
+Cw2 cb5 vss {cw}
+Cw3 cb4 vss {cw}
+Cw4 cb3 vss {cw}
+Cw5 cb2 vss {cw}
+Cw6 cb1 vss {cw}
+Cw7 cb0 vss {cw}
+Cw8 ns vss {cw}
+Cw9 ps vss {cw}
+Cw10 gn0 vss {cw}
+Cw11 gn1 vss {cw}
+Cw12 gn2 vss {cw}
+Cw13 gn3 vss {cw}
+Cw14 gn4 vss {cw}
+Cw15 gn5 vss {cw}
+Cw16 gp0 vss {cw}
+Cw17 gp1 vss {cw}
+Cw18 gp2 vss {cw}
+Cw19 gp3 vss {cw}
+Cw20 gp4 vss {cw}
+Cw21 gp5 vss {cw}
+Cw22 dump vss {cw}
+Cw23 tn vss {cw}
+Cw24 da vss {cw}
+Cw25 ax vss {cw}
+Cw26 tp vss {cw}
+Cw27 db vss {cw}
+Cw28 cz vss {cw}
+Cw29 kh vss {cw}
+Cw30 km vss {cw}
+Cw31 kl vss {cw}
+Cw32 hct vss {cw}
+Cw33 hda vss {cw}
+Cw34 hout vss {cw}
+Cw35 hi1 vss {cw}
+Cw36 hi2 vss {cw}
+Cw37 lct vss {cw}
+Cw38 lda vss {cw}
+Cw39 lout vss {cw}
+Cw40 li1 vss {cw}
+Cw41 li2 vss {cw}
+.ends cp

@@ -1,0 +1,67 @@
+* pll: the megrim-phase receive-clock PLL, top level (architecture, block diagram).
+* A parent block: it instantiates the leaf cells and the divider; decks .include it (and
+* spice/presc45.sp, spice/divider.sp) after the leaf cells.
+*
+* Ports
+*   refin               250 MHz reference input (CMOS), into refbuf
+*   en_bias             bias enable (high: on)
+*   en_pump             pfd enable (low holds up and dn low: the pump steers both currents to its dump)
+*   pre1 pre0           filter preset: 00 released, 01 VL, 10 VM, 11 VH
+*   band3..band0        ring band (higher code, higher frequency)
+*   code5..code0        pump current code, Icp = code x Iunit (20..63)
+*   p2..p0 s1 s0 rstb   divider ratio N = 4P + S, reset (low)
+*   out0..out7          the eight phases (CMOS), 45 degrees apart, each to four lane samplers
+*   fb pclk wide bias_ok vctrl   observation and logic outputs
+* Sign (design review DR-1): up raises vctrl, and a higher vctrl gives a higher frequency.
+.subckt pll refin en_bias en_pump pre1 pre0 band3 band2 band1 band0
++ code5 code4 code3 code2 code1 code0 p2 p1 p0 s1 s0 rstb
++ out0 out1 out2 out3 out4 out5 out6 out7 fb pclk wide bias_ok vctrl vdd vss
+* reference path
+Xrefbuf refin ref vdd vss refbuf
+Xpfd ref fb en_pump up upb dn dnb wide vdd vss pfd
+Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd vss cp
+Xlpf vctrl pre1 pre0 vdd vss lpf
+Xbias en_bias ibias iunit bias_ok vdd vss bias
+* ring and its eight phase buffers (phbuf k: inp = ph k, inn = ph k+4)
+Xvco vctrl band3 band2 band1 band0 ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss vco
+Xb0 ph0 ph4 out0 vdd vss phbuf
+Xb1 ph1 ph5 out1 vdd vss phbuf
+Xb2 ph2 ph6 out2 vdd vss phbuf
+Xb3 ph3 ph7 out3 vdd vss phbuf
+Xb4 ph4 ph0 out4 vdd vss phbuf
+Xb5 ph5 ph1 out5 vdd vss phbuf
+Xb6 ph6 ph2 out6 vdd vss phbuf
+Xb7 ph7 ph3 out7 vdd vss phbuf
+* divider taps: one buffer a differential pair, so that every ring node carries the same load
+* (second review, case 1); tap 0 clocks the prescaler, taps 1..3 drive equal dummy loads.
+Xt0 ph0 ph4 dclk vdd vss phbuf
+Xt1 ph1 ph5 dm1 vdd vss phbuf
+Xt2 ph2 ph6 dm2 vdd vss phbuf
+Xt3 ph3 ph7 dm3 vdd vss phbuf
+Xl1 dm1 vdd vss clk_load
+Xl2 dm2 vdd vss clk_load
+Xl3 dm3 vdd vss clk_load
+Xdiv dclk p2 p1 p0 s1 s0 rstb fb pclk vdd vss divider
+* wire load on every net between blocks
+Cw1 ref vss {cw}
+Cw2 up vss {cw}
+Cw3 upb vss {cw}
+Cw4 dn vss {cw}
+Cw5 dnb vss {cw}
+Cw6 iunit vss {cw}
+Cw7 ibias vss {cw}
+Cw8 vctrl vss {cw}
+Cw9 ph0 vss {cw}
+Cw10 ph1 vss {cw}
+Cw11 ph2 vss {cw}
+Cw12 ph3 vss {cw}
+Cw13 ph4 vss {cw}
+Cw14 ph5 vss {cw}
+Cw15 ph6 vss {cw}
+Cw16 ph7 vss {cw}
+Cw17 dclk vss {cw}
+Cw18 dm1 vss {cw}
+Cw19 dm2 vss {cw}
+Cw20 dm3 vss {cw}
+Cw21 fb vss {cw}
+.ends pll
