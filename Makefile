@@ -4,8 +4,16 @@ CXX      ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -Werror
 BIN      := build/bin
 
-.PHONY: all test loop signoff clean
-all: $(BIN)/pllmeas
+.PHONY: all setup test loop loop-full signoff clean
+all: setup $(BIN)/pllmeas
+
+# Debian packages the build and the benches use; installed when missing (root, as on the project's
+# machines). The EDA tools (ngspice 45, signoff) and the ASAP7 kit come with the machine image.
+DEB_PKGS := g++ make gawk patch
+setup:
+	@missing=""; for p in $(DEB_PKGS); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; fi
+	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "setup: $$t is not installed" >&2; exit 1; }; done
 
 include meas/meas.mk
 
@@ -13,9 +21,15 @@ test: all meas-test
 
 loop: all
 	signoff sim signoff/pll.toml loop --corner tt
+	@cat build/signoff/pll.sim.loop/spec/table.md
 
 signoff: all
 	signoff run signoff/pll.toml
 
 clean:
 	rm -rf build
+
+# The all-transistor settling run of the loop at the typical corner (design review DR-7: hours,
+# never in CI); its record is docs/loop-full.md.
+loop-full: all
+	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner tt

@@ -31,7 +31,7 @@ Cok bias_ok 0 1f
 .control
 tran 0.1n 2.0u 0 0.05n
 let tend = time[length(time) - 1]
-if tend < 1.999e-6
+if tend lt 1.999e-6
   echo "bench error: the transient stopped early"
   quit 1
 end
@@ -41,12 +41,12 @@ meas tran trise when v(bias_ok)=$&half rise=last
 meas tran ib find i(vmib) at=1.5u
 meas tran iu find i(vmiu) at=1.5u
 meas tran iboff avg i(vmib) from=1.9u to=2.0u
-if vok < 0.9 * v(vdd)[length(time) - 1]
+if vok lt 0.9 * v(vdd)[length(time) - 1]
   echo "bench error: bias_ok is not high before en falls"
   quit 1
 end
 let start = (trise - 0.9e-6) * 1e9
-if start < 0
+if start lt 0
   let start = 0
 end
 let ibua = ib * 1e6

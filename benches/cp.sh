@@ -18,8 +18,9 @@ source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
 
-CODE_FIRST=20
-CODE_LAST=63
+# Development aid: CP_CODE_FIRST / CP_CODE_LAST narrow the code sweep (signoff never sets them).
+CODE_FIRST=${CP_CODE_FIRST:-20}
+CODE_LAST=${CP_CODE_LAST:-63}
 TCYC=4e-9
 NCYC=3          # cycles a code
 T0=20e-9        # settling before the first code
@@ -101,7 +102,7 @@ foreach lv 0.30 0.50 0.70
   reset
   tran 2p $TEND 0 20p
   let tend = time[length(time) - 1]
-  if tend < $TEND - 1e-12
+  if tend lt $TEND - 1e-12
     echo "bench error: the transient at level \$lv stopped early"
     quit 1
   end
@@ -111,7 +112,7 @@ EOF
         ta=$(calc "$T0 + ($i * $NCYC + 1) * $TCYC")
         tb=$(calc "$T0 + ($i + 1) * $NCYC * $TCYC")
         echo "  meas tran e$i max err from=$ta to=$tb"
-        echo "  if e$i > worst"
+        echo "  if e$i gt worst"
         echo "    let worst = e$i"
         echo "  end"
     done
@@ -149,6 +150,10 @@ Vc0 code0 0 0
 Vct vctrl 0 {lev*vdd}
 .control
 let mm = 0
+let m = 0
+let iup = 0
+let idn = 0
+let icp = 0
 foreach lv 0.30 0.70 0.50
   alterparam lev=\$lv
   alterparam su=0
@@ -163,7 +168,7 @@ foreach lv 0.30 0.70 0.50
   let idn = -i(vct)
   let icp = (iup + idn) / 2
   let m = abs(iup - idn) / icp * 100
-  if m > mm
+  if m gt mm
     let mm = m
   end
   echo "level \$lv iup \$&iup idn \$&idn"

@@ -12,6 +12,9 @@
 # periods after the release of rstb and counts no fb period there that is not N.
 # One ngspice at a time (signoff runs the two temperatures side by side). Max time step T/50 and
 # at most 4 ps at 3.0 GHz, 1 ps at 6.0 GHz; a run whose step stalls is rerun at 2, 1, then 0.5 ps.
+# The transient starts without an operating point (uic: every node at 0 V, supply on at t = 0):
+# at 0 C the floating dynamic nodes of the counters with clk low leave the DC solution singular
+# (docs/notes/div-op-floating.md); rstb is low through that start.
 # Figures (schematic, at the corner that signoff gives): bad_ratios (of 12 pairs), power_uw
 # (divider supply, N = 19 at 6.0 GHz, over the fb periods judged).
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
@@ -90,7 +93,7 @@ Npln pl pclk vss vss nmos_lvt l=20n nfin=2
 Cfl1 fl1 vss {cw}
 Cfl2 fl2 vss {cw}
 Cpl pl vss {cw}
-.tran $step {nper*per} 0 $step
+.tran $step {nper*per} 0 $step uic
 .option method=trap
 .control
 set wr_singlescale

@@ -23,6 +23,7 @@ need_env
 W=$SIGNOFF_DIR
 VDD=$SIGNOFF_VDD
 STANDIN=${LOOP_STANDIN:-}
+LPF_RC=rc   # the lpf's R-C1 node (spice/lpf.sp and its stand-in)
 
 # Parameter arithmetic of the bench (never a figure: figures come from pllmeas).
 calc() { awk "BEGIN { printf \"%.10g\", $* }"; }
@@ -39,8 +40,9 @@ VH=$(calc "0.70 * $VDD")
 HALF=$(calc "$VDD / 2")
 # Calibration constant of the pump trim (architecture, start-up and calibration: code = K0 N / dcount,
 # dcount = count(VH) - count(VL) of pclk over 128 reference cycles with S = 0). K0 sets fc = 8.2 MHz at
-# the typical corner; it is a constant of the logic, the same at every corner.
-K0=${LOOP_K0:-300}
+# the typical corner (Icp 16.3 uA, code 33, with the ring's local Kvco of 5.2 GHz/V and dcount 147 at
+# 25 C; the jitter budget's loop); it is a constant of the logic, the same at every corner.
+K0=${LOOP_K0:-255}
 
 bits() { # bits VALUE WIDTH: the binary digits, most significant first, as 0/1 words
     local v=$1 w=$2 i out=""
@@ -50,15 +52,16 @@ bits() { # bits VALUE WIDTH: the binary digits, most significant first, as 0/1 w
 level() { if [ "$1" = 1 ]; then echo "{vdd}"; else echo 0; fi; }
 
 # ---------------------------------------------------------------- 1. fit
-# The ring as the loop loads it (benches/ringcore.sp): bias, vco, 8 phbuf with 4 sampler loads
-# each, 4 divider taps with clk_load. Frequency at the CMOS output of phase buffer 0.
+# The ring as the loop loads it (benches/ring_dut.sp, shared with the ring bench): bias, vco, 8 phbuf
+# with 4 sampler loads each, 4 divider taps with clk_load. Frequency at the CMOS output of phase
+# buffer 0.
 # ring_deck TAG BAND VPWL TSTOP: vctrl is driven through 1 kohm from the bench's PWL source.
 ring_deck() {
     local tag=$1 band=$2 vpwl=$3 tstop=$4 b
     b=($(bits "$band" 4))
     {
         deck_head "loop fit: ring at band $band"
-        echo ".include $ROOT/benches/ringcore.sp"
+        echo ".include $ROOT/benches/ring_dut.sp"
         echo "Vdd vdd 0 {vdd}"
         echo "Vc vcs 0 pwl($vpwl)"
         echo "Rc vcs vctrl 1k"
@@ -66,14 +69,14 @@ ring_deck() {
         echo "Vb2 band2 0 $(level ${b[1]})"
         echo "Vb1 band1 0 $(level ${b[2]})"
         echo "Vb0 band0 0 $(level ${b[3]})"
-        echo "Xring vctrl band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ringcore"
+        echo "Xring vctrl band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vdd vdd 0 ring_dut"
         echo ".ic v(ph0)=0 v(ph4)={vdd}"
         echo ".option method=trap"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "tran 4p $tstop 0 4p"
-        echo "wrdata $W/$tag.dat v(xring.out0)"
+        echo "wrdata $W/$tag.dat v(xring.ck0)"
         echo ".endc"
         echo ".end"
     } >"$W/$tag.sp"
@@ -81,7 +84,7 @@ ring_deck() {
 }
 
 ring_freq() { # ring_freq TAG FROM TO -> f in GHz over the window
-    "$MEAS" freq "$W/$1.dat" "v(xring.out0)" --level "$HALF" --from "$2" --to "$3" --min-cycles 2 --until "$3" \
+    "$MEAS" freq "$W/$1.dat" "v(xring.ck0)" --level "$HALF" --from "$2" --to "$3" --min-cycles 2 --until "$3" \
         | sed -n 's/^freq_ghz = //p'
 }
 
@@ -165,6 +168,24 @@ fit_derive() { # from FIT_V and FIT_F (GHz): FTAB, VLOCK, KVCO, CODE
 }
 
 # ---------------------------------------------------------------- 2. settle
+# Time steps: the ASAP7 models stall ngspice's step control at a fast edge when the largest step is
+# over about 3 ps (docs/notes/loop-step-windows.md), and 2 ps everywhere makes 0.5 us cost an hour.
+# Between edges nothing in the settling run moves fast, so the largest step is 50 ps, and a bench
+# source Vbrk (into its own resistor, connected to nothing else) puts breakpoints every 4 ps in a
+# window around each reference edge, rising and falling, where the fb edges of the settling run lie
+# (500 ps wide for the first 20 cycles, 250 ps once the phase step has been taken up).
+brk_lines() { # brk_lines T0 PERIOD CYCLES
+    # windows from 150 ps before to 350 ps after each edge for the first 20 cycles (the phase step
+    # and its overshoot), then from 100 ps before to 150 ps after
+    awk -v t0="$1" -v tp="$2" -v n="$3" 'BEGIN {
+        printf "Vbrk brk 0 pwl(0 0\n"; k = 0
+        for (c = 0; c < n; c++) for (w = 0; w < 2; w++) {
+            a = t0 + c * tp + w * tp / 2 - (c < 20 ? 150e-12 : 100e-12); b = a + (c < 20 ? 500e-12 : 250e-12)
+            for (t = a; t < b; t += 4e-12) if (t > 0) printf "+ %.6e %g\n", t, (k++ % 2) * 1e-3
+        }
+        printf "+ )\nRbrk brk 0 1k\n" }'
+}
+
 # The cell names of the settling run: transistors, or the bench's stand-ins (development aid).
 cellname() { if standin "$1"; then echo "${1}_bhv"; else echo "$1"; fi; }
 
@@ -204,14 +225,15 @@ settle_run() {
         fi
         echo "Xlpf vctrl 0 0 vdd 0 $(cellname lpf)"
         echo "Xbias enb ibias iunit bias_ok vdd 0 $(cellname bias)"
-        echo "$IBIAS_LOAD"
+        echo "NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2"
         echo "Xvd vctrl fb vdd 0 vcodiv_bhv"
+        brk_lines 1e-9 "$TREF" 126
         echo ".ic v(vctrl)=$VLOCK v(xlpf.$LPF_RC)=$VLOCK v(xvd.tau)=$tau0"
         echo ".option method=trap"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
-        echo "tran 5p 501n"
+        echo "tran 2p 501n 0 50p"
         echo "wrdata $W/settle.dat v(ref) v(fb) v(vctrl)"
         echo ".endc"
         echo ".end"
@@ -225,9 +247,14 @@ settle_run() {
 # ---------------------------------------------------------------- 3. cycles
 # Every block on transistors (spice/pll.sp), the eight phases each loaded by four lane samplers on
 # the lanes' own supply (outside the IP), the reference through 500 ohm with 20 ps edges.
-# cycles_deck TAG TSTOP TEN REFPWL: writes the deck; TEN is when en_pump rises.
+# The whole loop has no DC operating point that ngspice can find: the divider's dynamic nodes are
+# held only by off devices (docs/notes/div-op-floating.md). So the start is made in two steps: an
+# operating point of the loop with the divider's clock pin in its place (clk_load), the ring held
+# in one state and the filter at the lock voltage, written as .ic lines (wrnodev); then the
+# transient from those node voltages (uic), the divider's nodes from 0 V with rstb low for 3 ns.
+# cycles_deck TAG TSTOP TEN REFPWL [op]: writes the deck; TEN is when en_pump rises.
 cycles_deck() {
-    local tag=$1 tstop=$2 ten=$3 refpwl=$4 deck=$W/$1.sp k j
+    local tag=$1 tstop=$2 ten=$3 refpwl=$4 mode=${5:-tran} deck=$W/$1.sp k j
     local cb pb sb bb
     cb=($(bits "$CODE" 6))
     bb=($(bits "$BAND" 4))
@@ -235,13 +262,17 @@ cycles_deck() {
     sb=($(bits "$SCNT" 2))
     {
         deck_head "loop $tag: all blocks on transistors, N $NDIV, band $BAND, code $CODE" presc45 divider pll
+        if [ "$mode" = op ]; then
+            # the operating point's loop: the divider's clock pin load in the divider's place
+            sed -i 's/^Xdiv dclk .*/Xdivload dclk vdd vss clk_load\nRfbop fb vss 1k\nRpcop pclk vss 1k/' "$W/parent_pll.sp"
+        fi
         echo "Vdd vdd 0 {vdd}"
         echo "Vln vln 0 {vdd}"
         echo "Vref refs 0 pwl($refpwl)"
         echo "Rref refs refin 500"
         echo "Venb en_bias 0 {vdd}"
         echo "Venp en_pump 0 pwl(0 0 $ten 0 $(calc "$ten + 20e-12") {vdd})"
-        echo "Vrst rstb 0 pwl(0 0 1n 0 1.02n {vdd})"
+        echo "Vrst rstb 0 pwl(0 0 3n 0 3.02n {vdd})"
         echo "Vb3 band3 0 $(level ${bb[0]})"
         echo "Vb2 band2 0 $(level ${bb[1]})"
         echo "Vb1 band1 0 $(level ${bb[2]})"
@@ -257,14 +288,30 @@ cycles_deck() {
         for k in 0 1 2 3 4 5 6 7; do
             for j in 0 1 2 3; do echo "Xs$k$j out$k vln 0 sampler_load"; done
         done
-        echo ".ic v(vctrl)=$VLOCK v(xpll.xlpf.$LPF_RC)=$VLOCK v(xpll.ph0)=0 v(xpll.ph4)={vdd}"
         echo ".option method=trap"
-        echo ".control"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "tran 1p $tstop 0 2p"
-        echo "wrdata $W/$tag.dat v(refin) v(xpll.ref) v(fb) v(out0) v(vctrl) v(xpll.xlpf.$LPF_RC) i(vdd)"
-        echo ".endc"
+        if [ "$mode" = op ]; then
+            # the ring held in one state of its cycle (CML levels), the filter at the lock voltage
+            local hi lo
+            hi=$VDD
+            lo=$(calc "$VDD - 0.37")
+            echo ".ic v(vctrl)=$VLOCK v(xpll.xlpf.$LPF_RC)=$VLOCK"
+            echo ".ic v(xpll.ph0)=$hi v(xpll.ph1)=$hi v(xpll.ph2)=$lo v(xpll.ph3)=$lo"
+            echo ".ic v(xpll.ph4)=$lo v(xpll.ph5)=$lo v(xpll.ph6)=$hi v(xpll.ph7)=$hi"
+            # (a DC analysis ignores .ic: the node voltages are those of the transient's initial
+            # solution, which holds the .ic nodes, taken one step later)
+            echo ".control"
+            echo "tran 0.1p 0.2p"
+            echo "wrnodev $W/cycles_op.ic"
+            echo ".endc"
+        else
+            echo ".include $W/cycles_op.ic"
+            echo ".control"
+            echo "set wr_singlescale"
+            echo "set wr_vecnames"
+            echo "tran 1p $tstop 0 2p uic"
+            echo "wrdata $W/$tag.dat v(refin) v(xpll.ref) v(fb) v(out0) v(vctrl) v(xpll.xlpf.$LPF_RC) i(vdd)"
+            echo ".endc"
+        fi
         echo ".end"
     } >"$deck"
 }
@@ -283,15 +330,24 @@ ref_pwl() {
 cycles_run() {
     # Run A: free-running ring and divider (pump disabled, reference away), to find the divider's
     # phase; run B: the same start, the reference aligned to it, pump enabled, then the shifts.
-    local ta=12e-9 pwl_a fb_a tstart k t shift
-    pwl_a=$(ref_pwl 2.5e-9 6.5e-9 10.5e-9)
+    local ta=9e-9 pwl_a fb_a tstart k t shift
+    pwl_a=$(ref_pwl 2.5e-9 6.5e-9)
+    cycles_deck cycles_op 0 1 "$pwl_a" op
+    run_spice "$W/cycles_op.sp"
+    [ -s "$W/cycles_op.ic" ] || die "the operating point of the cycles run wrote no node voltages"
     cycles_deck cyclesA "$ta" 1 "$pwl_a"
     run_spice "$W/cyclesA.sp"
-    fb_a=$("$MEAS" edges "$W/cyclesA.dat" "v(fb)" --level "$HALF" --from 4e-9 --min 1 --until "$ta" | tail -n 1 | sed 's/^edge = //')
+    fb_a=$("$MEAS" edges "$W/cyclesA.dat" "v(fb)" --level "$HALF" --from 3e-9 --min 1 --until "$ta" | tail -n 1 | sed 's/^edge = //')
     [ -n "$fb_a" ] || die "run A gave no fb edge"
-    local drb
+    local drb fa tref_b
     drb=$("$MEAS" phase "$W/cyclesA.dat" "v(refin)" "v(xpll.ref)" --level "$HALF" --last 2 | sed -n 's/^mean_err_ps = //p')
     [ -n "$drb" ] || die "run A gave no refbuf delay"
+    # In lock the reference period is N ring periods. The ring of the whole loop runs within a few
+    # tenths of a percent of the fit's frequency at VLOCK, which would walk the edges apart by a
+    # ps or more a cycle; so run B's reference has the period of N periods of run A's ring.
+    fa=$("$MEAS" freq "$W/cyclesA.dat" "v(out0)" --level "$HALF" --from 1.5e-9 --min-cycles 20 --until "$ta" | sed -n 's/^freq_ghz = //p')
+    [ -n "$fa" ] || die "run A gave no ring frequency"
+    tref_b=$(calc "$NDIV / ($fa * 1e9)")
     # Reference edges at the pfd's input: k = 0 aligned with run A's last fb edge; 1..5 15 ps late,
     # 6..10 15 ps early, 11..14 aligned (the locked cycles of the spur).
     local edges=()
@@ -299,33 +355,50 @@ cycles_run() {
         shift=0
         [ "$k" -ge 1 ] && [ "$k" -le 5 ] && shift=15e-12
         [ "$k" -ge 6 ] && [ "$k" -le 10 ] && shift=-15e-12
-        edges+=("$(calc "$fb_a + $k * $TREF - $drb * 1e-12 + $shift")")
+        edges+=("$(calc "$fb_a + $k * $tref_b - $drb * 1e-12 + $shift")")
     done
+    if [ -n "${LOOP_FULL:-}" ]; then
+        full_run "$fb_a" "$drb" "$tref_b"
+        return
+    fi
     tstart=$(calc "$fb_a - 1e-9")
     local tb
-    tb=$(calc "$fb_a + 14.5 * $TREF")
+    tb=$(calc "$fb_a + 14.5 * $tref_b")
     cycles_deck cyclesB "$tb" "$tstart" "$(ref_pwl "${edges[@]}")"
     run_spice "$W/cyclesB.sp"
-    echo "cycles: fb_a $fb_a refbuf delay ${drb} ps, end $tb" >>"$W/loop.txt"
+    echo "cycles: ring $fa GHz (reference period $tref_b s), first aligned edge $fb_a, refbuf delay ${drb} ps, end $tb" >>"$W/loop.txt"
     local w1 w2 w3
-    w1=$(calc "$fb_a - $TREF / 2")
-    w2=$(calc "$fb_a + 5.5 * $TREF")
-    w3=$(calc "$fb_a + 10.5 * $TREF")
+    w1=$(calc "$fb_a - $tref_b / 2")
+    w2=$(calc "$fb_a + 5.5 * $tref_b")
+    w3=$(calc "$fb_a + 10.5 * $tref_b")
     "$MEAS" count "$W/cyclesB.dat" "v(out0)" "v(fb)" --level "$HALF" --n "$NDIV" --from "$w1" --to "$w3" --min 10 --until "$tb" \
         | sed -n 's/^count_err = /count_err = /p'
     "$MEAS" sign "$W/cyclesB.dat" "v(vctrl)" "v(xpll.xlpf.$LPF_RC)" --c2 "$(calc "0.35e-12 * $SIGNOFF_CS")" --c1 "$(calc "7e-12 * $SIGNOFF_CS")" \
         --late-from "$w1" --late-to "$w2" --early-from "$w2" --early-to "$w3" --until "$tb" | sed -n 's/^sign_ok = /sign_ok = /p'
-    "$MEAS" spur "$W/cyclesB.dat" "v(vctrl)" --fref "$FREF" --kvco "$KVCO" --from "$w3" --to "$tb" \
+    "$MEAS" spur "$W/cyclesB.dat" "v(vctrl)" --fref "$(calc "1 / $tref_b")" --kvco "$KVCO" --from "$w3" --to "$tb" \
         | sed -n 's/^spur_dbc = /spur_dbc = /p'
     "$MEAS" mean "$W/cyclesB.dat" "i(vdd)" --scale "$(calc "-1e3 * $VDD")" --name power_mw --from "$w1" --to "$tb" \
         | sed -n 's/^power_mw = /power_mw = /p'
+}
+
+# The all-transistor settling run (make loop-full, LOOP_FULL=1; hours a corner, never in CI): the
+# cycles deck from run A's start, the reference (period as run B's) 200 ps ahead of the divider's edges (the phase
+# step), the pump enabled 1 ns before the first of them, 0.5 us; lock_err_ps as the settling run's.
+full_run() {
+    local fb_a=$1 drb=$2 edges=() k tb
+    for k in $(seq 0 125); do edges+=("$(calc "$fb_a + $k * $3 - $drb * 1e-12 - 200e-12")"); done
+    tb=$(calc "$fb_a + 125.5 * $3")
+    cycles_deck full "$tb" "$(calc "$fb_a - 1e-9")" "$(ref_pwl "${edges[@]}")"
+    run_spice "$W/full.sp"
+    "$MEAS" phase "$W/full.dat" "v(xpll.ref)" "v(fb)" --level "$HALF" --last 10 --until "$tb" \
+        | sed -n 's/^lock_err_ps = /lock_err_ps = /p'
 }
 
 # ---------------------------------------------------------------- main
 main() {
     : >"$W/loop.txt"
     fit_ring
-    settle_run
+    [ -n "${LOOP_FULL:-}" ] || settle_run
     cycles_run
 }
 

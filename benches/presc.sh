@@ -18,9 +18,10 @@
 # bisects the grid between 6.0 and 10.0 for the highest working point; then 1.0 GHz and, if that
 # fails, bisects between 1.0 and 3.0 for the lowest. PRESC_FULL=1 instead simulates every grid
 # point from 1.0 to 10.0 GHz and takes the contiguous run through 3.0..6.0: the check of the
-# interval assumption (make presc-full).
+# interval assumption (set PRESC_FULL=1 in the environment of `signoff sim`; not run yet).
 # Max time step T/50 and at most 4 ps up to 5 GHz, 1 ps above; a run whose step stalls (the
-# models can do so on the driver's slow input edge) is rerun at 2, 1, then 0.5 ps.
+# models can do so on the driver's slow input edge) is rerun at 2, 1, then 0.5 ps, and last at
+# 1 ps without an operating point (uic), for a DC solution that the dynamic nodes leave singular.
 # Figures (schematic, at the corner that signoff gives): fmax_ghz, fmin_ghz, glitches (3.0..6.0 GHz
 # points, both moduli), power_uw (presc45's supply at 4.8 GHz, divide by 4, over 10 output periods).
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
@@ -44,7 +45,10 @@ point_run() {
     local step
     if [ "$t" -gt 50 ]; then step="1p"; elif [ "$t" -gt 12 ]; then step="{1/(50*f)}"; else step="4p"; fi
     rm -f "$base.win"
-    for step in $step 2p 1p 0.5p; do
+    local ic=""
+    for step in $step 2p 1p 0.5p uic; do
+    # last attempt: no operating point (uic: nodes at 0 V, supply on at t = 0), 1 ps steps
+    if [ "$step" = uic ]; then step=1p; ic=uic; fi
     {
         deck_head "presc45 at $fg GHz, divide by $m"
         echo ".include $W/presc45.inc.sp"
@@ -75,7 +79,7 @@ Nlp pb out vdd vdd pmos_lvt l=20n nfin=2
 Nln pb out vss vss nmos_lvt l=20n nfin=2
 Cout out vss {cw}
 Cpb pb vss {cw}
-.tran $step {nper*per} 0 $step
+.tran $step {nper*per} 0 $step $ic
 .option method=trap
 .control
 set wr_singlescale

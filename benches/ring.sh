@@ -27,14 +27,24 @@ done
 [ -f "$SIGNOFF_NETLIST" ] || die "no netlist file $SIGNOFF_NETLIST"
 cd "$SIGNOFF_DIR"
 
-# schedule (ps): a start of TSTART, then NPT points of TPT each, the first TSET of each settling
+# schedule (ps): a start of TSTART, then NPT points; a point of band b settles for TSET, then
+# measures for TM(b) = 620 ps / (1 + 0.06 b), one period of the slowest ring that band can be at
+# any corner with a margin (band 0 to 1.6 GHz, band 15 to 3.4 GHz; the slow-cold map is about
+# 1.9 and 4.2 GHz at VL). A crossing outside its point's window is an error.
 TSTART=800
-TPT=700
 TSET=200
 NB=16
 NP=4
 NPT=$((NB * NP))
-TSTOP=$((TSTART + NPT * TPT))
+declare -a T0S TMS
+t=$TSTART
+for ((i = 0; i < NPT; i++)); do
+    b=$((i / NP))
+    T0S[$i]=$t
+    TMS[$i]=$((620 * 100 / (100 + 6 * b)))
+    t=$((t + TSET + TMS[i]))
+done
+TSTOP=$t
 
 deck=ring.sp
 {
@@ -47,11 +57,18 @@ Vring vddr 0 {vdd}
 Vbuf vddb 0 {vdd}
 Vdd vdd 0 {vdd}
 * the ring with its buffers, their loads and bias (benches/ring_dut.sp)
+* vctrl and the band pins: 500 ohm sources with 20 fF of wiring at each pin (20 ps edges; the
+* 10 ps pole keeps the integrator off the PWL corners: a bare gate pin stalled ff at 0 C)
 Rvc vcs vctrl 500
+Cvc vctrl 0 {20f*cs}
 Rb3 b3s band3 500
 Rb2 b2s band2 500
 Rb1 b1s band1 500
 Rb0 b0s band0 500
+Cb3 band3 0 {20f*cs}
+Cb2 band2 0 {20f*cs}
+Cb1 band1 0 {20f*cs}
+Cb0 band0 0 {20f*cs}
 Xdut vctrl band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddr vddb vdd 0 ring_dut
 * start: the two sides of stage 0 apart (the ring also starts alone, from noise; this saves time)
 .ic v(ph0)={vdd} v(ph4)={0.6*vdd}
@@ -68,7 +85,7 @@ EOF
         band=$((i / NP))
         j=$((i % NP))
         if ((band % 2)); then idx=$((NP - 1 - j)); else idx=$j; fi
-        t0=$((TSTART + i * TPT))
+        t0=${T0S[$i]}
         if ((i > 0)); then
             v=${vlist[$idx]}
             if [ "$v" != "$prev_v" ]; then
@@ -105,9 +122,9 @@ EOF
         band=$((i / NP))
         j=$((i % NP))
         if ((band % 2)); then idx=$((NP - 1 - j)); else idx=$j; fi
-        t0=$((TSTART + i * TPT))
+        t0=${T0S[$i]}
         tm=$((t0 + TSET))
-        te=$((t0 + TPT - 20))
+        te=$((tm + TMS[i] - 20))
         echo "meas tran c1 when v(ph0)=v(ph4) cross=1 td=${tm}p"
         echo "meas tran c2 when v(ph0)=v(ph4) cross=2 td=${tm}p"
         echo "if c2 > ${te}e-12"

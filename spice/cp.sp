@@ -15,31 +15,33 @@
 * The code selects the DAC bits in their gate lines (no switch in series with the current), which
 * keeps the drain headroom for the window: at VL the sink has 0.3 VDD, at VH the source has 0.3 VDD.
 * Clamp (DR-9): two comparators against ladder taps 0.25 and 0.75 VDD turn on a pull-up or a pull-down
-* on vctrl (each stronger than the full pump current), so vctrl stays inside 0.25..0.75 VDD when the
-* reference stops with one of up, dn held.
+* on vctrl, each a switch in series with a current source of 128 Iunit (twice the code-63 pump), so
+* vctrl stays inside 0.25..0.75 VDD when the reference stops with one of up, dn held, and with no
+* current on iunit (bias en low) the clamps, like every other current here, are off even though the
+* unbiased comparators' outputs are undefined.
 
 .subckt cp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd vss
 
 * ================= reference and bias lines =================
 Mref iunit iunit vss vss nmos_lvt l=80n nfin=10  $ diode for Iiu = 10 Iunit: 0.5 uA/fin, 4 Lmin for mirror accuracy
 Cbn iunit vss {0.5p*cs}                          $ holds the NMOS gate line against steering kick-back
-Mnpb pbd iunit vss vss nmos_lvt l=80n nfin=10    $ copies Iiu into the PMOS diode
+Mnpb pbd iunit vss vss nmos_lvt l=82n nfin=10    $ copies Iiu into the PMOS diode; 82n, not 80n: trims out the +2..3.6 % up/dn mismatch that its 0.13 V higher drain gives
 Mpbd pbd pbd vdd vdd pmos_lvt l=80n nfin=10      $ PMOS diode: vbp = pbd, 0.5 uA/fin as the source fins
 Cbp pbd vdd {0.5p*cs}                            $ holds the PMOS gate line
 
 * ================= code inverters =================
 Mci5p cb5 code5 vdd vdd pmos_lvt l=20n nfin=1    $ static logic: minimum
-Mci5n cb5 code5 vss vss nmos_lvt l=20n nfin=1
-Mci4p cb4 code4 vdd vdd pmos_lvt l=20n nfin=1
-Mci4n cb4 code4 vss vss nmos_lvt l=20n nfin=1
-Mci3p cb3 code3 vdd vdd pmos_lvt l=20n nfin=1
-Mci3n cb3 code3 vss vss nmos_lvt l=20n nfin=1
-Mci2p cb2 code2 vdd vdd pmos_lvt l=20n nfin=1
-Mci2n cb2 code2 vss vss nmos_lvt l=20n nfin=1
-Mci1p cb1 code1 vdd vdd pmos_lvt l=20n nfin=1
-Mci1n cb1 code1 vss vss nmos_lvt l=20n nfin=1
-Mci0p cb0 code0 vdd vdd pmos_lvt l=20n nfin=1
-Mci0n cb0 code0 vss vss nmos_lvt l=20n nfin=1
+Mci5n cb5 code5 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci4p cb4 code4 vdd vdd pmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci4n cb4 code4 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci3p cb3 code3 vdd vdd pmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci3n cb3 code3 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci2p cb2 code2 vdd vdd pmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci2n cb2 code2 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci1p cb1 code1 vdd vdd pmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci1n cb1 code1 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci0p cb0 code0 vdd vdd pmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci0n cb0 code0 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
 
 * ================= sink DAC (into node ns) =================
 * bit k: 2^k unit fins, gate line gnk tied to iunit when code_k is high, to vss when low
@@ -51,16 +53,16 @@ Msn4 ns gn4 vss vss nmos_lvt l=80n nfin=16       $ 16 units
 Msn5 ns gn5 vss vss nmos_lvt l=80n nfin=32       $ 32 units
 Mgn0a gn0 code0 iunit vss nmos_lvt l=20n nfin=1  $ gate-line switch: carries no DC current, minimum
 Mgn0b gn0 cb0 vss vss nmos_lvt l=20n nfin=1      $ gate-line pull-down: bit off
-Mgn1a gn1 code1 iunit vss nmos_lvt l=20n nfin=1
-Mgn1b gn1 cb1 vss vss nmos_lvt l=20n nfin=1
-Mgn2a gn2 code2 iunit vss nmos_lvt l=20n nfin=1
-Mgn2b gn2 cb2 vss vss nmos_lvt l=20n nfin=1
-Mgn3a gn3 code3 iunit vss nmos_lvt l=20n nfin=1
-Mgn3b gn3 cb3 vss vss nmos_lvt l=20n nfin=1
-Mgn4a gn4 code4 iunit vss nmos_lvt l=20n nfin=1
-Mgn4b gn4 cb4 vss vss nmos_lvt l=20n nfin=1
-Mgn5a gn5 code5 iunit vss nmos_lvt l=20n nfin=1
-Mgn5b gn5 cb5 vss vss nmos_lvt l=20n nfin=1
+Mgn1a gn1 code1 iunit vss nmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
+Mgn1b gn1 cb1 vss vss nmos_lvt l=20n nfin=1   $ gate-line pull-down of this bit, as bit 0
+Mgn2a gn2 code2 iunit vss nmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
+Mgn2b gn2 cb2 vss vss nmos_lvt l=20n nfin=1   $ gate-line pull-down of this bit, as bit 0
+Mgn3a gn3 code3 iunit vss nmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
+Mgn3b gn3 cb3 vss vss nmos_lvt l=20n nfin=1   $ gate-line pull-down of this bit, as bit 0
+Mgn4a gn4 code4 iunit vss nmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
+Mgn4b gn4 cb4 vss vss nmos_lvt l=20n nfin=1   $ gate-line pull-down of this bit, as bit 0
+Mgn5a gn5 code5 iunit vss nmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
+Mgn5b gn5 cb5 vss vss nmos_lvt l=20n nfin=1   $ gate-line pull-down of this bit, as bit 0
 
 * ================= source DAC (out of node ps) =================
 Msp0 ps gp0 vdd vdd pmos_lvt l=80n nfin=1        $ 1 unit, same density as the PMOS diode
@@ -71,40 +73,46 @@ Msp4 ps gp4 vdd vdd pmos_lvt l=80n nfin=16       $ 16 units
 Msp5 ps gp5 vdd vdd pmos_lvt l=80n nfin=32       $ 32 units
 Mgp0a gp0 cb0 pbd vdd pmos_lvt l=20n nfin=1      $ gate-line switch to vbp: no DC current, minimum
 Mgp0b gp0 code0 vdd vdd pmos_lvt l=20n nfin=1    $ gate-line pull-up: bit off
-Mgp1a gp1 cb1 pbd vdd pmos_lvt l=20n nfin=1
-Mgp1b gp1 code1 vdd vdd pmos_lvt l=20n nfin=1
-Mgp2a gp2 cb2 pbd vdd pmos_lvt l=20n nfin=1
-Mgp2b gp2 code2 vdd vdd pmos_lvt l=20n nfin=1
-Mgp3a gp3 cb3 pbd vdd pmos_lvt l=20n nfin=1
-Mgp3b gp3 code3 vdd vdd pmos_lvt l=20n nfin=1
-Mgp4a gp4 cb4 pbd vdd pmos_lvt l=20n nfin=1
-Mgp4b gp4 code4 vdd vdd pmos_lvt l=20n nfin=1
-Mgp5a gp5 cb5 pbd vdd pmos_lvt l=20n nfin=1
-Mgp5b gp5 code5 vdd vdd pmos_lvt l=20n nfin=1
+Mgp1a gp1 cb1 pbd vdd pmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
+Mgp1b gp1 code1 vdd vdd pmos_lvt l=20n nfin=1   $ gate-line pull-up of this bit, as bit 0
+Mgp2a gp2 cb2 pbd vdd pmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
+Mgp2b gp2 code2 vdd vdd pmos_lvt l=20n nfin=1   $ gate-line pull-up of this bit, as bit 0
+Mgp3a gp3 cb3 pbd vdd pmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
+Mgp3b gp3 code3 vdd vdd pmos_lvt l=20n nfin=1   $ gate-line pull-up of this bit, as bit 0
+Mgp4a gp4 cb4 pbd vdd pmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
+Mgp4b gp4 code4 vdd vdd pmos_lvt l=20n nfin=1   $ gate-line pull-up of this bit, as bit 0
+Mgp5a gp5 cb5 pbd vdd pmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
+Mgp5b gp5 code5 vdd vdd pmos_lvt l=20n nfin=1   $ gate-line pull-up of this bit, as bit 0
 
 * ================= steering switches =================
 Mswdn ns dn vctrl vss nmos_lvt l=20n nfin=4      $ dn: sink from vctrl; 4 fins keep the drop < 10 mV at 31.5 uA
 Mswdd ns dnb dump vss nmos_lvt l=20n nfin=4      $ !dn: sink from the dump node (same size: same drain voltage)
 Mswup ps upb vctrl vdd pmos_lvt l=20n nfin=4     $ up: source into vctrl
 Mswud ps up dump vdd pmos_lvt l=20n nfin=4       $ !up: source into the dump node
-Cdump dump vss {1p*cs}                           $ dump reservoir: a 100 ps, 31.5 uA pulse moves it 3 mV
+Cdump dump vss {4p*cs}                           $ dump reservoir: a 50 ps, 31.5 uA single-sided pulse moves it 0.4 mV (it adds to vctrl's own step)
 
 * ================= dump amplifier: dump follows vctrl =================
-* first stage: NMOS pair (works from ~0.35 V up) and PMOS pair (works up to ~0.4 V) in parallel,
-* both outputs on node ax; second stage: NMOS common source into dump with a PMOS current load.
+* First stage: a PMOS pair (works up to ~0.4 V) into an NMOS mirror (db diode, ax output) and an
+* NMOS pair (works from ~0.3 V) whose two drain currents are mirrored by PMOS into the same nodes
+* (the dump-side current into ax, the vctrl-side current into db), so both pairs sum on one NMOS
+* mirror. Its output ax drives the NMOS common-source second stage Mo at the same current density as
+* the mirror diode, so v(ax) = v(db) at balance whichever pair is on: no systematic offset from
+* the mirrors. Both PMOS mirrors see the same drain mismatch, which cancels.
 Mtn tn iunit vss vss nmos_lvt l=80n nfin=10      $ NMOS pair tail: Iiu = 5 uA
-Mna da dump tn vss nmos_lvt l=40n nfin=4         $ NMOS pair, diode side: the output (negative input)
-Mnb ax vctrl tn vss nmos_lvt l=40n nfin=4        $ NMOS pair, output side: vctrl (positive input)
-Mla da da vdd vdd pmos_lvt l=40n nfin=2          $ PMOS mirror load, diode
-Mlb ax da vdd vdd pmos_lvt l=40n nfin=2          $ PMOS mirror load, output
+Mna da dump tn vss nmos_lvt l=80n nfin=8         $ NMOS pair, dump side; 4 Lmin for gain, weak inversion for gm
+Mnb da2 vctrl tn vss nmos_lvt l=80n nfin=8       $ NMOS pair, vctrl side
+Mla da da vdd vdd pmos_lvt l=80n nfin=1          $ PMOS diode of the dump-side current, 2.5 uA/fin
+Mlb ax da vdd vdd pmos_lvt l=80n nfin=1          $ copies it into ax (raises ax as dump rises)
+Mla2 da2 da2 vdd vdd pmos_lvt l=80n nfin=1       $ PMOS diode of the vctrl-side current
+Mlb2 db da2 vdd vdd pmos_lvt l=80n nfin=1        $ copies it into db, the mirror's input
 Mtp tp pbd vdd vdd pmos_lvt l=80n nfin=10        $ PMOS pair tail: 5 uA
-Mpa db dump tp vdd pmos_lvt l=40n nfin=4         $ PMOS pair, diode side: the output
-Mpb ax vctrl tp vdd pmos_lvt l=40n nfin=4        $ PMOS pair, output side: vctrl
-Mlc db db vss vss nmos_lvt l=40n nfin=2          $ NMOS mirror load, diode (sits near the second stage's Vgs)
-Mld ax db vss vss nmos_lvt l=40n nfin=2          $ NMOS mirror load, output
-Mo dump ax vss vss nmos_lvt l=40n nfin=16        $ second stage: sinks up to ~100 uA, 2.5 uA/fin at rest
-Mol dump pbd vdd vdd pmos_lvt l=80n nfin=80      $ second stage load: 40 uA, covers the full sink current
-Cc dump cz {0.4p*cs}                             $ Miller compensation: GBW ~ gm1/Cc ~ 50 MHz
+Mpa db dump tp vdd pmos_lvt l=80n nfin=8         $ PMOS pair, dump side, into the mirror diode
+Mpb ax vctrl tp vdd pmos_lvt l=80n nfin=8        $ PMOS pair, vctrl side, into ax
+Mlc db db vss vss nmos_lvt l=80n nfin=1          $ NMOS mirror diode: 2.5 uA/fin as Mo where one pair is on (VL, VH)
+Mld ax db vss vss nmos_lvt l=80n nfin=1          $ NMOS mirror output on ax
+Mo dump ax vss vss nmos_lvt l=80n nfin=32        $ second stage: 2.5 uA/fin at rest (80 uA), so v(ax) ~ v(da) ~ v(db): small systematic offset
+Mol dump pbd vdd vdd pmos_lvt l=80n nfin=160     $ second stage load: 80 uA, 2.5 x the code-63 sink it must supply when up steers alone
+Cc dump cz {0.6p*cs}                             $ Miller compensation: GBW ~ gm1/Cc ~ 35 MHz, below gm2/Cdump ~ 90 MHz
 Rz cz ax {2k*rs}                                 $ nulling resistor ~ 2/gm2: moves the RHP zero out
 
 * ================= vctrl clamp =================
@@ -119,10 +127,11 @@ Mhcb hout kh hct vss nmos_lvt l=40n nfin=2       $ reference side
 Mhla hda hda vdd vdd pmos_lvt l=40n nfin=1       $ mirror load
 Mhlb hout hda vdd vdd pmos_lvt l=40n nfin=1      $ mirror load
 Mhi1p hi1 hout vdd vdd pmos_lvt l=20n nfin=1     $ inverter: full-swing gate for the clamp, minimum
-Mhi1n hi1 hout vss vss nmos_lvt l=20n nfin=1
+Mhi1n hi1 hout vss vss nmos_lvt l=20n nfin=1   $ inverter pair of the device above, minimum
 Mhi2p hi2 hi1 vdd vdd pmos_lvt l=20n nfin=1      $ inverter
-Mhi2n hi2 hi1 vss vss nmos_lvt l=20n nfin=1
-Mchi vctrl hi2 vss vss nmos_lvt l=40n nfin=2     $ pull-down: ~60 uA, over the 31.5 uA pump; 0 V gate when off
+Mhi2n hi2 hi1 vss vss nmos_lvt l=20n nfin=1   $ inverter pair of the device above, minimum
+Mchi vctrl hi2 chs vss nmos_lvt l=40n nfin=4     $ pull-down switch, 0 V gate when off
+Mchs chs iunit vss vss nmos_lvt l=80n nfin=128   $ limits the pull-down to 128 Iunit = 2 x the code-63 pump; none without bias
 * low clamp: PMOS-input comparator (kl ~ 0.17 V), output through two inverters to a pull-up
 Mlct lct pbd vdd vdd pmos_lvt l=80n nfin=2       $ tail 1 uA
 Mlca lda vctrl lct vdd pmos_lvt l=40n nfin=2     $ diode side gets vctrl: lout falls as vctrl passes kl
@@ -130,10 +139,11 @@ Mlcb lout kl lct vdd pmos_lvt l=40n nfin=2       $ reference side
 Mlla lda lda vss vss nmos_lvt l=40n nfin=1       $ mirror load
 Mllb lout lda vss vss nmos_lvt l=40n nfin=1      $ mirror load
 Mli1p li1 lout vdd vdd pmos_lvt l=20n nfin=1     $ inverter, minimum
-Mli1n li1 lout vss vss nmos_lvt l=20n nfin=1
+Mli1n li1 lout vss vss nmos_lvt l=20n nfin=1   $ inverter pair of the device above, minimum
 Mli2p li2 li1 vdd vdd pmos_lvt l=20n nfin=1      $ inverter
-Mli2n li2 li1 vss vss nmos_lvt l=20n nfin=1
-Mclo vctrl li2 vdd vdd pmos_lvt l=40n nfin=2     $ pull-up: ~60 uA; vdd on its gate when off
+Mli2n li2 li1 vss vss nmos_lvt l=20n nfin=1   $ inverter pair of the device above, minimum
+Mclo vctrl li2 cls vdd pmos_lvt l=40n nfin=4     $ pull-up switch, vdd on its gate when off
+Mcls cls pbd vdd vdd pmos_lvt l=80n nfin=128     $ limits the pull-up to 128 Iunit; none without bias
 
 * ================= wire load on every internal net =================
 Cw1 pbd vss {cw}
@@ -160,6 +170,7 @@ Cw21 gp5 vss {cw}
 Cw22 dump vss {cw}
 Cw23 tn vss {cw}
 Cw24 da vss {cw}
+Cw42 da2 vss {cw}
 Cw25 ax vss {cw}
 Cw26 tp vss {cw}
 Cw27 db vss {cw}
@@ -177,4 +188,6 @@ Cw38 lda vss {cw}
 Cw39 lout vss {cw}
 Cw40 li1 vss {cw}
 Cw41 li2 vss {cw}
+Cw43 chs vss {cw}
+Cw44 cls vss {cw}
 .ends cp

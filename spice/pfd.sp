@@ -30,7 +30,7 @@ Myun yu dl vss vss nmos_lvt l=20n nfin=2        $ reset discharges y fast: ref h
 Myen yu enb vss vss nmos_lvt l=20n nfin=1       $ en low holds y discharged
 Mxu1 xu ref mu vss nmos_lvt l=20n nfin=2        $ set stack, 2 fins: x falls within ~5 ps of ref
 Mxu2 mu yu vss vss nmos_lvt l=20n nfin=2        $ set stack, enabled by the precharged y
-Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=2      $ reset recharges x fast (part of the reset pulse)
+Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=3      $ reset recharges x fast (part of the reset pulse)
 Mkup xu i1u vdd vdd pmos_lvt l=40n nfin=1       $ weak keeper (2 Lmin, 1 fin): loses to the set stack
 Mkun xu i1u vss vss nmos_lvt l=40n nfin=1       $ weak keeper: loses to the reset pull-up
 Mi1up i1u xu vdd vdd pmos_lvt l=20n nfin=2      $ first inverter: drives reset NAND, wide logic, outputs
@@ -53,7 +53,7 @@ Mydn yd dl vss vss nmos_lvt l=20n nfin=2        $ as the up flop
 Mydne yd enb vss vss nmos_lvt l=20n nfin=1      $ as the up flop
 Mxd1 xd fb md vss nmos_lvt l=20n nfin=2         $ as the up flop
 Mxd2 md yd vss vss nmos_lvt l=20n nfin=2        $ as the up flop
-Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=2      $ as the up flop
+Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=3      $ as the up flop
 Mkdp xd i1d vdd vdd pmos_lvt l=40n nfin=1       $ as the up flop
 Mkdn xd i1d vss vss nmos_lvt l=40n nfin=1       $ as the up flop
 Mi1dp i1d xd vdd vdd pmos_lvt l=20n nfin=2      $ as the up flop

@@ -1,6 +1,6 @@
 * tspc_dff: nine-transistor TSPC D flip-flop with discharge suppression, positive edge, qb = not d.
 * After "Design of a CMOS Dual-Modulus Prescaler Using New High-Speed Low-Power TSPC D-Flip-Flops"
-* (Oh, Lee, Kang, Park and Yu; translated title), Fig. 9:
+* (Oh, Lee, Kang, Park and Yu; translated title), section III, as its text describes the cell:
 *   stage 1: node a charged by two series PMOS (gates d and clk), discharged by ONE NMOS on d alone,
 *            so a moves only when d moves (no clocked device in its pull-down);
 *   stage 2: Yuan-style: b precharged by clk low, evaluated through a and clk in series;

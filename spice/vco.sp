@@ -19,30 +19,40 @@
 * of every stage tracks the tail current and the swing stays near vdd - vbp at every corner.
 * Tuning (lightly starved): the fixed share of each tail (Mtf, 50x the 20 uA input) carries about
 * three quarters of the current; a degenerated NMOS V-to-I (Mv, Rdeg) mirrored through Mpa/Mpb/Mnb
-* into Mtv adds the rest, about +25 % at VM, so f rises with vctrl by about +/-12 % over VL..VH.
-* Band bank: on every phase node, binary capacitors 1, 2, 4, 8 x Cu in series with an NMOS switch
-* to vss. Switch k is on (capacitor in) when band k is low, so a higher code is a higher
-* frequency; an off switch's bottom plate is held at vdd by a weak PMOS (it would float).
-* Cf is the fixed share of the phase-node capacitance: with the tail current that DR-8 asks for
-* (ring about 3.5 mW) it places the 16 bands on about 3.3 .. 6.5 GHz at VM, typical.
-* L = 2 Lmin (40 nm) on every analog device (flicker noise sets the ring's phase noise); band
-* switches and the band inverters are logic at 20 nm.
+* into Mtv adds the rest, about +25 % at VM, so f rises with vctrl over VL..VH: -14 %/+14 % about
+* f(VM) at 0 C and -8 %/+6 % at 105 C (bench ring, tt; the tails' shared node limits it hot).
+* Noise: the 50x mirror also multiplies the noise of bias's 20 uA by 2500 in power, common to all
+* four tails; the jitter budget finds it the ring's largest source.
+* Band bank: on every phase node four binary switched MOS capacitors (NU, 2 NU, 4 NU, 8 NU fins):
+* NMOS gates on the phase node with source and drain on band line k. Line k low: the channel is
+* inverted under the node's swing and the gate gives its full capacitance; line k high (band k
+* set): the channel is off and only the overlap is left (about a quarter). So a higher code is a
+* higher frequency. The ring's own phase currents cancel on each line (the eight phases are evenly
+* spread), so a modest inverter holds the line. A fixed MOS capacitor (Mcf) on each node sets, with
+* the tail current that DR-8 asks for, where the 16 bands sit.
+* Why MOS capacitance and not a passive: the band map must cover 3.5..4.75 GHz at ss and ff, hot
+* and cold. Drawn from an ideal capacitor (x cs) against tails mirrored from bias (x 1/rs), the
+* ring moved as 1/(rs cs), 2.0x between ss and ff, on top of temperature: bias's 20 uA rises hot
+* (design note "ring: band map moved 2x between ss and ff"). Gate capacitance instead follows the
+* devices (thin oxide at ff, thick at ss), which cancels most of the drive's process spread.
+* L = 2 Lmin (40 nm) on every analog device and on the band capacitors (flicker noise sets the
+* ring's phase noise); the band-line inverters are logic at 20 nm.
 .subckt vco vctrl band3 band2 band1 band0 ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * bias input and the V-to-I
 Mdb ibias ibias vss vss nmos_lvt l=40n nfin=2 $ diode for the 20 uA from bias: about 10 uA a fin, mirror reference of the fixed tails
-Mv va vctrl vs vss nmos_lvt l=40n nfin=8 $ V-to-I input: about 30 uA at VM, near its threshold at VL (Kvco is taken locally)
-Rdeg vs vss {2k*rs} $ degeneration: makes the V-to-I current nearly linear in vctrl above threshold
-Mpa va va vdd vdd pmos_lvt l=40n nfin=4 $ PMOS diode turning the V-to-I current round
-Mpb vb va vdd vdd pmos_lvt l=40n nfin=16 $ 1:1 copy into the NMOS diode Mnb
-Mnb vb vb vss vss nmos_lvt l=40n nfin=8 $ diode setting vb; each Mtv (nfin 40) is 5x it
+Mv va vctrl vs vss nmos_lvt l=40n nfin=16 $ V-to-I input: 16 fins keep its Vgs near threshold, so Rdeg sets the slope: about 25 uA at VM
+Rdeg vs vss {2.5k*rs} $ degeneration: about 200 uA/V from 0.3 V up, so the local Kvco at VM is within about 10 % of the VL..VH secant
+Mpa va va vdd vdd pmos_lvt l=40n nfin=16 $ PMOS diode turning the V-to-I current round; 16 fins keep va above 0.3 V so Mv stays saturated at VH, hot
+Mpb vb va vdd vdd pmos_lvt l=40n nfin=48 $ 3x copy into the NMOS diode Mnb
+Mnb vb vb vss vss nmos_lvt l=40n nfin=8 $ diode setting vb; a small mirror ratio into Mtv, so vb settles in tens of ps
 Cvs vs vss {cw}
 Cva va vss {cw}
 Cvb vb vss {cw}
 
 * replica half-stage at quarter scale: sets vbp for every symmetric load
 Mrtf rt ibias vss vss nmos_lvt l=40n nfin=25 $ quarter of a fixed tail share
-Mrtv rt vb vss vss nmos_lvt l=40n nfin=10 $ quarter of a vctrl tail share
+Mrtv rt vb vss vss nmos_lvt l=40n nfin=7 $ quarter of a vctrl tail share
 Mrin vbp vdd rt vss nmos_lvt l=40n nfin=32 $ input fully on: the replica carries its whole tail
 Mrl1 vbp vbp vdd vdd pmos_lvt l=40n nfin=32 $ replica diode load, quarter of Mla
 Mrl2 vbp vbp vdd vdd pmos_lvt l=40n nfin=32 $ replica bias-side load, gate on its own drain closes the loop
@@ -51,7 +61,7 @@ Cvbp vbp vss {cw}
 
 * stage 0: in (ph7, ph3) (the crossing), out (ph0, ph4)
 Mtf0 t0 ibias vss vss nmos_lvt l=40n nfin=100 $ fixed tail share, 50x Mdb: about 1.0 mA
-Mtv0 t0 vb vss vss nmos_lvt l=40n nfin=40 $ vctrl tail share, 5x Mnb: 0 .. 0.6 mA over VL..VH
+Mtv0 t0 vb vss vss nmos_lvt l=40n nfin=30 $ vctrl tail share, 30/8 of Mnb: 0 .. 0.6 mA over VL..VH (+/-12 % or so in f)
 Mia0 ph4 ph7 t0 vss nmos_lvt l=40n nfin=128 $ input pair: about 5 uA a fin at balance keeps the tail above 0.15 V
 Mib0 ph0 ph3 t0 vss nmos_lvt l=40n nfin=128 $ input pair, matched to Mia
 Mla0 ph0 ph0 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode: half the tail at vout = vbp, swing about 0.37 V
@@ -62,7 +72,7 @@ Ct0 t0 vss {cw}
 
 * stage 1: in (ph0, ph4), out (ph1, ph5); sized as stage 0
 Mtf1 t1 ibias vss vss nmos_lvt l=40n nfin=100 $ fixed tail share
-Mtv1 t1 vb vss vss nmos_lvt l=40n nfin=40 $ vctrl tail share
+Mtv1 t1 vb vss vss nmos_lvt l=40n nfin=30 $ vctrl tail share
 Mia1 ph5 ph0 t1 vss nmos_lvt l=40n nfin=128 $ input pair
 Mib1 ph1 ph4 t1 vss nmos_lvt l=40n nfin=128 $ input pair
 Mla1 ph1 ph1 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode
@@ -73,7 +83,7 @@ Ct1 t1 vss {cw}
 
 * stage 2: in (ph1, ph5), out (ph2, ph6); sized as stage 0
 Mtf2 t2 ibias vss vss nmos_lvt l=40n nfin=100 $ fixed tail share
-Mtv2 t2 vb vss vss nmos_lvt l=40n nfin=40 $ vctrl tail share
+Mtv2 t2 vb vss vss nmos_lvt l=40n nfin=30 $ vctrl tail share
 Mia2 ph6 ph1 t2 vss nmos_lvt l=40n nfin=128 $ input pair
 Mib2 ph2 ph5 t2 vss nmos_lvt l=40n nfin=128 $ input pair
 Mla2 ph2 ph2 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode
@@ -84,7 +94,7 @@ Ct2 t2 vss {cw}
 
 * stage 3: in (ph2, ph6), out (ph3, ph7); sized as stage 0
 Mtf3 t3 ibias vss vss nmos_lvt l=40n nfin=100 $ fixed tail share
-Mtv3 t3 vb vss vss nmos_lvt l=40n nfin=40 $ vctrl tail share
+Mtv3 t3 vb vss vss nmos_lvt l=40n nfin=30 $ vctrl tail share
 Mia3 ph7 ph2 t3 vss nmos_lvt l=40n nfin=128 $ input pair
 Mib3 ph3 ph6 t3 vss nmos_lvt l=40n nfin=128 $ input pair
 Mla3 ph3 ph3 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode
@@ -97,14 +107,14 @@ Ct3 t3 vss {cw}
 * vss). With the DR-8 tail current it places the bands; a MOS gate, not a passive, so that the
 * node's capacitance moves with the devices' own (thin oxide at ff, thick at ss) and the band map
 * holds across process.
-Mcf0 vss ph0 vss vss nmos_lvt l=40n nfin=300 $ fixed MOS capacitance, about 27 fF in inversion
-Mcf1 vss ph1 vss vss nmos_lvt l=40n nfin=300 $ fixed MOS capacitance, about 27 fF in inversion
-Mcf2 vss ph2 vss vss nmos_lvt l=40n nfin=300 $ fixed MOS capacitance, about 27 fF in inversion
-Mcf3 vss ph3 vss vss nmos_lvt l=40n nfin=300 $ fixed MOS capacitance, about 27 fF in inversion
-Mcf4 vss ph4 vss vss nmos_lvt l=40n nfin=300 $ fixed MOS capacitance, about 27 fF in inversion
-Mcf5 vss ph5 vss vss nmos_lvt l=40n nfin=300 $ fixed MOS capacitance, about 27 fF in inversion
-Mcf6 vss ph6 vss vss nmos_lvt l=40n nfin=300 $ fixed MOS capacitance, about 27 fF in inversion
-Mcf7 vss ph7 vss vss nmos_lvt l=40n nfin=300 $ fixed MOS capacitance, about 27 fF in inversion
+Mcf0 vss ph0 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
+Mcf1 vss ph1 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
+Mcf2 vss ph2 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
+Mcf3 vss ph3 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
+Mcf4 vss ph4 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
+Mcf5 vss ph5 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
+Mcf6 vss ph6 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
+Mcf7 vss ph7 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
 
 * band lines: two inverters a bit; line k follows band k (high: capacitors depleted, higher f)
 Mbp3 bn3 band3 vdd vdd pmos_lvt l=20n nfin=2 $ band input inverter (static; slow edges are fine)
@@ -132,49 +142,49 @@ Mln0 bl0 bn0 vss vss nmos_lvt l=20n nfin=4 $ line driver
 Cbn0 bn0 vss {cw}
 Cbl0 bl0 vss {cw}
 
-* band bit 3: switched MOS capacitors of 784 fins (8 units of 98) on every phase: in inversion
+* band bit 3: switched MOS capacitors of 712 fins (8 units of 89) on every phase: in inversion
 * (about 0.09 fF a fin) when line 3 is low, depleted (about 0.023 fF a fin) when it is high
-Mc3p0 bl3 ph0 bl3 vss nmos_lvt l=40n nfin=784 $ band capacitor, bit 3
-Mc3p1 bl3 ph1 bl3 vss nmos_lvt l=40n nfin=784 $ band capacitor, bit 3
-Mc3p2 bl3 ph2 bl3 vss nmos_lvt l=40n nfin=784 $ band capacitor, bit 3
-Mc3p3 bl3 ph3 bl3 vss nmos_lvt l=40n nfin=784 $ band capacitor, bit 3
-Mc3p4 bl3 ph4 bl3 vss nmos_lvt l=40n nfin=784 $ band capacitor, bit 3
-Mc3p5 bl3 ph5 bl3 vss nmos_lvt l=40n nfin=784 $ band capacitor, bit 3
-Mc3p6 bl3 ph6 bl3 vss nmos_lvt l=40n nfin=784 $ band capacitor, bit 3
-Mc3p7 bl3 ph7 bl3 vss nmos_lvt l=40n nfin=784 $ band capacitor, bit 3
+Mc3p0 bl3 ph0 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
+Mc3p1 bl3 ph1 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
+Mc3p2 bl3 ph2 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
+Mc3p3 bl3 ph3 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
+Mc3p4 bl3 ph4 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
+Mc3p5 bl3 ph5 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
+Mc3p6 bl3 ph6 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
+Mc3p7 bl3 ph7 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
 
-* band bit 2: switched MOS capacitors of 392 fins (4 units of 98) on every phase: in inversion
+* band bit 2: switched MOS capacitors of 356 fins (4 units of 89) on every phase: in inversion
 * (about 0.09 fF a fin) when line 2 is low, depleted (about 0.023 fF a fin) when it is high
-Mc2p0 bl2 ph0 bl2 vss nmos_lvt l=40n nfin=392 $ band capacitor, bit 2
-Mc2p1 bl2 ph1 bl2 vss nmos_lvt l=40n nfin=392 $ band capacitor, bit 2
-Mc2p2 bl2 ph2 bl2 vss nmos_lvt l=40n nfin=392 $ band capacitor, bit 2
-Mc2p3 bl2 ph3 bl2 vss nmos_lvt l=40n nfin=392 $ band capacitor, bit 2
-Mc2p4 bl2 ph4 bl2 vss nmos_lvt l=40n nfin=392 $ band capacitor, bit 2
-Mc2p5 bl2 ph5 bl2 vss nmos_lvt l=40n nfin=392 $ band capacitor, bit 2
-Mc2p6 bl2 ph6 bl2 vss nmos_lvt l=40n nfin=392 $ band capacitor, bit 2
-Mc2p7 bl2 ph7 bl2 vss nmos_lvt l=40n nfin=392 $ band capacitor, bit 2
+Mc2p0 bl2 ph0 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
+Mc2p1 bl2 ph1 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
+Mc2p2 bl2 ph2 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
+Mc2p3 bl2 ph3 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
+Mc2p4 bl2 ph4 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
+Mc2p5 bl2 ph5 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
+Mc2p6 bl2 ph6 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
+Mc2p7 bl2 ph7 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
 
-* band bit 1: switched MOS capacitors of 196 fins (2 units of 98) on every phase: in inversion
+* band bit 1: switched MOS capacitors of 178 fins (2 units of 89) on every phase: in inversion
 * (about 0.09 fF a fin) when line 1 is low, depleted (about 0.023 fF a fin) when it is high
-Mc1p0 bl1 ph0 bl1 vss nmos_lvt l=40n nfin=196 $ band capacitor, bit 1
-Mc1p1 bl1 ph1 bl1 vss nmos_lvt l=40n nfin=196 $ band capacitor, bit 1
-Mc1p2 bl1 ph2 bl1 vss nmos_lvt l=40n nfin=196 $ band capacitor, bit 1
-Mc1p3 bl1 ph3 bl1 vss nmos_lvt l=40n nfin=196 $ band capacitor, bit 1
-Mc1p4 bl1 ph4 bl1 vss nmos_lvt l=40n nfin=196 $ band capacitor, bit 1
-Mc1p5 bl1 ph5 bl1 vss nmos_lvt l=40n nfin=196 $ band capacitor, bit 1
-Mc1p6 bl1 ph6 bl1 vss nmos_lvt l=40n nfin=196 $ band capacitor, bit 1
-Mc1p7 bl1 ph7 bl1 vss nmos_lvt l=40n nfin=196 $ band capacitor, bit 1
+Mc1p0 bl1 ph0 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
+Mc1p1 bl1 ph1 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
+Mc1p2 bl1 ph2 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
+Mc1p3 bl1 ph3 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
+Mc1p4 bl1 ph4 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
+Mc1p5 bl1 ph5 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
+Mc1p6 bl1 ph6 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
+Mc1p7 bl1 ph7 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
 
-* band bit 0: switched MOS capacitors of 98 fins (1 units of 98) on every phase: in inversion
+* band bit 0: switched MOS capacitors of 89 fins (1 units of 89) on every phase: in inversion
 * (about 0.09 fF a fin) when line 0 is low, depleted (about 0.023 fF a fin) when it is high
-Mc0p0 bl0 ph0 bl0 vss nmos_lvt l=40n nfin=98 $ band capacitor, bit 0
-Mc0p1 bl0 ph1 bl0 vss nmos_lvt l=40n nfin=98 $ band capacitor, bit 0
-Mc0p2 bl0 ph2 bl0 vss nmos_lvt l=40n nfin=98 $ band capacitor, bit 0
-Mc0p3 bl0 ph3 bl0 vss nmos_lvt l=40n nfin=98 $ band capacitor, bit 0
-Mc0p4 bl0 ph4 bl0 vss nmos_lvt l=40n nfin=98 $ band capacitor, bit 0
-Mc0p5 bl0 ph5 bl0 vss nmos_lvt l=40n nfin=98 $ band capacitor, bit 0
-Mc0p6 bl0 ph6 bl0 vss nmos_lvt l=40n nfin=98 $ band capacitor, bit 0
-Mc0p7 bl0 ph7 bl0 vss nmos_lvt l=40n nfin=98 $ band capacitor, bit 0
+Mc0p0 bl0 ph0 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
+Mc0p1 bl0 ph1 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
+Mc0p2 bl0 ph2 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
+Mc0p3 bl0 ph3 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
+Mc0p4 bl0 ph4 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
+Mc0p5 bl0 ph5 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
+Mc0p6 bl0 ph6 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
+Mc0p7 bl0 ph7 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
 
 * wire load on the ports' nets
 Cw_ph0 ph0 vss {cw}

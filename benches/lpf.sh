@@ -1,0 +1,103 @@
+#!/usr/bin/env bash
+# Bench lpf: preset settling of the loop filter (design review DR-5).
+#
+# pre1:0 are driven from bench sources through inverters (20 ps edges) and step
+# VL -> VH -> VL -> VM -> VH -> VM -> VL, 200 ns each. For every step, the error is
+# abs(v(vctrl) 10 ns after the step - v(vctrl) at the end of that preset, 190 ns after it), i.e.
+# against the tap's settled value. The pump's residual current: when the netlist holds cp and bias
+# (cells of this bench), a disabled pump (bias en low, code 63, up and dn low) hangs on vctrl;
+# otherwise none (figure pump_attached says which).
+# Figures (schematic):
+#   settle_mv      greatest of those errors over the six steps
+#   vl_pct, vm_pct, vh_pct   settled vctrl at each preset, % of VDD (the ladder with its switches)
+#   pump_attached            1 if the disabled pump was on vctrl, else 0
+source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
+need_env
+W=$SIGNOFF_DIR
+
+if grep -q -i '^\.subckt cp ' "$SIGNOFF_NETLIST" && grep -q -i '^\.subckt bias ' "$SIGNOFF_NETLIST"; then
+    PUMP=1
+else
+    PUMP=0
+fi
+# steps: time (ns) and the preset word after it
+STEPS="200 11 400 01 600 10 800 11 1000 10 1200 01"
+pre_pwl() { # pre_pwl BIT: the source that drives the inverter of pre BIT (inverted level)
+    local b=$1 set=($STEPS) i t w lv prev out
+    prev=$((b == 1 ? 0 : 1))     # start at 01 (VL)
+    out="0 $((1 - prev))"
+    for ((i = 0; i < ${#set[@]}; i += 2)); do
+        t=${set[i]}
+        w=${set[i + 1]}
+        lv=${w:$((1 - b)):1}
+        if [ "$lv" != "$prev" ]; then
+            out="$out ${t}n $((1 - prev)) ${t}.02n $((1 - lv))"
+        fi
+        prev=$lv
+    done
+    echo "$out" | sed -e 's/ 1\b/ {vdd}/g'
+}
+
+deck=$W/lpf_settle.sp
+{
+    deck_head "lpf preset settling: VL VH VL VM VH VM VL, 200 ns each, then released"
+    cat <<EOF2
+Vdd vdd 0 {vdd}
+Xlpf vctrl pre1 pre0 vdd 0 lpf
+* pre through inverters; released (00) at 1400 ns
+Vp1s p1s 0 pwl($(pre_pwl 1) 1400n {vdd} 1400.02n {vdd})
+Vp0s p0s 0 pwl($(pre_pwl 0) 1400n 0 1400.02n {vdd})
+Np1p pre1 p1s vdd vdd pmos_lvt l=20n nfin=2
+Np1n pre1 p1s 0 0 nmos_lvt l=20n nfin=2
+Np0p pre0 p0s vdd vdd pmos_lvt l=20n nfin=2
+Np0n pre0 p0s 0 0 nmos_lvt l=20n nfin=2
+EOF2
+    if [ $PUMP = 1 ]; then
+        cat <<'EOF2'
+Xb 0 ibias iunit bias_ok vdd 0 bias
+Nvd ibias ibias 0 0 nmos_lvt l=40n nfin=8
+Xcp 0 vdd 0 vdd vdd vdd vdd vdd vdd vdd iunit vctrl vdd 0 cp
+EOF2
+    fi
+    cat <<'EOF2'
+.option method=trap
+.control
+tran 5p 1400n 0 0.05n
+let tend = time[length(time) - 1]
+if tend lt 1399.9e-9
+  echo "bench error: the transient stopped early"
+  quit 1
+end
+let worst = 0
+EOF2
+    set -- $STEPS
+    while [ $# -gt 0 ]; do
+        t=$1
+        echo "meas tran a$t find v(vctrl) at=$((t + 10))n"
+        echo "meas tran b$t find v(vctrl) at=$((t + 190))n"
+        echo "let e = abs(a$t - b$t)"
+        echo "if e gt worst"
+        echo "  let worst = e"
+        echo "end"
+        shift 2
+    done
+    cat <<'EOF2'
+let vdd0 = v(vdd)[length(time) - 1]
+let vl = b1200 / vdd0 * 100
+let vm = b1000 / vdd0 * 100
+let vh = b800 / vdd0 * 100
+let smv = worst * 1e3
+echo "figure settle_mv = $&smv"
+echo "figure vl_pct = $&vl"
+echo "figure vm_pct = $&vm"
+echo "figure vh_pct = $&vh"
+.endc
+.end
+EOF2
+} >"$deck"
+run_spice "$deck"
+log=${deck%.sp}.log
+n=$(grep -c '^figure ' "$log" || true)
+[ "$n" = 4 ] || die "the bench printed $n of 4 figures (see $log)"
+sed -n 's/^figure //p' "$log"
+echo "pump_attached = $PUMP"

@@ -1,0 +1,117 @@
+* lpf: passive second-order loop filter with preset switches.
+*
+* Ports: vctrl pre1 pre0 vdd vss
+*   vctrl   loop-filter node: C2 shunt, and R in series with C1 (the R-C1 node rc is internal).
+*   pre1:0  00 released (every switch off, ladder current off); 01 VL = 0.30 VDD; 10 VM = 0.50 VDD;
+*           11 VH = 0.70 VDD. A preset drives vctrl AND rc from the same ladder tap through
+*           transmission gates (design review DR-5), so C1 is charged through its own switch, not
+*           through R, and vctrl is within 2 mV of the tap's settled value 10 ns after a step.
+* Filter (architecture, Loop budget): R = 12 kohm, C1 = 7 pF, C2 = C1/20 = 0.35 pF; zero at
+*   1/(2 pi R C1) = 1.9 MHz, about fc/4.3 at fc = 8.2 MHz.
+* Ladder: 120 + 80 + 80 + 120 ohm counting a PMOS and an NMOS end switch of about 38 ohm each
+*   (ideal R x rs): 1.75 mA (1.2 mW) only while a preset is on, none while released. Settling
+*   of C1 to 1 mV in 10 ns at ss needs the tap's source resistance (~100 ohm) plus its gate to rc
+*   (~90 ohm at VM, tt) near 250 ohm or less: (R_tap + R_gate) C1 ~ 2 ns. The end switches' share is taken out of the
+*   end resistors; their spread over corners (not x rs) leaves ~1 % of VDD on VL and VH. The switches are at Lmin: speed, and while released the ladder floats, so their
+*   channel leakage has no DC path to or from vctrl.
+*
+* ASAP7 at 0.7 V: a gate passing mid-rail has ~0.35 V of drive on either device, about 8.5 kohm a
+* fin pair there; hence the wide transmission gates.
+
+.subckt lpf vctrl pre1 pre0 vdd vss
+
+* ================= filter =================
+R1 vctrl rc {12k*rs}                            $ R = 12 kohm (architecture, Loop budget)
+C1 rc vss {7p*cs}                               $ C1 = 7 pF
+C2 vctrl vss {0.35p*cs}                         $ C2 = C1/20
+
+* ================= decoder =================
+* selL = pre0 & !pre1 = NOR(pre1, p0b); selM = pre1 & !pre0 = NOR(p1b, pre0); selH = NOR(p1b, p0b);
+* onb = NOR(pre1, pre0) turns the ladder off while released
+Mip1_p p1b pre1 vdd vdd pmos_lvt l=20n nfin=1   $ static logic: minimum
+Mip1_n p1b pre1 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mip0_p p0b pre0 vdd vdd pmos_lvt l=20n nfin=1   $ static logic: minimum
+Mip0_n p0b pre0 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mnl_pa nl_m pre1 vdd vdd pmos_lvt l=20n nfin=2   $ NOR, PMOS stack doubled; static, minimum
+Mnl_pb nsl p0b nl_m vdd pmos_lvt l=20n nfin=2   $ pair of the device above, same reason
+Mnl_na nsl pre1 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mnl_nb nsl p0b vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mnm_pa nm_m p1b vdd vdd pmos_lvt l=20n nfin=2   $ NOR
+Mnm_pb nsm pre0 nm_m vdd pmos_lvt l=20n nfin=2   $ pair of the device above, same reason
+Mnm_na nsm p1b vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mnm_nb nsm pre0 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mnh_pa nh_m p1b vdd vdd pmos_lvt l=20n nfin=2   $ NOR
+Mnh_pb nsh p0b nh_m vdd pmos_lvt l=20n nfin=2   $ pair of the device above, same reason
+Mnh_na nsh p1b vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mnh_nb nsh p0b vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mno_pa no_m pre1 vdd vdd pmos_lvt l=20n nfin=2   $ NOR: no preset
+Mno_pb onb0 pre0 no_m vdd pmos_lvt l=20n nfin=2   $ pair of the device above, same reason
+Mno_na onb0 pre1 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mno_nb onb0 pre0 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+* select buffers: sXb drives the PMOS gates, sX the NMOS gates of one tap's two gates (112 fins);
+* edges of ~150 ps: sharper edges into these gates made ngspice's time step collapse at 0 C
+Mbl1_p slb nsl vdd vdd pmos_lvt l=20n nfin=1   $ slow on purpose: ~150 ps select edges (see below)
+Mbl1_n slb nsl vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mbl2_p sl slb vdd vdd pmos_lvt l=20n nfin=2   $ drives 112 NMOS fins in ~150 ps: fast enough for 10 ns
+Mbl2_n sl slb vss vss nmos_lvt l=20n nfin=2   $ pair of the device above, same reason
+Mbm1_p smb nsm vdd vdd pmos_lvt l=20n nfin=1   $ slow on purpose: ~150 ps select edges (see below)
+Mbm1_n smb nsm vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mbm2_p sm smb vdd vdd pmos_lvt l=20n nfin=2   $ drives 112 NMOS fins in ~150 ps: fast enough for 10 ns
+Mbm2_n sm smb vss vss nmos_lvt l=20n nfin=2   $ pair of the device above, same reason
+Mbh1_p shb nsh vdd vdd pmos_lvt l=20n nfin=1   $ slow on purpose: ~150 ps select edges (see below)
+Mbh1_n shb nsh vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mbh2_p sh shb vdd vdd pmos_lvt l=20n nfin=2   $ drives 112 NMOS fins in ~150 ps: fast enough for 10 ns
+Mbh2_n sh shb vss vss nmos_lvt l=20n nfin=2   $ pair of the device above, same reason
+Mbo1_p on onb0 vdd vdd pmos_lvt l=20n nfin=8   $ drives the ladder's NMOS switch (128 fins)
+Mbo1_n on onb0 vss vss nmos_lvt l=20n nfin=8   $ pair of the device above, same reason
+Mbo2_p onb on vdd vdd pmos_lvt l=20n nfin=8   $ drives the ladder's PMOS switch (160 fins)
+Mbo2_n onb on vss vss nmos_lvt l=20n nfin=8   $ pair of the device above, same reason
+
+* ================= ladder =================
+Mlt lt onb vdd vdd pmos_lvt l=20n nfin=160      $ top switch ~38 ohm at 0.7 V drive
+Rl4 lt th {82*rs}                               $ 120 ohm less the top switch (~38 ohm): VH tap = 0.70 VDD
+Rl3 th tm {80*rs}                              $ VM tap = 0.50 VDD
+Rl2 tm tl {80*rs}                              $ VL tap = 0.30 VDD
+Rl1 tl lbt {82*rs}                              $ 120 ohm less the bottom switch (~38 ohm)
+Mlb lbt on vss vss nmos_lvt l=20n nfin=128      $ bottom switch ~38 ohm, matched to the top one
+
+* ================= preset gates: tap -> vctrl and tap -> rc =================
+Mvln vctrl sl tl vss nmos_lvt l=20n nfin=16     $ to vctrl: C2 and R's current only, 16 fins
+Mvlp vctrl slb tl vdd pmos_lvt l=20n nfin=16    $ to vctrl (PMOS half of the gate)
+Mrln rc sl tl vss nmos_lvt l=20n nfin=96        $ to rc: charges C1 (7 pF), ~90 ohm at VM (tt)
+Mrlp rc slb tl vdd pmos_lvt l=20n nfin=96       $ to rc (PMOS half)
+Mvmn vctrl sm tm vss nmos_lvt l=20n nfin=16     $ to vctrl: C2 and R's current only, 16 fins
+Mvmp vctrl smb tm vdd pmos_lvt l=20n nfin=16    $ to vctrl (PMOS half of the gate)
+Mrmn rc sm tm vss nmos_lvt l=20n nfin=96        $ to rc: charges C1 (7 pF), ~90 ohm at VM (tt)
+Mrmp rc smb tm vdd pmos_lvt l=20n nfin=96       $ to rc (PMOS half)
+Mvhn vctrl sh th vss nmos_lvt l=20n nfin=16     $ to vctrl: C2 and R's current only, 16 fins
+Mvhp vctrl shb th vdd pmos_lvt l=20n nfin=16    $ to vctrl (PMOS half of the gate)
+Mrhn rc sh th vss nmos_lvt l=20n nfin=96        $ to rc: charges C1 (7 pF), ~90 ohm at VM (tt)
+Mrhp rc shb th vdd pmos_lvt l=20n nfin=96       $ to rc (PMOS half)
+
+* ================= wire load on every internal net =================
+Cw1 p1b vss {cw}
+Cw2 p0b vss {cw}
+Cw3 nl_m vss {cw}
+Cw4 nsl vss {cw}
+Cw5 nm_m vss {cw}
+Cw6 nsm vss {cw}
+Cw7 nh_m vss {cw}
+Cw8 nsh vss {cw}
+Cw9 no_m vss {cw}
+Cw10 onb0 vss {cw}
+Cw11 slb vss {cw}
+Cw12 sl vss {cw}
+Cw13 smb vss {cw}
+Cw14 sm vss {cw}
+Cw15 shb vss {cw}
+Cw16 sh vss {cw}
+Cw17 on vss {cw}
+Cw18 onb vss {cw}
+Cw19 lt vss {cw}
+Cw20 th vss {cw}
+Cw21 tm vss {cw}
+Cw22 tl vss {cw}
+Cw23 lbt vss {cw}
+Cw24 rc vss {cw}
+.ends lpf

@@ -1,0 +1,20 @@
+# lpf: time step collapse on preset edges at 0 C, and the ss settling
+
+**What failed.** (1) The lpf preset bench stopped with "Timestep too small ... trouble with node
+vctrl" at ss 0 C and ff 0 C, 10..44 ps after a preset edge, with vctrl resting at the tap (the
+preset gates at zero drain-source voltage while their 112-fin gates switch). 10 C and above ran.
+Removing the transmission gates removed it; halving their width, gmin, itl4, trtol, xmu, rshunt,
+gear and slower bench edges did not. (2) At ss the first sizing (500 ohm ladder, 64-fin gates to the
+R-C1 node) settled to 3.9 mV 10 ns after a step, over the 2 mV of design review DR-5.
+
+**Cause.** (1) Step control with the BSIM-CMG model at cold on a node held at exactly zero Vds
+when a very fast edge reaches a very wide gate; not a circuit fault. (2) (R_tap + R_gate) x C1 was
+3 ns at ss: the taps' source resistance plus ~200 ohm of gate at mid-rail (0.33 V of drive).
+
+**Fix.** (1) The select buffers are small on purpose (~150 ps edges into the gates): ss 0 C then
+runs. ff 0 C still collapses at the first VH -> VM step; open (the bench reports the failure).
+(2) Ladder 400 ohm (1.75 mA, only while a preset is on) and 96-fin gates to the R-C1 node:
+settle_mv 1.3 (ss 0 C), 1.4 (ss 105 C), 0.1 (tt).
+
+**Run.** `signoff sim signoff/pll.toml lpf --corner tt|ss|ff` (schematic), with the disabled pump
+(cp and bias) on vctrl.
