@@ -62,6 +62,4 @@ EOF2
 } >"$deck"
 run_spice "$deck"
 log=${deck%.sp}.log
-n=$(grep -c '^figure ' "$log" || true)
-[ "$n" = 4 ] || die "the bench printed $n of 4 figures (see $log)"
-sed -n 's/^figure //p' "$log"
+print_figures "$log" 4

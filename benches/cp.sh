@@ -29,20 +29,22 @@ NCODE=$((CODE_LAST - CODE_FIRST + 1))
 TEND=$(calc "$T0 + $NCODE * $NCYC * $TCYC")
 
 # Drives: PWL text for the code bits and the steering pulses (levels as the words 0 / vdd).
+# (The levels are written as words here, not edited into the text afterwards: a time such as
+# 1.64e-07 must not be taken for a level.)
 pwl_bit() { # pwl_bit BIT: the code bit over the run, stepping at T0 + i*NCYC*TCYC
-    local b=$1 i c t lv prev="" out="0 0"
+    local b=$1 i c t lv prev="" out="" word=(0 "{vdd}")
     for ((i = 0; i < NCODE; i++)); do
         c=$((CODE_FIRST + i))
         lv=$(((c >> b) & 1))
         if [ $i = 0 ]; then
-            out="0 $lv"
+            out="0 ${word[lv]}"
         elif [ "$lv" != "$prev" ]; then
             t=$(calc "$T0 + $i * $NCYC * $TCYC")
-            out="$out $(calc "$t - 10e-12") $prev $t $lv"
+            out="$out $(calc "$t - 10e-12") ${word[prev]} $t ${word[lv]}"
         fi
         prev=$lv
     done
-    echo "$out" | sed -e 's/ 1\b/ {vdd}/g' -e 's/ 0\b/ 0/g'
+    echo "$out"
 }
 pwl_pulse() { # pwl_pulse FIRST_LONG INVERT: pulses each cycle; FIRST_LONG 1 = 150 ps on even cycles
     local first=$1 inv=$2 k n t0 a b lo hi out
@@ -56,6 +58,30 @@ pwl_pulse() { # pwl_pulse FIRST_LONG INVERT: pulses each cycle; FIRST_LONG 1 = 1
         out="$out $a $lo $(calc "$a + 20e-12") $hi $b $hi $(calc "$b + 20e-12") $lo"
     done
     echo "$out"
+}
+
+# Time steps: the ASAP7 models stall ngspice's step control at the steering edges when the step is
+# over about 3 ps (ff 0 C: 20, 10 and 4 ps failed, 2 ps ran; docs/notes/cp-step-stall.md), and 2 ps
+# everywhere makes the run slow. Between the edges nothing moves fast, so the largest step is 20 ps,
+# and a bench source Vbrk (into its own resistor, tied to nothing else) puts breakpoints every 2 ps
+# in a window from 20 ps before to 300 ps after each cycle's first steering edge (the pulses end
+# 170 ps after it) and around each code step.
+brk_lines() {
+    awk -v tcyc="$TCYC" -v tend="$TEND" -v t0="$T0" -v ncode="$NCODE" -v ncyc="$NCYC" 'BEGIN {
+        printf "Vbrk brk 0 pwl(0 0\n"; k = 0
+        for (c = 0; c * tcyc + 1e-9 < tend; c++) {
+            e = c * tcyc + 1e-9
+            # a code step 1 ns before this cycle: open the window 1.04 ns early
+            a = e - 20e-12
+            for (i = 1; i < ncode; i++) if (abs(t0 + i * ncyc * tcyc - e + 1e-9) < 1e-12) a = e - 1.04e-9
+            for (t = a; t < e + 300e-12 && t < tend; t += 2e-12) {
+                # between the code step window (ends 0.7 ns before e) and the steering window: none
+                if (t > e - 0.7e-9 && t < e - 20e-12) continue
+                printf "+ %.6e %g\n", t, (k++ % 2) * 1e-3
+            }
+        }
+        printf "+ )\nRbrk brk 0 1k\n" }
+        function abs(x) { return x < 0 ? -x : x }'
 }
 
 common_netlist() {
@@ -87,6 +113,7 @@ deck=$W/cp_track.sp
     echo "Vdns dns 0 pwl($(pwl_pulse 1 1))"
     echo "Vdnbs dnbs 0 pwl($(pwl_pulse 1 0))"
     for b in 5 4 3 2 1 0; do echo "Vc$b code$b 0 pwl($(pwl_bit $b))"; done
+    brk_lines
     cat <<EOF
 .param lev=0.5
 Vlev lev 0 {lev*vdd}
@@ -184,6 +211,5 @@ EOF
 run_spice "$deck"
 dlog=${deck%.sp}.log
 
-n=$(cat "$tlog" "$dlog" | grep -c '^figure ' || true)
-[ "$n" = 4 ] || die "the bench printed $n of 4 figures (see $tlog, $dlog)"
-cat "$tlog" "$dlog" | sed -n 's/^figure //p'
+print_figures "$tlog" 1
+print_figures "$dlog" 3

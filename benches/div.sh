@@ -120,11 +120,9 @@ quit 0
 EOF2
     } >"$base.sp"
     # ASAP7's models can stall the step on a slow input edge: retry a failed run with a finer step
-    if ngspice -b "$base.sp" >"$base.log" 2>&1 && [ -f "$base.win" ] && \
-        ! grep -q -i -E 'timestep too small|simulation interrupted|aborted|^error|fatal|singular matrix|no such vector|can.t find' "$base.log"; then
+    if try_spice "$base.sp" && [ -f "$base.win" ]; then
         break
     fi
-    cp "$base.log" "$base.fail.log"
     rm -f "$base.win"
     done
     [ -f "$base.win" ] || die "ngspice failed on $base.sp at every step (see $base.log)"

@@ -45,16 +45,35 @@ deck_head() {
     done
 }
 
-# run_spice DECK: runs ngspice in batch mode on DECK (in the current folder), its output in
-# DECK's name with .log. Fails on a non-zero exit and on the messages with which ngspice reports a
-# failed or cut-short analysis (it can exit 0 after an aborted run).
-run_spice() {
+# spice_failed LOG: true when an ngspice log reports a failed or cut-short analysis (ngspice can
+# exit 0 after an aborted run).
+spice_failed() {
+    grep -q -i -E 'timestep too small|simulation interrupted|aborted|^error|fatal|no such vector|can.t find' "$1"
+}
+
+# try_spice DECK: runs ngspice in batch mode on DECK (in the current folder), its output in DECK's
+# name with .log; returns non-zero on a non-zero exit or a failure in the log, keeping that log as
+# DECK.fail.log (for a bench that runs a stalled deck again at a finer step).
+try_spice() {
     local deck=$1
     local log=${deck%.sp}.log
-    if ! ngspice -b "$deck" >"$log" 2>&1; then
-        die "ngspice failed on $deck (see $log)"
+    if ngspice -b "$deck" >"$log" 2>&1 && ! spice_failed "$log"; then
+        return 0
     fi
-    if grep -q -i -E 'timestep too small|simulation interrupted|aborted|^error|fatal|no such vector|run simulation\(s\) aborted|can.t find' "$log"; then
-        die "ngspice reported a failure on $deck (see $log)"
-    fi
+    cp "$log" "${deck%.sp}.fail.log"
+    return 1
+}
+
+# run_spice DECK: as try_spice, but a failure ends the bench.
+run_spice() {
+    try_spice "$1" || die "ngspice failed on $1 (see ${1%.sp}.log)"
+}
+
+# print_figures LOG COUNT [PREFIX]: the deck's lines "PREFIX NAME = NUMBER" (PREFIX "figure" unless
+# given) become the bench's figures; fails unless there are exactly COUNT of them, each a number.
+print_figures() {
+    local log=$1 count=$2 prefix=${3:-figure} n
+    n=$(grep -c -E "^$prefix [a-z0-9_]+ = -?[0-9]" "$log" || true)
+    [ "$n" = "$count" ] || die "the bench printed $n of $count figures (see $log)"
+    sed -n "s/^$prefix //p" "$log"
 }

@@ -15,8 +15,9 @@
 #              15 ps early) and four more in lock: count_err, sign_ok, spur_dbc, power_mw (run "cycles").
 # model_err_pct needs the loop model, which does not exist yet: it is not printed (a pending row).
 #
-# Development aid: LOOP_STANDIN="pfd cp lpf refbuf bias" replaces those blocks in the settling run by
-# the behavioural stand-ins of benches/standin/ (how the loop was first closed). signoff never sets it.
+# Development aid: LOOP_STANDIN="cp lpf" replaces those blocks in the settling run by the behavioural
+# stand-ins of benches/standin/ (how the loop was first closed, docs/notes/loop-swaps.md). signoff
+# never sets it.
 
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
@@ -75,12 +76,21 @@ ring_deck() {
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
-        echo "tran 4p $tstop 0 4p"
+        echo "tran STEP $tstop 0 STEP"
         echo "wrdata $W/$tag.dat v(xring.ck0)"
         echo ".endc"
         echo ".end"
-    } >"$W/$tag.sp"
-    run_spice "$W/$tag.sp"
+    } >"$W/$tag.tpl"
+    # The ASAP7 models can stall the step control at an edge (docs/notes/loop-step-windows.md):
+    # a run that stalls is run again with a finer largest step before it counts as a failure.
+    local step
+    for step in 4p 2p 1p; do
+        sed "s/STEP/$step/g" "$W/$tag.tpl" >"$W/$tag.sp"
+        if try_spice "$W/$tag.sp"; then
+            return 0
+        fi
+    done
+    die "ngspice failed on $W/$tag.sp at every step (see $W/$tag.log)"
 }
 
 ring_freq() { # ring_freq TAG FROM TO -> f in GHz over the window
@@ -162,8 +172,11 @@ fit_derive() { # from FIT_V and FIT_F (GHz): FTAB, VLOCK, KVCO, CODE
     local dcount
     dcount=$(calc "32 * (${FIT_F[4]} - ${FIT_F[0]}) * 1e9 / $FREF")
     CODE=$(calc "int($K0 * $NDIV / $dcount + 0.5)")
-    [ "$CODE" -lt 20 ] && CODE=20
-    [ "$CODE" -gt 63 ] && CODE=63
+    # a code that clips would set cal_fail in the logic: the bench goes on with the clipped code and
+    # prints trim_clipped = 1 so that the loop figures say what they were run with
+    CLIPPED=0
+    if [ "$CODE" -lt 20 ]; then CODE=20; CLIPPED=1; fi
+    if [ "$CODE" -gt 63 ]; then CODE=63; CLIPPED=1; fi
     echo "fit: band $BAND vlock $VLOCK kvco $KVCO code $CODE table $FTAB" >>"$W/loop.txt"
 }
 
@@ -198,8 +211,8 @@ settle_run() {
     {
         deck_head "loop settle: N $NDIV, band $BAND, code $CODE"
         local c
-        for c in pfd cp lpf refbuf bias; do
-            standin "$c" && echo ".include $ROOT/benches/standin/${c}_bhv.sp"
+        for c in cp lpf; do
+            if standin "$c"; then echo ".include $ROOT/benches/standin/${c}_bhv.sp"; fi
         done
         sed "s/FVCO/pwl(v(vctrl), $FTAB)/" "$ROOT/benches/standin/vcodiv_bhv.sp" >"$W/vcodiv_fit.sp"
         echo ".include $W/vcodiv_fit.sp"
@@ -207,11 +220,11 @@ settle_run() {
         echo "Vdd vdd 0 {vdd}"
         echo "Vref refs 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)"
         echo "Rref refs refin 500"
-        echo "Xrefbuf refin ref vdd 0 $(cellname refbuf)"
+        echo "Xrefbuf refin ref vdd 0 refbuf"
         # the pump is enabled at 0.5 ns, as the sequencer releases it after the presets
         echo "Venb enb 0 {vdd}"
         echo "Ven en 0 pwl(0 0 0.5n 0 0.52n {vdd})"
-        echo "Xpfd ref fb en up upb dn dnb wide vdd 0 $(cellname pfd)"
+        echo "Xpfd ref fb en up upb dn dnb wide vdd 0 pfd"
         if standin cp; then
             echo "Xcp up upb dn dnb vctrl vdd 0 cp_bhv code=$CODE"
         else
@@ -224,7 +237,7 @@ settle_run() {
             echo "Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd 0 cp"
         fi
         echo "Xlpf vctrl 0 0 vdd 0 $(cellname lpf)"
-        echo "Xbias enb ibias iunit bias_ok vdd 0 $(cellname bias)"
+        echo "Xbias enb ibias iunit bias_ok vdd 0 bias"
         echo "NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2"
         echo "Xvd vctrl fb vdd 0 vcodiv_bhv"
         brk_lines 1e-9 "$TREF" 126
@@ -398,6 +411,9 @@ full_run() {
 main() {
     : >"$W/loop.txt"
     fit_ring
+    echo "band = $BAND"
+    echo "trim_code = $CODE"
+    echo "trim_clipped = $CLIPPED"
     [ -n "${LOOP_FULL:-}" ] || settle_run
     cycles_run
 }

@@ -38,7 +38,28 @@ pre_pwl() { # pre_pwl BIT: the source that drives the inverter of pre BIT (inver
     echo "$out" | sed -e 's/ 1\b/ {vdd}/g'
 }
 
-deck=$W/lpf_settle.sp
+# Time steps: the ASAP7 models stall ngspice's step control at the preset edges at 0 C when the
+# step is over a few ps (docs/notes/lpf-preset-edge-collapse.md). The largest step is 50 ps; a
+# bench source Vbrk (into its own resistor, tied to nothing else) puts breakpoints every 2 ps from
+# 20 ps before to 600 ps after each preset edge (the select buffers' edges take ~150 ps).
+brk_lines() {
+    local t
+    echo "Vbrk brk 0 pwl(0 0"
+    for t in $(echo "$STEPS" | tr ' ' '\n' | sed -n '1~2p') 1400; do
+        awk -v e="${t}e-9" -v k=0 'BEGIN { for (x = e - 20e-12; x < e + 600e-12 && x < 1400e-9; x += 2e-12)
+            printf "+ %.6e %g\n", x, (k++ % 2) * 1e-3 }'
+    done
+    echo "+ )"
+    echo "Rbrk brk 0 1k"
+}
+
+# write_deck START: START "op" begins the transient at the operating point; "uic" (the retry when
+# ngspice finds no operating point: at 0 C with the disabled pump attached it can fail) begins with
+# vctrl and rc at the VL tap voltage and every other node at 0 V, the supply on at t = 0; the first
+# preset step is 200 ns later.
+write_deck() {
+    local start=$1 uic=""
+    [ "$start" = uic ] && uic=uic
 {
     deck_head "lpf preset settling: VL VH VL VM VH VM VL, 200 ns each, then released"
     cat <<EOF2
@@ -59,10 +80,17 @@ Nvd ibias ibias 0 0 nmos_lvt l=40n nfin=8
 Xcp 0 vdd 0 vdd vdd vdd vdd vdd vdd vdd iunit vctrl vdd 0 cp
 EOF2
     fi
-    cat <<'EOF2'
+    brk_lines
+    if [ "$start" = uic ]; then
+        echo ".ic v(vctrl)={0.3*vdd} v(xlpf.rc)={0.3*vdd}"
+    else
+        echo "* the operating point starts at the VL preset (at ff 0 C it does not converge from zero)"
+        echo ".nodeset v(vctrl)={0.3*vdd}"
+    fi
+    cat <<EOF2
 .option method=trap
 .control
-tran 5p 1400n 0 0.05n
+tran 5p 1400n 0 0.05n $uic
 let tend = time[length(time) - 1]
 if tend lt 1399.9e-9
   echo "bench error: the transient stopped early"
@@ -95,9 +123,17 @@ echo "figure vh_pct = $&vh"
 .end
 EOF2
 } >"$deck"
-run_spice "$deck"
+}
+
+deck=$W/lpf_settle.sp
 log=${deck%.sp}.log
-n=$(grep -c '^figure ' "$log" || true)
-[ "$n" = 4 ] || die "the bench printed $n of 4 figures (see $log)"
-sed -n 's/^figure //p' "$log"
+for start in op uic; do
+    write_deck $start
+    if ngspice -b "$deck" >"$log" 2>&1 && ! spice_failed "$log"; then
+        break
+    fi
+    cp "$log" "${log%.log}.$start.fail.log"
+    [ $start = uic ] && die "ngspice failed on $deck from the operating point and from uic (see ${log%.log}.*.fail.log)"
+done
+print_figures "$log" 4
 echo "pump_attached = $PUMP"

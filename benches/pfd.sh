@@ -91,6 +91,4 @@ EOF
 } >"$deck"
 run_spice "$deck"
 log=${deck%.sp}.log
-n=$(grep -c '^figure ' "$log" || true)
-[ "$n" = 6 ] || die "the bench printed $n of 6 figures (see $log)"
-sed -n 's/^figure //p' "$log"
+print_figures "$log" 6

@@ -238,6 +238,4 @@ EOF
 run_spice "$deck"
 grep -q '^FIG fmin_ghz = [0-9]' ring.log || die "ring: no band map in ring.log"
 grep '^MAP ' ring.log | sed 's/^MAP //' >ring.map
-n=$(grep -c -E '^FIG [a-z0-9_]+ = -?[0-9]' ring.log)
-[ "$n" -eq $((NB + 8)) ] || die "ring: $n of $((NB + 8)) figures measured (see ring.log)"
-sed -n 's/^FIG //p' ring.log
+print_figures ring.log $((NB + 8)) FIG

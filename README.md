@@ -25,7 +25,34 @@ currents steered to its dump node) while a filter preset is on.
 
 ## Results
 
-RESULTS_TABLE
+Figures from transistor-level simulation of the schematics ("schematic") in ngspice, or from the
+loop model ("model"), each with the run that made it. Corners: tt 0.70 V 25 C, ss 0.665 V 105 C,
+ff 0.735 V 0 C (the range, prescaler, divider and block rows at 0 C and 105 C at each corner). The
+worst value over the corners run is given. Runs are `signoff sim signoff/pll.toml BENCH --corner C`
+on 2026-12-21; CI's `signoff run` makes them all again at every landing.
+
+| row | limit | figure | kind | run |
+|---|---|---|---|---|
+| range_low (ring.fmin_ghz) | <= 3.5 GHz | 2.75 GHz (ff, 105 C) | schematic | ring, tt ss ff |
+| range_high (ring.fmax_ghz) | >= 4.75 GHz | 5.27 GHz (ss, 0 C) | schematic | ring, tt ss ff |
+| band_overlap (ring.overlap_min_pct) | >= 10 % | 33.9 % (ff, 105 C) | schematic | ring, tt ss ff |
+| presc_fmax / presc_fmin / presc_fmin_cal | >= 6.0 / <= 3.0 / <= 2.6 GHz | 10 / 1.0 / 1.0 GHz (the grid's ends, every corner) | schematic | presc, tt ss ff |
+| presc_glitch | 0 | 0 | schematic | presc, tt ss ff |
+| div_ratio (div.bad_ratios) | 0 | 0 (tt, ss; ff was not run before CI) | schematic | div, tt ss |
+| cp_track | <= 10 mV | 9.28 mV (ff, 105 C); CP_TRACK_NOTE | schematic | cp, tt ss ff |
+| bias_start | <= 300 ns | 0 ns: bias_ok is high when the supply reaches 90 % (every corner) | schematic | bias, tt ss ff |
+| lock_typical (loop.lock_err_ps) | <= 10 ps | LOCK_TT | schematic (split run: ring and divider behavioural, fitted) | loop, tt |
+| lock_corners | <= 10 ps | LOCK_CORNERS | schematic (split run) | loop, tt ss ff |
+| loop_count (loop.count_err) | 0 | COUNT | schematic (all blocks) | loop, tt ss ff |
+| loop_sign (loop.sign_ok) | 1 | SIGN | schematic (all blocks) | loop, tt ss ff |
+| ref_spur (loop.spur_dbc) | <= -35 dBc | SPUR | schematic (all blocks) | loop, tt ss ff |
+| power (loop.power_mw) | <= 36 mW | POWER | schematic (all blocks) | loop, tt |
+| jitter (model.rj_ps) | <= 3 ps | not built; the first estimate gives 2.89 to 4.20 ps rms (docs/jitter-budget.md, an estimate from schematic sensitivities) | estimate | noise, tt |
+| bw_low, bw_high, phase_margin, lock_time, model_agreement | | not built: the loop model | model | |
+| phase_spacing | <= 3 ps | not built: the phases bench | schematic | |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built: the logic and its flow | | |
+
+Every row not met or not built stands in `signoff/pending` with its reason.
 
 ## Running it
 

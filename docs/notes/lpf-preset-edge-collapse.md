@@ -12,7 +12,9 @@ when a very fast edge reaches a very wide gate; not a circuit fault. (2) (R_tap 
 3 ns at ss: the taps' source resistance plus ~200 ohm of gate at mid-rail (0.33 V of drive).
 
 **Fix.** (1) The select buffers are small on purpose (~150 ps edges into the gates): ss 0 C then
-runs. ff 0 C still collapses at the first VH -> VM step; open (the bench reports the failure).
+runs. With the disabled pump attached, ff 0 C first failed at the operating point (a .nodeset of
+vctrl at VL mends that) and still collapses at the first VH -> VM step (1000 ns); open, and
+tt 0 C with the pump attached fails too (the bench reports the failure, exit 1).
 (2) Ladder 400 ohm (1.75 mA, only while a preset is on) and 96-fin gates to the R-C1 node:
 settle_mv 1.3 (ss 0 C), 1.4 (ss 105 C), 0.1 (tt).
 
