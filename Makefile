@@ -5,7 +5,7 @@ CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -Werror
 BIN      := build/bin
 
 .PHONY: all setup test loop loop-full signoff clean
-all: setup $(BIN)/pllmeas
+all: setup $(BIN)/pllmeas $(BIN)/jitter-budget
 
 # Debian packages the build and the benches use; installed when missing (root, as on the project's
 # machines). The EDA tools (ngspice 45, signoff) and the ASAP7 kit come with the machine image.
@@ -16,6 +16,11 @@ setup:
 	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "setup: $$t is not installed" >&2; exit 1; }; done
 
 include meas/meas.mk
+
+# The jitter budget's integrator (an estimate; docs/jitter-budget.md).
+$(BIN)/jitter-budget: benches/jitter/budget.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $<
 
 test: all meas-test
 

@@ -40,10 +40,12 @@ VM=$(calc "0.50 * $VDD")
 VH=$(calc "0.70 * $VDD")
 HALF=$(calc "$VDD / 2")
 # Calibration constant of the pump trim (architecture, start-up and calibration: code = K0 N / dcount,
-# dcount = count(VH) - count(VL) of pclk over 128 reference cycles with S = 0). K0 sets fc = 8.2 MHz at
-# the typical corner (Icp 16.3 uA, code 33, with the ring's local Kvco of 5.2 GHz/V and dcount 147 at
-# 25 C; the jitter budget's loop); it is a constant of the logic, the same at every corner.
-K0=${LOOP_K0:-255}
+# dcount = count(VH) - count(VL) of pclk over 128 reference cycles with S = 0). It is a constant of
+# the logic, the same at every corner. 255 put fc at 8.2 MHz at the typical corner (code 33, Icp
+# 16.3 uA, with the ring's local Kvco of 5.2 GHz/V and dcount 147 at 25 C), but at ss, 105 C the
+# ring's tuning range halves (dcount 73) and the code clipped at 63 (docs/notes/loop-trim-clip.md);
+# 240 keeps ss within the DAC (code 62) and puts tt at code 31, fc about 7.7 MHz.
+K0=${LOOP_K0:-240}
 
 bits() { # bits VALUE WIDTH: the binary digits, most significant first, as 0/1 words
     local v=$1 w=$2 i out=""

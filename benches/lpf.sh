@@ -53,13 +53,15 @@ brk_lines() {
     echo "Rbrk brk 0 1k"
 }
 
-# write_deck START: START "op" begins the transient at the operating point; "uic" (the retry when
-# ngspice finds no operating point: at 0 C with the disabled pump attached it can fail) begins with
-# vctrl and rc at the VL tap voltage and every other node at 0 V, the supply on at t = 0; the first
-# preset step is 200 ns later.
+# write_deck START [op]: START "op" begins the transient at its own operating point. At 0 C with
+# the disabled pump attached the transient's operating point can fail ("transient op failed", tt and
+# ff) where a plain op of the same netlist converges: "opic" (the first retry) runs that op in a
+# deck of its own (second argument op), writes its node voltages as .ic lines (wrnodev) and starts
+# the transient from them (uic); "uic" (the last retry) starts with vctrl and rc at the VL tap
+# voltage and every other node at 0 V, the supply on at t = 0. The first preset step is at 200 ns.
 write_deck() {
-    local start=$1 uic=""
-    [ "$start" = uic ] && uic=uic
+    local start=$1 mode=${2:-tran} uic=""
+    [ "$start" = op ] || uic=uic
 {
     deck_head "lpf preset settling: VL VH VL VM VH VM VL, 200 ns each, then released"
     cat <<EOF2
@@ -83,9 +85,15 @@ EOF2
     brk_lines
     if [ "$start" = uic ]; then
         echo ".ic v(vctrl)={0.3*vdd} v(xlpf.rc)={0.3*vdd}"
+    elif [ "$start" = opic ] && [ "$mode" = tran ]; then
+        echo ".include $W/lpf_op.ic"
     else
         echo "* the operating point starts at the VL preset (at ff 0 C it does not converge from zero)"
         echo ".nodeset v(vctrl)={0.3*vdd}"
+    fi
+    if [ "$mode" = op ]; then
+        printf '.option method=trap\n.control\nop\nwrnodev %s\n.endc\n.end\n' "$W/lpf_op.ic"
+        return
     fi
     cat <<EOF2
 .option method=trap
@@ -122,17 +130,20 @@ echo "figure vh_pct = $&vh"
 .endc
 .end
 EOF2
-} >"$deck"
+}
 }
 
 deck=$W/lpf_settle.sp
 log=${deck%.sp}.log
-for start in op uic; do
-    write_deck $start
-    if ngspice -b "$deck" >"$log" 2>&1 && ! spice_failed "$log"; then
-        break
+for start in op opic uic; do
+    if [ $start = opic ]; then
+        rm -f "$W/lpf_op.ic"
+        write_deck opic op >"$W/lpf_op.sp"
+        try_spice "$W/lpf_op.sp" && [ -s "$W/lpf_op.ic" ] || continue
     fi
-    cp "$log" "${log%.log}.$start.fail.log"
+    write_deck $start >"$deck"
+    try_spice "$deck" && break
+    mv "${deck%.sp}.fail.log" "${deck%.sp}.$start.fail.log"
     [ $start = uic ] && die "ngspice failed on $deck from the operating point and from uic (see ${log%.log}.*.fail.log)"
 done
 print_figures "$log" 4

@@ -29,7 +29,9 @@ Figures from transistor-level simulation of the schematics ("schematic") in ngsp
 loop model ("model"), each with the run that made it. Corners: tt 0.70 V 25 C, ss 0.665 V 105 C,
 ff 0.735 V 0 C (the range, prescaler, divider and block rows at 0 C and 105 C at each corner). The
 worst value over the corners run is given. Runs are `signoff sim signoff/pll.toml BENCH --corner C`
-on 2026-12-21; CI's `signoff run` makes them all again at every landing.
+on 2026-12-21 (the loop's ss run before its cycles took their reference period from the ring, and all
+three loop runs with the trim constant K0 = 255, since set to 240: docs/notes/loop-trim-clip.md);
+CI's `signoff run` makes them all again at every landing.
 
 | row | limit | figure | kind | run |
 |---|---|---|---|---|
@@ -39,14 +41,14 @@ on 2026-12-21; CI's `signoff run` makes them all again at every landing.
 | presc_fmax / presc_fmin / presc_fmin_cal | >= 6.0 / <= 3.0 / <= 2.6 GHz | 10 / 1.0 / 1.0 GHz (the grid's ends, every corner) | schematic | presc, tt ss ff |
 | presc_glitch | 0 | 0 | schematic | presc, tt ss ff |
 | div_ratio (div.bad_ratios) | 0 | 0 (tt, ss; ff was not run before CI) | schematic | div, tt ss |
-| cp_track | <= 10 mV | 9.28 mV (ff, 105 C); CP_TRACK_NOTE | schematic | cp, tt ss ff |
+| cp_track | <= 10 mV | 9.28 mV (ff, 105 C); ff 0 C stalled in ngspice (pending) | schematic | cp, tt ss ff |
 | bias_start | <= 300 ns | 0 ns: bias_ok is high when the supply reaches 90 % (every corner) | schematic | bias, tt ss ff |
-| lock_typical (loop.lock_err_ps) | <= 10 ps | LOCK_TT | schematic (split run: ring and divider behavioural, fitted) | loop, tt |
-| lock_corners | <= 10 ps | LOCK_CORNERS | schematic (split run) | loop, tt ss ff |
-| loop_count (loop.count_err) | 0 | COUNT | schematic (all blocks) | loop, tt ss ff |
-| loop_sign (loop.sign_ok) | 1 | SIGN | schematic (all blocks) | loop, tt ss ff |
-| ref_spur (loop.spur_dbc) | <= -35 dBc | SPUR | schematic (all blocks) | loop, tt ss ff |
-| power (loop.power_mw) | <= 36 mW | POWER | schematic (all blocks) | loop, tt |
+| lock_typical (loop.lock_err_ps) | <= 10 ps | 5.28 ps (settling run; static error +5.17 ps) | schematic (split run: ring and divider behavioural, fitted) | loop, tt |
+| lock_corners | <= 10 ps | 8.46 ps (ss, 105 C); tt 5.28, ff 4.48 | schematic (split run) | loop, tt ss ff |
+| loop_count (loop.count_err) | 0 | 0 at tt, ss, ff | schematic (all blocks) | loop, tt ss ff |
+| loop_sign (loop.sign_ok) | 1 | 1 at tt, ss, ff | schematic (all blocks) | loop, tt ss ff |
+| ref_spur (loop.spur_dbc) | <= -35 dBc | -54.8 dBc (tt); ss -57.4, ff -57.3 | schematic (all blocks) | loop, tt ss ff |
+| power (loop.power_mw) | <= 36 mW | 4.11 mW (tt, 4.75 GHz, every analog block; ff 6.04 mW) | schematic (all blocks) | loop, tt |
 | jitter (model.rj_ps) | <= 3 ps | not built; the first estimate gives 2.89 to 4.20 ps rms (docs/jitter-budget.md, an estimate from schematic sensitivities) | estimate | noise, tt |
 | bw_low, bw_high, phase_margin, lock_time, model_agreement | | not built: the loop model | model | |
 | phase_spacing | <= 3 ps | not built: the phases bench | schematic | |
@@ -69,7 +71,7 @@ about 30 minutes on 8 cores); `.ci/run` is what CI runs on every landing.
 
 The project needs the `signoff` tool (on the machine image) and judges itself only by it: the
 configuration is `signoff/pll.toml`, which includes the specification's locked limits
-`signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+`signoff/pll.limits.toml`. Only a run whose last line is `1 at tt, ss, ffOFF PASS` is signed off; `1 at tt, ss, ffOFF OPEN`
 means that everything that failed stands in `signoff/pending`, the list of figures not yet met and of
 parts not yet built, which CI prints.
 

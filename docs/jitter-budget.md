@@ -21,7 +21,7 @@ and the cells renamed for the OSDI devices as signoff does. No run here is a sig
 | ISF | same run, second deck: 32 kicks of 0.5 fC into ph0, one every 4 cycles, 1/32 of a cycle apart, 1 ps steps | measured period 210.42 ps; h(tau) rms 0.0127 rad/fC, mean 0.0031 rad/fC |
 | ring noise | same run, third deck: the 8 phases held at each kick's voltages through noiseless 1 ohm, .op and .noise, 10 kHz..10 GHz | short-circuit noise current into ph0 at each of the 32 bias points |
 | pump noise | `bash benches/noise_cp.sh 40` | both currents steered into vctrl at VM: 9.4e-23 A^2/Hz at 1..10 MHz, 1.9e-22 at 10 kHz; steered to the dump: 1e-28 |
-| integration | `make -C benches/jitter`, then `build/bin/jitter-budget DIR 4.75e9 5.2e9 icp=16.3e-6 mc=8` (and `mc=64`) | the table below |
+| integration | `make`, then `build/bin/jitter-budget DIR 4.75e9 5.2e9 icp=16.3e-6 mc=8` (and `mc=64`) | the table below |
 
 The CPU for benches/noise.sh was 474 s for the first two decks and 103 s for the third.
 

@@ -17,12 +17,8 @@ rang with the trapezoidal rule (+-250 nA), so ibias_off_na is a 100 ns average.
 
 **Run.** `signoff sim signoff/pll.toml bias --corner tt|ss|ff` (schematic), both temperatures.
 
-**Still open (cp bench, ff 0 C).** With the pump attached, the cp tracking run stops at ff 0 C
-with "Timestep too small ... trouble with node xb.enb" (the bias's enable inverter output, static
-at 0 V) 156 ps after the first steering pulse ends, whatever the maximum step (20 ps, 10 ps), xmu,
-KLU, a 2 fF or a 100 Mohm load on that node, a wider inverter, or removing any one of the four
-devices that enb drives. Tying enb to vss moves the message to the next static inverter output
-(eni). The same message stopped a clamp test at tt 25 C during the bias's start-up (uic). Cause
-not found; the tt and ss runs and ff 105 C run to their end. Next: look at the bias core and
-amplifier for a fast oscillation kicked by the pump through the iunit line (an ac loop check of
-the iunit amplifier), before suspecting the solver further.
+**Later (cp bench, ff 0 C).** With the pump attached, the cp tracking run stopped at ff 0 C with
+"Timestep too small ... trouble with node xb.enb" (the bias's enable inverter output, static at
+0 V). Not the bias: xb.enb is only the first node of that deck that fails the voltage tolerance when
+the Newton iteration does not converge, and the iunit amplifier does not move through the pump's
+kicks. The cause was the step at the pump's steering edges; see cp-step-stall.

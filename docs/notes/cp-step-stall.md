@@ -26,4 +26,8 @@ its own resistor, tied to nothing else) puts breakpoints every 2 ps from 20 ps b
 after each cycle's first steering edge and around each code step, so ngspice steps at 2 ps or less
 through every fast edge. Codes 20..22 at ff 0 C ran (three levels, 75 s).
 
-**Run.** `signoff sim signoff/pll.toml cp --corner ff` (schematic), both temperatures: see below.
+**Run.** `signoff sim signoff/pll.toml cp --corner ff` (schematic) after the fix, both temperatures
+to their end: track_err_mv 7.19 (0 C), 9.35 (105 C); icp_ua_code40 26.67, 27.49;
+updn_mismatch_pct 0.38, 2.12; updn_mismatch_window_pct 6.36, 9.40 (over its 3 % limit: a pump
+sizing matter, not this failure). 16.5 minutes for the two temperatures side by side. tt and ss
+were not rerun after the change (the code sources were wrong above 100 ns in every earlier run).
