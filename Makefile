@@ -4,7 +4,7 @@ CXX      ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -Werror
 BIN      := build/bin
 
-.PHONY: all setup test loop loop-full signoff clean
+.PHONY: all setup test loop loop-full presc-full signoff clean
 all: setup $(BIN)/pllmeas $(BIN)/jitter-budget
 
 # Debian packages the build and the benches use; installed when missing (root, as on the project's
@@ -38,3 +38,8 @@ clean:
 # never in CI); its record is docs/loop-full.md.
 loop-full: all
 	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner tt
+
+# The prescaler bench on every grid point from 1.0 to 10.0 GHz (the check of the interval that the
+# bench's default run rests on), at each corner; its record is docs/notes/presc-full-scan.md.
+presc-full: all
+	for c in tt ss ff; do PRESC_FULL=1 signoff sim signoff/pll.toml presc --corner $$c || exit 1; done

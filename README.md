@@ -26,33 +26,41 @@ currents steered to its dump node) while a filter preset is on.
 ## Results
 
 Figures from transistor-level simulation of the schematics ("schematic") in ngspice, or from the
-loop model ("model"), each with the run that made it. Corners: tt 0.70 V 25 C, ss 0.665 V 105 C,
-ff 0.735 V 0 C (the range, prescaler, divider and block rows at 0 C and 105 C at each corner). The
-worst value over the corners run is given. Runs are `signoff sim signoff/pll.toml BENCH --corner C`
-on 2026-12-21 (the loop's ss run before its cycles took their reference period from the ring, and all
-three loop runs with the trim constant K0 = 255, since set to 240: docs/notes/loop-trim-clip.md);
-CI's `signoff run` makes them all again at every landing.
+loop model ("model"). All of them come from one run of CI on a clean clone of commit df5ea0e,
+2026-12-21: `signoff run signoff/pll.toml` (report build/signoff/pll/report.json), which ran every
+bench at tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C), the ring, prescaler,
+divider and block rows at 0 C and 105 C at each corner. The worst value over those runs is given;
+the loop figures name their run: "settling" is the split run (pfd, cp, lpf, refbuf and bias on
+transistors, ring and divider phase-domain behavioural, fitted at the corner), "cycles" is every
+block on transistors, fourteen reference cycles started in lock.
 
-| row | limit | figure | kind | run |
-|---|---|---|---|---|
-| range_low (ring.fmin_ghz) | <= 3.5 GHz | 2.75 GHz (ff, 105 C) | schematic | ring, tt ss ff |
-| range_high (ring.fmax_ghz) | >= 4.75 GHz | 5.27 GHz (ss, 0 C) | schematic | ring, tt ss ff |
-| band_overlap (ring.overlap_min_pct) | >= 10 % | 33.9 % (ff, 105 C) | schematic | ring, tt ss ff |
-| presc_fmax / presc_fmin / presc_fmin_cal | >= 6.0 / <= 3.0 / <= 2.6 GHz | 10 / 1.0 / 1.0 GHz (the grid's ends, every corner) | schematic | presc, tt ss ff |
-| presc_glitch | 0 | 0 | schematic | presc, tt ss ff |
-| div_ratio (div.bad_ratios) | 0 | 0 (tt, ss; ff was not run before CI) | schematic | div, tt ss |
-| cp_track | <= 10 mV | 9.28 mV (ff, 105 C); ff 0 C stalled in ngspice (pending) | schematic | cp, tt ss ff |
-| bias_start | <= 300 ns | 0 ns: bias_ok is high when the supply reaches 90 % (every corner) | schematic | bias, tt ss ff |
-| lock_typical (loop.lock_err_ps) | <= 10 ps | 5.28 ps (settling run; static error +5.17 ps) | schematic (split run: ring and divider behavioural, fitted) | loop, tt |
-| lock_corners | <= 10 ps | 8.46 ps (ss, 105 C); tt 5.28, ff 4.48 | schematic (split run) | loop, tt ss ff |
-| loop_count (loop.count_err) | 0 | 0 at tt, ss, ff | schematic (all blocks) | loop, tt ss ff |
-| loop_sign (loop.sign_ok) | 1 | 1 at tt, ss, ff | schematic (all blocks) | loop, tt ss ff |
-| ref_spur (loop.spur_dbc) | <= -35 dBc | -54.8 dBc (tt); ss -57.4, ff -57.3 | schematic (all blocks) | loop, tt ss ff |
-| power (loop.power_mw) | <= 36 mW | 4.11 mW (tt, 4.75 GHz, every analog block; ff 6.04 mW) | schematic (all blocks) | loop, tt |
-| jitter (model.rj_ps) | <= 3 ps | not built; the first estimate gives 2.89 to 4.20 ps rms (docs/jitter-budget.md, an estimate from schematic sensitivities) | estimate | noise, tt |
-| bw_low, bw_high, phase_margin, lock_time, model_agreement | | not built: the loop model | model | |
-| phase_spacing | <= 3 ps | not built: the phases bench | schematic | |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built: the logic and its flow | | |
+| row | limit | worst figure | kind, run |
+|---|---|---|---|
+| range_low (ring.fmin_ghz) | <= 3.5 GHz | 2.75 GHz (ff, 105 C) | schematic, ring |
+| range_high (ring.fmax_ghz) | >= 4.75 GHz | 5.27 GHz (ss, 0 C) | schematic, ring |
+| band_overlap (ring.overlap_min_pct) | >= 10 % | 33.9 % (ff, 105 C) | schematic, ring |
+| presc_fmax / presc_fmin / presc_fmin_cal | >= 6.0 / <= 3.0 / <= 2.6 GHz | 10 / 1.0 / 1.0 GHz at every point (the grid's ends) | schematic, presc |
+| presc_glitch | 0 | 0 | schematic, presc |
+| div_ratio (div.bad_ratios) | 0 | 0 | schematic, div |
+| cp_track | <= 10 mV | 9.35 mV (ff, 105 C) | schematic, cp |
+| bias_start | <= 300 ns | 0 ns: bias_ok is high as the supply reaches 90 % | schematic, bias |
+| lock_typical (loop.lock_err_ps) | <= 10 ps | 5.47 ps (static error about +5 ps, the pump's) | schematic, loop settling |
+| lock_corners | <= 10 ps | 8.68 ps (ss); tt 5.47, ff 4.28 | schematic, loop settling |
+| loop_count (loop.count_err) | 0 | 0 at tt, ss, ff | schematic, loop cycles |
+| loop_sign (loop.sign_ok) | 1 | 1 at tt, ss, ff | schematic, loop cycles |
+| ref_spur (loop.spur_dbc) | <= -35 dBc | -55.7 dBc (tt); ss -57.5, ff -58.8 | schematic, loop cycles |
+| power (loop.power_mw) | <= 36 mW | 4.11 mW at tt, 4.75 GHz, every analog block | schematic, loop cycles |
+| jitter (model.rj_ps) | <= 3 ps | not built; the first estimate is 2.89 to 4.20 ps rms (docs/jitter-budget.md; ISF and .noise of the schematics, tt) | estimate |
+| bw_low, bw_high, phase_margin, lock_time, model_agreement | | not built: the loop model | model |
+| phase_spacing | <= 3 ps | not built: the phases bench | schematic |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built: the logic and its flow | |
+
+The project's own rows (signoff/pll.toml), same run: pfd reset pulse 33.0 to 54.1 ps (30..60), wide
+low at 0 ps and high at +/-40 ps, en low holds the pump off, up leads when the reference leads, at
+every point; lpf preset settling 1.34 mV worst (ss; limit 2 mV); kvco > 0 in every band at every
+point; the pump's up/dn mismatch over the vctrl window is 5.8 to 9.4 % against 3 % (unmet, pending).
+The loop's trim codes were 31 (tt), 62 (ss) and 25 (ff), none clipped. CI took 53 minutes on 8 cores
+(the loop bench about 35 minutes a corner), against an aim of 30.
 
 Every row not met or not built stands in `signoff/pending` with its reason.
 
@@ -65,7 +73,8 @@ signoff and the ASAP7 kit under `$PDK_ROOT`); each installs the Debian packages 
     make test     # the project's tests (measurement tool)
 
 `make signoff` runs the whole sign-off (`signoff run signoff/pll.toml`, every bench at every corner,
-about 30 minutes on 8 cores); `.ci/run` is what CI runs on every landing.
+about 55 minutes on 8 cores); `.ci/run` is what CI runs on every landing. `make loop-full` is the
+all-transistor settling run of the loop (hours; not run yet).
 
 ## Sign-off
 

@@ -2,8 +2,9 @@
 
 Each finding of the design review of the plan (DR-1 to DR-11) and each case of the second review,
 with the test or run that shows it and its state. "Schematic" figures come from transistor
-simulation in ngspice; the runs are named as `signoff sim signoff/pll.toml BENCH --corner C` (or the
-whole `signoff run signoff/pll.toml` of CI). Where a test does not exist yet the row says so.
+simulation in ngspice; the runs are `signoff sim signoff/pll.toml BENCH --corner C` while designing
+and the whole `signoff run signoff/pll.toml` of one CI run on a clean clone of commit df5ea0e
+(2026-12-21), which gave every figure quoted below unless a row says otherwise. Where a test does not exist yet the row says so.
 
 ## First review (findings DR-1 to DR-11)
 
@@ -13,12 +14,12 @@ whole `signoff run signoff/pll.toml` of CI). Where a test does not exist yet the
 | DR-2 | edge bands and out-of-range targets | logic cases N = 13, N = 20, unreachable target, ff N = 14 edge | not built yet: the logic does not exist (pending) |
 | DR-3 | lock window inside the PFD reset; LOL count | pfd bench: rows pfd_wide_zero, pfd_wide_pos40, pfd_wide_neg40 at every corner, hot and cold; logic cases N = 14 and 19 in lock | met: wide low at 0 ps, high at +40 and -40 ps at all six points (pfd, tt ss ff); logic cases not built yet |
 | DR-4 | phase spacing counts two buffers | `phase_spacing` row, 30 seeds, every corner | not built yet: the phases bench does not exist (pending) |
-| DR-5 | Kvco counts before C1 settled | lpf bench: row lpf_preset (vctrl within 2 mV of the tap 10 ns after a preset step); model case not built | DR5_FILL |
+| DR-5 | Kvco counts before C1 settled | lpf bench: row lpf_preset (vctrl within 2 mV of the tap 10 ns after a preset step); model case not built | met: vctrl within 1.34 mV of the tap 10 ns after a preset step at every corner, hot and cold, with the disabled pump attached (lpf, CI run of commit df5ea0e); the model case is not built |
 | DR-6 | bandwidth budget left out terms | `bw_low`, `bw_high`, `phase_margin` rows (model) | not built yet: the model does not exist (pending) |
 | DR-7 | closed loop on transistors does not fit CI | the 10 ns all-transistor slice timed (docs/notes/loop-slice-timing.md); CI runs the split loop; `make loop-full` keeps the all-transistor settling run | done: a 9 ns all-transistor slice cost 152 s of CPU (33 ms a time point); the whole settling run would take about 2.3 hours a corner, so CI runs the split; `make loop-full` exists and has not been run (pending: loop-full) |
 | DR-8 | jitter budget optimistic | jitter estimate from the ring's impulse sensitivity and .noise (docs/jitter-budget.md); `jitter` row (model) not built | estimate made, over budget: 2.89 to 4.20 ps rms against 1.8 ps planned and the 3 ps row; the bias current's noise through the ring's 50x tail mirror is the largest source (docs/jitter-budget.md); the model row is not built (pending) |
 | DR-9 | stopped reference ran vctrl to a rail; prescaler below 3 GHz | cp clamp to 0.25..0.75 VDD (cp bench); `presc_fmin_cal` row (2.6 GHz); logic case "reference stops and returns" not built | clamp built in cp (comparators at 0.25 and 0.75 VDD); seen once, at tt 25 C, in a bench run that then stalled: vctrl held at 0.524 V and 0.172 V against 0.525 and 0.175 V; presc_fmin_cal met (1.0 GHz, the grid's end, every corner); the logic case is not built |
-| DR-10 | dump follower cannot follow the window | `cp_track` row: abs(v(dump) - v(vctrl)) <= 10 mV at VL, VM, VH, every code | DR10_FILL |
+| DR-10 | dump follower cannot follow the window | `cp_track` row: abs(v(dump) - v(vctrl)) <= 10 mV at VL, VM, VH, every code | met: 3.88 to 9.35 mV at VL, VM, VH and every code, at every corner, hot and cold (cp, CI run of commit df5ea0e; worst ff 105 C, mostly vctrl's own step on C2 during the bench's one-sided pulse) |
 | DR-11 | bias wait equal to its budget; wrong first search step final | `bias_start` row (1 us supply ramp, both temperatures); logic case with a late bias_ok not built | met: bias_ok is high when the supply reaches 90 % at every corner, hot and cold (bias, tt ss ff: start_ns 0); the logic case is not built |
 
 ## Second review (cases 1 to 5)
