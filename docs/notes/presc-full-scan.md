@@ -1,0 +1,19 @@
+# presc bench: the whole grid, the check of its interval assumption
+
+**Why.** The presc bench's default run (CI) simulates 3.0, 3.6, 4.2, 4.8, 5.4 and 6.0 GHz and the
+grid's ends, 1.0 and 10.0 GHz, and bisects only where an end fails: it takes the working points of
+a TSPC prescaler to form one interval (header of benches/presc.sh). The definition of
+presc.fmax_ghz and presc.fmin_ghz asks for a grid no coarser than 0.2 GHz, so the assumption needs
+a run of the whole grid.
+
+**What was run.** `make presc-full` (PRESC_FULL=1 on `signoff sim signoff/pll.toml presc` at tt,
+ss and ff; each at 0 C and 105 C), 2026-12-21, on the tree of commit 25c3857 (schematic): all 46
+grid points from 1.0 to 10.0 GHz, both moduli, at each of the six corner points.
+
+**Result.** Every one of the 46 points worked at every corner point: at least 10 consecutive output
+periods of exactly 4 and of exactly 5 clock periods, and no glitch in the 3.0..6.0 GHz points.
+fmax_ghz 10, fmin_ghz 1.0 and glitches 0 at all six, as the default run gives. The interval
+assumption held; the real range is wider than the grid at both ends.
+
+**Cost.** About 10 to 17 minutes a corner point (ff 0 C the longest, its points start without an
+operating point), against about 1 minute for the default run: so CI keeps the default run.
