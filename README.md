@@ -39,7 +39,7 @@ block on transistors, fourteen reference cycles started in lock.
 | range_low (ring.fmin_ghz) | <= 3.5 GHz | 2.75 GHz (ff, 105 C) | schematic, ring |
 | range_high (ring.fmax_ghz) | >= 4.75 GHz | 5.27 GHz (ss, 0 C) | schematic, ring |
 | band_overlap (ring.overlap_min_pct) | >= 10 % | 33.9 % (ff, 105 C) | schematic, ring |
-| presc_fmax / presc_fmin / presc_fmin_cal | >= 6.0 / <= 3.0 / <= 2.6 GHz | 10 / 1.0 / 1.0 GHz at every point (the grid's ends) | schematic, presc |
+| presc_fmax / presc_fmin / presc_fmin_cal | >= 6.0 / <= 3.0 / <= 2.6 GHz | 10 / 1.0 / 1.0 GHz at every point (the grid's ends; every 0.2 GHz point checked by `make presc-full`, docs/notes/presc-full-scan.md) | schematic, presc |
 | presc_glitch | 0 | 0 | schematic, presc |
 | div_ratio (div.bad_ratios) | 0 | 0 | schematic, div |
 | cp_track | <= 10 mV | 9.35 mV (ff, 105 C) | schematic, cp |
