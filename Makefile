@@ -35,7 +35,7 @@ clean:
 	rm -rf build
 
 # The all-transistor settling run of the loop at the typical corner (design review DR-7: hours,
-# never in CI); its record is docs/loop-full.md.
+# never in CI); not run yet (its cost: docs/notes/loop-slice-timing.md; pending key loop-full).
 loop-full: all
 	LOOP_FULL=1 signoff sim signoff/pll.toml loop --corner tt
 

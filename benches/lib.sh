@@ -72,8 +72,9 @@ run_spice() {
 # print_figures LOG COUNT [PREFIX]: the deck's lines "PREFIX NAME = NUMBER" (PREFIX "figure" unless
 # given) become the bench's figures; fails unless there are exactly COUNT of them, each a number.
 print_figures() {
-    local log=$1 count=$2 prefix=${3:-figure} n
+    local log=$1 count=$2 prefix=${3:-figure} n all
     n=$(grep -c -E "^$prefix [a-z0-9_]+ = -?[0-9]" "$log" || true)
-    [ "$n" = "$count" ] || die "the bench printed $n of $count figures (see $log)"
+    all=$(grep -c "^$prefix " "$log" || true)
+    [ "$n" = "$count" ] && [ "$all" = "$count" ] || die "the bench printed $n of $count figures ($all lines) (see $log)"
     sed -n "s/^$prefix //p" "$log"
 }

@@ -53,6 +53,14 @@ bits() { # bits VALUE WIDTH: the binary digits, most significant first, as 0/1 w
     echo $out
 }
 level() { if [ "$1" = 1 ]; then echo "{vdd}"; else echo 0; fi; }
+# pin_sources NAME VALUE WIDTH: the bench's DC sources that set the bus NAME(WIDTH-1)..NAME0 to VALUE
+pin_sources() {
+    local name=$1 b i
+    b=($(bits "$2" "$3"))
+    for ((i = 0; i < $3; i++)); do
+        echo "V$name$(($3 - 1 - i)) $name$(($3 - 1 - i)) 0 $(level ${b[$i]})"
+    done
+}
 
 # ---------------------------------------------------------------- 1. fit
 # The ring as the loop loads it (benches/ring_dut.sp, shared with the ring bench): bias, vco, 8 phbuf
@@ -60,18 +68,14 @@ level() { if [ "$1" = 1 ]; then echo "{vdd}"; else echo 0; fi; }
 # buffer 0.
 # ring_deck TAG BAND VPWL TSTOP: vctrl is driven through 1 kohm from the bench's PWL source.
 ring_deck() {
-    local tag=$1 band=$2 vpwl=$3 tstop=$4 b
-    b=($(bits "$band" 4))
+    local tag=$1 band=$2 vpwl=$3 tstop=$4
     {
         deck_head "loop fit: ring at band $band"
         echo ".include $ROOT/benches/ring_dut.sp"
         echo "Vdd vdd 0 {vdd}"
         echo "Vc vcs 0 pwl($vpwl)"
         echo "Rc vcs vctrl 1k"
-        echo "Vb3 band3 0 $(level ${b[0]})"
-        echo "Vb2 band2 0 $(level ${b[1]})"
-        echo "Vb1 band1 0 $(level ${b[2]})"
-        echo "Vb0 band0 0 $(level ${b[3]})"
+        pin_sources band "$band" 4
         echo "Xring vctrl band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vdd vdd 0 ring_dut"
         echo ".ic v(ph0)=0 v(ph4)={vdd}"
         echo ".option method=trap"
@@ -205,11 +209,10 @@ brk_lines() { # brk_lines T0 PERIOD CYCLES
 cellname() { if standin "$1"; then echo "${1}_bhv"; else echo "$1"; fi; }
 
 settle_run() {
-    local deck=$W/settle.sp tau0 cb
+    local deck=$W/settle.sp tau0
     # fb starts 200 ps after the reference edge (the phase step): the ideal fref clock of the
     # behavioural divider has its rising edges at k Tref - tau, the reference at 1 ns + k Tref.
     tau0=$(calc "-(1.01e-9 + 200e-12) * 1e9")
-    cb=($(bits "$CODE" 6))
     {
         deck_head "loop settle: N $NDIV, band $BAND, code $CODE"
         local c
@@ -230,12 +233,7 @@ settle_run() {
         if standin cp; then
             echo "Xcp up upb dn dnb vctrl vdd 0 cp_bhv code=$CODE"
         else
-            echo "Vc5 code5 0 $(level ${cb[0]})"
-            echo "Vc4 code4 0 $(level ${cb[1]})"
-            echo "Vc3 code3 0 $(level ${cb[2]})"
-            echo "Vc2 code2 0 $(level ${cb[3]})"
-            echo "Vc1 code1 0 $(level ${cb[4]})"
-            echo "Vc0 code0 0 $(level ${cb[5]})"
+            pin_sources code "$CODE" 6
             echo "Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd 0 cp"
         fi
         echo "Xlpf vctrl 0 0 vdd 0 $(cellname lpf)"
@@ -270,11 +268,6 @@ settle_run() {
 # cycles_deck TAG TSTOP TEN REFPWL [op]: writes the deck; TEN is when en_pump rises.
 cycles_deck() {
     local tag=$1 tstop=$2 ten=$3 refpwl=$4 mode=${5:-tran} deck=$W/$1.sp k j
-    local cb pb sb bb
-    cb=($(bits "$CODE" 6))
-    bb=($(bits "$BAND" 4))
-    pb=($(bits "$PCNT" 3))
-    sb=($(bits "$SCNT" 2))
     {
         deck_head "loop $tag: all blocks on transistors, N $NDIV, band $BAND, code $CODE" presc45 divider pll
         if [ "$mode" = op ]; then
@@ -288,16 +281,10 @@ cycles_deck() {
         echo "Venb en_bias 0 {vdd}"
         echo "Venp en_pump 0 pwl(0 0 $ten 0 $(calc "$ten + 20e-12") {vdd})"
         echo "Vrst rstb 0 pwl(0 0 3n 0 3.02n {vdd})"
-        echo "Vb3 band3 0 $(level ${bb[0]})"
-        echo "Vb2 band2 0 $(level ${bb[1]})"
-        echo "Vb1 band1 0 $(level ${bb[2]})"
-        echo "Vb0 band0 0 $(level ${bb[3]})"
-        for k in 0 1 2 3 4 5; do echo "Vc$((5 - k)) code$((5 - k)) 0 $(level ${cb[$k]})"; done
-        echo "Vp2 p2 0 $(level ${pb[0]})"
-        echo "Vp1 p1 0 $(level ${pb[1]})"
-        echo "Vp0 p0 0 $(level ${pb[2]})"
-        echo "Vs1 s1 0 $(level ${sb[0]})"
-        echo "Vs0 s0 0 $(level ${sb[1]})"
+        pin_sources band "$BAND" 4
+        pin_sources code "$CODE" 6
+        pin_sources p "$PCNT" 3
+        pin_sources s "$SCNT" 2
         echo "Xpll refin en_bias en_pump 0 0 band3 band2 band1 band0 code5 code4 code3 code2 code1 code0"
         echo "+ p2 p1 p0 s1 s0 rstb out0 out1 out2 out3 out4 out5 out6 out7 fb pclk wide bias_ok vctrl vdd 0 pll"
         for k in 0 1 2 3 4 5 6 7; do
