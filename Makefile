@@ -16,6 +16,9 @@ setup:
 	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "setup: $$t is not installed" >&2; exit 1; }; done
 
 include meas/meas.mk
+include rtl/rtl.mk
+include tb/tb.mk
+include model/model.mk
 
 # The jitter budget's integrator (an estimate; docs/jitter-budget.md).
 $(BIN)/jitter-budget: benches/jitter/budget.cpp
@@ -23,6 +26,7 @@ $(BIN)/jitter-budget: benches/jitter/budget.cpp
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
 test: all meas-test
+	bash tests/junctions.sh
 
 loop: all
 	signoff sim signoff/pll.toml loop --corner tt

@@ -23,9 +23,9 @@ Ven ens 0 pwl(0 0 1u {vdd} 1.7u {vdd} 1.70002u 0)
 Ren ens en 500
 Xb en ibias iunit bias_ok vdd 0 bias
 Vmib ibias ibm 0
-Nvd ibm ibm 0 0 nmos_lvt l=40n nfin=8
+Nvd ibm ibm 0 0 nmos_lvt l=40n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}
 Vmiu iunit ium 0
-Ncd ium ium 0 0 nmos_lvt l=80n nfin=10
+Ncd ium ium 0 0 nmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}
 Cok bias_ok 0 1f
 .option method=trap
 .control

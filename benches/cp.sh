@@ -89,15 +89,15 @@ common_netlist() {
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Xb en ibias iunit bias_ok vdd 0 bias
-Nvd ibias ibias 0 0 nmos_lvt l=40n nfin=8
+Nvd ibias ibias 0 0 nmos_lvt l=40n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}
 Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd 0 cp
 EOF
 }
 inverters() { # the bench's drivers: one inverter each (as the pfd's output stage), from sources *s
     local n
     for n in up upb dn dnb; do
-        echo "N${n}p $n ${n}s vdd vdd pmos_lvt l=20n nfin=4"
-        echo "N${n}n $n ${n}s 0 0 nmos_lvt l=20n nfin=4"
+        echo "N${n}p $n ${n}s vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}"
+        echo "N${n}n $n ${n}s 0 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}"
     done
 }
 

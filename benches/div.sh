@@ -53,10 +53,10 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 * clock: pulse source with 20 % edges into a phase buffer's output stage (nfin 5, nfin 20)
 Vin src 0 pulse(0 {vdd} {0.5*per} {0.2*per} {0.2*per} {0.3*per} {per})
-Nd1p nd src vdd vdd pmos_lvt l=20n nfin=5
-Nd1n nd src vss vss nmos_lvt l=20n nfin=5
-Nd2p clk nd vdd vdd pmos_lvt l=20n nfin=20
-Nd2n clk nd vss vss nmos_lvt l=20n nfin=20
+Nd1p nd src vdd vdd pmos_lvt l=20n nfin=5 asej={5*sdj_a} adej={5*sdj_a} psej={5*sdj_p} pdej={5*sdj_p}
+Nd1n nd src vss vss nmos_lvt l=20n nfin=5 asej={5*sdj_a} adej={5*sdj_a} psej={5*sdj_p} pdej={5*sdj_p}
+Nd2p clk nd vdd vdd pmos_lvt l=20n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}
+Nd2n clk nd vss vss nmos_lvt l=20n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}
 Cnd nd vss {cw}
 Cclk clk vss {cw}
 * program pins through real gates (each inverter inverts its DC level)
@@ -65,31 +65,31 @@ Vq1 q1 0 {(1-$b1)*vdd}
 Vq0 q0 0 {(1-$b0)*vdd}
 Vr1 r1 0 {(1-$c1)*vdd}
 Vr0 r0 0 {(1-$c0)*vdd}
-Ng2p p2 q2 vdd vdd pmos_lvt l=20n nfin=1
-Ng2n p2 q2 vss vss nmos_lvt l=20n nfin=1
-Ng1p p1 q1 vdd vdd pmos_lvt l=20n nfin=1
-Ng1n p1 q1 vss vss nmos_lvt l=20n nfin=1
-Ng0p p0 q0 vdd vdd pmos_lvt l=20n nfin=1
-Ng0n p0 q0 vss vss nmos_lvt l=20n nfin=1
-Nh1p s1 r1 vdd vdd pmos_lvt l=20n nfin=1
-Nh1n s1 r1 vss vss nmos_lvt l=20n nfin=1
-Nh0p s0 r0 vdd vdd pmos_lvt l=20n nfin=1
-Nh0n s0 r0 vss vss nmos_lvt l=20n nfin=1
+Ng2p p2 q2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Ng2n p2 q2 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Ng1p p1 q1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Ng1n p1 q1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Ng0p p0 q0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Ng0n p0 q0 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Nh1p s1 r1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Nh1n s1 r1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Nh0p s0 r0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Nh0n s0 r0 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
 * reset: low for 14 clk periods, released with a 20 ps edge
 Vrs rsrc 0 pwl(0 {vdd} {12*per} {vdd} {12*per+20p} 0)
-Nrsp rstb rsrc vdd vdd pmos_lvt l=20n nfin=2
-Nrsn rstb rsrc vss vss nmos_lvt l=20n nfin=2
+Nrsp rstb rsrc vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Nrsn rstb rsrc vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
 Crstb rstb vss {cw}
 * the divider, its supply measured apart
 Vpm vddp vdd 0
 Xd clk p2 p1 p0 s1 s0 rstb fb pclk vddp vss divider
 * loads: the PFD's fb input, the logic's pclk counter input
-Nf1p fl1 fb vdd vdd pmos_lvt l=20n nfin=2
-Nf1n fl1 fb vss vss nmos_lvt l=20n nfin=2
-Nf2p fl2 fb vdd vdd pmos_lvt l=20n nfin=2
-Nf2n fl2 fb vss vss nmos_lvt l=20n nfin=2
-Nplp pl pclk vdd vdd pmos_lvt l=20n nfin=2
-Npln pl pclk vss vss nmos_lvt l=20n nfin=2
+Nf1p fl1 fb vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Nf1n fl1 fb vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Nf2p fl2 fb vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Nf2n fl2 fb vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Nplp pl pclk vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Npln pl pclk vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
 Cfl1 fl1 vss {cw}
 Cfl2 fl2 vss {cw}
 Cpl pl vss {cw}

@@ -238,7 +238,7 @@ settle_run() {
         fi
         echo "Xlpf vctrl 0 0 vdd 0 $(cellname lpf)"
         echo "Xbias enb ibias iunit bias_ok vdd 0 bias"
-        echo "NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2"
+        echo "NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}"
         echo "Xvd vctrl fb vdd 0 vcodiv_bhv"
         brk_lines 1e-9 "$TREF" 126
         echo ".ic v(vctrl)=$VLOCK v(xlpf.$LPF_RC)=$VLOCK v(xvd.tau)=$tau0"
@@ -285,7 +285,7 @@ cycles_deck() {
         pin_sources code "$CODE" 6
         pin_sources p "$PCNT" 3
         pin_sources s "$SCNT" 2
-        echo "Xpll refin en_bias en_pump 0 0 band3 band2 band1 band0 code5 code4 code3 code2 code1 code0"
+        echo "Xpll refin en_bias en_pump 0 0 0 band3 band2 band1 band0 code5 code4 code3 code2 code1 code0"
         echo "+ p2 p1 p0 s1 s0 rstb out0 out1 out2 out3 out4 out5 out6 out7 fb pclk wide bias_ok vctrl vdd 0 pll"
         for k in 0 1 2 3 4 5 6 7; do
             for j in 0 1 2 3; do echo "Xs$k$j out$k vln 0 sampler_load"; done

@@ -70,15 +70,15 @@ Xlpf vctrl pre1 pre0 vdd 0 lpf
 * pre through inverters; released (00) at 1400 ns
 Vp1s p1s 0 pwl($(pre_pwl 1) 1400n {vdd} 1400.02n {vdd})
 Vp0s p0s 0 pwl($(pre_pwl 0) 1400n 0 1400.02n {vdd})
-Np1p pre1 p1s vdd vdd pmos_lvt l=20n nfin=2
-Np1n pre1 p1s 0 0 nmos_lvt l=20n nfin=2
-Np0p pre0 p0s vdd vdd pmos_lvt l=20n nfin=2
-Np0n pre0 p0s 0 0 nmos_lvt l=20n nfin=2
+Np1p pre1 p1s vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Np1n pre1 p1s 0 0 nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Np0p pre0 p0s vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Np0n pre0 p0s 0 0 nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
 EOF2
     if [ $PUMP = 1 ]; then
         cat <<'EOF2'
 Xb 0 ibias iunit bias_ok vdd 0 bias
-Nvd ibias ibias 0 0 nmos_lvt l=40n nfin=8
+Nvd ibias ibias 0 0 nmos_lvt l=40n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}
 Xcp 0 vdd 0 vdd vdd vdd vdd vdd vdd vdd iunit vctrl vdd 0 cp
 EOF2
     fi

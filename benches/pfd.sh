@@ -31,10 +31,10 @@ Xrb rin ref vdd 0 refbuf
 Xfb fin fb vdd 0 refbuf
 Xp ref fb en up upb dn dnb wide vdd 0 pfd
 * loads: the cp's steering-switch gates
-Nlu vc up vc vdd pmos_lvt l=20n nfin=4
-Nlub vc upb vc vdd pmos_lvt l=20n nfin=4
-Nld vc dn vc 0 nmos_lvt l=20n nfin=4
-Nldb vc dnb vc 0 nmos_lvt l=20n nfin=4
+Nlu vc up vc vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
+Nlub vc upb vc vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
+Nld vc dn vc 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
+Nldb vc dnb vc 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
 Vvc vc 0 {0.5*vdd}
 .option method=trap
 .control

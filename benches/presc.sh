@@ -60,23 +60,23 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 * clock: pulse source with 20 % edges into a phase buffer's output stage (nfin 5, nfin 20)
 Vin src 0 pulse(0 {vdd} {0.5*per} {0.2*per} {0.2*per} {0.3*per} {per})
-Nd1p nd src vdd vdd pmos_lvt l=20n nfin=5
-Nd1n nd src vss vss nmos_lvt l=20n nfin=5
-Nd2p clk nd vdd vdd pmos_lvt l=20n nfin=20
-Nd2n clk nd vss vss nmos_lvt l=20n nfin=20
+Nd1p nd src vdd vdd pmos_lvt l=20n nfin=5 asej={5*sdj_a} adej={5*sdj_a} psej={5*sdj_p} pdej={5*sdj_p}
+Nd1n nd src vss vss nmos_lvt l=20n nfin=5 asej={5*sdj_a} adej={5*sdj_a} psej={5*sdj_p} pdej={5*sdj_p}
+Nd2p clk nd vdd vdd pmos_lvt l=20n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}
+Nd2n clk nd vss vss nmos_lvt l=20n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}
 Cnd nd vss {cw}
 Cclk clk vss {cw}
 * mode control through a real gate
 Vmcs mcs 0 {$mcv*vdd}
-Nmcp mc mcs vdd vdd pmos_lvt l=20n nfin=2
-Nmcn mc mcs vss vss nmos_lvt l=20n nfin=2
+Nmcp mc mcs vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Nmcn mc mcs vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
 Cmc mc vss {cw}
 * the prescaler, its supply measured apart
 Vpm vddp vdd 0
 Xp clk mc out vddp vss presc45
 * load: the divider's pclk input buffer
-Nlp pb out vdd vdd pmos_lvt l=20n nfin=2
-Nln pb out vss vss nmos_lvt l=20n nfin=2
+Nlp pb out vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Nln pb out vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
 Cout out vss {cw}
 Cpb pb vss {cw}
 .tran $step {nper*per} 0 $step $ic

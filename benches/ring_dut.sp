@@ -3,11 +3,13 @@
 * into a copy of the pump's iunit diode (nfin 10, l 80n). The ring drives 8 lane buffers (phbuf k:
 * inp = ph k, inn = ph k+4), each loaded by 4 sampler_load, and the 4 divider-tap buffers (tap j:
 * inp = ph j, inn = ph j+4), each loaded by one clk_load (tap 0 clocks the prescaler in the loop).
+* The ring's tail-gate filter is bypassed (bfast = vdd): the frequency figures are DC figures, and the
+* bypass gives the same tail current as the released filter (Rtf carries only gate leakage).
 * Supplies: vddr the ring alone, vddb the eight lane buffers, vdd the rest (taps, loads, bias).
 .subckt ring_dut vctrl band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddr vddb vdd vss
 Xbias vdd ibias iunit bias_ok vdd vss bias
-Niu iunit iunit vss vss nmos_lvt l=80n nfin=10
-Xvco vctrl band3 band2 band1 band0 ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddr vss vco
+Niu iunit iunit vss vss nmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}
+Xvco vctrl band3 band2 band1 band0 ibias vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddr vss vco
 Xq0 ph0 ph4 ck0 vddb vss phbuf
 Xq1 ph1 ph5 ck1 vddb vss phbuf
 Xq2 ph2 ph6 ck2 vddb vss phbuf

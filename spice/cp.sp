@@ -23,72 +23,72 @@
 .subckt cp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd vss
 
 * ================= reference and bias lines =================
-Mref iunit iunit vss vss nmos_lvt l=80n nfin=10  $ diode for Iiu = 10 Iunit: 0.5 uA/fin, 4 Lmin for mirror accuracy
+Mref iunit iunit vss vss nmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}  $ diode for Iiu = 10 Iunit: 0.5 uA/fin, 4 Lmin for mirror accuracy
 Cbn iunit vss {0.5p*cs}                          $ holds the NMOS gate line against steering kick-back
-Mnpb pbd iunit vss vss nmos_lvt l=82n nfin=10    $ copies Iiu into the PMOS diode; 82n, not 80n: trims out the +2..3.6 % up/dn mismatch that its 0.13 V higher drain gives
-Mpbd pbd pbd vdd vdd pmos_lvt l=80n nfin=10      $ PMOS diode: vbp = pbd, 0.5 uA/fin as the source fins
+Mnpb pbd iunit vss vss nmos_lvt l=82n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}    $ copies Iiu into the PMOS diode; 82n, not 80n: trims out the +2..3.6 % up/dn mismatch that its 0.13 V higher drain gives
+Mpbd pbd pbd vdd vdd pmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}      $ PMOS diode: vbp = pbd, 0.5 uA/fin as the source fins
 Cbp pbd vdd {0.5p*cs}                            $ holds the PMOS gate line
 
 * ================= code inverters =================
-Mci5p cb5 code5 vdd vdd pmos_lvt l=20n nfin=1    $ static logic: minimum
-Mci5n cb5 code5 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
-Mci4p cb4 code4 vdd vdd pmos_lvt l=20n nfin=1   $ code inverter, static: minimum
-Mci4n cb4 code4 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
-Mci3p cb3 code3 vdd vdd pmos_lvt l=20n nfin=1   $ code inverter, static: minimum
-Mci3n cb3 code3 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
-Mci2p cb2 code2 vdd vdd pmos_lvt l=20n nfin=1   $ code inverter, static: minimum
-Mci2n cb2 code2 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
-Mci1p cb1 code1 vdd vdd pmos_lvt l=20n nfin=1   $ code inverter, static: minimum
-Mci1n cb1 code1 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
-Mci0p cb0 code0 vdd vdd pmos_lvt l=20n nfin=1   $ code inverter, static: minimum
-Mci0n cb0 code0 vss vss nmos_lvt l=20n nfin=1   $ code inverter, static: minimum
+Mci5p cb5 code5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}    $ static logic: minimum
+Mci5n cb5 code5 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
+Mci4p cb4 code4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
+Mci4n cb4 code4 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
+Mci3p cb3 code3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
+Mci3n cb3 code3 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
+Mci2p cb2 code2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
+Mci2n cb2 code2 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
+Mci1p cb1 code1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
+Mci1n cb1 code1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
+Mci0p cb0 code0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
+Mci0n cb0 code0 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ code inverter, static: minimum
 
 * ================= sink DAC (into node ns) =================
 * bit k: 2^k unit fins, gate line gnk tied to iunit when code_k is high, to vss when low
-Msn0 ns gn0 vss vss nmos_lvt l=80n nfin=1        $ 1 unit: Iunit
-Msn1 ns gn1 vss vss nmos_lvt l=80n nfin=2        $ 2 units
-Msn2 ns gn2 vss vss nmos_lvt l=80n nfin=4        $ 4 units
-Msn3 ns gn3 vss vss nmos_lvt l=80n nfin=8        $ 8 units
-Msn4 ns gn4 vss vss nmos_lvt l=80n nfin=16       $ 16 units
-Msn5 ns gn5 vss vss nmos_lvt l=80n nfin=32       $ 32 units
-Mgn0a gn0 code0 iunit vss nmos_lvt l=20n nfin=1  $ gate-line switch: carries no DC current, minimum
-Mgn0b gn0 cb0 vss vss nmos_lvt l=20n nfin=1      $ gate-line pull-down: bit off
-Mgn1a gn1 code1 iunit vss nmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
-Mgn1b gn1 cb1 vss vss nmos_lvt l=20n nfin=1   $ gate-line pull-down of this bit, as bit 0
-Mgn2a gn2 code2 iunit vss nmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
-Mgn2b gn2 cb2 vss vss nmos_lvt l=20n nfin=1   $ gate-line pull-down of this bit, as bit 0
-Mgn3a gn3 code3 iunit vss nmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
-Mgn3b gn3 cb3 vss vss nmos_lvt l=20n nfin=1   $ gate-line pull-down of this bit, as bit 0
-Mgn4a gn4 code4 iunit vss nmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
-Mgn4b gn4 cb4 vss vss nmos_lvt l=20n nfin=1   $ gate-line pull-down of this bit, as bit 0
-Mgn5a gn5 code5 iunit vss nmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
-Mgn5b gn5 cb5 vss vss nmos_lvt l=20n nfin=1   $ gate-line pull-down of this bit, as bit 0
+Msn0 ns gn0 vss vss nmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ 1 unit: Iunit
+Msn1 ns gn1 vss vss nmos_lvt l=80n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ 2 units
+Msn2 ns gn2 vss vss nmos_lvt l=80n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}        $ 4 units
+Msn3 ns gn3 vss vss nmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}        $ 8 units
+Msn4 ns gn4 vss vss nmos_lvt l=80n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}       $ 16 units
+Msn5 ns gn5 vss vss nmos_lvt l=80n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p}       $ 32 units
+Mgn0a gn0 code0 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}  $ gate-line switch: carries no DC current, minimum
+Mgn0b gn0 cb0 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ gate-line pull-down: bit off
+Mgn1a gn1 code1 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgn1b gn1 cb1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-down of this bit, as bit 0
+Mgn2a gn2 code2 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgn2b gn2 cb2 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-down of this bit, as bit 0
+Mgn3a gn3 code3 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgn3b gn3 cb3 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-down of this bit, as bit 0
+Mgn4a gn4 code4 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgn4b gn4 cb4 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-down of this bit, as bit 0
+Mgn5a gn5 code5 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgn5b gn5 cb5 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-down of this bit, as bit 0
 
 * ================= source DAC (out of node ps) =================
-Msp0 ps gp0 vdd vdd pmos_lvt l=80n nfin=1        $ 1 unit, same density as the PMOS diode
-Msp1 ps gp1 vdd vdd pmos_lvt l=80n nfin=2        $ 2 units
-Msp2 ps gp2 vdd vdd pmos_lvt l=80n nfin=4        $ 4 units
-Msp3 ps gp3 vdd vdd pmos_lvt l=80n nfin=8        $ 8 units
-Msp4 ps gp4 vdd vdd pmos_lvt l=80n nfin=16       $ 16 units
-Msp5 ps gp5 vdd vdd pmos_lvt l=80n nfin=32       $ 32 units
-Mgp0a gp0 cb0 pbd vdd pmos_lvt l=20n nfin=1      $ gate-line switch to vbp: no DC current, minimum
-Mgp0b gp0 code0 vdd vdd pmos_lvt l=20n nfin=1    $ gate-line pull-up: bit off
-Mgp1a gp1 cb1 pbd vdd pmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
-Mgp1b gp1 code1 vdd vdd pmos_lvt l=20n nfin=1   $ gate-line pull-up of this bit, as bit 0
-Mgp2a gp2 cb2 pbd vdd pmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
-Mgp2b gp2 code2 vdd vdd pmos_lvt l=20n nfin=1   $ gate-line pull-up of this bit, as bit 0
-Mgp3a gp3 cb3 pbd vdd pmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
-Mgp3b gp3 code3 vdd vdd pmos_lvt l=20n nfin=1   $ gate-line pull-up of this bit, as bit 0
-Mgp4a gp4 cb4 pbd vdd pmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
-Mgp4b gp4 code4 vdd vdd pmos_lvt l=20n nfin=1   $ gate-line pull-up of this bit, as bit 0
-Mgp5a gp5 cb5 pbd vdd pmos_lvt l=20n nfin=1   $ gate-line switch of this bit, as bit 0
-Mgp5b gp5 code5 vdd vdd pmos_lvt l=20n nfin=1   $ gate-line pull-up of this bit, as bit 0
+Msp0 ps gp0 vdd vdd pmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ 1 unit, same density as the PMOS diode
+Msp1 ps gp1 vdd vdd pmos_lvt l=80n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ 2 units
+Msp2 ps gp2 vdd vdd pmos_lvt l=80n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}        $ 4 units
+Msp3 ps gp3 vdd vdd pmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}        $ 8 units
+Msp4 ps gp4 vdd vdd pmos_lvt l=80n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}       $ 16 units
+Msp5 ps gp5 vdd vdd pmos_lvt l=80n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p}       $ 32 units
+Mgp0a gp0 cb0 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ gate-line switch to vbp: no DC current, minimum
+Mgp0b gp0 code0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}    $ gate-line pull-up: bit off
+Mgp1a gp1 cb1 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgp1b gp1 code1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-up of this bit, as bit 0
+Mgp2a gp2 cb2 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgp2b gp2 code2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-up of this bit, as bit 0
+Mgp3a gp3 cb3 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgp3b gp3 code3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-up of this bit, as bit 0
+Mgp4a gp4 cb4 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgp4b gp4 code4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-up of this bit, as bit 0
+Mgp5a gp5 cb5 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgp5b gp5 code5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-up of this bit, as bit 0
 
 * ================= steering switches =================
-Mswdn ns dn vctrl vss nmos_lvt l=20n nfin=4      $ dn: sink from vctrl; 4 fins keep the drop < 10 mV at 31.5 uA
-Mswdd ns dnb dump vss nmos_lvt l=20n nfin=4      $ !dn: sink from the dump node (same size: same drain voltage)
-Mswup ps upb vctrl vdd pmos_lvt l=20n nfin=4     $ up: source into vctrl
-Mswud ps up dump vdd pmos_lvt l=20n nfin=4       $ !up: source into the dump node
+Mswdn ns dn vctrl vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ dn: sink from vctrl; 4 fins keep the drop < 10 mV at 31.5 uA
+Mswdd ns dnb dump vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ !dn: sink from the dump node (same size: same drain voltage)
+Mswup ps upb vctrl vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}     $ up: source into vctrl
+Mswud ps up dump vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}       $ !up: source into the dump node
 Cdump dump vss {4p*cs}                           $ dump reservoir: a 50 ps, 31.5 uA single-sided pulse moves it 0.4 mV (it adds to vctrl's own step)
 
 * ================= dump amplifier: dump follows vctrl =================
@@ -98,20 +98,20 @@ Cdump dump vss {4p*cs}                           $ dump reservoir: a 50 ps, 31.5
 * mirror. Its output ax drives the NMOS common-source second stage Mo at the same current density as
 * the mirror diode, so v(ax) = v(db) at balance whichever pair is on: no systematic offset from
 * the mirrors. Both PMOS mirrors see the same drain mismatch, which cancels.
-Mtn tn iunit vss vss nmos_lvt l=80n nfin=10      $ NMOS pair tail: Iiu = 5 uA
-Mna da dump tn vss nmos_lvt l=80n nfin=8         $ NMOS pair, dump side; 4 Lmin for gain, weak inversion for gm
-Mnb da2 vctrl tn vss nmos_lvt l=80n nfin=8       $ NMOS pair, vctrl side
-Mla da da vdd vdd pmos_lvt l=80n nfin=1          $ PMOS diode of the dump-side current, 2.5 uA/fin
-Mlb ax da vdd vdd pmos_lvt l=80n nfin=1          $ copies it into ax (raises ax as dump rises)
-Mla2 da2 da2 vdd vdd pmos_lvt l=80n nfin=1       $ PMOS diode of the vctrl-side current
-Mlb2 db da2 vdd vdd pmos_lvt l=80n nfin=1        $ copies it into db, the mirror's input
-Mtp tp pbd vdd vdd pmos_lvt l=80n nfin=10        $ PMOS pair tail: 5 uA
-Mpa db dump tp vdd pmos_lvt l=80n nfin=8         $ PMOS pair, dump side, into the mirror diode
-Mpb ax vctrl tp vdd pmos_lvt l=80n nfin=8        $ PMOS pair, vctrl side, into ax
-Mlc db db vss vss nmos_lvt l=80n nfin=1          $ NMOS mirror diode: 2.5 uA/fin as Mo where one pair is on (VL, VH)
-Mld ax db vss vss nmos_lvt l=80n nfin=1          $ NMOS mirror output on ax
-Mo dump ax vss vss nmos_lvt l=80n nfin=32        $ second stage: 2.5 uA/fin at rest (80 uA), so v(ax) ~ v(da) ~ v(db): small systematic offset
-Mol dump pbd vdd vdd pmos_lvt l=80n nfin=160     $ second stage load: 80 uA, 2.5 x the code-63 sink it must supply when up steers alone
+Mtn tn iunit vss vss nmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}      $ NMOS pair tail: Iiu = 5 uA
+Mna da dump tn vss nmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}         $ NMOS pair, dump side; 4 Lmin for gain, weak inversion for gm
+Mnb da2 vctrl tn vss nmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}       $ NMOS pair, vctrl side
+Mla da da vdd vdd pmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}          $ PMOS diode of the dump-side current, 2.5 uA/fin
+Mlb ax da vdd vdd pmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}          $ copies it into ax (raises ax as dump rises)
+Mla2 da2 da2 vdd vdd pmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ PMOS diode of the vctrl-side current
+Mlb2 db da2 vdd vdd pmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ copies it into db, the mirror's input
+Mtp tp pbd vdd vdd pmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}        $ PMOS pair tail: 5 uA
+Mpa db dump tp vdd pmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}         $ PMOS pair, dump side, into the mirror diode
+Mpb ax vctrl tp vdd pmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}        $ PMOS pair, vctrl side, into ax
+Mlc db db vss vss nmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}          $ NMOS mirror diode: 2.5 uA/fin as Mo where one pair is on (VL, VH)
+Mld ax db vss vss nmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}          $ NMOS mirror output on ax
+Mo dump ax vss vss nmos_lvt l=80n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p}        $ second stage: 2.5 uA/fin at rest (80 uA), so v(ax) ~ v(da) ~ v(db): small systematic offset
+Mol dump pbd vdd vdd pmos_lvt l=80n nfin=160 asej={160*sdj_a} adej={160*sdj_a} psej={160*sdj_p} pdej={160*sdj_p}     $ second stage load: 80 uA, 2.5 x the code-63 sink it must supply when up steers alone
 Cc dump cz {0.6p*cs}                             $ Miller compensation: GBW ~ gm1/Cc ~ 35 MHz, below gm2/Cdump ~ 90 MHz
 Rz cz ax {2k*rs}                                 $ nulling resistor ~ 2/gm2: moves the RHP zero out
 
@@ -121,29 +121,29 @@ Rk2 kh km {50k*rs}                               $ ladder
 Rk3 km kl {50k*rs}                               $ ladder
 Rk4 kl vss {50k*rs}                              $ ladder: kl = 0.25 VDD
 * high clamp: NMOS-input comparator (kh ~ 0.5 V), output through two inverters to a pull-down
-Mhct hct iunit vss vss nmos_lvt l=80n nfin=2     $ tail 1 uA
-Mhca hda vctrl hct vss nmos_lvt l=40n nfin=2     $ diode side gets vctrl: hout rises as vctrl passes kh
-Mhcb hout kh hct vss nmos_lvt l=40n nfin=2       $ reference side
-Mhla hda hda vdd vdd pmos_lvt l=40n nfin=1       $ mirror load
-Mhlb hout hda vdd vdd pmos_lvt l=40n nfin=1      $ mirror load
-Mhi1p hi1 hout vdd vdd pmos_lvt l=20n nfin=1     $ inverter: full-swing gate for the clamp, minimum
-Mhi1n hi1 hout vss vss nmos_lvt l=20n nfin=1   $ inverter pair of the device above, minimum
-Mhi2p hi2 hi1 vdd vdd pmos_lvt l=20n nfin=1      $ inverter
-Mhi2n hi2 hi1 vss vss nmos_lvt l=20n nfin=1   $ inverter pair of the device above, minimum
-Mchi vctrl hi2 chs vss nmos_lvt l=40n nfin=4     $ pull-down switch, 0 V gate when off
-Mchs chs iunit vss vss nmos_lvt l=80n nfin=128   $ limits the pull-down to 128 Iunit = 2 x the code-63 pump; none without bias
+Mhct hct iunit vss vss nmos_lvt l=80n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ tail 1 uA
+Mhca hda vctrl hct vss nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ diode side gets vctrl: hout rises as vctrl passes kh
+Mhcb hout kh hct vss nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ reference side
+Mhla hda hda vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ mirror load
+Mhlb hout hda vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ mirror load
+Mhi1p hi1 hout vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ inverter: full-swing gate for the clamp, minimum
+Mhi1n hi1 hout vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ inverter pair of the device above, minimum
+Mhi2p hi2 hi1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ inverter
+Mhi2n hi2 hi1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ inverter pair of the device above, minimum
+Mchi vctrl hi2 chs vss nmos_lvt l=40n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}     $ pull-down switch, 0 V gate when off
+Mchs chs iunit vss vss nmos_lvt l=80n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p}   $ limits the pull-down to 128 Iunit = 2 x the code-63 pump; none without bias
 * low clamp: PMOS-input comparator (kl ~ 0.17 V), output through two inverters to a pull-up
-Mlct lct pbd vdd vdd pmos_lvt l=80n nfin=2       $ tail 1 uA
-Mlca lda vctrl lct vdd pmos_lvt l=40n nfin=2     $ diode side gets vctrl: lout falls as vctrl passes kl
-Mlcb lout kl lct vdd pmos_lvt l=40n nfin=2       $ reference side
-Mlla lda lda vss vss nmos_lvt l=40n nfin=1       $ mirror load
-Mllb lout lda vss vss nmos_lvt l=40n nfin=1      $ mirror load
-Mli1p li1 lout vdd vdd pmos_lvt l=20n nfin=1     $ inverter, minimum
-Mli1n li1 lout vss vss nmos_lvt l=20n nfin=1   $ inverter pair of the device above, minimum
-Mli2p li2 li1 vdd vdd pmos_lvt l=20n nfin=1      $ inverter
-Mli2n li2 li1 vss vss nmos_lvt l=20n nfin=1   $ inverter pair of the device above, minimum
-Mclo vctrl li2 cls vdd pmos_lvt l=40n nfin=4     $ pull-up switch, vdd on its gate when off
-Mcls cls pbd vdd vdd pmos_lvt l=80n nfin=128     $ limits the pull-up to 128 Iunit; none without bias
+Mlct lct pbd vdd vdd pmos_lvt l=80n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ tail 1 uA
+Mlca lda vctrl lct vdd pmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ diode side gets vctrl: lout falls as vctrl passes kl
+Mlcb lout kl lct vdd pmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ reference side
+Mlla lda lda vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ mirror load
+Mllb lout lda vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ mirror load
+Mli1p li1 lout vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ inverter, minimum
+Mli1n li1 lout vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ inverter pair of the device above, minimum
+Mli2p li2 li1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ inverter
+Mli2n li2 li1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ inverter pair of the device above, minimum
+Mclo vctrl li2 cls vdd pmos_lvt l=40n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}     $ pull-up switch, vdd on its gate when off
+Mcls cls pbd vdd vdd pmos_lvt l=80n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p}     $ limits the pull-up to 128 Iunit; none without bias
 
 * ================= wire load on every internal net =================
 Cw1 pbd vss {cw}

@@ -28,66 +28,66 @@ C2 vctrl vss {0.35p*cs}                         $ C2 = C1/20
 * ================= decoder =================
 * selL = pre0 & !pre1 = NOR(pre1, p0b); selM = pre1 & !pre0 = NOR(p1b, pre0); selH = NOR(p1b, p0b);
 * onb = NOR(pre1, pre0) turns the ladder off while released
-Mip1_p p1b pre1 vdd vdd pmos_lvt l=20n nfin=1   $ static logic: minimum
-Mip1_n p1b pre1 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mip0_p p0b pre0 vdd vdd pmos_lvt l=20n nfin=1   $ static logic: minimum
-Mip0_n p0b pre0 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mnl_pa nl_m pre1 vdd vdd pmos_lvt l=20n nfin=2   $ NOR, PMOS stack doubled; static, minimum
-Mnl_pb nsl p0b nl_m vdd pmos_lvt l=20n nfin=2   $ pair of the device above, same reason
-Mnl_na nsl pre1 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mnl_nb nsl p0b vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mnm_pa nm_m p1b vdd vdd pmos_lvt l=20n nfin=2   $ NOR
-Mnm_pb nsm pre0 nm_m vdd pmos_lvt l=20n nfin=2   $ pair of the device above, same reason
-Mnm_na nsm p1b vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mnm_nb nsm pre0 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mnh_pa nh_m p1b vdd vdd pmos_lvt l=20n nfin=2   $ NOR
-Mnh_pb nsh p0b nh_m vdd pmos_lvt l=20n nfin=2   $ pair of the device above, same reason
-Mnh_na nsh p1b vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mnh_nb nsh p0b vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mno_pa no_m pre1 vdd vdd pmos_lvt l=20n nfin=2   $ NOR: no preset
-Mno_pb onb0 pre0 no_m vdd pmos_lvt l=20n nfin=2   $ pair of the device above, same reason
-Mno_na onb0 pre1 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mno_nb onb0 pre0 vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
+Mip1_p p1b pre1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ static logic: minimum
+Mip1_n p1b pre1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mip0_p p0b pre0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ static logic: minimum
+Mip0_n p0b pre0 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mnl_pa nl_m pre1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ NOR, PMOS stack doubled; static, minimum
+Mnl_pb nsl p0b nl_m vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ pair of the device above, same reason
+Mnl_na nsl pre1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mnl_nb nsl p0b vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mnm_pa nm_m p1b vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ NOR
+Mnm_pb nsm pre0 nm_m vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ pair of the device above, same reason
+Mnm_na nsm p1b vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mnm_nb nsm pre0 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mnh_pa nh_m p1b vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ NOR
+Mnh_pb nsh p0b nh_m vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ pair of the device above, same reason
+Mnh_na nsh p1b vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mnh_nb nsh p0b vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mno_pa no_m pre1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ NOR: no preset
+Mno_pb onb0 pre0 no_m vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ pair of the device above, same reason
+Mno_na onb0 pre1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mno_nb onb0 pre0 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
 * select buffers: sXb drives the PMOS gates, sX the NMOS gates of one tap's two gates (112 fins);
 * edges of ~150 ps: sharper edges into these gates made ngspice's time step collapse at 0 C
-Mbl1_p slb nsl vdd vdd pmos_lvt l=20n nfin=1   $ slow on purpose: ~150 ps select edges (see below)
-Mbl1_n slb nsl vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mbl2_p sl slb vdd vdd pmos_lvt l=20n nfin=2   $ drives 112 NMOS fins in ~150 ps: fast enough for 10 ns
-Mbl2_n sl slb vss vss nmos_lvt l=20n nfin=2   $ pair of the device above, same reason
-Mbm1_p smb nsm vdd vdd pmos_lvt l=20n nfin=1   $ slow on purpose: ~150 ps select edges (see below)
-Mbm1_n smb nsm vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mbm2_p sm smb vdd vdd pmos_lvt l=20n nfin=2   $ drives 112 NMOS fins in ~150 ps: fast enough for 10 ns
-Mbm2_n sm smb vss vss nmos_lvt l=20n nfin=2   $ pair of the device above, same reason
-Mbh1_p shb nsh vdd vdd pmos_lvt l=20n nfin=1   $ slow on purpose: ~150 ps select edges (see below)
-Mbh1_n shb nsh vss vss nmos_lvt l=20n nfin=1   $ pair of the device above, same reason
-Mbh2_p sh shb vdd vdd pmos_lvt l=20n nfin=2   $ drives 112 NMOS fins in ~150 ps: fast enough for 10 ns
-Mbh2_n sh shb vss vss nmos_lvt l=20n nfin=2   $ pair of the device above, same reason
-Mbo1_p on onb0 vdd vdd pmos_lvt l=20n nfin=8   $ drives the ladder's NMOS switch (128 fins)
-Mbo1_n on onb0 vss vss nmos_lvt l=20n nfin=8   $ pair of the device above, same reason
-Mbo2_p onb on vdd vdd pmos_lvt l=20n nfin=8   $ drives the ladder's PMOS switch (160 fins)
-Mbo2_n onb on vss vss nmos_lvt l=20n nfin=8   $ pair of the device above, same reason
+Mbl1_p slb nsl vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ slow on purpose: ~150 ps select edges (see below)
+Mbl1_n slb nsl vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mbl2_p sl slb vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ drives 112 NMOS fins in ~150 ps: fast enough for 10 ns
+Mbl2_n sl slb vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ pair of the device above, same reason
+Mbm1_p smb nsm vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ slow on purpose: ~150 ps select edges (see below)
+Mbm1_n smb nsm vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mbm2_p sm smb vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ drives 112 NMOS fins in ~150 ps: fast enough for 10 ns
+Mbm2_n sm smb vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ pair of the device above, same reason
+Mbh1_p shb nsh vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ slow on purpose: ~150 ps select edges (see below)
+Mbh1_n shb nsh vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ pair of the device above, same reason
+Mbh2_p sh shb vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ drives 112 NMOS fins in ~150 ps: fast enough for 10 ns
+Mbh2_n sh shb vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ pair of the device above, same reason
+Mbo1_p on onb0 vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ drives the ladder's NMOS switch (128 fins)
+Mbo1_n on onb0 vss vss nmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ pair of the device above, same reason
+Mbo2_p onb on vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ drives the ladder's PMOS switch (160 fins)
+Mbo2_n onb on vss vss nmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ pair of the device above, same reason
 
 * ================= ladder =================
-Mlt lt onb vdd vdd pmos_lvt l=20n nfin=160      $ top switch ~38 ohm at 0.7 V drive
+Mlt lt onb vdd vdd pmos_lvt l=20n nfin=160 asej={160*sdj_a} adej={160*sdj_a} psej={160*sdj_p} pdej={160*sdj_p}      $ top switch ~38 ohm at 0.7 V drive
 Rl4 lt th {82*rs}                               $ 120 ohm less the top switch (~38 ohm): VH tap = 0.70 VDD
 Rl3 th tm {80*rs}                              $ VM tap = 0.50 VDD
 Rl2 tm tl {80*rs}                              $ VL tap = 0.30 VDD
 Rl1 tl lbt {82*rs}                              $ 120 ohm less the bottom switch (~38 ohm)
-Mlb lbt on vss vss nmos_lvt l=20n nfin=128      $ bottom switch ~38 ohm, matched to the top one
+Mlb lbt on vss vss nmos_lvt l=20n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p}      $ bottom switch ~38 ohm, matched to the top one
 
 * ================= preset gates: tap -> vctrl and tap -> rc =================
-Mvln vctrl sl tl vss nmos_lvt l=20n nfin=16     $ to vctrl: C2 and R's current only, 16 fins
-Mvlp vctrl slb tl vdd pmos_lvt l=20n nfin=16    $ to vctrl (PMOS half of the gate)
-Mrln rc sl tl vss nmos_lvt l=20n nfin=96        $ to rc: charges C1 (7 pF), ~90 ohm at VM (tt)
-Mrlp rc slb tl vdd pmos_lvt l=20n nfin=96       $ to rc (PMOS half)
-Mvmn vctrl sm tm vss nmos_lvt l=20n nfin=16     $ to vctrl: C2 and R's current only, 16 fins
-Mvmp vctrl smb tm vdd pmos_lvt l=20n nfin=16    $ to vctrl (PMOS half of the gate)
-Mrmn rc sm tm vss nmos_lvt l=20n nfin=96        $ to rc: charges C1 (7 pF), ~90 ohm at VM (tt)
-Mrmp rc smb tm vdd pmos_lvt l=20n nfin=96       $ to rc (PMOS half)
-Mvhn vctrl sh th vss nmos_lvt l=20n nfin=16     $ to vctrl: C2 and R's current only, 16 fins
-Mvhp vctrl shb th vdd pmos_lvt l=20n nfin=16    $ to vctrl (PMOS half of the gate)
-Mrhn rc sh th vss nmos_lvt l=20n nfin=96        $ to rc: charges C1 (7 pF), ~90 ohm at VM (tt)
-Mrhp rc shb th vdd pmos_lvt l=20n nfin=96       $ to rc (PMOS half)
+Mvln vctrl sl tl vss nmos_lvt l=20n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}     $ to vctrl: C2 and R's current only, 16 fins
+Mvlp vctrl slb tl vdd pmos_lvt l=20n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}    $ to vctrl (PMOS half of the gate)
+Mrln rc sl tl vss nmos_lvt l=20n nfin=96 asej={96*sdj_a} adej={96*sdj_a} psej={96*sdj_p} pdej={96*sdj_p}        $ to rc: charges C1 (7 pF), ~90 ohm at VM (tt)
+Mrlp rc slb tl vdd pmos_lvt l=20n nfin=96 asej={96*sdj_a} adej={96*sdj_a} psej={96*sdj_p} pdej={96*sdj_p}       $ to rc (PMOS half)
+Mvmn vctrl sm tm vss nmos_lvt l=20n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}     $ to vctrl: C2 and R's current only, 16 fins
+Mvmp vctrl smb tm vdd pmos_lvt l=20n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}    $ to vctrl (PMOS half of the gate)
+Mrmn rc sm tm vss nmos_lvt l=20n nfin=96 asej={96*sdj_a} adej={96*sdj_a} psej={96*sdj_p} pdej={96*sdj_p}        $ to rc: charges C1 (7 pF), ~90 ohm at VM (tt)
+Mrmp rc smb tm vdd pmos_lvt l=20n nfin=96 asej={96*sdj_a} adej={96*sdj_a} psej={96*sdj_p} pdej={96*sdj_p}       $ to rc (PMOS half)
+Mvhn vctrl sh th vss nmos_lvt l=20n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}     $ to vctrl: C2 and R's current only, 16 fins
+Mvhp vctrl shb th vdd pmos_lvt l=20n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}    $ to vctrl (PMOS half of the gate)
+Mrhn rc sh th vss nmos_lvt l=20n nfin=96 asej={96*sdj_a} adej={96*sdj_a} psej={96*sdj_p} pdej={96*sdj_p}        $ to rc: charges C1 (7 pF), ~90 ohm at VM (tt)
+Mrhp rc shb th vdd pmos_lvt l=20n nfin=96 asej={96*sdj_a} adej={96*sdj_a} psej={96*sdj_p} pdej={96*sdj_p}       $ to rc (PMOS half)
 
 * ================= wire load on every internal net =================
 Cw1 p1b vss {cw}

@@ -23,138 +23,138 @@
 .subckt pfd ref fb en up upb dn dnb wide vdd vss
 
 * ================= up flop (clock ref) =================
-Myu1p yu1 ref vdd vdd pmos_lvt l=20n nfin=1     $ precharge y while ref is low: one fin, not timing-critical
-Myu2p yu2 dl yu1 vdd pmos_lvt l=20n nfin=1      $ ... and no reset (no fight with the discharge)
-Myu3p yu enb yu2 vdd pmos_lvt l=20n nfin=1      $ ... and en high
-Myun yu dl vss vss nmos_lvt l=20n nfin=2        $ reset discharges y fast: ref held high cannot set again
-Myen yu enb vss vss nmos_lvt l=20n nfin=1       $ en low holds y discharged
-Mxu1 xu ref mu vss nmos_lvt l=20n nfin=2        $ set stack, 2 fins: x falls within ~5 ps of ref
-Mxu2 mu yu vss vss nmos_lvt l=20n nfin=2        $ set stack, enabled by the precharged y
-Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=3      $ reset recharges x fast (part of the reset pulse)
-Mkup xu i1u vdd vdd pmos_lvt l=40n nfin=1       $ weak keeper (2 Lmin, 1 fin): loses to the set stack
-Mkun xu i1u vss vss nmos_lvt l=40n nfin=1       $ weak keeper: loses to the reset pull-up
-Mi1up i1u xu vdd vdd pmos_lvt l=20n nfin=2      $ first inverter: drives reset NAND, wide logic, outputs
-Mi1un i1u xu vss vss nmos_lvt l=20n nfin=2      $ first inverter
+Myu1p yu1 ref vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ precharge y while ref is low: one fin, not timing-critical
+Myu2p yu2 dl yu1 vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ ... and no reset (no fight with the discharge)
+Myu3p yu enb yu2 vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ ... and en high
+Myun yu dl vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ reset discharges y fast: ref held high cannot set again
+Myen yu enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ en low holds y discharged
+Mxu1 xu ref mu vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ set stack, 2 fins: x falls within ~5 ps of ref
+Mxu2 mu yu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ set stack, enabled by the precharged y
+Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}      $ reset recharges x fast (part of the reset pulse)
+Mkup xu i1u vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ weak keeper (2 Lmin, 1 fin): loses to the set stack
+Mkun xu i1u vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ weak keeper: loses to the reset pull-up
+Mi1up i1u xu vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ first inverter: drives reset NAND, wide logic, outputs
+Mi1un i1u xu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ first inverter
 * up = inv(inv(i1u)); upb = inv(TG(i1u))
-Mi2up i2u i1u vdd vdd pmos_lvt l=20n nfin=2     $ second inverter of the up path
-Mi2un i2u i1u vss vss nmos_lvt l=20n nfin=2     $ second inverter of the up path
-Mo_up up i2u vdd vdd pmos_lvt l=20n nfin=4      $ output: drives the cp's up gates (~6 fins)
-Mo_un up i2u vss vss nmos_lvt l=20n nfin=4      $ output
-Mtgun tgu vdd i1u vss nmos_lvt l=20n nfin=2     $ always-on transmission gate: delay equal to an inverter
-Mtgup tgu vss i1u vdd pmos_lvt l=20n nfin=2     $ always-on transmission gate
-Mob_up upb tgu vdd vdd pmos_lvt l=20n nfin=4    $ output: drives the cp's upb gates
-Mob_un upb tgu vss vss nmos_lvt l=20n nfin=4    $ output
+Mi2up i2u i1u vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ second inverter of the up path
+Mi2un i2u i1u vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ second inverter of the up path
+Mo_up up i2u vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ output: drives the cp's up gates (~6 fins)
+Mo_un up i2u vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ output
+Mtgun tgu vdd i1u vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ always-on transmission gate: delay equal to an inverter
+Mtgup tgu vss i1u vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ always-on transmission gate
+Mob_up upb tgu vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}    $ output: drives the cp's upb gates
+Mob_un upb tgu vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}    $ output
 
 * ================= dn flop (clock fb) =================
-Myd1p yd1 fb vdd vdd pmos_lvt l=20n nfin=1      $ as the up flop
-Myd2p yd2 dl yd1 vdd pmos_lvt l=20n nfin=1      $ as the up flop
-Myd3p yd enb yd2 vdd pmos_lvt l=20n nfin=1      $ as the up flop
-Mydn yd dl vss vss nmos_lvt l=20n nfin=2        $ as the up flop
-Mydne yd enb vss vss nmos_lvt l=20n nfin=1      $ as the up flop
-Mxd1 xd fb md vss nmos_lvt l=20n nfin=2         $ as the up flop
-Mxd2 md yd vss vss nmos_lvt l=20n nfin=2        $ as the up flop
-Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=3      $ as the up flop
-Mkdp xd i1d vdd vdd pmos_lvt l=40n nfin=1       $ as the up flop
-Mkdn xd i1d vss vss nmos_lvt l=40n nfin=1       $ as the up flop
-Mi1dp i1d xd vdd vdd pmos_lvt l=20n nfin=2      $ as the up flop
-Mi1dn i1d xd vss vss nmos_lvt l=20n nfin=2      $ as the up flop
-Mi2dp i2d i1d vdd vdd pmos_lvt l=20n nfin=2     $ as the up flop
-Mi2dn i2d i1d vss vss nmos_lvt l=20n nfin=2     $ as the up flop
-Mo_dp dn i2d vdd vdd pmos_lvt l=20n nfin=4      $ as the up flop
-Mo_dn dn i2d vss vss nmos_lvt l=20n nfin=4      $ as the up flop
-Mtgdn tgd vdd i1d vss nmos_lvt l=20n nfin=2     $ as the up flop
-Mtgdp tgd vss i1d vdd pmos_lvt l=20n nfin=2     $ as the up flop
-Mob_dp dnb tgd vdd vdd pmos_lvt l=20n nfin=4    $ as the up flop
-Mob_dn dnb tgd vss vss nmos_lvt l=20n nfin=4    $ as the up flop
+Myd1p yd1 fb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ as the up flop
+Myd2p yd2 dl yd1 vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ as the up flop
+Myd3p yd enb yd2 vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ as the up flop
+Mydn yd dl vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ as the up flop
+Mydne yd enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ as the up flop
+Mxd1 xd fb md vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}         $ as the up flop
+Mxd2 md yd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ as the up flop
+Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}      $ as the up flop
+Mkdp xd i1d vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ as the up flop
+Mkdn xd i1d vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ as the up flop
+Mi1dp i1d xd vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ as the up flop
+Mi1dn i1d xd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ as the up flop
+Mi2dp i2d i1d vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ as the up flop
+Mi2dn i2d i1d vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ as the up flop
+Mo_dp dn i2d vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ as the up flop
+Mo_dn dn i2d vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ as the up flop
+Mtgdn tgd vdd i1d vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ as the up flop
+Mtgdp tgd vss i1d vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ as the up flop
+Mob_dp dnb tgd vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}    $ as the up flop
+Mob_dn dnb tgd vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}    $ as the up flop
 
 * ================= reset: AND, delay cell, enable =================
-Mna1p nab i1u vdd vdd pmos_lvt l=20n nfin=1     $ NAND(i1u, i1d): minimum, its delay is part of the pulse
-Mna2p nab i1d vdd vdd pmos_lvt l=20n nfin=1     $ NAND
-Mna1n nab i1u na1 vss nmos_lvt l=20n nfin=2     $ NAND stack
-Mna2n na1 i1d vss vss nmos_lvt l=20n nfin=2     $ NAND stack
+Mna1p nab i1u vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ NAND(i1u, i1d): minimum, its delay is part of the pulse
+Mna2p nab i1d vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ NAND
+Mna1n nab i1u na1 vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NAND stack
+Mna2n na1 i1d vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NAND stack
 * delay cell: one inverter at 2 Lmin, loaded by the y switches (~10 ps at tt); dl = both flops set
-Mdlp dl nab vdd vdd pmos_lvt l=40n nfin=2       $ delay cell, 2 Lmin: slower, steadier delay
-Mdln dl nab vss vss nmos_lvt l=40n nfin=2       $ delay cell
-Mrs1p rs1 dl vdd vdd pmos_lvt l=20n nfin=2      $ rstb = NOR(dl, enb): low when both flops set or en low
-Mrs2p rstb enb rs1 vdd pmos_lvt l=20n nfin=2    $ NOR stack
-Mrs1n rstb dl vss vss nmos_lvt l=20n nfin=2     $ NOR
-Mrs2n rstb enb vss vss nmos_lvt l=20n nfin=1    $ NOR (en is static)
-Menp enb en vdd vdd pmos_lvt l=20n nfin=1       $ enb = !en, static: minimum
-Menn enb en vss vss nmos_lvt l=20n nfin=1       $ enb
+Mdlp dl nab vdd vdd pmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ delay cell, 2 Lmin: slower, steadier delay
+Mdln dl nab vss vss nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ delay cell
+Mrs1p rs1 dl vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ rstb = NOR(dl, enb): low when both flops set or en low
+Mrs2p rstb enb rs1 vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}    $ NOR stack
+Mrs1n rstb dl vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NOR
+Mrs2n rstb enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}    $ NOR (en is static)
+Menp enb en vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ enb = !en, static: minimum
+Menn enb en vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ enb
 
 * ================= wide detector =================
 * su = i1u & delay(i1u) & !i1d, sd = i1d & delay(i1d) & !i1u (active-low NAND3 outputs)
 * cu2 = i1u delayed by the nu inverter (as the NAND) and a copy of the delay cell (as dl)
-Mcu2p cu2 nu vdd vdd pmos_lvt l=40n nfin=2      $ copy of the delay cell (up side)
-Mcu2n cu2 nu vss vss nmos_lvt l=40n nfin=2      $ copy of the delay cell
-Mcd2p cd2 nd vdd vdd pmos_lvt l=40n nfin=2      $ copy of the delay cell (dn side)
-Mcd2n cd2 nd vss vss nmos_lvt l=40n nfin=2      $ copy of the delay cell
-Mnup nu i1u vdd vdd pmos_lvt l=20n nfin=1       $ !i1u for the dn-side gate and the delay copy, minimum
-Mnun nu i1u vss vss nmos_lvt l=20n nfin=1       $ !i1u
-Mndp nd i1d vdd vdd pmos_lvt l=20n nfin=1       $ !i1d for the up-side gate and the delay copy, minimum
-Mndn nd i1d vss vss nmos_lvt l=20n nfin=1       $ !i1d
-Msu1p sub i1u vdd vdd pmos_lvt l=20n nfin=1     $ NAND3(i1u, cu2, nd): low while up alone is late-high
-Msu2p sub cu2 vdd vdd pmos_lvt l=20n nfin=1     $ NAND3
-Msu3p sub nd vdd vdd pmos_lvt l=20n nfin=1      $ NAND3
-Msu1n sub i1u su1 vss nmos_lvt l=20n nfin=2     $ NAND3 stack, 2 fins: passes a ~10 ps pulse
-Msu2n su1 cu2 su2 vss nmos_lvt l=20n nfin=2     $ NAND3 stack
-Msu3n su2 nd vss vss nmos_lvt l=20n nfin=2      $ NAND3 stack
-Msd1p sdb i1d vdd vdd pmos_lvt l=20n nfin=1     $ NAND3(i1d, cd2, nu): low while dn alone is late-high
-Msd2p sdb cd2 vdd vdd pmos_lvt l=20n nfin=1     $ NAND3
-Msd3p sdb nu vdd vdd pmos_lvt l=20n nfin=1      $ NAND3
-Msd1n sdb i1d sd1 vss nmos_lvt l=20n nfin=2     $ NAND3 stack
-Msd2n sd1 cd2 sd2 vss nmos_lvt l=20n nfin=2     $ NAND3 stack
-Msd3n sd2 nu vss vss nmos_lvt l=20n nfin=2      $ NAND3 stack
+Mcu2p cu2 nu vdd vdd pmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell (up side)
+Mcu2n cu2 nu vss vss nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell
+Mcd2p cd2 nd vdd vdd pmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell (dn side)
+Mcd2n cd2 nd vss vss nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell
+Mnup nu i1u vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ !i1u for the dn-side gate and the delay copy, minimum
+Mnun nu i1u vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ !i1u
+Mndp nd i1d vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ !i1d for the up-side gate and the delay copy, minimum
+Mndn nd i1d vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ !i1d
+Msu1p sub i1u vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ NAND3(i1u, cu2, nd): low while up alone is late-high
+Msu2p sub cu2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ NAND3
+Msu3p sub nd vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ NAND3
+Msu1n sub i1u su1 vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NAND3 stack, 2 fins: passes a ~10 ps pulse
+Msu2n su1 cu2 su2 vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NAND3 stack
+Msu3n su2 nd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ NAND3 stack
+Msd1p sdb i1d vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ NAND3(i1d, cd2, nu): low while dn alone is late-high
+Msd2p sdb cd2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ NAND3
+Msd3p sdb nu vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ NAND3
+Msd1n sdb i1d sd1 vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NAND3 stack
+Msd2n sd1 cd2 sd2 vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NAND3 stack
+Msd3n sd2 nu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ NAND3 stack
 * sticky latch: lq = NAND3(sub, sdb, lqb); lqb = NAND2(lq, clrb)
-Ml1p lq sub vdd vdd pmos_lvt l=20n nfin=2       $ set by a low on sub: 2 fins, a short pulse flips it
-Ml2p lq sdb vdd vdd pmos_lvt l=20n nfin=2       $ set by a low on sdb
-Ml3p lq lqb vdd vdd pmos_lvt l=20n nfin=1       $ latch feedback
-Ml1n lq sub l1 vss nmos_lvt l=20n nfin=1        $ NAND3 stack (holds lq low when not set)
-Ml2n l1 sdb l2 vss nmos_lvt l=20n nfin=1        $ NAND3 stack
-Ml3n l2 lqb vss vss nmos_lvt l=20n nfin=1       $ NAND3 stack
-Mm1p lqb lq vdd vdd pmos_lvt l=20n nfin=1       $ NAND2(lq, clrb): minimum
-Mm2p lqb clrb vdd vdd pmos_lvt l=20n nfin=1     $ NAND2
-Mm1n lqb lq m1 vss nmos_lvt l=20n nfin=1        $ NAND2 stack
-Mm2n m1 clrb vss vss nmos_lvt l=20n nfin=1      $ NAND2 stack
+Ml1p lq sub vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ set by a low on sub: 2 fins, a short pulse flips it
+Ml2p lq sdb vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ set by a low on sdb
+Ml3p lq lqb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ latch feedback
+Ml1n lq sub l1 vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ NAND3 stack (holds lq low when not set)
+Ml2n l1 sdb l2 vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ NAND3 stack
+Ml3n l2 lqb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ NAND3 stack
+Mm1p lqb lq vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ NAND2(lq, clrb): minimum
+Mm2p lqb clrb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ NAND2
+Mm1n lqb lq m1 vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ NAND2 stack
+Mm2n m1 clrb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ NAND2 stack
 * ref falling edge: a = ra = !ref clocks the output flop; clrb = NAND(r4, r7): low from four to seven
 * stages after ref falls, so the latch clears only once the output flop's master has closed
-Mra_p ra ref vdd vdd pmos_lvt l=20n nfin=1      $ a = !ref (one fin: ref's load stays small)
-Mra_n ra ref vss vss nmos_lvt l=20n nfin=1      $ a
-Mrb_p rb ra vdd vdd pmos_lvt l=20n nfin=1       $ ab = ref, buffered, for the flop's gates
-Mrb_n rb ra vss vss nmos_lvt l=20n nfin=1       $ ab
-Mr2_p r2 rb vdd vdd pmos_lvt l=20n nfin=1       $ chain: r2 = a delayed two stages
-Mr2_n r2 rb vss vss nmos_lvt l=20n nfin=1       $ chain
-Mr3_p r3 r2 vdd vdd pmos_lvt l=40n nfin=1       $ chain, 2 Lmin: slower stages, fewer devices
-Mr3_n r3 r2 vss vss nmos_lvt l=40n nfin=1       $ chain
-Mr4_p r4 r3 vdd vdd pmos_lvt l=40n nfin=1       $ chain: r4 = a delayed four stages
-Mr4_n r4 r3 vss vss nmos_lvt l=40n nfin=1       $ chain
-Mr5_p r5 r4 vdd vdd pmos_lvt l=40n nfin=1       $ chain
-Mr5_n r5 r4 vss vss nmos_lvt l=40n nfin=1       $ chain
-Mr6_p r6 r5 vdd vdd pmos_lvt l=40n nfin=1       $ chain
-Mr6_n r6 r5 vss vss nmos_lvt l=40n nfin=1       $ chain
-Mr7_p r7 r6 vdd vdd pmos_lvt l=40n nfin=1       $ chain: r7 = !a delayed seven stages
-Mr7_n r7 r6 vss vss nmos_lvt l=40n nfin=1       $ chain
-Mc1p clrb r4 vdd vdd pmos_lvt l=20n nfin=1      $ clrb = NAND(r4, r7): a ~25 ps low pulse after ref falls
-Mc2p clrb r7 vdd vdd pmos_lvt l=20n nfin=1      $ NAND
-Mc1n clrb r4 c1 vss nmos_lvt l=20n nfin=1       $ NAND stack
-Mc2n c1 r7 vss vss nmos_lvt l=20n nfin=1        $ NAND stack
+Mra_p ra ref vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ a = !ref (one fin: ref's load stays small)
+Mra_n ra ref vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ a
+Mrb_p rb ra vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ ab = ref, buffered, for the flop's gates
+Mrb_n rb ra vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ ab
+Mr2_p r2 rb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain: r2 = a delayed two stages
+Mr2_n r2 rb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain
+Mr3_p r3 r2 vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain, 2 Lmin: slower stages, fewer devices
+Mr3_n r3 r2 vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain
+Mr4_p r4 r3 vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain: r4 = a delayed four stages
+Mr4_n r4 r3 vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain
+Mr5_p r5 r4 vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain
+Mr5_n r5 r4 vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain
+Mr6_p r6 r5 vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain
+Mr6_n r6 r5 vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain
+Mr7_p r7 r6 vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain: r7 = !a delayed seven stages
+Mr7_n r7 r6 vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ chain
+Mc1p clrb r4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ clrb = NAND(r4, r7): a ~25 ps low pulse after ref falls
+Mc2p clrb r7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ NAND
+Mc1n clrb r4 c1 vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ NAND stack
+Mc2n c1 r7 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ NAND stack
 * output flop: transmission-gate master-slave; master open while ref is high, closes as ref falls
-Mtm_n fm rb lq vss nmos_lvt l=20n nfin=1        $ master gate (on while ref high), minimum
-Mtm_p fm ra lq vdd pmos_lvt l=20n nfin=1        $ master gate
-Mfm_p fmb fm vdd vdd pmos_lvt l=20n nfin=1      $ master inverter
-Mfm_n fmb fm vss vss nmos_lvt l=20n nfin=1      $ master inverter
-Mff_p fmf fmb vdd vdd pmos_lvt l=20n nfin=1     $ master feedback inverter
-Mff_n fmf fmb vss vss nmos_lvt l=20n nfin=1     $ master feedback inverter
-Mtmf_n fm ra fmf vss nmos_lvt l=20n nfin=1      $ master feedback gate (on while ref low)
-Mtmf_p fm rb fmf vdd pmos_lvt l=20n nfin=1      $ master feedback gate
-Mts_n fs ra fmb vss nmos_lvt l=20n nfin=1       $ slave gate (on while ref low)
-Mts_p fs rb fmb vdd pmos_lvt l=20n nfin=1       $ slave gate
-Mw_p wide fs vdd vdd pmos_lvt l=20n nfin=2      $ output inverter: wide = lq as captured, drives the logic
-Mw_n wide fs vss vss nmos_lvt l=20n nfin=2      $ output inverter
-Msf_p fsf wide vdd vdd pmos_lvt l=20n nfin=1    $ slave feedback inverter
-Msf_n fsf wide vss vss nmos_lvt l=20n nfin=1    $ slave feedback inverter
-Mtsf_n fs rb fsf vss nmos_lvt l=20n nfin=1      $ slave feedback gate (on while ref high)
-Mtsf_p fs ra fsf vdd pmos_lvt l=20n nfin=1      $ slave feedback gate
+Mtm_n fm rb lq vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ master gate (on while ref high), minimum
+Mtm_p fm ra lq vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ master gate
+Mfm_p fmb fm vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ master inverter
+Mfm_n fmb fm vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ master inverter
+Mff_p fmf fmb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ master feedback inverter
+Mff_n fmf fmb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ master feedback inverter
+Mtmf_n fm ra fmf vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ master feedback gate (on while ref low)
+Mtmf_p fm rb fmf vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ master feedback gate
+Mts_n fs ra fmb vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ slave gate (on while ref low)
+Mts_p fs rb fmb vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ slave gate
+Mw_p wide fs vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ output inverter: wide = lq as captured, drives the logic
+Mw_n wide fs vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ output inverter
+Msf_p fsf wide vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}    $ slave feedback inverter
+Msf_n fsf wide vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}    $ slave feedback inverter
+Mtsf_n fs rb fsf vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ slave feedback gate (on while ref high)
+Mtsf_p fs ra fsf vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ slave feedback gate
 
 * ================= wire load on every internal net =================
 Cw1 yu1 vss {cw}

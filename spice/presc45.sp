@@ -23,35 +23,35 @@
 * F1: plain cell
 Xf1 o2 clk o1 vdd vss tspc_dff
 * parity inverter, the one static gate in the loop
-Mpi n1 o1 vdd vdd pmos_lvt l=20n nfin=2    $ drives the two F2 stage-1 gates; 2 fins keep its delay near 5 ps
-Mni n1 o1 vss vss nmos_lvt l=20n nfin=1    $ NMOS half strength: balances the rise and fall of n1
+Mpi n1 o1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}    $ drives the two F2 stage-1 gates; 2 fins keep its delay near 5 ps
+Mni n1 o1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}    $ NMOS half strength: balances the rise and fall of n1
 * F2: o2+ = nand(o3, n1)
-Mp21 x2 o3  vdd vdd pmos_lvt l=20n nfin=3  $ parallel PMOS of the merged NAND, as the cell's d PMOS
-Mp22 x2 n1  vdd vdd pmos_lvt l=20n nfin=3  $ parallel PMOS of the merged NAND
-Mp23 a2 clk x2  vdd pmos_lvt l=20n nfin=3  $ clk PMOS of stage 1, as the cell's Mp2
-Mn21 a2 n1  s2  vss nmos_lvt l=20n nfin=2  $ series NMOS of the NAND: 2 fins each match the cell's single fin
-Mn22 s2 o3  vss vss nmos_lvt l=20n nfin=2  $ series NMOS of the NAND (o3 settles early: bottom)
-Mp24 b2 clk vdd vdd pmos_lvt l=20n nfin=2  $ stage 2 as the cell: precharge of b
-Mn23 b2 a2  y2  vss nmos_lvt l=20n nfin=2  $ stage 2 evaluate
-Mn24 y2 clk vss vss nmos_lvt l=20n nfin=2  $ stage 2 clocked foot
-Mp25 o2 b2  vdd vdd pmos_lvt l=20n nfin=3  $ output pull-up as the cell
-Mn25 o2 b2  c2  vss nmos_lvt l=20n nfin=2  $ output NMOS on b over precharged node c
-Mn26 c2 clk vss vss nmos_lvt l=20n nfin=2  $ output clocked foot
+Mp21 x2 o3  vdd vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}  $ parallel PMOS of the merged NAND, as the cell's d PMOS
+Mp22 x2 n1  vdd vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}  $ parallel PMOS of the merged NAND
+Mp23 a2 clk x2  vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}  $ clk PMOS of stage 1, as the cell's Mp2
+Mn21 a2 n1  s2  vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ series NMOS of the NAND: 2 fins each match the cell's single fin
+Mn22 s2 o3  vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ series NMOS of the NAND (o3 settles early: bottom)
+Mp24 b2 clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ stage 2 as the cell: precharge of b
+Mn23 b2 a2  y2  vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ stage 2 evaluate
+Mn24 y2 clk vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ stage 2 clocked foot
+Mp25 o2 b2  vdd vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}  $ output pull-up as the cell
+Mn25 o2 b2  c2  vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ output NMOS on b over precharged node c
+Mn26 c2 clk vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ output clocked foot
 * F3: o3+ = nand(o1, mc)
-Mp31 x3 o1  vdd vdd pmos_lvt l=20n nfin=3  $ parallel PMOS of the merged NAND
-Mp32 x3 mc  vdd vdd pmos_lvt l=20n nfin=3  $ parallel PMOS of the merged NAND (mode control)
-Mp33 a3 clk x3  vdd pmos_lvt l=20n nfin=3  $ clk PMOS of stage 1, as the cell's Mp2
-Mn31 a3 o1  s3  vss nmos_lvt l=20n nfin=2  $ series NMOS of the NAND, o1 (late) on top next to a
-Mn32 s3 mc  vss vss nmos_lvt l=20n nfin=2  $ series NMOS of the NAND, mc (slow, from the counters) at the bottom
-Mp34 b3 clk vdd vdd pmos_lvt l=20n nfin=2  $ stage 2 as the cell: precharge of b
-Mn33 b3 a3  y3  vss nmos_lvt l=20n nfin=2  $ stage 2 evaluate
-Mn34 y3 clk vss vss nmos_lvt l=20n nfin=2  $ stage 2 clocked foot
-Mp35 o3 b3  vdd vdd pmos_lvt l=20n nfin=3  $ output pull-up as the cell
-Mn35 o3 b3  c3  vss nmos_lvt l=20n nfin=2  $ output NMOS on b over precharged node c
-Mn36 c3 clk vss vss nmos_lvt l=20n nfin=2  $ output clocked foot
+Mp31 x3 o1  vdd vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}  $ parallel PMOS of the merged NAND
+Mp32 x3 mc  vdd vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}  $ parallel PMOS of the merged NAND (mode control)
+Mp33 a3 clk x3  vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}  $ clk PMOS of stage 1, as the cell's Mp2
+Mn31 a3 o1  s3  vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ series NMOS of the NAND, o1 (late) on top next to a
+Mn32 s3 mc  vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ series NMOS of the NAND, mc (slow, from the counters) at the bottom
+Mp34 b3 clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ stage 2 as the cell: precharge of b
+Mn33 b3 a3  y3  vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ stage 2 evaluate
+Mn34 y3 clk vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ stage 2 clocked foot
+Mp35 o3 b3  vdd vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}  $ output pull-up as the cell
+Mn35 o3 b3  c3  vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ output NMOS on b over precharged node c
+Mn36 c3 clk vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}  $ output clocked foot
 * output inverter
-Mpo out o2 vdd vdd pmos_lvt l=20n nfin=2   $ drives the divider's input buffer (one inverter, nfin 2/1)
-Mno out o2 vss vss nmos_lvt l=20n nfin=1   $ half the PMOS fins, as the parity inverter
+Mpo out o2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ drives the divider's input buffer (one inverter, nfin 2/1)
+Mno out o2 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ half the PMOS fins, as the parity inverter
 Co1 o1 vss {cw}
 Co2 o2 vss {cw}
 Co3 o3 vss {cw}

@@ -13,13 +13,13 @@
 * outputs (Mpc3, Mpc4) sit on p and n too: the latch's cross-coupled devices are left out, as
 * they are not the clock's load, and the outputs swing with p and n.
 .subckt sampler_load in vdd vss
-Mt tl in vss vss nmos_lvt l=20n nfin=8 $ sampler tail, clocked: the lane's regeneration current
-Md1 p vdd tl vss nmos_lvt l=20n nfin=4 $ data pair, half the tail each
-Md2 n vdd tl vss nmos_lvt l=20n nfin=4 $ data pair, other side
-Mpc1 p in vdd vdd pmos_lvt l=20n nfin=2 $ precharge of input-pair drain p
-Mpc2 n in vdd vdd pmos_lvt l=20n nfin=2 $ precharge of input-pair drain n
-Mpc3 p in vdd vdd pmos_lvt l=20n nfin=2 $ precharge of output op (on p here: op swings with p)
-Mpc4 n in vdd vdd pmos_lvt l=20n nfin=2 $ precharge of output on (on n here: on swings with n)
+Mt tl in vss vss nmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p} $ sampler tail, clocked: the lane's regeneration current
+Md1 p vdd tl vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p} $ data pair, half the tail each
+Md2 n vdd tl vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p} $ data pair, other side
+Mpc1 p in vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ precharge of input-pair drain p
+Mpc2 n in vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ precharge of input-pair drain n
+Mpc3 p in vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ precharge of output op (on p here: op swings with p)
+Mpc4 n in vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ precharge of output on (on n here: on swings with n)
 Ccw_tl tl vss {cw}
 Ccw_p p vss {cw}
 Ccw_n n vss {cw}

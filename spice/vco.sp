@@ -5,6 +5,8 @@
 *   vctrl              control voltage; a higher vctrl gives a higher frequency (DR-1 sign)
 *   band3 .. band0     band code (CMOS levels); a higher code removes capacitance: higher frequency
 *   ibias              current input: bias sources 20 uA into the diode NMOS Mdb here
+*   bfast              high: the tail-gate low-pass is bypassed (start-up and band search, design review
+*                      R-6); low: the tails see the bias line through Rtf and Ctf only
 *   ph0 .. ph7         the eight phases (CML swing, about vdd down to vdd - 0.37 V); ph k rises k*T/8
 *                      after ph0; ph k and ph k+4 are the two sides of one stage
 *   vdd vss
@@ -37,154 +39,163 @@
 * devices (thin oxide at ff, thick at ss), which cancels most of the drive's process spread.
 * L = 2 Lmin (40 nm) on every analog device and on the band capacitors (flicker noise sets the
 * ring's phase noise); the band-line inverters are logic at 20 nm.
-.subckt vco vctrl band3 band2 band1 band0 ibias ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt vco vctrl band3 band2 band1 band0 ibias bfast ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * bias input and the V-to-I
-Mdb ibias ibias vss vss nmos_lvt l=40n nfin=2 $ diode for the 20 uA from bias: about 10 uA a fin, mirror reference of the fixed tails
-Mv va vctrl vs vss nmos_lvt l=40n nfin=16 $ V-to-I input: 16 fins keep its Vgs near threshold, so Rdeg sets the slope: about 25 uA at VM
+Mdb ibias ibias vss vss nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ diode for the 20 uA from bias: about 10 uA a fin, mirror reference of the fixed tails
+Mv va vctrl vs vss nmos_lvt l=40n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p} $ V-to-I input: 16 fins keep its Vgs near threshold, so Rdeg sets the slope: about 25 uA at VM
 Rdeg vs vss {2.5k*rs} $ degeneration: about 200 uA/V from 0.3 V up, so the local Kvco at VM is within about 10 % of the VL..VH secant
-Mpa va va vdd vdd pmos_lvt l=40n nfin=16 $ PMOS diode turning the V-to-I current round; 16 fins keep va above 0.3 V so Mv stays saturated at VH, hot
-Mpb vb va vdd vdd pmos_lvt l=40n nfin=48 $ 3x copy into the NMOS diode Mnb
-Mnb vb vb vss vss nmos_lvt l=40n nfin=8 $ diode setting vb; a small mirror ratio into Mtv, so vb settles in tens of ps
+Mpa va va vdd vdd pmos_lvt l=40n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p} $ PMOS diode turning the V-to-I current round; 16 fins keep va above 0.3 V so Mv stays saturated at VH, hot
+Mpb vb va vdd vdd pmos_lvt l=40n nfin=48 asej={48*sdj_a} adej={48*sdj_a} psej={48*sdj_p} pdej={48*sdj_p} $ 3x copy into the NMOS diode Mnb
+Mnb vb vb vss vss nmos_lvt l=40n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p} $ diode setting vb; a small mirror ratio into Mtv, so vb settles in tens of ps
+* tail-gate low-pass (design review R-6, R-16): the bias line's noise reaches the four tails through the
+* 50x mirror (x2500 in power), so the tails' gate line ibf sees the diode Mdb through Rtf with Ctf to vss:
+* a pole at 1/(2 pi 800k 2p) = 0.1 MHz, far under the loop's 5..12 MHz, which suppresses the ring's own
+* noise below fc. Sized by noise, not by the pole (R-16): Rtf's 4kTR is cut by (fc / 0.1 MHz)^2 at fc.
+* Mbyp shorts Rtf while bfast is high, so the line settles in ns at start-up and through the band search.
+Rtf ibias ibf {800k*rs} $ filter resistor: with Ctf a 0.1 MHz pole (R-16: C >= 2 pF at 0.1 MHz)
+Mctf vss ibf vss vss nmos_lvt l=40n nfin=30000 asej={30000*sdj_a} adej={30000*sdj_a} psej={30000*sdj_p} pdej={30000*sdj_p} $ filter capacitor Ctf, NMOS gate on ibf: 2.0 pF at 0.30 V (tt AC run; 1.4 pF at 0.25 V)
+Mbyp ibias bfast ibf vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p} $ bypass of Rtf while bfast is high: about 1 kohm at 0.4 V of drive, settles Ctf in ns
+Cibf ibf vss {cw}
 Cvs vs vss {cw}
 Cva va vss {cw}
 Cvb vb vss {cw}
 
 * replica half-stage at quarter scale: sets vbp for every symmetric load
-Mrtf rt ibias vss vss nmos_lvt l=40n nfin=25 $ quarter of a fixed tail share
-Mrtv rt vb vss vss nmos_lvt l=40n nfin=7 $ quarter of a vctrl tail share
-Mrin vbp vdd rt vss nmos_lvt l=40n nfin=32 $ input fully on: the replica carries its whole tail
-Mrl1 vbp vbp vdd vdd pmos_lvt l=40n nfin=32 $ replica diode load, quarter of Mla
-Mrl2 vbp vbp vdd vdd pmos_lvt l=40n nfin=32 $ replica bias-side load, gate on its own drain closes the loop
+Mrtf rt ibf vss vss nmos_lvt l=40n nfin=25 asej={25*sdj_a} adej={25*sdj_a} psej={25*sdj_p} pdej={25*sdj_p} $ quarter of a fixed tail share
+Mrtv rt vb vss vss nmos_lvt l=40n nfin=7 asej={7*sdj_a} adej={7*sdj_a} psej={7*sdj_p} pdej={7*sdj_p} $ quarter of a vctrl tail share
+Mrin vbp vdd rt vss nmos_lvt l=40n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p} $ input fully on: the replica carries its whole tail
+Mrl1 vbp vbp vdd vdd pmos_lvt l=40n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p} $ replica diode load, quarter of Mla
+Mrl2 vbp vbp vdd vdd pmos_lvt l=40n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p} $ replica bias-side load, gate on its own drain closes the loop
 Crt rt vss {cw}
 Cvbp vbp vss {cw}
 
 * stage 0: in (ph7, ph3) (the crossing), out (ph0, ph4)
-Mtf0 t0 ibias vss vss nmos_lvt l=40n nfin=100 $ fixed tail share, 50x Mdb: about 1.0 mA
-Mtv0 t0 vb vss vss nmos_lvt l=40n nfin=30 $ vctrl tail share, 30/8 of Mnb: 0 .. 0.6 mA over VL..VH (+/-12 % or so in f)
-Mia0 ph4 ph7 t0 vss nmos_lvt l=40n nfin=128 $ input pair: about 5 uA a fin at balance keeps the tail above 0.15 V
-Mib0 ph0 ph3 t0 vss nmos_lvt l=40n nfin=128 $ input pair, matched to Mia
-Mla0 ph0 ph0 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode: half the tail at vout = vbp, swing about 0.37 V
-Mlb0 ph0 vbp vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, biased by the replica: equal to Mla
-Mlc0 ph4 ph4 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode (other side)
-Mld0 ph4 vbp vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, biased by the replica (other side)
+Mtf0 t0 ibf vss vss nmos_lvt l=40n nfin=100 asej={100*sdj_a} adej={100*sdj_a} psej={100*sdj_p} pdej={100*sdj_p} $ fixed tail share, 50x Mdb: about 1.0 mA
+Mtv0 t0 vb vss vss nmos_lvt l=40n nfin=30 asej={30*sdj_a} adej={30*sdj_a} psej={30*sdj_p} pdej={30*sdj_p} $ vctrl tail share, 30/8 of Mnb: 0 .. 0.6 mA over VL..VH (+/-12 % or so in f)
+Mia0 ph4 ph7 t0 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair: about 5 uA a fin at balance keeps the tail above 0.15 V
+Mib0 ph0 ph3 t0 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair, matched to Mia
+Mla0 ph0 ph0 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode: half the tail at vout = vbp, swing about 0.37 V
+Mlb0 ph0 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, biased by the replica: equal to Mla
+Mlc0 ph4 ph4 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode (other side)
+Mld0 ph4 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, biased by the replica (other side)
 Ct0 t0 vss {cw}
 
 * stage 1: in (ph0, ph4), out (ph1, ph5); sized as stage 0
-Mtf1 t1 ibias vss vss nmos_lvt l=40n nfin=100 $ fixed tail share
-Mtv1 t1 vb vss vss nmos_lvt l=40n nfin=30 $ vctrl tail share
-Mia1 ph5 ph0 t1 vss nmos_lvt l=40n nfin=128 $ input pair
-Mib1 ph1 ph4 t1 vss nmos_lvt l=40n nfin=128 $ input pair
-Mla1 ph1 ph1 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode
-Mlb1 ph1 vbp vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, biased
-Mlc1 ph5 ph5 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode
-Mld1 ph5 vbp vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, biased
+Mtf1 t1 ibf vss vss nmos_lvt l=40n nfin=100 asej={100*sdj_a} adej={100*sdj_a} psej={100*sdj_p} pdej={100*sdj_p} $ fixed tail share
+Mtv1 t1 vb vss vss nmos_lvt l=40n nfin=30 asej={30*sdj_a} adej={30*sdj_a} psej={30*sdj_p} pdej={30*sdj_p} $ vctrl tail share
+Mia1 ph5 ph0 t1 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
+Mib1 ph1 ph4 t1 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
+Mla1 ph1 ph1 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode
+Mlb1 ph1 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, biased
+Mlc1 ph5 ph5 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode
+Mld1 ph5 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, biased
 Ct1 t1 vss {cw}
 
 * stage 2: in (ph1, ph5), out (ph2, ph6); sized as stage 0
-Mtf2 t2 ibias vss vss nmos_lvt l=40n nfin=100 $ fixed tail share
-Mtv2 t2 vb vss vss nmos_lvt l=40n nfin=30 $ vctrl tail share
-Mia2 ph6 ph1 t2 vss nmos_lvt l=40n nfin=128 $ input pair
-Mib2 ph2 ph5 t2 vss nmos_lvt l=40n nfin=128 $ input pair
-Mla2 ph2 ph2 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode
-Mlb2 ph2 vbp vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, biased
-Mlc2 ph6 ph6 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode
-Mld2 ph6 vbp vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, biased
+Mtf2 t2 ibf vss vss nmos_lvt l=40n nfin=100 asej={100*sdj_a} adej={100*sdj_a} psej={100*sdj_p} pdej={100*sdj_p} $ fixed tail share
+Mtv2 t2 vb vss vss nmos_lvt l=40n nfin=30 asej={30*sdj_a} adej={30*sdj_a} psej={30*sdj_p} pdej={30*sdj_p} $ vctrl tail share
+Mia2 ph6 ph1 t2 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
+Mib2 ph2 ph5 t2 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
+Mla2 ph2 ph2 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode
+Mlb2 ph2 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, biased
+Mlc2 ph6 ph6 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode
+Mld2 ph6 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, biased
 Ct2 t2 vss {cw}
 
 * stage 3: in (ph2, ph6), out (ph3, ph7); sized as stage 0
-Mtf3 t3 ibias vss vss nmos_lvt l=40n nfin=100 $ fixed tail share
-Mtv3 t3 vb vss vss nmos_lvt l=40n nfin=30 $ vctrl tail share
-Mia3 ph7 ph2 t3 vss nmos_lvt l=40n nfin=128 $ input pair
-Mib3 ph3 ph6 t3 vss nmos_lvt l=40n nfin=128 $ input pair
-Mla3 ph3 ph3 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode
-Mlb3 ph3 vbp vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, biased
-Mlc3 ph7 ph7 vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, diode
-Mld3 ph7 vbp vdd vdd pmos_lvt l=40n nfin=128 $ symmetric load, biased
+Mtf3 t3 ibf vss vss nmos_lvt l=40n nfin=100 asej={100*sdj_a} adej={100*sdj_a} psej={100*sdj_p} pdej={100*sdj_p} $ fixed tail share
+Mtv3 t3 vb vss vss nmos_lvt l=40n nfin=30 asej={30*sdj_a} adej={30*sdj_a} psej={30*sdj_p} pdej={30*sdj_p} $ vctrl tail share
+Mia3 ph7 ph2 t3 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
+Mib3 ph3 ph6 t3 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
+Mla3 ph3 ph3 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode
+Mlb3 ph3 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, biased
+Mlc3 ph7 ph7 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode
+Mld3 ph7 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, biased
 Ct3 t3 vss {cw}
 
 * fixed share of each phase node's capacitance: an NMOS gate held in inversion (source and drain on
 * vss). With the DR-8 tail current it places the bands; a MOS gate, not a passive, so that the
 * node's capacitance moves with the devices' own (thin oxide at ff, thick at ss) and the band map
 * holds across process.
-Mcf0 vss ph0 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
-Mcf1 vss ph1 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
-Mcf2 vss ph2 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
-Mcf3 vss ph3 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
-Mcf4 vss ph4 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
-Mcf5 vss ph5 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
-Mcf6 vss ph6 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
-Mcf7 vss ph7 vss vss nmos_lvt l=40n nfin=250 $ fixed MOS capacitance, about 22 fF in inversion
+Mcf0 vss ph0 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
+Mcf1 vss ph1 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
+Mcf2 vss ph2 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
+Mcf3 vss ph3 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
+Mcf4 vss ph4 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
+Mcf5 vss ph5 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
+Mcf6 vss ph6 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
+Mcf7 vss ph7 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
 
 * band lines: two inverters a bit; line k follows band k (high: capacitors depleted, higher f)
-Mbp3 bn3 band3 vdd vdd pmos_lvt l=20n nfin=2 $ band input inverter (static; slow edges are fine)
-Mbn3 bn3 band3 vss vss nmos_lvt l=20n nfin=2 $ band input inverter
-Mlp3 bl3 bn3 vdd vdd pmos_lvt l=20n nfin=18 $ line driver: holds line 3 as an AC ground (the eight phases' currents cancel on it)
-Mln3 bl3 bn3 vss vss nmos_lvt l=20n nfin=18 $ line driver
+Mbp3 bn3 band3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ band input inverter (static; slow edges are fine)
+Mbn3 bn3 band3 vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ band input inverter
+Mlp3 bl3 bn3 vdd vdd pmos_lvt l=20n nfin=18 asej={18*sdj_a} adej={18*sdj_a} psej={18*sdj_p} pdej={18*sdj_p} $ line driver: holds line 3 as an AC ground (the eight phases' currents cancel on it)
+Mln3 bl3 bn3 vss vss nmos_lvt l=20n nfin=18 asej={18*sdj_a} adej={18*sdj_a} psej={18*sdj_p} pdej={18*sdj_p} $ line driver
 Cbn3 bn3 vss {cw}
 Cbl3 bl3 vss {cw}
-Mbp2 bn2 band2 vdd vdd pmos_lvt l=20n nfin=2 $ band input inverter (static; slow edges are fine)
-Mbn2 bn2 band2 vss vss nmos_lvt l=20n nfin=2 $ band input inverter
-Mlp2 bl2 bn2 vdd vdd pmos_lvt l=20n nfin=10 $ line driver: holds line 2 as an AC ground (the eight phases' currents cancel on it)
-Mln2 bl2 bn2 vss vss nmos_lvt l=20n nfin=10 $ line driver
+Mbp2 bn2 band2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ band input inverter (static; slow edges are fine)
+Mbn2 bn2 band2 vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ band input inverter
+Mlp2 bl2 bn2 vdd vdd pmos_lvt l=20n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p} $ line driver: holds line 2 as an AC ground (the eight phases' currents cancel on it)
+Mln2 bl2 bn2 vss vss nmos_lvt l=20n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p} $ line driver
 Cbn2 bn2 vss {cw}
 Cbl2 bl2 vss {cw}
-Mbp1 bn1 band1 vdd vdd pmos_lvt l=20n nfin=2 $ band input inverter (static; slow edges are fine)
-Mbn1 bn1 band1 vss vss nmos_lvt l=20n nfin=2 $ band input inverter
-Mlp1 bl1 bn1 vdd vdd pmos_lvt l=20n nfin=6 $ line driver: holds line 1 as an AC ground (the eight phases' currents cancel on it)
-Mln1 bl1 bn1 vss vss nmos_lvt l=20n nfin=6 $ line driver
+Mbp1 bn1 band1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ band input inverter (static; slow edges are fine)
+Mbn1 bn1 band1 vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ band input inverter
+Mlp1 bl1 bn1 vdd vdd pmos_lvt l=20n nfin=6 asej={6*sdj_a} adej={6*sdj_a} psej={6*sdj_p} pdej={6*sdj_p} $ line driver: holds line 1 as an AC ground (the eight phases' currents cancel on it)
+Mln1 bl1 bn1 vss vss nmos_lvt l=20n nfin=6 asej={6*sdj_a} adej={6*sdj_a} psej={6*sdj_p} pdej={6*sdj_p} $ line driver
 Cbn1 bn1 vss {cw}
 Cbl1 bl1 vss {cw}
-Mbp0 bn0 band0 vdd vdd pmos_lvt l=20n nfin=2 $ band input inverter (static; slow edges are fine)
-Mbn0 bn0 band0 vss vss nmos_lvt l=20n nfin=2 $ band input inverter
-Mlp0 bl0 bn0 vdd vdd pmos_lvt l=20n nfin=4 $ line driver: holds line 0 as an AC ground (the eight phases' currents cancel on it)
-Mln0 bl0 bn0 vss vss nmos_lvt l=20n nfin=4 $ line driver
+Mbp0 bn0 band0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ band input inverter (static; slow edges are fine)
+Mbn0 bn0 band0 vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ band input inverter
+Mlp0 bl0 bn0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p} $ line driver: holds line 0 as an AC ground (the eight phases' currents cancel on it)
+Mln0 bl0 bn0 vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p} $ line driver
 Cbn0 bn0 vss {cw}
 Cbl0 bl0 vss {cw}
 
 * band bit 3: switched MOS capacitors of 712 fins (8 units of 89) on every phase: in inversion
 * (about 0.09 fF a fin) when line 3 is low, depleted (about 0.023 fF a fin) when it is high
-Mc3p0 bl3 ph0 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
-Mc3p1 bl3 ph1 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
-Mc3p2 bl3 ph2 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
-Mc3p3 bl3 ph3 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
-Mc3p4 bl3 ph4 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
-Mc3p5 bl3 ph5 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
-Mc3p6 bl3 ph6 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
-Mc3p7 bl3 ph7 bl3 vss nmos_lvt l=40n nfin=712 $ band capacitor, bit 3
+Mc3p0 bl3 ph0 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
+Mc3p1 bl3 ph1 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
+Mc3p2 bl3 ph2 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
+Mc3p3 bl3 ph3 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
+Mc3p4 bl3 ph4 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
+Mc3p5 bl3 ph5 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
+Mc3p6 bl3 ph6 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
+Mc3p7 bl3 ph7 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
 
 * band bit 2: switched MOS capacitors of 356 fins (4 units of 89) on every phase: in inversion
 * (about 0.09 fF a fin) when line 2 is low, depleted (about 0.023 fF a fin) when it is high
-Mc2p0 bl2 ph0 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
-Mc2p1 bl2 ph1 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
-Mc2p2 bl2 ph2 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
-Mc2p3 bl2 ph3 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
-Mc2p4 bl2 ph4 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
-Mc2p5 bl2 ph5 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
-Mc2p6 bl2 ph6 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
-Mc2p7 bl2 ph7 bl2 vss nmos_lvt l=40n nfin=356 $ band capacitor, bit 2
+Mc2p0 bl2 ph0 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
+Mc2p1 bl2 ph1 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
+Mc2p2 bl2 ph2 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
+Mc2p3 bl2 ph3 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
+Mc2p4 bl2 ph4 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
+Mc2p5 bl2 ph5 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
+Mc2p6 bl2 ph6 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
+Mc2p7 bl2 ph7 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
 
 * band bit 1: switched MOS capacitors of 178 fins (2 units of 89) on every phase: in inversion
 * (about 0.09 fF a fin) when line 1 is low, depleted (about 0.023 fF a fin) when it is high
-Mc1p0 bl1 ph0 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
-Mc1p1 bl1 ph1 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
-Mc1p2 bl1 ph2 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
-Mc1p3 bl1 ph3 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
-Mc1p4 bl1 ph4 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
-Mc1p5 bl1 ph5 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
-Mc1p6 bl1 ph6 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
-Mc1p7 bl1 ph7 bl1 vss nmos_lvt l=40n nfin=178 $ band capacitor, bit 1
+Mc1p0 bl1 ph0 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
+Mc1p1 bl1 ph1 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
+Mc1p2 bl1 ph2 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
+Mc1p3 bl1 ph3 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
+Mc1p4 bl1 ph4 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
+Mc1p5 bl1 ph5 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
+Mc1p6 bl1 ph6 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
+Mc1p7 bl1 ph7 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
 
 * band bit 0: switched MOS capacitors of 89 fins (1 units of 89) on every phase: in inversion
 * (about 0.09 fF a fin) when line 0 is low, depleted (about 0.023 fF a fin) when it is high
-Mc0p0 bl0 ph0 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
-Mc0p1 bl0 ph1 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
-Mc0p2 bl0 ph2 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
-Mc0p3 bl0 ph3 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
-Mc0p4 bl0 ph4 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
-Mc0p5 bl0 ph5 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
-Mc0p6 bl0 ph6 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
-Mc0p7 bl0 ph7 bl0 vss nmos_lvt l=40n nfin=89 $ band capacitor, bit 0
+Mc0p0 bl0 ph0 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
+Mc0p1 bl0 ph1 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
+Mc0p2 bl0 ph2 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
+Mc0p3 bl0 ph3 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
+Mc0p4 bl0 ph4 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
+Mc0p5 bl0 ph5 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
+Mc0p6 bl0 ph6 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
+Mc0p7 bl0 ph7 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
 
 * wire load on the ports' nets
 Cw_ph0 ph0 vss {cw}

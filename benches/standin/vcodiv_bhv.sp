@@ -11,8 +11,8 @@ Ctau tau vss 1p
 Rtau tau vss 1e15
 Btau vss tau I = 1e-3*(FVCO/({NDIV}*{FREF}) - 1)
 Bfb fbi vss V = v(vdd)*(0.5+0.5*tanh(70*sin(6.283185307179586*{FREF}*(time + 1e-9*v(tau)))))
-NMp1 fbm fbi vdd vdd pmos_lvt l=20n nfin=4
-NMn1 fbm fbi vss vss nmos_lvt l=20n nfin=4
-NMp2 fb fbm vdd vdd pmos_lvt l=20n nfin=4
-NMn2 fb fbm vss vss nmos_lvt l=20n nfin=4
+NMp1 fbm fbi vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
+NMn1 fbm fbi vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
+NMp2 fb fbm vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
+NMn2 fb fbm vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
 .ends vcodiv_bhv

@@ -1,0 +1,1 @@
+# model build rules (included by the top Makefile).

@@ -1,0 +1,1 @@
+# rtl build rules (included by the top Makefile).

@@ -1,0 +1,1 @@
+# tb build rules (included by the top Makefile).
