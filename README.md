@@ -80,7 +80,7 @@ all-transistor settling run of the loop (hours; not run yet).
 
 The project needs the `signoff` tool (on the machine image) and judges itself only by it: the
 configuration is `signoff/pll.toml`, which includes the specification's locked limits
-`signoff/pll.limits.toml`. Only a run whose last line is `1 at tt, ss, ffOFF PASS` is signed off; `1 at tt, ss, ffOFF OPEN`
+`signoff/pll.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`, the list of figures not yet met and of
 parts not yet built, which CI prints.
 
