@@ -1,0 +1,556 @@
+// logic_bench: the self-checking bench of the logic (rtl/, pll_ctrl) with its loops closed around
+// the event-driven loop model (model/pll_model.hpp), which clocks the Verilated pll_ctrl by its
+// reference and pclk edges (architecture, Logic and Start-up and calibration; definitions,
+// logic.failures).
+//
+// Usage: logic-bench FIT... (parameters files fitted at a corner, e.g. model/fits/tt.txt). The
+// cold starts (every N 14..19), the lock holds and the reference stops run with every fit; the
+// other cases with the first fit (the typical corner), except the edge band of design review
+// DR-2, which runs with the fit whose corner is ff. Each case prints one line, `case NAME: pass`
+// or `case NAME: FAIL reason`, then the bench prints `failures = N`. A case that cannot run (a missing key, an exception) fails.
+// Every random draw is seeded (fixed seeds); the model itself is deterministic.
+//
+// Cases (the finding each shows in brackets):
+//   cold_C_nN          cold start at N with fit C: lock within 4 us of reset release, cal_fail
+//                      low, the ring at N x fref, N read back, P and S at the pins; no ref_lost,
+//                      lol or cal_fail on the way
+//   refuse_nN_reset    N = 13 or 20 written during start-up: refused: cal_fail set, lock low,
+//                      the loop calibrates and runs at the old N (19) [second review, case 5]
+//   refuse_nN_locked   the same written while locked: cal_fail set at once, lock low, the loop
+//                      stays closed at N = 19 (no glitch); then N = 17 written: calibrated and
+//                      locked, cal_fail low [case 5]
+//   unreach_low/high   the ring scaled so that no band reaches the target (N = 19: band 15 at VH
+//                      5 % under; N = 14: band 0 at VL 5 % over): cal_fail, presets on (VM),
+//                      loop open, never lock [DR-2]
+//   ff_n14_edge        the ff fit scaled so that band 0 at VM sits 3.4 % above 3.5 GHz but reaches
+//                      it at VL: must lock at N = 14 in band 0 [DR-2]
+//   dcount_negative    the ring's tables tilted about VM by -0.5 (a negative Kvco): cal_fail, loop
+//                      open, dcount read as 0 [DR-1]
+//   dcount_flat        tilted by 0 (no tuning, dcount about 0): cal_fail, loop open [DR-1]
+//   trim_clip_high     band 8 scaled onto the target at VM, tables tilted by 0.3 (dcount about a
+//                      third): the target is reached but the code exceeds 63: cal_fail, loop open
+//   trim_clip_low      the same tilted by 2.5: code under 20: cal_fail, loop open
+//   hold_C_nN          locked at N = 14 and 19 with fit C, the pclk-to-reference phase swept over a pclk
+//                      period in 24 steps with 10 ps rms of seeded jitter: lock stays, no LOL
+//                      [DR-3, second review case 2]
+//   ref_stop_C_nN      N = 14 and 19, fit C: the reference stops for 1 us in lock: lock low and en_pump
+//                      low (and pre VM, rstb_div low, lol high) within 3 reference periods of the
+//                      first missing edge, held through the outage; relock within 4 us of its
+//                      return [DR-9, R-15]
+//   late_bias          bias_ok 1 us late: nothing moves before it; the search starts after it and
+//                      the loop locks within 4 us of it [DR-11]
+//   recount_off        N = 14 or 19 (the one whose clean band lies farther from band 8), the ring
+//                      at 0.6 x or 1/0.6 x during the first search step (a ring not ready) so
+//                      that step reads band 8 on the wrong side of the target: the recount lands
+//                      more than one band off, the search runs again and ends in the band of a
+//                      clean start, and the loop locks within 4 us [DR-11]
+//   bfast_release      bfast high through the band search, low at least 16 cycles before the
+//                      first Kvco preset and through both Kvco counts
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "pll_model.hpp"
+#include "ring.hpp"
+
+namespace {
+
+constexpr double kRelease = 20e-9;    // rst_n low from 0 to here
+constexpr double kLockBudget = 4e-6;  // lock within 4 us (specification, lock time; DR-9)
+constexpr int kPreVM = 2, kPreVL = 1, kPreVH = 3, kPreRel = 0;
+constexpr int kNReset = 19;
+
+int g_failures = 0;
+
+void verdict(const std::string& name, const std::string& why, const std::string& info = "") {
+    if (why.empty()) {
+        std::printf("case %s: pass%s\n", name.c_str(), info.empty() ? "" : (" (" + info + ")").c_str());
+    } else {
+        ++g_failures;
+        std::printf("case %s: FAIL %s\n", name.c_str(), why.c_str());
+    }
+    std::fflush(stdout);
+}
+
+// Runs one case; an exception is a failure with its message.
+void run_case(const std::string& name, const std::function<std::string(std::string&)>& body) {
+    std::string why, info;
+    try {
+        why = body(info);
+    } catch (const std::exception& e) {
+        why = std::string("could not run: ") + e.what();
+    }
+    verdict(name, why, info);
+}
+
+std::string fmt(const char* f, double a) {
+    char b[128];
+    std::snprintf(b, sizeof b, f, a);
+    return b;
+}
+
+// One sample of the pins at a reference edge.
+struct Sample {
+    double t;
+    pll::Pins pins;
+    bool bias_ok;
+};
+
+// Records the pins at every reference rising edge.
+struct Recorder {
+    std::vector<Sample> s;
+    void attach(pll::Loop& loop) {
+        loop.on_ref_edge([this](const pll::Loop& l) { s.push_back({l.time(), l.pins(), l.bias_ok()}); });
+    }
+};
+
+double tref(const pll::Params& p) { return 1.0 / p.get("fref"); }
+
+// The state of the loop, for a failure message.
+std::string state(const pll::Loop& l) {
+    auto q = l.pins();
+    std::ostringstream o;
+    o << "at " << l.time() * 1e6 << " us: band " << q.band << " code " << q.code << " pre " << q.pre
+      << " en " << q.en_pump << " lock " << q.lock << " lol " << q.lol << " cal_fail " << q.cal_fail
+      << " ref_lost " << q.ref_lost << " vctrl " << l.vctrl() << " V, ring " << l.ring_freq() / 1e9
+      << " GHz";
+    return o.str();
+}
+
+// Checks that the loop runs locked at N: ring at N x fref, the divider at N, P and S at the pins,
+// N read back, cal_fail low. Returns a reason, or "" when all hold.
+std::string check_running(const pll::Loop& l, int n) {
+    auto q = l.pins();
+    double fref = l.params().get("fref");
+    double ferr = l.ring_freq() / (n * fref) - 1;
+    if (std::fabs(ferr) > 0.005) return "ring off N x fref by " + fmt("%.2f %%", ferr * 100) + ", " + state(l);
+    if (l.n() != n) return "divider at N " + std::to_string(l.n()) + ", " + state(l);
+    if (q.p != (n >> 2) || q.s != (n & 3)) return "P, S pins " + std::to_string(q.p) + ", " + std::to_string(q.s);
+    if (l.read_reg(0) != n) return "register N reads " + std::to_string(l.read_reg(0));
+    if (q.cal_fail) return "cal_fail set, " + state(l);
+    if (!q.en_pump || q.pre != kPreRel) return "loop not closed, " + state(l);
+    return "";
+}
+
+// A cold start at n: reset released at kRelease, N written 0.1 us later unless it is the reset
+// value; runs until lock or the budget. Returns the lock time from the release (< 0: none).
+double cold_start(pll::Loop& loop, int n, double budget = kLockBudget) {
+    loop.release_reset(kRelease);
+    if (n != kNReset) loop.write_reg(kRelease + 0.1e-6, 0x0, n);
+    loop.run_until(kRelease + budget, [](const pll::Loop& l) { return l.pins().lock; });
+    return loop.pins().lock ? loop.lock_time() : -1;
+}
+
+// Ring frequency of band at vctrl = frac x VDD and the fit's temperature.
+double ring_at(const pll::Params& p, int band, double frac) {
+    pll::Ring r(p);
+    return r.f(frac * p.get("vdd"), band, p.get("temp"));
+}
+
+// ------------------------------------------------------------------------------------- cases
+
+std::string case_cold(const pll::Params& p, int n, std::string& info) {
+    pll::Loop loop(p);
+    Recorder rec;
+    rec.attach(loop);
+    double tl = cold_start(loop, n);
+    if (tl < 0) return "no lock within 4 us, " + state(loop);
+    if (tl > kLockBudget) return "lock after " + fmt("%.3f us", tl * 1e6);
+    loop.run_until(loop.time() + 1e-6);  // and it holds
+    auto q = loop.pins();
+    if (!q.lock || q.lol) return "lock not held 1 us after it rose, " + state(loop);
+    for (const auto& s : rec.s)  // no false alarm on the way
+        if (s.pins.ref_lost || s.pins.lol || s.pins.cal_fail)
+            return "ref_lost, lol or cal_fail high at " + fmt("%.3f us", s.t * 1e6);
+    std::string r = check_running(loop, n);
+    if (!r.empty()) return r;
+    info = "lock " + fmt("%.2f us", tl * 1e6) + ", band " + std::to_string(q.band) + ", code " +
+           std::to_string(q.code) + ", dcount " + std::to_string(loop.read_reg(4));
+    return "";
+}
+
+std::string case_refuse_reset(const pll::Params& p, int bad, std::string& info) {
+    pll::Loop loop(p);
+    Recorder rec;
+    rec.attach(loop);
+    loop.release_reset(kRelease);
+    double tw = kRelease + 0.1e-6;
+    loop.write_reg(tw, 0x0, bad);
+    loop.run_until(kRelease + 6e-6);
+    double T = tref(p);
+    for (const auto& s : rec.s) {
+        if (s.t < tw + 2 * T) continue;
+        if (s.pins.lock) return "lock high at " + fmt("%.3f us", s.t * 1e6) + " after the refused N";
+        if (!s.pins.cal_fail) return "cal_fail low at " + fmt("%.3f us", s.t * 1e6) + " after the refused N";
+    }
+    if (loop.read_reg(0) != kNReset) return "register N reads " + std::to_string(loop.read_reg(0));
+    if (!(loop.read_reg(1) & 0x4)) return "status does not show cal_fail";
+    // the loop keeps running at the old N: calibrated, closed and at N x fref (lock held low)
+    auto q = loop.pins();
+    if (!q.en_pump || q.pre != kPreRel) return "loop not closed at the old N, " + state(loop);
+    double ferr = loop.ring_freq() / (kNReset * p.get("fref")) - 1;
+    if (std::fabs(ferr) > 0.005 || loop.n() != kNReset)
+        return "loop not at the old N: " + state(loop);
+    info = "cal_fail from the write on, lock low, running at N 19";
+    return "";
+}
+
+std::string case_refuse_locked(const pll::Params& p, int bad, std::string& info) {
+    pll::Loop loop(p);
+    double tl = cold_start(loop, kNReset);
+    if (tl < 0) return "no first lock at N 19, " + state(loop);
+    loop.run_until(loop.time() + 0.5e-6);
+    Recorder rec;
+    rec.attach(loop);
+    double tw = loop.time() + 0.01e-6, T = tref(p);
+    loop.write_reg(tw, 0x0, bad);
+    loop.run_until(tw + 2e-6);
+    for (const auto& s : rec.s) {
+        if (s.t < tw) continue;
+        // the loop keeps running: no glitch to the lanes
+        if (!s.pins.en_pump || s.pins.pre != kPreRel || s.pins.p != (kNReset >> 2) || s.pins.s != (kNReset & 3))
+            return "the loop was disturbed at " + fmt("%.3f us", s.t * 1e6);
+        if (s.t < tw + 3 * T) continue;
+        if (s.pins.lock) return "lock high at " + fmt("%.3f us", s.t * 1e6) + " after the refused N";
+        if (!s.pins.cal_fail) return "cal_fail low at " + fmt("%.3f us", s.t * 1e6) + " after the refused N";
+    }
+    if (loop.read_reg(0) != kNReset) return "register N reads " + std::to_string(loop.read_reg(0));
+    double ferr = loop.ring_freq() / (kNReset * p.get("fref")) - 1;
+    if (std::fabs(ferr) > 0.005 || loop.n() != kNReset) return "loop left N 19: " + state(loop);
+    // a valid N clears it once calibrated
+    double tv = loop.time() + 0.01e-6;
+    loop.write_reg(tv, 0x0, 17);
+    loop.run_until(tv + kLockBudget, [](const pll::Loop& l) { return l.pins().lock; });
+    if (!loop.pins().lock) return "no lock within 4 us of writing N 17 after the refused N, " + state(loop);
+    double t17 = loop.time() - tv;
+    loop.run_until(loop.time() + 0.5e-6);
+    std::string r = check_running(loop, 17);
+    if (!r.empty()) return "after N 17: " + r;
+    info = "cal_fail and lock low at N 19 with the loop closed; N 17 locked " + fmt("%.2f us", t17 * 1e6) +
+           " after its write";
+    return "";
+}
+
+// A calibration that must fail: cal_fail, presets on at VM, loop open, never lock, no false
+// ref_lost on the way.
+std::string expect_cal_fail(pll::Loop& loop, int n, Recorder& rec, double t_end = kRelease + 6e-6) {
+    loop.release_reset(kRelease);
+    if (n != kNReset) loop.write_reg(kRelease + 0.1e-6, 0x0, n);
+    loop.run_until(t_end);
+    for (const auto& s : rec.s) {
+        if (s.pins.lock) return "lock high at " + fmt("%.3f us", s.t * 1e6);
+        if (s.pins.ref_lost) return "ref_lost high at " + fmt("%.3f us", s.t * 1e6) + " (the reference runs)";
+    }
+    auto q = loop.pins();
+    if (!q.cal_fail) return "no cal_fail, " + state(loop);
+    if (q.en_pump) return "loop closed (en_pump high), " + state(loop);
+    if (q.pre != kPreVM) return "presets not at VM, " + state(loop);
+    if (!(loop.read_reg(1) & 0x4)) return "status does not show cal_fail";
+    return "";
+}
+
+std::string case_unreach(pll::Params p, bool low, std::string& info) {
+    double fref = p.get("fref");
+    int n;
+    double k;
+    if (low) {  // band 15 at VH 5 % under 19 fref
+        n = 19;
+        k = 0.95 * n * fref / ring_at(p, 15, 0.70);
+    } else {    // band 0 at VL 5 % over 14 fref
+        n = 14;
+        k = 1.05 * n * fref / ring_at(p, 0, 0.30);
+    }
+    p.scale("ring.f.", k);
+    pll::Loop loop(p);
+    Recorder rec;
+    rec.attach(loop);
+    std::string r = expect_cal_fail(loop, n, rec);
+    if (!r.empty()) return r;
+    info = "ring tables x " + fmt("%.3f", k) + ", N " + std::to_string(n) + ", band " +
+           std::to_string(loop.pins().band);
+    return "";
+}
+
+std::string case_ff_edge(pll::Params p, std::string& info) {
+    double fref = p.get("fref");
+    double k = 1.034 * 14 * fref / ring_at(p, 0, 0.50);
+    p.scale("ring.f.", k);
+    double fvl = ring_at(p, 0, 0.30);
+    if (fvl >= 14 * fref) return "could not set the case up: band 0 at VL " + fmt("%.3f GHz", fvl / 1e9);
+    pll::Loop loop(p);
+    double tl = cold_start(loop, 14);
+    if (tl < 0) return "no lock within 4 us, " + state(loop);
+    loop.run_until(loop.time() + 1e-6);
+    if (loop.pins().band != 0) return "locked in band " + std::to_string(loop.pins().band) + ", not 0";
+    std::string r = check_running(loop, 14);
+    if (!r.empty()) return r;
+    info = "ring tables x " + fmt("%.3f", k) + ", lock " + fmt("%.2f us", tl * 1e6) + ", vctrl " +
+           fmt("%.3f V", loop.vctrl());
+    return "";
+}
+
+std::string case_tilt(pll::Params p, double tilt, int n, bool centre, const std::string& expect,
+                      std::string& info) {
+    double k = 1;
+    if (centre) {  // band 8 exactly on the target at VM, so that the target is always reached
+        k = n * p.get("fref") / ring_at(p, 8, 0.50);
+        p.scale("ring.f.", k);
+    }
+    p.tilt_ring(tilt);
+    pll::Loop loop(p);
+    Recorder rec;
+    rec.attach(loop);
+    std::string r = expect_cal_fail(loop, n, rec);
+    if (!r.empty()) return r;
+    int dc = loop.read_reg(4), code = loop.read_reg(3);
+    if (expect == "dcount0" && dc != 0) return "dcount reads " + std::to_string(dc) + ", not 0";
+    if (expect == "clip_high" && code != 63) return "code reads " + std::to_string(code) + ", not clipped at 63";
+    if (expect == "clip_low" && code != 20) return "code reads " + std::to_string(code) + ", not clipped at 20";
+    info = "tilt " + fmt("%.2f", tilt) + (centre ? ", tables x " + fmt("%.3f", k) : "") + ", dcount " +
+           std::to_string(dc) + ", code " + std::to_string(code);
+    return "";
+}
+
+std::string case_hold(const pll::Params& p, int n, std::string& info) {
+    pll::Loop loop(p);
+    double tl = cold_start(loop, n);
+    if (tl < 0) return "no lock within 4 us, " + state(loop);
+    loop.run_until(loop.time() + 0.5e-6);
+    Recorder rec;
+    rec.attach(loop);
+    const int steps = 24;
+    const double T = tref(p), tpclk = T / (n >> 2), step_time = 0.25e-6, sigma = 10e-12;
+    for (int k = 0; k < steps; ++k) {
+        loop.pclk_jitter(tpclk * k / steps, sigma, 1000 + static_cast<std::uint64_t>(k));
+        loop.run_until(loop.time() + step_time);
+    }
+    for (const auto& s : rec.s) {
+        if (s.pins.lol) return "LOL at " + fmt("%.3f us", s.t * 1e6);
+        if (!s.pins.lock) return "lock low at " + fmt("%.3f us", s.t * 1e6);
+    }
+    std::string r = check_running(loop, n);
+    if (!r.empty()) return r;
+    info = fmt("%.0f ref edges, ", static_cast<double>(rec.s.size())) + "phase 0 to " +
+           fmt("%.0f ps", tpclk * (steps - 1) / steps * 1e12) + " of a pclk period";
+    return "";
+}
+
+std::string case_ref_stop(const pll::Params& p, int n, std::string& info) {
+    pll::Loop loop(p);
+    double tl = cold_start(loop, n);
+    if (tl < 0) return "no lock within 4 us, " + state(loop);
+    loop.run_until(loop.time() + 1e-6);
+    Recorder rec;
+    rec.attach(loop);
+    const double T = tref(p);
+    const double t0 = loop.time() + 10.37 * T, t1 = t0 + 1e-6;
+    loop.stop_ref(t0, t1);
+    loop.run_until(t0);
+    if (rec.s.empty()) return "no reference edge recorded";
+    double t_last = rec.s.back().t;
+    double t_miss = t_last + T;
+    double t_dead = t_miss + 3 * T;  // lock and en low by here
+    // step finely through the first periods of the outage
+    double t_low = -1;
+    for (double t = t0; t < t0 + 8 * T; t += 0.05e-9) {
+        loop.run_until(t);
+        auto q = loop.pins();
+        if (!q.lock && !q.en_pump) {
+            t_low = t;
+            if (q.pre != kPreVM || q.rstb_div || !q.lol || !q.ref_lost) return "lock and en low but not all forced, " + state(loop);
+            break;
+        }
+    }
+    if (t_low < 0 || t_low > t_dead)
+        return "lock and en_pump not low within 3 reference periods of the first missing edge (" +
+               (t_low < 0 ? std::string("never in 8 periods") : fmt("%.2f periods", (t_low - t_miss) / T)) + ")";
+    // held through the outage
+    for (double t = t_low; t < t1; t += 10e-9) {
+        loop.run_until(t);
+        auto q = loop.pins();
+        if (q.lock || q.en_pump || !q.ref_lost) return "not held through the outage, " + state(loop);
+    }
+    // relock after the return
+    loop.run_until(t1);
+    double t_ret = -1;
+    size_t k0 = rec.s.size();
+    loop.run_until(t1 + 2 * T);
+    if (rec.s.size() > k0) t_ret = rec.s[k0].t;
+    if (t_ret < 0) return "the reference did not return";
+    loop.run_until(t_ret + kLockBudget, [](const pll::Loop& l) { return l.pins().lock; });
+    if (!loop.pins().lock) return "no relock within 4 us of the return, " + state(loop);
+    double trl = loop.time() - t_ret;
+    loop.run_until(loop.time() + 0.5e-6);
+    std::string r = check_running(loop, n);
+    if (!r.empty()) return "after the relock: " + r;
+    if (loop.pins().ref_lost) return "ref_lost still set after the relock";
+    info = "lock and en low " + fmt("%.2f", (t_low - t_miss) / T) + " periods after the first missing edge, relock " +
+           fmt("%.2f us", trl * 1e6) + " after the return";
+    return "";
+}
+
+std::string case_late_bias(const pll::Params& p, std::string& info) {
+    pll::Loop loop(p);
+    Recorder rec;
+    rec.attach(loop);
+    loop.delay_bias_ok(1e-6);
+    loop.release_reset(kRelease);
+    loop.run_until(kRelease + 1e-6 + p.get("bias.start") + kLockBudget,
+                   [](const pll::Loop& l) { return l.pins().lock; });
+    double t_bias = -1;
+    for (const auto& s : rec.s)
+        if (s.bias_ok) { t_bias = s.t; break; }
+    if (t_bias < 0) return "bias_ok never rose";
+    const double T = tref(p);
+    int band0 = -1;
+    for (const auto& s : rec.s) {
+        if (band0 < 0) band0 = s.pins.band;
+        if (s.t < t_bias + 24 * T) {
+            if (s.pins.band != band0 || s.pins.pre != kPreVM || s.pins.en_pump || !s.pins.bfast)
+                return "the sequence moved before bias_ok (+ one search step) at " + fmt("%.3f us", s.t * 1e6);
+        }
+    }
+    if (!loop.pins().lock) return "no lock within 4 us of bias_ok, " + state(loop);
+    double tl = loop.time() - t_bias;
+    std::string r = check_running(loop, kNReset);
+    if (!r.empty()) return r;
+    info = "bias_ok at " + fmt("%.2f us", t_bias * 1e6) + ", lock " + fmt("%.2f us", tl * 1e6) + " after it";
+    return "";
+}
+
+std::string case_recount(const pll::Params& p, std::string& info) {
+    // the N (14 or 19) whose band in a clean start lies farther from the search's first step
+    // (band 8), so that a wrong first step leaves the search more than one band off
+    int n = 0, clean_band = -1, best = -1;
+    for (int nn : {14, 19}) {
+        pll::Loop ref(p);
+        if (cold_start(ref, nn) < 0) return "the clean start at N " + std::to_string(nn) + " does not lock, " + state(ref);
+        int b = ref.pins().band, d = b >= 8 ? b - 8 : 7 - b;
+        if (d > best) { best = d; n = nn; clean_band = b; }
+    }
+    if (best < 2) return "could not set the case up: the clean bands lie next to band 8";
+    // a ring not ready during the first step: band 8 read on the wrong side of the target
+    const double factor = clean_band >= 8 ? 1 / 0.6 : 0.6;
+    pll::Loop loop(p);
+    Recorder rec;
+    rec.attach(loop);
+    const double T = tref(p);
+    loop.release_reset(kRelease);
+    if (n != kNReset) loop.write_reg(kRelease + 0.1e-6, 0x0, n);
+    // up to the end of the bias wait: the first search step follows (8 cycles, then 16 counted)
+    loop.run_until(kRelease + 8e-6, [&](const pll::Loop& l) { return l.bias_ok() && l.time() >= kRelease + 52 * T; });
+    double ts = loop.time();
+    loop.scale_ring(ts, ts + 27 * T, factor);
+    loop.run_until(kRelease + 8e-6, [](const pll::Loop& l) { return l.pins().lock; });
+    if (!loop.pins().lock) return "no lock, " + state(loop);
+    double tl = loop.lock_time();
+    // the search ran twice: band 8 (its first step) set again after other bands
+    int starts = 0, prev = -1;
+    for (const auto& s : rec.s) {
+        if (s.pins.band == 8 && prev != 8) ++starts;
+        prev = s.pins.band;
+    }
+    if (starts < 2) return "the search did not run again (band 8 set " + std::to_string(starts) + " times)";
+    loop.run_until(loop.time() + 0.5e-6);
+    if (loop.pins().band != clean_band)
+        return "ended in band " + std::to_string(loop.pins().band) + ", a clean start in " + std::to_string(clean_band);
+    std::string r = check_running(loop, n);
+    if (!r.empty()) return r;
+    if (tl > kLockBudget) return "lock after " + fmt("%.3f us", tl * 1e6) + " with the repeated search";
+    info = "N " + std::to_string(n) + ", ring x " + fmt("%.2f", factor) + " in the first step, band " +
+           std::to_string(clean_band) + " as a clean start, lock " + fmt("%.2f us", tl * 1e6);
+    return "";
+}
+
+std::string case_bfast(const pll::Params& p, std::string& info) {
+    pll::Loop loop(p);
+    Recorder rec;
+    rec.attach(loop);
+    double tl = cold_start(loop, kNReset);
+    if (tl < 0) return "no lock, " + state(loop);
+    const double T = tref(p);
+    // the first Kvco preset, and the last fall of bfast before it
+    size_t i_vl = rec.s.size(), i_fall = 0;
+    for (size_t i = 0; i < rec.s.size(); ++i)
+        if (rec.s[i].pins.pre == kPreVL || rec.s[i].pins.pre == kPreVH) { i_vl = i; break; }
+    if (i_vl == rec.s.size()) return "no Kvco preset seen";
+    for (size_t i = 1; i < i_vl; ++i)
+        if (rec.s[i - 1].pins.bfast && !rec.s[i].pins.bfast) i_fall = i;
+    if (i_fall == 0) return "bfast never fell before the Kvco counts";
+    // high from reset through the band search (the band's last change comes with the fall at the latest)
+    for (size_t i = 0; i < i_fall; ++i)
+        if (!rec.s[i].pins.bfast) return "bfast low during the band search at " + fmt("%.3f us", rec.s[i].t * 1e6);
+    for (size_t i = i_fall; i <= i_vl; ++i)
+        if (rec.s[i].pins.band != rec.s[i_vl].pins.band)
+            return "the band changed after bfast fell, at " + fmt("%.3f us", rec.s[i].t * 1e6);
+    // low through both Kvco counts
+    for (const auto& s : rec.s)
+        if ((s.pins.pre == kPreVL || s.pins.pre == kPreVH) && s.pins.bfast)
+            return "bfast high during a Kvco count at " + fmt("%.3f us", s.t * 1e6);
+    double gap = (rec.s[i_vl].t - rec.s[i_fall].t) / T;
+    if (gap < 16 - 0.01) return "bfast fell only " + fmt("%.1f", gap) + " cycles before the first Kvco preset";
+    info = "bfast high through the search, low " + fmt("%.0f", gap) + " cycles before the VL preset";
+    return "";
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: logic-bench FIT... (parameters files, the first the typical corner)\n");
+        return 2;
+    }
+    std::vector<pll::Params> fits;
+    for (int i = 1; i < argc; ++i) {
+        try {
+            fits.push_back(pll::Params::load(argv[i]));
+        } catch (const std::exception& e) {
+            std::fprintf(stderr, "logic-bench: %s\n", e.what());
+            return 2;
+        }
+    }
+    const pll::Params& tt = fits.front();
+
+    for (const auto& p : fits) {
+        for (int n = 14; n <= 19; ++n)
+            run_case("cold_" + p.corner() + "_n" + std::to_string(n),
+                     [&](std::string& info) { return case_cold(p, n, info); });
+        for (int n : {14, 19})
+            run_case("hold_" + p.corner() + "_n" + std::to_string(n),
+                     [&](std::string& info) { return case_hold(p, n, info); });
+        for (int n : {14, 19})
+            run_case("ref_stop_" + p.corner() + "_n" + std::to_string(n),
+                     [&](std::string& info) { return case_ref_stop(p, n, info); });
+    }
+    for (int bad : {13, 20})
+        run_case("refuse_n" + std::to_string(bad) + "_reset",
+                 [&](std::string& info) { return case_refuse_reset(tt, bad, info); });
+    for (int bad : {13, 20})
+        run_case("refuse_n" + std::to_string(bad) + "_locked",
+                 [&](std::string& info) { return case_refuse_locked(tt, bad, info); });
+    run_case("unreach_low", [&](std::string& info) { return case_unreach(tt, true, info); });
+    run_case("unreach_high", [&](std::string& info) { return case_unreach(tt, false, info); });
+    {
+        const pll::Params* ff = nullptr;
+        for (const auto& p : fits)
+            if (p.corner() == "ff") ff = &p;
+        run_case("ff_n14_edge", [&](std::string& info) -> std::string {
+            if (!ff) return "no fit of corner ff given";
+            return case_ff_edge(*ff, info);
+        });
+    }
+    run_case("dcount_negative", [&](std::string& info) { return case_tilt(tt, -0.5, 17, false, "dcount0", info); });
+    run_case("dcount_flat", [&](std::string& info) { return case_tilt(tt, 0.0, 17, false, "", info); });
+    run_case("trim_clip_high", [&](std::string& info) { return case_tilt(tt, 0.3, 19, true, "clip_high", info); });
+    run_case("trim_clip_low", [&](std::string& info) { return case_tilt(tt, 2.5, 14, true, "clip_low", info); });
+    run_case("late_bias", [&](std::string& info) { return case_late_bias(tt, info); });
+    run_case("recount_off", [&](std::string& info) { return case_recount(tt, info); });
+    run_case("bfast_release", [&](std::string& info) { return case_bfast(tt, info); });
+
+    std::printf("failures = %d\n", g_failures);
+    return 0;
+}
