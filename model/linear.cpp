@@ -1,0 +1,155 @@
+// linear.cpp: the loop linearised at a lock point (fc, PM) and the random-jitter estimate.
+//
+// Open-loop gain (architecture, "Loop budget"):
+//   L(s) = Icp/(2 pi) Z(s) 2 pi Kvco/(s N) exp(-s Tref/2)
+//   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),  Cs = C1 C2 / (C1 + C2)
+// so that, with w = 2 pi f,
+//   |L(jw)|   = Icp Kvco / (N w^2 (C1 + C2)) sqrt(1 + (w R C1)^2) / sqrt(1 + (w R Cs)^2)
+//   arg L(jw) = -180 deg + atan(w R C1) - atan(w R Cs) - w Tref/2
+// fc is where |L| = 1 (|L| falls monotonically in f), PM = 180 deg + arg L(j 2 pi fc).
+//
+// Random jitter, an estimate: each source's phase noise at the output, shaped by the same L
+// (G = L, H = G/(1 + G)), integrated from 100 kHz to 125 MHz:
+//   ring, tail   L_free(f) (fout/fo)^2 |1/(1 + G)|^2        (free-running spectra, noise.ring/.tail)
+//   pump         (2 pi/Icp)^2 S_cp(f)/2 |N H|^2, S_cp = noise.cp.s (code/noise.cp.code) pfd.reset/Tref
+//   R            4 k T R |2 pi Kvco/s C1/(C1 + C2 + s R C1 C2)|^2 / 2 |1/(1 + G)|^2
+//   reference    10^(noise.ref/10) |N H|^2,    divider/PFD/refbuf  10^(noise.div/10) |N H|^2
+//   rj = sqrt(int 2 L(f) df) / (2 pi fout) each; buffers add noise.buf; the total is the RSS.
+#include <cmath>
+#include <complex>
+
+#include "cp.hpp"
+#include "pll_model.hpp"
+#include "ring.hpp"
+
+namespace pll {
+
+namespace {
+const double kPi = 3.14159265358979323846;
+const double kB = 1.380649e-23;
+using cd = std::complex<double>;
+
+struct Gain {
+    double icp, kvco, n, r, c1, c2, tref;
+    cd at(double f) const {
+        const cd s(0, 2 * kPi * f);
+        const double cs = c1 * c2 / (c1 + c2);
+        const cd z = (1.0 + s * r * c1) / (s * (c1 + c2) * (1.0 + s * r * cs));
+        return icp / (2 * kPi) * z * 2.0 * kPi * kvco / (s * n) * std::exp(-s * tref / 2.0);
+    }
+    double mag(double f) const {
+        const double w = 2 * kPi * f, cs = c1 * c2 / (c1 + c2);
+        return icp * kvco / (n * w * w * (c1 + c2)) * std::sqrt(1 + std::pow(w * r * c1, 2)) /
+               std::sqrt(1 + std::pow(w * r * cs, 2));
+    }
+    double phase_deg(double f) const {
+        const double w = 2 * kPi * f, cs = c1 * c2 / (c1 + c2);
+        return -180.0 + (std::atan(w * r * c1) - std::atan(w * r * cs) - w * tref / 2) * 180.0 / kPi;
+    }
+};
+
+Gain gain_of(const Params& p, const LoopPoint& lp) {
+    return Gain{lp.icp, lp.kvco, static_cast<double>(lp.n), p.get("lpf.r"), p.get("lpf.c1"), p.get("lpf.c2"),
+                1.0 / p.get("fref")};
+}
+
+double interp_loglog(const std::vector<double>& x, const std::vector<double>& y, double xv, bool db) {
+    // y in dB (db) is interpolated linearly against log f; else log y against log f
+    auto val = [&](size_t i) { return db ? y[i] : std::log(std::max(y[i], 1e-300)); };
+    double r;
+    if (xv <= x.front()) {
+        r = val(0);
+    } else if (xv >= x.back()) {
+        r = val(x.size() - 1);
+    } else {
+        size_t i = 1;
+        while (xv > x[i]) ++i;
+        const double t = (std::log(xv) - std::log(x[i - 1])) / (std::log(x[i]) - std::log(x[i - 1]));
+        r = val(i - 1) + t * (val(i) - val(i - 1));
+    }
+    return db ? std::pow(10.0, r / 10) : std::exp(r);
+}
+}  // namespace
+
+LoopPoint linearise(const Params& p, int n, int band, int code, double vctrl, double temp) {
+    Ring ring(p);
+    Cp cp(p);
+    LoopPoint lp;
+    lp.n = n;
+    lp.band = band;
+    lp.code = code;
+    lp.vctrl = vctrl;
+    lp.temp = temp;
+    lp.fout = ring.f(vctrl, band, temp);
+    lp.kvco = ring.kvco(vctrl, band, temp);
+    // Icp: the mean of the two currents at the lock vctrl
+    lp.icp = 0.5 * (cp.iup(vctrl, code) + cp.idn(vctrl, code));
+    lp.fc = 0;
+    lp.pm_deg = 0;
+    if (!(lp.kvco > 0) || !(lp.icp > 0) || n <= 0) return lp;  // no unity gain of a negative loop
+    const Gain g = gain_of(p, lp);
+    // |L| falls with f: bisect log f between 1 Hz and fref
+    double lo = 1, hi = p.get("fref");
+    if (g.mag(lo) < 1 || g.mag(hi) > 1) return lp;
+    for (int i = 0; i < 200; ++i) {
+        const double m = std::sqrt(lo * hi);
+        (g.mag(m) > 1 ? lo : hi) = m;
+        if (hi / lo < 1 + 1e-12) break;
+    }
+    lp.fc = std::sqrt(lo * hi);
+    lp.pm_deg = 180.0 + g.phase_deg(lp.fc);
+    return lp;
+}
+
+JitterEstimate jitter(const Params& p, const LoopPoint& lp) {
+    JitterEstimate je;
+    if (!(lp.fc > 0)) return je;
+    const Gain g = gain_of(p, lp);
+    const double r = p.get("lpf.r"), c1 = p.get("lpf.c1"), c2 = p.get("lpf.c2");
+    const double kt = kB * (p.get("temp") + 273.15);
+    const double tref = 1.0 / p.get("fref"), n = lp.n;
+    const double fscale = std::pow(lp.fout / p.get("noise.fo"), 2);
+    const auto& foff = p.list("noise.foff");
+    const auto& lring = p.list("noise.ring");
+    const auto& ltail = p.list("noise.tail");
+    const auto& cpf = p.list("noise.cp.f");
+    const auto& cps = p.list("noise.cp.s");
+    const double cp_scale = lp.code / p.get("noise.cp.code") * p.get("pfd.reset") / tref;
+    const double lref = std::pow(10.0, p.get("noise.ref") / 10), ldiv = std::pow(10.0, p.get("noise.div") / 10);
+    const double f1 = 100e3, f2 = 125e6;
+    const int steps = 4000;
+    double var[6] = {0, 0, 0, 0, 0, 0}, prev[6] = {0, 0, 0, 0, 0, 0}, fprev = 0;
+    for (int i = 0; i <= steps; ++i) {
+        const double f = f1 * std::pow(f2 / f1, static_cast<double>(i) / steps);
+        const cd G = g.at(f);
+        const double hv = std::norm(1.0 / (1.0 + G));      // |1/(1 + G)|^2: ring-referred sources
+        const double hin = std::norm(n * G / (1.0 + G));  // |N H|^2: input-referred sources
+        const cd s(0, 2 * kPi * f);
+        const cd gr = 2 * kPi * lp.kvco / s * c1 / (c1 + c2 + s * r * c1 * c2);
+        double l[6];
+        l[0] = interp_loglog(foff, lring, f, true) * fscale * hv;
+        l[1] = interp_loglog(foff, ltail, f, true) * fscale * hv;
+        l[2] = std::pow(2 * kPi / lp.icp, 2) * interp_loglog(cpf, cps, f, false) * cp_scale / 2 * hin;
+        l[3] = 4 * kt * r * std::norm(gr) / 2 * hv;
+        l[4] = lref * hin;
+        l[5] = ldiv * hin;
+        if (i > 0)
+            for (int j = 0; j < 6; ++j) var[j] += (f - fprev) * (l[j] + prev[j]);  // int 2 L df, trapezoid
+        fprev = f;
+        for (int j = 0; j < 6; ++j) prev[j] = l[j];
+    }
+    auto ps = [&](double v) { return std::sqrt(v) / (2 * kPi * lp.fout) * 1e12; };
+    je.ring_ps = ps(var[0]);
+    je.tail_ps = ps(var[1]);
+    je.cp_ps = ps(var[2]);
+    je.r_ps = ps(var[3]);
+    je.ref_ps = ps(var[4]);
+    je.div_ps = ps(var[5]);
+    je.buf_ps = p.get("noise.buf") * 1e12;
+    double tot = 0;
+    for (double x : {je.ring_ps, je.tail_ps, je.cp_ps, je.r_ps, je.ref_ps, je.div_ps, je.buf_ps}) tot += x * x;
+    je.rj_ps = std::sqrt(tot);
+    return je;
+}
+
+}  // namespace pll

@@ -1,0 +1,258 @@
+// pllmodel: the loop model's command line, for the benches.
+//
+//   pllmodel corner PARAMS
+//       Cold start with the Verilated logic at N = 14..19 (reset released at t = 0, N written at
+//       0.1 us, inside the start-up wait; the bias enabled at t = 0 so that bias.start is in the
+//       lock time), then the drift cases. Prints
+//         bw_min_mhz, bw_max_mhz, pm_min_deg   fc and PM of L at each N's lock point (1 us after
+//                                              the lock flag), least and greatest over N
+//         lock_time_us                         reset release to the lock flag, greatest over N
+//         rj_ps                                the random-jitter estimate, greatest over N
+//         drift_pct, kvco_drift_pct            for the bands the calibration picked: greatest
+//                                              half-spread of f(VM) and of the local Kvco(VM)
+//                                              between 0 C and 105 C
+//         drift_fail                           drift cases that fail: calibrated at the corner's
+//                                              temperature and locked, codes frozen, the
+//                                              temperature moved to the far end of 0..105 C (tt:
+//                                              to each end) over 100 us and held 2 us; a case
+//                                              fails if vctrl leaves VL..VH or LOL rises at any
+//                                              reference edge after the freeze, or at the end fc
+//                                              leaves 5..12 MHz or PM < 50 deg (or it never locked)
+//   pllmodel replay PARAMS STEPFILE
+//       The loop bench's phase step (from preset codes, no logic): STEPFILE (`key = value`) gives
+//       n, band, code, step (s: fb's first edge this much after the reference's), cycles, and
+//       optionally vctrl (the start on both filter nodes; else the model's own lock voltage, where
+//       f(vctrl, band, temp) = N fref) and theta_tran (the transistor run's theta(k), s, one a
+//       reference cycle from the first). The pump is enabled 0.5 ns before the first reference
+//       edge. Prints `theta K PS` for each cycle k (t_fb - t_ref in ps), then model_err_pct =
+//       greatest |theta_model(k) - theta_tran(k)| / greatest |theta_tran(k)| x 100 over the
+//       transistor's cycles (when theta_tran is given), and model_speed_s, the wall time of the
+//       replay (not a row). PARAMS needs only the keys the replay reads (params.hpp, for_replay):
+//       one band's table at the corner's temperature, the pump's tables at the code, the filter,
+//       the clamp, the leakage and the reset pulse; a complete file serves as well.
+// A figure that cannot be computed is not printed and the exit status is 1; notes go to stdout
+// as lines starting `note:` (no `=` in them), errors to stderr.
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "pll_model.hpp"
+#include "ring.hpp"
+
+namespace {
+
+using pll::Loop;
+using pll::Params;
+
+const double kLockWait = 20e-6;   // longest run to the lock flag
+const double kSettle = 1e-6;      // run after the lock flag before the lock point is taken
+const double kRamp = 100e-6;      // drift: the temperature's move
+const double kHold = 2e-6;        // drift: held at the far end before judging
+
+bool locked(const Loop& l) { return l.pins().lock; }
+
+// A cold start at N: reset released at t = 0 (the bias enabled with it), N written at 0.1 us
+// (inside the start-up wait; 19 is the reset value and is not written). False if it never locks.
+bool cold_start(Loop& loop, int n) {
+    loop.release_reset(0);
+    if (n != 19) loop.write_reg(0.1e-6, 0x0, n);
+    return loop.run_until(kLockWait, locked);
+}
+
+struct DriftResult {
+    bool fail = true;
+    std::string why;
+};
+
+// Calibrated and locked (loop as cold_start left it), then the drift case to temp_far.
+DriftResult drift_case(Loop& loop, double temp_far, double vl, double vh) {
+    DriftResult r;
+    loop.run_until(loop.time() + kSettle);
+    loop.freeze_codes(true);
+    const double t0 = loop.time();
+    double vmin = loop.vctrl(), vmax = loop.vctrl();
+    bool lol = false;
+    loop.on_ref_edge([&](const Loop& l) {
+        vmin = std::min(vmin, l.vctrl());
+        vmax = std::max(vmax, l.vctrl());
+        lol = lol || l.pins().lol;
+    });
+    loop.ramp_temp(t0, t0 + kRamp, temp_far);
+    loop.run_until(t0 + kRamp + kHold);
+    const pll::LoopPoint lp = loop.lock_point();
+    char buf[200];
+    std::snprintf(buf, sizeof buf, "vctrl %.3f..%.3f V, lol %d, fc %.2f MHz, PM %.1f deg", vmin, vmax, lol ? 1 : 0,
+                  lp.fc / 1e6, lp.pm_deg);
+    r.why = buf;
+    r.fail = vmin < vl || vmax > vh || lol || lp.fc < 5e6 || lp.fc > 12e6 || lp.pm_deg < 50;
+    return r;
+}
+
+int corner(const std::string& path) {
+    const Params p = Params::load(path);
+    const double vdd = p.get("vdd"), vl = 0.30 * vdd, vm = 0.50 * vdd, vh = 0.70 * vdd;
+    std::vector<double> fars = {p.get("temp_far")};
+    if (p.has("temp_far2")) fars.push_back(p.get("temp_far2"));
+    const pll::Ring ring(p);
+    bool all_locked = true;
+    double bw_min = 1e30, bw_max = 0, pm_min = 1e30, tl_max = 0, rj_max = 0;
+    double drift = 0, kdrift = 0;
+    int drift_fail = 0;
+    for (int n = 14; n <= 19; ++n) {
+        for (size_t k = 0; k < fars.size(); ++k) {
+            Loop loop(p);
+            const bool ok = cold_start(loop, n);
+            if (!ok) {
+                std::printf("note: N %d did not lock within %.0f us (cal_fail %d, band %d, code %d)\n", n,
+                            kLockWait * 1e6, loop.pins().cal_fail ? 1 : 0, loop.pins().band, loop.pins().code);
+                all_locked = false;
+                ++drift_fail;
+                continue;
+            }
+            if (k == 0) {
+                // the lock point 1 us after the flag
+                const double tl = loop.lock_time();
+                loop.run_until(loop.time() + kSettle);
+                const pll::LoopPoint lp = loop.lock_point();
+                const pll::JitterEstimate je = pll::jitter(p, lp);
+                std::printf("note: N %d band %d code %d vctrl %.4f V lock %.3f us fc %.3f MHz PM %.2f deg "
+                            "Kvco %.3f GHz/V Icp %.2f uA rj %.3f ps (estimate: ring %.2f tail %.2f pump %.2f "
+                            "R %.2f ref %.2f div %.2f buf %.2f)\n",
+                            n, lp.band, lp.code, lp.vctrl, tl * 1e6, lp.fc / 1e6, lp.pm_deg, lp.kvco / 1e9,
+                            lp.icp * 1e6, je.rj_ps, je.ring_ps, je.tail_ps, je.cp_ps, je.r_ps, je.ref_ps,
+                            je.div_ps, je.buf_ps);
+                if (!(lp.fc > 0)) all_locked = false;
+                bw_min = std::min(bw_min, lp.fc);
+                bw_max = std::max(bw_max, lp.fc);
+                pm_min = std::min(pm_min, lp.pm_deg);
+                tl_max = std::max(tl_max, tl);
+                rj_max = std::max(rj_max, je.rj_ps);
+                // drift of the band picked: half-spreads between 0 C and 105 C at VM
+                const int b = lp.band;
+                const double f0 = ring.f(vm, b, 0), f1 = ring.f(vm, b, 105);
+                const double k0 = ring.kvco(vm, b, 0), k1 = ring.kvco(vm, b, 105);
+                drift = std::max(drift, std::fabs(f1 - f0) / (f1 + f0) * 100);
+                kdrift = std::max(kdrift, std::fabs(k1 - k0) / (k1 + k0) * 100);
+            }
+            const DriftResult dr = drift_case(loop, fars[k], vl, vh);
+            std::printf("note: drift N %d to %.0f C: %s: %s\n", n, fars[k], dr.fail ? "FAIL" : "pass", dr.why.c_str());
+            if (dr.fail) ++drift_fail;
+        }
+    }
+    if (all_locked) {
+        std::printf("bw_min_mhz = %.4f\n", bw_min / 1e6);
+        std::printf("bw_max_mhz = %.4f\n", bw_max / 1e6);
+        std::printf("pm_min_deg = %.3f\n", pm_min);
+        std::printf("lock_time_us = %.4f\n", tl_max * 1e6);
+        std::printf("rj_ps = %.4f\n", rj_max);
+        std::printf("drift_pct = %.4f\n", drift);
+        std::printf("kvco_drift_pct = %.4f\n", kdrift);
+    }
+    std::printf("drift_fail = %d\n", drift_fail);
+    return all_locked ? 0 : 1;
+}
+
+int replay(const std::string& params, const std::string& stepfile) {
+    const auto t_start = std::chrono::steady_clock::now();
+    const Params st = Params::load(stepfile, false);
+    const int n = static_cast<int>(st.get("n")), band = static_cast<int>(st.get("band"));
+    const int code = static_cast<int>(st.get("code")), cycles = static_cast<int>(st.get("cycles"));
+    if (n < 12 || n > 23 || band < 0 || band > 15 || code < 1 || code > 63 || cycles < 1)
+        throw std::runtime_error("replay: n, band, code or cycles out of range in " + stepfile);
+    // only the keys the replay reads (params.hpp): a complete file or a bench's own measurements
+    Params p = Params::load(params, false);
+    try {
+        p.for_replay(band, code);
+    } catch (const std::runtime_error& e) {
+        throw std::runtime_error(std::string(e.what()) + " (" + params + ")");
+    }
+    const double step = st.get("step"), fref = p.get("fref"), tref = 1 / fref, temp = p.get("temp");
+    const pll::Ring ring(p);
+    double v0;
+    if (st.has("vctrl")) {
+        v0 = st.get("vctrl");
+    } else {
+        // the model's own lock voltage: f(v0, band, temp) = N fref, bisected inside the clamp
+        double lo = p.get("cp.clamp_lo"), hi = p.get("cp.clamp_hi");
+        const double ft = n * fref;
+        if ((ring.f(lo, band, temp) - ft) * (ring.f(hi, band, temp) - ft) > 0)
+            throw std::runtime_error("replay: band does not reach N fref inside the clamp");
+        const bool rising = ring.f(hi, band, temp) > ring.f(lo, band, temp);
+        for (int i = 0; i < 100; ++i) {
+            const double m = 0.5 * (lo + hi);
+            ((ring.f(m, band, temp) < ft) == rising ? lo : hi) = m;
+        }
+        v0 = 0.5 * (lo + hi);
+    }
+    Loop loop(p, Loop::Control::Manual);
+    loop.set_state(v0, v0);
+    pll::Pins pins;
+    pins.band = band;
+    pins.code = code;
+    pins.pre = 0;
+    pins.en_pump = false;
+    pins.p = n >> 2;
+    pins.s = n & 3;
+    pins.rstb_div = true;
+    loop.set_pins(pins);
+    // the divider counts from t = 0, so its first fb edge is at N / f(v0); the reference's first
+    // edge (edge 1 of the grid (k + 1/4) Tref) is moved to `step` before it
+    const double t_fb0 = n / ring.f(v0, band, temp);
+    const double t_ref0 = t_fb0 - step;
+    if (t_ref0 < 0.6e-9) throw std::runtime_error("replay: step too large for the first cycle");
+    loop.ref_phase_step(0, t_ref0 - 1.25 * tref);
+    loop.run_until(t_ref0 - 0.5e-9);
+    pins.en_pump = true;
+    loop.set_pins(pins);
+    loop.run_until(t_ref0 + cycles * tref - 0.5 * tref);
+    const auto& errs = loop.phase_errors();
+    if (static_cast<int>(errs.size()) < cycles)
+        throw std::runtime_error("replay: fewer PFD pairs than cycles");
+    for (int k = 0; k < cycles; ++k) {
+        if (!std::isfinite(errs[k].theta)) throw std::runtime_error("replay: theta of cycle " + std::to_string(k) + " is not finite");
+        std::printf("theta %d %.4f\n", k, errs[k].theta * 1e12);
+    }
+    int rc = 0;
+    if (st.has("theta_tran")) {
+        const auto& tt = st.list("theta_tran");
+        if (tt.empty() || static_cast<int>(tt.size()) > cycles) {
+            std::fprintf(stderr, "pllmodel: theta_tran has %zu values for %d cycles\n", tt.size(), cycles);
+            rc = 1;
+        } else {
+            double num = 0, den = 0;
+            for (size_t k = 0; k < tt.size(); ++k) {
+                num = std::max(num, std::fabs(errs[k].theta - tt[k]));
+                den = std::max(den, std::fabs(tt[k]));
+            }
+            if (den > 0) {
+                std::printf("model_err_pct = %.4f\n", num / den * 100);
+            } else {
+                std::fprintf(stderr, "pllmodel: theta_tran is all zero\n");
+                rc = 1;
+            }
+        }
+    }
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
+    std::printf("model_speed_s = %.4f\n", wall);
+    return rc;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    const std::string usage = "usage: pllmodel corner PARAMS | pllmodel replay PARAMS STEPFILE\n";
+    try {
+        if (argc == 3 && std::string(argv[1]) == "corner") return corner(argv[2]);
+        if (argc == 4 && std::string(argv[1]) == "replay") return replay(argv[2], argv[3]);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "pllmodel: %s\n", e.what());
+        return 1;
+    }
+    std::fputs(usage.c_str(), stderr);
+    return 2;
+}

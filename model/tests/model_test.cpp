@@ -1,0 +1,494 @@
+// model_test: the loop model's tests with known answers. Usage: model_test CASES_DIR PLLMODEL
+// (tests/cases and build/bin/pllmodel). One line a test, `test NAME: pass` or `test NAME: FAIL why`,
+// then `N passed, N failed`; the exit status is 1 if any failed.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+
+#include "../cp.hpp"
+#include "../divider.hpp"
+#include "../lpf.hpp"
+#include "../pfd.hpp"
+#include "../ring.hpp"
+#include "pll_model.hpp"
+
+namespace {
+
+int passed = 0, failed = 0;
+std::string cases;
+
+void check(const std::string& name, const std::function<std::string()>& body) {
+    std::string why;
+    try {
+        why = body();
+    } catch (const std::exception& e) {
+        why = std::string("exception: ") + e.what();
+    }
+    if (why.empty()) {
+        ++passed;
+        std::printf("test %s: pass\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("test %s: FAIL %s\n", name.c_str(), why.c_str());
+    }
+}
+
+std::string fmt(const char* f, double a, double b) {
+    char buf[200];
+    std::snprintf(buf, sizeof buf, f, a, b);
+    return buf;
+}
+
+pll::Params tt() { return pll::Params::load(cases + "/model_params_tt.txt"); }
+
+// ---------------------------------------------------------------- filter
+// A current step I into the released filter from rest. Z(s) = (1 + s R C1)/(s (C1 + C2)(1 + s R Cs)),
+// so V(s) = I Z(s)/s and, by partial fractions of (1 + s a)/(s^2 (1 + s tau)) = 1/s^2 + (a - tau)/s
+// - tau (a - tau)/(1 + s tau) with a = R C1, tau = R Cs:
+//   v(t) = I/(C1 + C2) [t + R (C1 - Cs) (1 - exp(-t/(R Cs)))]
+std::string filter_step() {
+    const pll::Params p = tt();
+    pll::Lpf lpf(p);
+    const double R = 12e3, C1 = 7e-12, C2 = 0.35e-12, Cs = C1 * C2 / (C1 + C2), I = 10e-6;
+    pll::Lpf::Drive d;
+    d.i = I;
+    lpf.v = lpf.u = 0.2;  // inside the clamp; the closed form is about the change
+    double t = 0, worst = 0;
+    const double dts[] = {1e-12, 7e-12, 50e-12, 0.3e-9, 1e-9, 2e-9};
+    for (int k = 0; k < 30; ++k) {
+        const double dt = dts[k % 6];
+        lpf.step(dt, d);
+        t += dt;
+        const double v = 0.2 + I / (C1 + C2) * (t + R * (C1 - Cs) * (1 - std::exp(-t / (R * Cs))));
+        worst = std::max(worst, std::fabs(lpf.v - v));
+    }
+    // one step over the whole time: the same state (the solution is exact, not stepped)
+    pll::Lpf one(p);
+    one.v = one.u = 0.2;
+    one.step(t, d);
+    worst = std::max(worst, std::fabs(one.v - lpf.v));
+    if (t < 15e-9 || worst > 1e-9) return fmt("t %.3g s: worst error %.3g V", t, worst);
+    return "";
+}
+
+// A preset (tap 0.35 V through the ladder's resistance into both nodes) from 0.2 V: against a
+// fine fourth-order Runge-Kutta integration of the same two equations (lpf.hpp).
+std::string filter_preset() {
+    pll::Params p = tt();
+    pll::Lpf lpf(p);
+    const double R = 12e3, C1 = 7e-12, C2 = 0.35e-12, Rl = 190, Vt = 0.35;
+    pll::Lpf::Drive d;
+    d.preset = true;
+    d.vt = Vt;
+    lpf.v = lpf.u = 0.2;
+    double x[2] = {0.2, 0.2};
+    auto f = [&](const double* s, double* ds) {
+        ds[0] = (-(s[0] - s[1]) / R - (s[0] - Vt) / Rl) / C2;
+        ds[1] = ((s[0] - s[1]) / R - (s[1] - Vt) / Rl) / C1;
+    };
+    const double h = 0.02e-12;
+    double worst = 0;
+    for (int k = 1; k <= 10; ++k) {
+        for (int i = 0; i < 1000; ++i) {
+            double k1[2], k2[2], k3[2], k4[2], y[2];
+            f(x, k1);
+            for (int j = 0; j < 2; ++j) y[j] = x[j] + h / 2 * k1[j];
+            f(y, k2);
+            for (int j = 0; j < 2; ++j) y[j] = x[j] + h / 2 * k2[j];
+            f(y, k3);
+            for (int j = 0; j < 2; ++j) y[j] = x[j] + h * k3[j];
+            f(y, k4);
+            for (int j = 0; j < 2; ++j) x[j] += h / 6 * (k1[j] + 2 * k2[j] + 2 * k3[j] + k4[j]);
+        }
+        lpf.step(1000 * h, d);
+        worst = std::max({worst, std::fabs(lpf.v - x[0]), std::fabs(lpf.u - x[1])});
+    }
+    if (worst > 1e-7) return fmt("worst error %.3g V against RK4 (v %.6f)", worst, lpf.v);
+    return "";
+}
+
+// The clamp: a current into vctrl that would carry it past cp.clamp_hi holds it there.
+std::string filter_clamp() {
+    const pll::Params p = tt();
+    pll::Lpf lpf(p);
+    pll::Lpf::Drive d;
+    d.i = 30e-6;
+    lpf.v = lpf.u = 0.5;
+    double t = 0;
+    while (t < 50e-9) {
+        lpf.update_clamp(d);
+        const double tm = lpf.next_mode_change(d, 1e-9);
+        const double dt = std::min(1e-9, std::max(tm, 1e-15));
+        lpf.step(dt, d);
+        t += dt;
+        lpf.update_clamp(d);
+    }
+    if (lpf.clamped != 1 || std::fabs(lpf.v - 0.525) > 1e-9) return fmt("v %.6f V, clamped %g", lpf.v, lpf.clamped);
+    return "";
+}
+
+// ---------------------------------------------------------------- loop gain by hand
+// Icp = 20 uA (flat pump tables, code 40), Kvco = 5 GHz/V (a linear ring table), N = 19,
+// R = 12 k, C1 = 7 pF, C2 = 0.35 pF, Tref = 4 ns. By hand:
+//   Cs = C1 C2/(C1 + C2) = 0.33333 pF, R C1 = 84 ns, R Cs = 4.0 ns
+//   |L(jw)| = Icp Kvco/(N (C1 + C2) w^2) sqrt(1 + (w R C1)^2)/sqrt(1 + (w R Cs)^2)
+//   Icp Kvco/(N (C1 + C2)) = 20e-6 x 5e9/(19 x 7.35e-12) = 7.1608e14 s^-2; for w R C1 >> 1,
+//   |L| ~ 7.1608e14 x 84e-9/w = 6.0150e7/w: w0 = 6.0150e7 rad/s. At w0: w R C1 = 5.053 gives
+//   sqrt(1 + 1/5.053^2) = 1.0194, w R Cs = 0.2406 gives 1/sqrt(1 + 0.2406^2) = 0.9722: |L| = 0.9911.
+//   Again at w = 5.962e7: 1.01975 x 0.97272 x 6.0150e7/5.962e7 = 1.00077, slope about -1.05 in
+//   log-log: w = 5.962e7 (1 + 0.00077/1.05) = 5.9664e7 rad/s, fc = 9.496 MHz.
+//   PM = atan(w R C1) - atan(w R Cs) - w Tref/2 = atan(5.0118) - atan(0.23866) - 0.11933 rad
+//      = 78.716 - 13.422 - 6.837 = 58.46 deg.
+std::string loop_gain_by_hand() {
+    pll::Params p = tt();
+    for (const char* k : {"cp.iup.c", "cp.idn.c"}) {
+        p.set(std::string(k) + "20", std::vector<double>(5, 10e-6));
+        p.set(std::string(k) + "40", std::vector<double>(5, 20e-6));
+        p.set(std::string(k) + "63", std::vector<double>(5, 31.5e-6));
+    }
+    std::vector<double> f;
+    for (double v : p.list("ring.vctrl")) f.push_back(4.75e9 + 5e9 * (v - 0.35));
+    p.set(pll::ring_key(25, 5), f);
+    const pll::LoopPoint lp = pll::linearise(p, 19, 5, 40, 0.35, 25);
+    if (std::fabs(lp.kvco - 5e9) > 1e3 || std::fabs(lp.icp - 20e-6) > 1e-12)
+        return fmt("Kvco %.6g, Icp %.6g", lp.kvco, lp.icp);
+    if (std::fabs(lp.fc - 9.496e6) > 0.005e6 || std::fabs(lp.pm_deg - 58.46) > 0.02)
+        return fmt("fc %.5g Hz, PM %.4f deg (hand: 9.496 MHz, 58.46 deg)", lp.fc, lp.pm_deg);
+    return "";
+}
+
+// ---------------------------------------------------------------- divider
+// For every N = 12..23 (P = N >> 2, S = N & 3): ring cycles between consecutive fb edges = N over
+// 20 periods, pclk periods of 5 for the first S prescaler cycles and 4 for the rest.
+std::string divider_counts() {
+    std::string bad;
+    for (int n = 12; n <= 23; ++n) {
+        pll::Divider div;
+        div.start(0.0, n >> 2, n & 3, true);
+        std::vector<double> fb;
+        int fives = 0, rises = 0;
+        double last_rise = 0;
+        while (fb.size() < 21) {
+            const bool rise = div.next_is_rise();
+            const double phi = div.next_edge();
+            if (div.edge()) fb.push_back(phi);
+            if (rise) {
+                if (std::lround(phi - last_rise) == 5) ++fives;
+                last_rise = phi;
+                ++rises;
+            }
+        }
+        for (size_t k = 1; k < fb.size(); ++k)
+            if (std::fabs(fb[k] - fb[k - 1] - n) > 1e-9) bad += " N" + std::to_string(n);
+        if (fives != 21 * (n & 3)) bad += " mc(N" + std::to_string(n) + ")";
+        (void)rises;
+    }
+    return bad.empty() ? "" : "wrong counts:" + bad;
+}
+
+// ---------------------------------------------------------------- PFD
+// wide (pfd.wide_window = 25 ps in the hand-estimated set): a 40 ps one-sided pulse sets the latch,
+// which the output takes at the falling reference edge; a 10 ps error leaves it low. The pair's
+// theta is t_fb - t_ref, and the reset comes pfd.reset (45 ps) after the later edge.
+std::string pfd_wide() {
+    pll::Pfd pfd(tt());
+    pfd.set_en(true);
+    pfd.ref_edge(0);
+    pfd.fb_edge(40e-12);
+    if (std::fabs(pfd.reset_at - 85e-12) > 1e-18) return fmt("reset at %.4g s (expected %.4g)", pfd.reset_at, 85e-12);
+    pll::Pfd::Pair pr = pfd.reset(pfd.reset_at);
+    if (std::fabs(pr.theta - 40e-12) > 1e-18) return fmt("theta %.4g s (expected %.4g)", pr.theta, 40e-12);
+    pfd.ref_fall(2e-9);
+    if (!pfd.wide) return "wide low after a 40 ps error";
+    pfd.fb_edge(3.99e-9);
+    pfd.ref_edge(4e-9);
+    pr = pfd.reset(pfd.reset_at);
+    if (std::fabs(pr.theta + 10e-12) > 1e-18) return fmt("theta %.4g s (expected %.4g)", pr.theta, -10e-12);
+    pfd.ref_fall(6e-9);
+    if (pfd.wide) return "wide high after a 10 ps error";
+    pfd.set_en(false);
+    pfd.ref_edge(8e-9);
+    if (pfd.up) return "up set with en low";
+    return "";
+}
+
+// ---------------------------------------------------------------- the event loop, no logic
+// The first cycle of the replay's phase step, against its closed form. A linear ring (band 5:
+// f = 4.75 GHz + 5 GHz/V (vctrl - 0.35 V)), flat pump currents (20 uA at code 40), no leakage,
+// vctrl = 0.35 V on both nodes: the ring runs at f0 = 4.75 GHz, so the divider's first fb edge
+// would come at N/f0 = 4.000 ns; the reference's is put 200 ps before it (3.8 ns). From the
+// reference edge up alone drives I into the filter, so (lpf.hpp, released)
+//   dv(tau) = I/(C1 + C2) [tau + R (C1 - Cs)(1 - exp(-tau/(R Cs)))]
+// and the ring gains Kvco int_0^T dv, so fb comes at T after the reference edge where
+//   f0 T + Kvco J(T) = f0 x 200 ps,  J(T) = I/(C1 + C2) [T^2/2 + R (C1 - Cs)(T - R Cs (1 - exp(-T/(R Cs))))]
+// (Newton on T below; about 198.8 ps). theta(0) = T.
+std::string first_cycle_closed_form() {
+    pll::Params p = tt();
+    p.set("lpf.leak", 0.0);
+    for (const char* k : {"cp.iup.c", "cp.idn.c"}) {
+        p.set(std::string(k) + "20", std::vector<double>(5, 10e-6));
+        p.set(std::string(k) + "40", std::vector<double>(5, 20e-6));
+        p.set(std::string(k) + "63", std::vector<double>(5, 31.5e-6));
+    }
+    std::vector<double> f;
+    for (double v : p.list("ring.vctrl")) f.push_back(4.75e9 + 5e9 * (v - 0.35));
+    p.set(pll::ring_key(25, 5), f);
+    pll::Loop loop(p, pll::Loop::Control::Manual);
+    loop.set_state(0.35, 0.35);
+    pll::Pins pins;
+    pins.band = 5;
+    pins.code = 40;
+    pins.pre = 0;
+    pins.en_pump = false;
+    pins.p = 4;
+    pins.s = 3;
+    loop.set_pins(pins);
+    loop.ref_phase_step(0, 3.8e-9 - 5e-9);  // grid edge 1 (5 ns) moved to 3.8 ns
+    loop.run_until(3.3e-9);
+    pins.en_pump = true;
+    loop.set_pins(pins);
+    loop.run_until(6e-9);
+    if (loop.phase_errors().empty()) return "no PFD pair";
+    const double th = loop.phase_errors()[0].theta, t_ref = loop.phase_errors()[0].t_ref;
+    const double f0 = 4.75e9, K = 5e9, I = 20e-6, R = 12e3, C1 = 7e-12, C2 = 0.35e-12, Cs = C1 * C2 / (C1 + C2);
+    auto J = [&](double T) {
+        return I / (C1 + C2) * (T * T / 2 + R * (C1 - Cs) * (T - R * Cs * (1 - std::exp(-T / (R * Cs)))));
+    };
+    auto dJ = [&](double T) { return I / (C1 + C2) * (T + R * (C1 - Cs) * (1 - std::exp(-T / (R * Cs)))); };
+    double T = 200e-12;
+    for (int i = 0; i < 20; ++i) T -= (f0 * T + K * J(T) - f0 * 200e-12) / (f0 + K * dJ(T));
+    if (std::fabs(t_ref - 3.8e-9) > 1e-18) return fmt("reference edge at %.6g s (expected %.6g)", t_ref, 3.8e-9);
+    if (std::fabs(th - T) > 1e-15) return fmt("theta(0) %.6f ps, closed form %.6f ps", th * 1e12, T * 1e12);
+    return "";
+}
+
+// ---------------------------------------------------------------- with the Verilated logic
+// A cold start at N = 17 with the hand-estimated set locks within the 4 us budget, N reads back,
+// and the ring ends at N fref (within 0.1 %).
+std::string cold_start_n17() {
+    const pll::Params p = tt();
+    pll::Loop loop(p);
+    loop.release_reset(0);
+    loop.write_reg(0.1e-6, 0x0, 17);
+    if (!loop.run_until(4e-6, [](const pll::Loop& l) { return l.pins().lock; })) return "no lock within 4 us";
+    loop.run_until(loop.time() + 0.5e-6);
+    if (loop.read_reg(0) != 17 || loop.n() != 17) return fmt("register N %g, divider N %g", loop.read_reg(0), loop.n());
+    if (std::fabs(loop.ring_freq() / (17 * 250e6) - 1) > 1e-3) return fmt("ring %.6g Hz, lock time %.3g s", loop.ring_freq(), loop.lock_time());
+    return "";
+}
+
+// ---------------------------------------------------------------- parameters file
+std::string params_fail(const std::string& file, const std::string& expect) {
+    try {
+        pll::Params::load(cases + "/" + file);
+    } catch (const std::runtime_error& e) {
+        const std::string what = e.what();
+        if (what.find(expect) == std::string::npos) return "error does not name " + expect + ": " + what;
+        return "";
+    }
+    return file + " loaded";
+}
+
+// The replay's step from the hand-estimated set: theta(0) is the 200 ps step (less the phase the
+// ring gains while up runs before fb, about 1 ps), the loop takes it up and settles to its static
+// offset (under 3 ps) within 0.5 us, and the ring ends at N fref.
+std::string replay_settles(const std::string& pllmodel) {
+    const std::string cmd = pllmodel + " replay " + cases + "/model_params_tt.txt " + cases + "/model_step.txt";
+    FILE* f = popen(cmd.c_str(), "r");
+    if (!f) return "cannot run " + cmd;
+    char line[256];
+    std::vector<double> th;
+    bool speed = false;
+    while (std::fgets(line, sizeof line, f)) {
+        int k;
+        double v;
+        if (std::sscanf(line, "theta %d %lf", &k, &v) == 2) th.push_back(v);
+        if (std::string(line).rfind("model_speed_s = ", 0) == 0) speed = true;
+    }
+    const int rc = pclose(f);
+    if (rc != 0 || th.size() != 125 || !speed) return "exit " + std::to_string(rc) + ", " + std::to_string(th.size()) + " rows";
+    if (std::fabs(th[0] - 200) > 3) return fmt("theta(0) %.3f ps, expected about 200 (%g)", th[0], 0);
+    for (size_t k = 115; k < th.size(); ++k)
+        if (std::fabs(th[k]) > 3) return fmt("theta(%g) %.3f ps after 0.5 us", k, th[k]);
+    return "";
+}
+
+// A parameters file with a missing key: pllmodel corner prints no figure and exits non-zero.
+std::string corner_refuses(const std::string& pllmodel) {
+    const std::string cmd = pllmodel + " corner " + cases + "/model_params_missing.txt 2>/dev/null";
+    FILE* f = popen(cmd.c_str(), "r");
+    if (!f) return "cannot run " + cmd;
+    char line[256];
+    std::string out;
+    while (std::fgets(line, sizeof line, f)) out += line;
+    const int rc = pclose(f);
+    if (rc == 0) return "exit 0";
+    if (out.find(" = ") != std::string::npos) return "printed a figure: " + out;
+    return "";
+}
+
+// ---------------------------------------------------------------- the replay's keys only
+// The replay reads only its own keys (params.hpp): vdd, fref, temp, ring.vctrl and the replay's
+// band at temp, cp.vctrl and the pump's tables at its code (or at 20 40 63), the clamp, pfd.reset,
+// the filter and its leakage. Files written from the hand-estimated set (model_params_tt.txt) to
+// a temporary folder: the set cut to those keys (band 12 at 25 C, the step's), the same with the
+// pump's tables at the step's code 31 only (linear between 20 and 40, as the model interpolates),
+// and the cut set less one key the replay reads.
+
+// pllmodel replay PARAMS STEP: exit status, theta rows and the stdout/stderr text
+struct ReplayRun {
+    int rc = -1;
+    std::vector<double> theta;
+    std::string out;
+};
+ReplayRun run_replay(const std::string& pllmodel, const std::string& params) {
+    ReplayRun r;
+    const std::string cmd = pllmodel + " replay " + params + " " + cases + "/model_step.txt 2>&1";
+    FILE* f = popen(cmd.c_str(), "r");
+    if (!f) return r;
+    char line[512];
+    while (std::fgets(line, sizeof line, f)) {
+        int k;
+        double v;
+        if (std::sscanf(line, "theta %d %lf", &k, &v) == 2) r.theta.push_back(v);
+        r.out += line;
+    }
+    r.rc = pclose(f);
+    return r;
+}
+
+// The hand-estimated set as text, each line kept if keep(key) says so.
+std::string cut_params(const std::function<bool(const std::string&)>& keep) {
+    FILE* f = std::fopen((cases + "/model_params_tt.txt").c_str(), "r");
+    if (!f) throw std::runtime_error("cannot read model_params_tt.txt");
+    std::string text;
+    char line[4096];
+    while (std::fgets(line, sizeof line, f)) {
+        std::string l = line, key = l.substr(0, l.find('='));
+        key.erase(key.find_last_not_of(" \t\r\n") + 1);
+        if (l[0] == '#' || l.find('=') == std::string::npos || keep(key)) text += l;
+    }
+    std::fclose(f);
+    return text;
+}
+
+// A file in a temporary folder of its own, removed with the object.
+struct TmpFile {
+    std::string dir, path;
+    TmpFile(const std::string& name, const std::string& text) {
+        char d[] = "/tmp/model_test.XXXXXX";
+        if (!mkdtemp(d)) throw std::runtime_error("no temporary folder");
+        dir = d;
+        path = dir + "/" + name;
+        FILE* f = std::fopen(path.c_str(), "w");
+        if (!f) throw std::runtime_error("cannot write " + path);
+        std::fputs(text.c_str(), f);
+        std::fclose(f);
+    }
+    ~TmpFile() {
+        std::remove(path.c_str());
+        rmdir(dir.c_str());
+    }
+};
+
+bool replay_key(const std::string& k) {
+    for (const char* r : {"corner", "vdd", "fref", "temp", "ring.vctrl", "ring.f.t25.b12", "cp.vctrl", "cp.iup.c20",
+                          "cp.idn.c20", "cp.iup.c40", "cp.idn.c40", "cp.iup.c63", "cp.idn.c63", "cp.clamp_lo",
+                          "cp.clamp_hi", "pfd.reset", "lpf.r", "lpf.c1", "lpf.c2", "lpf.leak"})
+        if (k == r) return true;
+    return false;
+}
+
+// The cut set runs and gives the complete set's theta(k) exactly; `corner` still refuses it.
+std::string replay_only_keys(const std::string& pllmodel) {
+    const ReplayRun full = run_replay(pllmodel, cases + "/model_params_tt.txt");
+    const TmpFile tf("replay_params.txt", cut_params(replay_key));
+    const std::string cut = tf.path;
+    const ReplayRun r = run_replay(pllmodel, cut);
+    if (r.rc != 0 || r.theta.size() != 125 || r.out.find("model_speed_s = ") == std::string::npos)
+        return "exit " + std::to_string(r.rc) + ", " + std::to_string(r.theta.size()) + " rows: " + r.out.substr(0, 200);
+    if (full.theta.size() != r.theta.size()) return "the complete set gave " + std::to_string(full.theta.size()) + " rows";
+    for (size_t k = 0; k < r.theta.size(); ++k)
+        if (r.theta[k] != full.theta[k]) return fmt("theta(%g) %.4f ps, complete set's differs", k, r.theta[k]);
+    const std::string cmd = pllmodel + " corner " + cut + " 2>/dev/null";
+    FILE* f = popen(cmd.c_str(), "r");
+    if (!f) return "cannot run " + cmd;
+    char line[256];
+    std::string out;
+    while (std::fgets(line, sizeof line, f)) out += line;
+    if (pclose(f) == 0 || out.find(" = ") != std::string::npos) return "corner took the replay's keys only";
+    return "";
+}
+
+// The pump's tables at the step's code only: theta(k) as the complete set's, within 1e-6 ps.
+std::string replay_code_table(const std::string& pllmodel) {
+    const pll::Params p = tt();
+    std::string text = cut_params([](const std::string& k) { return replay_key(k) && k.rfind("cp.i", 0) != 0; });
+    for (const char* k : {"cp.iup.c", "cp.idn.c"}) {
+        const auto& a = p.list(std::string(k) + "20");
+        const auto& b = p.list(std::string(k) + "40");
+        text += std::string(k) + "31 =";
+        for (size_t i = 0; i < a.size(); ++i) {
+            char buf[64];
+            std::snprintf(buf, sizeof buf, " %.17g", a[i] + (b[i] - a[i]) * 11 / 20);
+            text += buf;
+        }
+        text += "\n";
+    }
+    const ReplayRun full = run_replay(pllmodel, cases + "/model_params_tt.txt");
+    const TmpFile tf("replay_params.txt", text);
+    const ReplayRun r = run_replay(pllmodel, tf.path);
+    if (r.rc != 0 || r.theta.size() != 125 || full.theta.size() != 125)
+        return "exit " + std::to_string(r.rc) + ", " + std::to_string(r.theta.size()) + " rows: " + r.out.substr(0, 200);
+    for (size_t k = 0; k < r.theta.size(); ++k)
+        if (std::fabs(r.theta[k] - full.theta[k]) > 1e-6) return fmt("theta(%g) %.6f ps differs", k, r.theta[k]);
+    return "";
+}
+
+// The cut set less one key the replay reads: no figure, a non-zero exit, the key named.
+std::string replay_missing(const std::string& pllmodel, const std::string& key) {
+    const TmpFile tf("replay_params.txt", cut_params([&](const std::string& k) { return replay_key(k) && k != key; }));
+    const ReplayRun r = run_replay(pllmodel, tf.path);
+    if (r.rc == 0) return "exit 0 without " + key;
+    if (r.out.find(" = ") != std::string::npos) return "printed a figure without " + key;
+    if (r.out.find("missing key " + key) == std::string::npos) return "error does not name " + key + ": " + r.out;
+    return "";
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: model_test CASES_DIR PLLMODEL\n");
+        return 2;
+    }
+    cases = argv[1];
+    const std::string pllmodel = argv[2];
+    check("filter_step_closed_form", filter_step);
+    check("filter_preset_rk4", filter_preset);
+    check("filter_clamp_hi", filter_clamp);
+    check("loop_gain_by_hand", loop_gain_by_hand);
+    check("divider_counts_12_23", divider_counts);
+    check("pfd_wide_and_reset", pfd_wide);
+    check("first_cycle_closed_form", first_cycle_closed_form);
+    check("cold_start_n17_logic", cold_start_n17);
+    check("params_loads", [] { tt(); return std::string(); });
+    check("params_missing_key", [] { return params_fail("model_params_missing.txt", "missing key lpf.c2"); });
+    check("params_garbled_value", [] { return params_fail("model_params_garbled.txt", "not a number"); });
+    check("params_garbled_line", [] { return params_fail("model_params_noeq.txt", "not `key = value`"); });
+    check("replay_settles", [&] { return replay_settles(pllmodel); });
+    check("corner_refuses_missing_key", [&] { return corner_refuses(pllmodel); });
+    check("replay_only_its_keys", [&] { return replay_only_keys(pllmodel); });
+    check("replay_code_table_only", [&] { return replay_code_table(pllmodel); });
+    check("replay_missing_lpf_leak", [&] { return replay_missing(pllmodel, "lpf.leak"); });
+    check("replay_missing_band_table", [&] { return replay_missing(pllmodel, "ring.f.t25.b12"); });
+    check("replay_missing_pfd_reset", [&] { return replay_missing(pllmodel, "pfd.reset"); });
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}
