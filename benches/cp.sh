@@ -1,98 +1,48 @@
 #!/usr/bin/env bash
-# Bench cp: the charge pump with its bias (definitions: cp.track_err_mv; design review DR-10).
+# Bench cp: the charge pump with its bias, loaded as in the loop (definitions: cp.track_err_mv and
+# cp.updn_mismatch_window_pct; design review DR-10, R-4, R-10, R-12).
 #
-# Run "track": bias feeds the pump's iunit pin; vctrl is a loop-filter-like node (C2 0.35 pF shunt,
-# R 12 k in series with C1 7 pF) held at VL, VM or VH by a 20 kohm source impedance from a level
-# source; the pump is driven by bench pulses through inverters (each of up, upb, dn, dnb has its own
-# inverter, complementary drives, so the pairs cross together). Every 4 ns cycle both steer for
-# 100 ps and one of them 50 ps longer (up first, then dn first, alternating), as a PFD's pulses
-# near lock: all four steering states occur. The code steps 20..63 inside one transient, three
-# cycles a code; the first cycle after each step is left for the DAC gate lines to settle.
-#   track_err_mv       greatest abs(v(dump) - v(vctrl)) over the last two cycles of every code,
-#                      at VL, VM and VH (schematic)
-# Run "dc": vctrl forced by a source at VM, code 40, up alone then dn alone steering (op):
-#   icp_ua_code40      (Iup + Idn) / 2 into vctrl (schematic)
-#   updn_mismatch_pct  abs(Iup - Idn) / icp x 100 at VM (schematic)
-#   updn_mismatch_window_pct  the same, greatest of VL, VM, VH (schematic)
+# Loads (design review R-10): vctrl carries the lpf cell itself (R, C1 and C2 at the corner's rs and
+# cs; its presets set each level, then it is released as in the loop) and the vco's vctrl input, and
+# bias's ibias feeds the vco's bias diode. The vco's input is its V-to-I stage (Mv, Rdeg, Mpa, Mpb,
+# Mnb, their wire loads and Cw_vctrl) and its bias diode Mdb, copied at run time from the vco cell of
+# the netlist that signoff gives (vco_input of benches/lib.sh): the ring itself (a 4 GHz oscillator that would set
+# every time step) is not simulated; its swing does not reach vctrl.
+#
+# Run "track", one transient: for each of VL, VM, VH the lpf preset sets vctrl (20 ns), is released,
+# and 20 ns later the pump steers once every 4 ns cycle while the code steps through 20..63, one
+# code a cycle. Each cycle's event drives up for 150 ps and dn for 150 ps, 50 ps
+# apart (one first, the other first in the next cycle), through one inverter each (as the pfd's
+# output stage; complementary drives, so the pairs cross together): up alone, both, the other alone
+# and none, every state of the steering at every code. The code steps 2 ns after each event, so
+# its gate lines settle for 2 ns before the next.
+#   track_err_mv       greatest abs(v(dump) - v(vctrl)) from 0.1 ns before each event to 1.9 ns
+#                      after it, over every code at VL, VM and VH (schematic)
+# Run "dc": vctrl forced by a source at VL, VM, VH; codes 20, 40, 63; up alone then dn alone steering
+# (quasi-static: one slow transient, see below). The current is read on the pump's side alone: the
+# vco's input sits on the level source ahead of the ammeter, and the filter is left off (its own
+# current would count as the pump's).
+#   icp_ua_code40             (Iup + Idn) / 2 into vctrl at VM, code 40 (schematic)
+#   updn_mismatch_pct         abs(Iup - Idn) / icp x 100 at VM, code 40 (schematic)
+#   updn_mismatch_window_pct  the same, greatest over VL, VM, VH and codes 20, 40, 63 (schematic)
+# Each run's CPU and wall time go to cp.txt in the run folder (design review R-12, R-17: 1.5
+# CPU-minutes a point).
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
 
-# Development aid: CP_CODE_FIRST / CP_CODE_LAST narrow the code sweep (signoff never sets them).
-CODE_FIRST=${CP_CODE_FIRST:-20}
-CODE_LAST=${CP_CODE_LAST:-63}
-TCYC=4e-9
-NCYC=3          # cycles a code
-T0=20e-9        # settling before the first code
-calc() { awk "BEGIN { printf \"%.10g\", $* }"; } # parameter arithmetic of the bench (not figures)
+CODE_FIRST=20
+CODE_LAST=63
 NCODE=$((CODE_LAST - CODE_FIRST + 1))
-TEND=$(calc "$T0 + $NCODE * $NCYC * $TCYC")
+# times in whole picoseconds (bash arithmetic; written with the suffix p)
+TCYC=4000
+TPRE=20000      # preset on at the start of each level
+TGAP=20000      # from the release to the first cycle: the dump amplifier follows a 0.2 VDD preset step (slew ~8 mV/ns)
+TLEV=$((TPRE + TGAP + NCODE * TCYC))
+TEND=$((3 * TLEV))
+LEVELS="0.30 0.50 0.70"
+PRESETS="01 10 11" # pre1 pre0 of VL, VM, VH (spice/lpf.sp)
 
-# Drives: PWL text for the code bits and the steering pulses (levels as the words 0 / vdd).
-# (The levels are written as words here, not edited into the text afterwards: a time such as
-# 1.64e-07 must not be taken for a level.)
-pwl_bit() { # pwl_bit BIT: the code bit over the run, stepping at T0 + i*NCYC*TCYC
-    local b=$1 i c t lv prev="" out="" word=(0 "{vdd}")
-    for ((i = 0; i < NCODE; i++)); do
-        c=$((CODE_FIRST + i))
-        lv=$(((c >> b) & 1))
-        if [ $i = 0 ]; then
-            out="0 ${word[lv]}"
-        elif [ "$lv" != "$prev" ]; then
-            t=$(calc "$T0 + $i * $NCYC * $TCYC")
-            out="$out $(calc "$t - 10e-12") ${word[prev]} $t ${word[lv]}"
-        fi
-        prev=$lv
-    done
-    echo "$out"
-}
-pwl_pulse() { # pwl_pulse FIRST_LONG INVERT: pulses each cycle; FIRST_LONG 1 = 150 ps on even cycles
-    local first=$1 inv=$2 k n t0 a b lo hi out
-    n=$(calc "int($TEND / $TCYC)")
-    if [ "$inv" = 1 ]; then lo="{vdd}"; hi=0; else lo=0; hi="{vdd}"; fi
-    out="0 $lo"
-    for ((k = 0; k < n; k++)); do
-        t0=$(calc "$k * $TCYC + 1e-9")
-        if [ $((k % 2)) = "$first" ]; then a=$t0; else a=$(calc "$t0 + 50e-12"); fi
-        b=$(calc "$t0 + 150e-12")
-        out="$out $a $lo $(calc "$a + 20e-12") $hi $b $hi $(calc "$b + 20e-12") $lo"
-    done
-    echo "$out"
-}
-
-# Time steps: the ASAP7 models stall ngspice's step control at the steering edges when the step is
-# over about 3 ps (ff 0 C: 20, 10 and 4 ps failed, 2 ps ran; docs/notes/cp-step-stall.md), and 2 ps
-# everywhere makes the run slow. Between the edges nothing moves fast, so the largest step is 20 ps,
-# and a bench source Vbrk (into its own resistor, tied to nothing else) puts breakpoints every 2 ps
-# in a window from 20 ps before to 300 ps after each cycle's first steering edge (the pulses end
-# 170 ps after it) and around each code step.
-brk_lines() {
-    awk -v tcyc="$TCYC" -v tend="$TEND" -v t0="$T0" -v ncode="$NCODE" -v ncyc="$NCYC" 'BEGIN {
-        printf "Vbrk brk 0 pwl(0 0\n"; k = 0
-        for (c = 0; c * tcyc + 1e-9 < tend; c++) {
-            e = c * tcyc + 1e-9
-            # a code step 1 ns before this cycle: open the window 1.04 ns early
-            a = e - 20e-12
-            for (i = 1; i < ncode; i++) if (abs(t0 + i * ncyc * tcyc - e + 1e-9) < 1e-12) a = e - 1.04e-9
-            for (t = a; t < e + 300e-12 && t < tend; t += 2e-12) {
-                # between the code step window (ends 0.7 ns before e) and the steering window: none
-                if (t > e - 0.7e-9 && t < e - 20e-12) continue
-                printf "+ %.6e %g\n", t, (k++ % 2) * 1e-3
-            }
-        }
-        printf "+ )\nRbrk brk 0 1k\n" }
-        function abs(x) { return x < 0 ? -x : x }'
-}
-
-common_netlist() {
-    cat <<EOF
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Xb en ibias iunit bias_ok vdd 0 bias
-Nvd ibias ibias 0 0 nmos_lvt l=40n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}
-Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd 0 cp
-EOF
-}
 inverters() { # the bench's drivers: one inverter each (as the pfd's output stage), from sources *s
     local n
     for n in up upb dn dnb; do
@@ -100,115 +50,226 @@ inverters() { # the bench's drivers: one inverter each (as the pfd's output stag
         echo "N${n}n $n ${n}s 0 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}"
     done
 }
+common_netlist() { # supply, bias, pump, the vco's input as bias's load (its vctrl on node $1), drivers
+    cat <<EOF
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xb en ibias iunit bias_ok vdd 0 bias
+Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd 0 cp
+Xvi $1 ibias vdd 0 vco_in
+EOF
+    inverters
+}
 
 # ---------------- run "track" ----------------
+# Times: level j starts at j*TLEV; its cycle i has its event at j*TLEV + TPRE + TGAP + i*TCYC + 1 ns.
+event() { echo $(($1 * TLEV + TPRE + TGAP + $2 * TCYC + 1000)); }
+code_at() { echo $((CODE_FIRST + $2)); } # code_at LEVEL CYCLE: upwards at every level
+pwl_bit() { # pwl_bit BIT: the code bit, stepping 2 ns after each event (levels as the words 0 / vdd:
+    # they are never edited into the text afterwards, where a time such as 1.64e-07 could be hit)
+    local b=$1 j i c t lv prev out word=(0 "{vdd}")
+    prev=$(((CODE_FIRST >> b) & 1))
+    out="0 ${word[prev]}"
+    for j in 0 1 2; do
+        for ((i = 0; i < NCODE; i++)); do
+            c=$(code_at $j $i)
+            lv=$(((c >> b) & 1))
+            if [ "$lv" != "$prev" ]; then
+                # 2 ns after the last event; at a level's start (back to code 20), 2 ns into its preset
+                if [ $i = 0 ]; then t=$((j * TLEV + 2000)); else t=$(($(event $j $((i - 1))) + 2000)); fi
+                out="$out ${t}p ${word[prev]} $((t + 10))p ${word[lv]}"
+            fi
+            prev=$lv
+        done
+    done
+    echo "$out"
+}
+pwl_pulse() { # pwl_pulse SIDE INVERT: SIDE 0 = up (first on even cycles), 1 = dn (first on odd)
+    local side=$1 inv=$2 j i e a b lo hi out
+    if [ "$inv" = 1 ]; then lo="{vdd}"; hi=0; else lo=0; hi="{vdd}"; fi
+    out="0 $lo"
+    for j in 0 1 2; do
+        for ((i = 0; i < NCODE; i++)); do
+            e=$(event $j $i)
+            if [ $((i % 2)) = "$side" ]; then a=$e; else a=$((e + 50)); fi
+            b=$((a + 150))
+            out="$out ${a}p $lo $((a + 20))p $hi ${b}p $hi $((b + 20))p $lo"
+        done
+    done
+    echo "$out"
+}
+pwl_pre() { # pwl_pre BIT: the source of the inverter that drives pre BIT (inverted): each level's
+    # preset for TPRE from the level's start, then released (00)
+    local b=$1 j w t1 t2 lv out set=($PRESETS)
+    out="0 {vdd}"
+    for j in 0 1 2; do
+        w=${set[j]}
+        lv=${w:$((1 - b)):1}
+        t1=$((j * TLEV))
+        t2=$((j * TLEV + TPRE))
+        if [ "$lv" = 1 ]; then
+            if [ $j = 0 ]; then out="0 0"; else out="$out ${t1}p {vdd} $((t1 + 20))p 0"; fi
+            out="$out ${t2}p 0 $((t2 + 20))p {vdd}"
+        fi
+    done
+    echo "$out"
+}
+
 deck=$W/cp_track.sp
+: >"$W/cp.txt"
 {
-    deck_head "cp tracking: vctrl held at VL, VM, VH, codes $CODE_FIRST..$CODE_LAST stepped, pump steering"
-    common_netlist
-    inverters
+    deck_head "cp tracking: vctrl preset to VL, VM, VH and released, codes $CODE_FIRST..$CODE_LAST, one steering event a code"
+    vco_input
+    common_netlist vctrl
     # up = inv(ups): ups is low while up steers; the complementary source drives upb's inverter
     echo "Vups ups 0 pwl($(pwl_pulse 0 1))"
     echo "Vupbs upbs 0 pwl($(pwl_pulse 0 0))"
     echo "Vdns dns 0 pwl($(pwl_pulse 1 1))"
     echo "Vdnbs dnbs 0 pwl($(pwl_pulse 1 0))"
     for b in 5 4 3 2 1 0; do echo "Vc$b code$b 0 pwl($(pwl_bit $b))"; done
-    brk_lines
     cat <<EOF
-.param lev=0.5
-Vlev lev 0 {lev*vdd}
-Rhold lev vctrl 20k
-C2 vctrl 0 0.35p
-R1 vctrl rc 12k
-C1 rc 0 7p
+* the loop filter: pre through inverters (as in the lpf bench), each level's preset, then released
+Vp1s p1s 0 pwl($(pwl_pre 1))
+Vp0s p0s 0 pwl($(pwl_pre 0))
+Np1p pre1 p1s vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Np1n pre1 p1s 0 0 nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Np0p pre0 p0s vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Np0n pre0 p0s 0 0 nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Xlpf vctrl pre1 pre0 vdd 0 lpf
+.nodeset v(vctrl)={0.3*vdd}
+* time steps (design review R-12): the largest step is 200 ps (the figures as at 50 and 100 ps to 0.001 mV); the sources' edges (PWL corners) set their own
 .option method=trap
 .control
+tran 2p ${TEND}p 0 200p
+rusage time
+let tend = time[length(time) - 1]
+if tend lt ${TEND}e-12 - 1e-12
+  echo "bench error: the transient stopped early"
+  quit 1
+end
+let err = abs(v(xcp.dump) - v(vctrl))
 let worst = 0
-foreach lv 0.30 0.50 0.70
-  alterparam lev=\$lv
-  reset
-  tran 2p $TEND 0 20p
-  let tend = time[length(time) - 1]
-  if tend lt $TEND - 1e-12
-    echo "bench error: the transient at level \$lv stopped early"
-    quit 1
-  end
-  let err = abs(v(xcp.dump) - v(vctrl))
 EOF
-    for ((i = 0; i < NCODE; i++)); do
-        ta=$(calc "$T0 + ($i * $NCYC + 1) * $TCYC")
-        tb=$(calc "$T0 + ($i + 1) * $NCYC * $TCYC")
-        echo "  meas tran e$i max err from=$ta to=$tb"
-        echo "  if e$i gt worst"
-        echo "    let worst = e$i"
-        echo "  end"
+    k=0
+    for j in 0 1 2; do
+        for ((i = 0; i < NCODE; i++)); do
+            e=$(event $j $i)
+            echo "meas tran e$k max err from=$((e - 100))p to=$((e + 1900))p"
+            echo "if e$k gt worst"
+            echo "  let worst = e$k"
+            echo "end"
+            k=$((k + 1))
+        done
+        echo "let wmv = worst * 1e3"
+        echo "echo \"level $j worst so far \$&wmv\""
     done
     cat <<EOF
-  let wmv = worst * 1e3
-  echo "level \$lv worst so far \$&wmv"
-end
 let track = worst * 1e3
 echo "figure track_err_mv = \$&track"
 .endc
 .end
 EOF
 } >"$deck"
-run_spice "$deck"
+TIMEFORMAT="cp_track: %U s user CPU, %R s wall"
+{ time run_spice "$deck" 2>&3; } 3>&2 2>>"$W/cp.txt"
 tlog=${deck%.sp}.log
 
 # ---------------- run "dc" ----------------
+# Quasi-static, in one transient from one operating point: separate operating points of this deck
+# failed at ss 0 C for some states even from scratch (gmin and source stepping; a nested DC sweep
+# failed too), while a transient carries the solution from state to state. vctrl is forced by a
+# source (Vlv, 2 ns ramps) at VL, then VM, then VH; at each level codes 20, 40 and 63 in turn, each
+# with up alone then dn alone steering (20 ps edges, the largest step 500 ps: at ff 0 C, 100 ps and
+# 1 ns edges stopped the run, "Timestep too small", at a steering or code change, as in
+# docs/notes/cp-step-stall.md; 20 ps edges ran at every corner). Each level settles for DSET; a
+# state after a code step holds for DCODE, one after a steering change for DSTEER (the replica loop
+# settles a 0.2 VDD step of vctrl to 1 mV of its midpoint in ~60 ns); the current is the mean over
+# the last 5 ns of the state (Vct, a 0 V source in series, reads it).
+DSET=150000
+DCODE=120000
+DSTEER=50000
+DLEV=$((DSET + 3 * DCODE + 3 * DSTEER))
+DTEND=$((3 * DLEV))
+dc_state_end() { # dc_state_end LEVEL STATE(0..5): end of that state, ps (even states follow a code step)
+    echo $(($1 * DLEV + DSET + ($2 / 2 + 1) * DCODE + (($2 + 1) / 2) * DSTEER))
+}
+dc_pwl() { # dc_pwl KIND: the PWL text of the level source (lv), of a code bit (bitB) or of a steering source
+    local kind=$1 l k t v prev="" out="" code st edge=20 word=(0 "{vdd}")
+    for l in 0 1 2; do
+        for k in 0 1 2 3 4 5; do
+            set -- 20 40 63
+            shift $((k / 2))
+            code=$1
+            st=$((k % 2)) # 0: up alone, 1: dn alone
+            case $kind in
+                lv) v="{$(awk "BEGIN { print 0.30 + 0.20 * $l }")*vdd}"; edge=2000 ;;
+                bit*) v=${word[$(((code >> ${kind#bit}) & 1))]} ;;
+                ups) v=${word[st]} ;;        # ups low: up high (up steers)
+                upbs) v=${word[1 - st]} ;;
+                dns) v=${word[1 - st]} ;;    # dns low: dn high (dn steers)
+                dnbs) v=${word[st]} ;;
+            esac
+            if [ $l = 0 ] && [ $k = 0 ]; then
+                out="0 $v"
+            elif [ "$v" != "$prev" ]; then
+                if [ $k = 0 ]; then t=$((l * DLEV)); else t=$(dc_state_end $l $((k - 1))); fi
+                out="$out ${t}p $prev $((t + edge))p $v"
+            fi
+            prev=$v
+        done
+    done
+    echo "$out"
+}
 deck=$W/cp_dc.sp
 {
-    deck_head "cp currents: vctrl forced at VL, VM, VH, code 40, up alone then dn alone"
-    common_netlist
-    inverters
+    deck_head "cp currents: vctrl forced at VL, VM, VH, codes 20, 40, 63, up alone then dn alone (quasi-static)"
+    vco_input
+    common_netlist lv
+    for b in 5 4 3 2 1 0; do echo "Vc$b code$b 0 pwl($(dc_pwl bit$b))"; done
+    for n in ups upbs dns dnbs; do echo "V$n $n 0 pwl($(dc_pwl $n))"; done
+    echo "Vlv lv 0 pwl($(dc_pwl lv))"
     cat <<EOF
-.param su=1 sd=1 lev=0.5
-Vups ups 0 {su*vdd}
-Vupbs upbs 0 {(1-su)*vdd}
-Vdns dns 0 {sd*vdd}
-Vdnbs dnbs 0 {(1-sd)*vdd}
-Vc5 code5 0 {vdd}
-Vc4 code4 0 0
-Vc3 code3 0 {vdd}
-Vc2 code2 0 0
-Vc1 code1 0 0
-Vc0 code0 0 0
-Vct vctrl 0 {lev*vdd}
+Vct lv vctrl 0
+.option method=trap
 .control
-let mm = 0
-let m = 0
-let iup = 0
-let idn = 0
-let icp = 0
-foreach lv 0.30 0.70 0.50
-  alterparam lev=\$lv
-  alterparam su=0
-  alterparam sd=1
-  reset
-  op
-  let iup = i(vct)
-  alterparam su=1
-  alterparam sd=0
-  reset
-  op
-  let idn = -i(vct)
-  let icp = (iup + idn) / 2
-  let m = abs(iup - idn) / icp * 100
-  if m gt mm
-    let mm = m
-  end
-  echo "level \$lv iup \$&iup idn \$&idn"
+tran 10p ${DTEND}p 0 500p
+rusage time
+let tend = time[length(time) - 1]
+if tend lt ${DTEND}e-12 - 1e-12
+  echo "bench error: the transient stopped early"
+  quit 1
 end
-let icpua = icp * 1e6
-echo "figure icp_ua_code40 = \$&icpua"
-echo "figure updn_mismatch_pct = \$&m"
-echo "figure updn_mismatch_window_pct = \$&mm"
-.endc
-.end
+let mm = 0
+let m40 = 0
+let icp40 = 0
 EOF
+    for l in 0 1 2; do
+        k=0
+        for code in 20 40 63; do
+            tu=$(dc_state_end $l $k)
+            td=$(dc_state_end $l $((k + 1)))
+            echo "meas tran iu$l$k avg i(vct) from=$((tu - 5000))p to=${tu}p"
+            echo "meas tran id$l$k avg i(vct) from=$((td - 5000))p to=${td}p"
+            echo "let iup = -iu$l$k"
+            echo "let idn = id$l$k"
+            echo "let icp = (iup + idn) / 2"
+            echo "let m = abs(iup - idn) / icp * 100"
+            echo "if m gt mm"
+            echo "  let mm = m"
+            echo "end"
+            echo "echo \"code $code level $l iup \$&iup idn \$&idn mismatch \$&m\""
+            if [ $code = 40 ] && [ $l = 1 ]; then printf 'let icp40 = icp\nlet m40 = m\n'; fi
+            k=$((k + 2))
+        done
+    done
+    echo 'let icpua = icp40 * 1e6'
+    echo 'echo "figure icp_ua_code40 = $&icpua"'
+    echo 'echo "figure updn_mismatch_pct = $&m40"'
+    echo 'echo "figure updn_mismatch_window_pct = $&mm"'
+    printf '.endc\n.end\n'
 } >"$deck"
-run_spice "$deck"
+TIMEFORMAT="cp_dc: %U s user CPU, %R s wall"
+{ time run_spice "$deck" 2>&3; } 3>&2 2>>"$W/cp.txt"
 dlog=${deck%.sp}.log
 
 print_figures "$tlog" 1

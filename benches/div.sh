@@ -3,15 +3,19 @@
 # Blocks: divider).
 #
 # For N = 14..19 (P = N div 4, S = N mod 4) at fin = 3.0 and 6.0 GHz: clk comes from a pulse source
-# with edges of 20 % of the period through a pair of CMOS inverters sized like a phase buffer's
-# output stage (nfin 5, then nfin 20). p2 p1 p0 s1 s0 come from inverters (nfin 1) on DC levels;
-# rstb from an inverter (nfin 2) on a source with 20 ps edges: low for the first 12 clk periods,
-# then high. fb is loaded by the PFD's fb input (two inverter inputs, nfin 2 each), pclk by one
-# inverter input (nfin 2, the logic's pclk counter) and {cw} wires.
+# with 33 ps edges (as the presc bench; 20 % of the period at 6 GHz) through two CMOS inverters
+# that are the phase buffer's output stage (spice/phbuf.sp M5-M8, read from that file at run time),
+# as tap 0 clocks the divider in the loop. p2 p1 p0 s1 s0 come from inverters (nfin 1) on
+# DC levels; rstb from an inverter (nfin 2) on a source with 20 ps edges: low for the first 12 clk
+# periods, then high. fb is loaded by the PFD's fb input (two inverter inputs, nfin 2 each), pclk by
+# one inverter input (nfin 2, the logic's pclk counter) and {cw} wires.
 # A pair (N, fin) is bad unless `pllmeas ratio` finds 5 consecutive fb periods of exactly N clk
 # periods after the release of rstb and counts no fb period there that is not N.
-# One ngspice at a time (signoff runs the two temperatures side by side). Max time step T/50 and
-# at most 4 ps at 3.0 GHz, 1 ps at 6.0 GHz; a run whose step stalls is rerun at 2, 1, then 0.5 ps.
+# One ngspice at a time (signoff runs the two temperatures side by side). Max time step T/50 at
+# 3.0 GHz (6.7 ps), 2 ps at 6.0 GHz (design review R-12: with 1 ps at 6 GHz and retries that
+# repeated a step, the bench took 9 to 13 CPU-minutes a corner point); a run whose step stalls (the
+# models can, on the driver's output) is rerun once at each finer step of 4 (3.0 GHz only), 2, 1
+# and 0.5 ps (no step is tried twice).
 # The transient starts without an operating point (uic: every node at 0 V, supply on at t = 0):
 # at 0 C the floating dynamic nodes of the counters with clk low leave the DC solution singular
 # (docs/notes/div-op-floating.md); rstb is low through that start.
@@ -21,6 +25,17 @@ source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
 cd "$W"
+
+# phbuf_stage: the phase buffer's output stage (spice/phbuf.sp M5..M8, o1 -> o2 -> out) as the
+# clock driver src -> nd -> clk, read from that file at run time so that the bench stays in step
+phbuf_stage() {
+    local s
+    s=$(sed -n -E '/^M[5-8] /{ s/^M([5-8]) o2 o1 /NMd\1 nd src /; s/^M([5-8]) out o2 /NMd\1 clk nd /; s/ *\$ .*$//; p }' "$ROOT/spice/phbuf.sp")
+    [ "$(echo "$s" | grep -c -E '^NMd[56] nd src (vdd vdd pmos|vss vss nmos)_lvt |^NMd[78] clk nd (vdd vdd pmos|vss vss nmos)_lvt ')" = 4 ] \
+        || die "spice/phbuf.sp: no output stage M5..M8 (o1 -> o2 -> out) where the bench reads it"
+    echo "$s"
+}
+DRV=$(phbuf_stage)
 KPER=5
 
 # presc45 and divider are levels above the leaf cells: their devices take the N prefix of the
@@ -37,10 +52,10 @@ pair_run() {
     local base="div_${n}_${t}"
     local pp=$((n / 4)) ss=$((n % 4))
     local b2=$(((pp >> 2) & 1)) b1=$(((pp >> 1) & 1)) b0=$((pp & 1)) c1=$(((ss >> 1) & 1)) c0=$((ss & 1))
-    local step
-    if [ "$t" -gt 50 ]; then step="1p"; else step="{min(4e-12,1/(50*f))}"; fi
+    local steps step
+    if [ "$t" -gt 50 ]; then steps="2p 1p 0.5p"; else steps="{1/(50*f)} 4p 2p 1p 0.5p"; fi
     rm -f "$base.win"
-    for step in $step 2p 1p 0.5p; do
+    for step in $steps; do
     {
         deck_head "divider at $fg GHz, N = $n (P $pp, S $ss)"
         echo ".include $W/presc45.inc.sp"
@@ -51,12 +66,9 @@ pair_run() {
 .param nper={18+6*$n}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* clock: pulse source with 20 % edges into a phase buffer's output stage (nfin 5, nfin 20)
-Vin src 0 pulse(0 {vdd} {0.5*per} {0.2*per} {0.2*per} {0.3*per} {per})
-Nd1p nd src vdd vdd pmos_lvt l=20n nfin=5 asej={5*sdj_a} adej={5*sdj_a} psej={5*sdj_p} pdej={5*sdj_p}
-Nd1n nd src vss vss nmos_lvt l=20n nfin=5 asej={5*sdj_a} adej={5*sdj_a} psej={5*sdj_p} pdej={5*sdj_p}
-Nd2p clk nd vdd vdd pmos_lvt l=20n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}
-Nd2n clk nd vss vss nmos_lvt l=20n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}
+* clock: pulse source with 33 ps edges into the phase buffer's output stage (spice/phbuf.sp M5-M8)
+Vin src 0 pulse(0 {vdd} {0.5*per} 33p 33p {0.5*per-33p} {per})
+$DRV
 Cnd nd vss {cw}
 Cclk clk vss {cw}
 * program pins through real gates (each inverter inverts its DC level)

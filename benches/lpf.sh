@@ -1,27 +1,34 @@
 #!/usr/bin/env bash
-# Bench lpf: preset settling of the loop filter (design review DR-5).
+# Bench lpf: preset settling and released leakage of the loop filter (design review DR-5, R-5, R-10).
 #
-# pre1:0 are driven from bench sources through inverters (20 ps edges) and step
-# VL -> VH -> VL -> VM -> VH -> VM -> VL, 200 ns each. For every step, the error is
-# abs(v(vctrl) 10 ns after the step - v(vctrl) at the end of that preset, 190 ns after it), i.e.
-# against the tap's settled value. The pump's residual current: when the netlist holds cp and bias
-# (cells of this bench), a disabled pump (bias en low, code 63, up and dn low) hangs on vctrl;
-# otherwise none (figure pump_attached says which).
-# Figures (schematic):
-#   settle_mv      greatest of those errors over the six steps
+# Loads (design review R-10): vctrl carries the pump with its bias on (en high, so the clamps work),
+# idle as while a preset is on (the pfd's en low holds up and dn low: both currents go to the dump
+# node), code 40, and the vco's vctrl input: its V-to-I stage (Mv, Rdeg, Mpa, Mpb, Mnb, their wire
+# loads and Cw_vctrl) and its bias diode Mdb, which bias's ibias feeds, copied at run time from the vco
+# cell of the netlist that signoff gives (as in the cp bench; the ring itself is not simulated).
+#
+# Run "settle": pre1:0 are driven from bench sources through inverters (20 ps edges) and step
+# VL -> VH -> VL -> VM -> VH -> VM -> VL, 100 ns each. For every step, the error is
+# abs(v(vctrl) 10 ns after the step - v(vctrl) 90 ns after it, at the end of that preset), i.e.
+# against the tap's settled value (the taps settle with a time constant of ~2 ns).
+#   settle_mv      greatest of those errors over the six steps (schematic)
 #   vl_pct, vm_pct, vh_pct   settled vctrl at each preset, % of VDD (the ladder with its switches)
-#   pump_attached            1 if the disabled pump was on vctrl, else 0
+# Run "leak": the filter alone on vctrl, forced by a source at VL, VM, VH (a DC sweep), presets
+# released (00); the loads stay off this node: their own currents would count as the filter's.
+#   leak_na        greatest abs current into vctrl (definitions: lpf.leak_na) (schematic)
+# Each run's CPU and wall time go to lpf.txt in the run folder (design review R-12, R-17: 1.5
+# CPU-minutes a point).
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
 
-if grep -q -i '^\.subckt cp ' "$SIGNOFF_NETLIST" && grep -q -i '^\.subckt bias ' "$SIGNOFF_NETLIST"; then
-    PUMP=1
-else
-    PUMP=0
-fi
+for c in lpf cp bias vco; do
+    grep -q -i "^\.subckt $c " "$SIGNOFF_NETLIST" || die "the netlist has no cell $c (this bench loads the filter with cp, bias and vco)"
+done
+
 # steps: time (ns) and the preset word after it
-STEPS="200 11 400 01 600 10 800 11 1000 10 1200 01"
+STEPS="100 11 200 01 300 10 400 11 500 10 600 01"
+TEND=700
 pre_pwl() { # pre_pwl BIT: the source that drives the inverter of pre BIT (inverted level)
     local b=$1 set=($STEPS) i t w lv prev out
     prev=$((b == 1 ? 0 : 1))     # start at 01 (VL)
@@ -38,57 +45,41 @@ pre_pwl() { # pre_pwl BIT: the source that drives the inverter of pre BIT (inver
     echo "$out" | sed -e 's/ 1\b/ {vdd}/g'
 }
 
-# Time steps: the ASAP7 models stall ngspice's step control at the preset edges at 0 C when the
-# step is over a few ps (docs/notes/lpf-preset-edge-collapse.md). The largest step is 50 ps; a
-# bench source Vbrk (into its own resistor, tied to nothing else) puts breakpoints every 2 ps from
-# 20 ps before to 600 ps after each preset edge (the select buffers' edges take ~150 ps).
-brk_lines() {
-    local t
-    echo "Vbrk brk 0 pwl(0 0"
-    for t in $(echo "$STEPS" | tr ' ' '\n' | sed -n '1~2p') 1400; do
-        awk -v e="${t}e-9" -v k=0 'BEGIN { for (x = e - 20e-12; x < e + 600e-12 && x < 1400e-9; x += 2e-12)
-            printf "+ %.6e %g\n", x, (k++ % 2) * 1e-3 }'
-    done
-    echo "+ )"
-    echo "Rbrk brk 0 1k"
-}
-
-# write_deck START [op]: START "op" begins the transient at its own operating point. At 0 C with
-# the disabled pump attached the transient's operating point can fail ("transient op failed", tt and
-# ff) where a plain op of the same netlist converges: "opic" (the first retry) runs that op in a
-# deck of its own (second argument op), writes its node voltages as .ic lines (wrnodev) and starts
-# the transient from them (uic); "uic" (the last retry) starts with vctrl and rc at the VL tap
-# voltage and every other node at 0 V, the supply on at t = 0. The first preset step is at 200 ns.
+# write_deck START [op]: START "op" begins the transient at its own operating point. Should the
+# transient's operating point fail ("transient op failed", as at 0 C with the disabled pump in an
+# earlier version; docs/notes/lpf-preset-edge-collapse.md) where a plain op of the same netlist
+# converges: "opic" (the first retry) runs that op in a deck of its own (second argument op), writes
+# its node voltages as .ic lines (wrnodev) and starts the transient from them (uic); "uic" (the last
+# retry) starts with vctrl and rc at the VL tap voltage and every other node at 0 V.
+# Time steps (design review R-12): the largest step is 200 ps; the sources' edges (PWL corners) set
+# their own steps through the preset edges.
 write_deck() {
     local start=$1 mode=${2:-tran} uic=""
     [ "$start" = op ] || uic=uic
 {
-    deck_head "lpf preset settling: VL VH VL VM VH VM VL, 200 ns each, then released"
+    deck_head "lpf preset settling: VL VH VL VM VH VM VL, 100 ns each, pump (biased, idle) and vco input on vctrl"
+    vco_input
     cat <<EOF2
 Vdd vdd 0 {vdd}
 Xlpf vctrl pre1 pre0 vdd 0 lpf
-* pre through inverters; released (00) at 1400 ns
-Vp1s p1s 0 pwl($(pre_pwl 1) 1400n {vdd} 1400.02n {vdd})
-Vp0s p0s 0 pwl($(pre_pwl 0) 1400n 0 1400.02n {vdd})
+* pre through inverters
+Vp1s p1s 0 pwl($(pre_pwl 1))
+Vp0s p0s 0 pwl($(pre_pwl 0))
 Np1p pre1 p1s vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
 Np1n pre1 p1s 0 0 nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
 Np0p pre0 p0s vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
 Np0n pre0 p0s 0 0 nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+* the pump, biased, idle (up, dn low), code 40 = 101000; the vco's input on vctrl and on bias's ibias
+Xb vdd ibias iunit bias_ok vdd 0 bias
+Xcp 0 vdd 0 vdd vdd 0 vdd 0 0 0 iunit vctrl vdd 0 cp
+Xvi vctrl ibias vdd 0 vco_in
 EOF2
-    if [ $PUMP = 1 ]; then
-        cat <<'EOF2'
-Xb 0 ibias iunit bias_ok vdd 0 bias
-Nvd ibias ibias 0 0 nmos_lvt l=40n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}
-Xcp 0 vdd 0 vdd vdd vdd vdd vdd vdd vdd iunit vctrl vdd 0 cp
-EOF2
-    fi
-    brk_lines
     if [ "$start" = uic ]; then
         echo ".ic v(vctrl)={0.3*vdd} v(xlpf.rc)={0.3*vdd}"
     elif [ "$start" = opic ] && [ "$mode" = tran ]; then
         echo ".include $W/lpf_op.ic"
     else
-        echo "* the operating point starts at the VL preset (at ff 0 C it does not converge from zero)"
+        echo "* the operating point starts at the VL preset"
         echo ".nodeset v(vctrl)={0.3*vdd}"
     fi
     if [ "$mode" = op ]; then
@@ -98,9 +89,10 @@ EOF2
     cat <<EOF2
 .option method=trap
 .control
-tran 5p 1400n 0 0.05n $uic
+tran 5p ${TEND}n 0 200p $uic
+rusage time
 let tend = time[length(time) - 1]
-if tend lt 1399.9e-9
+if tend lt ${TEND}e-9 - 1e-13
   echo "bench error: the transient stopped early"
   quit 1
 end
@@ -110,7 +102,7 @@ EOF2
     while [ $# -gt 0 ]; do
         t=$1
         echo "meas tran a$t find v(vctrl) at=$((t + 10))n"
-        echo "meas tran b$t find v(vctrl) at=$((t + 190))n"
+        echo "meas tran b$t find v(vctrl) at=$((t + 90))n"
         echo "let e = abs(a$t - b$t)"
         echo "if e gt worst"
         echo "  let worst = e"
@@ -119,9 +111,9 @@ EOF2
     done
     cat <<'EOF2'
 let vdd0 = v(vdd)[length(time) - 1]
-let vl = b1200 / vdd0 * 100
-let vm = b1000 / vdd0 * 100
-let vh = b800 / vdd0 * 100
+let vl = b600 / vdd0 * 100
+let vm = b500 / vdd0 * 100
+let vh = b400 / vdd0 * 100
 let smv = worst * 1e3
 echo "figure settle_mv = $&smv"
 echo "figure vl_pct = $&vl"
@@ -135,7 +127,9 @@ EOF2
 
 deck=$W/lpf_settle.sp
 log=${deck%.sp}.log
-for start in op opic uic; do
+: >"$W/lpf.txt"
+TIMEFORMAT="lpf_settle: %U s user CPU, %R s wall"
+{ time for start in op opic uic; do
     if [ $start = opic ]; then
         rm -f "$W/lpf_op.ic"
         write_deck opic op >"$W/lpf_op.sp"
@@ -145,6 +139,38 @@ for start in op opic uic; do
     try_spice "$deck" && break
     mv "${deck%.sp}.fail.log" "${deck%.sp}.$start.fail.log"
     [ $start = uic ] && die "ngspice failed on $deck from the operating point and from uic (see ${log%.log}.*.fail.log)"
-done
+done 2>&3; } 3>&2 2>>"$W/lpf.txt"
+
+# ---------------- run "leak" ----------------
+ldeck=$W/lpf_leak.sp
+{
+    deck_head "lpf released leakage: vctrl forced at VL, VM, VH, presets off"
+    cat <<'EOF2'
+Vdd vdd 0 {vdd}
+Xlpf vctrl 0 0 vdd 0 lpf
+Vlvl lvl 0 0
+Blv lv 0 v = (0.30 + 0.20 * v(lvl)) * vdd
+* Vct (0 V, in series) reads the current into vctrl
+Vct lv vctrl 0
+.control
+dc vlvl 0 2 1
+rusage time
+let il = i(vct)
+let n = length(il)
+if n ne 3
+  echo "bench error: the sweep gave $&n points, not 3"
+  quit 1
+end
+echo "leak at VL, VM, VH (A into vctrl): $&il"
+let lna = vecmax(abs(il)) * 1e9
+echo "figure leak_na = $&lna"
+.endc
+.end
+EOF2
+} >"$ldeck"
+TIMEFORMAT="lpf_leak: %U s user CPU, %R s wall"
+{ time run_spice "$ldeck" 2>&3; } 3>&2 2>>"$W/lpf.txt"
+llog=${ldeck%.sp}.log
+
 print_figures "$log" 4
-echo "pump_attached = $PUMP"
+print_figures "$llog" 1

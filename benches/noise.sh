@@ -4,7 +4,8 @@
 #   bash benches/noise.sh [BAND] [F0]      (defaults: 11 and 4.75e9)
 # with SIGNOFF_HEADER, SIGNOFF_NETLIST (cells vco phbuf sampler_load clk_load bias), SIGNOFF_DIR,
 # SIGNOFF_VDD set as signoff sets them. Three decks in $SIGNOFF_DIR, all on the loaded ring of
-# benches/ring_dut.sp:
+# benches/ring_dut.sp with the vco's bfast low (the tail-gate filter in, as in lock; ring_dut itself
+# holds it bypassed, so the decks use a copy with the vco's bfast pin on vss):
 #   noise_period.sp  f at 0.4, 0.5, 0.6 VDD in the band asked for, and the vctrl for F0
 #   noise_isf.sp     one transient with NK small charge kicks (DQ each, fixed times) into ph0,
 #                    one every 4 cycles, stepping T/NK further into the cycle each time; the shift
@@ -13,9 +14,11 @@
 #                    the eight phase voltages just before each kick (the cycle's bias points)
 #   noise_psd.sp     at each bias point, the eight phase nodes held at their recorded voltages
 #                    through noiseless 1 ohm resistors, .op and .noise: the short-circuit noise
-#                    current into ph0 from every device of the ring, bias and loads, 10 kHz..10 GHz
-# Writes noise_isf.pts (ISF k tau/T h v(ph0..ph7)) and psd_K.txt (frequency, S_i in A^2/Hz) and
-# prints nothing that looks like a figure: benches/jitter/budget reads them.
+#                    current into ph0 from every device of the ring, bias and loads, 10 kHz..10 GHz,
+#                    and the part of it from the filter resistor Rtf alone (R-16)
+# Writes noise_isf.pts (ISF k tau/T h v(ph0..ph7)), psd_K.txt (frequency, S_i in A^2/Hz) and
+# psd_rtf_K.txt (the same for Rtf) and prints nothing that looks like a figure: benches/jitter/budget
+# reads them.
 
 source "$(dirname "$0")/lib.sh"
 for v in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD; do
@@ -29,9 +32,13 @@ cd "$SIGNOFF_DIR"
 
 b3=$(((BAND >> 3) & 1)); b2=$(((BAND >> 2) & 1)); b1=$(((BAND >> 1) & 1)); b0=$((BAND & 1))
 
+# the loaded ring with the vco's bfast on vss (filter in)
+sed -E 's/^(Xvco .* ibias) vdd (ph0 )/\1 vss \2/' "$ROOT/benches/ring_dut.sp" >ring_dut_lock.sp
+grep -q '^Xvco .* ibias vss ph0 ' ring_dut_lock.sp || die "noise: no vco bfast pin to set in benches/ring_dut.sp"
+
 dut() { # the loaded ring at the band asked for and vctrl = VFR VDD
     cat <<EOF
-.include $ROOT/benches/ring_dut.sp
+.include $SIGNOFF_DIR/ring_dut_lock.sp
 Vring vddr 0 {vdd}
 Vbuf vddb 0 {vdd}
 Vdd vdd 0 {vdd}
@@ -156,10 +163,12 @@ fi
         vals=("$v0" "$v1" "$v2" "$v3" "$v4" "$v5" "$v6" "$v7")
         for p in 0 1 2 3 4 5 6 7; do echo "alter Vf$p dc = ${vals[$p]}"; done
         cat <<EOF
-noise v(ph0) Vf0 dec 10 1e4 1e10
+noise v(ph0) Vf0 dec 10 1e4 1e10 1
 setplot noise1
 let si = onoise_spectrum*onoise_spectrum
+let srt = onoise_r.xdut.xvco.rtf*onoise_r.xdut.xvco.rtf
 wrdata psd_$k.txt si
+wrdata psd_rtf_$k.txt srt
 destroy all
 EOF
     done <noise_isf.pts
@@ -169,5 +178,6 @@ EOF
 run_spice noise_psd.sp
 while read -r _ kk _; do
     [ -s psd_$kk.txt ] || die "noise: no spectrum at point $kk"
+    [ -s psd_rtf_$kk.txt ] || die "noise: no Rtf spectrum at point $kk"
 done <noise_isf.pts
 echo "noise: wrote noise_isf.pts and psd_K.txt in $SIGNOFF_DIR (vctrl $VFR VDD, $NK points)"

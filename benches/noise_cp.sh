@@ -21,7 +21,7 @@ for b in 5 4 3 2 1 0; do cb[$b]=$(((CODE >> b) & 1)); done
     cat <<EOF
 Vdd vdd 0 {vdd}
 Xbias vdd ibias iunit bias_ok vdd 0 bias
-Nib ibias ibias 0 0 nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Nib ibias ibias 0 0 nmos_lvt l=40n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}
 Vup up 0 {vdd}
 Vupb upb 0 0
 Vdn dn 0 {vdd}

@@ -1,69 +1,144 @@
 #!/usr/bin/env bash
-# Bench presc: the 4/5 prescaler's working range and glitches (definitions: presc.fmax_ghz,
-# presc.fmin_ghz, presc.glitches; architecture, Blocks: presc45).
+# Bench presc: the 4/5 prescaler's working range, glitches and the hold levels of its flops
+# (definitions: presc.fmax_ghz, presc.fmin_ghz, presc.glitches; architecture, Blocks: presc45;
+# design review R-11 and R-18).
 #
-# Drive: a pulse source with edges of 20 % of the period feeds a pair of CMOS inverters sized like
-# a phase buffer's output stage (nfin 5, then nfin 20) whose output is presc45's clk. mc comes from
-# an inverter (nfin 2) on a DC level. Load: out drives the divider's pclk input buffer (an inverter,
-# pmos nfin 2 + nmos nfin 2, l 20n, as in spice/divider.sp) and a wire {cw}.
-# Each grid point (0.2 GHz steps from 1.0 to 10.0 GHz) is two transients, mc low (divide by 4)
-# and mc high (divide by 5), one ngspice at a time (signoff runs the two temperatures side by side).
+# Drive: a pulse source with 33 ps edges (20 % of the period at 6 GHz; a buffer's edge does not
+# scale with the period, and 20 % edges at 1 GHz stall the models' step) feeds two CMOS inverters
+# that are the phase buffer's output stage (spice/phbuf.sp M5-M8, read from that file at run time)
+# whose output is presc45's clk, as tap 0 clocks it in the loop. mc comes from an inverter
+# (nfin 2) on a DC level.
+# Load: out drives the divider's pclk input buffer (an inverter, pmos nfin 2 + nmos nfin 2, l 20n,
+# as in spice/divider.sp) and a wire {cw}.
+# Each grid point (0.2 GHz steps) is two transients, mc low (divide by 4) and mc high (divide by 5),
+# one ngspice at a time (signoff runs the two temperatures side by side).
 # A point works when `pllmeas ratio` finds >= 10 consecutive output periods of exactly 4 (resp. 5)
 # clk periods in both moduli and `pllmeas glitches` counts none in a window of exactly 10
-# expected output periods (2 x 10 crossings of 50 % expected).
-# Grid points simulated. A TSPC prescaler fails at the top of its range because its loop no longer
-# closes within a period, and at the bottom because its dynamic nodes leak away within a period:
-# both are monotonic in the period, so its working points form one interval. The bench simulates
-# 3.0, 3.6, 4.2, 4.8, 5.4 and 6.0 GHz (glitches are counted there); then 10.0 GHz and, if that fails,
-# bisects the grid between 6.0 and 10.0 for the highest working point; then 1.0 GHz and, if that
-# fails, bisects between 1.0 and 3.0 for the lowest. PRESC_FULL=1 instead simulates every grid
-# point from 1.0 to 10.0 GHz and takes the contiguous run through 3.0..6.0: the check of the
-# interval assumption (set PRESC_FULL=1 in the environment of `signoff sim`; not run yet).
-# Max time step T/50 and at most 4 ps up to 5 GHz, 1 ps above; a run whose step stalls (the
-# models can do so on the driver's slow input edge) is rerun at 2, 1, then 0.5 ps, and last at
-# 1 ps without an operating point (uic), for a DC solution that the dynamic nodes leave singular.
+# expected output periods (2 x 10 crossings of 50 % expected). A dead output (no edge) is a point
+# that does not work (ratio_ok 0), never an error of the bench; a transient that ngspice cannot
+# finish is an error.
+# Grid points simulated (R-11): every 0.2 GHz point from 2.6 to 6.0 GHz, 18 points; glitches are
+# counted at the 16 points from 3.0 to 6.0 GHz. fmax_ghz and fmin_ghz are the ends of the longest
+# contiguous run of working points on the grid from 1.0 to 10.0 GHz. Beyond 2.6..6.0 the ends are
+# found as follows: if the run reaches 6.0 GHz, 10.0 GHz is simulated, and if it fails the highest
+# working point between 6.0 and 10.0 is found by bisection on the grid; if the run reaches 2.6 GHz,
+# 1.0 GHz is simulated, and if it fails the lowest working point between 1.0 and 2.6 is bisected.
+# This takes the working points above 6.0 and below 2.6 to form one interval with the run: a TSPC
+# prescaler fails at the top of its range because its loop no longer closes within a period and
+# at the bottom because its dynamic nodes leak away within a period, both monotonic in the
+# period. PRESC_FULL=1 instead simulates every grid point from 1.0 to 10.0 GHz (the check of that
+# assumption, `make presc-full`; its last record is of the earlier flop, before design review
+# R-18's output stage, and of the earlier driver).
+# Hold levels (R-18): separate transients of 23 clk periods at 2.6 GHz (the lowest grid point, the
+# longest hold), 3.0 and 6.0 GHz (as the dff bench), both moduli, at a 1 ps largest step: the
+# levels are coupling peaks a few ps wide at the clock edges, which the grid's T/50 steps miss (ff,
+# 0 C, 2.6 GHz, the earlier driver: 7.32 % at 4 ps, 7.76 at 2 ps, 8.04 at 1 ps, 8.09 at 0.5 ps). From the third clk
+# period on, each flop's qb (o1, o2, o3) is judged over every clk cycle in which it should hold:
+# its level half a period after a rising clk edge equals its level half a period after the next
+# one; over that span (both clock phases and the rising edge between) the greatest distance from
+# the rail it holds, either way, as % of VDD, is node_droop_pct (greatest over flops, cycles and
+# runs).
+# Grid runs: max time step T/50 and at most 8 ps (20 ps steps stall the models on the driver at
+# 1 GHz). The models can still stall the step on the driver's output (ff, 0 C, 1.0 to 3.2 GHz
+# at 6 to 8 ps): such a run is rerun once at each finer step of 4, 2, 1 and 0.5 ps (no step is
+# tried twice), and last at 1 ps without an operating point (uic), for a DC solution that the
+# dynamic nodes leave singular.
 # Figures (schematic, at the corner that signoff gives): fmax_ghz, fmin_ghz, glitches (3.0..6.0 GHz
-# points, both moduli), power_uw (presc45's supply at 4.8 GHz, divide by 4, over 10 output periods).
+# points, both moduli), node_droop_pct (2.6, 3.0 and 6.0 GHz, both moduli), power_uw (presc45's
+# supply at 4.8 GHz, divide by 4, over 10 output periods).
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
 cd "$W"
+
+# phbuf_stage: the phase buffer's output stage (spice/phbuf.sp M5..M8, o1 -> o2 -> out) as the
+# clock driver src -> nd -> clk, read from that file at run time so that the bench stays in step
+phbuf_stage() {
+    local s
+    s=$(sed -n -E '/^M[5-8] /{ s/^M([5-8]) o2 o1 /NMd\1 nd src /; s/^M([5-8]) out o2 /NMd\1 clk nd /; s/ *\$ .*$//; p }' "$ROOT/spice/phbuf.sp")
+    [ "$(echo "$s" | grep -c -E '^NMd[56] nd src (vdd vdd pmos|vss vss nmos)_lvt |^NMd[78] clk nd (vdd vdd pmos|vss vss nmos)_lvt ')" = 4 ] \
+        || die "spice/phbuf.sp: no output stage M5..M8 (o1 -> o2 -> out) where the bench reads it"
+    echo "$s"
+}
+DRV=$(phbuf_stage)
 KPER=10   # output periods judged in each modulus
 
 # presc45 is a level above the leaf cells: its devices take the N prefix of the compiled models,
 # as signoff's leaf netlist does.
 sed -E 's/^([Mm])/N\1/' "$ROOT/spice/presc45.sp" >"$W/presc45.inc.sp"
 
-# point_run TENTHS MOD: one transient at TENTHS/10 GHz in modulus MOD; writes presc_T_M.res as
-# "ratio_ok ratio_bad glitches" (numbers only) or fails.
-point_run() {
-    local t=$1 m=$2
-    local fg="${t:0:-1}.${t: -1}"
-    local base="presc_${t}_${m}"
+# steps_for GHZ: the first step, T/50 and at most 8 ps, then each of 4, 2, 1 and 0.5 ps finer than
+# it, then uic; no step twice (steps in ps, as ngspice reads them: 3.333p)
+steps_for() {
+    awk -v f="$1" 'BEGIN {
+        s = 1000 / (50 * f); if (s > 8) s = 8
+        out = sprintf("%.3fp", s)
+        n = split("4 2 1 0.5", r, " ")
+        for (i = 1; i <= n; i++) if (r[i] < s - 1e-9) out = out " " r[i] "p"
+        print out " uic"
+    }'
+}
+
+# hold_droop FILE VDD T0 PERIOD: the greatest departure (% of VDD) of v(xp.o1), v(xp.o2), v(xp.o3)
+# from the rail each holds, over the clk cycles in which it holds, from T0 on (see the header)
+hold_droop() {
+    awk -v vdd="$2" -v t0="$3" -v per="$4" '
+    NR == 1 {
+        for (i = 1; i <= NF; i++) col[$i] = i
+        if (!("v(clk)" in col) || !("v(xp.o1)" in col) || !("v(xp.o2)" in col) || !("v(xp.o3)" in col)) exit 3
+        ic = col["v(clk)"]; nn = 3; nc[1] = col["v(xp.o1)"]; nc[2] = col["v(xp.o2)"]; nc[3] = col["v(xp.o3)"]
+        next
+    }
+    {
+        n++; t[n] = $1; c[n] = $ic
+        for (j = 1; j <= nn; j++) v[j, n] = $(nc[j])
+    }
+    END {
+        if (n < 10) exit 4
+        h = vdd / 2; ne = 0
+        for (i = 2; i <= n; i++)
+            if (c[i - 1] < h && c[i] >= h) e[++ne] = t[i - 1] + (h - c[i - 1]) * (t[i] - t[i - 1]) / (c[i] - c[i - 1])
+        # level of node j at time s (sample at or after s)
+        worst = -1; judged = 0; i = 1
+        for (k = 1; k < ne; k++) {
+            if (e[k] < t0) continue
+            s0 = e[k] + per / 2; s1 = e[k + 1] + per / 2
+            if (s1 > t[n]) break
+            while (i < n && t[i] < s0) i++
+            i0 = i; i1 = i0
+            while (i1 < n && t[i1] < s1) i1++
+            for (j = 1; j <= nn; j++) {
+                l0 = (v[j, i0] > h); l1 = (v[j, i1] > h)
+                if (l0 != l1) continue
+                rail = l0 ? vdd : 0; judged++
+                for (m = i0; m <= i1; m++) {
+                    d = v[j, m] - rail; if (d < 0) d = -d
+                    if (d > worst) worst = d
+                }
+            }
+        }
+        if (judged == 0) exit 5
+        printf "%.3f\n", 100 * worst / vdd
+    }' "$1"
+}
+
+# write_deck BASE GHZ MOD NPER STEP IC WAVES: a deck of presc45 at GHZ in modulus MOD for NPER clk
+# periods at max step STEP (IC uic or empty), writing BASE.win and the vectors WAVES to BASE.txt
+write_deck() {
+    local base=$1 fg=$2 m=$3 nper=$4 step=$5 ic=$6 waves=$7
     local mcv=1
     [ "$m" = 5 ] && mcv=0      # the mc driver inverts: level 0 gives mc high
-    local step
-    if [ "$t" -gt 50 ]; then step="1p"; elif [ "$t" -gt 12 ]; then step="{1/(50*f)}"; else step="4p"; fi
-    rm -f "$base.win"
-    local ic=""
-    for step in $step 2p 1p 0.5p uic; do
-    # last attempt: no operating point (uic: nodes at 0 V, supply on at t = 0), 1 ps steps
-    if [ "$step" = uic ]; then step=1p; ic=uic; fi
-    {
-        deck_head "presc45 at $fg GHz, divide by $m"
-        echo ".include $W/presc45.inc.sp"
-        cat <<EOF2
+    deck_head "presc45 at $fg GHz, divide by $m, $nper periods"
+    echo ".include $W/presc45.inc.sp"
+    cat <<EOF2
 .param f=${fg}e9
 .param per={1/f}
-.param nper={4+11*$m}
+.param nper=$nper
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* clock: pulse source with 20 % edges into a phase buffer's output stage (nfin 5, nfin 20)
-Vin src 0 pulse(0 {vdd} {0.5*per} {0.2*per} {0.2*per} {0.3*per} {per})
-Nd1p nd src vdd vdd pmos_lvt l=20n nfin=5 asej={5*sdj_a} adej={5*sdj_a} psej={5*sdj_p} pdej={5*sdj_p}
-Nd1n nd src vss vss nmos_lvt l=20n nfin=5 asej={5*sdj_a} adej={5*sdj_a} psej={5*sdj_p} pdej={5*sdj_p}
-Nd2p clk nd vdd vdd pmos_lvt l=20n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}
-Nd2n clk nd vss vss nmos_lvt l=20n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}
+* clock: pulse source with 33 ps edges into the phase buffer's output stage (spice/phbuf.sp M5-M8)
+Vin src 0 pulse(0 {vdd} {0.5*per} 33p 33p {0.5*per-33p} {per})
+$DRV
 Cnd nd vss {cw}
 Cclk clk vss {cw}
 * mode control through a real gate
@@ -86,7 +161,7 @@ set wr_singlescale
 set wr_vecnames
 run
 let tend = time[length(time) - 1]
-let tstop = (4 + 11 * $m) / ${fg}e9
+let tstop = $nper / ${fg}e9
 if tend < 0.999 * tstop
   echo "bench error: the transient stopped early"
   quit 1
@@ -94,23 +169,34 @@ end
 let half = 0.5 * v(vdd)[0]
 let vd = v(vdd)[0]
 let t8 = 3 / ${fg}e9
-let e0 = -1
-meas tran e0 when v(out)=\$&half rise=1 from=\$&t8
-if e0 < 0
-  let e0 = t8
+let gto = t8 + $KPER * $m / ${fg}e9
+let tuntil = 0.999 * tstop
+if gto > tuntil
+  let gto = tuntil
 end
-let gfrom = e0 + 0.5 / ${fg}e9
-let gto = gfrom + $KPER * $m / ${fg}e9
 let pw = -1
-meas tran ipm avg i(vpm) from=\$&gfrom to=\$&gto
+meas tran ipm avg i(vpm) from=\$&t8 to=\$&gto
 let pw = -ipm * vd * 1e6
-echo "\$&half \$&vd \$&t8 \$&gfrom \$&gto \$&pw" > $base.win
-wrdata $base.txt v(clk) v(out)
+echo "\$&half \$&vd \$&t8 \$&tuntil \$&pw" > $base.win
+wrdata $base.txt $waves
 quit 0
 .endc
 .end
 EOF2
-    } >"$base.sp"
+}
+
+# point_run TENTHS MOD: one transient at TENTHS/10 GHz in modulus MOD; writes presc_T_M.res as
+# "ratio_ok ratio_bad glitches power_uw hold_droop_pct" (numbers only) or fails.
+point_run() {
+    local t=$1 m=$2
+    local fg="${t:0:-1}.${t: -1}"
+    local base="presc_${t}_${m}"
+    rm -f "$base.win"
+    local ic="" step
+    for step in $(steps_for "$fg"); do
+    # last attempt: no operating point (uic: nodes at 0 V, supply on at t = 0), 1 ps steps
+    if [ "$step" = uic ]; then step=1p; ic=uic; fi
+    write_deck "$base" "$fg" "$m" $((4 + 11 * m)) "$step" "$ic" "v(clk) v(out)" >"$base.sp"
     # ASAP7's models can stall the step on a slow input edge: retry a failed run with a finer step
     if try_spice "$base.sp" && [ -f "$base.win" ]; then
         break
@@ -118,19 +204,50 @@ EOF2
     rm -f "$base.win"
     done
     [ -f "$base.win" ] || die "ngspice failed on $base.sp at every step (see $base.log)"
-    local half vd t8 gfrom gto pw
-    read -r half vd t8 gfrom gto pw <"$base.win" || die "no window file for $base"
-    local r g ok bad
+    local half vd t8 tuntil pw
+    read -r half vd t8 tuntil pw <"$base.win" || die "no window file for $base"
+    local r g ok bad e0 gfrom gto
     r=$("$MEAS" ratio "$base.txt" 'v(clk)' 'v(out)' --level "$half" --n "$m" --periods "$KPER" \
-        --from "$t8" --until "$gto" 2>"$base.meas.err")  || die "pllmeas ratio failed on $base (see $base.meas.err)"
+        --from "$t8" --until "$tuntil" 2>"$base.meas.err")  || die "pllmeas ratio failed on $base (see $base.meas.err)"
     ok=$(echo "$r" | sed -n 's/^ratio_ok *= *//p')
     bad=$(echo "$r" | sed -n 's/^ratio_bad *= *//p')
-    [ -n "$ok" ] || die "pllmeas ratio printed no verdict on $base"
+    [ -n "$ok" ] && [ -n "$bad" ] || die "pllmeas ratio printed no verdict on $base"
+    # glitch window: from half a clk period after the first rising output edge after t8 (or after
+    # t8 itself when the output is dead: the point fails on its ratio then), 10 output periods long
+    e0=$("$MEAS" edges "$base.txt" 'v(out)' --level "$half" --from "$t8" 2>/dev/null | sed -n '1s/^edge *= *//p') || e0=""
+    [ -n "$e0" ] || e0=$t8
+    gfrom=$(awk -v a="$e0" -v f="$fg" 'BEGIN { printf "%.6e", a + 0.5 / (f * 1e9) }')
+    gto=$(awk -v a="$gfrom" -v f="$fg" -v k="$KPER" -v m="$m" 'BEGIN { printf "%.6e", a + k * m / (f * 1e9) }')
     g=$("$MEAS" glitches "$base.txt" 'v(out)' --vdd "$vd" --expect-crossings $((2 * KPER)) \
         --from "$gfrom" --to "$gto" 2>>"$base.meas.err") || die "pllmeas glitches failed on $base (see $base.meas.err)"
     g=$(echo "$g" | sed -n 's/^glitches *= *//p')
     [ -n "$g" ] || die "pllmeas glitches printed no count on $base"
     echo "$ok $bad $g $pw" >"$base.res"
+}
+
+# hold_run TENTHS MOD: the hold-level transient (23 clk periods, 1 ps, then 0.5 ps, then 0.5 ps
+# without an operating point); writes hold_T_M.res as the departure in % of VDD, or fails
+hold_run() {
+    local t=$1 m=$2
+    local fg="${t:0:-1}.${t: -1}"
+    local base="hold_${t}_${m}"
+    rm -f "$base.win"
+    local ic="" step
+    for step in 1p 0.5p uic; do
+    if [ "$step" = uic ]; then step=0.5p; ic=uic; fi
+    write_deck "$base" "$fg" "$m" 23 "$step" "$ic" "v(clk) v(xp.o1) v(xp.o2) v(xp.o3)" >"$base.sp"
+    if try_spice "$base.sp" && [ -f "$base.win" ]; then
+        break
+    fi
+    rm -f "$base.win"
+    done
+    [ -f "$base.win" ] || die "ngspice failed on $base.sp at every step (see $base.log)"
+    local half vd t8 tuntil pw hd
+    read -r half vd t8 tuntil pw <"$base.win" || die "no window file for $base"
+    hd=$(hold_droop "$base.txt" "$vd" "$t8" "$(awk -v f="$fg" 'BEGIN { printf "%.6e", 1 / (f * 1e9) }')") \
+        || die "no hold cycle of the flops judged on $base"
+    [ -n "$hd" ] || die "no hold level measured on $base"
+    echo "$hd" >"$base.res"
 }
 
 # point TENTHS: both moduli, one after the other; sets P_OK (1 or 0) and P_GL (glitches of both)
@@ -147,8 +264,8 @@ point() {
     echo "grid $t: div4 ok $o4 bad $b4 gl $g4, div5 ok $o5 bad $b5 gl $g5" >>presc_grid.log
 }
 
-# bisect LOWOK HIGHBAD: the highest working grid point between a working and a failing one
-# (either order), by halving the span; prints the working end next to the failing one
+# bisect GOOD BAD: the working grid point nearest BAD between a working and a failing one
+# (either order), by halving the span
 bisect() {
     local good=$1 bad=$2 mid
     while [ $(((bad - good) * (bad - good))) -gt 4 ]; do
@@ -164,20 +281,26 @@ bisect() {
 : >presc_grid.log
 declare -A OK
 GL=0
+HD=0
+inner=$(seq 26 2 60)
 if [ "${PRESC_FULL:-0}" = 1 ]; then
-    for t in $(seq 10 2 100); do
-        point "$t"
-        [ "$t" -ge 30 ] && [ "$t" -le 60 ] && GL=$((GL + P_GL))
-    done
-    inner=$(seq 30 2 60)
+    grid=$(seq 10 2 100)
 else
-    inner="30 36 42 48 54 60"
-    for t in $inner; do
-        point "$t"
-        GL=$((GL + P_GL))
-    done
+    grid=$inner
 fi
-# the run of working points in 3.0..6.0 with the most points
+for t in $grid; do
+    point "$t"
+    [ "$t" -ge 30 ] && [ "$t" -le 60 ] && GL=$((GL + P_GL))
+done
+for t in 26 30 60; do
+    for m in 4 5; do
+        (hold_run "$t" "$m") >"hold_${t}_${m}.out" 2>&1 || { grep -v '[=]' "hold_${t}_${m}.out" >&2; die "the hold-level transient failed at $t tenths of GHz, divide by $m"; }
+        read -r h <"hold_${t}_${m}.res" || die "no hold level at $t tenths of GHz, divide by $m"
+        echo "hold $t div$m: $h %" >>presc_grid.log
+        HD=$(awk -v a="$HD" -v b="$h" 'BEGIN { print (b > a) ? b : a }')
+    done
+done
+# the run of working points in 2.6..6.0 with the most points
 best_lo=-1; best_hi=-1; run_lo=-1
 for t in $inner; do
     if [ "${OK[$t]}" = 1 ]; then
@@ -187,7 +310,7 @@ for t in $inner; do
         run_lo=-1
     fi
 done
-[ $best_lo -ge 0 ] || die "the prescaler works at no simulated grid point from 3.0 to 6.0 GHz"
+[ $best_lo -ge 0 ] || die "the prescaler works at no simulated grid point from 2.6 to 6.0 GHz"
 hi=$best_hi
 lo=$best_lo
 if [ "${PRESC_FULL:-0}" = 1 ]; then
@@ -198,14 +321,14 @@ else
         point 100
         if [ "${OK[100]}" = 1 ]; then hi=100; else hi=$(bisect 60 100); fi
     fi
-    if [ "$lo" -eq 30 ]; then
+    if [ "$lo" -eq 26 ]; then
         point 10
-        if [ "${OK[10]}" = 1 ]; then lo=10; else lo=$(bisect 30 10); fi
+        if [ "${OK[10]}" = 1 ]; then lo=10; else lo=$(bisect 26 10); fi
     fi
 fi
-[ -f presc_48_4.res ] || point 48
-read -r _ _ _ pw48 <"presc_48_4.res"
+read -r _ _ _ pw48 _ <"presc_48_4.res"
 echo "fmax_ghz = ${hi:0:-1}.${hi: -1}"
 echo "fmin_ghz = ${lo:0:-1}.${lo: -1}"
 echo "glitches = $GL"
+echo "node_droop_pct = $HD"
 echo "power_uw = $pw48"

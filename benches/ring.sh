@@ -1,22 +1,39 @@
 #!/bin/bash
-# Bench ring: the vco loaded as in the loop, its band map and its gain (definitions: ring.*).
+# Bench ring: the vco loaded as in the loop, its band map and its gain (definitions: ring.*), and its
+# tail-gate filter (design review R-6, R-16).
 #
-# The ring (spice/vco.sp) drives 8 phase buffers (phbuf k: inp = ph k, inn = ph k+4), each loaded
-# by 4 sampler_load, and the 4 divider-tap buffers (tap j: inp = ph j, inn = ph j+4), each loaded by
-# one clk_load; bias sources the ring's 20 uA (its iunit output into a diode as the pump's). vctrl
-# and the band pins are driven through 500 ohm with 20 ps edges.
+# The ring (spice/vco.sp) loaded as benches/ring_dut.sp has it: 8 phase buffers (phbuf k: inp =
+# ph k, inn = ph k+4), each loaded by 4 sampler_load, and the divider-tap buffers, each loaded by
+# one clk_load; bias sources the ring's bias current (its iunit output into a diode as the pump's).
+# vctrl and the band pins are driven through 500 ohm with 20 ps edges.
 # One transient walks all 16 bands, band by band in serpentine order, through four vctrl points
 # each: VL, VM - dv, VM + dv, VH (dv = 0.05 VDD). Each point settles for TSET, then the period is
 # measured as twice the spacing of two consecutive crossings of ph0 with ph4 (the differential
 # zero crossings). f(VM) is the mean of f(VM - dv) and f(VM + dv) (the band map is smooth there:
-# the two differ by about 6 %, so the mean is off f(VM) by under 0.1 %); kvco_bK is their
+# the two differ by about 10 %, so the mean is off f(VM) by about 0.1 %); kvco_bK is their
 # difference over 2 dv, the local slope at VM.
 # Prints: fmin_ghz, fmax_ghz, overlap_min_pct, kvco_bK_ghz_per_v (K = 0..15), ring_power_mw (the
 # vco alone, at the band whose f(VM) is nearest 4.75 GHz, mean over its two VM points),
-# phbuf_power_uw (one lane buffer with its four loads' clock charge, same points), and the band,
-# f(VM) and kvco of that band (band475, f475_ghz, kvco475_ghz_per_v).
-# ngspice's output goes to ring.log; figures are computed in the deck (ngspice control language)
-# and copied out, so the bench prints only what the simulation measured.
+# phbuf_power_uw (one lane buffer with its four loads' clock charge, same points), the band,
+# f(VM) and kvco of that band (band475, f475_ghz, kvco475_ghz_per_v); tune_min_pct (least over
+# bands of (f(VH) - f(VL)) / (2 f(VM)) x 100, R-3), step_max_pct (greatest over bands k = 0..14 of
+# (f(VM, k+1) / f(VM, k) - 1) x 100, R-14), fvm_b8_ghz (f(VM) of band 8: the drift at a fixed band
+# is the half-spread of this figure between the 0 C and 105 C runs of a corner, R-1), tail_min_v
+# (least over the 64 points of stage 0's tail node, averaged over the measured period, R-3).
+# Then the tail-gate filter, on the vco with bias alone, bfast low, vctrl at VM, not oscillating
+# (the ring's balanced operating point; small-signal, so an estimate of the oscillating ring's):
+#   ctf_pf            the capacitance of the tails' gate line ibf to vss at its operating voltage:
+#                     Im(Y)/(2 pi f) at 1 MHz of the line's admittance Y (R-16: at least 2 pF):
+#                     the filter capacitor Ctf (x cs) with the tails' gates and Mbyp's junction, the
+#                     whole capacitance that Rtf's noise current meets above the pole
+#   filt_pole_khz     the line's pole with bfast low, Re(Y) / (2 pi C) (R-16: 0.1 MHz)
+#   tailfilt_drop_mv  v(ibias) - v(ibf): the drop across Rtf of the current that the line leaks
+#                     (gate and junction leakage of the tails' gates and of Mbyp)
+#   ibf_settle_ns     bfast high: 4.6 C / Re(Y), the time a step on the line takes to settle to 1 %
+#                     through the bypass (small-signal; the line must settle within the bias wait,
+#                     bias_ok and at least 0.2 us, bfast high; the band does not move the line)
+# ngspice's output goes to ring.log and ring_filt.log; figures are computed in the decks (ngspice
+# control language) and copied out, so the bench prints only what the simulation measured.
 
 source "$(dirname "$0")/lib.sh"
 
@@ -27,21 +44,28 @@ done
 [ -f "$SIGNOFF_NETLIST" ] || die "no netlist file $SIGNOFF_NETLIST"
 cd "$SIGNOFF_DIR"
 
-# schedule (ps): a start of TSTART, then NPT points; a point of band b settles for TSET, then
-# measures for TM(b) = 620 ps / (1 + 0.06 b), one period of the slowest ring that band can be at
-# any corner with a margin (band 0 to 1.6 GHz, band 15 to 3.4 GHz; the slow-cold map is about
-# 1.9 and 4.2 GHz at VL). A crossing outside its point's window is an error.
-TSTART=800
-TSET=200
+# schedule (ps): a start of TSTART, then NPT points; a point of band b settles for TSET (about five
+# time constants, by hand, of the replica's vbp line, the slowest node a vctrl or band step moves),
+# then measures for TM = 480 ps / (1 + 0.035 b) x (1, 0.87, 0.80, 0.74) at (VL, VM - dv, VM + dv, VH),
+# one period of the slowest ring that band can be at that vctrl at any corner with a margin (band 0
+# down to 2.2 GHz at VL, band 15 down to 3.4 GHz; the slowest map, ss at 105 C, is about 2.4 and
+# 3.6 GHz at VL, and f(VH) / f(VL) is at least 1.3). A crossing outside its window is an error.
+# The time step is at most 3 ps: 50 steps a period at 6.7 GHz (the fastest point, ff band 15 at
+# VH); 2 ps moved f by under 0.1 %. KLU as the solver (the same figures, about 10 % less CPU).
+TSTART=500
+TSET=150
 NB=16
 NP=4
 NPT=$((NB * NP))
 declare -a T0S TMS
 t=$TSTART
+WV=(100 87 80 74)
 for ((i = 0; i < NPT; i++)); do
     b=$((i / NP))
+    j=$((i % NP))
+    if ((b % 2)); then idx=$((NP - 1 - j)); else idx=$j; fi
     T0S[$i]=$t
-    TMS[$i]=$((620 * 100 / (100 + 6 * b)))
+    TMS[$i]=$((480 * 10 * WV[idx] / (1000 + 35 * b)))
     t=$((t + TSET + TMS[i]))
 done
 TSTOP=$t
@@ -72,7 +96,7 @@ Cb0 band0 0 {20f*cs}
 Xdut vctrl band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddr vddb vdd 0 ring_dut
 * start: the two sides of stage 0 apart (the ring also starts alone, from noise; this saves time)
 .ic v(ph0)={vdd} v(ph4)={0.6*vdd}
-.option method=trap
+.option method=trap klu
 EOF
     # vctrl and band schedules (serpentine: odd bands walk VH..VL)
     vlist=("vl" "vm-dv" "vm+dv" "vh")
@@ -107,7 +131,7 @@ EOF
     echo "$pv)"
     for b in 3 2 1 0; do echo "${pb[$b]})"; done
     echo ".control"
-    echo "tran 1p ${TSTOP}p 0 3p"
+    echo "tran 3p ${TSTOP}p 0 3p"
     echo "let tend = time[length(time)-1]"
     echo "if tend < ${TSTOP}e-12*0.999999"
     echo "  echo \"error: the transient stopped short\""
@@ -118,6 +142,7 @@ EOF
     echo "let fh = vector($NB)*0"
     echo "let pr = vector($NB)*0"
     echo "let pq = vector($NB)*0"
+    echo "let tailmin = 1"
     for ((i = 0; i < NPT; i++)); do
         band=$((i / NP))
         j=$((i % NP))
@@ -137,6 +162,10 @@ EOF
             3) vec=fh ;;
         esac
         echo "let ${vec}[$band] = 0.5/(c2-c1)"
+        echo "meas tran vt avg v(xdut.xvco.t0) from=c1 to=c2"
+        echo "if vt < tailmin"
+        echo "  let tailmin = vt"
+        echo "end"
         if ((idx == 1 || idx == 2)); then
             echo "meas tran ir avg i(vring) from=${tm}p to=${te}p"
             echo "meas tran iq avg i(vbuf) from=${tm}p to=${te}p"
@@ -203,6 +232,23 @@ let fmaxm = fmax/1e9
 echo "FIG fmin_ghz = \$&fminm"
 echo "FIG fmax_ghz = \$&fmaxm"
 echo "FIG overlap_min_pct = \$&ovmin"
+* tuning and band step (R-3, R-14)
+let tunes = 100*(fh-fl)/(2*fm)
+let tunemin = vecmin(tunes)
+let stepmax = -1e9
+let i = 0
+while i < $NB - 1
+  let st = 100*(fm[i+1]/fm[i] - 1)
+  if st > stepmax
+    let stepmax = st
+  end
+  let i = i + 1
+end
+let fvm8 = fm[8]/1e9
+echo "FIG tune_min_pct = \$&tunemin"
+echo "FIG step_max_pct = \$&stepmax"
+echo "FIG fvm_b8_ghz = \$&fvm8"
+echo "FIG tail_min_v = \$&tailmin"
 EOF
     for ((b = 0; b < NB; b++)); do
         echo "let kv$b = kv[$b]/1e9"
@@ -238,4 +284,42 @@ EOF
 run_spice "$deck"
 grep -q '^FIG fmin_ghz = [0-9]' ring.log || die "ring: no band map in ring.log"
 grep '^MAP ' ring.log | sed 's/^MAP //' >ring.map
-print_figures ring.log $((NB + 8)) FIG
+print_figures ring.log $((NB + 12)) FIG
+
+# the tail-gate filter: vco and bias alone, not oscillating; 1 A of AC into ibf reads its admittance
+deck=ring_filt.sp
+{
+    deck_head "ring: the tails' gate line ibf and its low-pass (R-6, R-16)"
+    cat <<EOF
+Vdd vdd 0 {vdd}
+Vvc vctrl 0 {0.5*vdd}
+Vbf bfast 0 0
+Xbias vdd ibias iunit bias_ok vdd 0 bias
+Niu iunit iunit 0 0 nmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}
+Xvco vctrl 0 0 0 0 ibias bfast ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 vco
+Iac 0 xvco.ibf dc 0 ac 1
+.control
+op
+let drop = (v(ibias) - v(xvco.ibf))*1e3
+echo "FIG tailfilt_drop_mv = \$&drop"
+ac lin 1 1e6 1e6
+let y = 1/v(xvco.ibf)
+let cl = imag(y)/(2*pi*1e6)
+let gl = real(y)
+let cpf = cl*1e12
+let pole = gl/(2*pi*cl)/1e3
+echo "FIG ctf_pf = \$&cpf"
+echo "FIG filt_pole_khz = \$&pole"
+alter Vbf dc = $SIGNOFF_VDD
+ac lin 1 1e6 1e6
+let y = 1/v(xvco.ibf)
+let cb = imag(y)/(2*pi*1e6)
+let gb = real(y)
+let tset = 4.6*cb/gb*1e9
+echo "FIG ibf_settle_ns = \$&tset"
+.endc
+.end
+EOF
+} >"$deck"
+run_spice "$deck"
+print_figures ring_filt.log 4 FIG

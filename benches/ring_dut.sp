@@ -1,8 +1,9 @@
 * ring_dut: the ring as the loop loads it, for the ring and noise benches (a bench subcircuit built
-* of the leaf cells that signoff netlists). bias sources the ring's 20 uA; its iunit output sinks
+* of the leaf cells that signoff netlists). bias sources the ring's bias current (about 40 to 90 uA over the corners, bench bias); its iunit output sinks
 * into a copy of the pump's iunit diode (nfin 10, l 80n). The ring drives 8 lane buffers (phbuf k:
-* inp = ph k, inn = ph k+4), each loaded by 4 sampler_load, and the 4 divider-tap buffers (tap j:
-* inp = ph j, inn = ph j+4), each loaded by one clk_load (tap 0 clocks the prescaler in the loop).
+* inp = ph k, inn = ph k+4), each loaded by 4 sampler_load, and the 8 divider-tap buffers (tap k:
+* inp = ph k, inn = ph k+4), each loaded by one clk_load, as spice/pll.sp (design review R-7): tap 0
+* clocks the prescaler in the loop, here its clock pin's equal; every ring node carries the same load.
 * The ring's tail-gate filter is bypassed (bfast = vdd): the frequency figures are DC figures, and the
 * bypass gives the same tail current as the released filter (Rtf carries only gate leakage).
 * Supplies: vddr the ring alone, vddb the eight lane buffers, vdd the rest (taps, loads, bias).
@@ -54,8 +55,16 @@ Xt0 ph0 ph4 dc0 vdd vss phbuf
 Xt1 ph1 ph5 dc1 vdd vss phbuf
 Xt2 ph2 ph6 dc2 vdd vss phbuf
 Xt3 ph3 ph7 dc3 vdd vss phbuf
+Xt4 ph4 ph0 dc4 vdd vss phbuf
+Xt5 ph5 ph1 dc5 vdd vss phbuf
+Xt6 ph6 ph2 dc6 vdd vss phbuf
+Xt7 ph7 ph3 dc7 vdd vss phbuf
 Xl0 dc0 vdd vss clk_load
 Xl1 dc1 vdd vss clk_load
 Xl2 dc2 vdd vss clk_load
 Xl3 dc3 vdd vss clk_load
+Xl4 dc4 vdd vss clk_load
+Xl5 dc5 vdd vss clk_load
+Xl6 dc6 vdd vss clk_load
+Xl7 dc7 vdd vss clk_load
 .ends ring_dut

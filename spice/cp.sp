@@ -1,5 +1,5 @@
-* cp: current-steering charge pump with a 6-bit binary DAC, a replica (unity-gain) dump amplifier
-* and a vctrl clamp.
+* cp: current-steering charge pump with a 6-bit binary DAC, a replica leg that sets the source gate
+* line, a replica (unity-gain) dump amplifier and a vctrl clamp.
 *
 * Ports: up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd vss
 *   up/upb   up high: the source current goes to vctrl, else to the dump node.
@@ -12,6 +12,11 @@
 * The source and the sink never switch off: each is steered between vctrl and the dump node, and the
 * dump node is held at v(vctrl) by a two-stage amplifier (complementary input pairs, so it follows
 * over 0.25..0.75 VDD, design review DR-10) so the DAC drains see the same voltage either way.
+* Up = dn (design review R-4): the sink DAC's gate line is iunit's diode; the source DAC's gate line
+* vbs is set by a replica leg (a source and a sink of 8 unit fins each in series through switches held
+* on) whose amplifier holds the replica's midpoint at vctrl, so a source fin carries a sink fin's
+* current at the drain voltages of the present vctrl. Matching voltages alone (the dump follower)
+* left 5.6..6.7 % of up/dn mismatch over VL..VH (the devices' output resistance at 0.7 V).
 * The code selects the DAC bits in their gate lines (no switch in series with the current), which
 * keeps the drain headroom for the window: at VL the sink has 0.3 VDD, at VH the source has 0.3 VDD.
 * Clamp (DR-9): two comparators against ladder taps 0.25 and 0.75 VDD turn on a pull-up or a pull-down
@@ -25,9 +30,50 @@
 * ================= reference and bias lines =================
 Mref iunit iunit vss vss nmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}  $ diode for Iiu = 10 Iunit: 0.5 uA/fin, 4 Lmin for mirror accuracy
 Cbn iunit vss {0.5p*cs}                          $ holds the NMOS gate line against steering kick-back
-Mnpb pbd iunit vss vss nmos_lvt l=82n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}    $ copies Iiu into the PMOS diode; 82n, not 80n: trims out the +2..3.6 % up/dn mismatch that its 0.13 V higher drain gives
+Mnpb pbd iunit vss vss nmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}   $ copies Iiu into the PMOS diode: the line of the tails and loads (the source DAC has its own, vbs)
 Mpbd pbd pbd vdd vdd pmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}      $ PMOS diode: vbp = pbd, 0.5 uA/fin as the source fins
-Cbp pbd vdd {0.5p*cs}                            $ holds the PMOS gate line
+Cbp pbd vdd {0.5p*cs}                            $ holds the PMOS bias line
+
+* ================= replica leg: the source gate line vbs (design review R-4) =================
+* A source and a sink of 8 unit fins each (4 uA) in series through switches held on, as the DAC steers
+* into vctrl. Their own channel noise moves rm, and the loop puts it on vbs: the source DAC carries it
+* x code / 8 (noise, below). With one fin each (x code / 1) the two were 83 % of the pump's noise
+* current at code 40 (tt, 1 MHz).
+* Two transconductors (an NMOS pair for the top of the window, a PMOS pair for the bottom, both on at
+* VM; each mirror-loaded, so no current at balance) compare the midpoint rm with vctrl and feed vbs,
+* the node of the PMOS diode Mpbs that sets the source DAC's gate line: rm above vctrl (source unit
+* stronger than sink unit) puts current into vbs, so less flows in the diode, vbs rises and the source
+* weakens. At balance the source unit carries the sink unit's current with its drain at vctrl, so
+* up = dn at the present vctrl whatever the devices' output resistance.
+* Loop: DC gain (gm_ota / gm_diode) x (gm_rep x r_rm) ~ (14 uS / 55 uS) x (8 x 14 uS x 0.5 Mohm) ~ 14 at
+* tt; 1 mV of rm error is 0.045 % of mismatch, so the loop needs little gain. Dominant pole at rm (r_rm ~
+* 0.5 Mohm with Crm), unity gain (gm_ota / gm_diode) gm_rep / (2 pi Crm) ~ 11 MHz, second pole at vbs
+* (gm_diode / Cbs ~ 44 MHz); rm slews at 4 uA / Crm = 10 mV/ns after a preset step. (The 8-fin
+* replica and Crm are the 1-fin ones scaled by 8: same density, gain, poles and slew.)
+* The PMOS pair reaches vbs through NMOS diodes and a second mirror (qd -> qe -> vbs): hot, vbs sits
+* near 0.45 V, and a PMOS pair drain on it had no headroom at VL (rm 55 mV above vctrl, tt 105 C).
+Mnps vbs iunit vss vss nmos_lvt l=80n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}   $ pulls 4 Iunit (2 uA) through the vbs diode
+Mpbs vbs vbs vdd vdd pmos_lvt l=80n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}   $ diode of the source gate line, 0.5 uA/fin as the source fins; its gm sets the loop gain
+Cbs vbs vdd {0.2p*cs}                            $ holds vbs against steering kick-back (0.3 mV for 50 mV on the DAC drains); second pole of the loop, gm_diode / Cbs ~ 44 MHz
+Mrs rs vbs vdd vdd pmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ replica source: 8 unit fins at the DAC's 0.5 uA/fin; its noise reaches the source DAC x code/8 (1 fin: x code, 40 % of the pump's noise at code 40)
+Mrsw rm vss rs vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ replica up switch, held on; 8 fins for 8 unit fins (0.5 uA/fin, the drop of the 1-fin original)
+Mrnw rm vdd rn vss nmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ replica dn switch, held on; 8 fins for 8 unit fins, as Mrsw
+Mrn rn iunit vss vss nmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ replica sink: 8 unit fins as the sink DAC's; its noise reaches the source DAC x code/8 (1 fin: 44 % of the pump's noise at code 40)
+Crm rm vss {400f*cs}                             $ dominant pole of the loop: 8 x the 1-fin replica's 50 fF with its 8 x gm: unity gain (gm_ota / gm_diode) gm_rep / (2 pi Crm) ~ 11 MHz; slew 4 uA / 400 fF = 10 mV/ns
+Mqtn qtn iunit vss vss nmos_lvt l=80n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ NMOS pair tail: 1 uA
+Mqna qa rm qtn vss nmos_lvt l=80n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}   $ NMOS pair, rm side; 4 Lmin, weak inversion for gm
+Mqnb vbs vctrl qtn vss nmos_lvt l=80n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}   $ NMOS pair, vctrl side: sinks from vbs
+Mqla qa qa vdd vdd pmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ PMOS mirror diode of the rm-side current (at the Vsg of Mpbs: equal drains)
+Mqlb vbs qa vdd vdd pmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ sources its copy into vbs
+Mqtp qtp pbd vdd vdd pmos_lvt l=80n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ PMOS pair tail: 1 uA
+Mqpa qc rm qtp vdd pmos_lvt l=80n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}   $ PMOS pair, rm side
+Mqpb qd vctrl qtp vdd pmos_lvt l=80n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}   $ PMOS pair, vctrl side
+Mqlc qc qc vss vss nmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ NMOS diode of the rm-side current
+Mqld vbs qc vss vss nmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ sinks its copy from vbs
+Mqle qd qd vss vss nmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ NMOS diode of the vctrl-side current (equal to Mqlc: equal drains)
+Mqlf qe qd vss vss nmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ copies it up to the PMOS diode qe
+Mqlg qe qe vdd vdd pmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ PMOS diode at the Vsg of Mpbs
+Mqlh vbs qe vdd vdd pmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ sources the vctrl-side copy into vbs: the pair never needs headroom above vbs
 
 * ================= code inverters =================
 Mci5p cb5 code5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}    $ static logic: minimum
@@ -57,11 +103,11 @@ Mgn1a gn1 code1 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} ps
 Mgn1b gn1 cb1 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-down of this bit, as bit 0
 Mgn2a gn2 code2 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
 Mgn2b gn2 cb2 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-down of this bit, as bit 0
-Mgn3a gn3 code3 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgn3a gn3 code3 iunit vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ gate-line switch, no DC current; 2 fins: its channel's thermal noise on the gate line reaches the 8-fin bit as gm^2, so its Ron scales down with the bit (bit 5's two 1-fin switches: 13 % of the pump's noise at code 40, tt, 1 MHz)
 Mgn3b gn3 cb3 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-down of this bit, as bit 0
-Mgn4a gn4 code4 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgn4a gn4 code4 iunit vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}   $ gate-line switch, no DC current; 4 fins: its channel's thermal noise on the gate line reaches the 16-fin bit as gm^2, so its Ron scales down with the bit (bit 5's two 1-fin switches: 13 % of the pump's noise at code 40, tt, 1 MHz)
 Mgn4b gn4 cb4 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-down of this bit, as bit 0
-Mgn5a gn5 code5 iunit vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgn5a gn5 code5 iunit vss nmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ gate-line switch, no DC current; 8 fins: its channel's thermal noise on the gate line reaches the 32-fin bit as gm^2, so its Ron scales down with the bit (bit 5's two 1-fin switches: 13 % of the pump's noise at code 40, tt, 1 MHz)
 Mgn5b gn5 cb5 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-down of this bit, as bit 0
 
 * ================= source DAC (out of node ps) =================
@@ -71,33 +117,34 @@ Msp2 ps gp2 vdd vdd pmos_lvt l=80n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*
 Msp3 ps gp3 vdd vdd pmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}        $ 8 units
 Msp4 ps gp4 vdd vdd pmos_lvt l=80n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}       $ 16 units
 Msp5 ps gp5 vdd vdd pmos_lvt l=80n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p}       $ 32 units
-Mgp0a gp0 cb0 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ gate-line switch to vbp: no DC current, minimum
+Mgp0a gp0 cb0 vbs vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch to vbs: no DC current, minimum
 Mgp0b gp0 code0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}    $ gate-line pull-up: bit off
-Mgp1a gp1 cb1 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgp1a gp1 cb1 vbs vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
 Mgp1b gp1 code1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-up of this bit, as bit 0
-Mgp2a gp2 cb2 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgp2a gp2 cb2 vbs vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
 Mgp2b gp2 code2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-up of this bit, as bit 0
-Mgp3a gp3 cb3 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgp3a gp3 cb3 vbs vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}   $ gate-line switch, no DC current; 2 fins: its channel's thermal noise on the gate line reaches the 8-fin bit as gm^2, so its Ron scales down with the bit (bit 5's two 1-fin switches: 13 % of the pump's noise at code 40, tt, 1 MHz)
 Mgp3b gp3 code3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-up of this bit, as bit 0
-Mgp4a gp4 cb4 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgp4a gp4 cb4 vbs vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}   $ gate-line switch, no DC current; 4 fins: its channel's thermal noise on the gate line reaches the 16-fin bit as gm^2, so its Ron scales down with the bit (bit 5's two 1-fin switches: 13 % of the pump's noise at code 40, tt, 1 MHz)
 Mgp4b gp4 code4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-up of this bit, as bit 0
-Mgp5a gp5 cb5 pbd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line switch of this bit, as bit 0
+Mgp5a gp5 cb5 vbs vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ gate-line switch, no DC current; 8 fins: its channel's thermal noise on the gate line reaches the 32-fin bit as gm^2, so its Ron scales down with the bit (bit 5's two 1-fin switches: 13 % of the pump's noise at code 40, tt, 1 MHz)
 Mgp5b gp5 code5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ gate-line pull-up of this bit, as bit 0
 
 * ================= steering switches =================
-Mswdn ns dn vctrl vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ dn: sink from vctrl; 4 fins keep the drop < 10 mV at 31.5 uA
-Mswdd ns dnb dump vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ !dn: sink from the dump node (same size: same drain voltage)
-Mswup ps upb vctrl vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}     $ up: source into vctrl
-Mswud ps up dump vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}       $ !up: source into the dump node
+Mswdn ns dn vctrl vss nmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ dn: sink from vctrl; 8 fins: 30 mV at code 63 at VL (ss 105 C), where the sink's 0.3 VDD of headroom counts (4 fins: 57 mV); at VH it drops ~0.13 V, harmless there
+Mswdd ns dnb dump vss nmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}   $ !dn: sink from the dump node (same size: same drain voltage)
+Mswup ps upb vctrl vdd pmos_lvt l=20n nfin=12 asej={12*sdj_a} adej={12*sdj_a} psej={12*sdj_p} pdej={12*sdj_p}   $ up: source into vctrl; 12 fins: the PMOS is the weaker switch, and at VH its drop eats the source's 0.3 VDD (4 fins: 87 mV at code 63, ss 105 C, -7.6 % mismatch; 12: ~33 mV, -0.5 %)
+Mswud ps up dump vdd pmos_lvt l=20n nfin=12 asej={12*sdj_a} adej={12*sdj_a} psej={12*sdj_p} pdej={12*sdj_p}   $ !up: source into the dump node (same size)
 Cdump dump vss {4p*cs}                           $ dump reservoir: a 50 ps, 31.5 uA single-sided pulse moves it 0.4 mV (it adds to vctrl's own step)
 
 * ================= dump amplifier: dump follows vctrl =================
 * First stage: a PMOS pair (works up to ~0.4 V) into an NMOS mirror (db diode, ax output) and an
 * NMOS pair (works from ~0.3 V) whose two drain currents are mirrored by PMOS into the same nodes
 * (the dump-side current into ax, the vctrl-side current into db), so both pairs sum on one NMOS
-* mirror. Its output ax drives the NMOS common-source second stage Mo at the same current density as
-* the mirror diode, so v(ax) = v(db) at balance whichever pair is on: no systematic offset from
-* the mirrors. Both PMOS mirrors see the same drain mismatch, which cancels.
+* mirror. Its output ax drives the NMOS common-source second stage Mo, sized so that v(ax) = v(db) at
+* balance whichever pair is on (its drain sits at vctrl, under the diode's: hence 28 fins, not the 32
+* of equal current density): no systematic offset from the mirrors. Both PMOS mirrors see the same
+* drain mismatch, which cancels.
 Mtn tn iunit vss vss nmos_lvt l=80n nfin=10 asej={10*sdj_a} adej={10*sdj_a} psej={10*sdj_p} pdej={10*sdj_p}      $ NMOS pair tail: Iiu = 5 uA
 Mna da dump tn vss nmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}         $ NMOS pair, dump side; 4 Lmin for gain, weak inversion for gm
 Mnb da2 vctrl tn vss nmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}       $ NMOS pair, vctrl side
@@ -110,7 +157,7 @@ Mpa db dump tp vdd pmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*s
 Mpb ax vctrl tp vdd pmos_lvt l=80n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}        $ PMOS pair, vctrl side, into ax
 Mlc db db vss vss nmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}          $ NMOS mirror diode: 2.5 uA/fin as Mo where one pair is on (VL, VH)
 Mld ax db vss vss nmos_lvt l=80n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}          $ NMOS mirror output on ax
-Mo dump ax vss vss nmos_lvt l=80n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p}        $ second stage: 2.5 uA/fin at rest (80 uA), so v(ax) ~ v(da) ~ v(db): small systematic offset
+Mo dump ax vss vss nmos_lvt l=80n nfin=28 asej={28*sdj_a} adej={28*sdj_a} psej={28*sdj_p} pdej={28*sdj_p}        $ second stage, ~2.9 uA/fin at rest (80 uA): with its drain at vctrl (0.2..0.5 V) against the diode's ~0.37 V, 28 fins put v(ax) at v(db) best: idle offset <= 1.7 mV at every corner (32: -3.2 mV at VL, ff 105 C)
 Mol dump pbd vdd vdd pmos_lvt l=80n nfin=160 asej={160*sdj_a} adej={160*sdj_a} psej={160*sdj_p} pdej={160*sdj_p}     $ second stage load: 80 uA, 2.5 x the code-63 sink it must supply when up steers alone
 Cc dump cz {0.6p*cs}                             $ Miller compensation: GBW ~ gm1/Cc ~ 35 MHz, below gm2/Cdump ~ 90 MHz
 Rz cz ax {2k*rs}                                 $ nulling resistor ~ 2/gm2: moves the RHP zero out
@@ -190,4 +237,14 @@ Cw40 li1 vss {cw}
 Cw41 li2 vss {cw}
 Cw43 chs vss {cw}
 Cw44 cls vss {cw}
+Cw45 vbs vss {cw}
+Cw46 rs vss {cw}
+Cw47 rm vss {cw}
+Cw48 rn vss {cw}
+Cw49 qtn vss {cw}
+Cw50 qa vss {cw}
+Cw51 qtp vss {cw}
+Cw52 qc vss {cw}
+Cw53 qd vss {cw}
+Cw54 qe vss {cw}
 .ends cp

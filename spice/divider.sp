@@ -10,17 +10,19 @@
 * node is written by the running clock; presc45 reaches its cycle from any state within a few
 * clk periods (it needs no reset); the loop starts with rstb low for at least 3 pclk periods.
 * After rstb rises the first fb rising edge follows after about P - 1 pclk cycles, then one each N clk.
-* mc timing: presc45 samples mc at the 2nd and 3rd clk edges after each pclk rise; mc settles
-* about 100 ps after pclk (buffer, flop, NOR, inverter), inside 2 clk periods (333 ps) at 6 GHz.
+* mc timing: presc45 samples mc at the 2nd and 3rd clk edges after each pclk rise; mc crosses 50 %
+* 61 to 75 ps after pclk's rise (buffer, flop, NOR, inverter; the div deck at ss, 105 C, 6 GHz,
+* N = 17, run by hand with the R-18 flop), inside 2 clk periods (333 ps) at 6 GHz.
 * Static logic at 2 Lmin (40n): pclk is at most 1.5 GHz; clock and mc drivers at 20n for speed.
 * Ports: clk p2 p1 p0 s1 s0 rstb fb pclk vdd vss. presc45 and tspc_dff are included by the deck.
 .subckt divider clk p2 p1 p0 s1 s0 rstb fb pclk vdd vss
 * pclk buffer: presc45 sees one inverter (nfin 2/2, as the presc bench loads it), then the
-* counters' clock ck (6 flops x 9 clocked fins) from a nfin 8/6 inverter
+* counters' clock ck (6 flops x 10 clocked fins: the cell's Mp2 3, Mp3 2, Mn3 4, Mn4 1) from a
+* nfin 8/6 inverter
 Mpck1 ckb pclk vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}                  $ pclk input buffer: the load presc45 is benched with
 Mnck1 ckb pclk vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}                  $ pclk input buffer: the load presc45 is benched with
-Mpck2 ck ckb vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}                    $ drives 54 clocked fins of the six flops within about 15 ps
-Mnck2 ck ckb vss vss nmos_lvt l=20n nfin=6 asej={6*sdj_a} adej={6*sdj_a} psej={6*sdj_p} pdej={6*sdj_p}                    $ drives 54 clocked fins of the six flops within about 15 ps
+Mpck2 ck ckb vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}                    $ drives 60 clocked fins of the six flops within about 15 ps
+Mnck2 ck ckb vss vss nmos_lvt l=20n nfin=6 asej={6*sdj_a} adej={6*sdj_a} psej={6*sdj_p} pdej={6*sdj_p}                    $ drives 60 clocked fins of the six flops within about 15 ps
 * reset: rstn = not rstb
 Mprs rstn rstb vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}                  $ static, slow input: minimum gate at 2 Lmin
 Mnrs rstn rstb vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}                  $ static, slow input: minimum gate at 2 Lmin

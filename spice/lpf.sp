@@ -2,18 +2,23 @@
 *
 * Ports: vctrl pre1 pre0 vdd vss
 *   vctrl   loop-filter node: C2 shunt, and R in series with C1 (the R-C1 node rc is internal).
-*   pre1:0  00 released (every switch off, ladder current off); 01 VL = 0.30 VDD; 10 VM = 0.50 VDD;
+*   pre1:0  00 released (every switch off, the ladder held at VDD/2); 01 VL = 0.30 VDD; 10 VM = 0.50 VDD;
 *           11 VH = 0.70 VDD. A preset drives vctrl AND rc from the same ladder tap through
 *           transmission gates (design review DR-5), so C1 is charged through its own switch, not
 *           through R, and vctrl is within 2 mV of the tap's settled value 10 ns after a step.
 * Filter (architecture, Loop budget): R = 12 kohm, C1 = 7 pF, C2 = C1/20 = 0.35 pF; zero at
 *   1/(2 pi R C1) = 1.9 MHz, about fc/4.3 at fc = 8.2 MHz.
 * Ladder: 120 + 80 + 80 + 120 ohm counting a PMOS and an NMOS end switch of about 38 ohm each
-*   (ideal R x rs): 1.75 mA (1.2 mW) only while a preset is on, none while released. Settling
+*   (ideal R x rs): 1.75 mA (1.2 mW) only while a preset is on; 7 uA (5 uW) always, see Released. Settling
 *   of C1 to 1 mV in 10 ns at ss needs the tap's source resistance (~100 ohm) plus its gate to rc
 *   (~90 ohm at VM, tt) near 250 ohm or less: (R_tap + R_gate) C1 ~ 2 ns. The end switches' share is taken out of the
-*   end resistors; their spread over corners (not x rs) leaves ~1 % of VDD on VL and VH. The switches are at Lmin: speed, and while released the ladder floats, so their
-*   channel leakage has no DC path to or from vctrl.
+*   end resistors; their spread over corners (not x rs) leaves ~1 % of VDD on VL and VH. The switches are at Lmin: speed.
+* Released (design review R-5): the off preset gates are the filter's only leakage path. A floating
+*   ladder drifted up to ~0.6 V on its PMOS end switch's leakage, where the off PMOS gates (gate at
+*   VDD) are only 65 mV beyond off: 115..119 nA into vctrl at 105 C. Two 50 kohm resistors from the
+*   ladder's ends to the rails (7 uA, always on) hold the released ladder at VDD/2, so every off gate
+*   is at least 0.2 V beyond off whatever vctrl is in VL..VH: <= 2.5 nA at 105 C (DC run at ss, tt
+*   and ff). With the preset on they sit across the end switches (38 ohm against 50 kohm): no tap error.
 *
 * ASAP7 at 0.7 V: a gate passing mid-rail has ~0.35 V of drive on either device, about 8.5 kohm a
 * fin pair there; hence the wide transmission gates.
@@ -74,6 +79,8 @@ Rl3 th tm {80*rs}                              $ VM tap = 0.50 VDD
 Rl2 tm tl {80*rs}                              $ VL tap = 0.30 VDD
 Rl1 tl lbt {82*rs}                              $ 120 ohm less the bottom switch (~38 ohm)
 Mlb lbt on vss vss nmos_lvt l=20n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p}      $ bottom switch ~38 ohm, matched to the top one
+Rwt vdd lt {50k*rs}                             $ holds the released ladder at VDD/2 (R-5), 7 uA; against the end-switch leakage (~0.3 uA hot) a 25 kohm source: within 10 mV
+Rwb lbt vss {50k*rs}                            $ the other half of that divider
 
 * ================= preset gates: tap -> vctrl and tap -> rc =================
 Mvln vctrl sl tl vss nmos_lvt l=20n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p}     $ to vctrl: C2 and R's current only, 16 fins

@@ -13,7 +13,7 @@
 *   y is precharged while the clock is low (and no reset, en high), x is pulled low by clock & y (the set),
 *   the reset discharges y and recharges x; so x falls once a rising edge, and a clock held high
 *   through the reset cannot set it again. A weak inverter keeps x (the reference can stop).
-* Reset: dl = delay(NAND(i1u, i1d)) (the delay cell is one 2 Lmin inverter), rstb = NOR(dl, !en)
+* Reset: dl = delay(NAND(i1u, i1d)) (the delay cell is one inverter), rstb = NOR(dl, !en)
 *   recharges x, dl (or !en) discharges y. The reset pulse at zero error is the NAND, the delay
 *   cell, the NOR, the x pull-up and the first inverter: 30..60 ps, longer than the pump's steering
 *   switches take to turn on (~10 ps), so there is no dead zone.
@@ -30,7 +30,7 @@ Myun yu dl vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*s
 Myen yu enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ en low holds y discharged
 Mxu1 xu ref mu vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ set stack, 2 fins: x falls within ~5 ps of ref
 Mxu2 mu yu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ set stack, enabled by the precharged y
-Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}      $ reset recharges x fast (part of the reset pulse)
+Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=6 asej={6*sdj_a} adej={6*sdj_a} psej={6*sdj_p} pdej={6*sdj_p}      $ reset recharges x fast (part of the reset pulse): 6 fins, with the 1 Lmin delay cell the pulse fits 30..60 ps from ff 0 C to ss 105 C with junction areas (3 fins: 68.5 ps at ss 105 C)
 Mkup xu i1u vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ weak keeper (2 Lmin, 1 fin): loses to the set stack
 Mkun xu i1u vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ weak keeper: loses to the reset pull-up
 Mi1up i1u xu vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ first inverter: drives reset NAND, wide logic, outputs
@@ -38,7 +38,7 @@ Mi1un i1u xu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2
 * up = inv(inv(i1u)); upb = inv(TG(i1u))
 Mi2up i2u i1u vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ second inverter of the up path
 Mi2un i2u i1u vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ second inverter of the up path
-Mo_up up i2u vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ output: drives the cp's up gates (~6 fins)
+Mo_up up i2u vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ output: drives the cp's up switch gate (12 PMOS fins; dn's: 8 NMOS fins)
 Mo_un up i2u vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ output
 Mtgun tgu vdd i1u vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ always-on transmission gate: delay equal to an inverter
 Mtgup tgu vss i1u vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ always-on transmission gate
@@ -53,7 +53,7 @@ Mydn yd dl vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*s
 Mydne yd enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ as the up flop
 Mxd1 xd fb md vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}         $ as the up flop
 Mxd2 md yd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ as the up flop
-Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=3 asej={3*sdj_a} adej={3*sdj_a} psej={3*sdj_p} pdej={3*sdj_p}      $ as the up flop
+Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=6 asej={6*sdj_a} adej={6*sdj_a} psej={6*sdj_p} pdej={6*sdj_p}      $ as the up flop
 Mkdp xd i1d vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ as the up flop
 Mkdn xd i1d vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ as the up flop
 Mi1dp i1d xd vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ as the up flop
@@ -72,9 +72,9 @@ Mna1p nab i1u vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={
 Mna2p nab i1d vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ NAND
 Mna1n nab i1u na1 vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NAND stack
 Mna2n na1 i1d vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NAND stack
-* delay cell: one inverter at 2 Lmin, loaded by the y switches (~10 ps at tt); dl = both flops set
-Mdlp dl nab vdd vdd pmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ delay cell, 2 Lmin: slower, steadier delay
-Mdln dl nab vss vss nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ delay cell
+* delay cell: one inverter, loaded by the y switches; dl = both flops set
+Mdlp dl nab vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ delay cell, 1 Lmin since the junction areas (R-2) slowed every node: at 2 Lmin the pulse was 68.5 ps at ss 105 C
+Mdln dl nab vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ delay cell
 Mrs1p rs1 dl vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ rstb = NOR(dl, enb): low when both flops set or en low
 Mrs2p rstb enb rs1 vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}    $ NOR stack
 Mrs1n rstb dl vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NOR
@@ -85,10 +85,10 @@ Menn enb en vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*
 * ================= wide detector =================
 * su = i1u & delay(i1u) & !i1d, sd = i1d & delay(i1d) & !i1u (active-low NAND3 outputs)
 * cu2 = i1u delayed by the nu inverter (as the NAND) and a copy of the delay cell (as dl)
-Mcu2p cu2 nu vdd vdd pmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell (up side)
-Mcu2n cu2 nu vss vss nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell
-Mcd2p cd2 nd vdd vdd pmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell (dn side)
-Mcd2n cd2 nd vss vss nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell
+Mcu2p cu2 nu vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell (up side)
+Mcu2n cu2 nu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell
+Mcd2p cd2 nd vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell (dn side)
+Mcd2n cd2 nd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell
 Mnup nu i1u vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ !i1u for the dn-side gate and the delay copy, minimum
 Mnun nu i1u vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ !i1u
 Mndp nd i1d vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ !i1d for the up-side gate and the delay copy, minimum

@@ -4,7 +4,7 @@
 * Ports
 *   vctrl              control voltage; a higher vctrl gives a higher frequency (DR-1 sign)
 *   band3 .. band0     band code (CMOS levels); a higher code removes capacitance: higher frequency
-*   ibias              current input: bias sources 20 uA into the diode NMOS Mdb here
+*   ibias              current input: bias sources about 50..70 uA (tt, 105..0 C) into the diode Mdb
 *   bfast              high: the tail-gate low-pass is bypassed (start-up and band search, design review
 *                      R-6); low: the tails see the bias line through Rtf and Ctf only
 *   ph0 .. ph7         the eight phases (CML swing, about vdd down to vdd - 0.37 V); ph k rises k*T/8
@@ -19,19 +19,28 @@
 * at one quarter scale carrying the same tail density with its input fully on; its diode-closed load
 * settles vbp where the symmetric load sinks the whole tail current at vout = vbp, so the low level
 * of every stage tracks the tail current and the swing stays near vdd - vbp at every corner.
-* Tuning (lightly starved): the fixed share of each tail (Mtf, 50x the 20 uA input) carries about
+* Tuning (lightly starved): the fixed share of each tail (Mtf, 12.5x the input Mdb) carries about
 * three quarters of the current; a degenerated NMOS V-to-I (Mv, Rdeg) mirrored through Mpa/Mpb/Mnb
-* into Mtv adds the rest, about +25 % at VM, so f rises with vctrl over VL..VH: -14 %/+14 % about
-* f(VM) at 0 C and -8 %/+6 % at 105 C (bench ring, tt; the tails' shared node limits it hot).
-* Noise: the 50x mirror also multiplies the noise of bias's 20 uA by 2500 in power, common to all
-* four tails; the jitter budget finds it the ring's largest source.
+* into Mtv adds the rest, so f rises with vctrl over VL..VH (R-3: at least +/-10 % a band at every
+* corner and temperature; bench ring: tune_min_pct 13.7 % at ss 0 C to 17.2 % at ff 0 C, local Kvco
+* at VM 4.0..8.0 GHz/V over the bands, about 6 GHz/V at 4.75 GHz). The tails run at 5 uA a fin, so their
+* shared node stays over their Vdsat hot (the first cut's 10 uA a fin left them in triode at 105 C
+* and the tuning fell to -8 %/+6 %; design note "ring: the tails' mirror left saturation hot").
+* Temperature (R-1): at a fixed tail current this ring runs about 13 % faster at 105 C than at 0 C
+* (its swing shrinks as the PMOS threshold falls, and the V-to-I's share at VM rises), so bias's
+* current falls hot (about 0.72x over 0..105 C) and f(VM) at a fixed band holds: half-spread over
+* 0..105 C at most 0.9 % (tt), 1.5 % (ss), 1.2 % (ff) over the 16 bands, Kvco at VM within 5 %
+* (bench ring, tt, ss, ff; design note "ring: +26 % drift at a fixed band").
+* Noise: the mirror multiplies the noise of bias's current by 156 in power, common to all four
+* tails; the tail-gate low-pass below takes it out above about 8.5 kHz.
 * Band bank: on every phase node four binary switched MOS capacitors (NU, 2 NU, 4 NU, 8 NU fins):
 * NMOS gates on the phase node with source and drain on band line k. Line k low: the channel is
 * inverted under the node's swing and the gate gives its full capacitance; line k high (band k
 * set): the channel is off and only the overlap is left (about a quarter). So a higher code is a
 * higher frequency. The ring's own phase currents cancel on each line (the eight phases are evenly
 * spread), so a modest inverter holds the line. A fixed MOS capacitor (Mcf) on each node sets, with
-* the tail current that DR-8 asks for, where the 16 bands sit.
+* the tail current that DR-8 asks for, where the 16 bands sit: f(VM) 3.2 (band 0) to 5.4 GHz
+* (band 15) at tt, steps of 2.6..5.5 % (R-14: 8 %), VL..VH of the map 2.4..7.1 GHz over the corners.
 * Why MOS capacitance and not a passive: the band map must cover 3.5..4.75 GHz at ss and ff, hot
 * and cold. Drawn from an ideal capacitor (x cs) against tails mirrored from bias (x 1/rs), the
 * ring moved as 1/(rs cs), 2.0x between ss and ff, on top of temperature: bias's 20 uA rises hot
@@ -42,28 +51,40 @@
 .subckt vco vctrl band3 band2 band1 band0 ibias bfast ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * bias input and the V-to-I
-Mdb ibias ibias vss vss nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ diode for the 20 uA from bias: about 10 uA a fin, mirror reference of the fixed tails
-Mv va vctrl vs vss nmos_lvt l=40n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p} $ V-to-I input: 16 fins keep its Vgs near threshold, so Rdeg sets the slope: about 25 uA at VM
-Rdeg vs vss {2.5k*rs} $ degeneration: about 200 uA/V from 0.3 V up, so the local Kvco at VM is within about 10 % of the VL..VH secant
+Mdb ibias ibias vss vss nmos_lvt l=40n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p} $ diode for bias's current (about 68 uA at tt, 0 C): 4 uA a fin, mirror reference of the fixed tails; its gm with Ctf sets how fast the line settles through the bypass
+Mv va vctrl vs vss nmos_lvt l=40n nfin=64 asej={64*sdj_a} adej={64*sdj_a} psej={64*sdj_p} pdej={64*sdj_p} $ V-to-I input: 64 fins keep its Vgs low enough that it conducts from VL at ss, 0 C (16 fins left the curve convex there: local Kvco at VM 1.4x the VL..VH secant), so Rdeg sets the slope
+Rdeg vs vss {3.5k*rs} $ degeneration: about 0.25 mA/V over VL..VH; with 2.0 k the tuning was 17..20 % a band and Kvco 5..9 GHz/V, more gain than the pump's codes 20..63 can trim
 Mpa va va vdd vdd pmos_lvt l=40n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p} $ PMOS diode turning the V-to-I current round; 16 fins keep va above 0.3 V so Mv stays saturated at VH, hot
 Mpb vb va vdd vdd pmos_lvt l=40n nfin=48 asej={48*sdj_a} adej={48*sdj_a} psej={48*sdj_p} pdej={48*sdj_p} $ 3x copy into the NMOS diode Mnb
-Mnb vb vb vss vss nmos_lvt l=40n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p} $ diode setting vb; a small mirror ratio into Mtv, so vb settles in tens of ps
+Mnb vb vb vss vss nmos_lvt l=40n nfin=16 asej={16*sdj_a} adej={16*sdj_a} psej={16*sdj_p} pdej={16*sdj_p} $ diode setting vb; a small mirror ratio into Mtv, so vb settles in tens of ps
 * tail-gate low-pass (design review R-6, R-16): the bias line's noise reaches the four tails through the
-* 50x mirror (x2500 in power), so the tails' gate line ibf sees the diode Mdb through Rtf with Ctf to vss:
-* a pole at 1/(2 pi 800k 2p) = 0.1 MHz, far under the loop's 5..12 MHz, which suppresses the ring's own
-* noise below fc. Sized by noise, not by the pole (R-16): Rtf's 4kTR is cut by (fc / 0.1 MHz)^2 at fc.
-* Mbyp shorts Rtf while bfast is high, so the line settles in ns at start-up and through the band search.
-Rtf ibias ibf {800k*rs} $ filter resistor: with Ctf a 0.1 MHz pole (R-16: C >= 2 pF at 0.1 MHz)
-Mctf vss ibf vss vss nmos_lvt l=40n nfin=30000 asej={30000*sdj_a} adej={30000*sdj_a} psej={30000*sdj_p} pdej={30000*sdj_p} $ filter capacitor Ctf, NMOS gate on ibf: 2.0 pF at 0.30 V (tt AC run; 1.4 pF at 0.25 V)
-Mbyp ibias bfast ibf vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p} $ bypass of Rtf while bfast is high: about 1 kohm at 0.4 V of drive, settles Ctf in ns
+* 12.5x mirror (x156 in power), so the tails' gate line ibf sees the diode Mdb through Rtf with Ctf:
+* a pole at 1/(2 pi 2.5M 7.5p) = 8.5 kHz at tt, far under the loop's 5..12 MHz. Sized by Rtf's own
+* noise (R-16): above the pole the line carries 4kT / (Rtf (2 pi Ctf f)^2), frequency modulation
+* through the line's df/dv (33 GHz/V at tt), so Rtf Ctf^2 sets the jitter estimate's Rtf line; the
+* first cut (800k with 2.75 pF of MOS gate) gave 1.05 ps against 0.3 ps, this one about 0.22 ps at tt
+* (design note "ring: the tail-gate filter resistor's noise"). Ctf is a capacitor, not a MOS gate:
+* 7.5 pF of NMOS gate (about 80000 fins) would leak 4..12 nA through Rtf, 10..30 mV to balance by
+* hand, while a capacitor leaves only the tails' own gates (850 fins, 35..50 pA) to leak; the
+* line's voltage does not move the band map, so it need not track the devices' C. Mbyp shorts Rtf
+* while bfast is high, through start-up and the band search (the band does not change the tails'
+* current): through it and the diode the line settles within the bias wait (bias_ok and at least
+* 0.2 us): 31..93 ns small-signal (bench ring, ibf_settle_ns), 57..159 ns to 0.6 mV from bias's
+* start (a start-up transient outside signoff, ss 105 C the slowest). Rtf is 2.5 M, not 0.8 M, so
+* that Ctf, and the settling with it, is 7.5 pF, not 13, for the same noise: with 1.2 M and 11 pF
+* the line took 224 ns from bias's start at ss 105 C. The drop of the tails' gate leakage across
+* Rtf, which the bypass removes when bfast falls, is +0.09..+0.15 mV (bench ring, tailfilt_drop_mv).
+Rtf ibias ibf {2.5meg*rs} $ filter resistor: with Ctf an 8.5 kHz pole at tt; Rtf Ctf^2 sets its noise above the pole (R-16)
+Ctf ibf vss {7.5p*cs} $ filter capacitor: with Rtf, Rtf's FM line about 0.22 ps at tt (0.3 ps share); no gate leakage
+Mbyp ibias bfast ibf vss nmos_lvt l=20n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p} $ bypass of Rtf while bfast is high: about 0.6 kohm at 0.35 V of drive (32 fins, Lmin), against the diode's 0.8 kohm
 Cibf ibf vss {cw}
 Cvs vs vss {cw}
 Cva va vss {cw}
 Cvb vb vss {cw}
 
 * replica half-stage at quarter scale: sets vbp for every symmetric load
-Mrtf rt ibf vss vss nmos_lvt l=40n nfin=25 asej={25*sdj_a} adej={25*sdj_a} psej={25*sdj_p} pdej={25*sdj_p} $ quarter of a fixed tail share
-Mrtv rt vb vss vss nmos_lvt l=40n nfin=7 asej={7*sdj_a} adej={7*sdj_a} psej={7*sdj_p} pdej={7*sdj_p} $ quarter of a vctrl tail share
+Mrtf rt ibf vss vss nmos_lvt l=40n nfin=50 asej={50*sdj_a} adej={50*sdj_a} psej={50*sdj_p} pdej={50*sdj_p} $ quarter of a fixed tail share
+Mrtv rt vb vss vss nmos_lvt l=40n nfin=15 asej={15*sdj_a} adej={15*sdj_a} psej={15*sdj_p} pdej={15*sdj_p} $ quarter of a vctrl tail share
 Mrin vbp vdd rt vss nmos_lvt l=40n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p} $ input fully on: the replica carries its whole tail
 Mrl1 vbp vbp vdd vdd pmos_lvt l=40n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p} $ replica diode load, quarter of Mla
 Mrl2 vbp vbp vdd vdd pmos_lvt l=40n nfin=32 asej={32*sdj_a} adej={32*sdj_a} psej={32*sdj_p} pdej={32*sdj_p} $ replica bias-side load, gate on its own drain closes the loop
@@ -71,8 +92,8 @@ Crt rt vss {cw}
 Cvbp vbp vss {cw}
 
 * stage 0: in (ph7, ph3) (the crossing), out (ph0, ph4)
-Mtf0 t0 ibf vss vss nmos_lvt l=40n nfin=100 asej={100*sdj_a} adej={100*sdj_a} psej={100*sdj_p} pdej={100*sdj_p} $ fixed tail share, 50x Mdb: about 1.0 mA
-Mtv0 t0 vb vss vss nmos_lvt l=40n nfin=30 asej={30*sdj_a} adej={30*sdj_a} psej={30*sdj_p} pdej={30*sdj_p} $ vctrl tail share, 30/8 of Mnb: 0 .. 0.6 mA over VL..VH (+/-12 % or so in f)
+Mtf0 t0 ibf vss vss nmos_lvt l=40n nfin=200 asej={200*sdj_a} adej={200*sdj_a} psej={200*sdj_p} pdej={200*sdj_p} $ fixed tail share, 12.5x Mdb: about 0.85 mA at 5 uA a fin, so its Vdsat stays under the tail node hot (R-3)
+Mtv0 t0 vb vss vss nmos_lvt l=40n nfin=60 asej={60*sdj_a} adej={60*sdj_a} psej={60*sdj_p} pdej={60*sdj_p} $ vctrl tail share, 60/16 of Mnb: 0 .. 0.4 mA over VL..VH
 Mia0 ph4 ph7 t0 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair: about 5 uA a fin at balance keeps the tail above 0.15 V
 Mib0 ph0 ph3 t0 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair, matched to Mia
 Mla0 ph0 ph0 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode: half the tail at vout = vbp, swing about 0.37 V
@@ -82,8 +103,8 @@ Mld0 ph4 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} p
 Ct0 t0 vss {cw}
 
 * stage 1: in (ph0, ph4), out (ph1, ph5); sized as stage 0
-Mtf1 t1 ibf vss vss nmos_lvt l=40n nfin=100 asej={100*sdj_a} adej={100*sdj_a} psej={100*sdj_p} pdej={100*sdj_p} $ fixed tail share
-Mtv1 t1 vb vss vss nmos_lvt l=40n nfin=30 asej={30*sdj_a} adej={30*sdj_a} psej={30*sdj_p} pdej={30*sdj_p} $ vctrl tail share
+Mtf1 t1 ibf vss vss nmos_lvt l=40n nfin=200 asej={200*sdj_a} adej={200*sdj_a} psej={200*sdj_p} pdej={200*sdj_p} $ fixed tail share
+Mtv1 t1 vb vss vss nmos_lvt l=40n nfin=60 asej={60*sdj_a} adej={60*sdj_a} psej={60*sdj_p} pdej={60*sdj_p} $ vctrl tail share
 Mia1 ph5 ph0 t1 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
 Mib1 ph1 ph4 t1 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
 Mla1 ph1 ph1 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode
@@ -93,8 +114,8 @@ Mld1 ph5 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} p
 Ct1 t1 vss {cw}
 
 * stage 2: in (ph1, ph5), out (ph2, ph6); sized as stage 0
-Mtf2 t2 ibf vss vss nmos_lvt l=40n nfin=100 asej={100*sdj_a} adej={100*sdj_a} psej={100*sdj_p} pdej={100*sdj_p} $ fixed tail share
-Mtv2 t2 vb vss vss nmos_lvt l=40n nfin=30 asej={30*sdj_a} adej={30*sdj_a} psej={30*sdj_p} pdej={30*sdj_p} $ vctrl tail share
+Mtf2 t2 ibf vss vss nmos_lvt l=40n nfin=200 asej={200*sdj_a} adej={200*sdj_a} psej={200*sdj_p} pdej={200*sdj_p} $ fixed tail share
+Mtv2 t2 vb vss vss nmos_lvt l=40n nfin=60 asej={60*sdj_a} adej={60*sdj_a} psej={60*sdj_p} pdej={60*sdj_p} $ vctrl tail share
 Mia2 ph6 ph1 t2 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
 Mib2 ph2 ph5 t2 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
 Mla2 ph2 ph2 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode
@@ -104,8 +125,8 @@ Mld2 ph6 vbp vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} p
 Ct2 t2 vss {cw}
 
 * stage 3: in (ph2, ph6), out (ph3, ph7); sized as stage 0
-Mtf3 t3 ibf vss vss nmos_lvt l=40n nfin=100 asej={100*sdj_a} adej={100*sdj_a} psej={100*sdj_p} pdej={100*sdj_p} $ fixed tail share
-Mtv3 t3 vb vss vss nmos_lvt l=40n nfin=30 asej={30*sdj_a} adej={30*sdj_a} psej={30*sdj_p} pdej={30*sdj_p} $ vctrl tail share
+Mtf3 t3 ibf vss vss nmos_lvt l=40n nfin=200 asej={200*sdj_a} adej={200*sdj_a} psej={200*sdj_p} pdej={200*sdj_p} $ fixed tail share
+Mtv3 t3 vb vss vss nmos_lvt l=40n nfin=60 asej={60*sdj_a} adej={60*sdj_a} psej={60*sdj_p} pdej={60*sdj_p} $ vctrl tail share
 Mia3 ph7 ph2 t3 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
 Mib3 ph3 ph6 t3 vss nmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ input pair
 Mla3 ph3 ph3 vdd vdd pmos_lvt l=40n nfin=128 asej={128*sdj_a} adej={128*sdj_a} psej={128*sdj_p} pdej={128*sdj_p} $ symmetric load, diode
@@ -118,14 +139,14 @@ Ct3 t3 vss {cw}
 * vss). With the DR-8 tail current it places the bands; a MOS gate, not a passive, so that the
 * node's capacitance moves with the devices' own (thin oxide at ff, thick at ss) and the band map
 * holds across process.
-Mcf0 vss ph0 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
-Mcf1 vss ph1 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
-Mcf2 vss ph2 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
-Mcf3 vss ph3 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
-Mcf4 vss ph4 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
-Mcf5 vss ph5 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
-Mcf6 vss ph6 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
-Mcf7 vss ph7 vss vss nmos_lvt l=40n nfin=250 asej={250*sdj_a} adej={250*sdj_a} psej={250*sdj_p} pdej={250*sdj_p} $ fixed MOS capacitance, about 22 fF in inversion
+Mcf0 vss ph0 vss vss nmos_lvt l=40n nfin=300 asej={300*sdj_a} adej={300*sdj_a} psej={300*sdj_p} pdej={300*sdj_p} $ fixed MOS capacitance, about 27 fF in inversion
+Mcf1 vss ph1 vss vss nmos_lvt l=40n nfin=300 asej={300*sdj_a} adej={300*sdj_a} psej={300*sdj_p} pdej={300*sdj_p} $ fixed MOS capacitance, about 27 fF in inversion
+Mcf2 vss ph2 vss vss nmos_lvt l=40n nfin=300 asej={300*sdj_a} adej={300*sdj_a} psej={300*sdj_p} pdej={300*sdj_p} $ fixed MOS capacitance, about 27 fF in inversion
+Mcf3 vss ph3 vss vss nmos_lvt l=40n nfin=300 asej={300*sdj_a} adej={300*sdj_a} psej={300*sdj_p} pdej={300*sdj_p} $ fixed MOS capacitance, about 27 fF in inversion
+Mcf4 vss ph4 vss vss nmos_lvt l=40n nfin=300 asej={300*sdj_a} adej={300*sdj_a} psej={300*sdj_p} pdej={300*sdj_p} $ fixed MOS capacitance, about 27 fF in inversion
+Mcf5 vss ph5 vss vss nmos_lvt l=40n nfin=300 asej={300*sdj_a} adej={300*sdj_a} psej={300*sdj_p} pdej={300*sdj_p} $ fixed MOS capacitance, about 27 fF in inversion
+Mcf6 vss ph6 vss vss nmos_lvt l=40n nfin=300 asej={300*sdj_a} adej={300*sdj_a} psej={300*sdj_p} pdej={300*sdj_p} $ fixed MOS capacitance, about 27 fF in inversion
+Mcf7 vss ph7 vss vss nmos_lvt l=40n nfin=300 asej={300*sdj_a} adej={300*sdj_a} psej={300*sdj_p} pdej={300*sdj_p} $ fixed MOS capacitance, about 27 fF in inversion
 
 * band lines: two inverters a bit; line k follows band k (high: capacitors depleted, higher f)
 Mbp3 bn3 band3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ band input inverter (static; slow edges are fine)
@@ -153,49 +174,49 @@ Mln0 bl0 bn0 vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4
 Cbn0 bn0 vss {cw}
 Cbl0 bl0 vss {cw}
 
-* band bit 3: switched MOS capacitors of 712 fins (8 units of 89) on every phase: in inversion
+* band bit 3: switched MOS capacitors of 360 fins (8 units of 45) on every phase: in inversion
 * (about 0.09 fF a fin) when line 3 is low, depleted (about 0.023 fF a fin) when it is high
-Mc3p0 bl3 ph0 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
-Mc3p1 bl3 ph1 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
-Mc3p2 bl3 ph2 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
-Mc3p3 bl3 ph3 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
-Mc3p4 bl3 ph4 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
-Mc3p5 bl3 ph5 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
-Mc3p6 bl3 ph6 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
-Mc3p7 bl3 ph7 bl3 vss nmos_lvt l=40n nfin=712 asej={712*sdj_a} adej={712*sdj_a} psej={712*sdj_p} pdej={712*sdj_p} $ band capacitor, bit 3
+Mc3p0 bl3 ph0 bl3 vss nmos_lvt l=40n nfin=360 asej={360*sdj_a} adej={360*sdj_a} psej={360*sdj_p} pdej={360*sdj_p} $ band capacitor, bit 3
+Mc3p1 bl3 ph1 bl3 vss nmos_lvt l=40n nfin=360 asej={360*sdj_a} adej={360*sdj_a} psej={360*sdj_p} pdej={360*sdj_p} $ band capacitor, bit 3
+Mc3p2 bl3 ph2 bl3 vss nmos_lvt l=40n nfin=360 asej={360*sdj_a} adej={360*sdj_a} psej={360*sdj_p} pdej={360*sdj_p} $ band capacitor, bit 3
+Mc3p3 bl3 ph3 bl3 vss nmos_lvt l=40n nfin=360 asej={360*sdj_a} adej={360*sdj_a} psej={360*sdj_p} pdej={360*sdj_p} $ band capacitor, bit 3
+Mc3p4 bl3 ph4 bl3 vss nmos_lvt l=40n nfin=360 asej={360*sdj_a} adej={360*sdj_a} psej={360*sdj_p} pdej={360*sdj_p} $ band capacitor, bit 3
+Mc3p5 bl3 ph5 bl3 vss nmos_lvt l=40n nfin=360 asej={360*sdj_a} adej={360*sdj_a} psej={360*sdj_p} pdej={360*sdj_p} $ band capacitor, bit 3
+Mc3p6 bl3 ph6 bl3 vss nmos_lvt l=40n nfin=360 asej={360*sdj_a} adej={360*sdj_a} psej={360*sdj_p} pdej={360*sdj_p} $ band capacitor, bit 3
+Mc3p7 bl3 ph7 bl3 vss nmos_lvt l=40n nfin=360 asej={360*sdj_a} adej={360*sdj_a} psej={360*sdj_p} pdej={360*sdj_p} $ band capacitor, bit 3
 
-* band bit 2: switched MOS capacitors of 356 fins (4 units of 89) on every phase: in inversion
+* band bit 2: switched MOS capacitors of 180 fins (4 units of 45) on every phase: in inversion
 * (about 0.09 fF a fin) when line 2 is low, depleted (about 0.023 fF a fin) when it is high
-Mc2p0 bl2 ph0 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
-Mc2p1 bl2 ph1 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
-Mc2p2 bl2 ph2 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
-Mc2p3 bl2 ph3 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
-Mc2p4 bl2 ph4 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
-Mc2p5 bl2 ph5 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
-Mc2p6 bl2 ph6 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
-Mc2p7 bl2 ph7 bl2 vss nmos_lvt l=40n nfin=356 asej={356*sdj_a} adej={356*sdj_a} psej={356*sdj_p} pdej={356*sdj_p} $ band capacitor, bit 2
+Mc2p0 bl2 ph0 bl2 vss nmos_lvt l=40n nfin=180 asej={180*sdj_a} adej={180*sdj_a} psej={180*sdj_p} pdej={180*sdj_p} $ band capacitor, bit 2
+Mc2p1 bl2 ph1 bl2 vss nmos_lvt l=40n nfin=180 asej={180*sdj_a} adej={180*sdj_a} psej={180*sdj_p} pdej={180*sdj_p} $ band capacitor, bit 2
+Mc2p2 bl2 ph2 bl2 vss nmos_lvt l=40n nfin=180 asej={180*sdj_a} adej={180*sdj_a} psej={180*sdj_p} pdej={180*sdj_p} $ band capacitor, bit 2
+Mc2p3 bl2 ph3 bl2 vss nmos_lvt l=40n nfin=180 asej={180*sdj_a} adej={180*sdj_a} psej={180*sdj_p} pdej={180*sdj_p} $ band capacitor, bit 2
+Mc2p4 bl2 ph4 bl2 vss nmos_lvt l=40n nfin=180 asej={180*sdj_a} adej={180*sdj_a} psej={180*sdj_p} pdej={180*sdj_p} $ band capacitor, bit 2
+Mc2p5 bl2 ph5 bl2 vss nmos_lvt l=40n nfin=180 asej={180*sdj_a} adej={180*sdj_a} psej={180*sdj_p} pdej={180*sdj_p} $ band capacitor, bit 2
+Mc2p6 bl2 ph6 bl2 vss nmos_lvt l=40n nfin=180 asej={180*sdj_a} adej={180*sdj_a} psej={180*sdj_p} pdej={180*sdj_p} $ band capacitor, bit 2
+Mc2p7 bl2 ph7 bl2 vss nmos_lvt l=40n nfin=180 asej={180*sdj_a} adej={180*sdj_a} psej={180*sdj_p} pdej={180*sdj_p} $ band capacitor, bit 2
 
-* band bit 1: switched MOS capacitors of 178 fins (2 units of 89) on every phase: in inversion
+* band bit 1: switched MOS capacitors of 90 fins (2 units of 45) on every phase: in inversion
 * (about 0.09 fF a fin) when line 1 is low, depleted (about 0.023 fF a fin) when it is high
-Mc1p0 bl1 ph0 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
-Mc1p1 bl1 ph1 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
-Mc1p2 bl1 ph2 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
-Mc1p3 bl1 ph3 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
-Mc1p4 bl1 ph4 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
-Mc1p5 bl1 ph5 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
-Mc1p6 bl1 ph6 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
-Mc1p7 bl1 ph7 bl1 vss nmos_lvt l=40n nfin=178 asej={178*sdj_a} adej={178*sdj_a} psej={178*sdj_p} pdej={178*sdj_p} $ band capacitor, bit 1
+Mc1p0 bl1 ph0 bl1 vss nmos_lvt l=40n nfin=90 asej={90*sdj_a} adej={90*sdj_a} psej={90*sdj_p} pdej={90*sdj_p} $ band capacitor, bit 1
+Mc1p1 bl1 ph1 bl1 vss nmos_lvt l=40n nfin=90 asej={90*sdj_a} adej={90*sdj_a} psej={90*sdj_p} pdej={90*sdj_p} $ band capacitor, bit 1
+Mc1p2 bl1 ph2 bl1 vss nmos_lvt l=40n nfin=90 asej={90*sdj_a} adej={90*sdj_a} psej={90*sdj_p} pdej={90*sdj_p} $ band capacitor, bit 1
+Mc1p3 bl1 ph3 bl1 vss nmos_lvt l=40n nfin=90 asej={90*sdj_a} adej={90*sdj_a} psej={90*sdj_p} pdej={90*sdj_p} $ band capacitor, bit 1
+Mc1p4 bl1 ph4 bl1 vss nmos_lvt l=40n nfin=90 asej={90*sdj_a} adej={90*sdj_a} psej={90*sdj_p} pdej={90*sdj_p} $ band capacitor, bit 1
+Mc1p5 bl1 ph5 bl1 vss nmos_lvt l=40n nfin=90 asej={90*sdj_a} adej={90*sdj_a} psej={90*sdj_p} pdej={90*sdj_p} $ band capacitor, bit 1
+Mc1p6 bl1 ph6 bl1 vss nmos_lvt l=40n nfin=90 asej={90*sdj_a} adej={90*sdj_a} psej={90*sdj_p} pdej={90*sdj_p} $ band capacitor, bit 1
+Mc1p7 bl1 ph7 bl1 vss nmos_lvt l=40n nfin=90 asej={90*sdj_a} adej={90*sdj_a} psej={90*sdj_p} pdej={90*sdj_p} $ band capacitor, bit 1
 
-* band bit 0: switched MOS capacitors of 89 fins (1 units of 89) on every phase: in inversion
+* band bit 0: switched MOS capacitors of 45 fins (1 unit of 45) on every phase: in inversion
 * (about 0.09 fF a fin) when line 0 is low, depleted (about 0.023 fF a fin) when it is high
-Mc0p0 bl0 ph0 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
-Mc0p1 bl0 ph1 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
-Mc0p2 bl0 ph2 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
-Mc0p3 bl0 ph3 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
-Mc0p4 bl0 ph4 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
-Mc0p5 bl0 ph5 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
-Mc0p6 bl0 ph6 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
-Mc0p7 bl0 ph7 bl0 vss nmos_lvt l=40n nfin=89 asej={89*sdj_a} adej={89*sdj_a} psej={89*sdj_p} pdej={89*sdj_p} $ band capacitor, bit 0
+Mc0p0 bl0 ph0 bl0 vss nmos_lvt l=40n nfin=45 asej={45*sdj_a} adej={45*sdj_a} psej={45*sdj_p} pdej={45*sdj_p} $ band capacitor, bit 0
+Mc0p1 bl0 ph1 bl0 vss nmos_lvt l=40n nfin=45 asej={45*sdj_a} adej={45*sdj_a} psej={45*sdj_p} pdej={45*sdj_p} $ band capacitor, bit 0
+Mc0p2 bl0 ph2 bl0 vss nmos_lvt l=40n nfin=45 asej={45*sdj_a} adej={45*sdj_a} psej={45*sdj_p} pdej={45*sdj_p} $ band capacitor, bit 0
+Mc0p3 bl0 ph3 bl0 vss nmos_lvt l=40n nfin=45 asej={45*sdj_a} adej={45*sdj_a} psej={45*sdj_p} pdej={45*sdj_p} $ band capacitor, bit 0
+Mc0p4 bl0 ph4 bl0 vss nmos_lvt l=40n nfin=45 asej={45*sdj_a} adej={45*sdj_a} psej={45*sdj_p} pdej={45*sdj_p} $ band capacitor, bit 0
+Mc0p5 bl0 ph5 bl0 vss nmos_lvt l=40n nfin=45 asej={45*sdj_a} adej={45*sdj_a} psej={45*sdj_p} pdej={45*sdj_p} $ band capacitor, bit 0
+Mc0p6 bl0 ph6 bl0 vss nmos_lvt l=40n nfin=45 asej={45*sdj_a} adej={45*sdj_a} psej={45*sdj_p} pdej={45*sdj_p} $ band capacitor, bit 0
+Mc0p7 bl0 ph7 bl0 vss nmos_lvt l=40n nfin=45 asej={45*sdj_a} adej={45*sdj_a} psej={45*sdj_p} pdej={45*sdj_p} $ band capacitor, bit 0
 
 * wire load on the ports' nets
 Cw_ph0 ph0 vss {cw}

@@ -3,13 +3,21 @@
 //
 // Reads the ring's impulse sensitivity and noise from a run of benches/noise.sh (noise_isf.pts:
 // "ISF k tau h v0..v7", h = dphi/dq in rad/C at tau = t/T; psd_K.txt: frequency and S_i in A^2/Hz,
-// the short-circuit noise current into ph0 at bias point K) and integrates, from f1 to f2, the
-// phase noise of each source shaped by the loop:
+// the short-circuit noise current into ph0 at bias point K, every device; psd_rtf_K.txt: the part
+// of it from the tail-gate filter's resistor Rtf alone) and integrates, from f1 to f2, the phase
+// noise of each source shaped by the loop:
 //   ring   L(f) = [ M <h^2 S_w> + Mc <h sqrt(S_fl(f))>^2 ] / (2 (2 pi f)^2) |1/(1 + G)|^2
-//          S_w = S_i at the white frequency fw (default f0: the noise that folds down from the
-//          harmonics), S_fl(f) = S_i(f) - S_w the slow part (flicker, and the bias lines' noise).
+//          S_w = S_r at the white frequency fw (default f0: the noise that folds down from the
+//          harmonics), S_fl(f) = S_r(f) - S_w the slow part (flicker, and the bias lines' noise),
+//          S_r = S_i - S_rtf: every device of the ring, its bias and loads but Rtf.
 //          M = 8 phase nodes with independent noise; Mc = 8 takes the slow part as independent
 //          node to node too, Mc = 64 as common to all eight (the bias lines' share is common).
+//   Rtf    L(f) = Mc <h sqrt(S_rtf(f))>^2 / (2 (2 pi f)^2) |1/(1 + G)|^2: the filter resistor's
+//          4kTR on the tails' gate line, slow noise like the bias lines' (design review R-16).
+//          This route weighs it by the ISF's mean, which is close to zero for a kick into one
+//          node; the line's noise moves all four tails at once, which is frequency modulation:
+//   Rtf FM L(f) = Kl^2 4 k T Rtf / (1 + (f/fp)^2) / (2 f^2) |1/(1 + G)|^2, fp = 1/(2 pi Rtf Ctf),
+//          Kl = df/dv of the line (keys kvline, rtf, ctf; printed when kvline > 0).
 //   pump   L(f) = (2 pi / Icp)^2 S_cp / 2 |N G/(1 + G)|^2, S_cp = d S_on(f): S_on from the pump's
 //          .noise with both currents steered into vctrl (DIR/cp_on.txt, benches/noise_cp.sh), on for
 //          the fraction d of each cycle (the PFD's reset pulse); without that file a hand estimate
@@ -35,7 +43,7 @@ static const double kB = 1.380649e-23;
 
 struct Point {
     double tau = 0, h = 0;
-    std::vector<double> f, s;
+    std::vector<double> f, s, srtf;  // srtf: Rtf's share of s, at the same frequencies
 };
 
 static double interp_loglog(const std::vector<double>& x, const std::vector<double>& y, double xv) {
@@ -76,6 +84,13 @@ static std::vector<Point> read_points(const std::string& dir) {
             std::fprintf(stderr, "budget: spectrum of point %d is missing or short\n", k);
             std::exit(1);
         }
+        std::ifstream pr(dir + "/psd_rtf_" + std::to_string(k) + ".txt");
+        while (pr >> f >> s) p.srtf.push_back(s);
+        if (p.srtf.size() != p.f.size()) {
+            std::fprintf(stderr, "budget: Rtf spectrum of point %d is missing or does not match\n", k);
+            std::exit(1);
+        }
+        for (size_t i = 0; i < p.f.size(); ++i) p.s[i] = std::max(p.s[i] - p.srtf[i], 0.0);
         pts.push_back(p);
     }
     if (pts.size() < 20) {
@@ -98,7 +113,7 @@ int main(int argc, char** argv) {
         // pump (a hand estimate until the pump's own .noise): white current noise of one source
         // 4kT gamma gm with gm = 10 I/V, gamma = 1, flicker corner fcp, on for d of each cycle
         {"cp_gm_per_i", 10}, {"cp_gamma", 1}, {"cp_fcorner", 1e6}, {"cp_duty", 45e-12 / 4e-9},
-        {"lref_dbc", -150}};
+        {"lref_dbc", -150}, {"kvline", 0}, {"rtf", 800e3}, {"ctf", 2.75e-12}};
     for (int i = 4; i < argc; ++i) {
         std::string a = argv[i];
         auto e = a.find('=');
@@ -147,11 +162,13 @@ int main(int argc, char** argv) {
         return icp * z * kv / (s * n) * std::exp(-s * tref / 2.0);
     };
     const double scp1 = 4 * kt * p["cp_gamma"] * p["cp_gm_per_i"] * icp;
-    double var[4] = {0, 0, 0, 0};
+    double var[5] = {0, 0, 0, 0, 0};
     double fc = 0;
     const int steps = 4000;
     const double l1 = std::log(p["f1"]), l2 = std::log(p["f2"]);
-    double prev_f = 0, prev_l[4] = {0, 0, 0, 0};
+    double prev_f = 0, prev_l[5] = {0, 0, 0, 0, 0};
+    double var_fm = 0, prev_fm = 0;
+    const double fpl = 1 / (2 * kPi * p["rtf"] * p["ctf"]);
     FILE* out = std::fopen((dir + "/budget_psd.txt").c_str(), "w");
     for (int i = 0; i <= steps; ++i) {
         double f = std::exp(l1 + (l2 - l1) * i / steps);
@@ -178,27 +195,43 @@ int main(int argc, char** argv) {
         double lr = 4 * kt * r * std::norm(gr) / 2 * hv;
         // reference floor
         double lref = std::pow(10, p["lref_dbc"] / 10) * hin;
-        double l[4] = {lring, lcp, lr, lref};
-        if (out) std::fprintf(out, "%.6e %.6e %.6e %.6e %.6e\n", f, lring, lcp, lr, lref);
+        // the tail-gate filter's resistor, through the ISF's mean like the ring's slow noise
+        double frt = 0;
+        for (size_t k = 0; k < pts.size(); ++k) frt += pts[k].h * std::sqrt(interp_loglog(pts[k].f, pts[k].srtf, f));
+        frt /= pts.size();
+        double lrtf = p["mc"] * frt * frt / (2 * w2) * hv;
+        double l[5] = {lring, lcp, lr, lref, lrtf};
+        double lfm = p["kvline"] * p["kvline"] * 4 * kt * p["rtf"] / (1 + (f / fpl) * (f / fpl)) / (2 * f * f) * hv;
+        if (i > 0) var_fm += (f - prev_f) * (lfm + prev_fm);
+        prev_fm = lfm;
+        if (out) std::fprintf(out, "%.6e %.6e %.6e %.6e %.6e %.6e\n", f, lring, lcp, lr, lref, lrtf);
         if (i > 0)
-            for (int j = 0; j < 4; ++j) var[j] += (f - prev_f) * (l[j] + prev_l[j]);  // 2 L df, trapezoid
+            for (int j = 0; j < 5; ++j) var[j] += (f - prev_f) * (l[j] + prev_l[j]);  // 2 L df, trapezoid
         prev_f = f;
-        for (int j = 0; j < 4; ++j) prev_l[j] = l[j];
+        for (int j = 0; j < 5; ++j) prev_l[j] = l[j];
     }
     if (out) std::fclose(out);
-    const char* names[4] = {"ring (ISF + .noise)", cp_measured ? "pump (.noise x duty)" : "pump (hand estimate)",
-                            "filter R (4kTR)", "reference floor"};
+    const char* names[5] = {"ring (ISF + .noise)", cp_measured ? "pump (.noise x duty)" : "pump (hand estimate)",
+                            "filter R (4kTR)", "reference floor", "tail filter Rtf"};
     double tot = 0;
     std::printf("loop: fc %.3g MHz (unity gain), f0 %.4g GHz, Kvco %.4g GHz/V, N %g, Icp %g uA\n", fc / 1e6,
                 f0 / 1e9, kv / 1e9, n, icp * 1e6);
     std::printf("ring ISF: rms %.4g rad/fC, mean %.4g rad/fC over %zu points\n", hrms * 1e-15, hmean * 1e-15,
                 pts.size());
-    for (int j = 0; j < 4; ++j) {
+    for (int j = 0; j < 5; ++j) {
         double sj = std::sqrt(var[j]) / (2 * kPi * f0) * 1e12;
         tot += sj * sj;
         std::printf("%-24s %.3f ps rms\n", names[j], sj);
     }
-    std::printf("%-24s %.3f ps rms (RSS of the four above)\n", "estimated sources", std::sqrt(tot));
+    std::printf("%-24s %.3f ps rms (RSS of the five above)\n", "estimated sources", std::sqrt(tot));
+    if (p["kvline"] > 0) {
+        double sfm = std::sqrt(var_fm) / (2 * kPi * f0) * 1e12;
+        double srt = std::sqrt(var[4]) / (2 * kPi * f0) * 1e12;
+        std::printf("%-24s %.3f ps rms (Kl %.3g GHz/V, pole %.3g kHz)\n", "tail filter Rtf, FM", sfm,
+                    p["kvline"] / 1e9, fpl / 1e3);
+        std::printf("%-24s %.3f ps rms (RSS with the FM line for Rtf)\n", "estimated sources",
+                    std::sqrt(tot - srt * srt + sfm * sfm));
+    }
     // free-running ring phase noise at 1 MHz and 10 MHz for the table
     for (double fo : {1e6, 10e6}) {
         double fl = 0;

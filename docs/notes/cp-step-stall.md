@@ -31,3 +31,8 @@ to their end: track_err_mv 7.19 (0 C), 9.35 (105 C); icp_ua_code40 26.67, 27.49;
 updn_mismatch_pct 0.38, 2.12; updn_mismatch_window_pct 6.36, 9.40 (over its 3 % limit: a pump
 sizing matter, not this failure). 16.5 minutes for the two temperatures side by side. tt and ss
 were not rerun after the change (the code sources were wrong above 100 ns in every earlier run).
+
+**Later.** Since every device has junction areas (design review R-2) the tracking run (20 ps
+edges, largest step 200 ps) no longer stalls at ff 0 C or anywhere else; the breakpoint windows are
+gone. The stall is still there for slower edges: the quasi-static dc run stopped at ff 0 C with
+100 ps and 1 ns edges and ran with 20 ps ones (docs/notes/cp-bench-time.md).

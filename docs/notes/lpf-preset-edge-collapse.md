@@ -34,3 +34,8 @@ settle_mv 1.3 (ss 0 C), 1.4 (ss 105 C), 0.1 (tt).
 
 **Run.** `signoff sim signoff/pll.toml lpf --corner tt|ss|ff` (schematic), with the disabled pump
 (cp and bias) on vctrl.
+
+**Later.** Since every device has junction areas (design review R-2) the bench runs at every corner
+without the breakpoint windows, with a largest step of 200 ps (settle_mv at ss 105 C: 1.4541 against
+1.4559 mV at 20 ps), its steps 100 ns long, and the pump biased (design review R-10); the
+operating-point retries stay.

@@ -17,3 +17,7 @@ assumption held; the real range is wider than the grid at both ends.
 
 **Cost.** About 10 to 17 minutes a corner point (ff 0 C the longest, its points start without an
 operating point), against about 1 minute for the default run: so CI keeps the default run.
+
+**Since.** The flop's output stage changed (design review R-18, 2026-12-22) and the bench's driver
+is now sized as the phase buffer's output stage: the whole-grid run above is of the earlier flop
+and driver and has not been repeated. The default run now simulates every point of 2.6..6.0 GHz.
