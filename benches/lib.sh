@@ -78,3 +78,23 @@ print_figures() {
     [ "$n" = "$count" ] && [ "$all" = "$count" ] || die "the bench printed $n of $count figures ($all lines) (see $log)"
     sed -n "s/^$prefix //p" "$log"
 }
+
+# vco_input: the vco's vctrl input and bias diode as a subcircuit vco_in (vctrl ibias vdd vss), its
+# lines copied from the vco cell of signoff's netlist; ends the bench unless every one is found.
+# The load of vctrl in the cp and lpf benches (design review R-10): the ring itself would force ps
+# steps on the whole deck.
+VCO_IN_DEVICES="Mdb Mv Rdeg Mpa Mpb Mnb Cvs Cva Cvb Cw_vctrl"
+vco_input() {
+    local body d
+    body=$(awk -v want=" $VCO_IN_DEVICES " '
+        tolower($1) == ".subckt" && tolower($2) == "vco" { inside = 1; next }
+        inside && tolower($1) == ".ends" { inside = 0 }
+        inside { n = $1; sub(/^[Nn][Mm]/, "M", n); if (index(tolower(want), " " tolower(n) " ")) print }' "$SIGNOFF_NETLIST")
+    for d in $VCO_IN_DEVICES; do
+        printf '%s\n' "$body" | awk -v d="$d" '{ n = $1; sub(/^[Nn][Mm]/, "M", n) } tolower(n) == tolower(d) { f = 1 } END { exit !f }' ||
+            die "the vco cell of $SIGNOFF_NETLIST has no device $d (the vctrl input this bench loads vctrl with)"
+    done
+    echo ".subckt vco_in vctrl ibias vdd vss"
+    printf '%s\n' "$body"
+    echo ".ends vco_in"
+}

@@ -6,23 +6,51 @@
 # the slice timing is in docs/notes/loop-slice-timing.md), so this bench runs the split:
 #   1. fit:    the ring with its buffers, loads and bias, measured here at this corner: the band
 #              nearest 4.75 GHz at VM, then f(vctrl) at five points of the window; the pump code is
-#              set as the calibration sets it (code = K0 N / dcount, dcount from the VL and VH counts).
+#              set as the calibration sets it (code = round(K0 N / dcount), dcount from the VL and VH
+#              counts), with K0 the logic's own parameter (rtl/pll_ctrl.sv): trim_clipped.
 #   2. settle: pfd, cp, lpf, refbuf and bias on transistors, the ring and divider phase-domain
 #              behavioural from the fit of step 1; from the preset codes and the lock voltage with a
 #              200 ps phase step, 0.5 us: lock_err_ps (run "settle").
-#   3. cycles: every block on transistors (spice/pll.sp), started in lock: free-run to find the
-#              divider's phase, then ten reference cycles (five with the reference 15 ps late, five
-#              15 ps early) and four more in lock: count_err, sign_ok, spur_dbc, power_mw (run "cycles").
-# model_err_pct needs the loop model, which does not exist yet: it is not printed (a pending row).
+#   3. cycles: every block on transistors (spice/pll.sp), started in lock: a free run to find the
+#              divider's phase, then from its last state ten reference cycles: five edges aligned
+#              (the spur on the four cycles after the first, trend removed), three with the
+#              reference 15 ps late, three 15 ps early: count_err, sign_ok, spur_dbc, power_mw
+#              (run "cycles").
+# Steps 2 and 3 run side by side (two ngspice at once, never more; design review R-12); each run's
+# CPU and wall time go to loop.txt in the run folder.
+#   4. replay: the loop model's replay of step 2's phase step (pllmodel replay) from a parameters file
+#              of this bench's own runs (the ring fit of step 1, the pump at the trim code, the pfd's
+#              reset pulse, the filter's R, C1, C2 and leakage from short decks after steps 2 and 3,
+#              one ngspice at a time): model_err_pct against step 2's theta(k), and model_speed_s.
 #
-# Development aid: LOOP_STANDIN="cp lpf" replaces those blocks in the settling run by the behavioural
-# stand-ins of benches/standin/ (how the loop was first closed, docs/notes/loop-swaps.md). signoff
-# never sets it.
+# Development aids: LOOP_STANDIN="cp lpf" replaces those blocks in the settling run by the behavioural
+# stand-ins of benches/standin/ (how the loop was first closed, docs/notes/loop-swaps.md); LOOP_K0
+# sets the trim constant in place of the logic's. They serve a bench run by hand (SIGNOFF_* set by
+# hand, the run folder outside build/signoff); under signoff any LOOP_* setting other than
+# LOOP_FULL (the recorded make target loop-full) ends the bench with an error (design review R-11).
 
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
 VDD=$SIGNOFF_VDD
+
+# Run by signoff: the run folder lies in the project's build/signoff, or below a folder that
+# signoff marked as its own (.signoff). A hand run uses a folder of its own elsewhere.
+under_signoff() {
+    local d
+    d=$(cd "$W" && pwd -P)
+    case "$d/" in "$(cd "$ROOT" && pwd -P)/build/signoff/"*) return 0 ;; esac
+    while [ "$d" != / ]; do
+        [ -e "$d/.signoff" ] && return 0
+        d=$(dirname "$d")
+    done
+    return 1
+}
+if under_signoff; then
+    for v in $(compgen -e | grep '^LOOP_' || true); do
+        [ "$v" = LOOP_FULL ] || die "$v is a development aid and is refused under signoff (unset it)"
+    done
+fi
 STANDIN=${LOOP_STANDIN:-}
 LPF_RC=rc   # the lpf's R-C1 node (spice/lpf.sp and its stand-in)
 
@@ -41,11 +69,22 @@ VH=$(calc "0.70 * $VDD")
 HALF=$(calc "$VDD / 2")
 # Calibration constant of the pump trim (architecture, start-up and calibration: code = K0 N / dcount,
 # dcount = count(VH) - count(VL) of pclk over 128 reference cycles with S = 0). It is a constant of
-# the logic, the same at every corner. 255 put fc at 8.2 MHz at the typical corner (code 33, Icp
-# 16.3 uA, with the ring's local Kvco of 5.2 GHz/V and dcount 147 at 25 C), but at ss, 105 C the
-# ring's tuning range halves (dcount 73) and the code clipped at 63 (docs/notes/loop-trim-clip.md);
-# 240 keeps ss within the DAC (code 62) and puts tt at code 31, fc about 7.7 MHz.
-K0=${LOOP_K0:-240}
+# the logic, the same at every corner: the bench reads the default of the top's named parameter K0
+# in rtl/pll_ctrl.sv, so that the bench and the logic use one number (its choice:
+# docs/notes/loop-trim-clip.md).
+rtl_k0() {
+    local f=$ROOT/rtl/pll_ctrl.sv lines v
+    [ -f "$f" ] || die "no logic top $f to read the trim constant K0 from"
+    lines=$(sed 's://.*$::' "$f" | grep -E '\bparameter\b.*\bK0[[:space:]]*=' || true)
+    [ "$(printf '%s\n' "$lines" | grep -c .)" = 1 ] || die "rtl/pll_ctrl.sv: not one parameter K0 (found: ${lines:-none})"
+    v=$(printf '%s\n' "$lines" | sed -E 's/.*\bK0[[:space:]]*=[[:space:]]*//; s/^[0-9]*'"'"'[dD]//; s/[,;)[:space:]].*$//; s/_//g')
+    [[ "$v" =~ ^[0-9]+$ ]] || die "rtl/pll_ctrl.sv: K0's default ($v) is not a decimal number"
+    echo "$v"
+}
+if [ -n "${LOOP_K0:-}" ]; then K0=$LOOP_K0; else K0=$(rtl_k0); fi
+# The nominal unit current of the pump's DAC (spice/cp.sp: Icp = code x Iunit, Iunit 0.5 uA from
+# the bias's 5 uA into ten fins): the pump current that sign_ok expects (definitions, loop.sign_ok).
+IUNIT=0.5e-6
 
 bits() { # bits VALUE WIDTH: the binary digits, most significant first, as 0/1 words
     local v=$1 w=$2 i out=""
@@ -64,7 +103,7 @@ pin_sources() {
 
 # ---------------------------------------------------------------- 1. fit
 # The ring as the loop loads it (benches/ring_dut.sp, shared with the ring bench): bias, vco, 8 phbuf
-# with 4 sampler loads each, 4 divider taps with clk_load. Frequency at the CMOS output of phase
+# with 4 sampler loads each, 8 divider taps with clk_load. Frequency at the CMOS output of phase
 # buffer 0.
 # ring_deck TAG BAND VPWL TSTOP: vctrl is driven through 1 kohm from the bench's PWL source.
 ring_deck() {
@@ -92,7 +131,7 @@ ring_deck() {
     local step
     for step in 4p 2p 1p; do
         sed "s/STEP/$step/g" "$W/$tag.tpl" >"$W/$tag.sp"
-        if try_spice "$W/$tag.sp"; then
+        if timed_try "${tag}_$step" "$W/$tag.sp"; then
             return 0
         fi
     done
@@ -104,9 +143,9 @@ ring_freq() { # ring_freq TAG FROM TO -> f in GHz over the window
         | sed -n 's/^freq_ghz = //p'
 }
 
-ring_point() { # ring_point BAND VCTRL TAG -> f in GHz (0.6 ns start, then about 9 cycles)
-    ring_deck "fit_$3" "$1" "0 $2 1 $2" 2.5e-9
-    ring_freq "fit_$3" 0.6e-9 2.5e-9
+ring_point() { # ring_point BAND VCTRL TAG -> f in GHz (0.6 ns start, then about 5 cycles)
+    ring_deck "fit_$3" "$1" "0 $2 1 $2" 1.8e-9
+    ring_freq "fit_$3" 0.6e-9 1.8e-9
 }
 
 # ring_sweep BAND TAG V1 .. V5: one run, vctrl held 1 ns at each level; sets FIT_F.
@@ -190,17 +229,21 @@ fit_derive() { # from FIT_V and FIT_F (GHz): FTAB, VLOCK, KVCO, CODE
 # Time steps: the ASAP7 models stall ngspice's step control at a fast edge when the largest step is
 # over about 3 ps (docs/notes/loop-step-windows.md), and 2 ps everywhere makes 0.5 us cost an hour.
 # Between edges nothing in the settling run moves fast, so the largest step is 50 ps, and a bench
-# source Vbrk (into its own resistor, connected to nothing else) puts breakpoints every 4 ps in a
+# source Vbrk (into its own resistor, connected to nothing else) puts breakpoints every 6 ps in a
 # window around each reference edge, rising and falling, where the fb edges of the settling run lie
-# (500 ps wide for the first 20 cycles, 250 ps once the phase step has been taken up).
-brk_lines() { # brk_lines T0 PERIOD CYCLES
+# (500 ps wide for the first 20 cycles, 190 ps once the phase step has been taken up). The
+# windows were 4 ps and 250 ps before (design review R-17): 630 time points a cycle after cycle 20,
+# 758 s of CPU at tt, against the 8 minutes of the loop's budget.
+brk_lines() { # brk_lines T0 PERIOD CYCLES GAP LATE_WIDTH
     # windows from 150 ps before to 350 ps after each edge for the first 20 cycles (the phase step
-    # and its overshoot), then from 100 ps before to 150 ps after
-    awk -v t0="$1" -v tp="$2" -v n="$3" 'BEGIN {
+    # and its overshoot), then LATE_WIDTH wide from 60 ps before the edge (the error stays within
+    # 30 ps after 20 cycles: 27 ps at tt); a breakpoint every GAP, so that the steps inside a window
+    # stay near GAP / 2 (after a breakpoint ngspice restarts at a tenth of the gap and grows)
+    awk -v t0="$1" -v tp="$2" -v n="$3" -v gap="$4" -v lw="$5" 'BEGIN {
         printf "Vbrk brk 0 pwl(0 0\n"; k = 0
         for (c = 0; c < n; c++) for (w = 0; w < 2; w++) {
-            a = t0 + c * tp + w * tp / 2 - (c < 20 ? 150e-12 : 100e-12); b = a + (c < 20 ? 500e-12 : 250e-12)
-            for (t = a; t < b; t += 4e-12) if (t > 0) printf "+ %.6e %g\n", t, (k++ % 2) * 1e-3
+            a = t0 + c * tp + w * tp / 2 - (c < 20 ? 150e-12 : 60e-12); b = a + (c < 20 ? 500e-12 : lw)
+            for (t = a; t < b; t += gap) if (t > 0) printf "+ %.6e %g\n", t, (k++ % 2) * 1e-3
         }
         printf "+ )\nRbrk brk 0 1k\n" }'
 }
@@ -240,7 +283,7 @@ settle_run() {
         echo "Xbias enb ibias iunit bias_ok vdd 0 bias"
         echo "NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}"
         echo "Xvd vctrl fb vdd 0 vcodiv_bhv"
-        brk_lines 1e-9 "$TREF" 126
+        echo "BRK"
         echo ".ic v(vctrl)=$VLOCK v(xlpf.$LPF_RC)=$VLOCK v(xvd.tau)=$tau0"
         echo ".option method=trap"
         echo ".control"
@@ -251,7 +294,16 @@ settle_run() {
         echo ".endc"
         echo ".end"
     } >"$deck"
-    run_spice "$deck"
+    # breakpoints every 6 ps, windows of 190 ps after cycle 20; if the step control stalls, every
+    # 4 ps and 250 ps (the first windows, docs/notes/loop-step-windows.md)
+    mv "$deck" "$W/settle.tpl"
+    brk_lines 1e-9 "$TREF" 126 6e-12 190e-12 >"$W/settle_brk.txt"
+    sed -e "/^BRK\$/r $W/settle_brk.txt" -e '/^BRK$/d' "$W/settle.tpl" >"$deck"
+    if ! timed_try settle_6p "$deck"; then
+        brk_lines 1e-9 "$TREF" 126 4e-12 250e-12 >"$W/settle_brk.txt"
+        sed -e "/^BRK\$/r $W/settle_brk.txt" -e '/^BRK$/d' "$W/settle.tpl" >"$deck"
+        timed_spice settle_4p "$deck"
+    fi
     "$MEAS" phase "$W/settle.dat" "v(ref)" "v(fb)" --level "$HALF" --last 10 --until 500e-9 >"$W/settle.meas" \
         || die "the settling run could not be measured"
     sed -n 's/^lock_err_ps = /lock_err_ps = /p' "$W/settle.meas"
@@ -261,61 +313,85 @@ settle_run() {
 # Every block on transistors (spice/pll.sp), the eight phases each loaded by four lane samplers on
 # the lanes' own supply (outside the IP), the reference through 500 ohm with 20 ps edges.
 # The whole loop has no DC operating point that ngspice can find: the divider's dynamic nodes are
-# held only by off devices (docs/notes/div-op-floating.md). So the start is made in two steps: an
-# operating point of the loop with the divider's clock pin in its place (clk_load), the ring held
-# in one state and the filter at the lock voltage, written as .ic lines (wrnodev); then the
-# transient from those node voltages (uic), the divider's nodes from 0 V with rstb low for 3 ns.
-# cycles_deck TAG TSTOP TEN REFPWL [op]: writes the deck; TEN is when en_pump rises.
+# held only by off devices (docs/notes/div-op-floating.md). Nor may it start from node voltages
+# alone (uic): the devices' internal nodes then start from 0 V and the kick moves the ring's
+# tail-gate filter node by 17 mV, which its 800 kohm keeps for microseconds (12 % of ring
+# frequency at tt; docs/notes/loop-cycles-restart.md). So run A starts from an initial solution
+# with held nodes: the ring in one state of its cycle, the filter at the lock voltage and every
+# node of the divider at 0 V (the names from a two-point run, "names"), every other node and
+# every internal node solved; rstb is low for 3 ns and the pump off. Run A writes its last state
+# (wrnodev), and run B starts from an initial solution that holds all of it.
+# cycles_deck TAG TSTOP TEN REFPWL MODE: writes the deck; TEN is when en_pump rises; MODE is names
+# (the node list), first (run A) or next (run B: from run A's end state, the divider running).
 cycles_deck() {
-    local tag=$1 tstop=$2 ten=$3 refpwl=$4 mode=${5:-tran} deck=$W/$1.sp k j
+    local tag=$1 tstop=$2 ten=$3 refpwl=$4 mode=$5 deck=$W/$1.sp k j
     {
         deck_head "loop $tag: all blocks on transistors, N $NDIV, band $BAND, code $CODE" presc45 divider pll
-        if [ "$mode" = op ]; then
-            # the operating point's loop: the divider's clock pin load in the divider's place
-            sed -i 's/^Xdiv dclk .*/Xdivload dclk vdd vss clk_load\nRfbop fb vss 1k\nRpcop pclk vss 1k/' "$W/parent_pll.sp"
-        fi
         echo "Vdd vdd 0 {vdd}"
         echo "Vln vln 0 {vdd}"
         echo "Vref refs 0 pwl($refpwl)"
         echo "Rref refs refin 500"
         echo "Venb en_bias 0 {vdd}"
         echo "Venp en_pump 0 pwl(0 0 $ten 0 $(calc "$ten + 20e-12") {vdd})"
-        echo "Vrst rstb 0 pwl(0 0 3n 0 3.02n {vdd})"
+        if [ "$mode" = next ]; then
+            echo "Vrst rstb 0 {vdd}"
+        else
+            echo "Vrst rstb 0 pwl(0 0 3n 0 3.02n {vdd})"
+        fi
         pin_sources band "$BAND" 4
         pin_sources code "$CODE" 6
         pin_sources p "$PCNT" 3
         pin_sources s "$SCNT" 2
+        # bfast and the presets low: the ring's tail filter in and the filter released, as at lock
         echo "Xpll refin en_bias en_pump 0 0 0 band3 band2 band1 band0 code5 code4 code3 code2 code1 code0"
         echo "+ p2 p1 p0 s1 s0 rstb out0 out1 out2 out3 out4 out5 out6 out7 fb pclk wide bias_ok vctrl vdd 0 pll"
         for k in 0 1 2 3 4 5 6 7; do
             for j in 0 1 2 3; do echo "Xs$k$j out$k vln 0 sampler_load"; done
         done
         echo ".option method=trap"
-        if [ "$mode" = op ]; then
-            # the ring held in one state of its cycle (CML levels), the filter at the lock voltage
-            local hi lo
-            hi=$VDD
-            lo=$(calc "$VDD - 0.37")
-            echo ".ic v(vctrl)=$VLOCK v(xpll.xlpf.$LPF_RC)=$VLOCK"
-            echo ".ic v(xpll.ph0)=$hi v(xpll.ph1)=$hi v(xpll.ph2)=$lo v(xpll.ph3)=$lo"
-            echo ".ic v(xpll.ph4)=$lo v(xpll.ph5)=$lo v(xpll.ph6)=$hi v(xpll.ph7)=$hi"
-            # (a DC analysis ignores .ic: the node voltages are those of the transient's initial
-            # solution, which holds the .ic nodes, taken one step later)
+        case $mode in
+        names)
             echo ".control"
-            echo "tran 0.1p 0.2p"
-            echo "wrnodev $W/cycles_op.ic"
+            echo "tran 0.1p 0.2p uic"
+            echo "wrnodev $W/cycles_names.ic"
             echo ".endc"
-        else
-            echo ".include $W/cycles_op.ic"
+            ;;
+        first | next)
+            if [ "$mode" = first ]; then
+                # the ring held in one state of its cycle (CML levels), the filter at the lock voltage,
+                # the divider's nodes at 0 V
+                local hi lo
+                hi=$VDD
+                lo=$(calc "$VDD - 0.37")
+                echo ".ic v(vctrl)=$VLOCK v(xpll.xlpf.$LPF_RC)=$VLOCK"
+                echo ".ic v(xpll.ph0)=$hi v(xpll.ph1)=$hi v(xpll.ph2)=$lo v(xpll.ph3)=$lo"
+                echo ".ic v(xpll.ph4)=$lo v(xpll.ph5)=$lo v(xpll.ph6)=$hi v(xpll.ph7)=$hi"
+                echo ".include $W/cycles_div0.ic"
+            else
+                echo ".include $W/cycles_a_end.ic"
+            fi
             echo ".control"
             echo "set wr_singlescale"
             echo "set wr_vecnames"
-            echo "tran 1p $tstop 0 2p uic"
+            echo "tran 1p $tstop 0 STEP"
             echo "wrdata $W/$tag.dat v(refin) v(xpll.ref) v(fb) v(out0) v(vctrl) v(xpll.xlpf.$LPF_RC) i(vdd)"
+            # the state at the end, the start of the next run
+            [ "$mode" = first ] && echo "wrnodev $W/cycles_a_end.ic"
             echo ".endc"
-        fi
+            ;;
+        esac
         echo ".end"
-    } >"$deck"
+    } >"${deck%.sp}.tpl"
+    sed "s/STEP/3p/" "${deck%.sp}.tpl" >"$deck"
+}
+
+# cycles_spice TAG: runs the deck of cycles_deck at a largest step of 3 ps, and again at 2 ps if the
+# step control stalls (docs/notes/loop-step-windows.md); a failure at 2 ps ends the bench.
+cycles_spice() {
+    local tag=$1
+    timed_try "${tag}_3p" "$W/$tag.sp" && return 0
+    sed "s/STEP/2p/" "$W/$tag.tpl" >"$W/$tag.sp"
+    timed_spice "${tag}_2p" "$W/$tag.sp"
 }
 
 # A reference edge list for pwl: rising edges (20 ps, 10..90 % in 16 ps) at the given 50 % times,
@@ -329,16 +405,29 @@ ref_pwl() {
     echo "$out"
 }
 
+# Reference edges of run B (design review R-11, R-17): ten reference cycles, edges 0..10 at the
+# pfd's input; 0..4 aligned with the divider (the loop started in lock), 5..7 15 ps late, 8..10
+# 15 ps early. Pump events: base 0..4, late 5..7, early 8..10; the spur on cycles 1..4.
+CYC_EDGES=10
+cyc_shift() { # cyc_shift K -> the reference's shift at edge K, s
+    if [ "$1" -ge 5 ] && [ "$1" -le 7 ]; then echo 15e-12
+    elif [ "$1" -ge 8 ]; then echo -15e-12
+    else echo 0; fi
+}
+
 cycles_run() {
-    # Run A: free-running ring and divider (pump disabled, reference away), to find the divider's
-    # phase; run B: the same start, the reference aligned to it, pump enabled, then the shifts.
-    local ta=9e-9 pwl_a fb_a tstart k t shift
+    # Run A: free-running ring and divider (pump disabled, reference away from the fb edges), to
+    # find the divider's phase and the ring's frequency; it writes its end state. Run B: from that
+    # state, the reference aligned to the divider's next edges, the pump enabled.
+    local ta=9e-9 pwl_a fb_a k
     pwl_a=$(ref_pwl 2.5e-9 6.5e-9)
-    cycles_deck cycles_op 0 1 "$pwl_a" op
-    run_spice "$W/cycles_op.sp"
-    [ -s "$W/cycles_op.ic" ] || die "the operating point of the cycles run wrote no node voltages"
-    cycles_deck cyclesA "$ta" 1 "$pwl_a"
-    run_spice "$W/cyclesA.sp"
+    cycles_deck cycles_names 0 1e-6 "$pwl_a" names
+    timed_spice cycles_names "$W/cycles_names.sp"
+    grep -o -E '^\.ic v\((xpll\.xdiv\.[^)]*|fb|pclk)\)' "$W/cycles_names.ic" | sed 's/$/ = 0/' >"$W/cycles_div0.ic" || true
+    [ "$(grep -c . "$W/cycles_div0.ic")" -gt 10 ] || die "the node list of the cycles run names no divider nodes"
+    cycles_deck cyclesA "$ta" 1e-6 "$pwl_a" first
+    cycles_spice cyclesA
+    [ -s "$W/cycles_a_end.ic" ] || die "run A wrote no end state"
     fb_a=$("$MEAS" edges "$W/cyclesA.dat" "v(fb)" --level "$HALF" --from 3e-9 --min 1 --until "$ta" | tail -n 1 | sed 's/^edge = //')
     [ -n "$fb_a" ] || die "run A gave no fb edge"
     local drb fa tref_b
@@ -350,61 +439,398 @@ cycles_run() {
     fa=$("$MEAS" freq "$W/cyclesA.dat" "v(out0)" --level "$HALF" --from 1.5e-9 --min-cycles 20 --until "$ta" | sed -n 's/^freq_ghz = //p')
     [ -n "$fa" ] || die "run A gave no ring frequency"
     tref_b=$(calc "$NDIV / ($fa * 1e9)")
-    # Reference edges at the pfd's input: k = 0 aligned with run A's last fb edge; 1..5 15 ps late,
-    # 6..10 15 ps early, 11..14 aligned (the locked cycles of the spur).
-    local edges=()
-    for k in $(seq 0 14); do
-        shift=0
-        [ "$k" -ge 1 ] && [ "$k" -le 5 ] && shift=15e-12
-        [ "$k" -ge 6 ] && [ "$k" -le 10 ] && shift=-15e-12
-        edges+=("$(calc "$fb_a + $k * $tref_b - $drb * 1e-12 + $shift")")
-    done
+    # ... but no further than 1 %: run A's ring is the fit's ring at VLOCK, so a larger gap means the
+    # fit does not stand for the loop's ring, and the cycles would be run at another reference
+    awk "BEGIN { d = $fa * 1e9 / ($NDIV * $FREF) - 1; exit !(d < 0.01 && d > -0.01) }" \
+        || die "run A's ring runs at $fa GHz at the fit's lock voltage $VLOCK V, more than 1 % from N fref: the fit (benches/ring_dut.sp) does not stand for the loop's ring (spice/pll.sp)"
     if [ -n "${LOOP_FULL:-}" ]; then
-        full_run "$fb_a" "$drb" "$tref_b"
+        full_run "$fb_a" "$drb" "$tref_b" "$ta"
         return
     fi
-    tstart=$(calc "$fb_a - 1e-9")
-    local tb
-    tb=$(calc "$fb_a + 14.5 * $tref_b")
-    cycles_deck cyclesB "$tb" "$tstart" "$(ref_pwl "${edges[@]}")"
-    run_spice "$W/cyclesB.sp"
-    echo "cycles: ring $fa GHz (reference period $tref_b s), first aligned edge $fb_a, refbuf delay ${drb} ps, end $tb" >>"$W/loop.txt"
-    local w1 w2 w3
-    w1=$(calc "$fb_a - $tref_b / 2")
-    w2=$(calc "$fb_a + 5.5 * $tref_b")
-    w3=$(calc "$fb_a + 10.5 * $tref_b")
-    "$MEAS" count "$W/cyclesB.dat" "v(out0)" "v(fb)" --level "$HALF" --n "$NDIV" --from "$w1" --to "$w3" --min 10 --until "$tb" \
-        | sed -n 's/^count_err = /count_err = /p'
-    "$MEAS" sign "$W/cyclesB.dat" "v(vctrl)" "v(xpll.xlpf.$LPF_RC)" --c2 "$(calc "0.35e-12 * $SIGNOFF_CS")" --c1 "$(calc "7e-12 * $SIGNOFF_CS")" \
-        --late-from "$w1" --late-to "$w2" --early-from "$w2" --early-to "$w3" --until "$tb" | sed -n 's/^sign_ok = /sign_ok = /p'
-    "$MEAS" spur "$W/cyclesB.dat" "v(vctrl)" --fref "$(calc "1 / $tref_b")" --kvco "$KVCO" --from "$w3" --to "$tb" \
-        | sed -n 's/^spur_dbc = /spur_dbc = /p'
-    "$MEAS" mean "$W/cyclesB.dat" "i(vdd)" --scale "$(calc "-1e3 * $VDD")" --name power_mw --from "$w1" --to "$tb" \
-        | sed -n 's/^power_mw = /power_mw = /p'
+    # Run B's time starts at run A's end: the divider's next edges fall at fb_a + j tref_b - ta;
+    # the first aligned one at least 0.6 ns in (the pump is enabled 0.5 ns before it).
+    local j0 fb0 edges=() fbk=()
+    j0=$(awk -v a="$fb_a" -v tr="$tref_b" -v ta="$ta" 'BEGIN { j = 1; while (a + j * tr - ta < 0.6e-9) j++; print j }')
+    fb0=$(calc "$fb_a + $j0 * $tref_b - $ta")
+    for k in $(seq 0 "$CYC_EDGES"); do
+        fbk+=("$(calc "$fb0 + $k * $tref_b")")
+        edges+=("$(calc "${fbk[$k]} - $drb * 1e-12 + $(cyc_shift "$k")")")
+    done
+    local tb ten q
+    tb=$(calc "${fbk[$CYC_EDGES]} + 0.35e-9")
+    ten=$(calc "$fb0 - 0.5e-9")
+    cycles_deck cyclesB "$tb" "$ten" "$(ref_pwl "${edges[@]}")" next
+    cycles_spice cyclesB
+    echo "cycles: ring $fa GHz (reference period $tref_b s), run A's last fb edge $fb_a, refbuf delay ${drb} ps; run B: first aligned edge $fb0, end $tb" >>"$W/loop.txt"
+    # quiet points 0.3 ns after each pump event; the spans of the figures
+    q() { calc "${fbk[$1]} + 0.3e-9"; }
+    local w0
+    w0=$(calc "$fb0 - 0.3e-9")
+    "$MEAS" count "$W/cyclesB.dat" "v(out0)" "v(fb)" --level "$HALF" --n "$NDIV" --from "$w0" --to "$tb" --min "$CYC_EDGES" --until "$tb" \
+        >"$W/cycles_count.meas" || die "count_err could not be measured"
+    "$MEAS" sign "$W/cyclesB.dat" "v(vctrl)" "v(xpll.xlpf.$LPF_RC)" "v(xpll.ref)" "v(fb)" --level "$HALF" \
+        --icp "$(calc "$CODE * $IUNIT")" --c2 "$(calc "0.35e-12 * $SIGNOFF_CS")" --c1 "$(calc "7e-12 * $SIGNOFF_CS")" \
+        --base-from "$w0" --base-to "$(q 4)" --late-from "$(q 4)" --late-to "$(q 7)" --early-from "$(q 7)" --early-to "$(q 10)" \
+        --until "$tb" >"$W/cycles_sign.meas" || die "sign_ok could not be measured"
+    "$MEAS" spur "$W/cyclesB.dat" "v(vctrl)" --fref "$(calc "1 / $tref_b")" --kvco "$KVCO" --from "$w0" --to "$(q 4)" --detrend \
+        --until "$tb" >"$W/cycles_spur.meas" || die "spur_dbc could not be measured"
+    "$MEAS" mean "$W/cyclesB.dat" "i(vdd)" --scale "$(calc "-1e3 * $VDD")" --name power_mw --from "$w0" --to "$tb" \
+        >"$W/cycles_power.meas" || die "power_mw could not be measured"
+    cat "$W/cycles_sign.meas" "$W/cycles_spur.meas" | sed 's/^/cycles: /' >>"$W/loop.txt"
+    {
+        sed -n 's/^count_err = /count_err = /p' "$W/cycles_count.meas"
+        sed -n 's/^sign_ok = /sign_ok = /p' "$W/cycles_sign.meas"
+        sed -n 's/^spur_dbc = /spur_dbc = /p' "$W/cycles_spur.meas"
+        sed -n 's/^power_mw = /power_mw = /p' "$W/cycles_power.meas"
+    } >"$W/cycles.fig"
 }
 
-# The all-transistor settling run (make loop-full, LOOP_FULL=1; hours a corner, never in CI): the
-# cycles deck from run A's start, the reference (period as run B's) 200 ps ahead of the divider's edges (the phase
-# step), the pump enabled 1 ns before the first of them, 0.5 us; lock_err_ps as the settling run's.
+# The all-transistor settling run (make loop-full, LOOP_FULL=1; hours a corner, never in CI): from
+# run A's end state, the reference (period as run B's) 200 ps ahead of the divider's edges (the
+# phase step), the pump enabled 0.5 ns before the first of them, 0.5 us; lock_err_ps as the
+# settling run's.
 full_run() {
-    local fb_a=$1 drb=$2 edges=() k tb
-    for k in $(seq 0 125); do edges+=("$(calc "$fb_a + $k * $3 - $drb * 1e-12 - 200e-12")"); done
-    tb=$(calc "$fb_a + 125.5 * $3")
-    cycles_deck full "$tb" "$(calc "$fb_a - 1e-9")" "$(ref_pwl "${edges[@]}")"
-    run_spice "$W/full.sp"
+    local fb_a=$1 drb=$2 tr=$3 ta=$4 edges=() k tb j0 fb0
+    j0=$(awk -v a="$fb_a" -v tr="$tr" -v ta="$ta" 'BEGIN { j = 1; while (a + j * tr - ta < 0.8e-9) j++; print j }')
+    fb0=$(calc "$fb_a + $j0 * $tr - $ta")
+    for k in $(seq 0 125); do edges+=("$(calc "$fb0 + $k * $tr - $drb * 1e-12 - 200e-12")"); done
+    tb=$(calc "$fb0 + 125.5 * $tr")
+    cycles_deck full "$tb" "$(calc "$fb0 - 0.5e-9")" "$(ref_pwl "${edges[@]}")" next
+    cycles_spice full
     "$MEAS" phase "$W/full.dat" "v(xpll.ref)" "v(fb)" --level "$HALF" --last 10 --until "$tb" \
-        | sed -n 's/^lock_err_ps = /lock_err_ps = /p'
+        | sed -n 's/^lock_err_ps = /lock_err_ps = /p' >"$W/cycles.fig"
+    [ -s "$W/cycles.fig" ] || die "the all-transistor settling run could not be measured"
+}
+
+# ---------------------------------------------------------------- timing
+# ---------------------------------------------------------------- 4. the model's replay
+# The loop model's replay of the settling run's phase step (pllmodel replay), from this bench's own
+# runs at the corner: the parameters file holds only the keys the replay reads (the loop model's
+# parameters file, keys of the replay): the ring fit of step 1 (band BAND, its five vctrl points,
+# this temperature), and three short decks, one ngspice at a time after steps 2 and 3:
+#   replay_cp.sp   the pump at code CODE fed by the settling run's bias and diode, up, upb, dn,
+#                  dnb at full CMOS levels, vctrl forced: DC sweeps over 0.25..0.75 VDD with up
+#                  alone, dn alone and neither steering: Iup = I(up) - I(neither), Idn = I(neither)
+#                  - I(dn) (the clamp and leakage cancel); the clamp: code 63 with dn (up) held,
+#                  the vctrl where it balances (where a stuck pump parks vctrl)
+#   replay_lpf.sp  the lpf cell released: the leakage into vctrl at VM (op) and the AC admittance of
+#                  vctrl, fitted to Y = s C2 + s C1 / (1 + s R C1) (C2 at 1 GHz, R and C1 from
+#                  1 / (Y - s C2) near the zero, three rounds)
+#   replay_pfd.sp  the pfd from refbuf (500 ohm, 20 ps sources, both inputs in phase, 2 ns period),
+#                  loaded by the pump's steering gates: the reset pulse, the mean of up's and dn's
+#                  widths at 50 % in the fourth cycle
+# theta_tran(k) = t_fb - t_ref of the settling run's k-th rising reference edge and the rising fb
+# edge nearest it (pllmeas edges at VDD/2), over the 0.5 us run; the step is theta_tran(0) and the
+# start voltage the run's own (VLOCK on both filter nodes). Prints model_err_pct (the row
+# model_agreement) and model_speed_s (the replay's wall time, no row).
+REPLAY_NV=11   # vctrl points of the pump's tables over 0.25..0.75 VDD
+
+deck_ends() { grep -q '^DECKEND 1' "$1"; }
+
+replay_cp_deck() {
+    local lo hi st xu xd
+    lo=$(calc "0.25 * $VDD")
+    hi=$(calc "0.75 * $VDD")
+    deck_head "loop replay: pump currents against vctrl at code $CODE, and the clamp"
+    echo "Vdd vdd 0 {vdd}"
+    echo "Venb enb 0 {vdd}"
+    echo "Xbias enb ibias iunit bias_ok vdd 0 bias"
+    echo "NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}"
+    pin_sources code "$CODE" 6
+    echo "Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd 0 cp"
+    echo "Vup up 0 dc 0"
+    echo "Vupb upb 0 dc {vdd}"
+    echo "Vdn dn 0 dc 0"
+    echo "Vdnb dnb 0 dc {vdd}"
+    echo "Vct vctrl 0 dc {0.5*vdd}"
+    echo ".control"
+    echo "set wr_singlescale"
+    # states 0 (neither steering), 1 (up alone), 2 (dn alone)
+    for st in 0 1 2; do
+        xu=0; xd=0
+        [ $st = 1 ] && xu=$VDD
+        [ $st = 2 ] && xd=$VDD
+        echo "alter vup dc = $xu"
+        echo "alter vupb dc = $(calc "$VDD - $xu")"
+        echo "alter vdn dc = $xd"
+        echo "alter vdnb dc = $(calc "$VDD - $xd")"
+        echo "dc vct $lo $hi $(calc "($hi - $lo) / ($REPLAY_NV - 1)")"
+        echo "wrdata $W/replay_cp_s$st.txt i(vct)"
+    done
+    # the clamp at code 63: dn held (then up held), vctrl over 0.15..0.35 (0.65..0.85) VDD
+    local b
+    for b in 5 4 3 2 1 0; do echo "alter vcode$b dc = $VDD"; done
+    cat <<EOF
+alter vup dc = 0
+alter vupb dc = $VDD
+alter vdn dc = $VDD
+alter vdnb dc = 0
+dc vct $(calc "0.15 * $VDD") $(calc "0.35 * $VDD") 0.5m
+meas dc clo when i(vct)=0 cross=1
+echo "CLAMP lo \$&clo"
+alter vup dc = $VDD
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $VDD
+dc vct $(calc "0.65 * $VDD") $(calc "0.85 * $VDD") 0.5m
+meas dc chi when i(vct)=0 cross=1
+echo "CLAMP hi \$&chi"
+echo "DECKEND 1"
+.endc
+.end
+EOF
+}
+
+replay_lpf_deck() {
+    deck_head "loop replay: loop filter admittance and released leakage"
+    cat <<EOF
+Vdd vdd 0 {vdd}
+Xlpf vctrl 0 0 vdd 0 lpf
+Vx vctrl 0 dc {0.5*vdd} ac 1
+.control
+set wr_singlescale
+* released: leakage into vctrl at VM (positive raises vctrl: it flows into Vx's + node)
+op
+let leak = i(vx)
+echo "LEAK \$&leak"
+* admittance of vctrl to ground: Y = -i(vx) for 1 V
+ac dec 20 1e4 1e9
+let yr = real(-i(vx))
+let yi = imag(-i(vx))
+wrdata $W/replay_lpf_y.txt yr yi
+echo "DECKEND 1"
+.endc
+.end
+EOF
+}
+
+replay_pfd_deck() {
+    local step=$1
+    deck_head "loop replay: pfd reset pulse at zero error"
+    cat <<EOF
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vr rs 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)
+Vf fs 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)
+* 500 ohm sources with 20 fF of wiring at each pin
+Rr rs rin 500
+Rf fs fin 500
+Crin rin 0 {20f*cs}
+Cfin fin 0 {20f*cs}
+Xrb rin ref vdd 0 refbuf
+Xfb fin fb vdd 0 refbuf
+Xp ref fb en up upb dn dnb wide vdd 0 pfd
+* loads: the pump's steering-switch gates
+Nlu vc up vc vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
+Nlub vc upb vc vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
+Nld vc dn vc 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
+Nldb vc dnb vc 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
+Vvc vc 0 {0.5*vdd}
+.option method=trap
+.control
+tran 1p 9n 0 $step
+let tend = time[length(time) - 1]
+if tend lt 9e-9 - 1e-12
+  echo "bench error: the transient stopped early"
+  quit 1
+end
+let half = 0.5 * v(vdd)[length(time) - 1]
+meas tran wup trig v(up) val=\$&half rise=1 td=6.5n targ v(up) val=\$&half fall=1 td=6.5n
+meas tran wdn trig v(dn) val=\$&half rise=1 td=6.5n targ v(dn) val=\$&half fall=1 td=6.5n
+echo "RESET \$&wup \$&wdn"
+echo "DECKEND 1"
+.endc
+.end
+EOF
+}
+
+replay_params() { # the replay's parameters file on stdout
+    local i vl="" fl="" lo hi
+    for i in 0 1 2 3 4; do
+        vl="$vl $(calc "${FIT_V[$i]}")"
+        fl="$fl $(calc "${FIT_F[$i]} * 1e9")"
+    done
+    echo "# the loop model's replay parameters, from the loop bench's own runs at corner $SIGNOFF_CORNER (generated by benches/loop.sh)"
+    echo "corner = $SIGNOFF_CORNER"
+    echo "vdd = $VDD"
+    echo "fref = $FREF"
+    echo "temp = $SIGNOFF_TEMP"
+    echo "# the ring fit of the settling run (step 1): band $BAND"
+    echo "ring.vctrl =$vl"
+    echo "ring.f.t$(calc "int($SIGNOFF_TEMP + ($SIGNOFF_TEMP < 0 ? -0.5 : 0.5))").b$BAND =$fl"
+    for i in 0 1 2; do [ -s "$W/replay_cp_s$i.txt" ] || die "replay: no pump sweep of state $i (see $W/replay_cp.log)"; done
+    awk -v n="$REPLAY_NV" '{ v[NR] = $1 } END { if (NR != n) exit 1; l = "cp.vctrl ="; for (k = 1; k <= NR; k++) l = l sprintf(" %.6g", v[k]); print l }' \
+        "$W/replay_cp_s0.txt" || die "replay: the pump sweep has not $REPLAY_NV points"
+    paste "$W/replay_cp_s0.txt" "$W/replay_cp_s1.txt" "$W/replay_cp_s2.txt" | awk -v c="$CODE" -v n="$REPLAY_NV" '
+        NF == 6 && $1 == $3 && $1 == $5 { up = up sprintf(" %.6g", $4 - $2); dn = dn sprintf(" %.6g", $2 - $6); k++ }
+        END { if (k != n) exit 1; print "cp.iup.c" c " =" up; print "cp.idn.c" c " =" dn }' ||
+        die "replay: the pump sweeps do not line up (see $W/replay_cp.log)"
+    lo=$(sed -n 's/^CLAMP lo //p' "$W/replay_cp.log")
+    hi=$(sed -n 's/^CLAMP hi //p' "$W/replay_cp.log")
+    [ -n "$lo" ] && [ -n "$hi" ] || die "replay: no clamp level (see $W/replay_cp.log)"
+    echo "cp.clamp_lo = $lo"
+    echo "cp.clamp_hi = $hi"
+    awk '$1 == "RESET" { r = ($2 + $3) / 2; n++ } END { if (n != 1 || !(r > 0)) exit 1; printf "pfd.reset = %.6g\n", r }' \
+        "$W/replay_pfd.log" || die "replay: no pfd reset pulse (see $W/replay_pfd.log)"
+    { grep -E '^LEAK ' "$W/replay_lpf.log"; awk '{ print "Y", $1, $2, $3 }' "$W/replay_lpf_y.txt"; } | awk '
+        function cabs(a, b) { return sqrt(a * a + b * b) }
+        function near(fx,   k, bst) { bst = 1; for (k = 1; k <= n; k++) if ((log(f[k] / fx)) ^ 2 < (log(f[bst] / fx)) ^ 2) bst = k; return bst }
+        $1 == "LEAK" { leak = $2; nl++ }
+        $1 == "Y" { n++; f[n] = $2; yr[n] = $3; yi[n] = $4 }
+        END {
+            if (nl != 1 || n < 20) exit 1
+            pi = 3.14159265358979
+            c2 = yi[n] / (2 * pi * f[n]); fz = 2e6
+            for (it = 0; it < 3; it++) {
+                k = near(fz)
+                w = 2 * pi * f[k]; a = yr[k]; b = yi[k] - w * c2
+                d = a * a + b * b
+                r1 = a / d; c1 = d / (w * b)
+                wh = 2 * pi * f[n]; c2 = yi[n] / wh - c1 / (1 + (wh * r1 * c1) ^ 2)
+                fz = 1 / (2 * pi * r1 * c1)
+            }
+            if (!(r1 > 0 && c1 > 0 && c2 > 0)) exit 2
+            err = 0
+            for (k = 1; k <= n; k++) {
+                w = 2 * pi * f[k]; d = 1 + (w * r1 * c1) ^ 2
+                fr = w * w * r1 * c1 * c1 / d; fi = w * c2 + w * c1 / d
+                e = cabs(fr - yr[k], fi - yi[k]) / cabs(yr[k], yi[k]); if (e > err) err = e
+            }
+            printf "# lpf: Y = s C2 + s C1/(1 + s R C1), worst error %.3g %% over %g..%g Hz\n", err * 100, f[1], f[n]
+            printf "lpf.r = %.6g\nlpf.c1 = %.6g\nlpf.c2 = %.6g\nlpf.leak = %.6g\n", r1, c1, c2, leak
+        }' || die "replay: the lpf admittance or leakage is missing or does not fit (see $W/replay_lpf.log)"
+}
+
+replay_step() { # the replay's step file on stdout, from the settling run's edges
+    "$MEAS" edges "$W/settle.dat" "v(ref)" --level "$HALF" --min 100 --until 500e-9 >"$W/replay_ref.txt" ||
+        die "replay: no reference edges in the settling run"
+    "$MEAS" edges "$W/settle.dat" "v(fb)" --level "$HALF" --min 100 --until 500e-9 >"$W/replay_fb.txt" ||
+        die "replay: no fb edges in the settling run"
+    local theta
+    theta=$(awk -v tref="$TREF" '
+        FNR == 1 { f++ }
+        $1 == "edge" && $2 == "=" { if (f == 1) r[++nr] = $3; else b[++nb] = $3 }
+        END {
+            if (nr < 100 || nb < 100) exit 1
+            j = 1
+            for (k = 1; k <= nr && k <= 125; k++) {
+                while (j < nb && (b[j + 1] - r[k]) ^ 2 < (b[j] - r[k]) ^ 2) j++
+                e = b[j] - r[k]
+                if (e * e > tref * tref / 4) exit 2
+                l = l sprintf(" %.6g", e)
+            }
+            print substr(l, 2)
+        }' "$W/replay_ref.txt" "$W/replay_fb.txt") || die "replay: the settling run's edges do not pair"
+    set -- $theta
+    echo "# the loop bench's phase step (settling run), theta_tran(k) = t_fb - t_ref, s"
+    echo "n = $NDIV"
+    echo "band = $BAND"
+    echo "code = $CODE"
+    echo "step = $1"
+    echo "cycles = $#"
+    echo "vctrl = $VLOCK"
+    echo "theta_tran = $theta"
+}
+
+replay_run() {
+    local step ok=""
+    replay_cp_deck >"$W/replay_cp.sp"
+    run_spice "$W/replay_cp.sp"
+    deck_ends "$W/replay_cp.log" || die "replay: the pump deck did not reach its end (see $W/replay_cp.log)"
+    replay_lpf_deck >"$W/replay_lpf.sp"
+    run_spice "$W/replay_lpf.sp"
+    deck_ends "$W/replay_lpf.log" || die "replay: the lpf deck did not reach its end (see $W/replay_lpf.log)"
+    # the pfd at 4 ps steps, then (a stalled run) at 2 and 1 ps
+    for step in 4p 2p 1p; do
+        replay_pfd_deck "$step" >"$W/replay_pfd.sp"
+        if try_spice "$W/replay_pfd.sp" && deck_ends "$W/replay_pfd.log"; then ok=1; break; fi
+        mv "$W/replay_pfd.log" "$W/replay_pfd.$step.log"
+    done
+    [ -n "$ok" ] || die "ngspice failed on $W/replay_pfd.sp at every step (see $W/replay_pfd.*.log)"
+    replay_params >"$W/replay_params.txt"
+    replay_step >"$W/replay_step.txt"
+    [ -x "$ROOT/build/bin/pllmodel" ] || die "the loop model $ROOT/build/bin/pllmodel is not built (run make)"
+    "$ROOT/build/bin/pllmodel" replay "$W/replay_params.txt" "$W/replay_step.txt" >"$W/replay.out" 2>"$W/replay.err" ||
+        die "pllmodel replay failed (see $W/replay.err)"
+    grep -E '^model_err_pct = -?[0-9]' "$W/replay.out" | grep -q . || die "pllmodel replay printed no model_err_pct"
+    grep -E '^model_speed_s = -?[0-9]' "$W/replay.out" | grep -q . || die "pllmodel replay printed no model_speed_s"
+    grep -E '^model_(err_pct|speed_s) = ' "$W/replay.out"
+}
+
+# timed_try TAG DECK: try_spice with the run's CPU (user + system of ngspice, from bash's times in
+# a subshell of its own) and wall time in loop.txt; returns try_spice's status.
+# timed_spice TAG DECK: the same, and a failure ends the bench (as run_spice).
+timed_try() {
+    local tag=$1 deck=$2 t0 cpu rc=0
+    t0=$(date +%s.%N)
+    (
+        rc=0
+        try_spice "$deck" || rc=$?
+        times >"$W/$tag.times"
+        exit $rc
+    ) || rc=$?
+    cpu=$(awk 'NR == 2 { s = 0; for (i = 1; i <= 2; i++) { split($i, a, "m"); sub("s", "", a[2]); s += a[1] * 60 + a[2] } print s }' "$W/$tag.times")
+    echo "time $tag: cpu $cpu s, wall $(calc "$(date +%s.%N) - $t0") s ($SIGNOFF_CORNER)$([ "$rc" = 0 ] || echo ", failed")" >>"$W/loop.txt"
+    return $rc
+}
+timed_spice() {
+    timed_try "$1" "$2" || die "ngspice failed on $2 (see ${2%.sp}.log)"
 }
 
 # ---------------------------------------------------------------- main
+# A bench that ends early ends the settling run it started: that subshell and its descendants, by id.
+BG_PID=""
+children() { # children PID: from /proc (field 4 of stat is the parent's id)
+    local f
+    for f in /proc/[0-9]*/stat; do
+        awk -v p="$1" '{ s = $0; sub(/^[^ ]+ \(.*\) /, "", s); split(s, a, " "); if (a[2] == p) print $1 }' "$f" 2>/dev/null
+    done
+}
+descendants() {
+    local c
+    for c in $(children "$1"); do
+        descendants "$c"
+        echo "$c"
+    done
+}
+stop_background() {
+    if [ -n "$BG_PID" ] && kill -0 "$BG_PID" 2>/dev/null; then
+        kill $(descendants "$BG_PID") "$BG_PID" 2>/dev/null || true
+    fi
+}
+
 main() {
     : >"$W/loop.txt"
+    local t0
+    t0=$(date +%s.%N)
     fit_ring
+    echo "time fit: wall $(calc "$(date +%s.%N) - $t0") s ($SIGNOFF_CORNER)" >>"$W/loop.txt"
     echo "band = $BAND"
     echo "trim_code = $CODE"
     echo "trim_clipped = $CLIPPED"
-    [ -n "${LOOP_FULL:-}" ] || settle_run
+    # the settling run beside the cycles: two ngspice at once
+    rm -f "$W/settle.fig" "$W/cycles.fig"
+    trap stop_background EXIT
+    if [ -z "${LOOP_FULL:-}" ]; then
+        (settle_run >"$W/settle.fig") &
+        BG_PID=$!
+    fi
     cycles_run
+    if [ -n "$BG_PID" ]; then
+        wait "$BG_PID" || die "the settling run failed (see $W/settle.log)"
+        BG_PID=""
+        cat "$W/settle.fig"
+    fi
+    cat "$W/cycles.fig"
+    # the model's replay of the settling run (step 4; the all-transistor run has no replay)
+    if [ -z "${LOOP_FULL:-}" ]; then
+        local tr
+        tr=$(date +%s.%N)
+        replay_run
+        echo "time replay: wall $(calc "$(date +%s.%N) - $tr") s ($SIGNOFF_CORNER)" >>"$W/loop.txt"
+    fi
+    echo "time bench: wall $(calc "$(date +%s.%N) - $t0") s ($SIGNOFF_CORNER)" >>"$W/loop.txt"
 }
 
-[ -n "${LOOP_SOURCE_ONLY:-}" ] || main "$@"
+# run when executed, not when sourced (a bench that reuses these functions sources the file)
+if [ "${BASH_SOURCE[0]}" = "$0" ]; then main "$@"; fi

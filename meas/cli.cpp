@@ -48,9 +48,10 @@ const char* const kHelp =
     "      excursions that leave a rail by more than 10 % of V and return to that rail without\n"
     "      crossing 50 % of V, plus with --expect-crossings the 50 % crossings (both ways) beyond M;\n"
     "      prints glitches = count\n"
-    "  tone FILE SIG --freq F [--name NAME]\n"
+    "  tone FILE SIG --freq F [--detrend] [--name NAME]\n"
     "      amplitude of the Fourier component at F (Hz) over the largest whole number of periods of\n"
-    "      F that ends at the end of the window, mean removed, trapezoid integration on the samples;\n"
+    "      F that ends at the end of the window, mean removed (with --detrend the least-squares\n"
+    "      straight line over those periods), trapezoid integration on the samples;\n"
     "      prints NAME = A in the signal's unit (default name tone_v)\n"
     "  mean FILE SIG [--scale S] [--name NAME]\n"
     "      time average (trapezoid) over the window times S (default 1); prints NAME = value\n"
@@ -69,14 +70,21 @@ const char* const kHelp =
     "      then of SIG2 ... then of SIG0 again (phase 8 = phase 0 one period later); spacing_k is\n"
     "      the mean of phase k+1 minus phase k over >= K complete cycles (default 10);\n"
     "      prints err_max_ps = max |spacing_k - T/8| (T/M for M phases)\n"
-    "  spur FILE VCTRL --fref F --kvco K\n"
+    "  spur FILE VCTRL --fref F --kvco K [--detrend]\n"
     "      reference spur from the ripple of VCTRL: 20 log10(K A / (2 F)), A the Fourier component at\n"
-    "      F (as tone), K the oscillator's local gain in Hz/V; prints spur_dbc and spur_tone_v\n"
-    "  sign FILE VCTRL VRC --c1 C1 --c2 C2 --late-from T --late-to T --early-from T --early-to T\n"
-    "      net pump charge q = C1 dv(VRC) + C2 dv(VCTRL) (VRC the node between R and C1) over a span\n"
-    "      with the reference late (fb leads: the pump must remove charge) and one with it early\n"
-    "      (it must add charge); prints q_late_fc, q_early_fc and sign_ok = 1 if q_late < 0 and\n"
-    "      q_early > 0, else 0\n"
+    "      F (as tone, --detrend as there), K the oscillator's local gain in Hz/V; prints spur_dbc\n"
+    "      and spur_tone_v\n"
+    "  sign FILE VCTRL VRC REF FB --level V --icp I --c1 C1 --c2 C2 --base-from T --base-to T\n"
+    "       --late-from T --late-to T --early-from T --early-to T\n"
+    "      net pump charge q = C1 dv(VRC) + C2 dv(VCTRL) (VRC the node between R and C1) over three\n"
+    "      spans between pump events: base (reference aligned, in lock), late (reference late: fb\n"
+    "      leads, the pump must remove charge) and early (it must add charge); e = sum over the\n"
+    "      span's rising REF crossings of t_fb - t_ref (the nearest rising FB crossing). Late and\n"
+    "      early are taken relative to lock, per reference edge of the base span (n a span's edges):\n"
+    "      q_net = q - n q_base / n_base, q_exp = I (e - n e_base / n_base), I the pump current in\n"
+    "      A; prints q_late_fc, q_early_fc (net), q_late_exp_fc, q_early_exp_fc and sign_ok = 1 if\n"
+    "      q_exp_late < 0 < q_exp_early and each q_net is at least half its q_exp in the same\n"
+    "      direction, else 0; error if a span holds no REF edge\n"
     "  help\n"
     "      this text\n";
 
@@ -96,13 +104,17 @@ const std::map<std::string, Spec>& specs()
         {"count", {3, 3, {"--level", "--n", "--min"}, {}, {"--level", "--n"}}},
         {"ratio", {3, 3, {"--level", "--n", "--periods"}, {}, {"--level", "--n", "--periods"}}},
         {"glitches", {2, 2, {"--vdd", "--expect-crossings"}, {}, {"--vdd"}}},
-        {"tone", {2, 2, {"--freq", "--name"}, {}, {"--freq"}}},
+        {"tone", {2, 2, {"--freq", "--name"}, {"--detrend"}, {"--freq"}}},
         {"mean", {2, 2, {"--scale", "--name"}, {}, {}}},
         {"integral", {2, 2, {"--scale", "--name"}, {}, {}}},
         {"overlap", {1, 1, {}, {}, {}}},
-        {"spur", {2, 2, {"--fref", "--kvco"}, {}, {"--fref", "--kvco"}}},
-        {"sign", {3, 3, {"--c1", "--c2", "--late-from", "--late-to", "--early-from", "--early-to"}, {},
-                  {"--c1", "--c2", "--late-from", "--late-to", "--early-from", "--early-to"}}},
+        {"spur", {2, 2, {"--fref", "--kvco"}, {"--detrend"}, {"--fref", "--kvco"}}},
+        {"sign", {5, 5,
+                  {"--level", "--icp", "--c1", "--c2", "--base-from", "--base-to", "--late-from", "--late-to",
+                   "--early-from", "--early-to"},
+                  {},
+                  {"--level", "--icp", "--c1", "--c2", "--base-from", "--base-to", "--late-from", "--late-to",
+                   "--early-from", "--early-to"}}},
         {"spacing", {3, 1000, {"--level", "--period", "--min-cycles"}, {}, {"--level", "--period"}}},
     };
     return s;
@@ -243,22 +255,25 @@ Lines run(const std::string& sub, const Args& a)
         long expect = a.has("--expect-crossings") ? a.integer("--expect-crossings", 0) : -1;
         figure(out, "glitches", glitch_count(t, sig(1), a.real("--vdd", 0), expect, w));
     } else if (sub == "tone") {
-        figure(out, a.name("tone_v"), tone_amplitude(t, sig(1), a.real("--freq", 0), w));
+        figure(out, a.name("tone_v"), tone_amplitude(t, sig(1), a.real("--freq", 0), w, a.flags.count("--detrend") > 0));
     } else if (sub == "mean") {
         figure(out, a.name("mean"), time_mean(t, sig(1), w) * a.real("--scale", 1));
     } else if (sub == "integral") {
         figure(out, a.name("integral"), time_integral(t, sig(1), w) * a.real("--scale", 1));
     } else if (sub == "spur") {
         double fref = a.real("--fref", 0);
-        figure(out, "spur_dbc", spur_dbc(t, sig(1), fref, a.real("--kvco", 0), w));
-        figure(out, "spur_tone_v", tone_amplitude(t, sig(1), fref, w));
+        bool detrend = a.flags.count("--detrend") > 0;
+        figure(out, "spur_dbc", spur_dbc(t, sig(1), fref, a.real("--kvco", 0), w, detrend));
+        figure(out, "spur_tone_v", tone_amplitude(t, sig(1), fref, w, detrend));
     } else if (sub == "sign") {
-        double c1 = a.real("--c1", 0), c2 = a.real("--c2", 0);
-        double late = pump_charge(t, sig(1), sig(2), c1, c2, a.real("--late-from", 0), a.real("--late-to", 0));
-        double early = pump_charge(t, sig(1), sig(2), c1, c2, a.real("--early-from", 0), a.real("--early-to", 0));
-        figure(out, "q_late_fc", late * 1e15);
-        figure(out, "q_early_fc", early * 1e15);
-        figure(out, "sign_ok", late < 0 && early > 0 ? 1 : 0);
+        auto spn = [&](const std::string& k) { return SignSpan{a.real(k + "-from", 0), a.real(k + "-to", 0)}; };
+        SignResult r = sign_check(t, sig(1), sig(2), sig(3), sig(4), level, a.real("--c1", 0), a.real("--c2", 0),
+                                  a.real("--icp", 0), spn("--base"), spn("--late"), spn("--early"));
+        figure(out, "q_late_fc", r.q_late * 1e15);
+        figure(out, "q_early_fc", r.q_early * 1e15);
+        figure(out, "q_late_exp_fc", r.q_exp_late * 1e15);
+        figure(out, "q_early_exp_fc", r.q_exp_early * 1e15);
+        figure(out, "sign_ok", r.ok ? 1 : 0);
     } else if (sub == "spacing") {
         std::vector<const Samples*> sigs;
         for (size_t k = 1; k < a.pos.size(); ++k)

@@ -191,7 +191,7 @@ static void span(const Samples& t, const Window& w, bool strict, double& a, doub
         throw MeasError("the window holds no time span of the data");
 }
 
-double tone_amplitude(const Samples& t, const Samples& v, double freq, const Window& w)
+double tone_amplitude(const Samples& t, const Samples& v, double freq, const Window& w, bool detrend)
 {
     if (!(freq > 0))
         throw MeasError("--freq must be positive");
@@ -203,8 +203,46 @@ double tone_amplitude(const Samples& t, const Samples& v, double freq, const Win
     double len = periods / freq;
     Samples ct, cv;
     clip(t, v, b - len, b, ct, cv);
+    // The line removed: the mean (orthogonal to the tone over whole periods), or with detrend a
+    // straight line fitted together with the tone: continuous least squares of v on 1, (t - tm),
+    // cos and sin (the integrals by trapezoid; tm the span's middle), since a line alone would take
+    // a part of the tone with it (a sine over whole periods is not orthogonal to t - tm).
     double mean = trapezoid(ct, cv) / len;
     const double pi = std::acos(-1.0);
+    if (detrend) {
+        const double tm = ct.front() + len / 2;
+        auto basis = [&](int k, double x) {
+            double ph = 2 * pi * freq * (x - ct.front());
+            return k == 0 ? 1.0 : k == 1 ? (x - tm) / len : k == 2 ? std::cos(ph) : std::sin(ph);
+        };
+        double m[4][5];
+        Samples prod(ct.size());
+        for (int i = 0; i < 4; ++i) {
+            for (int j = 0; j < 5; ++j) {
+                for (size_t n = 0; n < ct.size(); ++n)
+                    prod[n] = basis(i, ct[n]) * (j < 4 ? basis(j, ct[n]) : cv[n]);
+                m[i][j] = trapezoid(ct, prod);
+            }
+        }
+        for (int c = 0; c < 4; ++c) {  // Gauss-Jordan with partial pivoting
+            int piv = c;
+            for (int r = c + 1; r < 4; ++r)
+                if (std::fabs(m[r][c]) > std::fabs(m[piv][c]))
+                    piv = r;
+            if (!(std::fabs(m[piv][c]) > 0))
+                throw MeasError("the detrend fit is singular (too few samples in the window)");
+            for (int j = 0; j < 5; ++j)
+                std::swap(m[c][j], m[piv][j]);
+            for (int r = 0; r < 4; ++r) {
+                if (r == c)
+                    continue;
+                double f = m[r][c] / m[c][c];
+                for (int j = c; j < 5; ++j)
+                    m[r][j] -= f * m[c][j];
+            }
+        }
+        return std::hypot(m[2][4] / m[2][2], m[3][4] / m[3][3]);
+    }
     Samples pc(ct.size()), ps(ct.size());
     for (size_t i = 0; i < ct.size(); ++i) {
         double ph = 2 * pi * freq * (ct[i] - ct[0]);
@@ -329,11 +367,11 @@ double spacing_error(const Samples& t, const std::vector<const Samples*>& sigs, 
     return worst;
 }
 
-double spur_dbc(const Samples& t, const Samples& vctrl, double fref, double kvco, const Window& w)
+double spur_dbc(const Samples& t, const Samples& vctrl, double fref, double kvco, const Window& w, bool detrend)
 {
     if (!(kvco > 0))
         throw MeasError("--kvco must be positive (Hz/V)");
-    double a = tone_amplitude(t, vctrl, fref, w);
+    double a = tone_amplitude(t, vctrl, fref, w, detrend);
     if (!(a > 0))
         throw MeasError("the control voltage has no component at the reference frequency");
     return 20 * std::log10(kvco * a / (2 * fref));
@@ -351,4 +389,45 @@ double pump_charge(const Samples& t, const Samples& vctrl, const Samples& vrc, d
     clip(t, vctrl, a, b, ct, c_ctrl);
     clip(t, vrc, a, b, ct, c_rc);
     return c1 * (c_rc.back() - c_rc.front()) + c2 * (c_ctrl.back() - c_ctrl.front());
+}
+
+SignResult sign_check(const Samples& t, const Samples& vctrl, const Samples& vrc, const Samples& ref,
+                      const Samples& fb, double level, double c1, double c2, double icp, SignSpan base,
+                      SignSpan late, SignSpan early)
+{
+    if (!(icp > 0))
+        throw MeasError("--icp must be positive");
+    std::vector<double> r = crossings(t, ref, level, Edge::Rise);
+    std::vector<double> f = crossings(t, fb, level, Edge::Rise);
+    if (f.empty())
+        throw MeasError("the feedback signal has no rising edge");
+    struct Sum {
+        double q, e;
+        long n;
+    };
+    auto sum = [&](SignSpan s, const char* what) {
+        Sum out{pump_charge(t, vctrl, vrc, c1, c2, s.from, s.to), 0.0, 0};
+        for (double x : in_window(r, Window{s.from, s.to})) {
+            auto it = std::lower_bound(f.begin(), f.end(), x);
+            double best = std::numeric_limits<double>::infinity();
+            if (it != f.end())
+                best = *it - x;
+            if (it != f.begin() && std::fabs(*(it - 1) - x) < std::fabs(best))
+                best = *(it - 1) - x;
+            out.e += best;
+            ++out.n;
+        }
+        if (out.n == 0)
+            throw MeasError(std::string("the ") + what + " span holds no reference edge");
+        return out;
+    };
+    Sum sb = sum(base, "base"), sl = sum(late, "late"), se = sum(early, "early");
+    SignResult res;
+    res.q_late = sl.q - sl.n * sb.q / sb.n;
+    res.q_early = se.q - se.n * sb.q / sb.n;
+    res.q_exp_late = icp * (sl.e - sl.n * sb.e / sb.n);
+    res.q_exp_early = icp * (se.e - se.n * sb.e / sb.n);
+    res.ok = res.q_exp_late < 0 && res.q_exp_early > 0 && res.q_late <= 0.5 * res.q_exp_late &&
+             res.q_early >= 0.5 * res.q_exp_early;
+    return res;
 }

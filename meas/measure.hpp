@@ -44,8 +44,9 @@ Ratio ratio_check(const Samples& t, const Samples& in, const Samples& out, doubl
 int glitch_count(const Samples& t, const Samples& v, double vdd, long expect_crossings, const Window& w);
 
 // Amplitude of the Fourier component at freq (Hz), over the largest whole number of its periods that
-// ends at the end of the window; mean removed, trapezoid integration.
-double tone_amplitude(const Samples& t, const Samples& v, double freq, const Window& w);
+// ends at the end of the window; mean removed (with detrend, the least-squares straight line),
+// trapezoid integration.
+double tone_amplitude(const Samples& t, const Samples& v, double freq, const Window& w, bool detrend = false);
 
 // Time integral (trapezoid) and time average over the window, which must lie inside the data.
 double time_integral(const Samples& t, const Samples& v, const Window& w);
@@ -53,13 +54,37 @@ double time_mean(const Samples& t, const Samples& v, const Window& w);
 
 // Reference spur from the control voltage's ripple (definitions, loop.spur_dbc):
 // 20 log10(kvco A / (2 fref)), A the Fourier component of vctrl at fref over the window (as
-// tone_amplitude), kvco the ring's local slope in Hz/V.
-double spur_dbc(const Samples& t, const Samples& vctrl, double fref, double kvco, const Window& w);
+// tone_amplitude, with or without the trend removed), kvco the ring's local slope in Hz/V.
+double spur_dbc(const Samples& t, const Samples& vctrl, double fref, double kvco, const Window& w,
+                bool detrend = false);
 
 // Net charge that the pump put on the filter over [a, b], from the two capacitor voltages:
 // C1 (vrc(b) - vrc(a)) + C2 (vctrl(b) - vctrl(a)); both times must lie inside the record.
 double pump_charge(const Samples& t, const Samples& vctrl, const Samples& vrc, double c1, double c2, double a,
                    double b);
+
+// Sign of the loop (definitions, loop.sign_ok; design review R-11). Three spans of the record, each
+// from a quiet point between pump events to another: base (the reference aligned, in lock), late
+// (the reference shifted late: fb leads, the pump must remove charge) and early (it must add).
+// In each span q is the net pump charge (as pump_charge) and e the sum over the rising REF
+// crossings in the span of err = t_fb - t_ref (fb the nearest rising FB crossing of the record).
+// The late and early figures are taken relative to lock, per reference edge of the base span:
+//   q_net = q - n q_base / n_base,   q_exp = icp (e - n e_base / n_base)
+// (n the span's reference edges): q_exp is the charge that a pump of current icp gives for the
+// phase errors that the run really had. ok when q_exp_late < 0 < q_exp_early and each q_net is at
+// least half its q_exp in the same direction: a pump at a tenth of its current, a reset that
+// ends both pulses at the first edge (an OR for an AND) or a swapped pump gives false.
+struct SignSpan {
+    double from, to;
+};
+struct SignResult {
+    double q_late, q_early;          // C, net of the base
+    double q_exp_late, q_exp_early;  // C
+    bool ok;
+};
+SignResult sign_check(const Samples& t, const Samples& vctrl, const Samples& vrc, const Samples& ref,
+                      const Samples& fb, double level, double c1, double c2, double icp, SignSpan base,
+                      SignSpan late, SignSpan early);
 
 // Tuning bands: frequencies in GHz at vctrl = VL, VM, VH.
 struct Band {

@@ -400,8 +400,70 @@ void test_spur()
                   call({"spur", p, "v(nothing)", "--fref", "250e6", "--kvco", "4e9"}));
 }
 
+// A loop record for sign: reference edges every 4 ns (high 1.5 ns) and fb edges err_k later (high
+// 0.9 ns: unequal widths, so that a falling edge taken for a rising one, or the two inputs
+// swapped, changes the answer); after each pair of edges the pump puts its charge on C1 (vrc
+// moves, 50 ps ramp) while vctrl carries the same small ripple every cycle. Edges 0..4 aligned
+// with a static error of +5 ps and a base charge of -0.02 fC each, 5..7 with the reference 15 ps
+// late, 8..10 15 ps early; the pump gives gain x icp x (err - 5 ps) beyond the base charge.
+struct SignRecord {
+    std::string path;
+    double icp = 15e-6, c1 = 7e-12, c2 = 0.35e-12;
+    std::vector<double> edges;  // reference rising edges
+};
+
+SignRecord sign_record(const std::string& name, double gain, bool swap_pump = false)
+{
+    SignRecord r;
+    const double tref = 4e-9, qbase = -0.02e-15;
+    std::vector<double> fbe, err;
+    for (int k = 0; k <= 10; ++k) {
+        double shift = k >= 5 && k <= 7 ? 15e-12 : (k >= 8 ? -15e-12 : 0.0);
+        double e = 5e-12 - shift;  // reference late: fb leads
+        r.edges.push_back(1e-9 + k * tref + shift);
+        fbe.push_back(1e-9 + k * tref + shift + e);
+        err.push_back(e);
+    }
+    std::vector<double> t = uneven_times(46e-9, 5e-12, 12);
+    std::vector<double> ref = sample(t, [&](double x) { return pulses(r.edges, 20e-12, 1.5e-9, 0.7, x); });
+    std::vector<double> fb = sample(t, [&](double x) { return pulses(fbe, 20e-12, 0.9e-9, 0.7, x); });
+    std::vector<double> vrc = sample(t, [&](double x) {
+        double q = 0;
+        for (int k = 0; k <= 10; ++k) {
+            double dq = qbase + (swap_pump ? -1 : 1) * gain * r.icp * (err[k] - 5e-12);
+            double t0 = std::max(r.edges[k], fbe[k]) + 50e-12;
+            q += dq * std::min(1.0, std::max(0.0, (x - t0) / 50e-12));
+        }
+        return 0.35 + q / r.c1;
+    });
+    // vctrl: a 1 mV bump of 300 ps at each reference edge (the ripple through R), back to rest between
+    std::vector<double> vc = sample(t, [&](double x) {
+        double y = 0.35;
+        for (double e : r.edges)
+            if (x > e && x < e + 300e-12)
+                y += 1e-3 * (1 - std::fabs(x - e - 150e-12) / 150e-12);
+        return y;
+    });
+    r.path = write_wave(name, {"time", "v(vctrl)", "v(rc)", "v(ref)", "v(fb)"}, {t, vc, vrc, ref, fb});
+    return r;
+}
+
+Result sign_call(const SignRecord& r, bool swap_inputs = false, std::vector<std::string> extra = {})
+{
+    // spans from quiet points 0.5 ns after an edge pair: base edges 0..4, late 5..7, early 8..10
+    auto at = [&](int k) { return str(r.edges[0] + k * 4e-9 + 0.5e-9); };
+    std::vector<std::string> a = {"sign", r.path, "v(vctrl)", "v(rc)", swap_inputs ? "v(fb)" : "v(ref)",
+                                  swap_inputs ? "v(ref)" : "v(fb)", "--level", "0.35", "--icp", str(r.icp),
+                                  "--c1", str(r.c1), "--c2", str(r.c2), "--base-from", str(r.edges[0] - 0.5e-9),
+                                  "--base-to", at(4), "--late-from", at(4), "--late-to", at(7), "--early-from",
+                                  at(7), "--early-to", at(10)};
+    a.insert(a.end(), extra.begin(), extra.end());
+    return call(a);
+}
+
 void test_sign()
 {
+    // The charge of a span from the two capacitor voltages (library).
     // C1 = 7 pF, C2 = 0.35 pF. From 10 to 20 ns the pump removes charge (vrc falls 1 mV, vctrl 2 mV):
     // q = -7 fC - 0.7 fC = -7.7 fC; from 20 to 30 ns it adds 0.5 mV on vrc and 1 mV on vctrl: +3.85 fC.
     std::vector<double> t = uneven_times(30e-9, 10e-12, 5);
@@ -416,20 +478,51 @@ void test_sign()
     std::vector<double> vc = sample(t, [&](double x) { return 0.35 + ramp(x, 2e-3, 1e-3); });
     near("sign: charge of the late span", pump_charge(t, vc, rc, 7e-12, 0.35e-12, 10e-9, 20e-9), -7.7e-15, 2e-17);
     near("sign: charge of the early span", pump_charge(t, vc, rc, 7e-12, 0.35e-12, 20e-9, 30e-9), 3.85e-15, 2e-17);
-    std::string p = write_wave("sign.txt", {"time", "v(vctrl)", "v(rc)"}, {t, vc, rc});
-    std::vector<std::string> base = {"sign", p, "v(vctrl)", "v(rc)", "--c1", "7e-12", "--c2", "0.35e-12"};
-    auto with = [&](std::vector<std::string> w) {
-        std::vector<std::string> a = base;
-        a.insert(a.end(), w.begin(), w.end());
-        return call(a);
-    };
-    Result r = with({"--late-from", "10e-9", "--late-to", "20e-9", "--early-from", "20e-9", "--early-to", "30e-9"});
-    near("sign: right direction gives sign_ok 1", figure(r.out, "sign_ok"), 1, 0);
-    near("sign: q_late_fc", figure(r.out, "q_late_fc"), -7.7, 0.02);
-    r = with({"--late-from", "20e-9", "--late-to", "30e-9", "--early-from", "10e-9", "--early-to", "20e-9"});
-    near("sign: swapped spans (wrong sign) give sign_ok 0", figure(r.out, "sign_ok"), 0, 0);
+
+    // The whole check on loop records (design review R-11). Expected: late 3 edges x 15 uA x -15 ps
+    // = -0.675 fC, early +0.675 fC; the base charge is taken off.
+    SignRecord good = sign_record("sign-good.txt", 1.0);
+    Result r = sign_call(good);
+    near("sign: a right pump gives sign_ok 1", figure(r.out, "sign_ok"), 1, 0);
+    near("sign: q_late_fc net of the base", figure(r.out, "q_late_fc"), -0.675, 0.005);
+    near("sign: q_early_fc net of the base", figure(r.out, "q_early_fc"), 0.675, 0.005);
+    near("sign: q_late_exp_fc from the rising edges (unequal widths)", figure(r.out, "q_late_exp_fc"), -0.675, 0.005);
+    near("sign: q_early_exp_fc from the rising edges", figure(r.out, "q_early_exp_fc"), 0.675, 0.005);
+    Result w = sign_call(sign_record("sign-tenth.txt", 0.1));
+    near("sign: a pump at a tenth of its current gives 0", figure(w.out, "sign_ok"), 0, 0);
+    w = sign_call(sign_record("sign-or.txt", 0.0));
+    near("sign: no charge from the errors (an OR for the AND) gives 0", figure(w.out, "sign_ok"), 0, 0);
+    w = sign_call(sign_record("sign-swapped.txt", 1.0, true));
+    near("sign: a swapped pump gives 0", figure(w.out, "sign_ok"), 0, 0);
+    w = sign_call(sign_record("sign-0.6.txt", 0.6));
+    near("sign: a pump at 0.6 of its current passes (more than half)", figure(w.out, "sign_ok"), 1, 0);
+    w = sign_call(sign_record("sign-0.4.txt", 0.4));
+    near("sign: a pump at 0.4 of its current fails (less than half)", figure(w.out, "sign_ok"), 0, 0);
+    w = sign_call(good, true);
+    near("sign: reference and fb swapped give 0", figure(w.out, "sign_ok"), 0, 0);
+    // spans given the wrong way round: the late span taken as early
+    std::vector<std::string> a = {"sign", good.path, "v(vctrl)", "v(rc)", "v(ref)", "v(fb)", "--level", "0.35",
+                                  "--icp", str(good.icp), "--c1", "7e-12", "--c2", "0.35e-12",
+                                  "--base-from", str(good.edges[0] - 0.5e-9), "--base-to", str(good.edges[4] + 0.5e-9),
+                                  "--late-from", str(good.edges[7] + 0.5e-9), "--late-to", str(good.edges[10] + 0.5e-9),
+                                  "--early-from", str(good.edges[4] + 0.5e-9), "--early-to", str(good.edges[7] + 0.5e-9)};
+    near("sign: swapped spans give 0", figure(call(a).out, "sign_ok"), 0, 0);
+    a[a.size() - 5] = str(good.edges[10] + 3e-9);
+    a[a.size() - 3] = str(good.edges[10] + 3.5e-9);
+    a[a.size() - 1] = str(good.edges[10] + 3.9e-9);
+    fails_cleanly("sign: a span with no reference edge fails", call(a));
     fails_cleanly("sign: a span past the data fails",
-                  with({"--late-from", "10e-9", "--late-to", "40e-9", "--early-from", "20e-9", "--early-to", "30e-9"}));
+                  call({"sign", good.path, "v(vctrl)", "v(rc)", "v(ref)", "v(fb)", "--level", "0.35", "--icp", "15e-6",
+                        "--c1", "7e-12", "--c2", "0.35e-12", "--base-from", "0", "--base-to", "10e-9", "--late-from",
+                        "10e-9", "--late-to", "60e-9", "--early-from", "20e-9", "--early-to", "30e-9"}));
+    fails_cleanly("sign: a missing --icp fails",
+                  call({"sign", good.path, "v(vctrl)", "v(rc)", "v(ref)", "v(fb)", "--level", "0.35", "--c1", "7e-12",
+                        "--c2", "0.35e-12", "--base-from", "0", "--base-to", "10e-9", "--late-from", "10e-9",
+                        "--late-to", "20e-9", "--early-from", "20e-9", "--early-to", "30e-9"}));
+    fails_cleanly("sign: a missing fb column fails",
+                  call({"sign", good.path, "v(vctrl)", "v(rc)", "v(ref)", "v(nothing)", "--level", "0.35", "--icp",
+                        "15e-6", "--c1", "7e-12", "--c2", "0.35e-12", "--base-from", "0", "--base-to", "10e-9",
+                        "--late-from", "10e-9", "--late-to", "20e-9", "--early-from", "20e-9", "--early-to", "30e-9"}));
 }
 
 void test_tone()
@@ -545,6 +638,151 @@ void test_real_ngspice_file()
     near("ngspice file: one edge moves 7 fC", figure(r.out, "q_fc"), 7.0, 0.05);
 }
 
+// Design review R-11: signals with unequal pulse widths, so that a falling edge taken for a rising
+// one (or two inputs swapped) gives another answer; worst values that are negative, and the worst
+// picked whichever order the unequal values come in.
+void test_unequal_widths()
+{
+    // ref high 1.5 ns, fb high 0.6 ns, fb 12 ps late at the rising edges: the falling edges are
+    // 888 ps apart the other way.
+    const double tref = 4e-9;
+    std::vector<double> rr = regular(1e-9, tref, 8), fr;
+    for (double x : rr)
+        fr.push_back(x + 12e-12);
+    std::vector<double> t = uneven_times(34e-9, 2e-12, 21);
+    std::vector<double> ref = sample(t, [&](double x) { return pulses(rr, 20e-12, 1.5e-9, 0.7, x); });
+    std::vector<double> fb = sample(t, [&](double x) { return pulses(fr, 20e-12, 0.6e-9, 0.7, x); });
+    std::string p = write_wave("unequal.txt", {"time", "v(ref)", "v(fb)"}, {t, ref, fb});
+    Result r = call({"phase", p, "v(ref)", "v(fb)", "--level", "0.35", "--last", "6"});
+    near("unequal widths: phase from the rising edges (+12 ps)", figure(r.out, "mean_err_ps"), 12, 0.01);
+    near("unequal widths: lock_err from the rising edges", figure(r.out, "lock_err_ps"), 12, 0.01);
+    r = call({"phase", p, "v(fb)", "v(ref)", "--level", "0.35", "--last", "6"});
+    near("unequal widths: swapped inputs give the opposite sign (-12 ps)", figure(r.out, "mean_err_ps"), -12, 0.01);
+    std::vector<double> e = edge_times(t, fb, 0.35, false, Window{}, 1);
+    near("unequal widths: first rising fb edge", e.empty() ? -1 : e[0], 1e-9 + 12e-12 + 10e-12, 1e-15);
+    std::vector<double> f = edge_times(t, fb, 0.35, true, Window{}, 1);
+    near("unequal widths: first falling fb edge", f.empty() ? -1 : f[0], 1e-9 + 12e-12 + 630e-12, 1e-15);
+    // count: a clock of 60 ps pulses and a fb of 3 ns pulses, fb rising 30 ps after its clock edge
+    std::vector<double> tc, clk, fbc;
+    clock_and_fb(19, 6, {}, tc, clk, fbc);
+    check("unequal widths: count on rising edges gives 0", count_error(tc, clk, fbc, 0.35, 19, 5, Window{}) == 0);
+}
+
+void test_worst_values()
+{
+    // phase errors +12 then -20 ps, and -20 then +12 ps: the worst is 20 ps both ways
+    const double tref = 4e-9;
+    std::vector<double> rr = regular(1e-9, tref, 6);
+    auto run = [&](const std::vector<double>& errs, const std::string& name) {
+        std::vector<double> fr;
+        for (size_t k = 0; k < rr.size(); ++k)
+            fr.push_back(rr[k] + errs[k % errs.size()]);
+        std::vector<double> t = uneven_times(26e-9, 2e-12, 22);
+        std::vector<double> ref = sample(t, [&](double x) { return pulses(rr, 20e-12, 1.5e-9, 0.7, x); });
+        std::vector<double> fb = sample(t, [&](double x) { return pulses(fr, 20e-12, 0.8e-9, 0.7, x); });
+        std::string p = write_wave(name, {"time", "v(ref)", "v(fb)"}, {t, ref, fb});
+        return call({"phase", p, "v(ref)", "v(fb)", "--level", "0.35", "--last", "6"});
+    };
+    Result r = run({12e-12, -20e-12}, "worst-a.txt");
+    near("worst: phase +12 then -20 ps gives 20", figure(r.out, "lock_err_ps"), 20, 0.01);
+    near("worst: and mean -4 ps", figure(r.out, "mean_err_ps"), -4, 0.01);
+    r = run({-20e-12, 12e-12}, "worst-b.txt");
+    near("worst: phase -20 then +12 ps gives 20", figure(r.out, "lock_err_ps"), 20, 0.01);
+    r = run({20e-12, -12e-12}, "worst-c.txt");
+    near("worst: phase +20 then -12 ps gives 20", figure(r.out, "lock_err_ps"), 20, 0.01);
+    r = run({-12e-12, 20e-12}, "worst-d.txt");
+    near("worst: phase -12 then +20 ps gives 20", figure(r.out, "lock_err_ps"), 20, 0.01);
+    // count: one interval of 21 and one of 17 clock periods around N = 19, in both orders
+    auto counts = [&](const std::vector<int>& lens) {
+        const double tc = 250e-12;
+        std::vector<double> cr, fr;
+        int total = 0;
+        for (int l : lens)
+            total += l;
+        for (int k = 0; k < total + 2; ++k)
+            cr.push_back(100e-12 + k * tc);
+        int at = 0;
+        fr.push_back(100e-12 + 30e-12);
+        for (int l : lens) {
+            at += l;
+            fr.push_back(100e-12 + at * tc + 30e-12);
+        }
+        std::vector<double> t = uneven_times(100e-12 + (total + 2) * tc, 2e-12, 23);
+        std::vector<double> clk = sample(t, [&](double x) { return pulses(cr, 15e-12, 60e-12, 0.7, x); });
+        std::vector<double> fb = sample(t, [&](double x) { return pulses(fr, 15e-12, 1500e-12, 0.7, x); });
+        return count_error(t, clk, fb, 0.35, 19, static_cast<int>(lens.size()), Window{});
+    };
+    check("worst: count 19 21 17 19 gives 2", counts({19, 21, 17, 19}) == 2);
+    check("worst: count 19 17 21 19 gives 2", counts({19, 17, 21, 19}) == 2);
+    check("worst: count 18 19 19 (short only) gives 1", counts({18, 19, 19}) == 1);
+    // spacing: phase 2 early by 3 ps and phase 6 late by 1 ps, then the other way round
+    const double f0 = 4.75e9, tp = 1 / f0;
+    auto spacing = [&](double d2, double d6) {
+        std::vector<double> t = uneven_times(16 * tp, 1e-12, 24);
+        std::vector<std::vector<double>> ph(8);
+        std::vector<const Samples*> ps;
+        for (int k = 0; k < 8; ++k) {
+            double off = k * tp / 8 + (k == 2 ? d2 : 0) + (k == 6 ? d6 : 0);
+            std::vector<double> rs = regular(20e-12 + off, tp, 17);
+            ph[k] = sample(t, [&](double x) { return pulses(rs, 10e-12, tp / 2 - 10e-12, 0.7, x); });
+        }
+        for (int k = 0; k < 8; ++k)
+            ps.push_back(&ph[k]);
+        return spacing_error(t, ps, 0.35, tp, 10, Window{}) * 1e12;
+    };
+    near("worst: spacing with phase 2 early 3 ps, phase 6 late 1 ps gives 3", spacing(-3e-12, 1e-12), 3, 0.01);
+    near("worst: spacing with phase 2 late 1 ps, phase 6 early 3 ps gives 3", spacing(1e-12, -3e-12), 3, 0.01);
+    // overlap: a gap (negative overlap) is the worst even beside a large overlap, either order
+    std::vector<Band> g{{"0", 3.0, 3.5, 4.0}, {"1", 4.1, 4.4, 4.7}, {"2", 4.2, 4.6, 5.0}};
+    near("worst: a gap beside an overlap gives the negative figure", band_overlap(g).min_pct, -100.0 / 6, 1e-6);
+    near("worst: the same in the other order", band_overlap({g[2], g[1], g[0]}).min_pct, -100.0 / 6, 1e-6);
+}
+
+void test_spur_detrend()
+{
+    // vctrl 0.35 V + 1 mV at 250 MHz + a drift of 0.5 mV a ns (the loop walking off) over 4 cycles:
+    // without detrend the ramp's own 250 MHz component (8 mV / (4 pi) = 0.64 mV) spoils the tone,
+    // with it the 1 mV is read back.
+    std::vector<double> t = uneven_times(20e-9, 10e-12, 25);
+    std::vector<double> v = sample(t, [&](double x) {
+        return 0.35 + 1e-3 * std::sin(2 * pi * 250e6 * x + 1.2) + 5e5 * (x - 10e-9);  // 0.5 mV a ns
+    });
+    Window w{2e-9, 18e-9};
+    near("spur: --detrend reads the tone under a drift", tone_amplitude(t, v, 250e6, w, true), 1e-3, 2e-6);
+    check("spur: without detrend the drift reads as a tone",
+          std::fabs(tone_amplitude(t, v, 250e6, w, false) - 1e-3) > 0.2e-3,
+          str(tone_amplitude(t, v, 250e6, w, false)));
+    std::string p = write_wave("drift.txt", {"time", "v(vctrl)"}, {t, v});
+    Result r = call({"spur", p, "v(vctrl)", "--fref", "250e6", "--kvco", "4e9", "--from", "2e-9", "--to", "18e-9",
+                     "--detrend"});
+    near("spur: tool with --detrend gives -41.94 dBc", figure(r.out, "spur_dbc"), -41.938, 0.02);
+    r = call({"tone", p, "v(vctrl)", "--freq", "250e6", "--from", "2e-9", "--to", "18e-9", "--detrend"});
+    near("tone: --detrend", figure(r.out, "tone_v"), 1e-3, 2e-6);
+    // detrend leaves a pure tone alone
+    std::vector<double> u = sample(t, [&](double x) { return 0.35 + 1e-3 * std::sin(2 * pi * 250e6 * x + 0.4); });
+    near("spur: --detrend on a pure tone", tone_amplitude(t, u, 250e6, w, true), 1e-3, 2e-6);
+}
+
+// A missing or garbled input fails every subcommand the loop bench uses.
+void test_bad_inputs()
+{
+    const std::vector<std::string> files = {"meas-garbled.txt", "meas-nan.txt", "meas-short-row.txt",
+                                            "meas-one-row.txt", "meas-empty.txt", "meas-no-time.txt",
+                                            "meas-backwards.txt", "meas-twice.txt", "meas-no-such-file.txt"};
+    for (const std::string& f : files) {
+        std::string p = cases + "/" + f;
+        fails_cleanly("bad input " + f + ": phase", call({"phase", p, "v(ref)", "v(fb)", "--level", "0.35", "--last", "1"}));
+        fails_cleanly("bad input " + f + ": count", call({"count", p, "v(ref)", "v(fb)", "--level", "0.35", "--n", "1"}));
+        fails_cleanly("bad input " + f + ": spur",
+                      call({"spur", p, "v(ref)", "--fref", "250e6", "--kvco", "4e9", "--detrend"}));
+        fails_cleanly("bad input " + f + ": sign",
+                      call({"sign", p, "v(ref)", "v(fb)", "v(ref)", "v(fb)", "--level", "0.35", "--icp", "1e-5",
+                            "--c1", "7e-12", "--c2", "0.35e-12", "--base-from", "0", "--base-to", "1e-12",
+                            "--late-from", "0", "--late-to", "1e-12", "--early-from", "0", "--early-to", "1e-12"}));
+        fails_cleanly("bad input " + f + ": mean", call({"mean", p, "v(ref)"}));
+    }
+}
+
 void test_binary_errors()
 {
     Result r = run_tool("help");
@@ -600,6 +838,10 @@ int main(int argc, char** argv)
         {"test_mean_integral", test_mean_integral},
         {"test_overlap", test_overlap},
         {"test_spacing", test_spacing},
+        {"test_unequal_widths", test_unequal_widths},
+        {"test_worst_values", test_worst_values},
+        {"test_spur_detrend", test_spur_detrend},
+        {"test_bad_inputs", test_bad_inputs},
         {"test_real_ngspice_file", test_real_ngspice_file},
         {"test_binary_errors", test_binary_errors},
     };
