@@ -8,12 +8,13 @@ BIN      := build/bin
 all: setup $(BIN)/pllmeas $(BIN)/jitter-budget
 
 # Debian packages the build and the benches use; installed when missing (root, as on the project's
-# machines). The EDA tools (ngspice 45, signoff) and the ASAP7 kit come with the machine image.
+# machines). The EDA tools (ngspice 45, signoff, Verilator, Icarus, Yosys) and the ASAP7 kit come with
+# the machine image.
 DEB_PKGS := g++ make gawk patch
 setup:
 	@missing=""; for p in $(DEB_PKGS); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
 	if [ -n "$$missing" ]; then apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; fi
-	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "setup: $$t is not installed" >&2; exit 1; }; done
+	@for t in ngspice signoff verilator iverilog vvp yosys; do command -v $$t >/dev/null || { echo "setup: $$t is not installed" >&2; exit 1; }; done
 
 include meas/meas.mk
 include rtl/rtl.mk

@@ -31,3 +31,30 @@ and the whole `signoff run signoff/pll.toml` of one CI run on a clean clone of c
 | 3 | the band is chosen once; a warm-up or supply drift at a fixed band can take vctrl out of its window | rule for the ring and the model: budget the drift at a fixed band over 0 to 105 C and +/-5 % supply, and a case that calibrates at each extreme and holds lock at the other with codes frozen | still open, and worse than the case says: at tt the band nearest 4.75 GHz is 14 at 0 C and 10 at 105 C (ring bench, band475), about 25 % of drift at a fixed band against about +/-6 to +/-12 % of tuning, so a band chosen cold cannot hold lock hot; the ring's temperature coefficient (bias's current rises hot) has to come down, or the logic must re-run the band search on a vctrl that nears its window's edge (pending: band-drift) |
 | 4 | presets fought a live pump during calibration | pfd `en`: low holds up and dn low (both pump currents to the dump) and the flops reset; row pfd_en_off; the loop bench keeps `en` low until the presets are released | fixed in the circuit (row pfd_en_off); the model's ladder resistance and residual current are not built yet (pending: model) |
 | 5 | a refused N sets no flag | rule for the logic: a refused N (13, 20) sets cal_fail and clears lock until a valid N is written and calibrated; logic-bench cases N = 13 and N = 20 check both flags | not built yet (pending: logic) |
+
+## Review of the first loop (findings R-1 to R-18)
+
+Figures named "(bench, corners)" come from `signoff sim signoff/pll.toml BENCH --corner C` runs made
+while repairing each block on the tree of this change; the CI run that closes it is named in the
+README. "Model" figures are the loop model's (bench model), "schematic" ones transistor simulation.
+
+| id | finding | test or run | state |
+|---|---|---|---|
+| R-1 | the ring drifted +25 % over 0..105 C at a fixed band | bias sums a falling-with-temperature branch (Vsg/R of a weak-inversion PMOS) with the beta multiplier's PTAT current (spice/bias.sp); model rows model_drift (drift_pct <= 3) and model_drift_fail (calibrate at the corner's temperature, move to the far end with codes frozen, N 14..19) | met (model, bench model, tt ss ff): drift_pct 0.63 / 1.47 / 1.24 %, drift_fail 0 at every corner; the ring bench's own figure over all 16 bands 0.93 / 1.51 / 1.21 % (schematic, not a row) |
+| R-2 | no device had junction areas | one per-fin source/drain geometry (spice/junction.inc, from the kit's layout rules: fin pitch and contacted gate pitch) on every device line; `tests/junctions.sh` (make test) fails on any device line without the four parameters or with another fin count, and on its own two planted cases; every transistor row rerun | met: every device line of spice/ and benches/ carries them (make test); every transistor bench was rerun on them (the CI run in the README) |
+| R-3 | the ring's tails had no headroom | tails at half the density with a wider V-to-I; ring row ring_tune (tune_min_pct >= 10) at every corner, hot and cold; loop row loop_trim (trim_clipped = 0) | met: tune_min_pct 13.7 % worst (ring, ss 0 C); tail node 0.163 V at ss 105 C; trim_clipped 0 at tt ss ff (loop) |
+| R-4 | the pump matched voltages, not currents | a replica leg (one source and one sink unit, switches on) whose amplifiers hold its midpoint at vctrl by the source DAC's gate-line diode (spice/cp.sp); row cp_mismatch (<= 3 % over VL..VH and codes 20, 40, 63) at every corner, hot and cold | met: 0.74 to 1.04 % (cp, tt ss ff, 0 and 105 C), against 5.8 to 9.4 % before |
+| R-5 | the released filter leaked into vctrl hot | the released ladder is held at VDD/2 by two 50 kohm resistors, so no off switch sees a floating node (spice/lpf.sp); row lpf_leak (leak_na <= 10) | met: 0.34 to 2.42 nA (lpf, tt ss ff, 0 and 105 C), against 119 nA before |
+| R-6 | bias noise through the tail mirror set the jitter | tail-gate low-pass Rtf, Ctf with a bypass on `bfast` (spice/vco.sp); the logic keeps bfast high through start-up and the band search and releases it 16 cycles before the Kvco counts (logic case bfast_release); model rows jitter and lock_time | the filter and the logic's sequence are built; bfast_release passes (bench logic); lock_time met (model); jitter unmet at tt and ss (pending, with its figures) |
+| R-7 | the divider taps loaded the two sides of each stage unequally | eight divider-tap buffers, one on each ring node as inp, tap 0 clocking the prescaler and taps 1..7 driving `clk_load`; each buffer's tail from its own resistor-fed diode (spice/pll.sp, spice/phbuf.sp); the phases bench | built: spacing with no mismatch <= 0.01 ps at every corner against up to 0.19 ps with four taps (a deck outside signoff, docs/notes/phbuf-tap-loads.md); the phases bench is not built (pending: phases) |
+| R-8 | the PFD's minimum reset was judged on the wider pulse | pfd bench prints reset_min_ps (narrower of up and dn) and reset_max_ps (wider); rows pfd_reset_min (>= 30) and pfd_reset_max (<= 60) | met: 33.3 ps narrowest (ff 0 C), 56.8 ps widest (ss 105 C) (pfd, tt ss ff) |
+| R-9 | bias_ok could read high with the bias dead | comparators whose nodes sit on a resistor to vss (low at zero current) and a supply comparator (spice/bias.sp); the bias bench loads ibias with the vco's input and iunit with the pump's; rows bias_ok_dead, bias_ok_early, bias_iunit, bias_ibias | met at every corner, hot and cold (bias): bias_ok never high with the core dead, and rises 60 to 178 ns after both currents are within 5 % of final; bias_start 120 to 245 ns |
+| R-10 | block benches did not load blocks with their next stage | cp bench: the lpf cell itself and the vco's vctrl input as vctrl's load; lpf bench: the real pump with bias on and the vco's input; bias bench: the vco's input and the cp cell | done: cp_track 4.2 to 8.7 mV with the real loads (cp, tt ss ff) |
+| R-11 | some figures could pass a broken loop | row loop_trim; spur on aligned locked cycles with the trend fitted with the tone; sign_ok needs at least half the expected charge; prescaler bench on every 0.2 GHz point of 2.6..6.0 GHz with a dead output a failing point; measurement tests with unequal pulses, negative worsts and both orders; LOOP_* aids refused under signoff | done (loop, presc, make test); the shifted spans of sign_ok are three cycles each, not five, to leave aligned locked cycles for the spur inside ten cycles (docs/notes/loop-cycles-ten.md) |
+| R-12 | CI took 34 to 53 minutes | loop first in signoff/pll.toml; settling and cycles side by side; cp without breakpoint windows; div at a 2 ps step with no duplicate retries | done; the CI time is in the README, and the benches still over the architecture's CPU column are in signoff/pending (cpu-budget) |
+| R-13 | codes frozen over temperature moved the bandwidth with Kvco | row model_kvco_drift (kvco_drift_pct <= 10); the drift cases judge fc and PM at the far end | met (model, tt ss ff): kvco_drift_pct 3.76 / 3.28 / 4.15 %, drift_fail 0 |
+| R-14 | the overlap row did not bound the search residual | ring row ring_step (step_max_pct <= 8); drift cases at every N 14..19 | met: step_max_pct 5.5 % worst (ring, ff 0 C); drift_fail 0 (model) |
+| R-15 | on reference loss the actions sat in the stopped domain | `ref_lost` from the pclk-domain watchdog forces en low, preset VM, divider reset, lock low and lol high at the outputs, sticky until the reference domain acknowledges it through a two-flop synchroniser (rtl/ref_watch.sv, rtl/pll_ctrl.sv); logic cases ref_stop_*; flow rows with the clock groups | met in the logic bench: lock and en_pump low 1.72 to 2.25 reference periods after the first missing edge, relock 2.53 to 2.74 us after the reference returns (logic, fits of tt ss ff); the flow is not built (pending: flow) |
+| R-16 | a tail filter sized by its pole can leave the jitter unchanged | filter sized by Rtf Ctf^2 (Rtf 2.5 Mohm, Ctf 7.5 pF, a capacitor: no gate leakage); Rtf its own line of the jitter estimate (noise.tail of the model, docs/jitter-budget.md) | Rtf's line 0.22 ps at tt (estimate) against 1.05 ps with the first filter (docs/notes/ring-filter-noise.md) |
+| R-17 | the CI budget did not add up | CPU time of every bench, CI wall time in the README | open: see the README's CI time and signoff/pending (cpu-budget, loop-budget) |
+| R-18 | the flip-flop's output stage did not suppress the discharge | the output stage rebuilt (node c precharged through b while the clock is low, stage 2's clocked foot shared; spice/tspc_dff.sp); bench dff (row dff_qb_droop <= 10 %, D held at 0 and 1, 3 and 6 GHz, both clock phases) and presc row presc_node_droop | met: qb_droop_pct 6.97 to 8.13 % (dff, tt ss ff, 0 and 105 C), against 57.3 % for the old cell (tt, a run outside signoff); presc node droop 7.34 to 8.40 %; clk-to-q 8.6 to 14.0 ps |
