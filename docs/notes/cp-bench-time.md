@@ -21,7 +21,7 @@ iterations, 1.3 s each). For the later failure: the deck's operating point is ha
   VL, codes 20..23: 1.566 mV) a run without breakpoints reads high, on the safe side: 1.653 mV at a
   50 ps and 1.636 mV at a 10 ps largest step (the 2 ps windows gave 1.570 mV). In the new bench the
   largest step is 200 ps: 50, 100 and 200 ps gave the same per-event figures to 0.001 mV (tt 0 C
-  and tt 105 C, codes 20..23), 200 ps with 38 % less CPU than 100 ps. (The brief of design review
+  and tt 105 C, codes 20..23), 200 ps with 38 % less CPU than 100 ps. (The fix of design review
   R-12 named 50 ps between the windows; at 50 ps the track run alone takes about 2 CPU-minutes.)
 - One transient: the lpf's presets set VL, VM and VH in turn (20 ns, then released, 20 ns for the
   dump amplifier to follow), and each code has one 4 ns cycle whose event holds up alone, both, dn
