@@ -98,3 +98,14 @@ vco_input() {
     printf '%s\n' "$body"
     echo ".ends vco_in"
 }
+
+# phbuf_stage: the phase buffer's output stage (spice/phbuf.sp M5..M8, o1 -> o2 -> out) as the
+# clock driver src -> nd -> clk, read from that file at run time so that the bench stays in step
+# (the dff, presc and div benches' clock, as a phase buffer drives the prescaler)
+phbuf_stage() {
+    local s
+    s=$(sed -n -E '/^M[5-8] /{ s/^M([5-8]) o2 o1 /NMd\1 nd src /; s/^M([5-8]) out o2 /NMd\1 clk nd /; s/ *\$ .*$//; p }' "$ROOT/spice/phbuf.sp")
+    [ "$(echo "$s" | grep -c -E '^NMd[56] nd src (vdd vdd pmos|vss vss nmos)_lvt |^NMd[78] clk nd (vdd vdd pmos|vss vss nmos)_lvt ')" = 4 ] \
+        || die "spice/phbuf.sp: no output stage M5..M8 (o1 -> o2 -> out) where the bench reads it"
+    echo "$s"
+}
