@@ -45,41 +45,81 @@ buffer's tail is biased by its own resistor-fed diode, not by the ring's common 
 ## Results
 
 Figures from transistor-level simulation of the schematics ("schematic") in ngspice, or from the
-loop model ("model"). All of them come from one run of CI on a clean clone of commit df5ea0e,
-2026-12-21: `signoff run signoff/pll.toml` (report build/signoff/pll/report.json), which ran every
-bench at tt (0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C), the ring, prescaler,
-divider and block rows at 0 C and 105 C at each corner. The worst value over those runs is given;
-the loop figures name their run: "settling" is the split run (pfd, cp, lpf, refbuf and bias on
-transistors, ring and divider phase-domain behavioural, fitted at the corner), "cycles" is every
-block on transistors, fourteen reference cycles started in lock.
+loop model ("model", its parameters fitted by the model bench at the same corner; random jitter is
+an estimate). The table below is the worst value of each row over one run of CI on a clean clone of
+commit 8382474, 2026-12-22 (`bash .ci/run`: `signoff run signoff/pll.toml`, every bench at tt
+(0.70 V, 25 C), ss (0.665 V, 105 C) and ff (0.735 V, 0 C), the block rows at 0 C and 105 C at each
+corner). The loop's figures name their run:
+"settling" is the split run (pfd, cp, lpf, refbuf and bias on transistors, ring and divider
+phase-domain behavioural, fitted at the corner), "cycles" is every block on transistors, ten
+reference cycles started in lock; model_agreement is the model's replay of the settling run's own
+step from the loop bench's own block measurements. Rows with no figure (phase_spacing, flow_*) are
+not built.
 
-| row | limit | worst figure | kind, run |
-|---|---|---|---|
-| range_low (ring.fmin_ghz) | <= 3.5 GHz | 2.75 GHz (ff, 105 C) | schematic, ring |
-| range_high (ring.fmax_ghz) | >= 4.75 GHz | 5.27 GHz (ss, 0 C) | schematic, ring |
-| band_overlap (ring.overlap_min_pct) | >= 10 % | 33.9 % (ff, 105 C) | schematic, ring |
-| presc_fmax / presc_fmin / presc_fmin_cal | >= 6.0 / <= 3.0 / <= 2.6 GHz | 10 / 1.0 / 1.0 GHz at every point (the grid's ends; every 0.2 GHz point checked by `make presc-full`, docs/notes/presc-full-scan.md) | schematic, presc |
-| presc_glitch | 0 | 0 | schematic, presc |
-| div_ratio (div.bad_ratios) | 0 | 0 | schematic, div |
-| cp_track | <= 10 mV | 9.35 mV (ff, 105 C) | schematic, cp |
-| bias_start | <= 300 ns | 0 ns: bias_ok is high as the supply reaches 90 % | schematic, bias |
-| lock_typical (loop.lock_err_ps) | <= 10 ps | 5.47 ps (static error about +5 ps, the pump's) | schematic, loop settling |
-| lock_corners | <= 10 ps | 8.68 ps (ss); tt 5.47, ff 4.28 | schematic, loop settling |
-| loop_count (loop.count_err) | 0 | 0 at tt, ss, ff | schematic, loop cycles |
-| loop_sign (loop.sign_ok) | 1 | 1 at tt, ss, ff | schematic, loop cycles |
-| ref_spur (loop.spur_dbc) | <= -35 dBc | -55.7 dBc (tt); ss -57.5, ff -58.8 | schematic, loop cycles |
-| power (loop.power_mw) | <= 36 mW | 4.11 mW at tt, 4.75 GHz, every analog block | schematic, loop cycles |
-| jitter (model.rj_ps) | <= 3 ps | not built; the first estimate is 2.89 to 4.20 ps rms (docs/jitter-budget.md; ISF and .noise of the schematics, tt) | estimate |
-| bw_low, bw_high, phase_margin, lock_time, model_agreement | | not built: the loop model | model |
-| phase_spacing | <= 3 ps | not built: the phases bench | schematic |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built: the logic and its flow | |
+| row (figure) | limit | worst (where) | range over the runs | kind, bench |
+|---|---|---|---|---|
+| range_low (ring.fmin_ghz) | <= 3.5 GHz | 2.782 GHz (ff temp=105) | 2.369 .. 2.782 | schematic, ring |
+| range_high (ring.fmax_ghz) | >= 4.75 GHz | 5.15 GHz (ss temp=105) | 5.15 .. 7.103 | schematic, ring |
+| band_overlap (ring.overlap_min_pct) | >= 10 % | 85.94 % (ss temp=0) | 85.94 .. 87.66 | schematic, ring |
+| presc_fmax (presc.fmax_ghz) | >= 6.0 GHz | 10 GHz (ff temp=0) | 10 .. 10 | schematic, presc |
+| presc_fmin (presc.fmin_ghz) | <= 3.0 GHz | 1 GHz (tt temp=105) | 1 .. 1 | schematic, presc |
+| presc_fmin_cal (presc.fmin_ghz) | <= 2.6 GHz | 1 GHz (tt temp=105) | 1 .. 1 | schematic, presc |
+| presc_glitch (presc.glitches) | <= 0  | 0  (tt temp=105) | 0 .. 0 | schematic, presc |
+| div_ratio (div.bad_ratios) | <= 0  | 0  (tt temp=105) | 0 .. 0 | schematic, div |
+| cp_track (cp.track_err_mv) | <= 10 mV | 8.711 mV (ff temp=105) | 4.149 .. 8.711 | schematic, cp |
+| bias_start (bias.start_ns) | <= 300 ns | 245.3 ns (ss temp=105) | 119.6 .. 245.3 | schematic, bias |
+| bw_low (model.bw_min_mhz) | >= 5 MHz | 5.776 MHz (ss) | 5.776 .. 6.94 | model |
+| bw_high (model.bw_max_mhz) | <= 12 MHz | 7.15 MHz (ff) | 6.651 .. 7.15 | model |
+| phase_margin (model.pm_min_deg) | >= 50 deg | 56.36 deg (ff) | 56.36 .. 60.47 | model |
+| lock_time (model.lock_time_us) | <= 4 us | 2.921 us (ss) | 2.725 .. 2.921 | model |
+| jitter (model.rj_ps) | <= 3 ps | 3.495 ps (ss) | 2.44 .. 3.495 | model (estimate) |
+| jitter_stretch (stretch) (model.rj_ps) | <= 2.5 ps | 3.495 ps (ss) | 2.44 .. 3.495 | model (estimate) |
+| lock_typical (loop.lock_err_ps) | <= 10 ps | 5.932 ps (tt) | 5.932 .. 5.932 | schematic, loop settling |
+| lock_corners (loop.lock_err_ps) | <= 10 ps | 8.554 ps (ss) | 3.602 .. 8.554 | schematic, loop settling |
+| loop_count (loop.count_err) | <= 0  | 0  (tt) | 0 .. 0 | schematic, loop cycles |
+| loop_sign (loop.sign_ok) | >= 1  | 1  (ff) | 1 .. 1 | schematic, loop cycles |
+| ref_spur (loop.spur_dbc) | <= -35 dBc | -65.42 dBc (ss) | -69.68 .. -65.42 | schematic, loop cycles |
+| power (loop.power_mw) | <= 36 mW | 5.081 mW (tt) | 5.081 .. 5.081 | schematic, loop cycles |
+| model_agreement (loop.model_err_pct) | <= 20 % | 29.46 % (ss) | 3.819 .. 29.46 | model against schematic settling |
+| phase_spacing (phases.err_max_ps) | <= 3 ps | not built: the phases bench | | schematic, phases |
+| logic_bench (logic.failures) | <= 0  | 0  (tt) | 0 .. 0 | logic bench |
+| logic_reset (logic.x_outputs) | <= 0  | 0  (tt) | 0 .. 0 | logic bench |
+| flow_setup, flow_hold, flow_route (flow.*) | >= 0 ns, >= 0 ns, <= 0 | not built: the logic's OpenROAD flow | | flow |
+| pfd_reset_min (pfd.reset_min_ps) | >= 30 ps | 33.33 ps (ff temp=0) | 33.33 .. 55.48 | schematic, pfd |
+| pfd_reset_max (pfd.reset_max_ps) | <= 60 ps | 56.83 ps (ss temp=105) | 34.13 .. 56.83 | schematic, pfd |
+| pfd_wide_zero (pfd.wide_zero) | <= 0  | 0  (tt temp=105) | 0 .. 0 | schematic, pfd |
+| pfd_wide_pos40 (pfd.wide_pos40) | >= 1  | 1  (ff temp=0) | 1 .. 1 | schematic, pfd |
+| pfd_wide_neg40 (pfd.wide_neg40) | >= 1  | 1  (ff temp=0) | 1 .. 1 | schematic, pfd |
+| pfd_en_off (pfd.en_off) | >= 1  | 1  (ff temp=0) | 1 .. 1 | schematic, pfd |
+| pfd_up_leads (pfd.up_leads) | >= 1  | 1  (ff temp=0) | 1 .. 1 | schematic, pfd |
+| cp_mismatch (cp.updn_mismatch_window_pct) | <= 3 % | 1.002 % (ss temp=105) | 0.7408 .. 1.002 | schematic, cp |
+| lpf_preset (lpf.settle_mv) | <= 2 mV | 1.455 mV (ss temp=105) | 0.0019 .. 1.455 | schematic, lpf |
+| lpf_leak (lpf.leak_na) | <= 10 nA | 2.419 nA (ff temp=105) | 0.3441 .. 2.419 | schematic, lpf |
+| dff_qb_droop (dff.qb_droop_pct) | <= 10 % | 8.129 % (ff temp=0) | 6.971 .. 8.129 | schematic, dff |
+| dff_clk_to_q (dff.clk_to_q_ps) | <= 25 ps | 14.02 ps (ss temp=105) | 8.58 .. 14.02 | schematic, dff |
+| presc_node_droop (presc.node_droop_pct) | <= 10 % | 8.397 % (ff temp=0) | 7.34 .. 8.397 | schematic, presc |
+| model_drift (model.drift_pct) | <= 3 % | 1.51 % (ss) | 0.6396 .. 1.51 | model |
+| model_kvco_drift (model.kvco_drift_pct) | <= 10 % | 4.405 % (ff) | 3.265 .. 4.405 | model |
+| model_drift_fail (model.drift_fail) | <= 0  | 0  (tt) | 0 .. 0 | model |
+| loop_trim (loop.trim_clipped) | <= 0  | 0  (tt) | 0 .. 0 | schematic, loop fit |
+| ring_kvco_b0 .. b15 (ring.kvco_bK_ghz_per_v) | >= 0.1 GHz/V | 3.975 GHz/V (band 0, ss temp=105) | 3.975 .. 8.012 over every band | schematic, ring |
+| ring_tune (ring.tune_min_pct) | >= 10 % | 13.28 % (ss temp=0) | 13.28 .. 17.5 | schematic, ring |
+| ring_step (ring.step_max_pct) | <= 8 % | 5.485 % (ff temp=0) | 3.99 .. 5.485 | schematic, ring |
+| ring_ctf (ring.ctf_pf) | >= 2 pF | 6.444 pF (ff temp=105) | 6.444 .. 8.683 | schematic, ring |
+| phbuf_power (ring.phbuf_power_uw) | <= 130 uW | 114.8 uW (tt temp=105) | 107.7 .. 114.8 | schematic, ring |
+| bias_ok_early (bias.ok_early) | <= 0  | 0  (tt temp=105) | 0 .. 0 | schematic, bias |
+| bias_ok_dead (bias.ok_when_dead) | <= 0  | 0  (tt temp=105) | 0 .. 0 | schematic, bias |
+| bias_iunit (bias.iunit_err_pct) | >= -5 <= 5 % | 2.596 % (ff temp=105) | 0.2563 .. 2.596 | schematic, bias |
+| bias_ibias (bias.ibias_ua) | >= 35 <= 100 uA | 87.92 uA (ff temp=0) | 39.14 .. 87.92 | schematic, bias |
 
-The project's own rows (signoff/pll.toml), same run: pfd reset pulse 33.0 to 54.1 ps (30..60), wide
-low at 0 ps and high at +/-40 ps, en low holds the pump off, up leads when the reference leads, at
-every point; lpf preset settling 1.34 mV worst (ss; limit 2 mV); kvco > 0 in every band at every
-point; the pump's up/dn mismatch over the vctrl window is 5.8 to 9.4 % against 3 % (unmet, pending).
-The loop's trim codes were 31 (tt), 62 (ss) and 25 (ff), none clipped. CI took 53 minutes on 8 cores
-(the loop bench about 35 minutes a corner), against an aim of 30.
+CI took 65 minutes of wall time on 8 cores (3906 s, CI's own count, printed last by .ci/run; the spec
+check 44 minutes, the two planted faults 20 more), against the architecture's 30 to 35: open. Its
+verdict was SIGNOFF OPEN (63 of 69 spec items passed, every failure on the pending list; both faults
+caught). In that run signoff started the jobs in the order of the locked rows, not of the benches in
+signoff/pll.toml, so the loop and model benches (about 16 minutes of wall time a corner each) started
+23 minutes in; the benches over their CPU column are listed in signoff/pending (cpu-budget,
+loop-budget). After that run only the benches dff, presc and div changed (one shared function for
+their clock driver, byte for byte the same; bench dff rerun at tt: the same figures), and the docs.
 
 Every row not met or not built stands in `signoff/pending` with its reason.
 
@@ -92,9 +132,10 @@ signoff and the ASAP7 kit under `$PDK_ROOT`); each installs the Debian packages 
     make test     # the project's tests (measurement tool, model, logic lint, synthesis and
                   # reset test, junction areas on every device)
 
-`make signoff` runs the whole sign-off (`signoff run signoff/pll.toml`, every bench at every corner,
-about 55 minutes on 8 cores); `.ci/run` is what CI runs on every landing. `make loop-full` is the
-all-transistor settling run of the loop (hours; not run yet).
+`make signoff` runs the whole sign-off (`signoff run signoff/pll.toml`, every bench at every corner;
+see the CI time above); `.ci/run` is what CI runs on every landing. `make model-fits` reruns the
+model bench at tt, ss and ff and writes the logic bench's parameter sets (model/fits). `make
+loop-full` is the all-transistor settling run of the loop (hours; not run yet).
 
 ## Sign-off
 

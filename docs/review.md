@@ -1,36 +1,38 @@
 # Design review table
 
-Each finding of the design review of the plan (DR-1 to DR-11) and each case of the second review,
-with the test or run that shows it and its state. "Schematic" figures come from transistor
-simulation in ngspice; the runs are `signoff sim signoff/pll.toml BENCH --corner C` while designing
-and the whole `signoff run signoff/pll.toml` of one CI run on a clean clone of commit df5ea0e
-(2026-12-21), which gave every figure quoted below unless a row says otherwise. Where a test does not exist yet the row says so.
+Each finding of the design review of the plan (DR-1 to DR-11), each case of the second review and
+each finding of the review of the first loop (R-1 to R-18), with the test or run that shows it and
+its state. "Schematic" figures come from transistor simulation in ngspice, "model" figures from the
+loop model (bench model, an estimate where it says so); the runs are `signoff sim signoff/pll.toml
+BENCH --corner C` made while repairing each block on the tree of this change (2026-12-22) and the
+logic bench with the fits of model/fits; the CI run that closes the change is named in the README.
+Where a test does not exist yet the row says so.
 
 ## First review (findings DR-1 to DR-11)
 
 | id | finding | test or run | state |
 |---|---|---|---|
-| DR-1 | Kvco sign; loads starved by vctrl | ring bench prints kvco_bK_ghz_per_v for every band (local slope at VM); loop bench: the settling run locks only with the right sign; `loop_sign` row (loop.sign_ok, all-transistor cycles) | met where run: kvco_bK > 0 in every band at every corner, hot and cold, 1.70 to 7.62 GHz/V (ring, tt ss ff; rows ring_kvco_b0..15); the settling run locks at every corner and sign_ok = 1 (loop, tt ss ff) |
-| DR-2 | edge bands and out-of-range targets | logic cases N = 13, N = 20, unreachable target, ff N = 14 edge | not built yet: the logic does not exist (pending) |
-| DR-3 | lock window inside the PFD reset; LOL count | pfd bench: rows pfd_wide_zero, pfd_wide_pos40, pfd_wide_neg40 at every corner, hot and cold; logic cases N = 14 and 19 in lock | met: wide low at 0 ps, high at +40 and -40 ps at all six points (pfd, tt ss ff); logic cases not built yet |
+| DR-1 | Kvco sign; loads starved by vctrl | ring bench prints kvco_bK_ghz_per_v for every band (local slope at VM); loop bench: the settling run locks only with the right sign; `loop_sign` row (loop.sign_ok, all-transistor cycles, now with at least half the expected charge); logic case dcount <= 0 | met: kvco_bK > 0 in every band at every corner, hot and cold, 3.97 GHz/V at least (ring, tt ss ff; rows ring_kvco_b0..15); sign_ok = 1 at tt, ss, ff (loop); logic cases dcount_negative and dcount_flat give cal_fail (logic) |
+| DR-2 | edge bands and out-of-range targets | logic cases refuse_n13/n20 (from reset and in lock), unreach_low, unreach_high, ff_n14_edge (bench logic, with the fits of tt, ss and ff in model/fits) | met: every case passes (logic: failures = 0 of 44 cases) |
+| DR-3 | lock window inside the PFD reset; LOL count | pfd bench: rows pfd_wide_zero, pfd_wide_pos40, pfd_wide_neg40 at every corner, hot and cold; logic cases hold_* (N = 14..19 in lock, the pclk-to-reference phase swept over a pclk period with seeded jitter: no LOL; LOL count 16P +/- 1) | met: wide low at 0 ps, high at +40 and -40 ps at all six points (pfd, tt ss ff); hold cases pass at every N and fit (logic) |
 | DR-4 | phase spacing counts two buffers | `phase_spacing` row, 30 seeds, every corner | not built yet: the phases bench does not exist (pending) |
-| DR-5 | Kvco counts before C1 settled | lpf bench: row lpf_preset (vctrl within 2 mV of the tap 10 ns after a preset step); model case not built | met: vctrl within 1.34 mV of the tap 10 ns after a preset step at every corner, hot and cold, with the disabled pump attached (lpf, CI run of commit df5ea0e); the model case is not built |
-| DR-6 | bandwidth budget left out terms | `bw_low`, `bw_high`, `phase_margin` rows (model) | not built yet: the model does not exist (pending) |
+| DR-5 | Kvco counts before C1 settled | lpf bench: row lpf_preset (vctrl within 2 mV of the tap 10 ns after a preset step), now with the real pump biased and the vco input; the model presets both filter nodes through the ladder resistance that its bench measures | met: 1.46 mV worst (lpf, ss 105 C); the model carries lpf.ladder_r (bench model) |
+| DR-6 | bandwidth budget left out terms | `bw_low`, `bw_high`, `phase_margin` rows (model, after the logic's trim, every N) | met (model, bench model, tt ss ff): fc 5.78 to 7.15 MHz, PM 56.4 deg at least |
 | DR-7 | closed loop on transistors does not fit CI | the 10 ns all-transistor slice timed (docs/notes/loop-slice-timing.md); CI runs the split loop; `make loop-full` keeps the all-transistor settling run | done: a 9 ns all-transistor slice cost 152 s of CPU (33 ms a time point); the whole settling run would take about 2.3 hours a corner, so CI runs the split; `make loop-full` exists and has not been run (pending: loop-full) |
-| DR-8 | jitter budget optimistic | jitter estimate from the ring's impulse sensitivity and .noise (docs/jitter-budget.md); `jitter` row (model) not built | estimate made, over budget: 2.89 to 4.20 ps rms against 1.8 ps planned and the 3 ps row; the bias current's noise through the ring's 50x tail mirror is the largest source (docs/jitter-budget.md); the model row is not built (pending) |
-| DR-9 | stopped reference ran vctrl to a rail; prescaler below 3 GHz | cp clamp to 0.25..0.75 VDD (cp bench); `presc_fmin_cal` row (2.6 GHz); logic case "reference stops and returns" not built | clamp built in cp (comparators at 0.25 and 0.75 VDD); seen once, at tt 25 C, in a bench run that then stalled: vctrl held at 0.524 V and 0.172 V against 0.525 and 0.175 V; presc_fmin_cal met (1.0 GHz, the grid's end, every corner); the logic case is not built |
-| DR-10 | dump follower cannot follow the window | `cp_track` row: abs(v(dump) - v(vctrl)) <= 10 mV at VL, VM, VH, every code | met: 3.88 to 9.35 mV at VL, VM, VH and every code, at every corner, hot and cold (cp, CI run of commit df5ea0e; worst ff 105 C, mostly vctrl's own step on C2 during the bench's one-sided pulse) |
-| DR-11 | bias wait equal to its budget; wrong first search step final | `bias_start` row (1 us supply ramp, both temperatures); logic case with a late bias_ok not built | met: bias_ok is high when the supply reaches 90 % at every corner, hot and cold (bias, tt ss ff: start_ns 0); the logic case is not built |
+| DR-8 | jitter budget optimistic | jitter estimate from the ring's impulse sensitivity and .noise (docs/jitter-budget.md); `jitter` row (model estimate, every source shaped by the loop) | unmet at ss: 3.49 ps (model estimate, ss; tt 2.85, ff 2.44) against 3 ps; the ring and the loop filter's R alone give about 3.2 ps at ss (pending, with its attempts) |
+| DR-9 | stopped reference ran vctrl to a rail; prescaler below 3 GHz | cp clamp to 0.25..0.75 VDD; `presc_fmin_cal` row (2.6 GHz, every 0.2 GHz point from 2.6 simulated); logic cases ref_stop_* (reference stops 1 us and returns) | presc_fmin_cal met (1.0 GHz, presc, every corner, hot and cold); ref_stop cases pass at every fit: lock and en_pump low within 1.72 to 2.25 reference periods, relock 2.53 to 2.74 us after the return (logic) |
+| DR-10 | dump follower cannot follow the window | `cp_track` row: abs(v(dump) - v(vctrl)) <= 10 mV at VL, VM, VH, every code, the pump loaded by the lpf cell and the vco input | met: 4.15 to 8.71 mV (cp, tt ss ff, 0 and 105 C) |
+| DR-11 | bias wait equal to its budget; wrong first search step final | `bias_start` row (1 us supply ramp, both temperatures), bias loaded by the vco and the pump; the sequencer waits for bias_ok and at least 0.2 us; logic cases late_bias and recount_off | met: bias_start 120 to 245 ns (bias, tt ss ff); late_bias and recount_off pass (logic) |
 
 ## Second review (cases 1 to 5)
 
 | case | what held for the plan | where it is handled | state |
 |---|---|---|---|
-| 1 | the prescaler needs a rail-to-rail clock from the ring, and whatever drives it loads one phase more than the others | the top level (spice/pll.sp) has four divider-tap buffers, one a differential pair of the ring, so every ring node carries the same load: tap 0 clocks the prescaler, taps 1 to 3 drive `clk_load`, real gates equal to the prescaler's clock pin; the ring bench and the loop's fit load the ring the same way | fixed in the circuit; the phases bench that must include the taps and their loads is not built yet (pending: phases bench, with that rule) |
-| 2 | an exact pclk count over 16 reference cycles can read 16P +/- 1 in lock when the sampling instant sits on a pclk edge | rule for the logic: LOL on a count outside 16P +/- 1, smaller errors left to `wide`; logic-bench cases sweeping the pclk-to-reference phase with jitter | not built yet (pending: logic) |
-| 3 | the band is chosen once; a warm-up or supply drift at a fixed band can take vctrl out of its window | rule for the ring and the model: budget the drift at a fixed band over 0 to 105 C and +/-5 % supply, and a case that calibrates at each extreme and holds lock at the other with codes frozen | still open, and worse than the case says: at tt the band nearest 4.75 GHz is 14 at 0 C and 10 at 105 C (ring bench, band475), about 25 % of drift at a fixed band against about +/-6 to +/-12 % of tuning, so a band chosen cold cannot hold lock hot; the ring's temperature coefficient (bias's current rises hot) has to come down, or the logic must re-run the band search on a vctrl that nears its window's edge (pending: band-drift) |
-| 4 | presets fought a live pump during calibration | pfd `en`: low holds up and dn low (both pump currents to the dump) and the flops reset; row pfd_en_off; the loop bench keeps `en` low until the presets are released | fixed in the circuit (row pfd_en_off); the model's ladder resistance and residual current are not built yet (pending: model) |
-| 5 | a refused N sets no flag | rule for the logic: a refused N (13, 20) sets cal_fail and clears lock until a valid N is written and calibrated; logic-bench cases N = 13 and N = 20 check both flags | not built yet (pending: logic) |
+| 1 | the prescaler needs a rail-to-rail clock from the ring, and whatever drives it loads one phase more than the others | the top level (spice/pll.sp) has eight divider-tap buffers, one on each ring node as inp: tap 0 clocks the prescaler, taps 1 to 7 drive `clk_load`, real gates equal to the prescaler's clock pin, so every ring node and every buffer output carries the same load (design review R-7); the ring bench and the loop's fit load the ring the same way | fixed in the circuit; the phases bench that must include the taps and their loads is not built yet (pending: phases) |
+| 2 | an exact pclk count over 16 reference cycles can read 16P +/- 1 in lock when the sampling instant sits on a pclk edge | the logic: LOL on a count outside 16P +/- 1, smaller errors left to `wide` (rtl/lock_det.sv); logic cases hold_* sweep the pclk-to-reference phase over a pclk period with seeded jitter at N = 14..19 | met: no LOL in any hold case (logic) |
+| 3 | the band is chosen once; a warm-up or supply drift at a fixed band can take vctrl out of its window | the ring's drift at a fixed band cut by the bias's falling branch (R-1); the model's drift cases calibrate at the corner's temperature and move to the far end of 0..105 C with codes frozen, every N | met (model, bench model): drift_pct 0.64 to 1.51 %, kvco_drift_pct 3.26 to 4.40 %, drift_fail 0 at tt, ss, ff |
+| 4 | presets fought a live pump during calibration | pfd `en`: low holds up and dn low (both pump currents to the dump) and the flops reset; row pfd_en_off; the logic holds en_pump low while a preset is on; the model presets through the measured ladder resistance with the released leakage | fixed (row pfd_en_off met at every corner; the model carries lpf.ladder_r and lpf.leak) |
+| 5 | a refused N sets no flag | the logic's register block refuses N outside 14..19: cal_fail set, lock low, the loop runs on at the old N until a valid N is written and calibrated; logic cases refuse_n13 and refuse_n20, from reset and in lock | met (logic) |
 
 ## Review of the first loop (findings R-1 to R-18)
 
@@ -51,10 +53,10 @@ README. "Model" figures are the loop model's (bench model), "schematic" ones tra
 | R-9 | bias_ok could read high with the bias dead | comparators whose nodes sit on a resistor to vss (low at zero current) and a supply comparator (spice/bias.sp); the bias bench loads ibias with the vco's input and iunit with the pump's; rows bias_ok_dead, bias_ok_early, bias_iunit, bias_ibias | met at every corner, hot and cold (bias): bias_ok never high with the core dead, and rises 60 to 178 ns after both currents are within 5 % of final; bias_start 120 to 245 ns |
 | R-10 | block benches did not load blocks with their next stage | cp bench: the lpf cell itself and the vco's vctrl input as vctrl's load; lpf bench: the real pump with bias on and the vco's input; bias bench: the vco's input and the cp cell | done: cp_track 4.2 to 8.7 mV with the real loads (cp, tt ss ff) |
 | R-11 | some figures could pass a broken loop | row loop_trim; spur on aligned locked cycles with the trend fitted with the tone; sign_ok needs at least half the expected charge; prescaler bench on every 0.2 GHz point of 2.6..6.0 GHz with a dead output a failing point; measurement tests with unequal pulses, negative worsts and both orders; LOOP_* aids refused under signoff | done (loop, presc, make test); the shifted spans of sign_ok are three cycles each, not five, to leave aligned locked cycles for the spur inside ten cycles (docs/notes/loop-cycles-ten.md) |
-| R-12 | CI took 34 to 53 minutes | loop first in signoff/pll.toml; settling and cycles side by side; cp without breakpoint windows; div at a 2 ps step with no duplicate retries | done; the CI time is in the README, and the benches still over the architecture's CPU column are in signoff/pending (cpu-budget) |
+| R-12 | CI took 34 to 53 minutes | loop first in signoff/pll.toml; settling and cycles side by side; cp without breakpoint windows; div at a 2 ps step with no duplicate retries | partly done: cp 1.1 to 1.4 CPU-minutes a point (was 10); the loop's settling and cycles runs side by side (about 16 minutes of wall time a corner); but signoff started the jobs in the order of the locked rows, so the loop and model benches started 23 minutes into the CI run of commit 8382474 whatever their place in signoff/pll.toml; CI time open (R-17) |
 | R-13 | codes frozen over temperature moved the bandwidth with Kvco | row model_kvco_drift (kvco_drift_pct <= 10); the drift cases judge fc and PM at the far end | met (model, tt ss ff): kvco_drift_pct 3.76 / 3.28 / 4.15 %, drift_fail 0 |
 | R-14 | the overlap row did not bound the search residual | ring row ring_step (step_max_pct <= 8); drift cases at every N 14..19 | met: step_max_pct 5.5 % worst (ring, ff 0 C); drift_fail 0 (model) |
 | R-15 | on reference loss the actions sat in the stopped domain | `ref_lost` from the pclk-domain watchdog forces en low, preset VM, divider reset, lock low and lol high at the outputs, sticky until the reference domain acknowledges it through a two-flop synchroniser (rtl/ref_watch.sv, rtl/pll_ctrl.sv); logic cases ref_stop_*; flow rows with the clock groups | met in the logic bench: lock and en_pump low 1.72 to 2.25 reference periods after the first missing edge, relock 2.53 to 2.74 us after the reference returns (logic, fits of tt ss ff); the flow is not built (pending: flow) |
 | R-16 | a tail filter sized by its pole can leave the jitter unchanged | filter sized by Rtf Ctf^2 (Rtf 2.5 Mohm, Ctf 7.5 pF, a capacitor: no gate leakage); Rtf its own line of the jitter estimate (noise.tail of the model, docs/jitter-budget.md) | Rtf's line 0.22 ps at tt (estimate) against 1.05 ps with the first filter (docs/notes/ring-filter-noise.md) |
-| R-17 | the CI budget did not add up | CPU time of every bench, CI wall time in the README | open: see the README's CI time and signoff/pending (cpu-budget, loop-budget) |
+| R-17 | the CI budget did not add up | CPU time of every bench, CI wall time in the README | open: the CI run of commit 8382474 took 65 minutes on 8 cores (its spec check 44 minutes, the two faults the rest); the model bench (12 to 17 CPU-minutes a corner against 5, and again at every corner under its fault), div (9 to 16 a point against 2) and the loop (21 to 23 against 20) are over their columns (pending: cpu-budget, loop-budget) |
 | R-18 | the flip-flop's output stage did not suppress the discharge | the output stage rebuilt (node c precharged through b while the clock is low, stage 2's clocked foot shared; spice/tspc_dff.sp); bench dff (row dff_qb_droop <= 10 %, D held at 0 and 1, 3 and 6 GHz, both clock phases) and presc row presc_node_droop | met: qb_droop_pct 6.97 to 8.13 % (dff, tt ss ff, 0 and 105 C), against 57.3 % for the old cell (tt, a run outside signoff); presc node droop 7.34 to 8.40 %; clk-to-q 8.6 to 14.0 ps |
