@@ -109,3 +109,47 @@ phbuf_stage() {
         || die "spice/phbuf.sp: no output stage M5..M8 (o1 -> o2 -> out) where the bench reads it"
     echo "$s"
 }
+
+# ---------------------------------------------------------------- plain decks
+# A bench's decks are plain ngspice files in benches/decks/ that a designer can run by hand: each
+# begins with ".include header.inc" (models, corner and cells) and ".include values.inc" (the run's
+# own values: band, code, vctrl, seed, times), both read from the folder ngspice runs in, and writes
+# its data files there. The script writes the two files and runs the deck:
+#   cd RUN; write header.inc and values.inc; ngspice -b $ROOT/benches/decks/NAME.sp
+# By hand, header.inc is three lines: .include of the kit's models with .temp and the corner's
+# .params (signoff's header), .include of the cells, .include of spice/junction.inc.
+
+# header_inc [PARENT ...]: writes header.inc in the current folder: signoff's header and netlist,
+# then the parent blocks (spice/NAME.sp, levels above the leaf cells) as deck_head reads them.
+header_inc() {
+    local p
+    {
+        echo "* header of the plain decks (written by the bench: signoff's corner header and cells)"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        for p in "$@"; do
+            [ -f "$ROOT/spice/$p.sp" ] || die "no parent block spice/$p.sp"
+            sed -E 's/^([Mm])/N\1/' "$ROOT/spice/$p.sp" >"parent_$p.sp"
+            echo ".include $(pwd)/parent_$p.sp"
+        done
+    } >header.inc
+}
+
+# try_deck NAME [LOG]: runs the plain deck benches/decks/NAME.sp in the current folder (which holds
+# header.inc and values.inc); its output in LOG (NAME.log unless given); non-zero on a non-zero
+# exit or a failure in the log, keeping that log as LOG's name with .fail.log.
+try_deck() {
+    local name=$1 log=${2:-$1.log}
+    [ -f "$ROOT/benches/decks/$name.sp" ] || die "no plain deck benches/decks/$name.sp"
+    [ -f header.inc ] && [ -f values.inc ] || die "deck $name: no header.inc or values.inc in $(pwd)"
+    if ngspice -b "$ROOT/benches/decks/$name.sp" >"$log" 2>&1 && ! spice_failed "$log"; then
+        return 0
+    fi
+    cp "$log" "${log%.log}.fail.log"
+    return 1
+}
+
+# run_deck NAME [LOG]: as try_deck, but a failure ends the bench.
+run_deck() {
+    try_deck "$@" || die "ngspice failed on benches/decks/$1.sp in $(pwd) (see ${2:-$1.log})"
+}
