@@ -27,6 +27,9 @@
 #   updn_mismatch_window_pct  the same, greatest over VL, VM, VH and codes 20, 40, 63 (schematic)
 # Each run's CPU and wall time go to cp.txt in the run folder (design review R-12, R-17: 1.5
 # CPU-minutes a point).
+# The runs are the plain decks benches/decks/cp-track.sp and cp-dc.sp, each in a folder of its own
+# (track, dc) with header.inc (signoff's corner header and cells, and the vco's input vco_in) and
+# values.inc (the runs' times and their PWL sources, which this script writes).
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
@@ -42,24 +45,6 @@ TLEV=$((TPRE + TGAP + NCODE * TCYC))
 TEND=$((3 * TLEV))
 LEVELS="0.30 0.50 0.70"
 PRESETS="01 10 11" # pre1 pre0 of VL, VM, VH (spice/lpf.sp)
-
-inverters() { # the bench's drivers: one inverter each (as the pfd's output stage), from sources *s
-    local n
-    for n in up upb dn dnb; do
-        echo "N${n}p $n ${n}s vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}"
-        echo "N${n}n $n ${n}s 0 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}"
-    done
-}
-common_netlist() { # supply, bias, pump, the vco's input as bias's load (its vctrl on node $1), drivers
-    cat <<EOF
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Xb en ibias iunit bias_ok vdd 0 bias
-Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd 0 cp
-Xvi $1 ibias vdd 0 vco_in
-EOF
-    inverters
-}
 
 # ---------------- run "track" ----------------
 # Times: level j starts at j*TLEV; its cycle i has its event at j*TLEV + TPRE + TGAP + i*TCYC + 1 ns.
@@ -115,64 +100,30 @@ pwl_pre() { # pwl_pre BIT: the source of the inverter that drives pre BIT (inver
     echo "$out"
 }
 
-deck=$W/cp_track.sp
+# run_header FOLDER: makes FOLDER and writes its header.inc (corner, cells, the vco's input)
+run_header() {
+    mkdir -p "$1"
+    (cd "$1" && header_inc && vco_input >>header.inc)
+}
 : >"$W/cp.txt"
+run_header "$W/track"
 {
-    deck_head "cp tracking: vctrl preset to VL, VM, VH and released, codes $CODE_FIRST..$CODE_LAST, one steering event a code"
-    vco_input
-    common_netlist vctrl
+    echo "* cp tracking: times in ps (benches/cp.sh), steering and code sources, presets"
+    echo ".param tpre=${TPRE}p tgap=${TGAP}p tcyc=${TCYC}p ncode=$NCODE tlev=${TLEV}p tstop=${TEND}p"
     # up = inv(ups): ups is low while up steers; the complementary source drives upb's inverter
     echo "Vups ups 0 pwl($(pwl_pulse 0 1))"
     echo "Vupbs upbs 0 pwl($(pwl_pulse 0 0))"
     echo "Vdns dns 0 pwl($(pwl_pulse 1 1))"
     echo "Vdnbs dnbs 0 pwl($(pwl_pulse 1 0))"
     for b in 5 4 3 2 1 0; do echo "Vc$b code$b 0 pwl($(pwl_bit $b))"; done
-    cat <<EOF
-* the loop filter: pre through inverters (as in the lpf bench), each level's preset, then released
-Vp1s p1s 0 pwl($(pwl_pre 1))
-Vp0s p0s 0 pwl($(pwl_pre 0))
-Np1p pre1 p1s vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Np1n pre1 p1s 0 0 nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Np0p pre0 p0s vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Np0n pre0 p0s 0 0 nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Xlpf vctrl pre1 pre0 vdd 0 lpf
-.nodeset v(vctrl)={0.3*vdd}
-* time steps (design review R-12): the largest step is 200 ps (the figures as at 50 and 100 ps to 0.001 mV); the sources' edges (PWL corners) set their own
-.option method=trap
-.control
-tran 2p ${TEND}p 0 200p
-rusage time
-let tend = time[length(time) - 1]
-if tend lt ${TEND}e-12 - 1e-12
-  echo "bench error: the transient stopped early"
-  quit 1
-end
-let err = abs(v(xcp.dump) - v(vctrl))
-let worst = 0
-EOF
-    k=0
-    for j in 0 1 2; do
-        for ((i = 0; i < NCODE; i++)); do
-            e=$(event $j $i)
-            echo "meas tran e$k max err from=$((e - 100))p to=$((e + 1900))p"
-            echo "if e$k gt worst"
-            echo "  let worst = e$k"
-            echo "end"
-            k=$((k + 1))
-        done
-        echo "let wmv = worst * 1e3"
-        echo "echo \"level $j worst so far \$&wmv\""
-    done
-    cat <<EOF
-let track = worst * 1e3
-echo "figure track_err_mv = \$&track"
-.endc
-.end
-EOF
-} >"$deck"
+    echo "Vp1s p1s 0 pwl($(pwl_pre 1))"
+    echo "Vp0s p0s 0 pwl($(pwl_pre 0))"
+} >"$W/track/values.inc"
+cd "$W/track"
 TIMEFORMAT="cp_track: %U s user CPU, %R s wall"
-{ time run_spice "$deck" 2>&3; } 3>&2 2>>"$W/cp.txt"
-tlog=${deck%.sp}.log
+{ time run_deck cp-track 2>&3; } 3>&2 2>>"$W/cp.txt"
+cd "$W"
+tlog=$W/track/cp-track.log
 
 # ---------------- run "dc" ----------------
 # Quasi-static, in one transient from one operating point: separate operating points of this deck
@@ -220,57 +171,19 @@ dc_pwl() { # dc_pwl KIND: the PWL text of the level source (lv), of a code bit (
     done
     echo "$out"
 }
-deck=$W/cp_dc.sp
+run_header "$W/dc"
 {
-    deck_head "cp currents: vctrl forced at VL, VM, VH, codes 20, 40, 63, up alone then dn alone (quasi-static)"
-    vco_input
-    common_netlist lv
+    echo "* cp currents: times in ps (benches/cp.sh), level, code and steering sources"
+    echo ".param dset=${DSET}p dcode=${DCODE}p dsteer=${DSTEER}p dlev=${DLEV}p tstop=${DTEND}p"
     for b in 5 4 3 2 1 0; do echo "Vc$b code$b 0 pwl($(dc_pwl bit$b))"; done
     for n in ups upbs dns dnbs; do echo "V$n $n 0 pwl($(dc_pwl $n))"; done
     echo "Vlv lv 0 pwl($(dc_pwl lv))"
-    cat <<EOF
-Vct lv vctrl 0
-.option method=trap
-.control
-tran 10p ${DTEND}p 0 500p
-rusage time
-let tend = time[length(time) - 1]
-if tend lt ${DTEND}e-12 - 1e-12
-  echo "bench error: the transient stopped early"
-  quit 1
-end
-let mm = 0
-let m40 = 0
-let icp40 = 0
-EOF
-    for l in 0 1 2; do
-        k=0
-        for code in 20 40 63; do
-            tu=$(dc_state_end $l $k)
-            td=$(dc_state_end $l $((k + 1)))
-            echo "meas tran iu$l$k avg i(vct) from=$((tu - 5000))p to=${tu}p"
-            echo "meas tran id$l$k avg i(vct) from=$((td - 5000))p to=${td}p"
-            echo "let iup = -iu$l$k"
-            echo "let idn = id$l$k"
-            echo "let icp = (iup + idn) / 2"
-            echo "let m = abs(iup - idn) / icp * 100"
-            echo "if m gt mm"
-            echo "  let mm = m"
-            echo "end"
-            echo "echo \"code $code level $l iup \$&iup idn \$&idn mismatch \$&m\""
-            if [ $code = 40 ] && [ $l = 1 ]; then printf 'let icp40 = icp\nlet m40 = m\n'; fi
-            k=$((k + 2))
-        done
-    done
-    echo 'let icpua = icp40 * 1e6'
-    echo 'echo "figure icp_ua_code40 = $&icpua"'
-    echo 'echo "figure updn_mismatch_pct = $&m40"'
-    echo 'echo "figure updn_mismatch_window_pct = $&mm"'
-    printf '.endc\n.end\n'
-} >"$deck"
+} >"$W/dc/values.inc"
+cd "$W/dc"
 TIMEFORMAT="cp_dc: %U s user CPU, %R s wall"
-{ time run_spice "$deck" 2>&3; } 3>&2 2>>"$W/cp.txt"
-dlog=${deck%.sp}.log
+{ time run_deck cp-dc 2>&3; } 3>&2 2>>"$W/cp.txt"
+cd "$W"
+dlog=$W/dc/cp-dc.log
 
 print_figures "$tlog" 1
 print_figures "$dlog" 3

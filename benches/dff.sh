@@ -19,100 +19,41 @@
 # clk_to_q_ps: from clk's rising 50 % crossing to qb's 50 % crossing at the edges that take d = 0
 # (qb rises) and d = 1 (qb falls); the greater of the two at both frequencies.
 # One ngspice at a time (signoff runs the two temperatures side by side); time step 0.5 ps, trap.
+# Each transient is the plain deck benches/decks/dff-run.sp in a folder of its own (dff_30, dff_60)
+# with header.inc (signoff's corner header and cells, and the clock driver phbuf_out) and
+# values.inc (the frequency).
 # Figures (schematic, at the corner that signoff gives): qb_droop_pct, clk_to_q_ps.
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
 cd "$W"
 
+# The clock driver as a subcircuit (this bench's own function; the presc bench has the same):
+# phbuf_stage of benches/lib.sh, its middle node nd with {cw}, as the plain decks instantiate it.
 DRV=$(phbuf_stage)
+driver_subckt() {
+    echo ".subckt phbuf_out src clk vdd vss"
+    echo "$DRV"
+    echo "Cnd nd vss {cw}"
+    echo ".ends phbuf_out"
+}
 
-# run_f TENTHS: one transient at TENTHS/10 GHz; writes dff_T.res as "droop_pct lh_ps hl_ps"
+# run_f TENTHS: one transient at TENTHS/10 GHz in folder dff_T; writes dff_T.res as
+# "droop_pct lh_ps hl_ps"
 run_f() {
     local t=$1
     local fg="${t:0:-1}.${t: -1}"
-    local base="dff_${t}"
-    rm -f "$base.res"
-    {
-        deck_head "tspc_dff at $fg GHz, d held at 0 and at 1"
-        cat <<EOF2
-.param f=${fg}e9
-.param per={1/f}
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-* clock: pulse source with 20 % edges into the phase buffer's output stage (spice/phbuf.sp M5-M8)
-Vin src 0 pulse(0 {vdd} {0.5*per} {0.2*per} {0.2*per} {0.3*per} {per})
-$DRV
-Cnd nd vss {cw}
-Cclk clk vss {cw}
-* d through a static inverter: d = 1 until 4.1 periods, 0 until 16.1, then 1
-Vds ds 0 pwl(0 0 {4.1*per-10p} 0 {4.1*per+10p} {vdd} {16.1*per-10p} {vdd} {16.1*per+10p} 0)
-Nddp d ds vdd vdd pmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Nddn d ds vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
-Cd d vss {cw}
-* the flop under test and its load, a counter flop's d input
-Xdut d clk qb vdd vss tspc_dff
-Xld qb clk ql vdd vss tspc_dff
-Cqb qb vss {cw}
-Cql ql vss {cw}
-.tran 0.5p {29*per} 0 0.5p uic
-.option method=trap
-.control
-run
-let tend = time[length(time) - 1]
-let tstop = 29 / ${fg}e9
-if tend < 0.999 * tstop
-  echo "bench error: the transient stopped early"
-  quit 1
-end
-let vd = v(vdd)[0]
-let h = 0.5 * vd
-let q0min = -1
-let q0max = -1
-let q1min = 1
-let q1max = -1
-let tc1 = -1
-let tq1 = -1
-let tc2 = -1
-let tq2 = -1
-meas tran q0min min v(qb) from={5.1/${fg}e9} to={16.55/${fg}e9}
-meas tran q0max max v(qb) from={5.1/${fg}e9} to={16.55/${fg}e9}
-meas tran q1min min v(qb) from={17.1/${fg}e9} to={28.9/${fg}e9}
-meas tran q1max max v(qb) from={17.1/${fg}e9} to={28.9/${fg}e9}
-meas tran tc1 when v(clk)=\$&h rise=1 from={4.3/${fg}e9}
-meas tran tq1 when v(qb)=\$&h rise=1 from={4.3/${fg}e9}
-meas tran tc2 when v(clk)=\$&h rise=1 from={16.3/${fg}e9}
-meas tran tq2 when v(qb)=\$&h fall=1 from={16.3/${fg}e9}
-if q0min < 0 or q0max < 0 or q1min > 0.999 or q1max < 0 or tc1 < 0 or tq1 < 0 or tc2 < 0 or tq2 < 0
-  echo "bench error: a measurement failed"
-  quit 1
-end
-let d0in = vd - q0min
-let d0out = q0max - vd
-let d1in = q1max
-let d1out = -q1min
-let dr = d0in
-if d0out > dr
-  let dr = d0out
-end
-if d1in > dr
-  let dr = d1in
-end
-if d1out > dr
-  let dr = d1out
-end
-let drp = 100 * dr / vd
-let lh = (tq1 - tc1) * 1e12
-let hl = (tq2 - tc2) * 1e12
-echo "d0 below vdd \$&d0in above \$&d0out, d1 above 0 \$&d1in below \$&d1out (V); clk-to-q rise \$&lh fall \$&hl (ps)" > $base.levels
-echo "\$&drp \$&lh \$&hl" > $base.res
-quit 0
-.endc
-.end
-EOF2
-    } >"$base.sp"
-    run_spice "$base.sp"
-    [ -f "$base.res" ] || die "no result from $base.sp (see $base.log)"
+    local dir="dff_${t}"
+    mkdir -p "$dir"
+    cd "$dir"
+    rm -f dff.res
+    header_inc
+    driver_subckt >>header.inc
+    echo ".param f=${fg}e9" >values.inc
+    run_deck dff-run
+    [ -f dff.res ] || die "no result from benches/decks/dff-run.sp in $dir (see $dir/dff-run.log)"
+    cp dff.res "$W/dff_${t}.res"
+    cd "$W"
 }
 
 : >dff.log

@@ -16,15 +16,23 @@
 #              (the spur on the four cycles after the first, trend removed), three with the
 #              reference 15 ps late, three 15 ps early: count_err, sign_ok, spur_dbc, power_mw
 #              (run "cycles").
-# Steps 2 and 3 run side by side (two ngspice at once, never more; design review R-12); each run's
-# CPU and wall time go to loop.txt in the run folder.
 #   4. replay: the loop model's replay of step 2's phase step (pllmodel replay) from a parameters file
 #              of this bench's own runs (the ring fit of step 1, the pump at the trim code, the pfd's
-#              reset pulse, the filter's R, C1, C2 and leakage from short decks after steps 2 and 3,
-#              one ngspice at a time): model_err_pct against step 2's theta(k), and model_speed_s.
+#              reset pulse, the filter's R, C1, C2 and leakage from three short decks):
+#              model_err_pct against step 2's theta(k), and model_speed_s.
+# Two ngspice at once, never more (design review R-12): the band search's runs in pairs (each trial
+# beside the trial that follows it if it is kept), then the settling run and, after it, the
+# replay's three decks (one at a time) beside the cycles runs; the model's replay when both sides
+# are through. Each run's CPU and wall time go to loop.txt in the run folder (the cost:
+# docs/notes/loop-bench-time.md).
+#
+# The decks are plain ngspice decks, benches/decks/loop-*.sp; each run has a folder of its own
+# (fit_TAG/, settle/, replay/; the cycles in the bench's folder) with header.inc (signoff's corner
+# header and cells, and the parents a deck needs) and values.inc (the run's own values) beside it.
 #
 # Development aids: LOOP_STANDIN="cp lpf" replaces those blocks in the settling run by the behavioural
-# stand-ins of benches/standin/ (how the loop was first closed, docs/notes/loop-swaps.md); LOOP_K0
+# stand-ins of benches/standin/ (deck loop-settle-standin.sp: how the loop was first closed,
+# docs/notes/loop-swaps.md; no other set of stand-ins); LOOP_K0
 # sets the trim constant in place of the logic's. They serve a bench run by hand (SIGNOFF_* set by
 # hand, the run folder outside build/signoff); under signoff any LOOP_* setting other than
 # LOOP_FULL (the recorded make target loop-full) ends the bench with an error (design review R-11).
@@ -52,11 +60,14 @@ if under_signoff; then
     done
 fi
 STANDIN=${LOOP_STANDIN:-}
+case " $STANDIN " in
+"  " | " cp lpf " | " lpf cp ") ;;
+*) die "LOOP_STANDIN: only \"cp lpf\" (both, deck loop-settle-standin.sp), not \"$STANDIN\"" ;;
+esac
 LPF_RC=rc   # the lpf's R-C1 node (spice/lpf.sp and its stand-in)
 
 # Parameter arithmetic of the bench (never a figure: figures come from pllmeas).
 calc() { awk "BEGIN { printf \"%.10g\", $* }"; }
-standin() { case " $STANDIN " in *" $1 "*) return 0 ;; esac; return 1; }
 
 NDIV=19
 PCNT=4
@@ -82,6 +93,16 @@ rtl_k0() {
     echo "$v"
 }
 if [ -n "${LOOP_K0:-}" ]; then K0=$LOOP_K0; else K0=$(rtl_k0); fi
+# lpf_cap NAME: the nominal capacitance of the filter's NAME (C1 or C2) in spice/lpf.sp, in F (its
+# value {Xp*cs}), so that sign_ok's charge uses the filter as it stands in the tree.
+lpf_cap() {
+    local f=$ROOT/spice/lpf.sp v
+    v=$(sed -n -E "s/^$1 [^ ]+ [^ ]+ \{([0-9.]+)p\*cs\}.*/\1/p" "$f")
+    [ "$(printf '%s\n' "$v" | grep -c .)" = 1 ] || die "spice/lpf.sp: not one capacitor $1 written {Xp*cs} (found: ${v:-none})"
+    calc "$v * 1e-12"
+}
+LPF_C1=$(lpf_cap C1)
+LPF_C2=$(lpf_cap C2)
 # The nominal unit current of the pump's DAC (spice/cp.sp: Icp = code x Iunit, Iunit 0.5 uA from
 # the bias's 5 uA into ten fins): the pump current that sign_ok expects (definitions, loop.sign_ok).
 IUNIT=0.5e-6
@@ -91,64 +112,86 @@ bits() { # bits VALUE WIDTH: the binary digits, most significant first, as 0/1 w
     for ((i = w - 1; i >= 0; i--)); do out="$out $(((v >> i) & 1))"; done
     echo $out
 }
-level() { if [ "$1" = 1 ]; then echo "{vdd}"; else echo 0; fi; }
-# pin_sources NAME VALUE WIDTH: the bench's DC sources that set the bus NAME(WIDTH-1)..NAME0 to VALUE
-pin_sources() {
-    local name=$1 b i
+# bit_params PREFIX VALUE WIDTH: the .param words PREFIX(WIDTH-1)=b .. PREFIX0=b that set a bus
+# (the decks' sources are {PREFIXk*vdd})
+bit_params() {
+    local b i out=""
     b=($(bits "$2" "$3"))
-    for ((i = 0; i < $3; i++)); do
-        echo "V$name$(($3 - 1 - i)) $name$(($3 - 1 - i)) 0 $(level ${b[$i]})"
-    done
+    for ((i = 0; i < $3; i++)); do out="$out $1$(($3 - 1 - i))=${b[$i]}"; done
+    echo "${out# }"
+}
+
+# timed_deck TAG NAME [LOG]: try_deck in the current folder, with the run's CPU (user + system of
+# ngspice, from bash's times in a subshell of its own) and wall time in loop.txt; returns
+# try_deck's status.
+timed_deck() {
+    local tag=$1 t0 cpu rc=0
+    shift
+    t0=$(date +%s.%N)
+    (
+        rc=0
+        try_deck "$@" || rc=$?
+        times >"$tag.times"
+        exit $rc
+    ) || rc=$?
+    cpu=$(awk 'NR == 2 { s = 0; for (i = 1; i <= 2; i++) { split($i, a, "m"); sub("s", "", a[2]); s += a[1] * 60 + a[2] } print s }' "$tag.times")
+    echo "time $tag: cpu $cpu s, wall $(calc "$(date +%s.%N) - $t0") s ($SIGNOFF_CORNER)$([ "$rc" = 0 ] || echo ", failed")" >>"$W/loop.txt"
+    return $rc
 }
 
 # ---------------------------------------------------------------- 1. fit
-# The ring as the loop loads it (benches/ring_dut.sp, shared with the ring bench): bias, vco, 8 phbuf
-# with 4 sampler loads each, 8 divider taps with clk_load. Frequency at the CMOS output of phase
-# buffer 0.
-# ring_deck TAG BAND VPWL TSTOP: vctrl is driven through 1 kohm from the bench's PWL source.
-ring_deck() {
+# The ring as the loop loads it (deck loop-fit.sp: benches/ring_dut.sp, shared with the ring bench):
+# bias, vco, 8 phbuf with 4 sampler loads each, 8 divider taps with clk_load. Frequency at the CMOS
+# output of phase buffer 0.
+# ring_run TAG BAND VPWL TSTOP: one run in the folder fit_TAG, vctrl driven through 1 kohm from the
+# PWL VPWL. The ASAP7 models can stall the step control at an edge (docs/notes/loop-step-windows.md):
+# a run that stalls is run again with a finer largest step before it counts as a failure.
+ring_run() {
     local tag=$1 band=$2 vpwl=$3 tstop=$4
-    {
-        deck_head "loop fit: ring at band $band"
-        echo ".include $ROOT/benches/ring_dut.sp"
-        echo "Vdd vdd 0 {vdd}"
-        echo "Vc vcs 0 pwl($vpwl)"
-        echo "Rc vcs vctrl 1k"
-        pin_sources band "$band" 4
-        echo "Xring vctrl band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vdd vdd 0 ring_dut"
-        echo ".ic v(ph0)=0 v(ph4)={vdd}"
-        echo ".option method=trap"
-        echo ".control"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "tran STEP $tstop 0 STEP"
-        echo "wrdata $W/$tag.dat v(xring.ck0)"
-        echo ".endc"
-        echo ".end"
-    } >"$W/$tag.tpl"
-    # The ASAP7 models can stall the step control at an edge (docs/notes/loop-step-windows.md):
-    # a run that stalls is run again with a finer largest step before it counts as a failure.
-    local step
-    for step in 4p 2p 1p; do
-        sed "s/STEP/$step/g" "$W/$tag.tpl" >"$W/$tag.sp"
-        if timed_try "${tag}_$step" "$W/$tag.sp"; then
-            return 0
-        fi
-    done
-    die "ngspice failed on $W/$tag.sp at every step (see $W/$tag.log)"
+    mkdir -p "$W/fit_$tag"
+    (
+        cd "$W/fit_$tag"
+        header_inc
+        local step
+        for step in 4p 2p 1p; do
+            {
+                echo "* loop fit $tag (written by benches/loop.sh): band $band, largest step $step"
+                echo ".param $(bit_params b "$band" 4) tstop=$tstop tmax=$step"
+                echo "Vc vcs 0 pwl($vpwl)"
+            } >values.inc
+            if timed_deck "fit_${tag}_$step" loop-fit; then exit 0; fi
+        done
+        die "ngspice failed on benches/decks/loop-fit.sp in $W/fit_$tag at every step (see its logs)"
+    )
 }
 
 ring_freq() { # ring_freq TAG FROM TO -> f in GHz over the window
-    "$MEAS" freq "$W/$1.dat" "v(xring.ck0)" --level "$HALF" --from "$2" --to "$3" --min-cycles 2 --until "$3" \
+    "$MEAS" freq "$W/fit_$1/fit.dat" "v(xring.ck0)" --level "$HALF" --from "$2" --to "$3" --min-cycles 2 --until "$3" \
         | sed -n 's/^freq_ghz = //p'
 }
 
-ring_point() { # ring_point BAND VCTRL TAG -> f in GHz (0.6 ns start, then about 5 cycles)
-    ring_deck "fit_$3" "$1" "0 $2 1 $2" 1.8e-9
-    ring_freq "fit_$3" 0.6e-9 1.8e-9
+# ring_points BAND ...: the frequency at VM of each band (0.6 ns start, then about 5 cycles), two
+# runs at once; sets FVM[BAND].
+ring_points() {
+    local b pids=() f
+    for b in "$@"; do
+        (
+            ring_run "sar$b" "$b" "0 $VM 1 $VM" 1.8e-9
+            ring_freq "sar$b" 0.6e-9 1.8e-9 >"$W/fit_sar$b/freq.txt"
+        ) &
+        pids+=($!)
+    done
+    for b in "${pids[@]}"; do wait "$b" || die "a run of the band search failed (see $W/fit_sar*/)"; done
+    for b in "$@"; do
+        f=$(cat "$W/fit_sar$b/freq.txt")
+        [ -n "$f" ] || die "no frequency measured for band $b"
+        FVM[$b]=$f
+    done
 }
 
-# ring_sweep BAND TAG V1 .. V5: one run, vctrl held 1 ns at each level; sets FIT_F.
+# ring_sweep BAND TAG V1 .. V5: one run, vctrl held 1 ns at each level (the first 0.5 ns longer);
+# sets FIT_F. (One run: as two runs side by side, V1..V3 and V4, V5, it took as long on the wall,
+# its starts cost as much as its levels, and the fourth point moved by 0.03 % from its cold start.)
 ring_sweep() {
     local band=$1 tag=$2 i t0 pwl=""
     shift 2
@@ -158,35 +201,37 @@ ring_sweep() {
         if [ "$i" = 0 ]; then pwl="0 $v"; else pwl="$pwl $t0 $v"; fi
         pwl="$pwl $(calc "$t0 + 0.98e-9") $v"
     done
-    ring_deck "fit_$tag" "$band" "$pwl" "$(calc "0.5e-9 + $# * 1e-9")"
+    ring_run "$tag" "$band" "$pwl" "$(calc "0.5e-9 + $# * 1e-9")"
     FIT_F=()
     for ((i = 0; i < $#; i++)); do
         t0=$(calc "0.5e-9 + $i * 1e-9")
-        FIT_F+=("$(ring_freq "fit_$tag" "$(calc "$t0 + 0.3e-9")" "$(calc "$t0 + 1e-9")")")
+        FIT_F+=("$(ring_freq "$tag" "$(calc "$t0 + 0.3e-9")" "$(calc "$t0 + 1e-9")")")
     done
 }
 
+# The band search as the logic's (four binary steps at VM, then the nearer of the band found and its
+# upper neighbour), each step's trial run beside the trial that follows it if this one is kept (at
+# the last step: its upper neighbour), so that a kept trial costs no run of its own.
 fit_ring() { # sets BAND, FTAB (pwl pairs), VLOCK, KVCO (Hz/V), CODE
-    local b=0 bit f tgt trial
+    local b=0 i t s tgt bitv=(8 4 2 1)
     tgt=$(calc "$NDIV * $FREF / 1e9")
     declare -gA FVM=()
-    for bit in 8 4 2 1; do
-        trial=$((b | bit))
-        f=$(ring_point "$trial" "$VM" "sar$trial")
-        [ -n "$f" ] || die "no frequency measured for band $trial"
-        FVM[$trial]=$f
-        if awk "BEGIN { exit !($f <= $tgt) }"; then b=$trial; fi
+    for i in 0 1 2 3; do
+        t=$((b | bitv[i]))
+        if [ -z "${FVM[$t]:-}" ]; then
+            if [ "$i" -lt 3 ]; then s=$((t | bitv[i + 1])); else s=$((t + 1)); fi
+            if [ "$s" -le 15 ] && [ -z "${FVM[$s]:-}" ]; then ring_points "$t" "$s"; else ring_points "$t"; fi
+        fi
+        if awk "BEGIN { exit !(${FVM[$t]} <= $tgt) }"; then b=$t; fi
     done
-    if [ -z "${FVM[$b]:-}" ]; then
-        FVM[$b]=$(ring_point "$b" "$VM" "sar$b")
-    fi
+    [ -n "${FVM[$b]:-}" ] || ring_points "$b"
     if [ "$b" -lt 15 ]; then
         local n=$((b + 1))
-        [ -n "${FVM[$n]:-}" ] || FVM[$n]=$(ring_point "$n" "$VM" "sar$n")
+        [ -n "${FVM[$n]:-}" ] || ring_points "$n"
         if awk "BEGIN { exit !(${FVM[$n]} - $tgt < $tgt - ${FVM[$b]}) }"; then b=$n; fi
     fi
     BAND=$b
-    local v1 v3
+    local v1 v3 f
     v1=$(calc "($VL + $VM) / 2")
     v3=$(calc "($VM + $VH) / 2")
     FIT_V=("$VL" "$v1" "$VM" "$v3" "$VH")
@@ -248,150 +293,67 @@ brk_lines() { # brk_lines T0 PERIOD CYCLES GAP LATE_WIDTH
         printf "+ )\nRbrk brk 0 1k\n" }'
 }
 
-# The cell names of the settling run: transistors, or the bench's stand-ins (development aid).
-cellname() { if standin "$1"; then echo "${1}_bhv"; else echo "$1"; fi; }
-
+# settle_run: deck loop-settle.sp (or loop-settle-standin.sp) in the folder settle/; prints
+# lock_err_ps.
 settle_run() {
-    local deck=$W/settle.sp tau0
+    local tau0 i deck=loop-settle
+    [ -n "$STANDIN" ] && deck=loop-settle-standin
     # fb starts 200 ps after the reference edge (the phase step): the ideal fref clock of the
     # behavioural divider has its rising edges at k Tref - tau, the reference at 1 ns + k Tref.
     tau0=$(calc "-(1.01e-9 + 200e-12) * 1e9")
-    {
-        deck_head "loop settle: N $NDIV, band $BAND, code $CODE"
-        local c
-        for c in cp lpf; do
-            if standin "$c"; then echo ".include $ROOT/benches/standin/${c}_bhv.sp"; fi
-        done
-        sed "s/FVCO/pwl(v(vctrl), $FTAB)/" "$ROOT/benches/standin/vcodiv_bhv.sp" >"$W/vcodiv_fit.sp"
-        echo ".include $W/vcodiv_fit.sp"
-        echo ".param NDIV=$NDIV FREF=$FREF"
-        echo "Vdd vdd 0 {vdd}"
-        echo "Vref refs 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)"
-        echo "Rref refs refin 500"
-        echo "Xrefbuf refin ref vdd 0 refbuf"
-        # the pump is enabled at 0.5 ns, as the sequencer releases it after the presets
-        echo "Venb enb 0 {vdd}"
-        echo "Ven en 0 pwl(0 0 0.5n 0 0.52n {vdd})"
-        echo "Xpfd ref fb en up upb dn dnb wide vdd 0 pfd"
-        if standin cp; then
-            echo "Xcp up upb dn dnb vctrl vdd 0 cp_bhv code=$CODE"
-        else
-            pin_sources code "$CODE" 6
-            echo "Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd 0 cp"
-        fi
-        echo "Xlpf vctrl 0 0 vdd 0 $(cellname lpf)"
-        echo "Xbias enb ibias iunit bias_ok vdd 0 bias"
-        echo "NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}"
-        echo "Xvd vctrl fb vdd 0 vcodiv_bhv"
-        echo "BRK"
-        echo ".ic v(vctrl)=$VLOCK v(xlpf.$LPF_RC)=$VLOCK v(xvd.tau)=$tau0"
-        echo ".option method=trap"
-        echo ".control"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "tran 2p 501n 0 50p"
-        echo "wrdata $W/settle.dat v(ref) v(fb) v(vctrl)"
-        echo ".endc"
-        echo ".end"
-    } >"$deck"
+    mkdir -p "$W/settle"
+    cd "$W/settle"
+    header_inc
+    settle_values() { # settle_values GAP LATE_WIDTH
+        echo "* loop settle (written by benches/loop.sh): N $NDIV, band $BAND, code $CODE"
+        echo ".param NDIV=$NDIV FREF=$FREF $(bit_params c "$CODE" 6) vlock=$VLOCK tau0=$tau0"
+        local l=".param"
+        for i in 0 1 2 3 4; do l="$l fv$i=${FIT_V[$i]} ff$i=$(calc "${FIT_F[$i]} * 1e9")"; done
+        echo "$l"
+        brk_lines 1e-9 "$TREF" 126 "$1" "$2"
+    }
     # breakpoints every 6 ps, windows of 190 ps after cycle 20; if the step control stalls, every
     # 4 ps and 250 ps (the first windows, docs/notes/loop-step-windows.md)
-    mv "$deck" "$W/settle.tpl"
-    brk_lines 1e-9 "$TREF" 126 6e-12 190e-12 >"$W/settle_brk.txt"
-    sed -e "/^BRK\$/r $W/settle_brk.txt" -e '/^BRK$/d' "$W/settle.tpl" >"$deck"
-    if ! timed_try settle_6p "$deck"; then
-        brk_lines 1e-9 "$TREF" 126 4e-12 250e-12 >"$W/settle_brk.txt"
-        sed -e "/^BRK\$/r $W/settle_brk.txt" -e '/^BRK$/d' "$W/settle.tpl" >"$deck"
-        timed_spice settle_4p "$deck"
+    settle_values 6e-12 190e-12 >values.inc
+    if ! timed_deck settle_6p "$deck" settle.log; then
+        settle_values 4e-12 250e-12 >values.inc
+        timed_deck settle_4p "$deck" settle.log || die "ngspice failed on benches/decks/$deck.sp (see $W/settle/settle.log)"
     fi
-    "$MEAS" phase "$W/settle.dat" "v(ref)" "v(fb)" --level "$HALF" --last 10 --until 500e-9 >"$W/settle.meas" \
+    "$MEAS" phase settle.dat "v(ref)" "v(fb)" --level "$HALF" --last 10 --until 500e-9 >settle.meas \
         || die "the settling run could not be measured"
-    sed -n 's/^lock_err_ps = /lock_err_ps = /p' "$W/settle.meas"
+    sed -n 's/^lock_err_ps = /lock_err_ps = /p' settle.meas
 }
 
 # ---------------------------------------------------------------- 3. cycles
-# Every block on transistors (spice/pll.sp), the eight phases each loaded by four lane samplers on
-# the lanes' own supply (outside the IP), the reference through 500 ohm with 20 ps edges.
-# The whole loop has no DC operating point that ngspice can find: the divider's dynamic nodes are
-# held only by off devices (docs/notes/div-op-floating.md). Nor may it start from node voltages
-# alone (uic): the devices' internal nodes then start from 0 V and the kick moves the ring's
-# tail-gate filter node by 17 mV, which its 800 kohm keeps for microseconds (12 % of ring
+# Every block on transistors (decks loop-cycles-*.sp: spice/pll.sp), the eight phases each loaded by
+# four lane samplers on the lanes' own supply (outside the IP), the reference through 500 ohm with
+# 20 ps edges. The whole loop has no DC operating point that ngspice can find: the divider's dynamic
+# nodes are held only by off devices (docs/notes/div-op-floating.md). Nor may it start from node
+# voltages alone (uic): the devices' internal nodes then start from 0 V and the kick moves the
+# ring's tail-gate filter node by 17 mV, which its 800 kohm keeps for microseconds (12 % of ring
 # frequency at tt; docs/notes/loop-cycles-restart.md). So run A starts from an initial solution
 # with held nodes: the ring in one state of its cycle, the filter at the lock voltage and every
-# node of the divider at 0 V (the names from a two-point run, "names"), every other node and
-# every internal node solved; rstb is low for 3 ns and the pump off. Run A writes its last state
-# (wrnodev), and run B starts from an initial solution that holds all of it.
-# cycles_deck TAG TSTOP TEN REFPWL MODE: writes the deck; TEN is when en_pump rises; MODE is names
-# (the node list), first (run A) or next (run B: from run A's end state, the divider running).
-cycles_deck() {
-    local tag=$1 tstop=$2 ten=$3 refpwl=$4 mode=$5 deck=$W/$1.sp k j
-    {
-        deck_head "loop $tag: all blocks on transistors, N $NDIV, band $BAND, code $CODE" presc45 divider pll
-        echo "Vdd vdd 0 {vdd}"
-        echo "Vln vln 0 {vdd}"
-        echo "Vref refs 0 pwl($refpwl)"
-        echo "Rref refs refin 500"
-        echo "Venb en_bias 0 {vdd}"
-        echo "Venp en_pump 0 pwl(0 0 $ten 0 $(calc "$ten + 20e-12") {vdd})"
-        if [ "$mode" = next ]; then
-            echo "Vrst rstb 0 {vdd}"
-        else
-            echo "Vrst rstb 0 pwl(0 0 3n 0 3.02n {vdd})"
-        fi
-        pin_sources band "$BAND" 4
-        pin_sources code "$CODE" 6
-        pin_sources p "$PCNT" 3
-        pin_sources s "$SCNT" 2
-        # bfast and the presets low: the ring's tail filter in and the filter released, as at lock
-        echo "Xpll refin en_bias en_pump 0 0 0 band3 band2 band1 band0 code5 code4 code3 code2 code1 code0"
-        echo "+ p2 p1 p0 s1 s0 rstb out0 out1 out2 out3 out4 out5 out6 out7 fb pclk wide bias_ok vctrl vdd 0 pll"
-        for k in 0 1 2 3 4 5 6 7; do
-            for j in 0 1 2 3; do echo "Xs$k$j out$k vln 0 sampler_load"; done
-        done
-        echo ".option method=trap"
-        case $mode in
-        names)
-            echo ".control"
-            echo "tran 0.1p 0.2p uic"
-            echo "wrnodev $W/cycles_names.ic"
-            echo ".endc"
-            ;;
-        first | next)
-            if [ "$mode" = first ]; then
-                # the ring held in one state of its cycle (CML levels), the filter at the lock voltage,
-                # the divider's nodes at 0 V
-                local hi lo
-                hi=$VDD
-                lo=$(calc "$VDD - 0.37")
-                echo ".ic v(vctrl)=$VLOCK v(xpll.xlpf.$LPF_RC)=$VLOCK"
-                echo ".ic v(xpll.ph0)=$hi v(xpll.ph1)=$hi v(xpll.ph2)=$lo v(xpll.ph3)=$lo"
-                echo ".ic v(xpll.ph4)=$lo v(xpll.ph5)=$lo v(xpll.ph6)=$hi v(xpll.ph7)=$hi"
-                echo ".include $W/cycles_div0.ic"
-            else
-                echo ".include $W/cycles_a_end.ic"
-            fi
-            echo ".control"
-            echo "set wr_singlescale"
-            echo "set wr_vecnames"
-            echo "tran 1p $tstop 0 STEP"
-            echo "wrdata $W/$tag.dat v(refin) v(xpll.ref) v(fb) v(out0) v(vctrl) v(xpll.xlpf.$LPF_RC) i(vdd)"
-            # the state at the end, the start of the next run
-            [ "$mode" = first ] && echo "wrnodev $W/cycles_a_end.ic"
-            echo ".endc"
-            ;;
-        esac
-        echo ".end"
-    } >"${deck%.sp}.tpl"
-    sed "s/STEP/3p/" "${deck%.sp}.tpl" >"$deck"
+# node of the divider at 0 V (the names from a two-point run, loop-cycles-names.sp), every other
+# node and every internal node solved; rstb is low for 3 ns and the pump off. Run A writes its last
+# state (wrnodev), and run B (loop-cycles-b.sp) starts from an initial solution that holds all of
+# it. The runs are in the bench's own folder.
+# cycles_values TSTOP TEN REFPWL TMAX: values.inc of the cycles decks; TEN is when en_pump rises.
+cycles_values() {
+    echo "* loop cycles (written by benches/loop.sh): N $NDIV, band $BAND, code $CODE"
+    echo ".param $(bit_params b "$BAND" 4) $(bit_params c "$CODE" 6) $(bit_params p "$PCNT" 3) $(bit_params s "$SCNT" 2)"
+    echo ".param ten=$2 tstop=$1 tmax=$4 vlock=$VLOCK"
+    echo "Vref refs 0 pwl($3)"
 }
 
-# cycles_spice TAG: runs the deck of cycles_deck at a largest step of 3 ps, and again at 2 ps if the
-# step control stalls (docs/notes/loop-step-windows.md); a failure at 2 ps ends the bench.
+# cycles_spice TAG DECK TSTOP TEN REFPWL [LOG]: runs the deck at a largest step of 3 ps, and again
+# at 2 ps if the step control stalls (docs/notes/loop-step-windows.md); a failure at 2 ps ends the
+# bench.
 cycles_spice() {
-    local tag=$1
-    timed_try "${tag}_3p" "$W/$tag.sp" && return 0
-    sed "s/STEP/2p/" "$W/$tag.tpl" >"$W/$tag.sp"
-    timed_spice "${tag}_2p" "$W/$tag.sp"
+    local tag=$1 deck=$2 log=${6:-$2.log}
+    cycles_values "$3" "$4" "$5" 3p >values.inc
+    timed_deck "${tag}_3p" "$deck" "$log" && return 0
+    cycles_values "$3" "$4" "$5" 2p >values.inc
+    timed_deck "${tag}_2p" "$deck" "$log" || die "ngspice failed on benches/decks/$deck.sp in $W (see $W/$log)"
 }
 
 # A reference edge list for pwl: rising edges (20 ps, 10..90 % in 16 ps) at the given 50 % times,
@@ -421,12 +383,13 @@ cycles_run() {
     # state, the reference aligned to the divider's next edges, the pump enabled.
     local ta=9e-9 pwl_a fb_a k
     pwl_a=$(ref_pwl 2.5e-9 6.5e-9)
-    cycles_deck cycles_names 0 1e-6 "$pwl_a" names
-    timed_spice cycles_names "$W/cycles_names.sp"
+    cd "$W"
+    header_inc presc45 divider pll
+    cycles_values 0 1e-6 "$pwl_a" 3p >values.inc
+    timed_deck cycles_names loop-cycles-names || die "ngspice failed on benches/decks/loop-cycles-names.sp (see $W/loop-cycles-names.log)"
     grep -o -E '^\.ic v\((xpll\.xdiv\.[^)]*|fb|pclk)\)' "$W/cycles_names.ic" | sed 's/$/ = 0/' >"$W/cycles_div0.ic" || true
     [ "$(grep -c . "$W/cycles_div0.ic")" -gt 10 ] || die "the node list of the cycles run names no divider nodes"
-    cycles_deck cyclesA "$ta" 1e-6 "$pwl_a" first
-    cycles_spice cyclesA
+    cycles_spice cyclesA loop-cycles-a "$ta" 1e-6 "$pwl_a"
     [ -s "$W/cycles_a_end.ic" ] || die "run A wrote no end state"
     fb_a=$("$MEAS" edges "$W/cyclesA.dat" "v(fb)" --level "$HALF" --from 3e-9 --min 1 --until "$ta" | tail -n 1 | sed 's/^edge = //')
     [ -n "$fb_a" ] || die "run A gave no fb edge"
@@ -459,8 +422,7 @@ cycles_run() {
     local tb ten q
     tb=$(calc "${fbk[$CYC_EDGES]} + 0.35e-9")
     ten=$(calc "$fb0 - 0.5e-9")
-    cycles_deck cyclesB "$tb" "$ten" "$(ref_pwl "${edges[@]}")" next
-    cycles_spice cyclesB
+    cycles_spice cyclesB loop-cycles-b "$tb" "$ten" "$(ref_pwl "${edges[@]}")"
     echo "cycles: ring $fa GHz (reference period $tref_b s), run A's last fb edge $fb_a, refbuf delay ${drb} ps; run B: first aligned edge $fb0, end $tb" >>"$W/loop.txt"
     # quiet points 0.3 ns after each pump event; the spans of the figures
     q() { calc "${fbk[$1]} + 0.3e-9"; }
@@ -469,7 +431,7 @@ cycles_run() {
     "$MEAS" count "$W/cyclesB.dat" "v(out0)" "v(fb)" --level "$HALF" --n "$NDIV" --from "$w0" --to "$tb" --min "$CYC_EDGES" --until "$tb" \
         >"$W/cycles_count.meas" || die "count_err could not be measured"
     "$MEAS" sign "$W/cyclesB.dat" "v(vctrl)" "v(xpll.xlpf.$LPF_RC)" "v(xpll.ref)" "v(fb)" --level "$HALF" \
-        --icp "$(calc "$CODE * $IUNIT")" --c2 "$(calc "0.35e-12 * $SIGNOFF_CS")" --c1 "$(calc "7e-12 * $SIGNOFF_CS")" \
+        --icp "$(calc "$CODE * $IUNIT")" --c2 "$(calc "$LPF_C2 * $SIGNOFF_CS")" --c1 "$(calc "$LPF_C1 * $SIGNOFF_CS")" \
         --base-from "$w0" --base-to "$(q 4)" --late-from "$(q 4)" --late-to "$(q 7)" --early-from "$(q 7)" --early-to "$(q 10)" \
         --until "$tb" >"$W/cycles_sign.meas" || die "sign_ok could not be measured"
     "$MEAS" spur "$W/cyclesB.dat" "v(vctrl)" --fref "$(calc "1 / $tref_b")" --kvco "$KVCO" --from "$w0" --to "$(q 4)" --detrend \
@@ -495,153 +457,66 @@ full_run() {
     fb0=$(calc "$fb_a + $j0 * $tr - $ta")
     for k in $(seq 0 125); do edges+=("$(calc "$fb0 + $k * $tr - $drb * 1e-12 - 200e-12")"); done
     tb=$(calc "$fb0 + 125.5 * $tr")
-    cycles_deck full "$tb" "$(calc "$fb0 - 0.5e-9")" "$(ref_pwl "${edges[@]}")" next
-    cycles_spice full
+    cycles_spice full loop-cycles-b "$tb" "$(calc "$fb0 - 0.5e-9")" "$(ref_pwl "${edges[@]}")" full.log
+    mv "$W/cyclesB.dat" "$W/full.dat"
     "$MEAS" phase "$W/full.dat" "v(xpll.ref)" "v(fb)" --level "$HALF" --last 10 --until "$tb" \
         | sed -n 's/^lock_err_ps = /lock_err_ps = /p' >"$W/cycles.fig"
     [ -s "$W/cycles.fig" ] || die "the all-transistor settling run could not be measured"
 }
 
-# ---------------------------------------------------------------- timing
 # ---------------------------------------------------------------- 4. the model's replay
 # The loop model's replay of the settling run's phase step (pllmodel replay), from this bench's own
 # runs at the corner: the parameters file holds only the keys the replay reads (the loop model's
 # parameters file, keys of the replay): the ring fit of step 1 (band BAND, its five vctrl points,
-# this temperature), and three short decks, one ngspice at a time after steps 2 and 3:
-#   replay_cp.sp   the pump at code CODE fed by the settling run's bias and diode, up, upb, dn,
-#                  dnb at full CMOS levels, vctrl forced: DC sweeps over 0.25..0.75 VDD with up
-#                  alone, dn alone and neither steering: Iup = I(up) - I(neither), Idn = I(neither)
-#                  - I(dn) (the clamp and leakage cancel); the clamp: code 63 with dn (up) held,
-#                  the vctrl where it balances (where a stuck pump parks vctrl)
-#   replay_lpf.sp  the lpf cell released: the leakage into vctrl at VM (op) and the AC admittance of
-#                  vctrl, fitted to Y = s C2 + s C1 / (1 + s R C1) (C2 at 1 GHz, R and C1 from
-#                  1 / (Y - s C2) near the zero, three rounds)
-#   replay_pfd.sp  the pfd from refbuf (500 ohm, 20 ps sources, both inputs in phase, 2 ns period),
-#                  loaded by the pump's steering gates: the reset pulse, the mean of up's and dn's
-#                  widths at 50 % in the fourth cycle
+# this temperature), and three short decks in the folder replay/, one ngspice at a time after the
+# settling run (beside the cycles runs):
+#   loop-replay-cp.sp   the pump at code CODE fed by the settling run's bias and diode: DC sweeps
+#                       of vctrl over 0.25..0.75 VDD with up alone, dn alone and neither steering
+#                       (Iup = I(up) - I(neither), Idn = I(neither) - I(dn): the clamp and leakage
+#                       cancel); the clamp levels at code 63 (where a stuck pump parks vctrl)
+#   loop-replay-lpf.sp  the lpf cell released: the leakage into vctrl at VM and the AC admittance of
+#                       vctrl, fitted here to Y = s C2 + s C1 / (1 + s R C1) (C2 at 1 GHz, R and C1
+#                       from 1 / (Y - s C2) near the zero, three rounds)
+#   loop-replay-pfd.sp  the pfd's reset pulse at zero error: the mean of up's and dn's widths
 # theta_tran(k) = t_fb - t_ref of the settling run's k-th rising reference edge and the rising fb
-# edge nearest it (pllmeas edges at VDD/2), over the 0.5 us run; the step is theta_tran(0) and the
-# start voltage the run's own (VLOCK on both filter nodes). Prints model_err_pct (the row
-# model_agreement) and model_speed_s (the replay's wall time, no row).
+# edge nearest it (pllmeas edges at VDD/2), over the 0.5 us run; the step is theta_tran(0). The
+# settling run starts in lock: at the voltage where its ring's table (the fit's five points joined
+# by straight lines in the stand-in) gives N fref. The model's ring is the same five points joined
+# by a monotone cubic, which at that voltage runs up to 0.2 % away from N fref (at ss, where the
+# curve bends most), so the model starts at its own lock voltage, f = N fref on its own curve: the
+# same state, in lock with the same phase step (docs/notes/loop-model-replay.md). Prints
+# model_err_pct (the row model_agreement) and model_speed_s (the replay's wall time, no row).
 REPLAY_NV=11   # vctrl points of the pump's tables over 0.25..0.75 VDD
 
 deck_ends() { grep -q '^DECKEND 1' "$1"; }
 
-replay_cp_deck() {
-    local lo hi st xu xd
-    lo=$(calc "0.25 * $VDD")
-    hi=$(calc "0.75 * $VDD")
-    deck_head "loop replay: pump currents against vctrl at code $CODE, and the clamp"
-    echo "Vdd vdd 0 {vdd}"
-    echo "Venb enb 0 {vdd}"
-    echo "Xbias enb ibias iunit bias_ok vdd 0 bias"
-    echo "NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}"
-    pin_sources code "$CODE" 6
-    echo "Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd 0 cp"
-    echo "Vup up 0 dc 0"
-    echo "Vupb upb 0 dc {vdd}"
-    echo "Vdn dn 0 dc 0"
-    echo "Vdnb dnb 0 dc {vdd}"
-    echo "Vct vctrl 0 dc {0.5*vdd}"
-    echo ".control"
-    echo "set wr_singlescale"
-    # states 0 (neither steering), 1 (up alone), 2 (dn alone)
-    for st in 0 1 2; do
-        xu=0; xd=0
-        [ $st = 1 ] && xu=$VDD
-        [ $st = 2 ] && xd=$VDD
-        echo "alter vup dc = $xu"
-        echo "alter vupb dc = $(calc "$VDD - $xu")"
-        echo "alter vdn dc = $xd"
-        echo "alter vdnb dc = $(calc "$VDD - $xd")"
-        echo "dc vct $lo $hi $(calc "($hi - $lo) / ($REPLAY_NV - 1)")"
-        echo "wrdata $W/replay_cp_s$st.txt i(vct)"
+# replay_decks: the three decks in replay/ (run after the settling run, in its background slot)
+replay_decks() {
+    local step ok="" t0
+    t0=$(date +%s.%N)
+    mkdir -p "$W/replay"
+    cd "$W/replay"
+    header_inc
+    {
+        echo "* loop replay-cp (written by benches/loop.sh): code $CODE"
+        echo ".param $(bit_params c "$CODE" 6) nv=$REPLAY_NV"
+    } >values.inc
+    timed_deck replay_cp loop-replay-cp || die "ngspice failed on benches/decks/loop-replay-cp.sp (see $W/replay/loop-replay-cp.log)"
+    deck_ends loop-replay-cp.log || die "replay: the pump deck did not reach its end (see $W/replay/loop-replay-cp.log)"
+    echo "* loop replay-lpf (written by benches/loop.sh): no values" >values.inc
+    timed_deck replay_lpf loop-replay-lpf || die "ngspice failed on benches/decks/loop-replay-lpf.sp (see $W/replay/loop-replay-lpf.log)"
+    deck_ends loop-replay-lpf.log || die "replay: the lpf deck did not reach its end (see $W/replay/loop-replay-lpf.log)"
+    # the pfd at 4 ps steps, then (a stalled run) at 2 and 1 ps
+    for step in 4p 2p 1p; do
+        {
+            echo "* loop replay-pfd (written by benches/loop.sh): largest step $step"
+            echo ".param tmax=$step"
+        } >values.inc
+        if timed_deck "replay_pfd_$step" loop-replay-pfd && deck_ends loop-replay-pfd.log; then ok=1; break; fi
+        mv loop-replay-pfd.log "loop-replay-pfd.$step.log"
     done
-    # the clamp at code 63: dn held (then up held), vctrl over 0.15..0.35 (0.65..0.85) VDD
-    local b
-    for b in 5 4 3 2 1 0; do echo "alter vcode$b dc = $VDD"; done
-    cat <<EOF
-alter vup dc = 0
-alter vupb dc = $VDD
-alter vdn dc = $VDD
-alter vdnb dc = 0
-dc vct $(calc "0.15 * $VDD") $(calc "0.35 * $VDD") 0.5m
-meas dc clo when i(vct)=0 cross=1
-echo "CLAMP lo \$&clo"
-alter vup dc = $VDD
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $VDD
-dc vct $(calc "0.65 * $VDD") $(calc "0.85 * $VDD") 0.5m
-meas dc chi when i(vct)=0 cross=1
-echo "CLAMP hi \$&chi"
-echo "DECKEND 1"
-.endc
-.end
-EOF
-}
-
-replay_lpf_deck() {
-    deck_head "loop replay: loop filter admittance and released leakage"
-    cat <<EOF
-Vdd vdd 0 {vdd}
-Xlpf vctrl 0 0 vdd 0 lpf
-Vx vctrl 0 dc {0.5*vdd} ac 1
-.control
-set wr_singlescale
-* released: leakage into vctrl at VM (positive raises vctrl: it flows into Vx's + node)
-op
-let leak = i(vx)
-echo "LEAK \$&leak"
-* admittance of vctrl to ground: Y = -i(vx) for 1 V
-ac dec 20 1e4 1e9
-let yr = real(-i(vx))
-let yi = imag(-i(vx))
-wrdata $W/replay_lpf_y.txt yr yi
-echo "DECKEND 1"
-.endc
-.end
-EOF
-}
-
-replay_pfd_deck() {
-    local step=$1
-    deck_head "loop replay: pfd reset pulse at zero error"
-    cat <<EOF
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vr rs 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)
-Vf fs 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)
-* 500 ohm sources with 20 fF of wiring at each pin
-Rr rs rin 500
-Rf fs fin 500
-Crin rin 0 {20f*cs}
-Cfin fin 0 {20f*cs}
-Xrb rin ref vdd 0 refbuf
-Xfb fin fb vdd 0 refbuf
-Xp ref fb en up upb dn dnb wide vdd 0 pfd
-* loads: the pump's steering-switch gates
-Nlu vc up vc vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
-Nlub vc upb vc vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
-Nld vc dn vc 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
-Nldb vc dnb vc 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
-Vvc vc 0 {0.5*vdd}
-.option method=trap
-.control
-tran 1p 9n 0 $step
-let tend = time[length(time) - 1]
-if tend lt 9e-9 - 1e-12
-  echo "bench error: the transient stopped early"
-  quit 1
-end
-let half = 0.5 * v(vdd)[length(time) - 1]
-meas tran wup trig v(up) val=\$&half rise=1 td=6.5n targ v(up) val=\$&half fall=1 td=6.5n
-meas tran wdn trig v(dn) val=\$&half rise=1 td=6.5n targ v(dn) val=\$&half fall=1 td=6.5n
-echo "RESET \$&wup \$&wdn"
-echo "DECKEND 1"
-.endc
-.end
-EOF
+    [ -n "$ok" ] || die "ngspice failed on benches/decks/loop-replay-pfd.sp at every step (see $W/replay/loop-replay-pfd.*.log)"
+    echo "time replay decks: wall $(calc "$(date +%s.%N) - $t0") s ($SIGNOFF_CORNER)" >>"$W/loop.txt"
 }
 
 replay_params() { # the replay's parameters file on stdout
@@ -658,21 +533,21 @@ replay_params() { # the replay's parameters file on stdout
     echo "# the ring fit of the settling run (step 1): band $BAND"
     echo "ring.vctrl =$vl"
     echo "ring.f.t$(calc "int($SIGNOFF_TEMP + ($SIGNOFF_TEMP < 0 ? -0.5 : 0.5))").b$BAND =$fl"
-    for i in 0 1 2; do [ -s "$W/replay_cp_s$i.txt" ] || die "replay: no pump sweep of state $i (see $W/replay_cp.log)"; done
+    for i in 0 1 2; do [ -s "$W/replay/replay_cp_s$i.txt" ] || die "replay: no pump sweep of state $i (see $W/replay/loop-replay-cp.log)"; done
     awk -v n="$REPLAY_NV" '{ v[NR] = $1 } END { if (NR != n) exit 1; l = "cp.vctrl ="; for (k = 1; k <= NR; k++) l = l sprintf(" %.6g", v[k]); print l }' \
-        "$W/replay_cp_s0.txt" || die "replay: the pump sweep has not $REPLAY_NV points"
-    paste "$W/replay_cp_s0.txt" "$W/replay_cp_s1.txt" "$W/replay_cp_s2.txt" | awk -v c="$CODE" -v n="$REPLAY_NV" '
+        "$W/replay/replay_cp_s0.txt" || die "replay: the pump sweep has not $REPLAY_NV points"
+    paste "$W/replay/replay_cp_s0.txt" "$W/replay/replay_cp_s1.txt" "$W/replay/replay_cp_s2.txt" | awk -v c="$CODE" -v n="$REPLAY_NV" '
         NF == 6 && $1 == $3 && $1 == $5 { up = up sprintf(" %.6g", $4 - $2); dn = dn sprintf(" %.6g", $2 - $6); k++ }
         END { if (k != n) exit 1; print "cp.iup.c" c " =" up; print "cp.idn.c" c " =" dn }' ||
-        die "replay: the pump sweeps do not line up (see $W/replay_cp.log)"
-    lo=$(sed -n 's/^CLAMP lo //p' "$W/replay_cp.log")
-    hi=$(sed -n 's/^CLAMP hi //p' "$W/replay_cp.log")
-    [ -n "$lo" ] && [ -n "$hi" ] || die "replay: no clamp level (see $W/replay_cp.log)"
+        die "replay: the pump sweeps do not line up (see $W/replay/loop-replay-cp.log)"
+    lo=$(sed -n 's/^CLAMP lo //p' "$W/replay/loop-replay-cp.log")
+    hi=$(sed -n 's/^CLAMP hi //p' "$W/replay/loop-replay-cp.log")
+    [ -n "$lo" ] && [ -n "$hi" ] || die "replay: no clamp level (see $W/replay/loop-replay-cp.log)"
     echo "cp.clamp_lo = $lo"
     echo "cp.clamp_hi = $hi"
     awk '$1 == "RESET" { r = ($2 + $3) / 2; n++ } END { if (n != 1 || !(r > 0)) exit 1; printf "pfd.reset = %.6g\n", r }' \
-        "$W/replay_pfd.log" || die "replay: no pfd reset pulse (see $W/replay_pfd.log)"
-    { grep -E '^LEAK ' "$W/replay_lpf.log"; awk '{ print "Y", $1, $2, $3 }' "$W/replay_lpf_y.txt"; } | awk '
+        "$W/replay/loop-replay-pfd.log" || die "replay: no pfd reset pulse (see $W/replay/loop-replay-pfd.log)"
+    { grep -E '^LEAK ' "$W/replay/loop-replay-lpf.log"; awk '{ print "Y", $1, $2, $3 }' "$W/replay/replay_lpf_y.txt"; } | awk '
         function cabs(a, b) { return sqrt(a * a + b * b) }
         function near(fx,   k, bst) { bst = 1; for (k = 1; k <= n; k++) if ((log(f[k] / fx)) ^ 2 < (log(f[bst] / fx)) ^ 2) bst = k; return bst }
         $1 == "LEAK" { leak = $2; nl++ }
@@ -698,29 +573,20 @@ replay_params() { # the replay's parameters file on stdout
             }
             printf "# lpf: Y = s C2 + s C1/(1 + s R C1), worst error %.3g %% over %g..%g Hz\n", err * 100, f[1], f[n]
             printf "lpf.r = %.6g\nlpf.c1 = %.6g\nlpf.c2 = %.6g\nlpf.leak = %.6g\n", r1, c1, c2, leak
-        }' || die "replay: the lpf admittance or leakage is missing or does not fit (see $W/replay_lpf.log)"
+        }' || die "replay: the lpf admittance or leakage is missing or does not fit (see $W/replay/loop-replay-lpf.log)"
 }
 
-replay_step() { # the replay's step file on stdout, from the settling run's edges
-    "$MEAS" edges "$W/settle.dat" "v(ref)" --level "$HALF" --min 100 --until 500e-9 >"$W/replay_ref.txt" ||
-        die "replay: no reference edges in the settling run"
-    "$MEAS" edges "$W/settle.dat" "v(fb)" --level "$HALF" --min 100 --until 500e-9 >"$W/replay_fb.txt" ||
-        die "replay: no fb edges in the settling run"
-    local theta
-    theta=$(awk -v tref="$TREF" '
-        FNR == 1 { f++ }
-        $1 == "edge" && $2 == "=" { if (f == 1) r[++nr] = $3; else b[++nb] = $3 }
-        END {
-            if (nr < 100 || nb < 100) exit 1
-            j = 1
-            for (k = 1; k <= nr && k <= 125; k++) {
-                while (j < nb && (b[j + 1] - r[k]) ^ 2 < (b[j] - r[k]) ^ 2) j++
-                e = b[j] - r[k]
-                if (e * e > tref * tref / 4) exit 2
-                l = l sprintf(" %.6g", e)
-            }
-            print substr(l, 2)
-        }' "$W/replay_ref.txt" "$W/replay_fb.txt") || die "replay: the settling run's edges do not pair"
+# replay_step DATA REF FB CYCLES: the replay's step file on stdout, from a settling run's data file
+# (its reference at the pfd's input REF and fb FB, pllmeas edges at VDD/2): theta_tran(k) for the
+# first CYCLES reference edges and the run's band and code. No start voltage: the model starts in
+# lock on its own curve (see above).
+replay_step() {
+    local data=$1 ref=$2 fb=$3 cyc=$4 theta
+    "$MEAS" edges "$data" "$ref" --level "$HALF" --min 100 --until 500e-9 >"$W/replay/replay_ref.txt" ||
+        die "replay: no reference edges in $data"
+    "$MEAS" edges "$data" "$fb" --level "$HALF" --min 100 --until 500e-9 >"$W/replay/replay_fb.txt" ||
+        die "replay: no fb edges in $data"
+    theta=$(theta_pairs "$W/replay/replay_ref.txt" "$W/replay/replay_fb.txt" "$cyc") || die "replay: the edges of $data do not pair"
     set -- $theta
     echo "# the loop bench's phase step (settling run), theta_tran(k) = t_fb - t_ref, s"
     echo "n = $NDIV"
@@ -728,53 +594,41 @@ replay_step() { # the replay's step file on stdout, from the settling run's edge
     echo "code = $CODE"
     echo "step = $1"
     echo "cycles = $#"
-    echo "vctrl = $VLOCK"
+    echo "# the settling run started at vctrl = $VLOCK (N fref on its straight-line table); the model starts at its own lock voltage"
     echo "theta_tran = $theta"
 }
 
-replay_run() {
-    local step ok=""
-    replay_cp_deck >"$W/replay_cp.sp"
-    run_spice "$W/replay_cp.sp"
-    deck_ends "$W/replay_cp.log" || die "replay: the pump deck did not reach its end (see $W/replay_cp.log)"
-    replay_lpf_deck >"$W/replay_lpf.sp"
-    run_spice "$W/replay_lpf.sp"
-    deck_ends "$W/replay_lpf.log" || die "replay: the lpf deck did not reach its end (see $W/replay_lpf.log)"
-    # the pfd at 4 ps steps, then (a stalled run) at 2 and 1 ps
-    for step in 4p 2p 1p; do
-        replay_pfd_deck "$step" >"$W/replay_pfd.sp"
-        if try_spice "$W/replay_pfd.sp" && deck_ends "$W/replay_pfd.log"; then ok=1; break; fi
-        mv "$W/replay_pfd.log" "$W/replay_pfd.$step.log"
-    done
-    [ -n "$ok" ] || die "ngspice failed on $W/replay_pfd.sp at every step (see $W/replay_pfd.*.log)"
-    replay_params >"$W/replay_params.txt"
-    replay_step >"$W/replay_step.txt"
-    [ -x "$ROOT/build/bin/pllmodel" ] || die "the loop model $ROOT/build/bin/pllmodel is not built (run make)"
-    "$ROOT/build/bin/pllmodel" replay "$W/replay_params.txt" "$W/replay_step.txt" >"$W/replay.out" 2>"$W/replay.err" ||
-        die "pllmodel replay failed (see $W/replay.err)"
-    grep -E '^model_err_pct = -?[0-9]' "$W/replay.out" | grep -q . || die "pllmodel replay printed no model_err_pct"
-    grep -E '^model_speed_s = -?[0-9]' "$W/replay.out" | grep -q . || die "pllmodel replay printed no model_speed_s"
-    grep -E '^model_(err_pct|speed_s) = ' "$W/replay.out"
+# theta_pairs REF_EDGES FB_EDGES CYCLES: t_fb - t_ref of each of the first CYCLES reference edges and
+# the fb edge nearest it (pllmeas edges files), on one line; fails if fewer than 100 edges of
+# either or a pair lies more than Tref/2 apart.
+theta_pairs() {
+    awk -v tref="$TREF" -v cyc="$3" '
+        FNR == 1 { f++ }
+        $1 == "edge" && $2 == "=" { if (f == 1) r[++nr] = $3; else b[++nb] = $3 }
+        END {
+            if (nr < 100 || nb < 100) exit 1
+            j = 1
+            for (k = 1; k <= nr && k <= cyc; k++) {
+                while (j < nb && (b[j + 1] - r[k]) ^ 2 < (b[j] - r[k]) ^ 2) j++
+                e = b[j] - r[k]
+                if (e * e > tref * tref / 4) exit 2
+                l = l sprintf(" %.6g", e)
+            }
+            print substr(l, 2)
+        }' "$1" "$2"
 }
 
-# timed_try TAG DECK: try_spice with the run's CPU (user + system of ngspice, from bash's times in
-# a subshell of its own) and wall time in loop.txt; returns try_spice's status.
-# timed_spice TAG DECK: the same, and a failure ends the bench (as run_spice).
-timed_try() {
-    local tag=$1 deck=$2 t0 cpu rc=0
-    t0=$(date +%s.%N)
-    (
-        rc=0
-        try_spice "$deck" || rc=$?
-        times >"$W/$tag.times"
-        exit $rc
-    ) || rc=$?
-    cpu=$(awk 'NR == 2 { s = 0; for (i = 1; i <= 2; i++) { split($i, a, "m"); sub("s", "", a[2]); s += a[1] * 60 + a[2] } print s }' "$W/$tag.times")
-    echo "time $tag: cpu $cpu s, wall $(calc "$(date +%s.%N) - $t0") s ($SIGNOFF_CORNER)$([ "$rc" = 0 ] || echo ", failed")" >>"$W/loop.txt"
-    return $rc
-}
-timed_spice() {
-    timed_try "$1" "$2" || die "ngspice failed on $2 (see ${2%.sp}.log)"
+# replay_model: the parameters and step files in replay/ and pllmodel replay; prints model_err_pct
+# and model_speed_s.
+replay_model() {
+    replay_params >"$W/replay/replay_params.txt"
+    replay_step "$W/settle/settle.dat" "v(ref)" "v(fb)" 125 >"$W/replay/replay_step.txt"
+    [ -x "$ROOT/build/bin/pllmodel" ] || die "the loop model $ROOT/build/bin/pllmodel is not built (run make)"
+    "$ROOT/build/bin/pllmodel" replay "$W/replay/replay_params.txt" "$W/replay/replay_step.txt" >"$W/replay/replay.out" 2>"$W/replay/replay.err" ||
+        die "pllmodel replay failed (see $W/replay/replay.err)"
+    grep -E '^model_err_pct = -?[0-9]' "$W/replay/replay.out" | grep -q . || die "pllmodel replay printed no model_err_pct"
+    grep -E '^model_speed_s = -?[0-9]' "$W/replay/replay.out" | grep -q . || die "pllmodel replay printed no model_speed_s"
+    grep -E '^model_(err_pct|speed_s) = ' "$W/replay/replay.out"
 }
 
 # ---------------------------------------------------------------- main
@@ -808,16 +662,20 @@ main() {
     echo "band = $BAND"
     echo "trim_code = $CODE"
     echo "trim_clipped = $CLIPPED"
-    # the settling run beside the cycles: two ngspice at once
+    # the settling run, then the replay's three decks, beside the cycles: two ngspice at once
     rm -f "$W/settle.fig" "$W/cycles.fig"
     trap stop_background EXIT
     if [ -z "${LOOP_FULL:-}" ]; then
-        (settle_run >"$W/settle.fig") &
+        (
+            settle_run >"$W/settle.fig"
+            replay_decks
+        ) &
         BG_PID=$!
     fi
     cycles_run
+    cd "$W"
     if [ -n "$BG_PID" ]; then
-        wait "$BG_PID" || die "the settling run failed (see $W/settle.log)"
+        wait "$BG_PID" || die "the settling run or the replay's decks failed (see $W/settle/ and $W/replay/)"
         BG_PID=""
         cat "$W/settle.fig"
     fi
@@ -826,8 +684,8 @@ main() {
     if [ -z "${LOOP_FULL:-}" ]; then
         local tr
         tr=$(date +%s.%N)
-        replay_run
-        echo "time replay: wall $(calc "$(date +%s.%N) - $tr") s ($SIGNOFF_CORNER)" >>"$W/loop.txt"
+        replay_model
+        echo "time replay model: wall $(calc "$(date +%s.%N) - $tr") s ($SIGNOFF_CORNER)" >>"$W/loop.txt"
     fi
     echo "time bench: wall $(calc "$(date +%s.%N) - $t0") s ($SIGNOFF_CORNER)" >>"$W/loop.txt"
 }

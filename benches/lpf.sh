@@ -18,159 +18,59 @@
 #   leak_na        greatest abs current into vctrl (definitions: lpf.leak_na) (schematic)
 # Each run's CPU and wall time go to lpf.txt in the run folder (design review R-12, R-17: 1.5
 # CPU-minutes a point).
+# The decks are the plain decks benches/decks/lpf-settle.sp and lpf-leak.sp, run in folders of
+# their own (settle, leak) with header.inc (signoff's corner header and cells; for settle also the
+# vco's input vco_in) and values.inc (stop time, step, start). Should the settling transient's
+# operating point fail ("transient op failed", as at 0 C with the disabled pump in an earlier
+# version; docs/notes/lpf-preset-edge-collapse.md) where a plain op of the same netlist converges:
+# "opic" (the first retry) runs that op alone (opmode 1, which writes its node voltages as .ic
+# lines, lpf_op.ic) and starts the transient from them (uic); "uic" (the last retry) starts with
+# vctrl and rc at the VL tap voltage and every other node at 0 V; both retries at a 50 ps largest
+# step. Each start that fails leaves its log as settle/lpf-settle.START.fail.log.
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
+cd "$W"
 
 for c in lpf cp bias vco; do
     grep -q -i "^\.subckt $c " "$SIGNOFF_NETLIST" || die "the netlist has no cell $c (this bench loads the filter with cp, bias and vco)"
 done
 
-# steps: time (ns) and the preset word after it
-STEPS="100 11 200 01 300 10 400 11 500 10 600 01"
-TEND=700
-pre_pwl() { # pre_pwl BIT: the source that drives the inverter of pre BIT (inverted level)
-    local b=$1 set=($STEPS) i t w lv prev out
-    prev=$((b == 1 ? 0 : 1))     # start at 01 (VL)
-    out="0 $((1 - prev))"
-    for ((i = 0; i < ${#set[@]}; i += 2)); do
-        t=${set[i]}
-        w=${set[i + 1]}
-        lv=${w:$((1 - b)):1}
-        if [ "$lv" != "$prev" ]; then
-            out="$out ${t}n $((1 - prev)) ${t}.02n $((1 - lv))"
-        fi
-        prev=$lv
-    done
-    echo "$out" | sed -e 's/ 1\b/ {vdd}/g'
-}
-
-# write_deck START [op]: START "op" begins the transient at its own operating point. Should the
-# transient's operating point fail ("transient op failed", as at 0 C with the disabled pump in an
-# earlier version; docs/notes/lpf-preset-edge-collapse.md) where a plain op of the same netlist
-# converges: "opic" (the first retry) runs that op in a deck of its own (second argument op), writes
-# its node voltages as .ic lines (wrnodev) and starts the transient from them (uic); "uic" (the last
-# retry) starts with vctrl and rc at the VL tap voltage and every other node at 0 V.
-# Time steps (design review R-12): the largest step is 200 ps; the sources' edges (PWL corners) set
-# their own steps through the preset edges.
-write_deck() {
-    local start=$1 mode=${2:-tran} uic=""
-    [ "$start" = op ] || uic=uic
-{
-    deck_head "lpf preset settling: VL VH VL VM VH VM VL, 100 ns each, pump (biased, idle) and vco input on vctrl"
-    vco_input
-    cat <<EOF2
-Vdd vdd 0 {vdd}
-Xlpf vctrl pre1 pre0 vdd 0 lpf
-* pre through inverters
-Vp1s p1s 0 pwl($(pre_pwl 1))
-Vp0s p0s 0 pwl($(pre_pwl 0))
-Np1p pre1 p1s vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Np1n pre1 p1s 0 0 nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Np0p pre0 p0s vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Np0n pre0 p0s 0 0 nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-* the pump, biased, idle (up, dn low), code 40 = 101000; the vco's input on vctrl and on bias's ibias
-Xb vdd ibias iunit bias_ok vdd 0 bias
-Xcp 0 vdd 0 vdd vdd 0 vdd 0 0 0 iunit vctrl vdd 0 cp
-Xvi vctrl ibias vdd 0 vco_in
-EOF2
-    if [ "$start" = uic ]; then
-        echo ".ic v(vctrl)={0.3*vdd} v(xlpf.rc)={0.3*vdd}"
-    elif [ "$start" = opic ] && [ "$mode" = tran ]; then
-        echo ".include $W/lpf_op.ic"
-    else
-        echo "* the operating point starts at the VL preset"
-        echo ".nodeset v(vctrl)={0.3*vdd}"
-    fi
-    if [ "$mode" = op ]; then
-        printf '.option method=trap\n.control\nop\nwrnodev %s\n.endc\n.end\n' "$W/lpf_op.ic"
-        return
-    fi
-    cat <<EOF2
-.option method=trap
-.control
-tran 5p ${TEND}n 0 200p $uic
-rusage time
-let tend = time[length(time) - 1]
-if tend lt ${TEND}e-9 - 1e-13
-  echo "bench error: the transient stopped early"
-  quit 1
-end
-let worst = 0
-EOF2
-    set -- $STEPS
-    while [ $# -gt 0 ]; do
-        t=$1
-        echo "meas tran a$t find v(vctrl) at=$((t + 10))n"
-        echo "meas tran b$t find v(vctrl) at=$((t + 90))n"
-        echo "let e = abs(a$t - b$t)"
-        echo "if e gt worst"
-        echo "  let worst = e"
-        echo "end"
-        shift 2
-    done
-    cat <<'EOF2'
-let vdd0 = v(vdd)[length(time) - 1]
-let vl = b600 / vdd0 * 100
-let vm = b500 / vdd0 * 100
-let vh = b400 / vdd0 * 100
-let smv = worst * 1e3
-echo "figure settle_mv = $&smv"
-echo "figure vl_pct = $&vl"
-echo "figure vm_pct = $&vm"
-echo "figure vh_pct = $&vh"
-.endc
-.end
-EOF2
-}
-}
-
-deck=$W/lpf_settle.sp
-log=${deck%.sp}.log
+# ---------------- run "settle" ----------------
+mkdir -p settle
+cd settle
+header_inc
+vco_input >>header.inc
+VALS=".param tstop=700n tmax=200p"
+# the retries without an operating point run at a 50 ps largest step: at 200 ps both stall on
+# vctrl at ss 0 C (docs/notes/lpf-fallback-starts.md)
+VALS_RETRY=".param tstop=700n tmax=50p"
 : >"$W/lpf.txt"
 TIMEFORMAT="lpf_settle: %U s user CPU, %R s wall"
 { time for start in op opic uic; do
-    if [ $start = opic ]; then
-        rm -f "$W/lpf_op.ic"
-        write_deck opic op >"$W/lpf_op.sp"
-        try_spice "$W/lpf_op.sp" && [ -s "$W/lpf_op.ic" ] || continue
-    fi
-    write_deck $start >"$deck"
-    try_spice "$deck" && break
-    mv "${deck%.sp}.fail.log" "${deck%.sp}.$start.fail.log"
-    [ $start = uic ] && die "ngspice failed on $deck from the operating point and from uic (see ${log%.log}.*.fail.log)"
+    case $start in
+        op) echo "$VALS uic=0 opmode=0" >values.inc ;;
+        opic)
+            rm -f lpf_op.ic
+            echo "$VALS uic=0 opmode=1" >values.inc
+            try_deck lpf-settle lpf-op.log && [ -s lpf_op.ic ] || continue
+            printf '%s uic=1 opmode=0\n.include lpf_op.ic\n' "$VALS_RETRY" >values.inc ;;
+        uic) printf '%s uic=1 opmode=0\n.ic v(vctrl)={0.3*vdd} v(xlpf.rc)={0.3*vdd}\n' "$VALS_RETRY" >values.inc ;;
+    esac
+    try_deck lpf-settle && break
+    mv lpf-settle.fail.log "lpf-settle.$start.fail.log"
+    [ $start = uic ] && die "ngspice failed on benches/decks/lpf-settle.sp from the operating point and from uic (see $W/settle/lpf-settle.*.fail.log)"
 done 2>&3; } 3>&2 2>>"$W/lpf.txt"
+cd "$W"
 
 # ---------------- run "leak" ----------------
-ldeck=$W/lpf_leak.sp
-{
-    deck_head "lpf released leakage: vctrl forced at VL, VM, VH, presets off"
-    cat <<'EOF2'
-Vdd vdd 0 {vdd}
-Xlpf vctrl 0 0 vdd 0 lpf
-Vlvl lvl 0 0
-Blv lv 0 v = (0.30 + 0.20 * v(lvl)) * vdd
-* Vct (0 V, in series) reads the current into vctrl
-Vct lv vctrl 0
-.control
-dc vlvl 0 2 1
-rusage time
-let il = i(vct)
-let n = length(il)
-if n ne 3
-  echo "bench error: the sweep gave $&n points, not 3"
-  quit 1
-end
-echo "leak at VL, VM, VH (A into vctrl): $&il"
-let lna = vecmax(abs(il)) * 1e9
-echo "figure leak_na = $&lna"
-.endc
-.end
-EOF2
-} >"$ldeck"
+mkdir -p leak
+cd leak
+header_inc
+echo ".param lev0=0.30 levstep=0.20" >values.inc
 TIMEFORMAT="lpf_leak: %U s user CPU, %R s wall"
-{ time run_spice "$ldeck" 2>&3; } 3>&2 2>>"$W/lpf.txt"
-llog=${ldeck%.sp}.log
+{ time run_deck lpf-leak 2>&3; } 3>&2 2>>"$W/lpf.txt"
+cd "$W"
 
-print_figures "$log" 4
-print_figures "$llog" 1
+print_figures settle/lpf-settle.log 4
+print_figures leak/lpf-leak.log 1

@@ -1,22 +1,31 @@
 #!/usr/bin/env bash
 # Bench presc: the 4/5 prescaler's working range, glitches and the hold levels of its flops
 # (definitions: presc.fmax_ghz, presc.fmin_ghz, presc.glitches; architecture, Blocks: presc45;
-# design review R-11 and R-18).
+# design review R-11, R-12 and R-18).
 #
+# Every transient is the plain deck benches/decks/presc-run.sp, run in a folder of its own with
+# header.inc (signoff's corner header and cells, presc45, and the clock driver phbuf_out) and
+# values.inc (frequency, modulus, periods, largest step, start).
 # Drive: a pulse source with 33 ps edges (20 % of the period at 6 GHz; a buffer's edge does not
 # scale with the period, and 20 % edges at 1 GHz stall the models' step) feeds two CMOS inverters
-# that are the phase buffer's output stage (spice/phbuf.sp M5-M8, read from that file at run time)
-# whose output is presc45's clk, as tap 0 clocks it in the loop. mc comes from an inverter
-# (nfin 2) on a DC level.
+# that are the phase buffer's output stage (spice/phbuf.sp M5-M8, read from that file at run time
+# into header.inc as the subcircuit phbuf_out) whose output is presc45's clk, as tap 0 clocks it in
+# the loop. mc comes from an inverter (nfin 2) on a DC level.
 # Load: out drives the divider's pclk input buffer (an inverter, pmos nfin 2 + nmos nfin 2, l 20n,
 # as in spice/divider.sp) and a wire {cw}.
 # Each grid point (0.2 GHz steps) is two transients, mc low (divide by 4) and mc high (divide by 5),
-# one ngspice at a time (signoff runs the two temperatures side by side).
-# A point works when `pllmeas ratio` finds >= 10 consecutive output periods of exactly 4 (resp. 5)
-# clk periods in both moduli and `pllmeas glitches` counts none in a window of exactly 10
-# expected output periods (2 x 10 crossings of 50 % expected). A dead output (no edge) is a point
-# that does not work (ratio_ok 0), never an error of the bench; a transient that ngspice cannot
-# finish is an error.
+# one ngspice at a time (signoff runs the two temperatures side by side), each 4 + 5 x modulus clk
+# periods long: 3 periods from the operating point, then room for KPER = 4 whole output periods
+# wherever the first output edge falls.
+# A point works when `pllmeas ratio` finds >= 4 consecutive output periods of exactly 4 (resp. 5)
+# clk periods in both moduli and `pllmeas glitches` counts none in a window of exactly 4
+# expected output periods (2 x 4 crossings of 50 % expected). Four whole output periods are every
+# state of the count cycle entered from its predecessor four times; presc45 holds no state but its
+# three flops, and every dynamic node is precharged or evaluated within each clk period, so a
+# cycle that repeats exactly repeats for good (design review R-12; the earlier count of 10 output
+# periods gave the same verdict at every grid point of every corner: docs/notes/presc-bench-time.md).
+# A dead output (no edge) is a point that does not work (ratio_ok 0), never an error of the bench;
+# a transient that ngspice cannot finish is an error.
 # Grid points simulated (R-11): every 0.2 GHz point from 2.6 to 6.0 GHz, 18 points; glitches are
 # counted at the 16 points from 3.0 to 6.0 GHz. fmax_ghz and fmin_ghz are the ends of the longest
 # contiguous run of working points on the grid from 1.0 to 10.0 GHz. Beyond 2.6..6.0 the ends are
@@ -29,44 +38,57 @@
 # period. PRESC_FULL=1 instead simulates every grid point from 1.0 to 10.0 GHz (the check of that
 # assumption, `make presc-full`; its last record is of the earlier flop, before design review
 # R-18's output stage, and of the earlier driver).
-# Hold levels (R-18): separate transients of 23 clk periods at 2.6 GHz (the lowest grid point, the
-# longest hold), 3.0 and 6.0 GHz (as the dff bench), both moduli, at a 1 ps largest step: the
-# levels are coupling peaks a few ps wide at the clock edges, which the grid's T/50 steps miss (ff,
-# 0 C, 2.6 GHz, the earlier driver: 7.32 % at 4 ps, 7.76 at 2 ps, 8.04 at 1 ps, 8.09 at 0.5 ps). From the third clk
-# period on, each flop's qb (o1, o2, o3) is judged over every clk cycle in which it should hold:
-# its level half a period after a rising clk edge equals its level half a period after the next
-# one; over that span (both clock phases and the rising edge between) the greatest distance from
-# the rail it holds, either way, as % of VDD, is node_droop_pct (greatest over flops, cycles and
-# runs).
+# Hold levels (R-18): separate transients of 4 + 2 x modulus clk periods (two whole count cycles
+# after the first three periods) at 2.6 GHz (the lowest grid point, the longest hold), 3.0 and
+# 6.0 GHz (as the dff bench), both moduli, at a 1 ps largest step: the levels are coupling peaks a
+# few ps wide at the clock edges, which the grid's T/50 steps miss (ff, 0 C, 2.6 GHz, the earlier
+# driver: 7.32 % at 4 ps, 7.76 at 2 ps, 8.04 at 1 ps, 8.09 at 0.5 ps). From the third clk period
+# on, each flop's qb (o1, o2, o3) is judged over every clk cycle in which it should hold: its level
+# half a period after a rising clk edge equals its level half a period after the next one; over
+# that span (both clock phases and the rising edge between) the greatest distance from the rail it
+# holds, either way, as % of VDD, is node_droop_pct (greatest over flops, cycles and runs). The
+# peak is the same in every count cycle (ff, 0 C, 2.6 GHz: 8.397 % and 8.138 % over the first 9,
+# 11, 13, 16 and 23 periods alike), so two whole cycles hold it.
 # Grid runs: max time step T/50 and at most 8 ps (20 ps steps stall the models on the driver at
 # 1 GHz). The models can still stall the step on the driver's output (ff, 0 C, 1.0 to 3.2 GHz
-# at 6 to 8 ps): such a run is rerun once at each finer step of 4, 2, 1 and 0.5 ps (no step is
-# tried twice), and last at 1 ps without an operating point (uic), for a DC solution that the
-# dynamic nodes leave singular.
+# at 6 to 8 ps): such a run is rerun once at each finer step of 4, 2 and 1 ps, and last at 0.5 ps
+# without an operating point (uic), for a DC solution that the dynamic nodes leave singular; the
+# hold runs at 1 ps, then 0.5 ps, then 0.25 ps without an operating point. No step is tried twice.
 # Figures (schematic, at the corner that signoff gives): fmax_ghz, fmin_ghz, glitches (3.0..6.0 GHz
 # points, both moduli), node_droop_pct (2.6, 3.0 and 6.0 GHz, both moduli), power_uw (presc45's
-# supply at 4.8 GHz, divide by 4, over 10 output periods).
+# supply at 4.8 GHz, divide by 4, over 4 output periods).
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
 cd "$W"
 
+KPER=4   # output periods judged in each modulus
+
+# The clock driver as a subcircuit (this bench's own function; the dff bench has the same):
+# phbuf_stage of benches/lib.sh, its middle node nd with {cw}, as the plain decks instantiate it.
 DRV=$(phbuf_stage)
-KPER=10   # output periods judged in each modulus
+driver_subckt() {
+    echo ".subckt phbuf_out src clk vdd vss"
+    echo "$DRV"
+    echo "Cnd nd vss {cw}"
+    echo ".ends phbuf_out"
+}
 
-# presc45 is a level above the leaf cells: its devices take the N prefix of the compiled models,
-# as signoff's leaf netlist does.
-sed -E 's/^([Mm])/N\1/' "$ROOT/spice/presc45.sp" >"$W/presc45.inc.sp"
+# run_header FOLDER: makes FOLDER and writes its header.inc (corner, cells, presc45, driver)
+run_header() {
+    mkdir -p "$1"
+    (cd "$1" && header_inc presc45 && driver_subckt >>header.inc)
+}
 
-# steps_for GHZ: the first step, T/50 and at most 8 ps, then each of 4, 2, 1 and 0.5 ps finer than
-# it, then uic; no step twice (steps in ps, as ngspice reads them: 3.333p)
+# steps_for GHZ: the first step, T/50 and at most 8 ps, then each of 4, 2 and 1 ps finer than it,
+# then 0.5 ps without an operating point; no step twice (ps, as ngspice reads them: 3.333p)
 steps_for() {
     awk -v f="$1" 'BEGIN {
         s = 1000 / (50 * f); if (s > 8) s = 8
         out = sprintf("%.3fp", s)
-        n = split("4 2 1 0.5", r, " ")
+        n = split("4 2 1", r, " ")
         for (i = 1; i <= n; i++) if (r[i] < s - 1e-9) out = out " " r[i] "p"
-        print out " uic"
+        print out " 0.5p:uic"
     }'
 }
 
@@ -113,132 +135,72 @@ hold_droop() {
     }' "$1"
 }
 
-# write_deck BASE GHZ MOD NPER STEP IC WAVES: a deck of presc45 at GHZ in modulus MOD for NPER clk
-# periods at max step STEP (IC uic or empty), writing BASE.win and the vectors WAVES to BASE.txt
-write_deck() {
-    local base=$1 fg=$2 m=$3 nper=$4 step=$5 ic=$6 waves=$7
-    local mcv=1
+# run_at DIR GHZ MOD NPER STEPS: presc-run.sp in DIR at GHZ in modulus MOD for NPER clk
+# periods, at each step of STEPS in turn (STEP or STEP:uic) until one finishes; fails if none does
+run_at() {
+    local dir=$1 fg=$2 m=$3 nper=$4 steps=$5 st step uic mcv=1
     [ "$m" = 5 ] && mcv=0      # the mc driver inverts: level 0 gives mc high
-    deck_head "presc45 at $fg GHz, divide by $m, $nper periods"
-    echo ".include $W/presc45.inc.sp"
-    cat <<EOF2
-.param f=${fg}e9
-.param per={1/f}
-.param nper=$nper
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-* clock: pulse source with 33 ps edges into the phase buffer's output stage (spice/phbuf.sp M5-M8)
-Vin src 0 pulse(0 {vdd} {0.5*per} 33p 33p {0.5*per-33p} {per})
-$DRV
-Cnd nd vss {cw}
-Cclk clk vss {cw}
-* mode control through a real gate
-Vmcs mcs 0 {$mcv*vdd}
-Nmcp mc mcs vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Nmcn mc mcs vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Cmc mc vss {cw}
-* the prescaler, its supply measured apart
-Vpm vddp vdd 0
-Xp clk mc out vddp vss presc45
-* load: the divider's pclk input buffer
-Nlp pb out vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Nln pb out vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
-Cout out vss {cw}
-Cpb pb vss {cw}
-.tran $step {nper*per} 0 $step $ic
-.option method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let tend = time[length(time) - 1]
-let tstop = $nper / ${fg}e9
-if tend < 0.999 * tstop
-  echo "bench error: the transient stopped early"
-  quit 1
-end
-let half = 0.5 * v(vdd)[0]
-let vd = v(vdd)[0]
-let t8 = 3 / ${fg}e9
-let gto = t8 + $KPER * $m / ${fg}e9
-let tuntil = 0.999 * tstop
-if gto > tuntil
-  let gto = tuntil
-end
-let pw = -1
-meas tran ipm avg i(vpm) from=\$&t8 to=\$&gto
-let pw = -ipm * vd * 1e6
-echo "\$&half \$&vd \$&t8 \$&tuntil \$&pw" > $base.win
-wrdata $base.txt $waves
-quit 0
-.endc
-.end
-EOF2
+    run_header "$dir"
+    cd "$dir"
+    rm -f presc.win
+    for st in $steps; do
+        step=${st%:uic}
+        uic=0
+        [ "$st" = "$step" ] || uic=1
+        echo ".param f=${fg}e9 mod=$m mcv=$mcv nper=$nper kper=$KPER tmax=$step uic=$uic" >values.inc
+        # ASAP7's models can stall the step on a slow input edge: retry a failed run with a finer step
+        if try_deck presc-run && [ -f presc.win ]; then
+            cd "$W"
+            return 0
+        fi
+        [ -f presc-run.fail.log ] && mv presc-run.fail.log "presc-run.$step.$uic.fail.log"
+        rm -f presc.win
+    done
+    cd "$W"
+    die "ngspice failed on benches/decks/presc-run.sp in $dir at every step (see its logs)"
 }
 
 # point_run TENTHS MOD: one transient at TENTHS/10 GHz in modulus MOD; writes presc_T_M.res as
-# "ratio_ok ratio_bad glitches power_uw hold_droop_pct" (numbers only) or fails.
+# "ratio_ok ratio_bad glitches power_uw" (numbers only) or fails.
 point_run() {
     local t=$1 m=$2
     local fg="${t:0:-1}.${t: -1}"
-    local base="presc_${t}_${m}"
-    rm -f "$base.win"
-    local ic="" step
-    for step in $(steps_for "$fg"); do
-    # last attempt: no operating point (uic: nodes at 0 V, supply on at t = 0), 1 ps steps
-    if [ "$step" = uic ]; then step=1p; ic=uic; fi
-    write_deck "$base" "$fg" "$m" $((4 + 11 * m)) "$step" "$ic" "v(clk) v(out)" >"$base.sp"
-    # ASAP7's models can stall the step on a slow input edge: retry a failed run with a finer step
-    if try_spice "$base.sp" && [ -f "$base.win" ]; then
-        break
-    fi
-    rm -f "$base.win"
-    done
-    [ -f "$base.win" ] || die "ngspice failed on $base.sp at every step (see $base.log)"
+    local dir="presc_${t}_${m}"
+    run_at "$dir" "$fg" "$m" $((4 + (KPER + 1) * m)) "$(steps_for "$fg")"
     local half vd t8 tuntil pw
-    read -r half vd t8 tuntil pw <"$base.win" || die "no window file for $base"
+    read -r half vd t8 tuntil pw <"$dir/presc.win" || die "no window file in $dir"
     local r g ok bad e0 gfrom gto
-    r=$("$MEAS" ratio "$base.txt" 'v(clk)' 'v(out)' --level "$half" --n "$m" --periods "$KPER" \
-        --from "$t8" --until "$tuntil" 2>"$base.meas.err")  || die "pllmeas ratio failed on $base (see $base.meas.err)"
+    r=$("$MEAS" ratio "$dir/presc.txt" 'v(clk)' 'v(out)' --level "$half" --n "$m" --periods "$KPER" \
+        --from "$t8" --until "$tuntil" 2>"$dir/meas.err")  || die "pllmeas ratio failed in $dir (see $dir/meas.err)"
     ok=$(echo "$r" | sed -n 's/^ratio_ok *= *//p')
     bad=$(echo "$r" | sed -n 's/^ratio_bad *= *//p')
-    [ -n "$ok" ] && [ -n "$bad" ] || die "pllmeas ratio printed no verdict on $base"
+    [ -n "$ok" ] && [ -n "$bad" ] || die "pllmeas ratio printed no verdict in $dir"
     # glitch window: from half a clk period after the first rising output edge after t8 (or after
-    # t8 itself when the output is dead: the point fails on its ratio then), 10 output periods long
-    e0=$("$MEAS" edges "$base.txt" 'v(out)' --level "$half" --from "$t8" 2>/dev/null | sed -n '1s/^edge *= *//p') || e0=""
+    # t8 itself when the output is dead: the point fails on its ratio then), KPER output periods long
+    e0=$("$MEAS" edges "$dir/presc.txt" 'v(out)' --level "$half" --from "$t8" 2>/dev/null | sed -n '1s/^edge *= *//p') || e0=""
     [ -n "$e0" ] || e0=$t8
     gfrom=$(awk -v a="$e0" -v f="$fg" 'BEGIN { printf "%.6e", a + 0.5 / (f * 1e9) }')
     gto=$(awk -v a="$gfrom" -v f="$fg" -v k="$KPER" -v m="$m" 'BEGIN { printf "%.6e", a + k * m / (f * 1e9) }')
-    g=$("$MEAS" glitches "$base.txt" 'v(out)' --vdd "$vd" --expect-crossings $((2 * KPER)) \
-        --from "$gfrom" --to "$gto" 2>>"$base.meas.err") || die "pllmeas glitches failed on $base (see $base.meas.err)"
+    g=$("$MEAS" glitches "$dir/presc.txt" 'v(out)' --vdd "$vd" --expect-crossings $((2 * KPER)) \
+        --from "$gfrom" --to "$gto" 2>>"$dir/meas.err") || die "pllmeas glitches failed in $dir (see $dir/meas.err)"
     g=$(echo "$g" | sed -n 's/^glitches *= *//p')
-    [ -n "$g" ] || die "pllmeas glitches printed no count on $base"
-    echo "$ok $bad $g $pw" >"$base.res"
+    [ -n "$g" ] || die "pllmeas glitches printed no count in $dir"
+    echo "$ok $bad $g $pw" >"presc_${t}_${m}.res"
 }
 
-# hold_run TENTHS MOD: the hold-level transient (23 clk periods, 1 ps, then 0.5 ps, then 0.5 ps
-# without an operating point); writes hold_T_M.res as the departure in % of VDD, or fails
+# hold_run TENTHS MOD: the hold-level transient (4 + 2 MOD clk periods at 1 ps, then 0.5 ps, then
+# 0.25 ps without an operating point); writes hold_T_M.res as the departure in % of VDD, or fails
 hold_run() {
     local t=$1 m=$2
     local fg="${t:0:-1}.${t: -1}"
-    local base="hold_${t}_${m}"
-    rm -f "$base.win"
-    local ic="" step
-    for step in 1p 0.5p uic; do
-    if [ "$step" = uic ]; then step=0.5p; ic=uic; fi
-    write_deck "$base" "$fg" "$m" 23 "$step" "$ic" "v(clk) v(xp.o1) v(xp.o2) v(xp.o3)" >"$base.sp"
-    if try_spice "$base.sp" && [ -f "$base.win" ]; then
-        break
-    fi
-    rm -f "$base.win"
-    done
-    [ -f "$base.win" ] || die "ngspice failed on $base.sp at every step (see $base.log)"
+    local dir="hold_${t}_${m}"
+    run_at "$dir" "$fg" "$m" $((4 + 2 * m)) "1p 0.5p 0.25p:uic"
     local half vd t8 tuntil pw hd
-    read -r half vd t8 tuntil pw <"$base.win" || die "no window file for $base"
-    hd=$(hold_droop "$base.txt" "$vd" "$t8" "$(awk -v f="$fg" 'BEGIN { printf "%.6e", 1 / (f * 1e9) }')") \
-        || die "no hold cycle of the flops judged on $base"
-    [ -n "$hd" ] || die "no hold level measured on $base"
-    echo "$hd" >"$base.res"
+    read -r half vd t8 tuntil pw <"$dir/presc.win" || die "no window file in $dir"
+    hd=$(hold_droop "$dir/presc.txt" "$vd" "$t8" "$(awk -v f="$fg" 'BEGIN { printf "%.6e", 1 / (f * 1e9) }')") \
+        || die "no hold cycle of the flops judged in $dir"
+    [ -n "$hd" ] || die "no hold level measured in $dir"
+    echo "$hd" >"hold_${t}_${m}.res"
 }
 
 # point TENTHS: both moduli, one after the other; sets P_OK (1 or 0) and P_GL (glitches of both)

@@ -1,6 +1,7 @@
-* ring_dut: the ring as the loop loads it, for the ring and noise benches (a bench subcircuit built
-* of the leaf cells that signoff netlists). bias sources the ring's bias current (about 40 to 90 uA over the corners, bench bias); its iunit output sinks
-* into a copy of the pump's iunit diode (nfin 10, l 80n). The ring drives 8 lane buffers (phbuf k:
+* ring_dut: the ring as the loop loads it, for the ring, model and noise benches (a bench subcircuit
+* built of the leaf cells that signoff netlists; benches/decks/ring-table.sp includes it). bias
+* sources the ring's bias current (about 40 to 90 uA over the corners, bench bias); its iunit output
+* sinks into a copy of the pump's iunit diode (nfin 10, l 80n). The ring drives 8 lane buffers (phbuf k:
 * inp = ph k, inn = ph k+4), each loaded by 4 sampler_load, and the 8 divider-tap buffers (tap k:
 * inp = ph k, inn = ph k+4), each loaded by one clk_load, as spice/pll.sp (design review R-7): tap 0
 * clocks the prescaler in the loop, here its clock pin's equal; every ring node carries the same load.

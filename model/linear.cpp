@@ -11,12 +11,24 @@
 // Random jitter, an estimate: each source's phase noise at the output, shaped by the same L
 // (G = L, H = G/(1 + G)), integrated from 100 kHz to 125 MHz:
 //   ring, tail   L_free(f) (fout/fo)^2 |1/(1 + G)|^2        (free-running spectra, noise.ring/.tail)
+//   tail FM      Kl^2 4 k T Rtf / (1 + (f/fp)^2) / (2 f^2) (fout/fo)^2 |1/(1 + G)|^2,
+//                fp = 1/(2 pi Rtf Ctf): the tail-gate filter resistor Rtf's noise voltage on the
+//                tails' gate line (Ctf to ground, the bias diode's low impedance on the other side)
+//                moving all four tails at once, frequency modulation through the line's df/dv Kl
+//                (noise.tail.kl at noise.fo, noise.tail.rtf, noise.tail.ctf). noise.tail is the
+//                same resistor through the ring's ISF (its mean, nearly zero); both are counted,
+//                an upper bound: the two routes are one noise source seen two ways
 //   pump         (2 pi/Icp)^2 S_cp(f)/2 |N H|^2, S_cp = noise.cp.s (code/noise.cp.code) pfd.reset/Tref
 //   R            4 k T R |2 pi Kvco/s C1/(C1 + C2 + s R C1 C2)|^2 / 2 |1/(1 + G)|^2
 //   reference    10^(noise.ref/10) |N H|^2,    divider/PFD/refbuf  10^(noise.div/10) |N H|^2
 //   rj = sqrt(int 2 L(f) df) / (2 pi fout) each; buffers add noise.buf; the total is the RSS.
+// noise_at() gives the same terms at one offset (the table of pllmodel noise); the buffers' white
+// jitter appears there as the flat L(f) that integrates to noise.buf over the band.
 #include <cmath>
 #include <complex>
+#include <stdexcept>
+#include <string>
+#include <vector>
 
 #include "cp.hpp"
 #include "pll_model.hpp"
@@ -101,53 +113,99 @@ LoopPoint linearise(const Params& p, int n, int band, int code, double vctrl, do
     return lp;
 }
 
-JitterEstimate jitter(const Params& p, const LoopPoint& lp) {
-    JitterEstimate je;
-    if (!(lp.fc > 0)) return je;
-    const Gain g = gain_of(p, lp);
-    const double r = p.get("lpf.r"), c1 = p.get("lpf.c1"), c2 = p.get("lpf.c2");
-    const double kt = kB * (p.get("temp") + 273.15);
-    const double tref = 1.0 / p.get("fref"), n = lp.n;
-    const double fscale = std::pow(lp.fout / p.get("noise.fo"), 2);
-    const auto& foff = p.list("noise.foff");
-    const auto& lring = p.list("noise.ring");
-    const auto& ltail = p.list("noise.tail");
-    const auto& cpf = p.list("noise.cp.f");
-    const auto& cps = p.list("noise.cp.s");
-    const double cp_scale = lp.code / p.get("noise.cp.code") * p.get("pfd.reset") / tref;
-    const double lref = std::pow(10.0, p.get("noise.ref") / 10), ldiv = std::pow(10.0, p.get("noise.div") / 10);
-    const double f1 = 100e3, f2 = 125e6;
-    const int steps = 4000;
-    double var[6] = {0, 0, 0, 0, 0, 0}, prev[6] = {0, 0, 0, 0, 0, 0}, fprev = 0;
-    for (int i = 0; i <= steps; ++i) {
-        const double f = f1 * std::pow(f2 / f1, static_cast<double>(i) / steps);
+namespace {
+// The estimate's sources at one lock point: L(f) of each at the output (a ratio, not dB), in the
+// order of noise_sources(); buf is the flat equivalent of noise.buf over f1..f2.
+struct Sources {
+    static constexpr int kN = 8;
+    static constexpr double f1 = 100e3, f2 = 125e6;
+    Gain g;
+    double r, c1, c2, kt, n, fscale, cp_scale, lref, ldiv, kl, rtf, fp, fout, lbuf;
+    const std::vector<double>&foff, &lring, &ltail, &cpf, &cps;
+    double icp, kvco;
+    Sources(const Params& p, const LoopPoint& lp)
+        : g(gain_of(p, lp)),
+          r(p.get("lpf.r")),
+          c1(p.get("lpf.c1")),
+          c2(p.get("lpf.c2")),
+          kt(kB * (p.get("temp") + 273.15)),
+          n(lp.n),
+          fscale(std::pow(lp.fout / p.get("noise.fo"), 2)),
+          cp_scale(lp.code / p.get("noise.cp.code") * p.get("pfd.reset") * p.get("fref")),
+          lref(std::pow(10.0, p.get("noise.ref") / 10)),
+          ldiv(std::pow(10.0, p.get("noise.div") / 10)),
+          kl(p.get("noise.tail.kl")),
+          rtf(p.get("noise.tail.rtf")),
+          fp(1 / (2 * kPi * rtf * p.get("noise.tail.ctf"))),
+          fout(lp.fout),
+          lbuf(std::pow(2 * kPi * lp.fout * p.get("noise.buf"), 2) / (2 * (f2 - f1))),
+          foff(p.list("noise.foff")),
+          lring(p.list("noise.ring")),
+          ltail(p.list("noise.tail")),
+          cpf(p.list("noise.cp.f")),
+          cps(p.list("noise.cp.s")),
+          icp(lp.icp),
+          kvco(lp.kvco) {
+        if (!(kl >= 0) || !(rtf > 0) || !(fp > 0))
+            throw std::runtime_error("noise.tail.kl, noise.tail.rtf, noise.tail.ctf: not a gain >= 0 and a resistor and capacitor > 0");
+    }
+    void at(double f, double* l) const {
         const cd G = g.at(f);
         const double hv = std::norm(1.0 / (1.0 + G));      // |1/(1 + G)|^2: ring-referred sources
         const double hin = std::norm(n * G / (1.0 + G));  // |N H|^2: input-referred sources
         const cd s(0, 2 * kPi * f);
-        const cd gr = 2 * kPi * lp.kvco / s * c1 / (c1 + c2 + s * r * c1 * c2);
-        double l[6];
+        const cd gr = 2 * kPi * kvco / s * c1 / (c1 + c2 + s * r * c1 * c2);
         l[0] = interp_loglog(foff, lring, f, true) * fscale * hv;
         l[1] = interp_loglog(foff, ltail, f, true) * fscale * hv;
-        l[2] = std::pow(2 * kPi / lp.icp, 2) * interp_loglog(cpf, cps, f, false) * cp_scale / 2 * hin;
-        l[3] = 4 * kt * r * std::norm(gr) / 2 * hv;
-        l[4] = lref * hin;
-        l[5] = ldiv * hin;
+        l[2] = kl * kl * 4 * kt * rtf / (1 + std::pow(f / fp, 2)) / (2 * f * f) * fscale * hv;
+        l[3] = std::pow(2 * kPi / icp, 2) * interp_loglog(cpf, cps, f, false) * cp_scale / 2 * hin;
+        l[4] = 4 * kt * r * std::norm(gr) / 2 * hv;
+        l[5] = lref * hin;
+        l[6] = ldiv * hin;
+        l[7] = (f >= f1 && f <= f2) ? lbuf : 0;
+    }
+};
+}  // namespace
+
+const std::vector<std::string>& noise_sources() {
+    static const std::vector<std::string> names = {"ring", "tail", "tail_fm", "pump", "R", "ref", "div", "buf"};
+    return names;
+}
+
+std::vector<double> noise_at(const Params& p, const LoopPoint& lp, double f) {
+    if (!(lp.fc > 0)) throw std::runtime_error("noise_at: no unity-gain frequency at this lock point");
+    const Sources src(p, lp);
+    std::vector<double> l(Sources::kN);
+    src.at(f, l.data());
+    return l;
+}
+
+JitterEstimate jitter(const Params& p, const LoopPoint& lp) {
+    JitterEstimate je;
+    if (!(lp.fc > 0)) return je;
+    const Sources src(p, lp);
+    const int steps = 4000, ns = 7;  // the buffers' jitter is noise.buf itself, not integrated
+    double var[ns] = {}, prev[Sources::kN] = {}, fprev = 0, l[Sources::kN];
+    for (int i = 0; i <= steps; ++i) {
+        const double f = Sources::f1 * std::pow(Sources::f2 / Sources::f1, static_cast<double>(i) / steps);
+        src.at(f, l);
         if (i > 0)
-            for (int j = 0; j < 6; ++j) var[j] += (f - fprev) * (l[j] + prev[j]);  // int 2 L df, trapezoid
+            for (int j = 0; j < ns; ++j) var[j] += (f - fprev) * (l[j] + prev[j]);  // int 2 L df, trapezoid
         fprev = f;
-        for (int j = 0; j < 6; ++j) prev[j] = l[j];
+        for (int j = 0; j < ns; ++j) prev[j] = l[j];
     }
     auto ps = [&](double v) { return std::sqrt(v) / (2 * kPi * lp.fout) * 1e12; };
     je.ring_ps = ps(var[0]);
     je.tail_ps = ps(var[1]);
-    je.cp_ps = ps(var[2]);
-    je.r_ps = ps(var[3]);
-    je.ref_ps = ps(var[4]);
-    je.div_ps = ps(var[5]);
+    je.tail_fm_ps = ps(var[2]);
+    je.cp_ps = ps(var[3]);
+    je.r_ps = ps(var[4]);
+    je.ref_ps = ps(var[5]);
+    je.div_ps = ps(var[6]);
     je.buf_ps = p.get("noise.buf") * 1e12;
     double tot = 0;
-    for (double x : {je.ring_ps, je.tail_ps, je.cp_ps, je.r_ps, je.ref_ps, je.div_ps, je.buf_ps}) tot += x * x;
+    for (double x : {je.ring_ps, je.tail_ps, je.tail_fm_ps, je.cp_ps, je.r_ps, je.ref_ps, je.div_ps, je.buf_ps})
+        tot += x * x;
     je.rj_ps = std::sqrt(tot);
     return je;
 }

@@ -18,6 +18,13 @@
 //                                              fails if vctrl leaves VL..VH or LOL rises at any
 //                                              reference edge after the freeze, or at the end fc
 //                                              leaves 5..12 MHz or PM < 50 deg (or it never locked)
+//   pllmodel noise PARAMS
+//       The random-jitter estimate's phase noise by source at the corner's worst N (the N whose
+//       estimate sets rj_ps), each N cold-started and taken 1 us after its lock flag as in corner.
+//       Prints `# n N band B fout F rj_ps R (estimate)`, then `# f_hz ring tail tail_fm pump R ref
+//       div buf total` and one line an offset, 100 kHz..125 MHz at 10 a decade: L(f) at the output,
+//       dBc/Hz, each source as the estimate sums it (buf: the flat L(f) that integrates to noise.buf
+//       over the band); total is their sum.
 //   pllmodel replay PARAMS STEPFILE
 //       The loop bench's phase step (from preset codes, no logic): STEPFILE (`key = value`) gives
 //       n, band, code, step (s: fb's first edge this much after the reference's), cycles, and
@@ -121,11 +128,11 @@ int corner(const std::string& path) {
                 const pll::LoopPoint lp = loop.lock_point();
                 const pll::JitterEstimate je = pll::jitter(p, lp);
                 std::printf("note: N %d band %d code %d vctrl %.4f V lock %.3f us fc %.3f MHz PM %.2f deg "
-                            "Kvco %.3f GHz/V Icp %.2f uA rj %.3f ps (estimate: ring %.2f tail %.2f pump %.2f "
-                            "R %.2f ref %.2f div %.2f buf %.2f)\n",
+                            "Kvco %.3f GHz/V Icp %.2f uA rj %.3f ps (estimate: ring %.2f tail %.2f tail_fm %.2f "
+                            "pump %.2f R %.2f ref %.2f div %.2f buf %.2f)\n",
                             n, lp.band, lp.code, lp.vctrl, tl * 1e6, lp.fc / 1e6, lp.pm_deg, lp.kvco / 1e9,
-                            lp.icp * 1e6, je.rj_ps, je.ring_ps, je.tail_ps, je.cp_ps, je.r_ps, je.ref_ps,
-                            je.div_ps, je.buf_ps);
+                            lp.icp * 1e6, je.rj_ps, je.ring_ps, je.tail_ps, je.tail_fm_ps, je.cp_ps, je.r_ps,
+                            je.ref_ps, je.div_ps, je.buf_ps);
                 if (!(lp.fc > 0)) all_locked = false;
                 bw_min = std::min(bw_min, lp.fc);
                 bw_max = std::max(bw_max, lp.fc);
@@ -155,6 +162,47 @@ int corner(const std::string& path) {
     }
     std::printf("drift_fail = %d\n", drift_fail);
     return all_locked ? 0 : 1;
+}
+
+// The estimate's L(f) by source at the worst N (see the usage above).
+int noise_table(const std::string& path) {
+    const Params p = Params::load(path);
+    pll::LoopPoint worst;
+    double rj_max = -1;
+    for (int n = 14; n <= 19; ++n) {
+        Loop loop(p);
+        if (!cold_start(loop, n)) {
+            std::fprintf(stderr, "pllmodel: N %d did not lock within %.0f us: no table\n", n, kLockWait * 1e6);
+            return 1;
+        }
+        loop.run_until(loop.time() + kSettle);
+        const pll::LoopPoint lp = loop.lock_point();
+        const pll::JitterEstimate je = pll::jitter(p, lp);
+        if (!(lp.fc > 0)) {
+            std::fprintf(stderr, "pllmodel: N %d has no unity-gain frequency: no table\n", n);
+            return 1;
+        }
+        if (je.rj_ps > rj_max) {
+            rj_max = je.rj_ps;
+            worst = lp;
+        }
+    }
+    std::printf("# n %d band %d fout %.6g rj_ps %.4f (estimate)\n", worst.n, worst.band, worst.fout, rj_max);
+    std::printf("# f_hz");
+    for (const auto& name : pll::noise_sources()) std::printf(" %s", name.c_str());
+    std::printf(" total\n");
+    for (int k = 0; k <= 31; ++k) {
+        const double f = k < 31 ? 1e5 * std::pow(10.0, k / 10.0) : 125e6;
+        const std::vector<double> l = pll::noise_at(p, worst, f);
+        double tot = 0;
+        std::printf("%.6g", f);
+        for (double x : l) {
+            tot += x;
+            std::printf(" %.3f", 10 * std::log10(std::max(x, 1e-300)));
+        }
+        std::printf(" %.3f\n", 10 * std::log10(tot));
+    }
+    return 0;
 }
 
 int replay(const std::string& params, const std::string& stepfile) {
@@ -245,9 +293,10 @@ int replay(const std::string& params, const std::string& stepfile) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    const std::string usage = "usage: pllmodel corner PARAMS | pllmodel replay PARAMS STEPFILE\n";
+    const std::string usage = "usage: pllmodel corner PARAMS | pllmodel noise PARAMS | pllmodel replay PARAMS STEPFILE\n";
     try {
         if (argc == 3 && std::string(argv[1]) == "corner") return corner(argv[2]);
+        if (argc == 3 && std::string(argv[1]) == "noise") return noise_table(argv[2]);
         if (argc == 4 && std::string(argv[1]) == "replay") return replay(argv[2], argv[3]);
     } catch (const std::exception& e) {
         std::fprintf(stderr, "pllmodel: %s\n", e.what());

@@ -38,6 +38,10 @@
 //                          devices and its bias line through the tail filter (ISF x .noise)
 //   noise.tail             the tail-gate filter resistor's share, free-running, dBc/Hz (design
 //                          review R-16: its own line)
+//   noise.tail.kl          df/dv of the tails' gate line at noise.fo, Hz/V; noise.tail.rtf and
+//   noise.tail.rtf         noise.tail.ctf, the tail-gate filter's resistor (ohm) and capacitor
+//   noise.tail.ctf         (F): Rtf's noise as frequency modulation through the line (linear.cpp;
+//                          read by the jitter estimate only, which fails without them)
 //   noise.cp.f             frequencies of the pump's noise, Hz (ascending)
 //   noise.cp.s             the pump's noise current with both currents steered into vctrl, A^2/Hz
 //                          (.noise), at code noise.cp.code; scaled in proportion to the code and

@@ -6,8 +6,12 @@
 *           11 VH = 0.70 VDD. A preset drives vctrl AND rc from the same ladder tap through
 *           transmission gates (design review DR-5), so C1 is charged through its own switch, not
 *           through R, and vctrl is within 2 mV of the tap's settled value 10 ns after a step.
-* Filter (architecture, Loop budget): R = 12 kohm, C1 = 7 pF, C2 = C1/20 = 0.35 pF; zero at
-*   1/(2 pi R C1) = 1.9 MHz, about fc/4.3 at fc = 8.2 MHz.
+* Filter: R = 7.8 kohm, C1 = 7 pF, C2 = C1/40 = 0.175 pF (x rs, cs); zero at 1/(2 pi R C1) = 2.9 MHz,
+*   pole at 41x the zero; with the pump trim K0 = 504 the loop crosses at 8..10 MHz (model). The
+*   architecture's Loop budget had R 12 kohm and C1/C2 = 20 with K0 240 (fc 5.8..7.2 MHz by the model):
+*   a lower R and a larger Icp cut the filter R's and the pump's jitter shares, a wider loop the ring's
+*   (design note "jitter: the third attempt"). C2 is the nominal capacitor only: the vco's V-to-I gate
+*   and the pump's output add to it on vctrl.
 * Ladder: 120 + 80 + 80 + 120 ohm counting a PMOS and an NMOS end switch of about 38 ohm each
 *   (ideal R x rs): 1.75 mA (1.2 mW) only while a preset is on; 7 uA (5 uW) always, see Released. Settling
 *   of C1 to 1 mV in 10 ns at ss needs the tap's source resistance (~100 ohm) plus its gate to rc
@@ -26,9 +30,9 @@
 .subckt lpf vctrl pre1 pre0 vdd vss
 
 * ================= filter =================
-R1 vctrl rc {12k*rs}                            $ R = 12 kohm (architecture, Loop budget)
-C1 rc vss {7p*cs}                               $ C1 = 7 pF
-C2 vctrl vss {0.35p*cs}                         $ C2 = C1/20
+R1 vctrl rc {7.8k*rs}                           $ R = 7.8 kohm: 0.65x the budget's 12 k, its 4kTR share and the pump's fall with it at fixed fc
+C1 rc vss {7p*cs}                               $ C1 = 7 pF: unchanged, the presets' settling (DR-5) is set by it
+C2 vctrl vss {0.175p*cs}                        $ C2 = C1/40: the pole further out gives the wider loop its phase margin (56 deg at ff)
 
 * ================= decoder =================
 * selL = pre0 & !pre1 = NOR(pre1, p0b); selM = pre1 & !pre0 = NOR(p1b, pre0); selH = NOR(p1b, p0b);

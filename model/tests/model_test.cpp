@@ -163,6 +163,37 @@ std::string loop_gain_by_hand() {
     return "";
 }
 
+// The tail-gate filter resistor as frequency modulation (jitter estimate, linear.cpp): at 1 MHz,
+// where noise.ring is a table point (-83 dBc/Hz), the ring line is L_ring (fout/fo)^2 |1/(1 + G)|^2,
+// so the FM line must be Kl^2 4 k T Rtf / (1 + (f/fp)^2) / (2 f^2) times the same factor; and the
+// estimate refuses a parameters file without the line's keys.
+std::string tail_fm_by_hand() {
+    pll::Params p = tt();
+    std::vector<double> f;
+    for (double v : p.list("ring.vctrl")) f.push_back(4.75e9 + 5e9 * (v - 0.35));
+    p.set(pll::ring_key(25, 5), f);
+    const pll::LoopPoint lp = pll::linearise(p, 19, 5, 40, 0.35, 25);
+    try {
+        pll::jitter(p, lp);
+        return "the estimate ran without noise.tail.kl";
+    } catch (const std::runtime_error& e) {
+        if (std::string(e.what()).find("noise.tail.kl") == std::string::npos) return std::string("error: ") + e.what();
+    }
+    const double kl = 30e9, rtf = 2.5e6, ctf = 7.5e-12, fo = 1e6, kt = 1.380649e-23 * (25 + 273.15);
+    p.set("noise.tail.kl", kl);
+    p.set("noise.tail.rtf", rtf);
+    p.set("noise.tail.ctf", ctf);
+    const std::vector<double> l = pll::noise_at(p, lp, fo);
+    const double shape = l[0] / std::pow(10.0, -83.0 / 10);  // (fout/fo)^2 |1/(1 + G)|^2
+    const double fp = 1 / (2 * 3.14159265358979323846 * rtf * ctf);
+    const double want = kl * kl * 4 * kt * rtf / (1 + std::pow(fo / fp, 2)) / (2 * fo * fo) * shape;
+    if (pll::noise_sources().at(2) != "tail_fm" || std::fabs(l[2] / want - 1) > 1e-9)
+        return fmt("tail_fm %.6g against %.6g by hand", l[2], want);
+    const pll::JitterEstimate je = pll::jitter(p, lp);
+    if (!(je.tail_fm_ps > 0)) return fmt("tail_fm_ps %.4g (rj %.4g)", je.tail_fm_ps, je.rj_ps);
+    return "";
+}
+
 // ---------------------------------------------------------------- divider
 // For every N = 12..23 (P = N >> 2, S = N & 3): ring cycles between consecutive fb edges = N over
 // 20 periods, pclk periods of 5 for the first S prescaler cycles and 4 for the rest.
@@ -474,6 +505,7 @@ int main(int argc, char** argv) {
     check("filter_preset_rk4", filter_preset);
     check("filter_clamp_hi", filter_clamp);
     check("loop_gain_by_hand", loop_gain_by_hand);
+    check("tail_fm_by_hand", tail_fm_by_hand);
     check("divider_counts_12_23", divider_counts);
     check("pfd_wide_and_reset", pfd_wide);
     check("first_cycle_closed_form", first_cycle_closed_form);

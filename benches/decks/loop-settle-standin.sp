@@ -1,0 +1,53 @@
+* loop settle-standin: the settling run with the pump and the filter behavioural (development aid)
+*
+* The settling run of loop-settle.sp with the pump and the filter replaced by the behavioural
+* stand-ins of benches/standin/ (LOOP_STANDIN="cp lpf", a hand run only: how the loop was first
+* closed, docs/notes/loop-swaps.md). As loop-settle.sp: the closed loop at N = NDIV with the pfd, the
+* pump, the filter, the reference buffer and the bias on transistors, and the ring with the divider
+* as the phase-domain stand-in of benches/standin/vcodiv_bhv.sp on the tuning curve that the fit
+* measured at this corner (fv0..fv4, ff0..ff4). It starts at the lock voltage on both filter nodes
+* with fb 200 ps after the reference (the phase step: tau0), the pump enabled at 0.5 ns, and runs
+* 0.5 us. Writes settle.dat (ref, fb, vctrl); the bench measures lock_err_ps over its last ten
+* cycles and the replay's theta(k) from it.
+* Time steps: up to 50 ps; the values file's Vbrk (a PWL into its own resistor, tied to nothing
+* else) puts breakpoints in windows around the reference edges where the fast events lie
+* (docs/notes/loop-step-windows.md).
+* By hand: header.inc (corner and cells) and values.inc, for example
+*     .param NDIV=19 FREF=250e6 c5=0 c4=1 c3=0 c2=1 c1=1 c0=1 vlock=0.35 tau0=-1.21
+*     .param fv0=0.21 ff0=3.9e9 fv1=0.28 ff1=4.3e9 fv2=0.35 ff2=4.75e9 fv3=0.42 ff3=5.2e9 fv4=0.49 ff4=5.6e9
+*     Vbrk brk 0 pwl(0 0 ...)
+*     Rbrk brk 0 1k
+* then `ngspice -b benches/decks/loop-settle.sp`.
+.include header.inc
+.include values.inc
+.include ../standin/vcodiv_bhv.sp
+.include ../standin/cp_bhv.sp
+.include ../standin/lpf_bhv.sp
+
+Vdd vdd 0 {vdd}
+* the reference: 250 MHz, 20 ps edges through 500 ohm into the reference buffer
+Vref refs 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+Rref refs refin 500
+Xrefbuf refin ref vdd 0 refbuf
+* the pump is enabled at 0.5 ns, as the sequencer releases it after the presets
+Venb enb 0 {vdd}
+Ven en 0 pwl(0 0 0.5n 0 0.52n {vdd})
+Xpfd ref fb en up upb dn dnb wide vdd 0 pfd
+* the pump's stand-in at the trim code (c5..c0 its bits)
+Xcp up upb dn dnb vctrl vdd 0 cp_bhv code={32*c5+16*c4+8*c3+4*c2+2*c1+c0}
+* the filter released (both presets low)
+Xlpf vctrl 0 0 vdd 0 lpf_bhv
+* the bias; its ibias output into a copy of the ring's bias diode
+Xbias enb ibias iunit bias_ok vdd 0 bias
+NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Xvd vctrl fb vdd 0 vcodiv_bhv
+.ic v(vctrl)={vlock} v(xlpf.rc)={vlock} v(xvd.tau)={tau0}
+.option method=trap
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 501n 0 50p
+wrdata settle.dat v(ref) v(fb) v(vctrl)
+.endc
+.end

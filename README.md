@@ -44,6 +44,16 @@ buffer's tail is biased by its own resistor-fed diode, not by the ring's common 
 
 ## Results
 
+**Since that CI run** (2026-12-22, not yet through CI on a clean clone): the loop filter is R 7.8 kohm,
+C1 7 pF, C2 = C1/40 and the pump trim constant K0 = 504 (the jitter row's third attempt,
+docs/notes/jitter-attempt-3.md: the model's estimate 2.79 ps at ss, 2.31 tt, 2.04 ff; bandwidth 8.1 to
+10.0 MHz, PM >= 56.2 deg; bench model, one corner a run, schematic-fitted model); the loop at ss with
+that filter: lock_err 9.82 ps, spur -54.5 dBc, model_err 6.9 % (bench loop, ss, schematic). New
+benches: phases (phase_spacing, err_max_ps 1.40 tt, 1.83 ss, 1.40 ff; schematic, 30 seeds) and flow
+(the logic through the stock OpenROAD flow on ASAP7: setup slack 56 ps slow, hold 23 ps fast, 0 route
+violations, core 1146 um2; flow/run.sh). The all-transistor settling run at tt: docs/loop-full.md.
+The table below is still that of the CI run of 8382474.
+
 Figures from transistor-level simulation of the schematics ("schematic") in ngspice, or from the
 loop model ("model", its parameters fitted by the model bench at the same corner; random jitter is
 an estimate). The table below is the worst value of each row over one run of CI on a clean clone of

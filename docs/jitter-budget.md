@@ -10,6 +10,15 @@ budget". It is set against the architecture, "Jitter, spacing and power budgets"
 specification's random-jitter row (3 ps; stretch 2.5 ps), 100 kHz to 125 MHz. The first estimate
 (2.89 to 4.20 ps) was made on the first-cut ring and bias; everything below replaces it.
 
+**Since this estimate.** The row is judged on the model bench's estimate at every corner and N
+(definitions, model.rj_ps), which takes its spectra from the same kind of runs at the corner. Two
+changes there follow from this table: the pump's noise current (design note "cp: the pump's noise
+current was the largest random-jitter source") and a wider loop on a lower filter R (K0 504, R 7.8
+kohm, C1/C2 40; design note "jitter: the third attempt, a wider loop on a lower filter R"). The
+model now also counts Rtf as frequency modulation (point 2 below), from the line's gain Kl, Rtf and
+Ctf at the corner (keys noise.tail.kl, .rtf, .ctf; Kl 23.8, 32.9, 35.8 GHz/V at ss, tt, ff). The loop of the table below (R 12 kohm, Icp 14.5 uA, fc 8.17 MHz) is the design as
+it was then.
+
 ## What was run
 
 All runs are on schematics: the blocks in spice/ as of this change (vco with the tail-gate filter

@@ -1,32 +1,41 @@
-# div bench: its cost a corner point (design review R-12)
+# div bench: its cost a corner point (design review R-12; architecture, Benches and figures)
 
-**What was wrong.** The div bench took 9 to 13 CPU-minutes a corner point (R-12): 6.0 GHz at a
-1 ps largest step, and a stalled run was retried at "2p 1p 0.5p" after a first 1 ps run, so a
-6 GHz pair could run at 1 ps twice.
+**What was wrong.** The div bench took 10.6 CPU-minutes a corner point at tt and 10.5 at ss
+(`signoff sim signoff/pll.toml div --corner tt` and `--corner ss`, 2026-12-22, before the change
+below, the machine loaded by other runs) against 2 planned. Twelve transients of one pair (N, fin)
+each, N = 14..19 at 3.0 and 6.0 GHz, each 18 + 6N clk periods from reset: 702 clk periods at each
+frequency, 6.7 ps largest step at 3.0 GHz (about 62 points a period) and 2 ps at 6.0 GHz (about
+94), about 110 000 time points a corner point. Nearly all of the time is the evaluation of the
+BSIM-CMG devices (211 of them, about 3.3 Newton iterations a point: the matrix load took 74 of 82 s
+in one 6 GHz pair); the matrix solve and the retries cost little.
 
-**Change.** 6.0 GHz at a 2 ps largest step, 3.0 GHz at T/50 (6.7 ps, was 4 ps), and each retry at a
-finer step than every run before it (3.0 GHz: 4, 2, 1, 0.5 ps; 6.0 GHz: 1, 0.5 ps). The clock
-source has 33 ps edges, as the presc bench, and the driver is sized as the phase buffer's output
-stage (spice/phbuf.sp), as tap 0 clocks the divider in the loop.
+**Change.** (1) Each transient stops (KPER + 1) N + 16 clk periods after t = 0 (12 of reset, 10
+to 15 to the first fb edge, KPER N judged, at least 5 of margin). For a while the bench judged two
+fb periods a pair (393 clk periods at each frequency), on the argument that each fb edge reloads
+the same digital state; that is fewer than the figure's definition asks (definitions, div.bad_ratios:
+at least five consecutive fb periods), so it judges five again (KPER = 5, 690 clk periods at each
+frequency). (2) 5 ps largest step at 6.0 GHz (about 46 points a period); at tt 0 C, N = 19, the fb
+edges moved by 0.8 ps against the 2 ps run, and the ratio and the counts are the same. (3) power_uw
+is averaged over the judged fb periods (first to last judged fb edge) instead of from 13 clk
+periods to the end of the run. (4) The deck is a plain file (benches/decks/div-ratio.sp); the clock
+driver is still read from spice/phbuf.sp at run time, into header.inc.
+About 42 600 time points a corner point with two judged periods; about 75 000 with five.
 
-**What it costs now, and why not 2 minutes.** `signoff sim signoff/pll.toml div --corner
-tt|ss|ff` (2026-12-22, schematic, the machine loaded by other runs) took 563 to 987 s of wall time a corner
-with the two temperatures side by side (runs below), about 9 to 16 CPU-minutes a corner point,
-against about 2 asked for.
-The floor is set by the definition and the circuit: twelve pairs of 18 + 6N clk periods (1404
-periods in all, 5 judged fb periods each after reset) at 50 steps a period (83 at 6 GHz with
-2 ps) is about 93 000 time points, and each costs about 6 ms (about 200 BSIM-CMG devices, three
-Newton iterations): about 9 CPU-minutes on an idle machine. Two minutes would need about ten
-steps a period. Left as it is; the bench's rows pass (runs below).
+**What did not work.** A larger largest step: at 10 and 15 ps (3.0 GHz) and 10 and 20 ps
+(6.0 GHz) the step collapsed ("timestep too small ... node nd", the driver's inner node) in the
+middle of an input edge or just after it, after the step had doubled to 12 ps there; the same with
+gear, with a sine source, with a looser abstol or vntol, with more iterations a point, with the
+driver at 20 nm and without junction areas, so it is the step and not the circuit. One transient
+a frequency that steps through N by the pins saves nothing here: a pin change may fall on a reload
+(a mixed period), so each N needs one more fb period of margin, which costs about as much as the
+reset and the first count of a separate run.
 
-With the first driver, at ff, 0 C every 3.0 GHz pair stalled at 6.7 ps ("timestep too small", the
-driver's node nd) and ran again at 4 ps: ff took 987 s against 885 (tt) and 833 (ss). A first step of 4 ps everywhere
-would cost more at the other five corner points than these six reruns cost at ff, 0 C.
-
-**Runs.** `signoff sim signoff/pll.toml div --corner tt|ss|ff` (2026-12-22, schematic, the R-18
-flop, driver M5..M8 at nfin 20/20 and 8/6 as spice/phbuf.sp had them at first): bad_ratios 0 at
-tt, ss and ff, 0 C and 105 C (div_ratio met); power_uw at N = 19, 6 GHz: 20.8 / 22.1 (tt 0 /
-105 C), 17.4 / 18.4 (ss), 25.3 / 26.8 (ff). Again with the driver read from spice/phbuf.sp (M5/M6
-nfin 28/20, M7/M8 nfin 10/16 that day): tt bad_ratios 0 / 0, power_uw 20.9 / 22.2, 563 s; ss
-0 / 0, 17.5 / 18.5, 665 s; ff 0 / 0, 25.3 / 26.9, 596 s, with no stall at 6.7 ps (the stalls
-above were with the first driver).
+**What it costs now.** With five judged periods, `signoff sim signoff/pll.toml div --corner tt`:
+7.7 CPU-minutes a corner point (918 s of CPU for the two temperatures, 2026-12-22, schematic, load
+average 8 to 10 on 8 cores), bad_ratios 0 and 0, power_uw 20.73 / 22.15. With two judged periods
+(the figures below) it took 5.1 at tt and 5.2 at ss. bad_ratios 0 at tt and ss, 0 and 105 C (div_ratio met, as
+before); at ss and ff no run was retried at a finer step (`--corner ff`: 4.9 CPU-minutes a corner
+point, bad_ratios 0 and 0, power_uw 25.62 / 27.08). power_uw at 0 / 105 C: tt 20.73 / 22.15 (were
+20.89 / 22.16), ss 17.51 / 18.57 (were 17.46 / 18.48): within 1 %, from the step and the window,
+see (2) and (3). Two CPU-minutes would need about ten points a clk period or fewer devices: the
+floor is 786 clk periods at about 50 points, 3.7 iterations a point and 211 devices.

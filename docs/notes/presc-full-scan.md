@@ -19,5 +19,15 @@ assumption held; the real range is wider than the grid at both ends.
 operating point), against about 1 minute for the default run: so CI keeps the default run.
 
 **Since.** The flop's output stage changed (design review R-18, 2026-12-22) and the bench's driver
-is now sized as the phase buffer's output stage: the whole-grid run above is of the earlier flop
-and driver and has not been repeated. The default run now simulates every point of 2.6..6.0 GHz.
+is now sized as the phase buffer's output stage; the default run now simulates every point of
+2.6..6.0 GHz, and the bench judges 4 output periods a modulus (docs/notes/presc-bench-time.md).
+
+**Repeated, 2026-12-22** with the R-18 flop, the phase-buffer driver and the bench of
+docs/notes/presc-bench-time.md: `PRESC_FULL=1 signoff sim signoff/pll.toml presc --corner C -j 1`
+for tt, ss and ff (what `make presc-full` runs, one job at a time), schematic. Every one of the 46
+points from 1.0 to 10.0 GHz worked in both moduli at all six corner points (at least 4
+consecutive output periods of exactly 4 and of exactly 5 clock periods, no glitch from 3.0 to 6.0
+GHz); fmax_ghz 10, fmin_ghz 1.0, glitches 0, node_droop_pct 8.148 / 7.497 (tt 0 / 105 C),
+7.908 / 7.34 (ss), 8.397 / 7.738 (ff), as the default run gives. The interval assumption holds.
+Cost: 3.6 (tt), 4.0 (ss) and 4.7 (ff) CPU-minutes a corner point; at ff 0 C twelve runs stalled at
+their first step and ran at 4 ps.

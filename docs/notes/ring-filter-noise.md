@@ -46,3 +46,7 @@ on benches/noise.sh rerun with the change: 0.218 ps, mc = 8 and 64). Bench ring 
 tailfilt_drop_mv 0.089 / 0.109, ibf_settle_ns 30.5 / 39.2, the filter and ring rows met
 (phbuf_power 157 / 169 uW against 130: the bench's ring deck holds the bypass closed, so the filter
 does not reach it). The random-jitter budget, "What was run", has the rest.
+
+**Later.** From the third jitter attempt on, the model counts this line as frequency modulation
+(design note "jitter: the third attempt, a wider loop on a lower filter R"): Kl measured at each
+corner (23.8 GHz/V at ss, 32.9 at tt, 35.8 at ff), 0.11 to 0.18 ps with the wider loop.
