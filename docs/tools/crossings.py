@@ -110,11 +110,7 @@ def main():
     if failed:
         w(f"Failed or not run: {', '.join(failed)}.")
         w("")
-    with open(a.out, "w") as fh:
-        fh.write("\n".join(out))
-    if failed:
-        print(f"crossings: {a.out} written; failed or not run: {' '.join(failed)}", file=sys.stderr)
-        sys.exit(1)
+    runs.write_record(a.out, out, failed, "crossings", "failed or not run")
 
 
 if __name__ == "__main__":

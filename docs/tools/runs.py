@@ -8,6 +8,7 @@ verdict on a row is the one that signoff wrote in table.md, never recomputed her
 """
 import csv
 import os
+import sys
 import tomllib
 
 CONFIG = "signoff/pll.toml"
@@ -142,3 +143,13 @@ def last_lines(path, n=3):
     with open(path, errors="replace") as fh:
         lines = [ln.strip() for ln in fh if ln.strip()]
     return " / ".join(lines[-n:])
+
+
+def write_record(path, lines, failed, tool, what):
+    """Writes a generated record and, when something failed or did not run, says so on stderr and
+    exits 1 (the record is written either way, with the failures in it)."""
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines))
+    if failed:
+        print(f"{tool}: {path} written; {what}: {' '.join(failed)}", file=sys.stderr)
+        sys.exit(1)

@@ -103,11 +103,7 @@ def main():
     if failed:
         w(f"Not measured at 0.3 fF: the benches {', '.join(failed)} (their state above).")
         w("")
-    with open(a.out, "w") as fh:
-        fh.write("\n".join(out))
-    if failed:
-        print(f"wire_load: {a.out} written; benches failed or not run: {' '.join(failed)}", file=sys.stderr)
-        sys.exit(1)
+    runs.write_record(a.out, out, failed, "wire_load", "benches failed or not run")
 
 
 if __name__ == "__main__":
