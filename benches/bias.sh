@@ -14,9 +14,14 @@
 # Run 2 (bias-dead): the same ramp with the bias core held dead; bias_ok must read low; 1.4 us.
 # Largest time step: run 1 0.05 ns (at 0.1 ns the step still collapses at the edge of bias_ok at ss
 # and ff, 0 C, at 0.2 ns at tt, 0 C: docs/notes/bias-timestep-collapse.md), run 2 0.5 ns (nothing
-# switches there; was 0.05 ns). The decks judge bias_ok and the currents with vector expressions
-# (until 2026-12-22 loops of ngspice's control language over every time point, about half of the
-# bench's time: docs/notes/bias-bench-cost.md).
+# switches there; was 0.05 ns). The step control does not shorten the step at the edge of bias_ok
+# (the step stays at its largest through it, and trap rings on the gate's nodes), so where a run
+# stalls there it is run again from the start at half the largest step, at most twice (run 1: 0.05,
+# 0.025, 0.0125 ns; run 2: 0.5, 0.25, 0.125 ns); the figures come from the first run that reaches
+# its end, whose log is kept as the deck's NAME.log and its largest step is named on stderr (the
+# doubled wire load, tt 0 C: docs/notes/bias-start-wire2-stall.md). The decks judge bias_ok and
+# the currents with vector expressions (until 2026-12-22 loops of ngspice's control language over
+# every time point, about half of the bench's time: docs/notes/bias-bench-cost.md).
 # Figures (schematic, at the corner that signoff gives): from run 1 start_ns, ibias_ua, iunit_ua,
 # iunit_err_pct, ibias_off_na, settle_ns, ok_lead_ns, ok_early; from run 2 ok_when_dead (their
 # definitions in the decks' headers).
@@ -25,8 +30,26 @@ need_env
 W=$SIGNOFF_DIR
 cd "$W"
 
-TMAX_START=0.05n
-TMAX_DEAD=0.5n
+TMAX_START="0.05n 0.025n 0.0125n"
+TMAX_DEAD="0.5n 0.25n 0.125n"
+
+# run_steps NAME STEP...: runs the plain deck NAME at each largest step in turn until one reaches its
+# end (its log NAME_STEP.log, the failed ones kept as NAME_STEP.fail.log), and copies that log to
+# NAME.log; the bench ends if none does
+run_steps() {
+    local name=$1 step
+    shift
+    for step in "$@"; do
+        echo ".param tmax=$step" >values.inc
+        if try_deck "$name" "${name}_$step.log"; then
+            cp "${name}_$step.log" "$name.log"
+            echo "bias: $name ran at a largest step of $step" >&2
+            return 0
+        fi
+        echo "bias: $name stalled at a largest step of $step (see ${name}_$step.fail.log)" >&2
+    done
+    die "ngspice failed on benches/decks/$name.sp at every largest step ($*) in $(pwd)"
+}
 
 # header.inc: signoff's header and cells, then the vco's input devices, copied from the vco as it
 # stands (device lines renamed as signoff does)
@@ -45,9 +68,7 @@ for d in NMdb Rtf Ctf NMbyp NMtf0 NMtf1 NMtf2 NMtf3 NMrtf; do
 done
 echo ".include $vin" >>header.inc
 
-echo ".param tmax=$TMAX_START" >values.inc
-run_deck bias-start
-echo ".param tmax=$TMAX_DEAD" >values.inc
-run_deck bias-dead
+run_steps bias-start $TMAX_START
+run_steps bias-dead $TMAX_DEAD
 print_figures bias-start.log 8
 print_figures bias-dead.log 1

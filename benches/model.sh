@@ -7,8 +7,9 @@
 # (schematic), except noise.ref (the specification's floor), noise.div and noise.buf (the
 # architecture's allocations, not measured; said so in the file).
 #
-# Runs, one ngspice at a time: plain decks of benches/decks/, each in its own folder of
-# $SIGNOFF_DIR with its header.inc (signoff's header and cells) and values.inc (this run's values):
+# Runs, in up to three workers of one ngspice each ("Three workers" below): plain decks of
+# benches/decks/, each in its own folder of $SIGNOFF_DIR with its header.inc (signoff's header and
+# cells) and values.inc (this run's values):
 #   ring-table   (folders ring_tT) the ring bench's deck: the ring loaded as in the loop
 #                (benches/ring_dut.sp: 8 lane buffers with their sampler loads, 8 divider taps,
 #                bias), every band at each vctrl of RING_VFR, at the corner's temperature T and at the
@@ -57,10 +58,12 @@
 # docs/notes/model-bench-measurements.md): through the model's monotone cubic the six points give f
 # within 0.08 % and the local gain within 7.7 % (worst near VL, where the gain is least); a point
 # lags its settled value by up to 0.2 % (band 15); 5 ps steps read f 0.12 % low against 1 ps.
-# Cost (signoff sim, one core, CPU, 2026-12-22, on a machine loaded by other runs): tt 13.8 min,
-# ss 11.8 (three ring tables at tt, two at ss and ff, of 3 to 7 min each with the load; the ring's
-# kicks and .noise 1.5 min, the pump 0.3, the pfd 0.5, bias 0.3 (tt, ff: its 0.1 ns run stalls,
-# the 30 ps run does not), the model 0.3). Before the plain decks: tt 17, ss 12, ff 13.
+# Cost (2026-12-22, schematic): `signoff sim ... model --corner tt` on a machine at load 2..5:
+# 6.9 CPU-minutes, 2.6 minutes of wall time (three workers); `make model-fits` (tt, ss, ff at once,
+# nine workers, load 9..14): 18.8 CPU-minutes in all, 6.9 minutes of wall time. Each ring table is
+# 1 to 2 CPU-minutes at light load (3 to 7 at load 9), the ring's kicks and .noise 1.5, the pump
+# 0.3, the pfd 0.5, bias 0.3, the model 0.3. With one worker (before): tt 13.8 CPU-minutes, ss 11.8
+# at load 7..10, all of it wall time.
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
@@ -147,6 +150,26 @@ try_stopped() {
     return 1
 }
 
+# try_lock_deck NAME WHAT CSPARAMS: runs the ring-in-lock deck NAME (model-isf, model-tailkl) in the
+# current folder at the noise run's band and vctrl, with KLU at the largest step ISF_STEP, then with
+# ngspice's default solver at ISF_STEP (KLU's operating point gave NaN at ff, 0 C) and at 2 ps,
+# until one reaches its end; each failed try's log kept as NAME.SOLVER.STEP.fail.log
+try_lock_deck() {
+    local name=$1 what=$2 cs=$3 try solver step
+    for try in "klu $ISF_STEP" "sparse $ISF_STEP" "sparse 2e-12"; do
+        read -r solver step <<<"$try"
+        {
+            echo "* band $NB, vctrl $NVFR VDD; $what; solver $solver, largest time step $step s (benches/model.sh)"
+            echo "$NOISE_PARAMS"
+            echo ".option $solver"
+            echo ".csparam $cs tmax=$step"
+        } >values.inc
+        try_stopped "$name" && return 0
+        mv "$name.fail.log" "$name.$solver.$step.fail.log"
+    done
+    die "ngspice failed on benches/decks/$name.sp with every solver and step (see $(pwd)/$name.*.fail.log)"
+}
+
 # measure_ring T: the ring's table at temperature T in $W/ring_tT (its header.inc: the corner's
 # header at T), bands in Gray order, the RING_VFR points; writes ring_tT.txt (band vfr f lines),
 # running a stalled run again at 2 and 1 ps steps
@@ -217,111 +240,129 @@ plain_dir() {
 
 TEMPS=("$TCI" "$TFAR")
 [ -n "$TFAR2" ] && TEMPS+=("$TFAR2")
-# the short block runs first (a block that cannot be measured ends the bench early), then the ring
-plain_dir cp
-{ echo "* the vco's input diode on ibias, as the cells have it (benches/model.sh)"; echo "$LOAD_IBIAS"; } >values.inc
-run_deck model-cp
-ngspice_ok_end model-cp.log || die "cp: the deck did not reach its end (see $W/cp/model-cp.log)"
-cd "$W"
-# pfd: at 10 ps steps, then (a stalled run) at 4 and 2 ps
-plain_dir pfd
-for step in 1e-11 4e-12 2e-12; do
-    echo ".csparam tmax=$step" >values.inc
-    if try_deck model-pfd && ngspice_ok_end model-pfd.log; then break; fi
-    mv model-pfd.log "model-pfd.$step.log"
-    [ $step = 2e-12 ] && die "ngspice failed on benches/decks/model-pfd.sp at every step (see $W/pfd/model-pfd.*.log)"
-done
-plain_dir lpf
-echo "* benches/decks/model-lpf.sp takes no per-run values" >values.inc
-run_deck model-lpf
-ngspice_ok_end model-lpf.log || die "lpf: the deck did not reach its end (see $W/lpf/model-lpf.log)"
-# bias: at 0.1 ns steps, then (a stalled run: tt and ff, at the en edge) at 30 and at 10 ps
-plain_dir bias
-for step in 1e-10 3e-11 1e-11; do
-    {
-        echo "* the vco's input diode on ibias and the pump's on iunit, as the cells have them; largest time step (benches/model.sh)"
-        echo "$LOAD_IBIAS"
-        echo "$LOAD_IUNIT"
-        echo ".csparam tmax=$step"
-    } >values.inc
-    if try_deck model-bias && ngspice_ok_end model-bias.log; then break; fi
-    mv model-bias.log "model-bias.$step.log"
-    [ $step = 1e-11 ] && die "ngspice failed on benches/decks/model-bias.sp at every step (see $W/bias/model-bias.*.log)"
-done
-cd "$W"
-for t in "${TEMPS[@]}"; do measure_ring "$t"; done
 
-# ---- the band nearest 4.75 GHz at VM at the corner's temperature, and its vctrl for 4.75 GHz
-# (linear between the table's points; VM if no point pair brackets it)
-read -r NB NVFR < <(awk '
-    function fat(b, x,   i) {      # f of band b at vctrl fraction x, linear between the points
-        for (i = 0; i + 1 < nv; i++) if (x >= vs[i] && x <= vs[i + 1])
-            return f[b "," vs[i]] + (x - vs[i]) * (f[b "," vs[i + 1]] - f[b "," vs[i]]) / (vs[i + 1] - vs[i])
-        return -1
-    }
-    { f[$1 "," $2 + 0] = $3; if (!(($2 + 0) in seen)) { seen[$2 + 0] = 1; vs[nv++] = $2 + 0 } }
-    END {
-        for (i = 1; i < nv; i++) for (j = i; j > 0 && vs[j - 1] > vs[j]; j--) { x = vs[j]; vs[j] = vs[j - 1]; vs[j - 1] = x }
-        best = -1
-        for (b = 0; b < 16; b++) { d = fat(b, 0.5) - 4.75e9; if (d < 0) d = -d; if (best < 0 || d < bd) { best = b; bd = d } }
-        x = -1
-        for (i = 0; i + 1 < nv; i++) {
-            fa = f[best "," vs[i]]; fb = f[best "," vs[i + 1]]
-            if (4.75e9 >= fa && 4.75e9 <= fb) x = vs[i] + (4.75e9 - fa) * (vs[i + 1] - vs[i]) / (fb - fa)
-        }
-        if (x < 0) x = 0.5
-        printf "%d %.4f\n", best, x
-    }' "$W/ring_t$TCI.txt")
-[ -n "${NB:-}" ] || die "no band for the noise run"
-# the ring in lock (ring_lock_dut.sp in the run folder of the isf and psd decks)
-plain_dir noise
-lock_dut
-NOISE_PARAMS=".param vfr=$NVFR b3=$(((NB >> 3) & 1)) b2=$(((NB >> 2) & 1)) b1=$(((NB >> 1) & 1)) b0=$((NB & 1))"
-for step in $ISF_STEP 2e-12; do
-    {
-        echo "* band $NB, vctrl $NVFR VDD; $NK kicks of $DQ C; largest time step $step s (benches/model.sh)"
-        echo "$NOISE_PARAMS"
-        echo ".csparam nk0=$NK dq0=$DQ tmax=$step"
-    } >values.inc
-    try_stopped model-isf && break
-    mv model-isf.fail.log "model-isf.$step.fail.log"
-    [ $step = 2e-12 ] && die "ngspice failed on benches/decks/model-isf.sp at every step (see $W/noise/model-isf.*.fail.log)"
-done
-grep '^ISF ' model-isf.log >isf.pts
-[ "$(wc -l <isf.pts)" = "$NK" ] || die "isf: $(wc -l <isf.pts) of $NK kicks measured"
-TP=$(sed -n 's/^ISFT //p' model-isf.log)
-[ -n "$TP" ] || die "isf: no period"
-{
-    echo "* band $NB, vctrl $NVFR VDD; the phases at the start of each kick of the isf run (benches/model.sh)"
-    echo "$NOISE_PARAMS"
-    echo ".control"
-    for p in 0 1 2 3 4 5 6 7; do
-        echo "compose p$p values $(awk -v c=$((p + 5)) '{ printf " %s", $c }' isf.pts)"
+# Three workers, one ngspice each (design review R-12: a run folder a worker, one thread a run), so
+# that the bench's wall time is its longest chain, not the sum of its runs:
+#   noise_chain   the ring's table at the corner's temperature, then the ring in lock at the band
+#                 nearest 4.75 GHz (kicks, .noise, the tail line's gain); writes noise/lock_point.txt
+#   block_chain   the ring's table at the far end of 0..105 C, then the blocks (pump, pfd, lpf, bias,
+#                 the tail-gate filter, the pump's .noise)
+#   the third     at tt only (25 C, inside the range): the ring's table at the other end
+# A worker that fails ends the bench once all have stopped (its message on stderr).
+
+# ---- the blocks
+block_runs() {
+    plain_dir cp
+    { echo "* the vco's input diode on ibias, as the cells have it (benches/model.sh)"; echo "$LOAD_IBIAS"; } >values.inc
+    run_deck model-cp
+    ngspice_ok_end model-cp.log || die "cp: the deck did not reach its end (see $W/cp/model-cp.log)"
+    cd "$W"
+    # pfd: at 10 ps steps, then (a stalled run) at 4 and 2 ps
+    plain_dir pfd
+    for step in 1e-11 4e-12 2e-12; do
+        echo ".csparam tmax=$step" >values.inc
+        if try_deck model-pfd && ngspice_ok_end model-pfd.log; then break; fi
+        mv model-pfd.log "model-pfd.$step.log"
+        [ $step = 2e-12 ] && die "ngspice failed on benches/decks/model-pfd.sp at every step (see $W/pfd/model-pfd.*.log)"
     done
-    echo ".endc"
-} >values.inc
-run_deck model-psd
-ngspice_ok_end model-psd.log || die "psd: the deck did not reach its end (see $W/noise/model-psd.log)"
-# the ring's gain from the tails' gate line (the same lock point), line steps of +-2 mV
-for step in $ISF_STEP 2e-12; do
+    plain_dir lpf
+    echo "* benches/decks/model-lpf.sp takes no per-run values" >values.inc
+    run_deck model-lpf
+    ngspice_ok_end model-lpf.log || die "lpf: the deck did not reach its end (see $W/lpf/model-lpf.log)"
+    # bias: at 0.1 ns steps, then (a stalled run: tt and ff, at the en edge) at 30 and at 10 ps
+    plain_dir bias
+    for step in 1e-10 3e-11 1e-11; do
+        {
+            echo "* the vco's input diode on ibias and the pump's on iunit, as the cells have them; largest time step (benches/model.sh)"
+            echo "$LOAD_IBIAS"
+            echo "$LOAD_IUNIT"
+            echo ".csparam tmax=$step"
+        } >values.inc
+        if try_deck model-bias && ngspice_ok_end model-bias.log; then break; fi
+        mv model-bias.log "model-bias.$step.log"
+        [ $step = 1e-11 ] && die "ngspice failed on benches/decks/model-bias.sp at every step (see $W/bias/model-bias.*.log)"
+    done
+    cd "$W"
+    # the tail-gate filter's R and C (the ring bench's deck: the line's admittance at 1 MHz)
+    plain_dir filter
+    echo "* benches/decks/ring-filter.sp takes no per-run values" >values.inc
+    run_deck ring-filter
+    plain_dir cpnoise
+    { echo "* the vco's input diode on ibias, as the cells have it (benches/model.sh)"; echo "$LOAD_IBIAS"; } >values.inc
+    run_deck model-cpnoise
+    ngspice_ok_end model-cpnoise.log || die "cpnoise: the deck did not reach its end (see $W/cpnoise/model-cpnoise.log)"
+    cd "$W"
+}
+
+block_chain() {
+    measure_ring "$TFAR"
+    block_runs
+}
+
+# ---- the band nearest 4.75 GHz at VM at the corner's temperature, its vctrl for 4.75 GHz, and the
+# ring in lock there
+noise_chain() {
+    measure_ring "$TCI"
+    # the band and vctrl (linear between the table's points; VM if no point pair brackets it)
+    read -r NB NVFR < <(awk '
+        function fat(b, x,   i) {      # f of band b at vctrl fraction x, linear between the points
+            for (i = 0; i + 1 < nv; i++) if (x >= vs[i] && x <= vs[i + 1])
+                return f[b "," vs[i]] + (x - vs[i]) * (f[b "," vs[i + 1]] - f[b "," vs[i]]) / (vs[i + 1] - vs[i])
+            return -1
+        }
+        { f[$1 "," $2 + 0] = $3; if (!(($2 + 0) in seen)) { seen[$2 + 0] = 1; vs[nv++] = $2 + 0 } }
+        END {
+            for (i = 1; i < nv; i++) for (j = i; j > 0 && vs[j - 1] > vs[j]; j--) { x = vs[j]; vs[j] = vs[j - 1]; vs[j - 1] = x }
+            best = -1
+            for (b = 0; b < 16; b++) { d = fat(b, 0.5) - 4.75e9; if (d < 0) d = -d; if (best < 0 || d < bd) { best = b; bd = d } }
+            x = -1
+            for (i = 0; i + 1 < nv; i++) {
+                fa = f[best "," vs[i]]; fb = f[best "," vs[i + 1]]
+                if (4.75e9 >= fa && 4.75e9 <= fb) x = vs[i] + (4.75e9 - fa) * (vs[i + 1] - vs[i]) / (fb - fa)
+            }
+            if (x < 0) x = 0.5
+            printf "%d %.4f\n", best, x
+        }' "$W/ring_t$TCI.txt")
+    [ -n "${NB:-}" ] || die "no band for the noise run"
+    # the ring in lock (ring_lock_dut.sp in the run folder of the isf and psd decks)
+    plain_dir noise
+    lock_dut
+    NOISE_PARAMS=".param vfr=$NVFR b3=$(((NB >> 3) & 1)) b2=$(((NB >> 2) & 1)) b1=$(((NB >> 1) & 1)) b0=$((NB & 1))"
+    try_lock_deck model-isf "$NK kicks of $DQ C" "nk0=$NK dq0=$DQ"
+    grep '^ISF ' model-isf.log >isf.pts
+    [ "$(wc -l <isf.pts)" = "$NK" ] || die "isf: $(wc -l <isf.pts) of $NK kicks measured"
+    TP=$(sed -n 's/^ISFT //p' model-isf.log)
+    [ -n "$TP" ] || die "isf: no period"
     {
-        echo "* band $NB, vctrl $NVFR VDD; the line stepped by -+2 mV; largest time step $step s (benches/model.sh)"
+        echo "* band $NB, vctrl $NVFR VDD; the phases at the start of each kick of the isf run (benches/model.sh)"
         echo "$NOISE_PARAMS"
-        echo ".csparam dl0=2e-3 tmax=$step"
+        echo ".control"
+        for p in 0 1 2 3 4 5 6 7; do
+            echo "compose p$p values $(awk -v c=$((p + 5)) '{ printf " %s", $c }' isf.pts)"
+        done
+        echo ".endc"
     } >values.inc
-    try_stopped model-tailkl && break
-    mv model-tailkl.fail.log "model-tailkl.$step.fail.log"
-    [ $step = 2e-12 ] && die "ngspice failed on benches/decks/model-tailkl.sp at every step (see $W/noise/model-tailkl.*.fail.log)"
-done
-# the tail-gate filter's R and C (the ring bench's deck: the line's admittance at 1 MHz)
-plain_dir filter
-echo "* benches/decks/ring-filter.sp takes no per-run values" >values.inc
-run_deck ring-filter
-plain_dir cpnoise
-{ echo "* the vco's input diode on ibias, as the cells have it (benches/model.sh)"; echo "$LOAD_IBIAS"; } >values.inc
-run_deck model-cpnoise
-ngspice_ok_end model-cpnoise.log || die "cpnoise: the deck did not reach its end (see $W/cpnoise/model-cpnoise.log)"
-cd "$W"
+    run_deck model-psd
+    ngspice_ok_end model-psd.log || die "psd: the deck did not reach its end (see $W/noise/model-psd.log)"
+    # the ring's gain from the tails' gate line (the same lock point), line steps of +-2 mV
+    try_lock_deck model-tailkl "the line stepped by -+2 mV" "dl0=2e-3"
+    echo "$NB $NVFR $TP" >"$W/noise/lock_point.txt"
+}
+
+pids=()
+noise_chain &
+pids+=($!)
+block_chain &
+pids+=($!)
+if [ -n "$TFAR2" ]; then
+    measure_ring "$TFAR2" &
+    pids+=($!)
+fi
+failed=0
+for p in "${pids[@]}"; do wait "$p" || failed=$((failed + 1)); done
+[ $failed = 0 ] || die "$failed of ${#pids[@]} workers of the model bench failed (their messages above)"
+read -r NB NVFR TP <"$W/noise/lock_point.txt" || die "no lock point from the noise runs"
+[ -n "${TP:-}" ] || die "no lock point from the noise runs"
 
 # ================================================================ the parameters file
 ring_vctrl() { local v out=""; for v in "${RING_VFR[@]}"; do out="$out $(calc "$v * $VDD")"; done; echo "${out# }"; }

@@ -24,10 +24,13 @@
 #     instances and of each cell's devices in signoff's netlist; written as "alter" lines into
 #     the run folder's mismatch.inc (and as a table into draws_SEED.txt).
 #     Run 1 (short: 0.15 ns settling, 0.45 ns measured) at the nominal vctrl gives the seed's f1;
-#     one correction, a Newton step with K: v2 = v + (4.75 GHz - f1) / K; run 2 (long: 0.15 ns
-#     settling, then 11 periods of 4.75 GHz) at v2 measures f and the spacing. If f is not
-#     within +/-0.5 % of 4.75 GHz, a second correction (secant through the two points) and a
-#     third run; outside after that, the bench fails.
+#     if its span holds no full cycle of out0 (possible under 4.44 GHz: two rising edges need up
+#     to two periods), it is run again from the same start with 0.9 ns measured (run 1b; the
+#     doubled wire load, ff: docs/notes/phases-first-run-span.md). One correction, a Newton step
+#     with K: v2 = v + (4.75 GHz - f1) / K; run 2 (long: 0.15 ns settling, then 11 periods of
+#     4.75 GHz) at v2 measures f and the spacing. If f is not within +/-0.5 % of 4.75 GHz, a
+#     second correction (secant through the two points) and a third run; outside after that, the
+#     bench fails.
 #  Starts: every run after the first starts from an earlier run's last state (start_from below:
 #  .ic on the fast nodes, .nodeset on the slow ones, which the operating point solves with the
 #  run's own devices and vctrl): a seed's run 1 from the nominal long run, run 2 from its run 1.
@@ -46,8 +49,9 @@
 # seeds of each seed's greatest error), err_rms_ps (rms of spacing_k - T/8 over k and seeds),
 # err_nom_ps (no mismatch), f_ghz_min, f_ghz_max (of the measured runs over the seeds), band475
 # (the band), vctrl_v (the nominal vctrl), corrections_max (most corrections a seed took).
-# Writes $SIGNOFF_DIR/phases_seeds.txt: seed, k, spacing_k - T/8 in ps (signed), a line each.
-# ngspice's output goes to the run folder's logs (band_B.log, vc_I.log, nom.log, sS_R.log).
+# Writes $SIGNOFF_DIR/phases_seeds.txt: seed, k, spacing_k - T/8 in ps (signed), a line each, and
+# phases_runs.txt: each measured run's name, vctrl (V) and frequency (Hz), a line each.
+# ngspice's output goes to the run folder's logs (band_B.log, vc_I.log, nom.log, sS_R.log, sS_1b.log).
 
 source "$(dirname "$0")/lib.sh"
 need_env
@@ -107,17 +111,27 @@ freq() {
 }
 
 # run NAME VC BAND TSET TMEAS CYCLES: one run from start.inc, settling TSET, then TMEAS in the data
-# file; sets F (Hz, over at least CYCLES cycles) and keeps the run's last state as NAME.state.ic
+# file; sets F (Hz, over at least CYCLES cycles), keeps the run's last state as NAME.state.ic and
+# appends "NAME vctrl F" to phases_runs.txt
 run() {
-    local name=$1 vc=$2 band=$3 tset=$4 tmeas=$5 cyc=$6 tstop
+    try_run "$@" || die "no frequency in phases.dat of run $1 (see $1.log)"
+}
+
+# try_run NAME VC BAND TSET TMEAS CYCLES: as run, but returns non-zero (F unset, no state kept) when
+# the data file holds fewer than CYCLES full cycles of out0; a failed deck still ends the bench
+try_run() {
+    local name=$1 vc=$2 band=$3 tset=$4 tmeas=$5 cyc=$6 tstop f
     # whole picoseconds: the deck passes its times to tran with six digits
     tstop=$(awk -v a="$tset" -v b="$tmeas" 'BEGIN { printf "%de-12", int((a + b) * 1e12 + 0.5) }')
     values "$vc" "$band" "$tstop" "$tset"
     run_deck phases-ring "$name.log"
-    F=$(freq "$tstop" "$cyc")
+    F=
+    f=$(freq "$tstop" "$cyc" 2>>"$name.log") || return 1
+    F=$f
     TSTOP=$tstop
     TKEEP=$tset
-    cp state.ic "$name.state.ic"
+    cp state.ic "$name.state.ic" || die "run $name: no state.ic"
+    echo "$name $vc $F" >>phases_runs.txt
 }
 
 # mismatch SEED: mismatch.inc with the seed's delvtrand draws (SEED 0: none)
@@ -221,7 +235,7 @@ spacing() {
 
 # ---------------------------------------------------------------- 1. band, no mismatch
 mismatch 0
-rm -f state.ic
+rm -f state.ic phases_runs.txt
 VM=$(calc "0.5 * $VDD")
 declare -A FB
 measure_band() {
@@ -289,7 +303,12 @@ CORRMAX=0
 for ((s = 1; s <= NSEED; s++)); do
     mismatch "$s"
     start_from nom.state.ic
-    run "s${s}_1" "$VNOM" "$BAND" 150e-12 450e-12 1
+    if ! try_run "s${s}_1" "$VNOM" "$BAND" 150e-12 450e-12 1; then
+        # under 4.44 GHz a 0.45 ns span can hold a single rising edge of out0: the same run again
+        # with 0.9 ns measured (one full cycle down to 2.2 GHz)
+        start_from nom.state.ic
+        run "s${s}_1b" "$VNOM" "$BAND" 150e-12 900e-12 1
+    fi
     va=$VNOM
     fa=$F
     vb=$(calc "$va + ($FT - $fa) / $K")

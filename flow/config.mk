@@ -19,7 +19,7 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
-# About 2,170 cells and 285 um2 after synthesis (2,772 and 315 um2 routed, with taps, ties, the
+# About 2,170 cells and 285 um2 after synthesis (2,870 and 323 um2 routed, with taps, ties, the
 # tree and repair buffers): a square core at 25 % utilisation (1,146 um2) and a placement density
 # of 0.35 spread the flip-flops' pins apart, so the detailed router's first pass leaves 448
 # violations instead of 552 and its last passes are short (docs/notes/flow-route-time.md: at 40 %
@@ -40,8 +40,10 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
-# A small block: no last-gasp setup search. Two threads: detailed routing uses both (5.9 minutes
-# of wall time for 10.4 CPU-minutes), global routing half of the second; the other steps run
-# mostly on one. The project's CI shares eight cores, and the flow bench holds two of them.
+# A small block: no last-gasp setup search. Two threads: detailed routing uses both (2.3 minutes
+# of wall time for 4.4 CPU-minutes on a quiet machine, 1.9 threads), global routing 1.6; the other
+# steps run on one. The project's CI shares eight cores, and the flow bench holds two of them
+# (docs/notes/flow-route-time.md: 3 or 4 threads would take the run from 4.5 to about 3.6 or 3.3
+# minutes, estimated, with the cores free).
 export SKIP_LAST_GASP = 1
 export NUM_CORES      = 2

@@ -6,8 +6,11 @@
 *           11 VH = 0.70 VDD. A preset drives vctrl AND rc from the same ladder tap through
 *           transmission gates (design review DR-5), so C1 is charged through its own switch, not
 *           through R, and vctrl is within 2 mV of the tap's settled value 10 ns after a step.
-* Filter: R = 7.8 kohm, C1 = 7 pF, C2 = C1/40 = 0.175 pF (x rs, cs); zero at 1/(2 pi R C1) = 2.9 MHz,
-*   pole at 41x the zero; with the pump trim K0 = 504 the loop crosses at 8..10 MHz (model). The
+* Filter: R = 7.8 kohm, C1 = 7 pF, C2 = 0.32 pF = C1/22 (x rs, cs); zero at 1/(2 pi R C1) = 2.9 MHz,
+*   pole at 23x the zero; with the pump trim K0 = 504 the loop crosses at 8..10 MHz (model). C2 is
+*   the floor that the pump's tracking row sets: one 50 ps single-sided pulse at code 63 steps vctrl
+*   by Q/C2, which the dump follower can't follow (C1/40 = 0.175 pF: 14.4 mV at ff against 10 mV;
+*   design note "cp_track at ff: C2 too small"); C1/22 costs 2.7 deg of phase margin at ff (model). The
 *   architecture's Loop budget had R 12 kohm and C1/C2 = 20 with K0 240 (fc 5.8..7.2 MHz by the model):
 *   a lower R and a larger Icp cut the filter R's and the pump's jitter shares, a wider loop the ring's
 *   (design note "jitter: the third attempt"). C2 is the nominal capacitor only: the vco's V-to-I gate
@@ -32,7 +35,7 @@
 * ================= filter =================
 R1 vctrl rc {7.8k*rs}                           $ R = 7.8 kohm: 0.65x the budget's 12 k, its 4kTR share and the pump's fall with it at fixed fc
 C1 rc vss {7p*cs}                               $ C1 = 7 pF: unchanged, the presets' settling (DR-5) is set by it
-C2 vctrl vss {0.175p*cs}                        $ C2 = C1/40: the pole further out gives the wider loop its phase margin (56 deg at ff)
+C2 vctrl vss {0.32p*cs}                         $ C2 = C1/22: vctrl's step from a 50 ps code-63 pulse within cp_track (~8 mV at ff), phase margin 53.6 deg at ff (model)
 
 * ================= decoder =================
 * selL = pre0 & !pre1 = NOR(pre1, p0b); selM = pre1 & !pre0 = NOR(p1b, pre0); selH = NOR(p1b, p0b);

@@ -5,18 +5,22 @@
 *   en       low: the reset is held on, so both flops stay reset and up, dn stay low (the pump
 *            steers both currents to its dump node); no preset ever meets a live pump.
 *   wide     high for the reference cycle after one in which up & !dn or dn & !up was still high
-*            one delay cell after it began (the cell is a copy of the reset path's delay cell,
-*            design review DR-3); updated at each falling ref edge, so it is stable across the
+*            two gate delays after it began (an inverter and a copy of the reset path's inverter
+*            dl, design review DR-3); updated at each falling ref edge, so it is stable across the
 *            rising edge at which the logic samples it.
 *
 * Flop (one a side; clock ref for up, fb for dn): a dynamic edge-set, level-reset stage.
 *   y is precharged while the clock is low (and no reset, en high), x is pulled low by clock & y (the set),
 *   the reset discharges y and recharges x; so x falls once a rising edge, and a clock held high
 *   through the reset cannot set it again. A weak inverter keeps x (the reference can stop).
-* Reset: dl = delay(NAND(i1u, i1d)) (the delay cell is one inverter), rstb = NOR(dl, !en)
-*   recharges x, dl (or !en) discharges y. The reset pulse at zero error is the NAND, the delay
-*   cell, the NOR, the x pull-up and the first inverter: 30..60 ps, longer than the pump's steering
-*   switches take to turn on (~10 ps), so there is no dead zone.
+* Reset: rstb = AOI21(i1u, i1d, !en) = !(i1u & i1d | !en) recharges x; dl = !rstb (or !en)
+*   discharges y. The reset pulse at zero error is three stages (the AOI, the x pull-up, the first
+*   inverter) and the fall of rstb into a gate capacitor: 35 ps (ff 0 C) to 50 ps (ss 105 C) at the
+*   wire estimate, 37 to 54 ps at twice it; longer than the pump's steering switches take to turn
+*   on (~10 ps), so there is no dead zone. The delay sits in the gate capacitor, not in a chain of
+*   gates: a gate load follows the corner's oxide as the drive does, so its delay varies 1.1x from
+*   ff 0 C to ss 105 C where a wire-loaded gate varies 2x and a gate chain 1.65x
+*   (docs/notes/pfd-reset-wire2.md).
 * Outputs: up = three inverters from x, upb = inverter, transmission gate, inverter: the two
 *   paths are matched so that up and upb cross within a few ps.
 
@@ -30,11 +34,11 @@ Myun yu dl vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*s
 Myen yu enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ en low holds y discharged
 Mxu1 xu ref mu vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ set stack, 2 fins: x falls within ~5 ps of ref
 Mxu2 mu yu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ set stack, enabled by the precharged y
-Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=6 asej={6*sdj_a} adej={6*sdj_a} psej={6*sdj_p} pdej={6*sdj_p}      $ reset recharges x fast (part of the reset pulse): 6 fins, with the 1 Lmin delay cell the pulse fits 30..60 ps from ff 0 C to ss 105 C with junction areas (3 fins: 68.5 ps at ss 105 C)
+Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=12 asej={12*sdj_a} adej={12*sdj_a} psej={12*sdj_p} pdej={12*sdj_p}    $ reset recharges x (part of the reset pulse): 12 fins, so x's wire load adds little delay (6 fins with the gate-chain reset: 67.9 ps at ss 105 C at twice the wire)
 Mkup xu i1u vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ weak keeper (2 Lmin, 1 fin): loses to the set stack
 Mkun xu i1u vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ weak keeper: loses to the reset pull-up
-Mi1up i1u xu vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ first inverter: drives reset NAND, wide logic, outputs
-Mi1un i1u xu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ first inverter
+Mi1up i1u xu vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ first inverter (in the reset loop): drives the reset AOI, wide logic, outputs; 4 fins against the wire load
+Mi1un i1u xu vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ first inverter; its fall ends the pulse
 * up = inv(inv(i1u)); upb = inv(TG(i1u))
 Mi2up i2u i1u vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ second inverter of the up path
 Mi2un i2u i1u vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ second inverter of the up path
@@ -53,11 +57,11 @@ Mydn yd dl vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*s
 Mydne yd enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ as the up flop
 Mxd1 xd fb md vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}         $ as the up flop
 Mxd2 md yd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ as the up flop
-Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=6 asej={6*sdj_a} adej={6*sdj_a} psej={6*sdj_p} pdej={6*sdj_p}      $ as the up flop
+Mxdp xd rstb vdd vdd pmos_lvt l=20n nfin=12 asej={12*sdj_a} adej={12*sdj_a} psej={12*sdj_p} pdej={12*sdj_p}    $ as the up flop
 Mkdp xd i1d vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ as the up flop
 Mkdn xd i1d vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ as the up flop
-Mi1dp i1d xd vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ as the up flop
-Mi1dn i1d xd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ as the up flop
+Mi1dp i1d xd vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ as the up flop
+Mi1dn i1d xd vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ as the up flop
 Mi2dp i2d i1d vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ as the up flop
 Mi2dn i2d i1d vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ as the up flop
 Mo_dp dn i2d vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ as the up flop
@@ -67,28 +71,29 @@ Mtgdp tgd vss i1d vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={
 Mob_dp dnb tgd vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}    $ as the up flop
 Mob_dn dnb tgd vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}    $ as the up flop
 
-* ================= reset: AND, delay cell, enable =================
-Mna1p nab i1u vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ NAND(i1u, i1d): minimum, its delay is part of the pulse
-Mna2p nab i1d vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ NAND
-Mna1n nab i1u na1 vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NAND stack
-Mna2n na1 i1d vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NAND stack
-* delay cell: one inverter, loaded by the y switches; dl = both flops set
-Mdlp dl nab vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ delay cell, 1 Lmin since the junction areas (R-2) slowed every node: at 2 Lmin the pulse was 68.5 ps at ss 105 C
-Mdln dl nab vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}       $ delay cell
-Mrs1p rs1 dl vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ rstb = NOR(dl, enb): low when both flops set or en low
-Mrs2p rstb enb rs1 vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}    $ NOR stack
-Mrs1n rstb dl vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ NOR
-Mrs2n rstb enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}    $ NOR (en is static)
+* ================= reset: AOI21 with enable, gate-capacitor delay, y discharge =================
+Mrse rs1 enb vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}      $ rstb = AOI21(i1u, i1d, enb): the enable PMOS, static on; 8 fins so the series stack adds little
+Mrsu rstb i1u rs1 vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}     $ AOI pull-up (parallel pair), returns rstb high after x has risen
+Mrsd rstb i1d rs1 vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}     $ AOI pull-up
+Mrnu rstb i1u na1 vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}     $ AOI stack: its fall of rstb into Mcrs starts the reset; 4 fins against the wire load
+Mrnd na1 i1d vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ AOI stack
+Mrne rstb enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ en low holds rstb low (en is static): minimum
+Mcrs vss rstb vss vss nmos_lvt l=80n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}    $ the delay: gate capacitor on rstb, 20 fins at 4 Lmin; sets the pulse at 35 ps (ff 0 C) to 54 ps (ss 105 C, twice the wire), 16 fins gave 32.1 ps at ff 0 C
+* dl = !rstb: both flops set (or en low); discharges y so that a clock held high cannot set again
+Mdlp dl rstb vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ inverter, 2 fins: y's switches are small
+Mdln dl rstb vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ inverter
 Menp enb en vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ enb = !en, static: minimum
 Menn enb en vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ enb
 
 * ================= wide detector =================
 * su = i1u & delay(i1u) & !i1d, sd = i1d & delay(i1d) & !i1u (active-low NAND3 outputs)
-* cu2 = i1u delayed by the nu inverter (as the NAND) and a copy of the delay cell (as dl)
-Mcu2p cu2 nu vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell (up side)
-Mcu2n cu2 nu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell
-Mcd2p cd2 nd vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell (dn side)
-Mcd2n cd2 nd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the delay cell
+* cu2 = i1u delayed by the nu inverter (as the AOI) and a copy of the inverter dl: a threshold of two
+* gate delays. It lies between 30 and 40 ps of error at ss 105 C at twice the wire estimate, so the
+* reset's gate capacitor (about 17 ps there) is not copied into it.
+Mcu2p cu2 nu vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the inverter dl (up side)
+Mcu2n cu2 nu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the inverter dl
+Mcd2p cd2 nd vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the inverter dl (dn side)
+Mcd2n cd2 nd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the inverter dl
 Mnup nu i1u vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ !i1u for the dn-side gate and the delay copy, minimum
 Mnun nu i1u vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ !i1u
 Mndp nd i1d vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ !i1d for the up-side gate and the delay copy, minimum
@@ -173,40 +178,39 @@ Cw13 xd vss {cw}
 Cw14 i1d vss {cw}
 Cw15 i2d vss {cw}
 Cw16 tgd vss {cw}
-Cw17 nab vss {cw}
-Cw18 na1 vss {cw}
-Cw19 dl vss {cw}
-Cw20 rs1 vss {cw}
-Cw21 rstb vss {cw}
-Cw22 enb vss {cw}
-Cw23 cu2 vss {cw}
-Cw24 cd2 vss {cw}
-Cw25 nu vss {cw}
-Cw26 nd vss {cw}
-Cw27 sub vss {cw}
-Cw28 su1 vss {cw}
-Cw29 su2 vss {cw}
-Cw30 sdb vss {cw}
-Cw31 sd1 vss {cw}
-Cw32 sd2 vss {cw}
-Cw33 lq vss {cw}
-Cw34 lqb vss {cw}
-Cw35 l1 vss {cw}
-Cw36 l2 vss {cw}
-Cw37 m1 vss {cw}
-Cw38 ra vss {cw}
-Cw39 rb vss {cw}
-Cw40 r2 vss {cw}
-Cw41 r3 vss {cw}
-Cw42 r4 vss {cw}
-Cw43 r5 vss {cw}
-Cw44 r6 vss {cw}
-Cw45 r7 vss {cw}
-Cw46 clrb vss {cw}
-Cw47 c1 vss {cw}
-Cw48 fm vss {cw}
-Cw49 fmb vss {cw}
-Cw50 fmf vss {cw}
-Cw51 fs vss {cw}
-Cw52 fsf vss {cw}
+Cw17 na1 vss {cw}
+Cw18 dl vss {cw}
+Cw19 rs1 vss {cw}
+Cw20 rstb vss {cw}
+Cw21 enb vss {cw}
+Cw22 cu2 vss {cw}
+Cw23 cd2 vss {cw}
+Cw24 nu vss {cw}
+Cw25 nd vss {cw}
+Cw26 sub vss {cw}
+Cw27 su1 vss {cw}
+Cw28 su2 vss {cw}
+Cw29 sdb vss {cw}
+Cw30 sd1 vss {cw}
+Cw31 sd2 vss {cw}
+Cw32 lq vss {cw}
+Cw33 lqb vss {cw}
+Cw34 l1 vss {cw}
+Cw35 l2 vss {cw}
+Cw36 m1 vss {cw}
+Cw37 ra vss {cw}
+Cw38 rb vss {cw}
+Cw39 r2 vss {cw}
+Cw40 r3 vss {cw}
+Cw41 r4 vss {cw}
+Cw42 r5 vss {cw}
+Cw43 r6 vss {cw}
+Cw44 r7 vss {cw}
+Cw45 clrb vss {cw}
+Cw46 c1 vss {cw}
+Cw47 fm vss {cw}
+Cw48 fmb vss {cw}
+Cw49 fmf vss {cw}
+Cw50 fs vss {cw}
+Cw51 fsf vss {cw}
 .ends pfd

@@ -27,7 +27,15 @@ Rref refs refin 500
 Xrefbuf refin ref vdd 0 refbuf
 * the pump is enabled at 0.5 ns, as the sequencer releases it after the presets
 Venb enb 0 {vdd}
-Ven en 0 pwl(0 0 0.5n 0 0.52n {vdd})
+* en's PWL corners every 4 ps to 0.62 ns are breakpoints only (en stays at vdd): without them the
+* step control stalled at 0.544 ns at tt and ff on the pfd's reset release (rstb charging its gate
+* capacitor; docs/notes/loop-settle-en-stall.md)
+Ven en 0 pwl(0 0 0.5n 0 0.52n {vdd}
++ 0.524n {vdd} 0.528n {vdd} 0.532n {vdd} 0.536n {vdd} 0.540n {vdd}
++ 0.544n {vdd} 0.548n {vdd} 0.552n {vdd} 0.556n {vdd} 0.560n {vdd}
++ 0.564n {vdd} 0.568n {vdd} 0.572n {vdd} 0.576n {vdd} 0.580n {vdd}
++ 0.584n {vdd} 0.588n {vdd} 0.592n {vdd} 0.596n {vdd} 0.600n {vdd}
++ 0.604n {vdd} 0.608n {vdd} 0.612n {vdd} 0.616n {vdd} 0.620n {vdd})
 Xpfd ref fb en up upb dn dnb wide vdd 0 pfd
 * the pump at the trim code
 Vcode5 code5 0 {c5*vdd}

@@ -13,6 +13,7 @@
 * ring_lock_dut.sp (benches/ring_dut.sp with its subcircuit renamed ring_lock_dut and the vco's bfast
 * pin on vss: the tail filter in, as in lock) and values.inc, e.g.
 *     .param vfr=0.5086 b3=1 b2=1 b1=0 b0=0
+*     .option klu
 *     .csparam nk0=12 dq0=2e-15 tmax=5e-12
 * (kicks, charge of a kick: about 4 % of a phase node's swing charge, largest time step), then
 * ngspice -b benches/decks/model-isf.sp.
@@ -30,10 +31,11 @@ Vb2 band2 0 {b2*vdd}
 Vb1 band1 0 {b1*vdd}
 Vb0 band0 0 {b0*vdd}
 Xdut vctrl band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddr vddb vdd 0 ring_lock_dut
-* KLU (the ring table's solver: the same f, about 25 % less CPU);
+* The solver comes from values.inc: `.option klu` first (the ring table's solver: the same f, about
+* 25 % less CPU), ngspice's default solver where KLU's operating point fails (ff, 0 C: NaN);
 * gmin stepping in ten fixed steps (gminsteps=10) in place of ngspice's dynamic gmin stepping, which
 * is slow on this circuit: the same operating points
-.option method=trap klu gminsteps=10
+.option method=trap gminsteps=10
 Ikick 0 ph0 dc 0
 .ic v(ph0)={vdd} v(ph4)={0.6*vdd}
 .control

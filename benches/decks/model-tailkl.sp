@@ -12,6 +12,7 @@
 * ring_lock_dut.sp (benches/ring_dut.sp with its subcircuit renamed ring_lock_dut and the vco's
 * bfast pin on vss) and values.inc, e.g.
 *     .param vfr=0.5086 b3=1 b2=1 b1=0 b0=0
+*     .option klu
 *     .csparam dl0=5e-3 tmax=5e-12
 * (the line's step, the largest time step), then ngspice -b benches/decks/model-tailkl.sp.
 .include header.inc
@@ -33,9 +34,10 @@ Eln nl0 0 xdut.ibias 0 1
 Vdl nl0 nl dc 0
 Rln nl xdut.xvco.ibf 1
 .ic v(ph0)={vdd} v(ph4)={0.6*vdd}
-* KLU (the ring table's solver); gmin stepping in ten fixed steps (gminsteps=10) in place of
-* ngspice's dynamic gmin stepping, which is slow on this circuit
-.option method=trap klu gminsteps=10
+* The solver comes from values.inc, as in benches/decks/model-isf.sp (KLU first, then ngspice's
+* default solver); gmin stepping in ten fixed steps (gminsteps=10) in place of ngspice's dynamic
+* gmin stepping, which is slow on this circuit
+.option method=trap gminsteps=10
 .control
 save v(ph0) v(ph4)
 let fk = vector(2)*0

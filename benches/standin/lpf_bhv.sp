@@ -3,5 +3,5 @@
 .subckt lpf_bhv vctrl pre1 pre0 vdd vss
 R1 vctrl rc {7.8k*rs}
 C1 rc vss {7p*cs}
-C2 vctrl vss {0.175p*cs}
+C2 vctrl vss {0.32p*cs}
 .ends lpf_bhv

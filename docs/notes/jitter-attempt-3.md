@@ -65,3 +65,9 @@ estimate stops on the missing key (no figure, never a silent zero).
 **Where the row stands.** Met at every corner on the estimate: 2.79 ps at ss (worst N 18) against 3,
 tt 2.31, ff 2.04. The stretch
 (2.5 ps) is missed at ss; the what-ifs put it out of reach of the pump and filter with this ring.
+
+**Later: C2 raised to C1/22.** The CI run of this change missed the pump's tracking row at ff
+(cp_track 14.4 mV against 10: vctrl's step from a single-sided pulse is Q / C2). C2 is now 0.32 pF
+(design note "cp_track at ff: C2 too small"); on the model bench's runs with it (`make model-fits`,
+2026-12-22, schematic-fitted model): rj_ps 2.889 ss, 2.378 tt, 2.083 ff; bw 7.89..9.82 MHz;
+pm_min 53.5 deg (ff); lock_time <= 2.73 us.
