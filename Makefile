@@ -88,9 +88,11 @@ plots: setup $(BIN)/pllmodel
 	$(PY) docs/plots/plots.py --run $(RUN) --label "$(RUN_LABEL)" --out docs/plots --pllmodel $(BIN)/pllmodel
 
 # The generated tables of docs/datasheet.md (between its "generated" markers; the prose around
-# them is written by hand): rows by corner, power, jitter by source, area estimate, wire load.
+# them is written by hand): rows by corner, power, jitter by source, area estimate, wire load; and
+# the README's results table (its run and rows blocks) from the same run.
 datasheet: setup
 	$(PY) docs/tools/datasheet.py --run $(RUN) --label "$(RUN_LABEL)" --file docs/datasheet.md
+	$(PY) docs/tools/datasheet.py --run $(RUN) --label "$(RUN_LABEL)" --file README.md --blocks run,rows
 
 # sim_record DIR BENCH OPTIONS: one `signoff sim` of BENCH with OPTIONS into DIR/BENCH (its own
 # folder: a default run writes build/signoff/pll.sim.BENCH or build/signoff/pll, never these), and

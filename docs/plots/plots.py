@@ -14,10 +14,11 @@ netlists) or model (the loop model, build/bin/pllmodel).
 Sources:
   tuning   RUN/model/<c>/model_params.txt: ring.vctrl and ring.f.t<T>.b<B> at the corner's own
            temperature (key `temp`): the model bench's ring runs on the schematic (tt, ss, ff).
-  lock     RUN/loop/<c>/replay_step.txt (theta_tran(k), the schematic settling run) and
-           RUN/loop/<c>/replay.out ("theta K PS", the model's replay of the same step).
-  noise    the table that `pllmodel noise RUN/model/<c>/model_params.txt` prints: a first line
-           "# f_hz <source> ... total", then rows of numbers in dBc/Hz: the model's estimate.
+  lock     RUN/loop/<c>/replay/replay_step.txt (theta_tran(k), the schematic settling run) and
+           RUN/loop/<c>/replay/replay.out ("theta K PS", the model's replay of the same step).
+  noise    the table that `pllmodel noise RUN/model/<c>/model_params.txt` prints: '#' lines (the
+           N, band and rj of the table), one of them the header "# f_hz <source> ... total", then
+           rows of numbers in dBc/Hz: the model's estimate.
   phases   RUN/phases/<c>/phases_seeds.txt: columns seed, k, spacing error (ps), '#' comments;
            the phases bench's 30 seeds on the schematic.
 
@@ -152,10 +153,10 @@ def plot_lock(run, label, out_dir, **_):
     fig, axes = plt.subplots(1, 3, figsize=FIGSIZE, sharey=True)
     steps = []
     for ax, c in zip(axes, CORNERS):
-        sp = os.path.join(run, "loop", c, "replay_step.txt")
+        sp = os.path.join(run, "loop", c, "replay", "replay_step.txt")
         kv = read_keyvals(sp)
         th = floats(sp, "theta_tran", need(sp, kv, "theta_tran"))
-        ks, ps, err = read_replay(os.path.join(run, "loop", c, "replay.out"))
+        ks, ps, err = read_replay(os.path.join(run, "loop", c, "replay", "replay.out"))
         ax.plot(range(len(th)), [x * 1e12 for x in th], lw=1.6, color="tab:blue",
                 label="schematic settling run\n(ring, divider behavioural)")
         ax.plot(ks, ps, lw=1.2, ls="--", color="tab:orange", label="model (replay)")
@@ -189,8 +190,12 @@ def noise_table(pllmodel, params):
             why += " (pllmodel has no noise verb yet)"
         raise PlotError(f"`{pllmodel} noise {params}` failed (exit {p.returncode}): {why}")
     lines = [ln for ln in p.stdout.splitlines() if ln.strip() and not ln.startswith("note:")]
-    if not lines or not lines[0].startswith("#"):
-        raise PlotError(f"`{pllmodel} noise`: no header line '# f_hz ...'")
+    heads = [i for i, ln in enumerate(lines) if ln.startswith("#") and ln.lstrip("#").split()[:1] == ["f_hz"]]
+    if len(heads) != 1:
+        raise PlotError(f"`{pllmodel} noise`: not one header line '# f_hz ...' ({len(heads)})")
+    if any(not ln.startswith("#") for ln in lines[:heads[0]]):
+        raise PlotError(f"`{pllmodel} noise`: numbers before the header line")
+    lines = lines[heads[0]:]
     head = lines[0].lstrip("#").split()
     if len(head) < 3 or head[0] != "f_hz" or head[-1] != "total":
         raise PlotError(f"`{pllmodel} noise`: header is not '# f_hz <source> ... total'")

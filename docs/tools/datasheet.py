@@ -2,10 +2,12 @@
 """The generated tables of docs/datasheet.md, from one sign-off run.
 
     /usr/bin/python3 docs/tools/datasheet.py --run RUN [--label TEXT] --file docs/datasheet.md
+    /usr/bin/python3 docs/tools/datasheet.py --run RUN [--label TEXT] --file README.md --blocks run,rows
 
 The datasheet is written by hand except between the markers
     <!-- generated: NAME -->  ...  <!-- end: NAME -->
-whose content this script replaces (NAME: run, rows, power, jitter, area). Sources:
+whose content this script replaces (NAME: run, rows, power, jitter, area; --blocks names the ones
+that FILE holds, all five unless given: the README holds run and rows). Sources:
   run     the run's label (TEXT, else the folder and the date of its values.csv)
   rows    every [[spec]] row of the configuration: limit, each corner's least..greatest over its
           points (values.csv), signoff's worst, where and status (table.md), the kind of figure,
@@ -169,7 +171,7 @@ def replace_block(text, name, lines):
     a, b = f"<!-- generated: {name} -->", f"<!-- end: {name} -->"
     i, j = text.find(a), text.find(b)
     if i < 0 or j < i:
-        raise Missing(f"markers of '{name}' not found in the datasheet")
+        raise Missing(f"markers of '{name}' not found in the file")
     return text[:i + len(a)] + "\n" + "\n".join(lines) + "\n" + text[j:]
 
 
@@ -178,7 +180,12 @@ def main():
     ap.add_argument("--run", required=True)
     ap.add_argument("--label", default="")
     ap.add_argument("--file", required=True)
+    ap.add_argument("--blocks", default="run,rows,power,jitter,area")
     a = ap.parse_args()
+    blocks = a.blocks.split(",")
+    unknown = [b for b in blocks if b not in ("run", "rows", "power", "jitter", "area")]
+    if unknown or not blocks:
+        sys.exit(f"datasheet: --blocks: unknown block(s) {', '.join(unknown) or '(none)'}")
     rows, benches = runs.config_rows()
     transistor = set(runs.transistor_benches(benches))
     vc = os.path.join(a.run, "values.csv")
@@ -189,15 +196,20 @@ def main():
     problems = []
     text = open(a.file).read()
     try:
-        text = replace_block(text, "run", [f"Figures of: {label} (`{a.run}`)."])
-        text = replace_block(text, "rows", rows_table(a.run, rows, transistor))
-        pw, miss = power_table(a.run)
-        problems += [f"power: {m}" for m in miss]
-        text = replace_block(text, "power", pw)
-        jt, miss = jitter_table(a.run)
-        problems += [f"jitter: {m}" for m in miss]
-        text = replace_block(text, "jitter", jt)
-        text = replace_block(text, "area", area.table())
+        if "run" in blocks:
+            text = replace_block(text, "run", [f"Figures of: {label} (`{a.run}`)."])
+        if "rows" in blocks:
+            text = replace_block(text, "rows", rows_table(a.run, rows, transistor))
+        if "power" in blocks:
+            pw, miss = power_table(a.run)
+            problems += [f"power: {m}" for m in miss]
+            text = replace_block(text, "power", pw)
+        if "jitter" in blocks:
+            jt, miss = jitter_table(a.run)
+            problems += [f"jitter: {m}" for m in miss]
+            text = replace_block(text, "jitter", jt)
+        if "area" in blocks:
+            text = replace_block(text, "area", area.table())
     except (Missing, runs.RunError, KeyError, ValueError) as e:
         sys.exit(f"datasheet: {e}")
     with open(a.file, "w") as fh:

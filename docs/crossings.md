@@ -20,139 +20,139 @@ point's models all the same, as information). A run that failed is listed as fai
 
 | crossing | state | command | CPU | finished |
 |---|---|---|---|---|
-| slow_cold | not run | | | |
-| fast_hot_low | not run | | | |
-| rc_fast_ss | not run | | | |
-| rc_slow_ff | not run | | | |
+| slow_cold | ran | `signoff sim signoff/pll.toml ring --corner ss --at temp=0 -j 1 --out build/signoff/crossings/slow_cold/ring` | cpu 94.33+0.34 s wall 95.72 s | 2026-12-22 15:31 UTC |
+| fast_hot_low | ran | `signoff sim signoff/pll.toml ring --corner ff --at temp=105 --at vdd=0.665 -j 1 --out build/signoff/crossings/fast_hot_low/ring` | cpu 89.58+0.35 s wall 90.72 s | 2026-12-22 15:30 UTC |
+| rc_fast_ss | ran | `signoff sim signoff/pll.toml ring --corner ss --at temp=105 --at rs=0.8 --at cs=0.85 -j 1 --out build/signoff/crossings/rc_fast_ss/ring` | cpu 84.35+0.40 s wall 85.40 s | 2026-12-22 15:30 UTC |
+| rc_slow_ff | FAILED (exit 1): row ring_ctf, met on the schematic: 8.6955 pF (at least 2) at ff cs=1.15 rs=1.2 temp=0.0 / row phbuf_power, missed on the schematic: 136.108 uW (at most 130) at ff cs=1.15 rs=1.2 temp=0.0 / Not a sign-off. Schematic of vco, phbuf, sampler_load, clk_load, bias; runs in build/signoff/crossings/rc_slow_ff/ring/spec | `signoff sim signoff/pll.toml ring --corner ff --at temp=0 --at rs=1.2 --at cs=1.15 -j 1 --out build/signoff/crossings/rc_slow_ff/ring` | cpu 107.45+0.37 s wall 108.83 s | 2026-12-22 15:31 UTC |
 
 | row | limit | slow_cold | fast_hot_low | rc_fast_ss | rc_slow_ff |
 |---|---|---|---|---|---|
-| range_low | <= 3.5 GHz | not measured | not measured | not measured | not measured |
-| range_high | >= 4.75 GHz | not measured | not measured | not measured | not measured |
-| band_overlap | >= 10 % | not measured | not measured | not measured | not measured |
-| ring_kvco_b0 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b1 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b2 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b3 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b4 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b5 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b6 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b7 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b8 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b9 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b10 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b11 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b12 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b13 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b14 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_kvco_b15 | >= 0.1 GHz/V | not measured | not measured | not measured | not measured |
-| ring_tune | >= 10 % | not measured | not measured | not measured | not measured |
-| ring_step | <= 8 % | not measured | not measured | not measured | not measured |
-| ring_ctf | >= 2 pF | not measured | not measured | not measured | not measured |
-| phbuf_power (configured at tt only) | <= 130 uW | not measured | not measured | not measured | not measured |
+| range_low | <= 3.5 GHz | 2.5014 GHz (ss temp=0.0): met on the schematic | 2.58 GHz (ff temp=105.0 vdd=0.665): met on the schematic | 2.9367 GHz (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 1.9621 GHz (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| range_high | >= 4.75 GHz | 5.3576 GHz (ss temp=0.0): met on the schematic | 6.2443 GHz (ff temp=105.0 vdd=0.665): met on the schematic | 5.8231 GHz (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 5.5134 GHz (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| band_overlap | >= 10 % | 85.13 % (ss temp=0.0): met on the schematic | 86.152 % (ff temp=105.0 vdd=0.665): met on the schematic | 83.337 % (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 89.566 % (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b0 | >= 0.1 GHz/V | 4.0062 GHz/V (ss temp=0.0): met on the schematic | 4.2974 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 3.5329 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 3.8631 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b1 | >= 0.1 GHz/V | 4.0649 GHz/V (ss temp=0.0): met on the schematic | 4.396 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 3.5443 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 3.9777 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b2 | >= 0.1 GHz/V | 4.1614 GHz/V (ss temp=0.0): met on the schematic | 4.5176 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 3.6221 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 4.0991 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b3 | >= 0.1 GHz/V | 4.3096 GHz/V (ss temp=0.0): met on the schematic | 4.6687 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 3.7839 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 4.2253 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b4 | >= 0.1 GHz/V | 4.363 GHz/V (ss temp=0.0): met on the schematic | 4.7789 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 3.7849 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 4.3662 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b5 | >= 0.1 GHz/V | 4.5397 GHz/V (ss temp=0.0): met on the schematic | 4.9435 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 3.9859 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 4.5098 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b6 | >= 0.1 GHz/V | 4.6708 GHz/V (ss temp=0.0): met on the schematic | 5.1052 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 4.081 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 4.6675 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b7 | >= 0.1 GHz/V | 4.7187 GHz/V (ss temp=0.0): met on the schematic | 5.2485 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 4.0461 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 4.8391 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b8 | >= 0.1 GHz/V | 4.8471 GHz/V (ss temp=0.0): met on the schematic | 5.4258 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 4.1561 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 5.0276 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b9 | >= 0.1 GHz/V | 5.1099 GHz/V (ss temp=0.0): met on the schematic | 5.6472 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 4.4352 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 5.2226 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b10 | >= 0.1 GHz/V | 5.2686 GHz/V (ss temp=0.0): met on the schematic | 5.8526 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 4.5688 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 5.4379 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b11 | >= 0.1 GHz/V | 5.2838 GHz/V (ss temp=0.0): met on the schematic | 6.0403 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 4.4752 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 5.6937 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b12 | >= 0.1 GHz/V | 5.6582 GHz/V (ss temp=0.0): met on the schematic | 6.3319 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 4.8641 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 5.9501 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b13 | >= 0.1 GHz/V | 5.6251 GHz/V (ss temp=0.0): met on the schematic | 6.5312 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 4.694 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 6.2674 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b14 | >= 0.1 GHz/V | 5.7907 GHz/V (ss temp=0.0): met on the schematic | 6.8226 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 4.859 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 6.6001 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_kvco_b15 | >= 0.1 GHz/V | 6.3616 GHz/V (ss temp=0.0): met on the schematic | 7.2351 GHz/V (ff temp=105.0 vdd=0.665): met on the schematic | 5.3506 GHz/V (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 6.9731 GHz/V (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_tune | >= 10 % | 13.819 % (ss temp=0.0): met on the schematic | 15.337 % (ff temp=105.0 vdd=0.665): met on the schematic | 10.927 % (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 20.685 % (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_step | <= 8 % | 4.3959 % (ss temp=0.0): met on the schematic | 5.0776 % (ff temp=105.0 vdd=0.665): met on the schematic | 4.1251 % (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 5.3329 % (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| ring_ctf | >= 2 pF | 8.683 pF (ss temp=0.0): met on the schematic | 6.4434 pF (ff temp=105.0 vdd=0.665): met on the schematic | 6.4323 pF (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 8.6955 pF (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| phbuf_power (configured at tt only) | <= 130 uW | 74.881 uW (ss temp=0.0): met on the schematic | 120.44 uW (ff temp=105.0 vdd=0.665): met on the schematic | 86.637 uW (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 136.11 uW (ff cs=1.15 rs=1.2 temp=0.0): missed on the schematic |
 
 ## presc (bench presc)
 
 | crossing | state | command | CPU | finished |
 |---|---|---|---|---|
-| slow_cold | not run | | | |
-| fast_hot_low | not run | | | |
-| rc_fast_ss | not run | | | |
-| rc_slow_ff | not run | | | |
+| slow_cold | ran | `signoff sim signoff/pll.toml presc --corner ss --at temp=0 -j 1 --out build/signoff/crossings/slow_cold/presc` | cpu 56.96+1.22 s wall 57.89 s | 2026-12-22 15:31 UTC |
+| fast_hot_low | ran | `signoff sim signoff/pll.toml presc --corner ff --at temp=105 --at vdd=0.665 -j 1 --out build/signoff/crossings/fast_hot_low/presc` | cpu 57.14+1.28 s wall 58.20 s | 2026-12-22 15:31 UTC |
+| rc_fast_ss | ran | `signoff sim signoff/pll.toml presc --corner ss --at temp=105 --at rs=0.8 --at cs=0.85 -j 1 --out build/signoff/crossings/rc_fast_ss/presc` | cpu 57.45+1.27 s wall 58.56 s | 2026-12-22 15:31 UTC |
+| rc_slow_ff | ran | `signoff sim signoff/pll.toml presc --corner ff --at temp=0 --at rs=1.2 --at cs=1.15 -j 1 --out build/signoff/crossings/rc_slow_ff/presc` | cpu 69.93+1.59 s wall 71.25 s | 2026-12-22 15:32 UTC |
 
 | row | limit | slow_cold | fast_hot_low | rc_fast_ss | rc_slow_ff |
 |---|---|---|---|---|---|
-| presc_fmax | >= 6 GHz | not measured | not measured | not measured | not measured |
-| presc_fmin | <= 3 GHz | not measured | not measured | not measured | not measured |
-| presc_fmin_cal | <= 2.6 GHz | not measured | not measured | not measured | not measured |
-| presc_glitch | <= 0 | not measured | not measured | not measured | not measured |
-| presc_node_droop | <= 10 % | not measured | not measured | not measured | not measured |
+| presc_fmax | >= 6 GHz | 10 GHz (ss temp=0.0): met on the schematic | 10 GHz (ff temp=105.0 vdd=0.665): met on the schematic | 10 GHz (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 10 GHz (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| presc_fmin | <= 3 GHz | 1 GHz (ss temp=0.0): met on the schematic | 1 GHz (ff temp=105.0 vdd=0.665): met on the schematic | 1 GHz (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 1 GHz (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| presc_fmin_cal | <= 2.6 GHz | 1 GHz (ss temp=0.0): met on the schematic | 1 GHz (ff temp=105.0 vdd=0.665): met on the schematic | 1 GHz (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 1 GHz (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| presc_glitch | <= 0 | 0  (ss temp=0.0): met on the schematic | 0  (ff temp=105.0 vdd=0.665): met on the schematic | 0  (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 0  (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| presc_node_droop | <= 10 % | 7.908 % (ss temp=0.0): met on the schematic | 7.881 % (ff temp=105.0 vdd=0.665): met on the schematic | 7.34 % (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 8.397 % (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
 
 ## divider (bench div)
 
 | crossing | state | command | CPU | finished |
 |---|---|---|---|---|
-| slow_cold | not run | | | |
-| fast_hot_low | not run | | | |
-| rc_fast_ss | not run | | | |
-| rc_slow_ff | not run | | | |
+| slow_cold | ran | `signoff sim signoff/pll.toml div --corner ss --at temp=0 -j 1 --out build/signoff/crossings/slow_cold/div` | cpu 187.17+0.48 s wall 187.73 s | 2026-12-22 15:35 UTC |
+| fast_hot_low | ran | `signoff sim signoff/pll.toml div --corner ff --at temp=105 --at vdd=0.665 -j 1 --out build/signoff/crossings/fast_hot_low/div` | cpu 183.09+0.38 s wall 183.20 s | 2026-12-22 15:34 UTC |
+| rc_fast_ss | ran | `signoff sim signoff/pll.toml div --corner ss --at temp=105 --at rs=0.8 --at cs=0.85 -j 1 --out build/signoff/crossings/rc_fast_ss/div` | cpu 183.64+0.45 s wall 183.91 s | 2026-12-22 15:34 UTC |
+| rc_slow_ff | ran | `signoff sim signoff/pll.toml div --corner ff --at temp=0 --at rs=1.2 --at cs=1.15 -j 1 --out build/signoff/crossings/rc_slow_ff/div` | cpu 210.47+0.50 s wall 222.21 s | 2026-12-22 15:36 UTC |
 
 | row | limit | slow_cold | fast_hot_low | rc_fast_ss | rc_slow_ff |
 |---|---|---|---|---|---|
-| div_ratio | <= 0 | not measured | not measured | not measured | not measured |
+| div_ratio | <= 0 | 0  (ss temp=0.0): met on the schematic | 0  (ff temp=105.0 vdd=0.665): met on the schematic | 0  (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 0  (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
 
 ## pump (bench cp)
 
 | crossing | state | command | CPU | finished |
 |---|---|---|---|---|
-| slow_cold | not run | | | |
-| fast_hot_low | not run | | | |
-| rc_fast_ss | not run | | | |
-| rc_slow_ff | not run | | | |
+| slow_cold | ran | `signoff sim signoff/pll.toml cp --corner ss --at temp=0 -j 1 --out build/signoff/crossings/slow_cold/cp` | cpu 53.51+0.63 s wall 72.88 s | 2026-12-22 15:36 UTC |
+| fast_hot_low | ran | `signoff sim signoff/pll.toml cp --corner ff --at temp=105 --at vdd=0.665 -j 1 --out build/signoff/crossings/fast_hot_low/cp` | cpu 46.31+0.67 s wall 47.13 s | 2026-12-22 15:35 UTC |
+| rc_fast_ss | ran | `signoff sim signoff/pll.toml cp --corner ss --at temp=105 --at rs=0.8 --at cs=0.85 -j 1 --out build/signoff/crossings/rc_fast_ss/cp` | cpu 48.70+0.68 s wall 49.72 s | 2026-12-22 15:35 UTC |
+| rc_slow_ff | ran | `signoff sim signoff/pll.toml cp --corner ff --at temp=0 --at rs=1.2 --at cs=1.15 -j 1 --out build/signoff/crossings/rc_slow_ff/cp` | cpu 57.64+0.84 s wall 137.31 s | 2026-12-22 15:38 UTC |
 
 | row | limit | slow_cold | fast_hot_low | rc_fast_ss | rc_slow_ff |
 |---|---|---|---|---|---|
-| cp_track | <= 10 mV | not measured | not measured | not measured | not measured |
-| cp_mismatch | <= 3 % | not measured | not measured | not measured | not measured |
+| cp_track | <= 10 mV | 4.3754 mV (ss temp=0.0): met on the schematic | 8.3125 mV (ff temp=105.0 vdd=0.665): met on the schematic | 8.6442 mV (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 4.3013 mV (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| cp_mismatch | <= 3 % | 0.7408 % (ss temp=0.0): met on the schematic | 1.0357 % (ff temp=105.0 vdd=0.665): met on the schematic | 1.869 % (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 0.85162 % (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
 
 ## filter (bench lpf)
 
 | crossing | state | command | CPU | finished |
 |---|---|---|---|---|
-| slow_cold | not run | | | |
-| fast_hot_low | not run | | | |
-| rc_fast_ss | not run | | | |
-| rc_slow_ff | not run | | | |
+| slow_cold | ran | `signoff sim signoff/pll.toml lpf --corner ss --at temp=0 -j 1 --out build/signoff/crossings/slow_cold/lpf` | cpu 11.60+0.17 s wall 28.31 s | 2026-12-22 15:36 UTC |
+| fast_hot_low | ran | `signoff sim signoff/pll.toml lpf --corner ff --at temp=105 --at vdd=0.665 -j 1 --out build/signoff/crossings/fast_hot_low/lpf` | cpu 11.14+0.17 s wall 20.16 s | 2026-12-22 15:36 UTC |
+| rc_fast_ss | ran | `signoff sim signoff/pll.toml lpf --corner ss --at temp=105 --at rs=0.8 --at cs=0.85 -j 1 --out build/signoff/crossings/rc_fast_ss/lpf` | cpu 11.60+0.16 s wall 18.43 s | 2026-12-22 15:36 UTC |
+| rc_slow_ff | ran | `signoff sim signoff/pll.toml lpf --corner ff --at temp=0 --at rs=1.2 --at cs=1.15 -j 1 --out build/signoff/crossings/rc_slow_ff/lpf` | cpu 11.81+0.14 s wall 28.57 s | 2026-12-22 15:38 UTC |
 
 | row | limit | slow_cold | fast_hot_low | rc_fast_ss | rc_slow_ff |
 |---|---|---|---|---|---|
-| lpf_preset | <= 2 mV | not measured | not measured | not measured | not measured |
-| lpf_leak | <= 10 nA | not measured | not measured | not measured | not measured |
+| lpf_preset | <= 2 mV | 1.3519 mV (ss temp=0.0): met on the schematic | 0.0039 mV (ff temp=105.0 vdd=0.665): met on the schematic | 0.1374 mV (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 0.1441 mV (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| lpf_leak | <= 10 nA | 0.34409 nA (ss temp=0.0): met on the schematic | 3.2813 nA (ff temp=105.0 vdd=0.665): met on the schematic | 2.059 nA (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 0.96391 nA (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
 
 ## pfd (bench pfd)
 
 | crossing | state | command | CPU | finished |
 |---|---|---|---|---|
-| slow_cold | not run | | | |
-| fast_hot_low | not run | | | |
-| rc_fast_ss | not run | | | |
-| rc_slow_ff | not run | | | |
+| slow_cold | ran | `signoff sim signoff/pll.toml pfd --corner ss --at temp=0 -j 1 --out build/signoff/crossings/slow_cold/pfd` | cpu 39.83+0.24 s wall 93.18 s | 2026-12-22 15:38 UTC |
+| fast_hot_low | ran | `signoff sim signoff/pll.toml pfd --corner ff --at temp=105 --at vdd=0.665 -j 1 --out build/signoff/crossings/fast_hot_low/pfd` | cpu 39.37+0.26 s wall 94.05 s | 2026-12-22 15:37 UTC |
+| rc_fast_ss | ran | `signoff sim signoff/pll.toml pfd --corner ss --at temp=105 --at rs=0.8 --at cs=0.85 -j 1 --out build/signoff/crossings/rc_fast_ss/pfd` | cpu 37.96+0.21 s wall 94.79 s | 2026-12-22 15:37 UTC |
+| rc_slow_ff | ran | `signoff sim signoff/pll.toml pfd --corner ff --at temp=0 --at rs=1.2 --at cs=1.15 -j 1 --out build/signoff/crossings/rc_slow_ff/pfd` | cpu 37.29+0.26 s wall 98.30 s | 2026-12-22 15:40 UTC |
 
 | row | limit | slow_cold | fast_hot_low | rc_fast_ss | rc_slow_ff |
 |---|---|---|---|---|---|
-| pfd_reset_min | >= 30 ps | not measured | not measured | not measured | not measured |
-| pfd_reset_max | <= 60 ps | not measured | not measured | not measured | not measured |
-| pfd_wide_zero | <= 0 | not measured | not measured | not measured | not measured |
-| pfd_wide_pos40 | >= 1 | not measured | not measured | not measured | not measured |
-| pfd_wide_neg40 | >= 1 | not measured | not measured | not measured | not measured |
-| pfd_en_off | >= 1 | not measured | not measured | not measured | not measured |
-| pfd_up_leads | >= 1 | not measured | not measured | not measured | not measured |
+| pfd_reset_min | >= 30 ps | 45.764 ps (ss temp=0.0): met on the schematic | 40.505 ps (ff temp=105.0 vdd=0.665): met on the schematic | 48.816 ps (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 35.236 ps (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| pfd_reset_max | <= 60 ps | 46.781 ps (ss temp=0.0): met on the schematic | 41.736 ps (ff temp=105.0 vdd=0.665): met on the schematic | 50.19 ps (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 36.088 ps (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| pfd_wide_zero | <= 0 | 0  (ss temp=0.0): met on the schematic | 0  (ff temp=105.0 vdd=0.665): met on the schematic | 0  (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 0  (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| pfd_wide_pos40 | >= 1 | 1  (ss temp=0.0): met on the schematic | 1  (ff temp=105.0 vdd=0.665): met on the schematic | 1  (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 1  (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| pfd_wide_neg40 | >= 1 | 1  (ss temp=0.0): met on the schematic | 1  (ff temp=105.0 vdd=0.665): met on the schematic | 1  (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 1  (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| pfd_en_off | >= 1 | 1  (ss temp=0.0): met on the schematic | 1  (ff temp=105.0 vdd=0.665): met on the schematic | 1  (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 1  (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| pfd_up_leads | >= 1 | 1  (ss temp=0.0): met on the schematic | 1  (ff temp=105.0 vdd=0.665): met on the schematic | 1  (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 1  (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
 
 ## bias (bench bias)
 
 | crossing | state | command | CPU | finished |
 |---|---|---|---|---|
-| slow_cold | not run | | | |
-| fast_hot_low | not run | | | |
-| rc_fast_ss | not run | | | |
-| rc_slow_ff | not run | | | |
+| slow_cold | ran | `signoff sim signoff/pll.toml bias --corner ss --at temp=0 -j 1 --out build/signoff/crossings/slow_cold/bias` | cpu 71.57+0.32 s wall 186.25 s | 2026-12-22 15:41 UTC |
+| fast_hot_low | ran | `signoff sim signoff/pll.toml bias --corner ff --at temp=105 --at vdd=0.665 -j 1 --out build/signoff/crossings/fast_hot_low/bias` | cpu 72.94+0.34 s wall 184.69 s | 2026-12-22 15:40 UTC |
+| rc_fast_ss | ran | `signoff sim signoff/pll.toml bias --corner ss --at temp=105 --at rs=0.8 --at cs=0.85 -j 1 --out build/signoff/crossings/rc_fast_ss/bias` | cpu 72.62+0.29 s wall 170.36 s | 2026-12-22 15:40 UTC |
+| rc_slow_ff | ran | `signoff sim signoff/pll.toml bias --corner ff --at temp=0 --at rs=1.2 --at cs=1.15 -j 1 --out build/signoff/crossings/rc_slow_ff/bias` | cpu 74.06+0.33 s wall 195.81 s | 2026-12-22 15:43 UTC |
 
 | row | limit | slow_cold | fast_hot_low | rc_fast_ss | rc_slow_ff |
 |---|---|---|---|---|---|
-| bias_start | <= 300 ns | not measured | not measured | not measured | not measured |
-| bias_ok_early | <= 0 | not measured | not measured | not measured | not measured |
-| bias_ok_dead | <= 0 | not measured | not measured | not measured | not measured |
-| bias_iunit | >= -5 <= 5 % | not measured | not measured | not measured | not measured |
-| bias_ibias | >= 35 <= 100 uA | not measured | not measured | not measured | not measured |
+| bias_start | <= 300 ns | 234.31 ns (ss temp=0.0): met on the schematic | 124.66 ns (ff temp=105.0 vdd=0.665): met on the schematic | 122.21 ns (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 238.66 ns (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| bias_ok_early | <= 0 | 0  (ss temp=0.0): met on the schematic | 0  (ff temp=105.0 vdd=0.665): met on the schematic | 0  (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 0  (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| bias_ok_dead | <= 0 | 0  (ss temp=0.0): met on the schematic | 0  (ff temp=105.0 vdd=0.665): met on the schematic | 0  (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 0  (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| bias_iunit | >= -5 <= 5 % | 0.25628 % (ss temp=0.0): met on the schematic | 2.1463 % (ff temp=105.0 vdd=0.665): met on the schematic | 1.3625 % (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 1.3155 % (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
+| bias_ibias | >= 35 <= 100 uA | 55.805 uA (ss temp=0.0): met on the schematic | 59.449 uA (ff temp=105.0 vdd=0.665): met on the schematic | 56.097 uA (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 56.345 uA (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
 
 ## flip-flop (bench dff)
 
 | crossing | state | command | CPU | finished |
 |---|---|---|---|---|
-| slow_cold | ran | `signoff sim signoff/pll.toml dff --corner ss --at temp=0 -j 1 --out build/signoff/crossings/slow_cold/dff` | cpu 15.10+0.21 s wall 15.94 s | 2026-12-22 05:22 UTC |
-| fast_hot_low | ran | `signoff sim signoff/pll.toml dff --corner ff --at temp=105 --at vdd=0.665 -j 1 --out build/signoff/crossings/fast_hot_low/dff` | cpu 19.71+0.29 s wall 20.95 s | 2026-12-22 05:22 UTC |
-| rc_fast_ss | ran | `signoff sim signoff/pll.toml dff --corner ss --at temp=105 --at rs=0.8 --at cs=0.85 -j 1 --out build/signoff/crossings/rc_fast_ss/dff` | cpu 15.42+0.22 s wall 16.65 s | 2026-12-22 05:22 UTC |
-| rc_slow_ff | ran | `signoff sim signoff/pll.toml dff --corner ff --at temp=0 --at rs=1.2 --at cs=1.15 -j 1 --out build/signoff/crossings/rc_slow_ff/dff` | cpu 13.89+0.23 s wall 14.38 s | 2026-12-22 05:22 UTC |
+| slow_cold | ran | `signoff sim signoff/pll.toml dff --corner ss --at temp=0 -j 1 --out build/signoff/crossings/slow_cold/dff` | cpu 9.38+0.16 s wall 23.93 s | 2026-12-22 15:41 UTC |
+| fast_hot_low | ran | `signoff sim signoff/pll.toml dff --corner ff --at temp=105 --at vdd=0.665 -j 1 --out build/signoff/crossings/fast_hot_low/dff` | cpu 8.67+0.16 s wall 23.31 s | 2026-12-22 15:41 UTC |
+| rc_fast_ss | ran | `signoff sim signoff/pll.toml dff --corner ss --at temp=105 --at rs=0.8 --at cs=0.85 -j 1 --out build/signoff/crossings/rc_fast_ss/dff` | cpu 8.47+0.16 s wall 22.02 s | 2026-12-22 15:40 UTC |
+| rc_slow_ff | ran | `signoff sim signoff/pll.toml dff --corner ff --at temp=0 --at rs=1.2 --at cs=1.15 -j 1 --out build/signoff/crossings/rc_slow_ff/dff` | cpu 10.55+0.18 s wall 20.44 s | 2026-12-22 15:44 UTC |
 
 | row | limit | slow_cold | fast_hot_low | rc_fast_ss | rc_slow_ff |
 |---|---|---|---|---|---|
@@ -163,13 +163,13 @@ point's models all the same, as information). A run that failed is listed as fai
 
 | crossing | state | command | CPU | finished |
 |---|---|---|---|---|
-| slow_cold | not run | | | |
-| fast_hot_low | not run | | | |
-| rc_fast_ss | not run | | | |
-| rc_slow_ff | not run | | | |
+| slow_cold | ran | `signoff sim signoff/pll.toml phases --corner ss --at temp=0 -j 1 --out build/signoff/crossings/slow_cold/phases` | cpu 467.96+3.51 s wall 795.55 s | 2026-12-22 15:55 UTC |
+| fast_hot_low | ran | `signoff sim signoff/pll.toml phases --corner ff --at temp=105 --at vdd=0.665 -j 1 --out build/signoff/crossings/fast_hot_low/phases` | cpu 409.15+3.37 s wall 760.32 s | 2026-12-22 15:53 UTC |
+| rc_fast_ss | ran | `signoff sim signoff/pll.toml phases --corner ss --at temp=105 --at rs=0.8 --at cs=0.85 -j 1 --out build/signoff/crossings/rc_fast_ss/phases` | cpu 395.54+3.40 s wall 729.78 s | 2026-12-22 15:52 UTC |
+| rc_slow_ff | ran | `signoff sim signoff/pll.toml phases --corner ff --at temp=0 --at rs=1.2 --at cs=1.15 -j 1 --out build/signoff/crossings/rc_slow_ff/phases` | cpu 684.29+4.85 s wall 932.25 s | 2026-12-22 15:59 UTC |
 
 | row | limit | slow_cold | fast_hot_low | rc_fast_ss | rc_slow_ff |
 |---|---|---|---|---|---|
-| phase_spacing | <= 3 ps | not measured | not measured | not measured | not measured |
+| phase_spacing | <= 3 ps | 2.0676 ps (ss temp=0.0): met on the schematic | 1.8387 ps (ff temp=105.0 vdd=0.665): met on the schematic | 1.7287 ps (ss cs=0.85 rs=0.8 temp=105.0): met on the schematic | 1.4463 ps (ff cs=1.15 rs=1.2 temp=0.0): met on the schematic |
 
-Failed or not run: ring@slow_cold, ring@fast_hot_low, ring@rc_fast_ss, ring@rc_slow_ff, presc@slow_cold, presc@fast_hot_low, presc@rc_fast_ss, presc@rc_slow_ff, div@slow_cold, div@fast_hot_low, div@rc_fast_ss, div@rc_slow_ff, cp@slow_cold, cp@fast_hot_low, cp@rc_fast_ss, cp@rc_slow_ff, lpf@slow_cold, lpf@fast_hot_low, lpf@rc_fast_ss, lpf@rc_slow_ff, pfd@slow_cold, pfd@fast_hot_low, pfd@rc_fast_ss, pfd@rc_slow_ff, bias@slow_cold, bias@fast_hot_low, bias@rc_fast_ss, bias@rc_slow_ff, phases@slow_cold, phases@fast_hot_low, phases@rc_fast_ss, phases@rc_slow_ff.
+Failed or not run: ring@rc_slow_ff.

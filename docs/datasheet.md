@@ -13,7 +13,7 @@ from one sign-off run; everything else is written by hand. Each figure says whet
 schematic or the model. Random jitter is an estimate.
 
 <!-- generated: run -->
-Figures of: CI run of commit 8382474 (2026-12-22) (`/tmp/ci_clone/build/signoff/pll/spec`).
+Figures of: CI run of commit 5904302 (2026-12-22) (`/tmp/ci_clone/build/signoff/pll/spec`).
 <!-- end: run -->
 
 ## Pins
@@ -82,76 +82,76 @@ load record of `make wire2` (the record "Doubled wire load" in docs/wire-load.md
 <!-- generated: rows -->
 | row | figure | limit | tt | ss | ff | worst (where) | status | kind | worst at cw 0.3 fF; movement |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | ring.fmin_ghz | <= 3.5 GHz | 2.582 .. 2.639 | 2.369 .. 2.503 | 2.731 .. 2.782 | 2.7816 (ff temp=105) | met on the schematic | schematic, bench ring | not run |
-| range_high | ring.fmax_ghz | >= 4.75 GHz | 6.02 .. 6.259 | 5.15 .. 5.373 | 6.935 .. 7.103 | 5.1499 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| band_overlap | ring.overlap_min_pct | >= 10 % | 86.56 .. 87.66 | 85.94 .. 86.5 | 86.23 .. 87.33 | 85.94 (ss temp=0) | met on the schematic | schematic, bench ring | not run |
-| presc_fmax | presc.fmax_ghz | >= 6 GHz | 10 | 10 | 10 | 10 (tt temp=0) | met on the schematic | schematic, bench presc | not run |
-| presc_fmin | presc.fmin_ghz | <= 3 GHz | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench presc | not run |
-| presc_fmin_cal | presc.fmin_ghz | <= 2.6 GHz | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench presc | not run |
-| presc_glitch | presc.glitches | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench presc | not run |
-| div_ratio | div.bad_ratios | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench div | not run |
-| cp_track | cp.track_err_mv | <= 10 mV | 5.269 .. 6.087 | 4.149 .. 5.082 | 7.754 .. 8.711 | 8.7112 (ff temp=105) | met on the schematic | schematic, bench cp | not run |
-| bias_start | bias.start_ns | <= 300 ns | 166.9 .. 174.5 | 234.3 .. 245.3 | 119.6 .. 124.5 | 245.3 (ss temp=105) | met on the schematic | schematic, bench bias | not run |
-| bw_low | model.bw_min_mhz | >= 5 MHz | 6.7 | 5.776 | 6.94 | 5.7761 (ss) | met on the schematic | model (fitted on the schematics at the corner) | not run |
-| bw_high | model.bw_max_mhz | <= 12 MHz | 6.976 | 6.651 | 7.15 | 7.1504 (ff) | met on the schematic | model (fitted on the schematics at the corner) | not run |
-| phase_margin | model.pm_min_deg | >= 50 deg | 59.77 | 60.47 | 56.36 | 56.358 (ff) | met on the schematic | model (fitted on the schematics at the corner) | not run |
-| lock_time | model.lock_time_us | <= 4 us | 2.757 | 2.921 | 2.725 | 2.921 (ss) | met on the schematic | model (fitted on the schematics at the corner) | not run |
-| jitter | model.rj_ps | <= 3 ps | 2.848 | 3.495 | 2.44 | 3.4949 (ss) | missed on the schematic | model (fitted on the schematics at the corner) | not run |
-| jitter_stretch (stretch) | model.rj_ps | <= 2.5 ps | 2.848 | 3.495 | 2.44 | 3.4949 (ss) | missed on the schematic (stretch) | model (fitted on the schematics at the corner) | not run |
-| phase_spacing | phases.err_max_ps | <= 3 ps |  |  |  |  | not measured | schematic, bench phases | not run |
-| lock_typical | loop.lock_err_ps | <= 10 ps | 5.932 |  |  | 5.9324 (tt) | met on the schematic | schematic, loop settling run (split) | not run |
-| lock_corners | loop.lock_err_ps | <= 10 ps | 5.932 | 8.554 | 3.602 | 8.5544 (ss) | met on the schematic | schematic, loop settling run (split) | not run |
-| loop_count | loop.count_err | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop cycles (all transistors) | not run |
-| loop_sign | loop.sign_ok | >= 1 | 1 | 1 | 1 | 1 (tt) | met on the schematic | schematic, loop cycles (all transistors) | not run |
-| ref_spur | loop.spur_dbc | <= -35 dBc | -67.53 | -65.42 | -69.68 | -65.423 (ss) | met on the schematic | schematic, loop cycles (all transistors) | not run |
-| power | loop.power_mw | <= 36 mW | 5.081 |  |  | 5.0812 (tt) | met on the schematic | schematic, loop cycles (all transistors) | not run |
-| model_agreement | loop.model_err_pct | <= 20 % | 6.037 | 29.46 | 3.819 | 29.461 (ss) | missed on the schematic | model against the schematic settling run | not run |
+| range_low | ring.fmin_ghz | <= 3.5 GHz | 2.581 .. 2.638 | 2.368 .. 2.501 | 2.729 .. 2.78 | 2.7802 (ff temp=105) | met on the schematic | schematic, bench ring | 2.7677 GHz (ff cw=3e-16 temp=105); -0.0125 (-0.4 %) |
+| range_high | ring.fmax_ghz | >= 4.75 GHz | 5.998 .. 6.223 | 5.132 .. 5.358 | 6.892 .. 7.057 | 5.132 (ss temp=105) | met on the schematic | schematic, bench ring | 5.0782 GHz (ss cw=3e-16 temp=105); -0.0538 (-1.0 %) |
+| band_overlap | ring.overlap_min_pct | >= 10 % | 86.71 .. 87.61 | 85.13 .. 87.48 | 86.61 .. 87 | 85.13 (ss temp=0) | met on the schematic | schematic, bench ring | 85.103 % (ss cw=3e-16 temp=0); -0.027 (-0.0 %) |
+| presc_fmax | presc.fmax_ghz | >= 6 GHz | 10 | 10 | 10 | 10 (tt temp=0) | met on the schematic | schematic, bench presc | 10 GHz (tt cw=3e-16 temp=0); +0 (+0.0 %) |
+| presc_fmin | presc.fmin_ghz | <= 3 GHz | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench presc | 1 GHz (tt cw=3e-16 temp=0); +0 (+0.0 %) |
+| presc_fmin_cal | presc.fmin_ghz | <= 2.6 GHz | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench presc | 1 GHz (tt cw=3e-16 temp=0); +0 (+0.0 %) |
+| presc_glitch | presc.glitches | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench presc | 0  (tt cw=3e-16 temp=0); +0 |
+| div_ratio | div.bad_ratios | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench div | 0  (tt cw=3e-16 temp=0); +0 |
+| cp_track | cp.track_err_mv | <= 10 mV | 5.67 .. 6.445 | 4.375 .. 5.29 | 8.259 .. 9.19 | 9.1901 (ff temp=105) | met on the schematic | schematic, bench cp | 9.1703 mV (ff cw=3e-16 temp=105); -0.0198 (-0.2 %) |
+| bias_start | bias.start_ns | <= 300 ns | 166.9 .. 174.5 | 234.3 .. 245.3 | 119.6 .. 124.5 | 245.3 (ss temp=105) | met on the schematic | schematic, bench bias | 245.65 ns (ss cw=3e-16 temp=105); +0.35 (+0.1 %) |
+| bw_low | model.bw_min_mhz | >= 5 MHz | 9.383 | 7.888 | 9.628 | 7.888 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 7.5995 MHz (ss cw=3e-16); -0.2885 (-3.7 %) |
+| bw_high | model.bw_max_mhz | <= 12 MHz | 9.591 | 9.283 | 9.819 | 9.8192 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 9.9116 MHz (ff cw=3e-16); +0.0924 (+0.9 %) |
+| phase_margin | model.pm_min_deg | >= 50 deg | 57.94 | 59.55 | 53.47 | 53.467 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 53.524 deg (ff cw=3e-16); +0.057 (+0.1 %) |
+| lock_time | model.lock_time_us | <= 4 us | 2.625 | 2.733 | 2.637 | 2.733 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.717 us (ss cw=3e-16); -0.016 (-0.6 %) |
+| jitter | model.rj_ps | <= 3 ps | 2.357 | 2.847 | 2.09 | 2.8468 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.8429 ps (ss cw=3e-16); -0.0039 (-0.1 %) |
+| jitter_stretch (stretch) | model.rj_ps | <= 2.5 ps | 2.357 | 2.847 | 2.09 | 2.8468 (ss) | missed on the schematic (stretch) | model (fitted on the schematics at the corner) | 2.8429 ps (ss cw=3e-16); -0.0039 (-0.1 %) |
+| phase_spacing | phases.err_max_ps | <= 3 ps | 1.405 | 1.827 | 1.396 | 1.827 (ss) | met on the schematic | schematic, bench phases | 1.8339 ps (ss cw=3e-16); +0.0069 (+0.4 %) |
+| lock_typical | loop.lock_err_ps | <= 10 ps | 6.099 |  |  | 6.099 (tt) | met on the schematic | schematic, loop settling run (split) | 8.1916 ps (tt cw=3e-16); +2.093 (+34.3 %) |
+| lock_corners | loop.lock_err_ps | <= 10 ps | 6.099 | 8.143 | 4.438 | 8.1432 (ss) | met on the schematic | schematic, loop settling run (split) | 8.7179 ps (ss cw=3e-16); +0.5747 (+7.1 %) |
+| loop_count | loop.count_err | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 0  (tt cw=3e-16); +0 |
+| loop_sign | loop.sign_ok | >= 1 | 1 | 1 | 1 | 1 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 1  (tt cw=3e-16); +0 (+0.0 %) |
+| ref_spur | loop.spur_dbc | <= -35 dBc | -62.08 | -60.7 | -60.51 | -60.513 (ff) | met on the schematic | schematic, loop cycles (all transistors) | -59.481 dBc (ff cw=3e-16); +1.032 (+1.7 %) |
+| power | loop.power_mw | <= 36 mW | 5.091 |  |  | 5.0907 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 5.1636 mW (tt cw=3e-16); +0.0729 (+1.4 %) |
+| model_agreement | loop.model_err_pct | <= 20 % | 4.364 | 5.491 | 2.821 | 5.4907 (ss) | met on the schematic | model against the schematic settling run | 7.6219 % (ss cw=3e-16); +2.131 (+38.8 %) |
 | logic_bench | logic.failures | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
 | logic_reset | logic.x_outputs | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
-| flow_setup | flow.setup_slack_ns | >= 0 ns |  |  |  |  | not measured | logic flow | (no transistors) |
-| flow_hold | flow.hold_slack_ns | >= 0 ns |  |  |  |  | not measured | logic flow | (no transistors) |
-| flow_route | flow.route_violations | <= 0 |  |  |  |  | not measured | logic flow | (no transistors) |
-| pfd_reset_min | pfd.reset_min_ps | >= 30 ps | 40.58 .. 44.17 | 51.18 .. 55.48 | 33.33 .. 36.28 | 33.327 (ff temp=0) | met on the schematic | schematic, bench pfd | not run |
-| pfd_reset_max | pfd.reset_max_ps | <= 60 ps | 41.45 .. 45.42 | 52.11 .. 56.83 | 34.13 .. 37.43 | 56.83 (ss temp=105) | met on the schematic | schematic, bench pfd | not run |
-| pfd_wide_zero | pfd.wide_zero | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench pfd | not run |
-| pfd_wide_pos40 | pfd.wide_pos40 | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | not run |
-| pfd_wide_neg40 | pfd.wide_neg40 | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | not run |
-| pfd_en_off | pfd.en_off | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | not run |
-| pfd_up_leads | pfd.up_leads | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | not run |
-| cp_mismatch | cp.updn_mismatch_window_pct | <= 3 % | 0.7773 .. 0.9232 | 0.7408 .. 1.002 | 0.7838 .. 0.924 | 1.0019 (ss temp=105) | met on the schematic | schematic, bench cp | not run |
-| lpf_preset | lpf.settle_mv | <= 2 mV | 0.1102 .. 0.1379 | 1.355 .. 1.455 | 0.0019 .. 0.0023 | 1.4551 (ss temp=105) | met on the schematic | schematic, bench lpf | not run |
-| lpf_leak | lpf.leak_na | <= 10 nA | 0.5628 .. 2.16 | 0.3441 .. 2.051 | 0.9641 .. 2.419 | 2.4185 (ff temp=105) | met on the schematic | schematic, bench lpf | not run |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 0.05634 |  |  | 0.05634 (tt) | met | logic flow | (no transistors) |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.02344 |  |  | 0.02344 (tt) | met | logic flow | (no transistors) |
+| flow_route | flow.route_violations | <= 0 | 0 |  |  | 0 (tt) | met | logic flow | (no transistors) |
+| pfd_reset_min | pfd.reset_min_ps | >= 30 ps | 39.1 .. 41.3 | 45.76 .. 48.82 | 35.24 .. 36.86 | 35.236 (ff temp=0) | met on the schematic | schematic, bench pfd | 36.938 ps (ff cw=3e-16 temp=0); +1.702 (+4.8 %) |
+| pfd_reset_max | pfd.reset_max_ps | <= 60 ps | 40.05 .. 42.55 | 46.78 .. 50.19 | 36.09 .. 38.03 | 50.19 (ss temp=105) | met on the schematic | schematic, bench pfd | 53.555 ps (ss cw=3e-16 temp=105); +3.365 (+6.7 %) |
+| pfd_wide_zero | pfd.wide_zero | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench pfd | 0  (tt cw=3e-16 temp=0); +0 |
+| pfd_wide_pos40 | pfd.wide_pos40 | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
+| pfd_wide_neg40 | pfd.wide_neg40 | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
+| pfd_en_off | pfd.en_off | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
+| pfd_up_leads | pfd.up_leads | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
+| cp_mismatch | cp.updn_mismatch_window_pct | <= 3 % | 0.7774 .. 0.9232 | 0.7408 .. 1.002 | 0.7837 .. 0.924 | 1.002 (ss temp=105) | met on the schematic | schematic, bench cp | 1.0008 % (ss cw=3e-16 temp=105); -0.0012 (-0.1 %) |
+| lpf_preset | lpf.settle_mv | <= 2 mV | 0.1085 .. 0.1359 | 1.352 .. 1.452 | 0.0019 .. 0.0023 | 1.4519 (ss temp=105) | met on the schematic | schematic, bench lpf | 1.4626 mV (ss cw=3e-16 temp=105); +0.0107 (+0.7 %) |
+| lpf_leak | lpf.leak_na | <= 10 nA | 0.5624 .. 2.16 | 0.3441 .. 2.051 | 0.9629 .. 2.418 | 2.4178 (ff temp=105) | met on the schematic | schematic, bench lpf | 2.4178 nA (ff cw=3e-16 temp=105); +0 (+0.0 %) |
 | dff_qb_droop | dff.qb_droop_pct | <= 10 % | 7.213 .. 7.782 | 6.971 .. 7.486 | 7.789 .. 8.129 | 8.129 (ff temp=0) | met on the schematic | schematic, bench dff | 6.318 % (ff cw=3e-16 temp=0); -1.811 (-22.3 %) |
 | dff_clk_to_q | dff.clk_to_q_ps | <= 25 ps | 10.19 .. 11.41 | 12.52 .. 14.02 | 8.58 .. 9.61 | 14.02 (ss temp=105) | met on the schematic | schematic, bench dff | 17.87 ps (ss cw=3e-16 temp=105); +3.85 (+27.5 %) |
-| presc_node_droop | presc.node_droop_pct | <= 10 % | 7.497 .. 8.148 | 7.34 .. 7.908 | 7.738 .. 8.397 | 8.397 (ff temp=0) | met on the schematic | schematic, bench presc | not run |
-| model_drift | model.drift_pct | <= 3 % | 0.6396 | 1.51 | 1.246 | 1.5097 (ss) | met on the schematic | model (fitted on the schematics at the corner) | not run |
-| model_kvco_drift | model.kvco_drift_pct | <= 10 % | 3.728 | 3.265 | 4.405 | 4.4047 (ff) | met on the schematic | model (fitted on the schematics at the corner) | not run |
-| model_drift_fail | model.drift_fail | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | model (fitted on the schematics at the corner) | not run |
-| loop_trim | loop.trim_clipped | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop fit | not run |
-| ring_kvco_b0 | ring.kvco_b0_ghz_per_v | >= 0.1 GHz/V | 4.145 .. 4.421 | 3.975 .. 3.986 | 4.27 .. 4.612 | 3.9746 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b1 | ring.kvco_b1_ghz_per_v | >= 0.1 GHz/V | 4.319 .. 4.504 | 3.986 .. 4.044 | 4.41 .. 4.715 | 3.9858 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b2 | ring.kvco_b2_ghz_per_v | >= 0.1 GHz/V | 4.429 .. 4.694 | 4.026 .. 4.177 | 4.539 .. 4.866 | 4.0256 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b3 | ring.kvco_b3_ghz_per_v | >= 0.1 GHz/V | 4.492 .. 4.769 | 4.098 .. 4.291 | 4.623 .. 5.002 | 4.0979 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b4 | ring.kvco_b4_ghz_per_v | >= 0.1 GHz/V | 4.682 .. 4.912 | 4.238 .. 4.399 | 4.844 .. 5.185 | 4.2385 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b5 | ring.kvco_b5_ghz_per_v | >= 0.1 GHz/V | 4.775 .. 5.044 | 4.369 .. 4.476 | 4.943 .. 5.311 | 4.3694 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b6 | ring.kvco_b6_ghz_per_v | >= 0.1 GHz/V | 4.875 .. 5.21 | 4.438 .. 4.607 | 5.117 .. 5.529 | 4.438 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b7 | ring.kvco_b7_ghz_per_v | >= 0.1 GHz/V | 5.064 .. 5.359 | 4.588 .. 4.768 | 5.264 .. 5.694 | 4.5879 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b8 | ring.kvco_b8_ghz_per_v | >= 0.1 GHz/V | 5.209 .. 5.511 | 4.636 .. 4.843 | 5.441 .. 5.909 | 4.6357 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b9 | ring.kvco_b9_ghz_per_v | >= 0.1 GHz/V | 5.307 .. 5.675 | 4.776 .. 4.955 | 5.635 .. 6.14 | 4.776 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b10 | ring.kvco_b10_ghz_per_v | >= 0.1 GHz/V | 5.602 .. 5.882 | 4.941 .. 5.396 | 5.945 .. 6.381 | 4.941 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b11 | ring.kvco_b11_ghz_per_v | >= 0.1 GHz/V | 5.738 .. 6.118 | 5.037 .. 5.312 | 6.137 .. 6.645 | 5.0373 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b12 | ring.kvco_b12_ghz_per_v | >= 0.1 GHz/V | 6.078 .. 6.452 | 5.331 .. 5.54 | 6.42 .. 6.948 | 5.3314 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b13 | ring.kvco_b13_ghz_per_v | >= 0.1 GHz/V | 6.121 .. 6.581 | 5.333 .. 5.66 | 6.633 .. 7.256 | 5.3331 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b14 | ring.kvco_b14_ghz_per_v | >= 0.1 GHz/V | 6.414 .. 6.87 | 5.554 .. 5.875 | 6.977 .. 7.598 | 5.5535 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_kvco_b15 | ring.kvco_b15_ghz_per_v | >= 0.1 GHz/V | 6.611 .. 7.17 | 5.775 .. 5.941 | 7.218 .. 8.012 | 5.7748 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_tune | ring.tune_min_pct | >= 10 % | 15.91 .. 15.93 | 13.28 .. 15 | 16.17 .. 17.5 | 13.283 (ss temp=0) | met on the schematic | schematic, bench ring | not run |
-| ring_step | ring.step_max_pct | <= 8 % | 4.55 .. 4.731 | 3.99 .. 4.147 | 5.258 .. 5.485 | 5.4846 (ff temp=0) | met on the schematic | schematic, bench ring | not run |
-| ring_ctf | ring.ctf_pf | >= 2 pF | 7.559 .. 7.566 | 8.678 .. 8.683 | 6.444 .. 6.453 | 6.444 (ff temp=105) | met on the schematic | schematic, bench ring | not run |
-| phbuf_power | ring.phbuf_power_uw | <= 130 uW | 107.7 .. 114.8 |  |  | 114.83 (tt temp=105) | met on the schematic | schematic, bench ring | not run |
-| bias_ok_early | bias.ok_early | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench bias | not run |
-| bias_ok_dead | bias.ok_when_dead | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench bias | not run |
-| bias_iunit | bias.iunit_err_pct | >= -5 <= 5 % | 0.919 .. 2.171 | 0.2563 .. 1.558 | 1.405 .. 2.596 | 2.5958 (ff temp=105) | met on the schematic | schematic, bench bias | not run |
-| bias_ibias | bias.ibias_ua | >= 35 <= 100 uA | 49.26 .. 68.49 | 39.14 .. 55.8 | 66.52 .. 87.92 | 39.137 (ss temp=105) | met on the schematic | schematic, bench bias | not run |
+| presc_node_droop | presc.node_droop_pct | <= 10 % | 7.497 .. 8.148 | 7.34 .. 7.908 | 7.738 .. 8.397 | 8.397 (ff temp=0) | met on the schematic | schematic, bench presc | 6.613 % (ff cw=3e-16 temp=0); -1.784 (-21.2 %) |
+| model_drift | model.drift_pct | <= 3 % | 0.6396 | 1.51 | 1.246 | 1.5096 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 1.519 % (ss cw=3e-16); +0.0094 (+0.6 %) |
+| model_kvco_drift | model.kvco_drift_pct | <= 10 % | 3.727 | 3.266 | 4.406 | 4.4061 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 4.269 % (ff cw=3e-16); -0.1371 (-3.1 %) |
+| model_drift_fail | model.drift_fail | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | model (fitted on the schematics at the corner) | 0  (tt cw=3e-16); +0 |
+| loop_trim | loop.trim_clipped | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop fit | 0  (tt cw=3e-16); +0 |
+| ring_kvco_b0 | ring.kvco_b0_ghz_per_v | >= 0.1 GHz/V | 4.198 .. 4.41 | 3.859 .. 4.006 | 4.293 .. 4.583 | 3.8591 (ss temp=105) | met on the schematic | schematic, bench ring | 3.8332 GHz/V (ss cw=3e-16 temp=105); -0.0259 (-0.7 %) |
+| ring_kvco_b1 | ring.kvco_b1_ghz_per_v | >= 0.1 GHz/V | 4.288 .. 4.513 | 3.924 .. 4.065 | 4.402 .. 4.708 | 3.9239 (ss temp=105) | met on the schematic | schematic, bench ring | 3.8951 GHz/V (ss cw=3e-16 temp=105); -0.0288 (-0.7 %) |
+| ring_kvco_b2 | ring.kvco_b2_ghz_per_v | >= 0.1 GHz/V | 4.394 .. 4.629 | 4.017 .. 4.161 | 4.522 .. 4.848 | 4.0169 (ss temp=105) | met on the schematic | schematic, bench ring | 3.9861 GHz/V (ss cw=3e-16 temp=105); -0.0308 (-0.8 %) |
+| ring_kvco_b3 | ring.kvco_b3_ghz_per_v | >= 0.1 GHz/V | 4.537 .. 4.772 | 4.144 .. 4.31 | 4.671 .. 5.002 | 4.1445 (ss temp=105) | met on the schematic | schematic, bench ring | 4.1154 GHz/V (ss cw=3e-16 temp=105); -0.0291 (-0.7 %) |
+| ring_kvco_b4 | ring.kvco_b4_ghz_per_v | >= 0.1 GHz/V | 4.639 .. 4.893 | 4.206 .. 4.363 | 4.801 .. 5.155 | 4.2062 (ss temp=105) | met on the schematic | schematic, bench ring | 4.1771 GHz/V (ss cw=3e-16 temp=105); -0.0291 (-0.7 %) |
+| ring_kvco_b5 | ring.kvco_b5_ghz_per_v | >= 0.1 GHz/V | 4.782 .. 5.055 | 4.362 .. 4.54 | 4.957 .. 5.324 | 4.3616 (ss temp=105) | met on the schematic | schematic, bench ring | 4.3214 GHz/V (ss cw=3e-16 temp=105); -0.0402 (-0.9 %) |
+| ring_kvco_b6 | ring.kvco_b6_ghz_per_v | >= 0.1 GHz/V | 4.931 .. 5.208 | 4.477 .. 4.671 | 5.119 .. 5.499 | 4.4771 (ss temp=105) | met on the schematic | schematic, bench ring | 4.4369 GHz/V (ss cw=3e-16 temp=105); -0.0402 (-0.9 %) |
+| ring_kvco_b7 | ring.kvco_b7_ghz_per_v | >= 0.1 GHz/V | 5.048 .. 5.345 | 4.541 .. 4.719 | 5.278 .. 5.696 | 4.5414 (ss temp=105) | met on the schematic | schematic, bench ring | 4.5111 GHz/V (ss cw=3e-16 temp=105); -0.0303 (-0.7 %) |
+| ring_kvco_b8 | ring.kvco_b8_ghz_per_v | >= 0.1 GHz/V | 5.201 .. 5.518 | 4.664 .. 4.847 | 5.464 .. 5.917 | 4.6635 (ss temp=105) | met on the schematic | schematic, bench ring | 4.6318 GHz/V (ss cw=3e-16 temp=105); -0.0317 (-0.7 %) |
+| ring_kvco_b9 | ring.kvco_b9_ghz_per_v | >= 0.1 GHz/V | 5.413 .. 5.744 | 4.877 .. 5.11 | 5.676 .. 6.147 | 4.8774 (ss temp=105) | met on the schematic | schematic, bench ring | 4.8352 GHz/V (ss cw=3e-16 temp=105); -0.0422 (-0.9 %) |
+| ring_kvco_b10 | ring.kvco_b10_ghz_per_v | >= 0.1 GHz/V | 5.594 .. 5.952 | 5.013 .. 5.269 | 5.886 .. 6.391 | 5.0133 (ss temp=105) | met on the schematic | schematic, bench ring | 4.9644 GHz/V (ss cw=3e-16 temp=105); -0.0489 (-1.0 %) |
+| ring_kvco_b11 | ring.kvco_b11_ghz_per_v | >= 0.1 GHz/V | 5.755 .. 6.112 | 5.072 .. 5.284 | 6.09 .. 6.631 | 5.0718 (ss temp=105) | met on the schematic | schematic, bench ring | 5.0219 GHz/V (ss cw=3e-16 temp=105); -0.0499 (-1.0 %) |
+| ring_kvco_b12 | ring.kvco_b12_ghz_per_v | >= 0.1 GHz/V | 6.005 .. 6.436 | 5.349 .. 5.658 | 6.39 .. 6.955 | 5.3489 (ss temp=105) | met on the schematic | schematic, bench ring | 5.3148 GHz/V (ss cw=3e-16 temp=105); -0.0341 (-0.6 %) |
+| ring_kvco_b13 | ring.kvco_b13_ghz_per_v | >= 0.1 GHz/V | 6.149 .. 6.587 | 5.398 .. 5.625 | 6.634 .. 7.269 | 5.3983 (ss temp=105) | met on the schematic | schematic, bench ring | 5.3432 GHz/V (ss cw=3e-16 temp=105); -0.0551 (-1.0 %) |
+| ring_kvco_b14 | ring.kvco_b14_ghz_per_v | >= 0.1 GHz/V | 6.366 .. 6.837 | 5.56 .. 5.791 | 6.95 .. 7.605 | 5.5598 (ss temp=105) | met on the schematic | schematic, bench ring | 5.5158 GHz/V (ss cw=3e-16 temp=105); -0.044 (-0.8 %) |
+| ring_kvco_b15 | ring.kvco_b15_ghz_per_v | >= 0.1 GHz/V | 6.76 .. 7.345 | 5.943 .. 6.362 | 7.305 .. 8.094 | 5.9431 (ss temp=105) | met on the schematic | schematic, bench ring | 5.9012 GHz/V (ss cw=3e-16 temp=105); -0.0419 (-0.7 %) |
+| ring_tune | ring.tune_min_pct | >= 10 % | 15.84 .. 15.88 | 13.82 .. 14.84 | 15.95 .. 17.18 | 13.819 (ss temp=0) | met on the schematic | schematic, bench ring | 13.806 % (ss cw=3e-16 temp=0); -0.013 (-0.1 %) |
+| ring_step | ring.step_max_pct | <= 8 % | 4.674 .. 4.78 | 4.255 .. 4.396 | 5.21 .. 5.328 | 5.3283 (ff temp=0) | met on the schematic | schematic, bench ring | 5.2935 % (ff cw=3e-16 temp=0); -0.0348 (-0.7 %) |
+| ring_ctf | ring.ctf_pf | >= 2 pF | 7.559 .. 7.566 | 8.678 .. 8.683 | 6.444 .. 6.453 | 6.444 (ff temp=105) | met on the schematic | schematic, bench ring | 6.4442 pF (ff cw=3e-16 temp=105); +0.0002 (+0.0 %) |
+| phbuf_power | ring.phbuf_power_uw | <= 130 uW | 107.8 .. 114.6 |  |  | 114.65 (tt temp=105) | met on the schematic | schematic, bench ring | 118.95 uW (tt cw=3e-16 temp=105); +4.3 (+3.8 %) |
+| bias_ok_early | bias.ok_early | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench bias | 0  (tt cw=3e-16 temp=0); +0 |
+| bias_ok_dead | bias.ok_when_dead | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench bias | 0  (tt cw=3e-16 temp=0); +0 |
+| bias_iunit | bias.iunit_err_pct | >= -5 <= 5 % | 0.919 .. 2.171 | 0.2563 .. 1.558 | 1.405 .. 2.596 | 2.5958 (ff temp=105) | met on the schematic | schematic, bench bias | 2.5958 % (ff cw=3e-16 temp=105); +0 (+0.0 %) |
+| bias_ibias | bias.ibias_ua | >= 35 <= 100 uA | 49.26 .. 68.49 | 39.14 .. 55.8 | 66.52 .. 87.92 | 39.137 (ss temp=105) | met on the schematic | schematic, bench bias | 39.137 uA (ss cw=3e-16 temp=105); +0 (+0.0 %) |
 <!-- end: rows -->
 
 Rows not met or not built stand in signoff/pending with their reasons.
@@ -165,11 +165,11 @@ block alone in its bench, loaded as in the loop.
 <!-- generated: power -->
 | figure | what | tt | ss | ff |
 |---|---|---|---|---|
-| loop.power_mw | every analog block, closed loop at 4.75 GHz, N = 19 (mW) | 5.081 | 3.571 | 7.344 |
-| ring.ring_power_mw | vco alone, band nearest 4.75 GHz, VM (mW) | 2.92 .. 3.255 | 2.038 .. 2.308 | 4.295 .. 4.675 |
-| ring.phbuf_power_uw | one lane phase buffer with its four sampler loads, same point (uW) | 107.7 .. 114.8 | 75.47 .. 79.46 | 157 .. 168.8 |
-| div.power_uw | divider, N = 19 at 6.0 GHz input (uW) | 20.89 .. 22.16 | 17.46 .. 18.48 | 25.34 .. 26.89 |
-| presc.power_uw | presc45 alone at 4.8 GHz, divide by 4 (uW) | 7.434 .. 7.981 | 6.531 .. 6.842 | 8.94 .. 9.393 |
+| loop.power_mw | every analog block, closed loop at 4.75 GHz, N = 19 (mW) | 5.091 | 3.579 | 7.356 |
+| ring.ring_power_mw | vco alone, band nearest 4.75 GHz, VM (mW) | 2.917 .. 3.252 | 2.035 .. 2.299 | 4.294 .. 4.675 |
+| ring.phbuf_power_uw | one lane phase buffer with its four sampler loads, same point (uW) | 107.8 .. 114.6 | 74.88 .. 78.93 | 157.7 .. 168.8 |
+| div.power_uw | divider, N = 19 at 6.0 GHz input (uW) | 20.73 .. 22.15 | 17.51 .. 18.57 | 25.62 .. 27.08 |
+| presc.power_uw | presc45 alone at 4.8 GHz, divide by 4 (uW) | 7.437 .. 7.984 | 6.533 .. 6.845 | 8.943 .. 9.397 |
 | bias.ibias_ua | bias current into the vco (uA) | 49.26 .. 68.49 | 39.14 .. 55.8 | 66.52 .. 87.92 |
 | bias.iunit_ua | unit current into the pump (uA) | 4.71 .. 4.768 | 3.704 .. 3.752 | 6.211 .. 6.284 |
 | cp.icp_ua_code40 | pump current at code 40, VM (uA) | 19.1 .. 19.52 | 14.9 .. 15.24 | 25.36 .. 25.88 |
@@ -187,9 +187,9 @@ allocations, not measured. The phase-noise curves by source are docs/plots/phase
 <!-- generated: jitter -->
 | corner | N (largest total) | total rj (ps) | by source (ps, RSS to the total) |
 |---|---|---|---|
-| tt | 14 | 2.848 | ring 2.05, tail 0.05, pump 1.11, R 1.54, ref 0.11, div 0.44, buf 0.30 |
-| ss | 18 | 3.495 | ring 2.46, tail 0.06, pump 1.57, R 1.85, ref 0.11, div 0.43, buf 0.30 |
-| ff | 18 | 2.440 | ring 1.77, tail 0.05, pump 0.83, R 1.34, ref 0.12, div 0.47, buf 0.30 |
+| tt | 14 | 2.357 | ring 1.75, tail 0.03, fm 0.16, pump 0.96, R 1.08, ref 0.13, div 0.54, buf 0.30 |
+| ss | 18 | 2.847 | ring 2.09, tail 0.04, fm 0.12, pump 1.29, R 1.30, ref 0.13, div 0.52, buf 0.30 |
+| ff | 18 | 2.090 | ring 1.55, tail 0.03, fm 0.18, pump 0.77, R 0.96, ref 0.14, div 0.57, buf 0.30 |
 <!-- end: jitter -->
 
 ## Area (estimate)
@@ -205,20 +205,28 @@ would be MOM or MOS in a layout; as MOS they dominate the total.
 | block | instances | fins | transistors (um2) | capacitance (pF) | capacitors as MOS (um2) | resistance (kohm) | resistors (um2) | block total (um2) |
 |---|---|---|---|---|---|---|---|---|
 | refbuf | 1 | 18 | 0.03 | 0.00 | 0.0 | 0.0 | 0.00 | 0.03 |
-| pfd | 1 | 191 | 0.30 | 0.00 | 0.0 | 0.0 | 0.00 | 0.30 |
+| pfd | 1 | 243 | 0.46 | 0.00 | 0.0 | 0.0 | 0.00 | 0.46 |
 | cp | 1 | 856 | 4.40 | 6.20 | 200.9 | 202.0 | 2.36 | 207.64 |
-| lpf | 1 | 1038 | 1.51 | 7.35 | 238.1 | 112.3 | 1.31 | 240.96 |
+| lpf | 1 | 1038 | 1.51 | 7.32 | 237.2 | 108.1 | 1.26 | 239.94 |
 | bias | 1 | 309 | 1.08 | 0.80 | 25.9 | 2835.0 | 33.07 | 60.07 |
 | vco | 1 | 12357 | 35.85 | 7.50 | 243.0 | 2503.5 | 29.20 | 308.05 |
 | phbuf | 16 | 2784 | 14.04 | 0.80 | 25.9 | 131.2 | 1.53 | 41.49 |
 | clk_load | 7 | 210 | 0.31 | 0.00 | 0.0 | 0.0 | 0.00 | 0.31 |
 | divider | 1 | 419 | 0.87 | 0.00 | 0.0 | 0.0 | 0.00 | 0.87 |
-| **analog total** | | | | | | | | **860** |
+| **analog total** | | | | | | | | **859** |
 <!-- end: area -->
 
-Logic `pll_ctrl`: area from the OpenROAD flow on ASAP7 cells: **not built yet** (its place).
+Logic `pll_ctrl`: through the stock OpenROAD flow on the ASAP7 cells (flow/, bench flow; CI run of
+commit 5904302): core 1146.3 um2 at 25 % utilisation, standard cells 322.5 um2, 2870 cells (taps,
+fillers, the clock tree and repair buffers counted); setup slack 56 ps at the slow corner and hold
+slack 23 ps at the fast corner with the 5 % derate, 0 detailed-route violations.
 
-Layout: docs/plots/layout.png (the logic's routed block): **not built yet** (its place).
+Total (estimate): about 2000 um2, the analog blocks' device area of the table above (860 um2,
+devices only) and the logic's core (1146 um2, placed and routed at 25 % utilisation); wells, taps,
+guard rings, the analog routing and the macro's assembly are not counted.
+
+Layout: docs/plots/layout.png, the logic's routed block (`flow/run.sh --png` on a run of the same
+flow configuration and logic; the analog blocks have no layout: pre-layout design).
 
 ## Plots
 

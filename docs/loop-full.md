@@ -16,5 +16,6 @@ and the split run, over the greatest abs theta of the full run, is 3.08 %; the l
 the full run's own step and start gives model_err_pct = 4.09 % against it (row model_agreement: at most
 20 %). The three agree within the 20 % row.
 
-**Not run.** The full run with the filter and K0 of the third jitter attempt (R 7.8 kohm, C2 = C1/40,
-K0 = 504): the record above is of the earlier loop.
+**Not run.** The full run on the tree of this datasheet's CI run (filter R 7.8 kohm, C2 0.32 pF,
+K0 504, and the pfd's reset into a gate capacitor): the record above is of the earlier loop (R 12
+kohm, C2 = C1/20, K0 240). It takes about 2.3 hours a corner.

@@ -11,89 +11,87 @@ tt), figures from ngspice on the schematics, or from the loop model where the ro
 are signoff's own (its table.md of each run). Movement is the 0.3 fF worst less the 0.15 fF worst
 (the two may sit at different points).
 
-- cw = 0.15 fF: CI run of commit 8382474 (2026-12-22) (`/tmp/ci_clone/build/signoff/pll/spec`).
+- cw = 0.15 fF: CI run of commit 5904302 (2026-12-22) (`/tmp/ci_clone/build/signoff/pll/spec`).
 - cw = 0.3 fF: one `signoff sim` a bench, folder `build/signoff/wire2/BENCH/spec`:
 
 | bench | state | command | CPU | finished |
 |---|---|---|---|---|
-| ring | not run | | | |
-| presc | not run | | | |
-| div | not run | | | |
-| cp | not run | | | |
-| bias | not run | | | |
-| pfd | not run | | | |
-| lpf | not run | | | |
-| dff | ran | `signoff sim signoff/pll.toml dff --at cw=3e-16 -j 1 --out build/signoff/wire2/dff` | cpu 84.47+1.03 s wall 96.01 s | 2026-12-22 05:21 UTC |
-| loop | not run | | | |
-| model | not run | | | |
-| phases | not run | | | |
+| ring | ran | `signoff sim signoff/pll.toml ring --at cw=3e-16 -j 4 --out build/signoff/wire2/ring` | cpu 537.59+1.90 s wall 178.32 s | 2026-12-22 15:32 UTC |
+| presc | ran | `signoff sim signoff/pll.toml presc --at cw=3e-16 -j 4 --out build/signoff/wire2/presc` | cpu 358.25+6.89 s wall 123.71 s | 2026-12-22 15:34 UTC |
+| div | ran | `signoff sim signoff/pll.toml div --at cw=3e-16 -j 4 --out build/signoff/wire2/div` | cpu 1269.43+2.95 s wall 918.42 s | 2026-12-22 15:51 UTC |
+| cp | ran | `signoff sim signoff/pll.toml cp --at cw=3e-16 -j 4 --out build/signoff/wire2/cp` | cpu 322.55+4.52 s wall 157.54 s | 2026-12-22 15:53 UTC |
+| bias | ran | `signoff sim signoff/pll.toml bias --at cw=3e-16 -j 4 --out build/signoff/wire2/bias` | cpu 499.64+2.09 s wall 175.56 s | 2026-12-22 15:56 UTC |
+| pfd | ran | `signoff sim signoff/pll.toml pfd --at cw=3e-16 -j 4 --out build/signoff/wire2/pfd` | cpu 193.16+0.78 s wall 63.45 s | 2026-12-22 15:57 UTC |
+| lpf | ran | `signoff sim signoff/pll.toml lpf --at cw=3e-16 -j 4 --out build/signoff/wire2/lpf` | cpu 52.17+0.42 s wall 17.59 s | 2026-12-22 15:58 UTC |
+| dff | ran | `signoff sim signoff/pll.toml dff --at cw=3e-16 -j 4 --out build/signoff/wire2/dff` | cpu 48.48+0.73 s wall 16.72 s | 2026-12-22 15:58 UTC |
+| loop | ran | `signoff sim signoff/pll.toml loop --at cw=3e-16 -j 3 --out build/signoff/wire2/loop` | cpu 2518.26+6.33 s wall 1079.80 s | 2026-12-22 15:53 UTC |
+| model | ran | `signoff sim signoff/pll.toml model --at cw=3e-16 -j 3 --out build/signoff/wire2/model` | cpu 1329.90+8.63 s wall 542.14 s | 2026-12-22 15:44 UTC |
+| phases | ran | `signoff sim signoff/pll.toml phases --at cw=3e-16 -j 3 --out build/signoff/wire2/phases` | cpu 1321.62+10.82 s wall 758.19 s | 2026-12-22 15:57 UTC |
 
 | row | limit | bench | worst at 0.15 fF (where) | status at 0.15 fF | worst at 0.3 fF (where) | status at 0.3 fF | movement |
 |---|---|---|---|---|---|---|---|
-| range_low | <= 3.5 GHz | ring | 2.7816 GHz (ff temp=105) | met on the schematic | not run | not run |  |
-| range_high | >= 4.75 GHz | ring | 5.1499 GHz (ss temp=105) | met on the schematic | not run | not run |  |
-| band_overlap | >= 10 % | ring | 85.94 % (ss temp=0) | met on the schematic | not run | not run |  |
-| presc_fmax | >= 6 GHz | presc | 10 GHz (tt temp=0) | met on the schematic | not run | not run |  |
-| presc_fmin | <= 3 GHz | presc | 1 GHz (tt temp=0) | met on the schematic | not run | not run |  |
-| presc_fmin_cal | <= 2.6 GHz | presc | 1 GHz (tt temp=0) | met on the schematic | not run | not run |  |
-| presc_glitch | <= 0 | presc | 0  (tt temp=0) | met on the schematic | not run | not run |  |
-| div_ratio | <= 0 | div | 0  (tt temp=0) | met on the schematic | not run | not run |  |
-| cp_track | <= 10 mV | cp | 8.7112 mV (ff temp=105) | met on the schematic | not run | not run |  |
-| bias_start | <= 300 ns | bias | 245.3 ns (ss temp=105) | met on the schematic | not run | not run |  |
-| bw_low | >= 5 MHz | model | 5.7761 MHz (ss) | met on the schematic | not run | not run |  |
-| bw_high | <= 12 MHz | model | 7.1504 MHz (ff) | met on the schematic | not run | not run |  |
-| phase_margin | >= 50 deg | model | 56.358 deg (ff) | met on the schematic | not run | not run |  |
-| lock_time | <= 4 us | model | 2.921 us (ss) | met on the schematic | not run | not run |  |
-| jitter | <= 3 ps | model | 3.4949 ps (ss) | missed on the schematic | not run | not run |  |
-| jitter_stretch | <= 2.5 ps | model | 3.4949 ps (ss) | missed on the schematic (stretch) | not run | not run |  |
-| phase_spacing | <= 3 ps | phases | not measured | not measured | not run | not run |  |
-| lock_typical | <= 10 ps | loop | 5.9324 ps (tt) | met on the schematic | not run | not run |  |
-| lock_corners | <= 10 ps | loop | 8.5544 ps (ss) | met on the schematic | not run | not run |  |
-| loop_count | <= 0 | loop | 0  (tt) | met on the schematic | not run | not run |  |
-| loop_sign | >= 1 | loop | 1  (tt) | met on the schematic | not run | not run |  |
-| ref_spur | <= -35 dBc | loop | -65.423 dBc (ss) | met on the schematic | not run | not run |  |
-| power | <= 36 mW | loop | 5.0812 mW (tt) | met on the schematic | not run | not run |  |
-| model_agreement | <= 20 % | loop | 29.461 % (ss) | missed on the schematic | not run | not run |  |
-| pfd_reset_min | >= 30 ps | pfd | 33.327 ps (ff temp=0) | met on the schematic | not run | not run |  |
-| pfd_reset_max | <= 60 ps | pfd | 56.83 ps (ss temp=105) | met on the schematic | not run | not run |  |
-| pfd_wide_zero | <= 0 | pfd | 0  (tt temp=0) | met on the schematic | not run | not run |  |
-| pfd_wide_pos40 | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | not run | not run |  |
-| pfd_wide_neg40 | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | not run | not run |  |
-| pfd_en_off | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | not run | not run |  |
-| pfd_up_leads | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | not run | not run |  |
-| cp_mismatch | <= 3 % | cp | 1.0019 % (ss temp=105) | met on the schematic | not run | not run |  |
-| lpf_preset | <= 2 mV | lpf | 1.4551 mV (ss temp=105) | met on the schematic | not run | not run |  |
-| lpf_leak | <= 10 nA | lpf | 2.4185 nA (ff temp=105) | met on the schematic | not run | not run |  |
+| range_low | <= 3.5 GHz | ring | 2.7802 GHz (ff temp=105) | met on the schematic | 2.7677 GHz (ff cw=3e-16 temp=105) | met on the schematic | -0.0125 (-0.4 %) |
+| range_high | >= 4.75 GHz | ring | 5.132 GHz (ss temp=105) | met on the schematic | 5.0782 GHz (ss cw=3e-16 temp=105) | met on the schematic | -0.0538 (-1.0 %) |
+| band_overlap | >= 10 % | ring | 85.13 % (ss temp=0) | met on the schematic | 85.103 % (ss cw=3e-16 temp=0) | met on the schematic | -0.027 (-0.0 %) |
+| presc_fmax | >= 6 GHz | presc | 10 GHz (tt temp=0) | met on the schematic | 10 GHz (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
+| presc_fmin | <= 3 GHz | presc | 1 GHz (tt temp=0) | met on the schematic | 1 GHz (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
+| presc_fmin_cal | <= 2.6 GHz | presc | 1 GHz (tt temp=0) | met on the schematic | 1 GHz (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
+| presc_glitch | <= 0 | presc | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
+| div_ratio | <= 0 | div | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
+| cp_track | <= 10 mV | cp | 9.1901 mV (ff temp=105) | met on the schematic | 9.1703 mV (ff cw=3e-16 temp=105) | met on the schematic | -0.0198 (-0.2 %) |
+| bias_start | <= 300 ns | bias | 245.3 ns (ss temp=105) | met on the schematic | 245.65 ns (ss cw=3e-16 temp=105) | met on the schematic | +0.35 (+0.1 %) |
+| bw_low | >= 5 MHz | model | 7.888 MHz (ss) | met on the schematic | 7.5995 MHz (ss cw=3e-16) | met on the schematic | -0.2885 (-3.7 %) |
+| bw_high | <= 12 MHz | model | 9.8192 MHz (ff) | met on the schematic | 9.9116 MHz (ff cw=3e-16) | met on the schematic | +0.0924 (+0.9 %) |
+| phase_margin | >= 50 deg | model | 53.467 deg (ff) | met on the schematic | 53.524 deg (ff cw=3e-16) | met on the schematic | +0.057 (+0.1 %) |
+| lock_time | <= 4 us | model | 2.733 us (ss) | met on the schematic | 2.717 us (ss cw=3e-16) | met on the schematic | -0.016 (-0.6 %) |
+| jitter | <= 3 ps | model | 2.8468 ps (ss) | met on the schematic | 2.8429 ps (ss cw=3e-16) | met on the schematic | -0.0039 (-0.1 %) |
+| jitter_stretch | <= 2.5 ps | model | 2.8468 ps (ss) | missed on the schematic (stretch) | 2.8429 ps (ss cw=3e-16) | missed on the schematic (stretch) | -0.0039 (-0.1 %) |
+| phase_spacing | <= 3 ps | phases | 1.827 ps (ss) | met on the schematic | 1.8339 ps (ss cw=3e-16) | met on the schematic | +0.0069 (+0.4 %) |
+| lock_typical | <= 10 ps | loop | 6.099 ps (tt) | met on the schematic | 8.1916 ps (tt cw=3e-16) | met on the schematic | +2.093 (+34.3 %) |
+| lock_corners | <= 10 ps | loop | 8.1432 ps (ss) | met on the schematic | 8.7179 ps (ss cw=3e-16) | met on the schematic | +0.5747 (+7.1 %) |
+| loop_count | <= 0 | loop | 0  (tt) | met on the schematic | 0  (tt cw=3e-16) | met on the schematic | +0 |
+| loop_sign | >= 1 | loop | 1  (tt) | met on the schematic | 1  (tt cw=3e-16) | met on the schematic | +0 (+0.0 %) |
+| ref_spur | <= -35 dBc | loop | -60.513 dBc (ff) | met on the schematic | -59.481 dBc (ff cw=3e-16) | met on the schematic | +1.032 (+1.7 %) |
+| power | <= 36 mW | loop | 5.0907 mW (tt) | met on the schematic | 5.1636 mW (tt cw=3e-16) | met on the schematic | +0.0729 (+1.4 %) |
+| model_agreement | <= 20 % | loop | 5.4907 % (ss) | met on the schematic | 7.6219 % (ss cw=3e-16) | met on the schematic | +2.131 (+38.8 %) |
+| pfd_reset_min | >= 30 ps | pfd | 35.236 ps (ff temp=0) | met on the schematic | 36.938 ps (ff cw=3e-16 temp=0) | met on the schematic | +1.702 (+4.8 %) |
+| pfd_reset_max | <= 60 ps | pfd | 50.19 ps (ss temp=105) | met on the schematic | 53.555 ps (ss cw=3e-16 temp=105) | met on the schematic | +3.365 (+6.7 %) |
+| pfd_wide_zero | <= 0 | pfd | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
+| pfd_wide_pos40 | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | 1  (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
+| pfd_wide_neg40 | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | 1  (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
+| pfd_en_off | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | 1  (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
+| pfd_up_leads | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | 1  (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
+| cp_mismatch | <= 3 % | cp | 1.002 % (ss temp=105) | met on the schematic | 1.0008 % (ss cw=3e-16 temp=105) | met on the schematic | -0.0012 (-0.1 %) |
+| lpf_preset | <= 2 mV | lpf | 1.4519 mV (ss temp=105) | met on the schematic | 1.4626 mV (ss cw=3e-16 temp=105) | met on the schematic | +0.0107 (+0.7 %) |
+| lpf_leak | <= 10 nA | lpf | 2.4178 nA (ff temp=105) | met on the schematic | 2.4178 nA (ff cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
 | dff_qb_droop | <= 10 % | dff | 8.129 % (ff temp=0) | met on the schematic | 6.318 % (ff cw=3e-16 temp=0) | met on the schematic | -1.811 (-22.3 %) |
 | dff_clk_to_q | <= 25 ps | dff | 14.02 ps (ss temp=105) | met on the schematic | 17.87 ps (ss cw=3e-16 temp=105) | met on the schematic | +3.85 (+27.5 %) |
-| presc_node_droop | <= 10 % | presc | 8.397 % (ff temp=0) | met on the schematic | not run | not run |  |
-| model_drift | <= 3 % | model | 1.5097 % (ss) | met on the schematic | not run | not run |  |
-| model_kvco_drift | <= 10 % | model | 4.4047 % (ff) | met on the schematic | not run | not run |  |
-| model_drift_fail | <= 0 | model | 0  (tt) | met on the schematic | not run | not run |  |
-| loop_trim | <= 0 | loop | 0  (tt) | met on the schematic | not run | not run |  |
-| ring_kvco_b0 | >= 0.1 GHz/V | ring | 3.9746 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b1 | >= 0.1 GHz/V | ring | 3.9858 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b2 | >= 0.1 GHz/V | ring | 4.0256 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b3 | >= 0.1 GHz/V | ring | 4.0979 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b4 | >= 0.1 GHz/V | ring | 4.2385 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b5 | >= 0.1 GHz/V | ring | 4.3694 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b6 | >= 0.1 GHz/V | ring | 4.438 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b7 | >= 0.1 GHz/V | ring | 4.5879 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b8 | >= 0.1 GHz/V | ring | 4.6357 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b9 | >= 0.1 GHz/V | ring | 4.776 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b10 | >= 0.1 GHz/V | ring | 4.941 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b11 | >= 0.1 GHz/V | ring | 5.0373 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b12 | >= 0.1 GHz/V | ring | 5.3314 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b13 | >= 0.1 GHz/V | ring | 5.3331 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b14 | >= 0.1 GHz/V | ring | 5.5535 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_kvco_b15 | >= 0.1 GHz/V | ring | 5.7748 GHz/V (ss temp=105) | met on the schematic | not run | not run |  |
-| ring_tune | >= 10 % | ring | 13.283 % (ss temp=0) | met on the schematic | not run | not run |  |
-| ring_step | <= 8 % | ring | 5.4846 % (ff temp=0) | met on the schematic | not run | not run |  |
-| ring_ctf | >= 2 pF | ring | 6.444 pF (ff temp=105) | met on the schematic | not run | not run |  |
-| phbuf_power | <= 130 uW | ring | 114.83 uW (tt temp=105) | met on the schematic | not run | not run |  |
-| bias_ok_early | <= 0 | bias | 0  (tt temp=0) | met on the schematic | not run | not run |  |
-| bias_ok_dead | <= 0 | bias | 0  (tt temp=0) | met on the schematic | not run | not run |  |
-| bias_iunit | >= -5 <= 5 % | bias | 2.5958 % (ff temp=105) | met on the schematic | not run | not run |  |
-| bias_ibias | >= 35 <= 100 uA | bias | 39.137 uA (ss temp=105) | met on the schematic | not run | not run |  |
-
-Not measured at 0.3 fF: the benches ring, presc, div, cp, bias, pfd, lpf, loop, model, phases (their state above).
+| presc_node_droop | <= 10 % | presc | 8.397 % (ff temp=0) | met on the schematic | 6.613 % (ff cw=3e-16 temp=0) | met on the schematic | -1.784 (-21.2 %) |
+| model_drift | <= 3 % | model | 1.5096 % (ss) | met on the schematic | 1.519 % (ss cw=3e-16) | met on the schematic | +0.0094 (+0.6 %) |
+| model_kvco_drift | <= 10 % | model | 4.4061 % (ff) | met on the schematic | 4.269 % (ff cw=3e-16) | met on the schematic | -0.1371 (-3.1 %) |
+| model_drift_fail | <= 0 | model | 0  (tt) | met on the schematic | 0  (tt cw=3e-16) | met on the schematic | +0 |
+| loop_trim | <= 0 | loop | 0  (tt) | met on the schematic | 0  (tt cw=3e-16) | met on the schematic | +0 |
+| ring_kvco_b0 | >= 0.1 GHz/V | ring | 3.8591 GHz/V (ss temp=105) | met on the schematic | 3.8332 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0259 (-0.7 %) |
+| ring_kvco_b1 | >= 0.1 GHz/V | ring | 3.9239 GHz/V (ss temp=105) | met on the schematic | 3.8951 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0288 (-0.7 %) |
+| ring_kvco_b2 | >= 0.1 GHz/V | ring | 4.0169 GHz/V (ss temp=105) | met on the schematic | 3.9861 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0308 (-0.8 %) |
+| ring_kvco_b3 | >= 0.1 GHz/V | ring | 4.1445 GHz/V (ss temp=105) | met on the schematic | 4.1154 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0291 (-0.7 %) |
+| ring_kvco_b4 | >= 0.1 GHz/V | ring | 4.2062 GHz/V (ss temp=105) | met on the schematic | 4.1771 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0291 (-0.7 %) |
+| ring_kvco_b5 | >= 0.1 GHz/V | ring | 4.3616 GHz/V (ss temp=105) | met on the schematic | 4.3214 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0402 (-0.9 %) |
+| ring_kvco_b6 | >= 0.1 GHz/V | ring | 4.4771 GHz/V (ss temp=105) | met on the schematic | 4.4369 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0402 (-0.9 %) |
+| ring_kvco_b7 | >= 0.1 GHz/V | ring | 4.5414 GHz/V (ss temp=105) | met on the schematic | 4.5111 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0303 (-0.7 %) |
+| ring_kvco_b8 | >= 0.1 GHz/V | ring | 4.6635 GHz/V (ss temp=105) | met on the schematic | 4.6318 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0317 (-0.7 %) |
+| ring_kvco_b9 | >= 0.1 GHz/V | ring | 4.8774 GHz/V (ss temp=105) | met on the schematic | 4.8352 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0422 (-0.9 %) |
+| ring_kvco_b10 | >= 0.1 GHz/V | ring | 5.0133 GHz/V (ss temp=105) | met on the schematic | 4.9644 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0489 (-1.0 %) |
+| ring_kvco_b11 | >= 0.1 GHz/V | ring | 5.0718 GHz/V (ss temp=105) | met on the schematic | 5.0219 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0499 (-1.0 %) |
+| ring_kvco_b12 | >= 0.1 GHz/V | ring | 5.3489 GHz/V (ss temp=105) | met on the schematic | 5.3148 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0341 (-0.6 %) |
+| ring_kvco_b13 | >= 0.1 GHz/V | ring | 5.3983 GHz/V (ss temp=105) | met on the schematic | 5.3432 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0551 (-1.0 %) |
+| ring_kvco_b14 | >= 0.1 GHz/V | ring | 5.5598 GHz/V (ss temp=105) | met on the schematic | 5.5158 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.044 (-0.8 %) |
+| ring_kvco_b15 | >= 0.1 GHz/V | ring | 5.9431 GHz/V (ss temp=105) | met on the schematic | 5.9012 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0419 (-0.7 %) |
+| ring_tune | >= 10 % | ring | 13.819 % (ss temp=0) | met on the schematic | 13.806 % (ss cw=3e-16 temp=0) | met on the schematic | -0.013 (-0.1 %) |
+| ring_step | <= 8 % | ring | 5.3283 % (ff temp=0) | met on the schematic | 5.2935 % (ff cw=3e-16 temp=0) | met on the schematic | -0.0348 (-0.7 %) |
+| ring_ctf | >= 2 pF | ring | 6.444 pF (ff temp=105) | met on the schematic | 6.4442 pF (ff cw=3e-16 temp=105) | met on the schematic | +0.0002 (+0.0 %) |
+| phbuf_power | <= 130 uW | ring | 114.65 uW (tt temp=105) | met on the schematic | 118.95 uW (tt cw=3e-16 temp=105) | met on the schematic | +4.3 (+3.8 %) |
+| bias_ok_early | <= 0 | bias | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
+| bias_ok_dead | <= 0 | bias | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
+| bias_iunit | >= -5 <= 5 % | bias | 2.5958 % (ff temp=105) | met on the schematic | 2.5958 % (ff cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
+| bias_ibias | >= 35 <= 100 uA | bias | 39.137 uA (ss temp=105) | met on the schematic | 39.137 uA (ss cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
