@@ -139,7 +139,10 @@ Figures of: CI run of commit 5904302 (2026-12-22) (`/tmp/ci_clone/build/signoff/
 That CI run's verdict was SIGNOFF PASS (69 of 69 spec items, 4 of 4 planted faults caught) in 1592
 s (26.5 minutes, CI's own count, printed last by .ci/run, on this project's 8-core machine): the
 spec check 1193 s, the four faults 357 s (signoff ran them side by side), the build and tests the
-rest. The loop bench is its longest job (9.6 to 10.5 minutes a corner, started 6 to 10 minutes in).
+rest. The loop bench is its longest job (9.6 to 10.5 minutes a corner, started 6 to 10 minutes in). A second run on a clean clone of commit 50afa5d (docs and their generators changed since)
+gave the same figures to the last digit (values.csv) and SIGNOFF PASS in 1764 s (29.4 minutes: spec
+1338 s, faults 389 s): CI's wall time moves with the machine's load by about 10 %, and sits near
+the 30-minute aim.
 The jitter row's stretch (2.5 ps) is printed and missed at ss: 2.85 ps (model estimate).
 
 Every row not met or not built stands in `signoff/pending` with its reason.
