@@ -60,3 +60,14 @@ README. "Model" figures are the loop model's (bench model), "schematic" ones tra
 | R-16 | a tail filter sized by its pole can leave the jitter unchanged | filter sized by Rtf Ctf^2 (Rtf 2.5 Mohm, Ctf 7.5 pF, a capacitor: no gate leakage); Rtf its own line of the jitter estimate (noise.tail of the model, docs/jitter-budget.md) | Rtf's line 0.22 ps at tt (estimate) against 1.05 ps with the first filter (docs/notes/ring-filter-noise.md) |
 | R-17 | the CI budget did not add up | CPU time of every bench, CI wall time in the README | met for the wall time: the CI run of 5904302 took 1592 s (26.5 minutes) on 8 cores (a second, of 50afa5d, 1764 s with the same figures), the spec check 1193 s and the four faults 357 s side by side (README); the model bench runs in three workers (4.8 to 5.7 minutes a corner) and div in two transients (2.9 to 3.2 a point); still over the CPU column a job: div (plan 2), phases (7.9 to 10.2 minutes a corner against 8), model (three workers; 6.9 CPU-minutes at tt on a machine at load 2 to 5, 18.8 for tt, ss and ff at once at load 9 to 14, against 5) (pending: cpu-budget) |
 | R-18 | the flip-flop's output stage did not suppress the discharge | the output stage rebuilt (node c precharged through b while the clock is low, stage 2's clocked foot shared; spice/tspc_dff.sp); bench dff (row dff_qb_droop <= 10 %, D held at 0 and 1, 3 and 6 GHz, both clock phases) and presc row presc_node_droop | met: qb_droop_pct 6.97 to 8.13 % (dff, tt ss ff, 0 and 105 C), against 57.3 % for the old cell (tt, a run outside signoff); presc node droop 7.34 to 8.40 %; clk-to-q 8.6 to 14.0 ps |
+
+## Misses found since the review (each with its test or run)
+
+| miss | found by | test or run | state |
+|---|---|---|---|
+| cp_track 14.4 mV at ff 105 C with C2 = C1/40 | CI run of 67ae169 (row cp_track) | row cp_track; C2 0.32 pF (docs/notes/cp-track-c2.md) | met: 9.19 mV at ff 105 C (cp; CI run of 5904302), 9.17 mV at 0.3 fF (docs/wire-load.md) |
+| model rows without a value at ff (the kick run NaN under KLU) | CI run of 67ae169 (bench model) | the model bench at ff; solver retry (docs/notes/model-isf-klu-nan.md) | met: every model row at ff (CI run of 5904302) |
+| pfd_reset_max 67.9 ps at ss 105 C at twice the wire | make wire2 (row pfd_reset_max at cw 0.3 fF) | rows pfd_reset_min and pfd_reset_max at 0.15 and 0.3 fF (docs/notes/pfd-reset-wire2.md) | met: 35.2..50.2 ps at 0.15 fF (CI run of 5904302), 36.9..53.6 ps at 0.3 fF (docs/wire-load.md) |
+| the loop's settling run stalled on the new pfd's reset release (tt, ff) | `signoff sim` of bench loop | rows lock_typical and lock_corners (docs/notes/loop-settle-en-stall.md) | met: 4.44..8.14 ps (loop; CI run of 5904302) |
+| bias and phases benches gave no figure at 0.3 fF (bias tt 0 C, phases ff) | make wire2 | benches bias and phases at 0.15 and 0.3 fF (docs/notes/bias-start-wire2-stall.md, phases-first-run-span.md) | met at both loads (docs/wire-load.md) |
+| phbuf_power 136.1 uW at ff with rs 1.2, cs 1.15, 0 C | make crossings (point rc_slow_ff) | row phbuf_power, held at tt by the configuration (the architecture budgets the buffer at tt) | listed: a point outside the row's corner (docs/crossings.md); 114.6 uW at tt 105 C (limit 130; CI run of 5904302) |
