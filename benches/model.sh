@@ -7,7 +7,7 @@
 # (schematic), except noise.ref (the specification's floor), noise.div and noise.buf (the
 # architecture's allocations, not measured; said so in the file).
 #
-# Runs, in up to three workers of one ngspice each ("Three workers" below): plain decks of
+# Runs, in two workers of one ngspice each ("Two workers" below): plain decks of
 # benches/decks/, each in its own folder of $SIGNOFF_DIR with its header.inc (signoff's header and
 # cells) and values.inc (this run's values):
 #   ring-table   (folders ring_tT) the ring bench's deck: the ring loaded as in the loop
@@ -58,12 +58,11 @@
 # docs/notes/model-bench-measurements.md): through the model's monotone cubic the six points give f
 # within 0.08 % and the local gain within 7.7 % (worst near VL, where the gain is least); a point
 # lags its settled value by up to 0.2 % (band 15); 5 ps steps read f 0.12 % low against 1 ps.
-# Cost (2026-12-22, schematic): `signoff sim ... model --corner tt` on a machine at load 2..5:
-# 6.9 CPU-minutes, 2.6 minutes of wall time (three workers); `make model-fits` (tt, ss, ff at once,
-# nine workers, load 9..14): 18.8 CPU-minutes in all, 6.9 minutes of wall time. Each ring table is
-# 1 to 2 CPU-minutes at light load (3 to 7 at load 9), the ring's kicks and .noise 1.5, the pump
-# 0.3, the pfd 0.5, bias 0.3, the model 0.3. With one worker (before): tt 13.8 CPU-minutes, ss 11.8
-# at load 7..10, all of it wall time.
+# Cost (2026-12-22, schematic): `signoff sim ... model --corner tt` on a machine at load 2..3, two
+# workers: 9.8 CPU-minutes (584 s user, 3.5 s system), 6.1 minutes of wall time; one ring table
+# alone (tt, 25 C, by hand, load 3): 163 CPU-seconds. With three workers (before): 4.8 to 5.7
+# minutes of wall time a corner in CI. The ring's kicks and .noise take about 1.5 CPU-minutes, the
+# pump 0.3, the pfd 0.5, bias 0.3, the model 0.3. Its cost against the plan: docs/notes/cpu-budget.md.
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
@@ -241,14 +240,15 @@ plain_dir() {
 TEMPS=("$TCI" "$TFAR")
 [ -n "$TFAR2" ] && TEMPS+=("$TFAR2")
 
-# Three workers, one ngspice each (design review R-12: a run folder a worker, one thread a run), so
-# that the bench's wall time is its longest chain, not the sum of its runs:
+# Two workers, one ngspice each (design review R-12: a run folder a worker, one thread a run; the
+# signoff tool's notes: a bench that runs decks side by side holds one core token for two, so two at
+# most), so that the bench's wall time is its longest chain, not the sum of its runs:
 #   noise_chain   the ring's table at the corner's temperature, then the ring in lock at the band
-#                 nearest 4.75 GHz (kicks, .noise, the tail line's gain); writes noise/lock_point.txt
+#                 nearest 4.75 GHz (kicks, .noise, the tail line's gain); writes noise/lock_point.txt;
+#                 at tt (25 C, inside the range) then the ring's table at the other end of 0..105 C
 #   block_chain   the ring's table at the far end of 0..105 C, then the blocks (pump, pfd, lpf, bias,
 #                 the tail-gate filter, the pump's .noise)
-#   the third     at tt only (25 C, inside the range): the ring's table at the other end
-# A worker that fails ends the bench once all have stopped (its message on stderr).
+# A worker that fails ends the bench once both have stopped (its message on stderr).
 
 # ---- the blocks
 block_runs() {
@@ -349,15 +349,17 @@ noise_chain() {
     echo "$NB $NVFR $TP" >"$W/noise/lock_point.txt"
 }
 
+# the first worker: the noise chain, then (tt) the table at the other end
+noise_then_table() {
+    noise_chain
+    if [ -n "$TFAR2" ]; then measure_ring "$TFAR2"; fi
+}
+
 pids=()
-noise_chain &
+noise_then_table &
 pids+=($!)
 block_chain &
 pids+=($!)
-if [ -n "$TFAR2" ]; then
-    measure_ring "$TFAR2" &
-    pids+=($!)
-fi
 failed=0
 for p in "${pids[@]}"; do wait "$p" || failed=$((failed + 1)); done
 [ $failed = 0 ] || die "$failed of ${#pids[@]} workers of the model bench failed (their messages above)"

@@ -58,7 +58,7 @@ README. "Model" figures are the loop model's (bench model), "schematic" ones tra
 | R-14 | the overlap row did not bound the search residual | ring row ring_step (step_max_pct <= 8); drift cases at every N 14..19 | met: step_max_pct 5.5 % worst (ring, ff 0 C); drift_fail 0 (model) |
 | R-15 | on reference loss the actions sat in the stopped domain | `ref_lost` from the pclk-domain watchdog forces en low, preset VM, divider reset, lock low and lol high at the outputs, sticky until the reference domain acknowledges it through a two-flop synchroniser (rtl/ref_watch.sv, rtl/pll_ctrl.sv); logic cases ref_stop_*; flow rows with the clock groups | met in the logic bench: its cases pass with the fits of this tree (logic: 0 failures, CI run of 5904302); lock and en_pump low 1.72 to 2.25 reference periods after the first missing edge and relock 2.53 to 2.74 us after the reference returns were read on the fits before the third jitter attempt; the flow's timing with the clock groups: setup slack 56 ps (slow), hold 23 ps (fast), 0 route violations (flow; CI run of 5904302) |
 | R-16 | a tail filter sized by its pole can leave the jitter unchanged | filter sized by Rtf Ctf^2 (Rtf 2.5 Mohm, Ctf 7.5 pF, a capacitor: no gate leakage); Rtf its own line of the jitter estimate (noise.tail of the model, docs/jitter-budget.md) | Rtf's line 0.22 ps at tt (estimate) against 1.05 ps with the first filter (docs/notes/ring-filter-noise.md) |
-| R-17 | the CI budget did not add up | CPU time of every bench, CI wall time in the README | met for the wall time: the CI run of 5904302 took 1592 s (26.5 minutes) on 8 cores (a second, of 50afa5d, 1764 s with the same figures), the spec check 1193 s and the four faults 357 s side by side (README); the model bench runs in three workers (4.8 to 5.7 minutes a corner) and div in two transients (2.9 to 3.2 a point); still over the CPU column a job: div (plan 2), phases (7.9 to 10.2 minutes a corner against 8), model (three workers; 6.9 CPU-minutes at tt on a machine at load 2 to 5, 18.8 for tt, ss and ff at once at load 9 to 14, against 5) (pending: cpu-budget) |
+| R-17 | the CI budget did not add up | CPU time of every bench, CI wall time in the README | met for the wall time: the CI run of 5904302 took 1592 s (26.5 minutes) on 8 cores (a second, of 50afa5d, 1764 s with the same figures), the spec check 1193 s and the four faults 357 s side by side (README); div runs in two transients (2.9 to 3.2 CPU-minutes a point); still over the CPU column a job and shown out of reach (design note "CPU a job against the plan's column", three or more attempts a bench): div (plan 2), phases (7.9 to 10.2 minutes a corner against 8), model (9.8 CPU-minutes at tt in two workers against 5) (pending: cpu-budget) |
 | R-18 | the flip-flop's output stage did not suppress the discharge | the output stage rebuilt (node c precharged through b while the clock is low, stage 2's clocked foot shared; spice/tspc_dff.sp); bench dff (row dff_qb_droop <= 10 %, D held at 0 and 1, 3 and 6 GHz, both clock phases) and presc row presc_node_droop | met: qb_droop_pct 6.97 to 8.13 % (dff, tt ss ff, 0 and 105 C), against 57.3 % for the old cell (tt, a run outside signoff); presc node droop 7.34 to 8.40 %; clk-to-q 8.6 to 14.0 ps |
 
 ## Misses found since the review (each with its test or run)
