@@ -13,9 +13,10 @@
 #     whose f(VM) is nearest 4.75 GHz (each run 0.5 ns from a cold start or 0.25 ns from the last
 #     run's state, then 0.8 ns measured; a band measured once is not run again).
 #  2. vctrl: no mismatch, secant steps from VM (first slope 6 GHz/V, the ring's local gain near
-#     4.75 GHz; runs of 0.25 + 0.45 ns) until f is within 0.1 % of 4.75 GHz, at most 5 runs; the
-#     slope K of the last two points is kept for the seeds. Then one long run there: the spacing
-#     with no mismatch (err_nom_ps) and the state that every seed's first run starts from.
+#     4.75 GHz; runs of 0.25 + 0.45 ns) until f is within 0.1 % of 4.75 GHz, at most 5 runs. Then
+#     one long run there: the spacing with no mismatch (err_nom_ps) and the state that every seed's
+#     first run starts from; two short runs from that state (0.15 ns settling, 0.45 ns measured) at
+#     the nominal vctrl -+ 30 mV give the slope K of the seeds' corrections.
 #  3. Seeds 1..30: every MOS device of the deck (ring, buffers, sampler and clock loads, bias and
 #     its iunit load) gets the BSIM-CMG instance parameter delvtrand, drawn from N(0, sigma),
 #     sigma = 12 mV x sqrt(20 nm / (L x nfin)) with that device's L and nfin. The draws: a
@@ -48,7 +49,8 @@
 # worst_seed, worst_pair (k of the worst spacing, phase k to k+1), err_mean_ps (mean over the
 # seeds of each seed's greatest error), err_rms_ps (rms of spacing_k - T/8 over k and seeds),
 # err_nom_ps (no mismatch), f_ghz_min, f_ghz_max (of the measured runs over the seeds), band475
-# (the band), vctrl_v (the nominal vctrl), corrections_max (most corrections a seed took).
+# (the band), vctrl_v (the nominal vctrl), corrections_max (most corrections a seed took),
+# k_ghz_per_v (the slope K of the seeds' first correction).
 # Writes $SIGNOFF_DIR/phases_seeds.txt: seed, k, spacing_k - T/8 in ps (signed), a line each, and
 # phases_runs.txt: each measured run's name, vctrl (V) and frequency (Hz), a line each.
 # ngspice's output goes to the run folder's logs (band_B.log, vc_I.log, nom.log, sS_R.log, sS_1b.log).
@@ -291,6 +293,19 @@ start_from state.ic
 run nom "$VNOM" "$BAND" 250e-12 "$TLONG" 10
 spacing -1
 ERRNOM=$ERR
+# the slope for the seeds' first correction: the secant of the nominal ring over VNOM -+ 30 mV (about
+# -+ 4 % in f, the spread of the seeds' first runs), not the search's last two points, which lie
+# within a few mV of VNOM and at ff gave a slope 10 % under the seeds' own secants (six seeds of 30
+# needed a second correction; docs/notes/phases-bench-time.md)
+DVK=0.03
+for side in lo hi; do
+    if [ $side = lo ]; then vk=$(calc "$VNOM - $DVK"); else vk=$(calc "$VNOM + $DVK"); fi
+    start_from nom.state.ic
+    run "k_$side" "$vk" "$BAND" 150e-12 450e-12 1
+    [ $side = lo ] && fklo=$F
+done
+K=$(calc "($F - $fklo) / (2 * $DVK)")
+awk -v k="$K" 'BEGIN { exit !(k > 0) }' || die "slope for the seeds: frequency does not rise with vctrl (band $BAND)"
 
 # ---------------------------------------------------------------- 3. seeds
 : >phases_seeds.txt
@@ -329,7 +344,7 @@ for ((s = 1; s <= NSEED; s++)); do
 done
 
 # ---------------------------------------------------------------- figures
-echo "$RES" | awk -v nom="$ERRNOM" -v band="$BAND" -v vc="$VNOM" -v cm="$CORRMAX" '
+echo "$RES" | awk -v nom="$ERRNOM" -v band="$BAND" -v vc="$VNOM" -v cm="$CORRMAX" -v k="$K" '
     NF == 4 { n++; sum += $2; if ($2 > m) { m = $2; ws = $1; wk = $3 }
               f = $4 / 1e9; if (n == 1 || f < fmin) fmin = f; if (n == 1 || f > fmax) fmax = f }
     END {
@@ -344,6 +359,7 @@ echo "$RES" | awk -v nom="$ERRNOM" -v band="$BAND" -v vc="$VNOM" -v cm="$CORRMAX
         printf "band475 = %d\n", band
         printf "vctrl_v = %.5f\n", vc
         printf "corrections_max = %d\n", cm
+        printf "k_ghz_per_v = %.4f\n", k / 1e9
     }' || die "fewer than $NSEED seeds measured"
 awk '!/^#/ { n++; s += $3 * $3 } END { if (n != 8 * '"$NSEED"') exit 1; printf "err_rms_ps = %.4f\n", sqrt(s / n) }' phases_seeds.txt ||
     die "phases_seeds.txt does not hold 8 errors a seed"

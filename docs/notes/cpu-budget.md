@@ -7,7 +7,7 @@ and 1764 s on 8 cores, SIGNOFF PASS) three benches took more than theirs:
 | bench | plan | best measured | run |
 |---|---|---|---|
 | div | 2 CPU-min a point | 2.9 to 3.2 a point (one ngspice; 2.8 to 2.9 with `-j 2` at one corner) | CI runs above; `signoff sim ... div --corner tt|ss|ff -j 2` |
-| phases | 8 CPU-min a corner | 7.9 to 10.2 a corner (one ngspice) | CI runs above |
+| phases | 8 CPU-min a corner | 7.9 to 10.2 a corner in CI (one ngspice); since the fourth change below 7.2 to 7.8 at load 4 to 5 | CI runs above; `signoff sim ... phases --corner tt,ss,ff -j 3` |
 | model | 5 CPU-min a corner | 9.8 at tt (two workers, load 2 to 3, 6.1 minutes of wall time) | `signoff sim signoff/pll.toml model --corner tt`, 2026-12-22 |
 
 The rest are within their column (loop 11.6 to 12.8 of 20, flow 7.5 of 10, ring 1.6 to 1.8 of
@@ -34,6 +34,9 @@ phases (docs/notes/phases-bench-time.md, phases-start.md):
 2. The seed's first run shortened (0.85 to 0.6 ns) and the band search's runs (1.05 to 0.8 ns).
 3. A largest step of 4 ps instead of 3 ps: every spacing within 0.023 ps, 17 % less CPU a seed
    (31 to about 20 CPU-seconds a seed with the changes above).
+4. The seeds' first correction with the nominal ring's secant over -+ 30 mV instead of the vctrl
+   search's last two points: no seed needs a second correction at any corner (six at ff did), 7.2
+   to 7.8 CPU-minutes a corner at load 4 to 5 (`signoff sim ... phases --corner tt,ss,ff -j 3`).
 
 model (docs/notes/model-bench-measurements.md, model-isf-kicks.md, and below):
 1. The ring table paused at zero crossings instead of fixed windows: a point costs 60 ps, the wait
@@ -61,7 +64,9 @@ model (docs/notes/model-bench-measurements.md, model-isf-kicks.md, and below):
   divider is the bench's subject, its driver the real clock buffer).
 - phases: the definition fixes 30 seeds, each measured at 4.75 GHz +- 0.5 % over at least 10 cycles:
   71 ns of measured window over the corner, on a deck of 640 devices at about 6.5 CPU-seconds a
-  simulated nanosecond, is 7.7 CPU-minutes before any seed's first run, correction or settling.
+  simulated nanosecond (load 8 to 10), is 7.7 CPU-minutes before any seed's first run, correction
+  or settling; at load 4 to 5 the whole bench now fits the plan (7.2 to 7.8), under CI's load it
+  does not.
   Only 0 to 3 of 30 seeds fall within +- 0.5 % at the nominal vctrl (CI run of 50afa5d: tt 3, ss
   0, ff 2), so the
   first run can't be dropped; the loads are the row's point (design review R-7).

@@ -32,3 +32,18 @@ are the row's point: design review R-7).
 
 **Runs.** Hand runs of the bench outside signoff at tt, 25 C (3 ps and 4 ps, seeds 1 and 2), and
 `signoff sim signoff/pll.toml phases --corner tt|ss|ff` (schematic).
+
+**Fourth change: the seeds' slope over their own span.** In the CI run of 50afa5d six seeds of
+30 at ff (one at ss) needed a second correction, each a further long run (about 16 CPU-seconds):
+the first correction's slope K was the secant of the vctrl search's last two points, a few mV
+apart, while the seeds' first runs lie up to 11 % (typically 2 to 6 %) off 4.75 GHz, tens of mV
+away. At ff that K was about 10 % under the seeds' own secants (6.1 to 6.8 GHz/V), so every
+correction overshot by about a tenth of the seed's offset: -5.3 % became +0.85 %. K is now the
+nominal ring's secant over VNOM -+ 30 mV (two short runs from the nominal run's state, about
+4 CPU-seconds each; the bench prints it as k_ghz_per_v).
+Measured (`signoff sim signoff/pll.toml phases --corner tt,ss,ff -j 3`, 2026-12-22, schematic,
+the machine at load 4 to 5): K 6.17 (tt), 5.05 (ss), 6.46 (ff) GHz/V; every seed at every corner
+within 4.75 GHz +- 0.5 % after one correction (corrections_max 1; long runs at ff 37 -> 31);
+1366 CPU-seconds for the three corners, 7.2 (ss) to 7.8 (tt) minutes of wall time a corner (one
+ngspice each: its CPU). err_max_ps tt 1.4045 (the same), ss 1.8313 (was 1.8270: seed 7 now ends
+at another vctrl within the band of +- 0.5 %), ff 1.3825 (was 1.3960).
