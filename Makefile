@@ -39,9 +39,9 @@ signoff: all
 clean:
 	rm -rf build
 
-# The all-transistor settling run of the loop at the typical corner (design review DR-7: hours,
-# never in CI; its cost: docs/notes/loop-slice-timing.md; its record: docs/loop-full.md).
-# It runs hours, past the loop bench's 60-minute time-out: through a copy of the configuration in
+# The all-transistor settling run of the loop at the typical corner (design review DR-7: over an
+# hour, never in CI; its cost: docs/notes/loop-slice-timing.md; its record: docs/loop-full.md).
+# It runs past the loop bench's 60-minute time-out (67 minutes on the tree of a1d6d22): through a copy of the configuration in
 # build/ (not under signoff/, so CI never runs it) with patience = 5 (every time-out five times).
 loop-full: all
 	@mkdir -p build

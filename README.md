@@ -159,7 +159,7 @@ signoff and the ASAP7 kit under `$PDK_ROOT`); each installs the Debian packages 
 `make signoff` runs the whole sign-off (`signoff run signoff/pll.toml`, every bench at every corner;
 see the CI time above); `.ci/run` is what CI runs on every landing. `make model-fits` reruns the
 model bench at tt, ss and ff and writes the logic bench's parameter sets (model/fits). `make
-loop-full` is the all-transistor settling run of the loop (hours; its record: docs/loop-full.md).
+loop-full` is the all-transistor settling run of the loop (over an hour at tt; its record: docs/loop-full.md).
 
 ## Sign-off
 

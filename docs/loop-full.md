@@ -2,20 +2,35 @@
 
 **Run.** `make loop-full` at the typical corner (tt, 0.70 V, 25 C; schematic, every block on
 transistors: pfd, cp, lpf, refbuf, bias, the ring with its sixteen phase buffers and loads, the
-divider), on the tree of commit ab9bd09 (the filter of R 12 kohm, C2 = C1/20, K0 = 240, before the
-jitter row's third attempt), 2026-12-22, one ngspice thread, run through a copy of the configuration
-with patience = 5 (the loop bench's 60-minute time-out is too short for this run; a first try stopped
-at 60 minutes). From run A's end state, the reference 200 ps ahead of the divider's edges, 0.5 us.
+divider), on the tree of commit a1d6d22 (the filter of R 7.8 kohm, C1 7 pF, C2 0.32 pF, K0 504,
+the pfd's reset into a gate capacitor: the circuits of the CI runs of 5904302 and 50afa5d),
+2026-12-22, in a clean clone, one ngspice thread, through a copy of the configuration with
+patience = 5 (the loop bench's 60-minute time-out is too short for this run). The fit and run A as
+the loop bench makes them (band 12, trim code 48), then from run A's end state the reference 200 ps
+ahead of the divider's edges, 0.5 us. The full run took 4026 CPU-seconds (67 minutes; the machine
+at a load of 1 to 5 from other runs), the bench 4182 s of wall time.
 
-**Figures.** lock_err_ps = 4.77 ps (greatest abs(t_fb - t_ref) over the last 10 reference cycles;
-limit 10), against 5.93 ps of the split run of the same circuits (CI run of 8382474, tt).
+**Figures.** lock_err_ps = 5.36 ps (greatest abs(t_fb - t_ref) over the last 10 reference cycles;
+limit 10), against 6.10 ps of the split run of the same circuits (CI run of 50afa5d, tt).
 
-**Against the split run and the model** (`make loop-compare`, benches/loop_compare.sh, on that run
-and on the split run of the same tree at tt): the greatest difference of theta(k) between the full
-and the split run, over the greatest abs theta of the full run, is 3.08 %; the loop model's replay of
-the full run's own step and start gives model_err_pct = 4.09 % against it (row model_agreement: at most
-20 %). The three agree within the 20 % row.
+**Against the split run and the model** (`make loop-compare LOOP_FULL_DIR=... LOOP_SPLIT_DIR=...`,
+benches/loop_compare.sh, on that run and on the split run of the CI run of 50afa5d at tt, the
+same circuits, band and trim code): the greatest difference of theta(k) between the full and the
+split run, over the greatest abs theta of the full run (199.8 ps, the step), is 3.03 %; the loop
+model's replay of the full run's own step and start gives model_err_pct = 3.53 % against it (row
+model_agreement: at most 20 %; the split run's own replay in that CI run: 4.36 %). The three agree
+within the 20 % row.
 
-**Not run.** The full run on the tree of this datasheet's CI run (filter R 7.8 kohm, C2 0.32 pF,
-K0 504, and the pfd's reset into a gate capacitor): the record above is of the earlier loop (R 12
-kohm, C2 = C1/20, K0 240). It takes about 2.3 hours a corner.
+**Exit status.** `signoff sim` ended with status 1 on the configuration's copy (and so did `make
+loop-full`): the full run prints lock_err_ps alone among the loop's figures, so the rows loop_count,
+loop_sign, ref_spur, power and model_agreement print "not measured" (they come from the split run's
+cycles and replay, which this run does not make). lock_typical, lock_corners (at tt) and loop_trim
+printed "met".
+
+**Earlier record.** The same run on the tree of commit ab9bd09 (R 12 kohm, C2 = C1/20, K0 240,
+before the jitter row's third attempt) gave lock_err_ps 4.77 ps, full against split 3.08 % and
+model against full 4.09 %; its time was not recorded beyond a first try stopped by the 60-minute
+time-out (the estimate then was about 2.3 hours, design note on the loop slice's timing).
+
+**Not run.** The full run at ss and ff (about an hour each at light load; the split runs of CI
+stand for them, as the specification allows).
