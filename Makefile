@@ -39,14 +39,17 @@ signoff: all
 clean:
 	rm -rf build
 
-# The all-transistor settling run of the loop at the typical corner (design review DR-7: over an
-# hour, never in CI; its cost: docs/notes/loop-slice-timing.md; its record: docs/loop-full.md).
-# It runs past the loop bench's 60-minute time-out (67 minutes on the tree of a1d6d22): through a copy of the configuration in
-# build/ (not under signoff/, so CI never runs it) with patience = 5 (every time-out five times).
+# The all-transistor settling run of the loop, at the typical corner unless LOOP_FULL_CORNER names
+# others (e.g. ss,ff: one ngspice a corner, two side by side). Design review DR-7: over an hour a
+# corner, never in CI; its cost: docs/notes/loop-slice-timing.md; its record: docs/loop-full.md.
+# It runs past the loop bench's 60-minute time-out (67 minutes at tt on the tree of a1d6d22):
+# through a copy of the configuration in build/ (not under signoff/, so CI never runs it) with
+# patience = 5 (every time-out five times).
+LOOP_FULL_CORNER ?= tt
 loop-full: all
 	@mkdir -p build
 	awk '{ print } /^include = / && !done { print "patience = 5"; done = 1 }' signoff/pll.toml >build/loop-full.toml
-	LOOP_FULL=1 signoff sim build/loop-full.toml loop --corner tt
+	LOOP_FULL=1 signoff sim build/loop-full.toml loop --corner $(LOOP_FULL_CORNER) -j 2
 
 # The all-transistor settling run against the split run and the loop model at the typical corner
 # (benches/loop_compare.sh): LOOP_FULL_DIR is the folder of a loop-full run (its own build folder,
