@@ -1,4 +1,4 @@
-# The all-transistor settling run (make loop-full), typical corner
+# The all-transistor settling run (make loop-full) at tt, ss and ff
 
 **Run.** `make loop-full` at the typical corner (tt, 0.70 V, 25 C; schematic, every block on
 transistors: pfd, cp, lpf, refbuf, bias, the ring with its sixteen phase buffers and loads, the
@@ -32,5 +32,19 @@ before the jitter row's third attempt) gave lock_err_ps 4.77 ps, full against sp
 model against full 4.09 %; its time was not recorded beyond a first try stopped by the 60-minute
 time-out (the estimate then was about 2.3 hours, design note on the loop slice's timing).
 
-**Not run.** The full run at ss and ff (about an hour each at light load; the split runs of CI
-stand for them, as the specification allows).
+**At ss and ff.** The same run on the same tree, `LOOP_FULL=1 signoff sim build/loop-full.toml
+loop --corner ss,ff -j 2` (the make target's command with LOOP_FULL_CORNER=ss,ff, into its own
+folder), 2026-12-22, two ngspice side by side (load 2): the full runs took 3579 CPU-seconds (ss)
+and 3956 (ff); signoff sim ended with status 1 for the same reason as at tt. Compared by `make
+loop-compare` with the split runs of the CI run of 50afa5d at the same corner (same band and trim
+code):
+
+| corner | band, code | full lock_err_ps | split lock_err_ps | full against split | model against full | split's own model_err_pct |
+|---|---|---|---|---|---|---|
+| tt (25 C) | 12, 48 | 5.36 | 6.10 | 3.03 % | 3.53 % | 4.36 % |
+| ss | 15, 54 | 7.19 | 8.14 | 1.83 % | 4.48 % | 5.49 % |
+| ff | 10, 44 | 3.40 | 4.44 | 1.61 % | 2.44 % | 2.82 % |
+
+At every corner the all-transistor loop settles the 200 ps step to within the lock row's 10 ps, 0.7
+to 1.0 ps tighter than the split run of the same circuits, and the split run and the model track it
+within 5 % (row model_agreement: at most 20 %).

@@ -18,7 +18,7 @@ Where a test does not exist yet the row says so.
 | DR-4 | phase spacing counts two buffers | `phase_spacing` row, 30 seeds, every corner | met: err_max_ps 1.40 tt, 1.83 ss, 1.40 ff against 3 ps (phases, 30 seeds x 8 pairs, schematic; CI run of 5904302) |
 | DR-5 | Kvco counts before C1 settled | lpf bench: row lpf_preset (vctrl within 2 mV of the tap 10 ns after a preset step), now with the real pump biased and the vco input; the model presets both filter nodes through the ladder resistance that its bench measures | met: 1.46 mV worst (lpf, ss 105 C); the model carries lpf.ladder_r (bench model) |
 | DR-6 | bandwidth budget left out terms | `bw_low`, `bw_high`, `phase_margin` rows (model, after the logic's trim, every N) | met (model, bench model, tt ss ff): fc 5.78 to 7.15 MHz, PM 56.4 deg at least |
-| DR-7 | closed loop on transistors does not fit CI | the 10 ns all-transistor slice timed (docs/notes/loop-slice-timing.md); CI runs the split loop; `make loop-full` keeps the all-transistor settling run | done: a 9 ns all-transistor slice cost 152 s of CPU (33 ms a time point); the whole settling run would take about 2.3 hours a corner, so CI runs the split; `make loop-full` at tt on the circuits of the CI runs of 5904302 and 50afa5d (tree a1d6d22): 67 minutes of CPU, lock_err_ps 5.36 ps (limit 10), full against split 3.03 %, the model's replay against the full run 3.53 % (docs/loop-full.md) |
+| DR-7 | closed loop on transistors does not fit CI | the 10 ns all-transistor slice timed (docs/notes/loop-slice-timing.md); CI runs the split loop; `make loop-full` keeps the all-transistor settling run | done: a 9 ns all-transistor slice cost 152 s of CPU (33 ms a time point); the whole settling run would take about 2.3 hours a corner, so CI runs the split; `make loop-full` on the circuits of the CI runs of 5904302 and 50afa5d (tree a1d6d22), 60 to 67 CPU-minutes a corner: lock_err_ps 5.36 / 7.19 / 3.40 ps at tt / ss / ff (limit 10), full against split 1.6 to 3.0 %, the model's replay against the full run 2.4 to 4.5 % (docs/loop-full.md) |
 | DR-8 | jitter budget optimistic | jitter estimate from the ring's impulse sensitivity and .noise (docs/jitter-budget.md); `jitter` row (model estimate, every source shaped by the loop) | met on the estimate after three attempts: 2.85 ps at ss, 2.36 tt, 2.09 ff against 3 ps (model estimate; CI run of 5904302; docs/notes/jitter-attempt-3.md); the stretch 2.5 ps is missed at ss |
 | DR-9 | stopped reference ran vctrl to a rail; prescaler below 3 GHz | cp clamp to 0.25..0.75 VDD; `presc_fmin_cal` row (2.6 GHz, every 0.2 GHz point from 2.6 simulated); logic cases ref_stop_* (reference stops 1 us and returns) | presc_fmin_cal met (1.0 GHz, presc, every corner, hot and cold); ref_stop cases pass at every fit: lock and en_pump low within 1.72 to 2.25 reference periods, relock 2.53 to 2.74 us after the return (logic) |
 | DR-10 | dump follower cannot follow the window | `cp_track` row: abs(v(dump) - v(vctrl)) <= 10 mV at VL, VM, VH, every code, the pump loaded by the lpf cell and the vco input | met: 4.38 to 9.19 mV (cp, tt ss ff, 0 and 105 C; CI run of 5904302) with C2 = 0.32 pF; C2 = 0.175 pF had given 14.4 mV at ff 105 C (docs/notes/cp-track-c2.md) |
