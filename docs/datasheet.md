@@ -13,7 +13,7 @@ from one sign-off run; everything else is written by hand. Each figure says whet
 schematic or the model. Random jitter is an estimate.
 
 <!-- generated: run -->
-Figures of: CI run of commit 5904302 (2026-12-22) (`/tmp/ci_clone/build/signoff/pll/spec`).
+Figures of: CI run of commit 8296c0a (2026-12-22) (`/tmp/ci_final/build/signoff/pll/spec`).
 <!-- end: run -->
 
 ## Pins
@@ -98,7 +98,7 @@ load record of `make wire2` (the record "Doubled wire load" in docs/wire-load.md
 | lock_time | model.lock_time_us | <= 4 us | 2.625 | 2.733 | 2.637 | 2.733 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.717 us (ss cw=3e-16); -0.016 (-0.6 %) |
 | jitter | model.rj_ps | <= 3 ps | 2.357 | 2.847 | 2.09 | 2.8468 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.8429 ps (ss cw=3e-16); -0.0039 (-0.1 %) |
 | jitter_stretch (stretch) | model.rj_ps | <= 2.5 ps | 2.357 | 2.847 | 2.09 | 2.8468 (ss) | missed on the schematic (stretch) | model (fitted on the schematics at the corner) | 2.8429 ps (ss cw=3e-16); -0.0039 (-0.1 %) |
-| phase_spacing | phases.err_max_ps | <= 3 ps | 1.405 | 1.827 | 1.396 | 1.827 (ss) | met on the schematic | schematic, bench phases | 1.8339 ps (ss cw=3e-16); +0.0069 (+0.4 %) |
+| phase_spacing | phases.err_max_ps | <= 3 ps | 1.405 | 1.831 | 1.383 | 1.8313 (ss) | met on the schematic | schematic, bench phases | 1.8339 ps (ss cw=3e-16); +0.0069 (+0.4 %) |
 | lock_typical | loop.lock_err_ps | <= 10 ps | 6.099 |  |  | 6.099 (tt) | met on the schematic | schematic, loop settling run (split) | 8.1916 ps (tt cw=3e-16); +2.093 (+34.3 %) |
 | lock_corners | loop.lock_err_ps | <= 10 ps | 6.099 | 8.143 | 4.438 | 8.1432 (ss) | met on the schematic | schematic, loop settling run (split) | 8.7179 ps (ss cw=3e-16); +0.5747 (+7.1 %) |
 | loop_count | loop.count_err | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 0  (tt cw=3e-16); +0 |

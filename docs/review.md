@@ -15,7 +15,7 @@ Where a test does not exist yet the row says so.
 | DR-1 | Kvco sign; loads starved by vctrl | ring bench prints kvco_bK_ghz_per_v for every band (local slope at VM); loop bench: the settling run locks only with the right sign; `loop_sign` row (loop.sign_ok, all-transistor cycles, now with at least half the expected charge); logic case dcount <= 0 | met: kvco_bK > 0 in every band at every corner, hot and cold, 3.97 GHz/V at least (ring, tt ss ff; rows ring_kvco_b0..15); sign_ok = 1 at tt, ss, ff (loop); logic cases dcount_negative and dcount_flat give cal_fail (logic) |
 | DR-2 | edge bands and out-of-range targets | logic cases refuse_n13/n20 (from reset and in lock), unreach_low, unreach_high, ff_n14_edge (bench logic, with the fits of tt, ss and ff in model/fits) | met: every case passes (logic: failures = 0 of 44 cases) |
 | DR-3 | lock window inside the PFD reset; LOL count | pfd bench: rows pfd_wide_zero, pfd_wide_pos40, pfd_wide_neg40 at every corner, hot and cold; logic cases hold_* (N = 14..19 in lock, the pclk-to-reference phase swept over a pclk period with seeded jitter: no LOL; LOL count 16P +/- 1) | met: wide low at 0 ps, high at +40 and -40 ps at all six points (pfd, tt ss ff; CI run of 5904302) with the reset into a gate capacitor, whose wide detector delays by a copy of the reset's inverter dl, not of the capacitor (docs/notes/pfd-reset-wire2.md); hold cases pass at every N and fit (logic) |
-| DR-4 | phase spacing counts two buffers | `phase_spacing` row, 30 seeds, every corner | met: err_max_ps 1.40 tt, 1.83 ss, 1.40 ff against 3 ps (phases, 30 seeds x 8 pairs, schematic; CI run of 5904302) |
+| DR-4 | phase spacing counts two buffers | `phase_spacing` row, 30 seeds, every corner | met: err_max_ps 1.40 tt, 1.83 ss, 1.38 ff against 3 ps (phases, 30 seeds x 8 pairs, schematic; CI run of 8296c0a) |
 | DR-5 | Kvco counts before C1 settled | lpf bench: row lpf_preset (vctrl within 2 mV of the tap 10 ns after a preset step), now with the real pump biased and the vco input; the model presets both filter nodes through the ladder resistance that its bench measures | met: 1.46 mV worst (lpf, ss 105 C); the model carries lpf.ladder_r (bench model) |
 | DR-6 | bandwidth budget left out terms | `bw_low`, `bw_high`, `phase_margin` rows (model, after the logic's trim, every N) | met (model, bench model, tt ss ff): fc 5.78 to 7.15 MHz, PM 56.4 deg at least |
 | DR-7 | closed loop on transistors does not fit CI | the 10 ns all-transistor slice timed (docs/notes/loop-slice-timing.md); CI runs the split loop; `make loop-full` keeps the all-transistor settling run | done: a 9 ns all-transistor slice cost 152 s of CPU (33 ms a time point); the whole settling run would take about 2.3 hours a corner, so CI runs the split; `make loop-full` on the circuits of the CI runs of 5904302 and 50afa5d (tree a1d6d22), 60 to 67 CPU-minutes a corner: lock_err_ps 5.36 / 7.19 / 3.40 ps at tt / ss / ff (limit 10), full against split 1.6 to 3.0 %, the model's replay against the full run 2.4 to 4.5 % (docs/loop-full.md) |
@@ -58,7 +58,7 @@ README. "Model" figures are the loop model's (bench model), "schematic" ones tra
 | R-14 | the overlap row did not bound the search residual | ring row ring_step (step_max_pct <= 8); drift cases at every N 14..19 | met: step_max_pct 5.5 % worst (ring, ff 0 C); drift_fail 0 (model) |
 | R-15 | on reference loss the actions sat in the stopped domain | `ref_lost` from the pclk-domain watchdog forces en low, preset VM, divider reset, lock low and lol high at the outputs, sticky until the reference domain acknowledges it through a two-flop synchroniser (rtl/ref_watch.sv, rtl/pll_ctrl.sv); logic cases ref_stop_*; flow rows with the clock groups | met in the logic bench: its cases pass with the fits of this tree (logic: 0 failures, CI run of 5904302); lock and en_pump low 1.72 to 2.25 reference periods after the first missing edge and relock 2.53 to 2.74 us after the reference returns were read on the fits before the third jitter attempt; the flow's timing with the clock groups: setup slack 56 ps (slow), hold 23 ps (fast), 0 route violations (flow; CI run of 5904302) |
 | R-16 | a tail filter sized by its pole can leave the jitter unchanged | filter sized by Rtf Ctf^2 (Rtf 2.5 Mohm, Ctf 7.5 pF, a capacitor: no gate leakage); Rtf its own line of the jitter estimate (noise.tail of the model, docs/jitter-budget.md) | Rtf's line 0.22 ps at tt (estimate) against 1.05 ps with the first filter (docs/notes/ring-filter-noise.md) |
-| R-17 | the CI budget did not add up | CPU time of every bench, CI wall time in the README | met for the wall time: the CI run of 5904302 took 1592 s (26.5 minutes) on 8 cores (a second, of 50afa5d, 1764 s with the same figures), the spec check 1193 s and the four faults 357 s side by side (README); div runs in two transients (2.9 to 3.2 CPU-minutes a point); still over the CPU column a job and shown out of reach (design note "CPU a job against the plan's column", three or more attempts a bench): div (plan 2), phases (7.9 to 10.2 minutes a corner against 8), model (9.8 CPU-minutes at tt in two workers against 5) (pending: cpu-budget) |
+| R-17 | the CI budget did not add up | CPU time of every bench, CI wall time in the README | met for the wall time and the sum: the CI run of 8296c0a took 1590 s (26.5 minutes) on 8 cores and 169 CPU-minutes in all, build, tests and faults included (the plan: about 220 with the faults); the spec check 1207 s, the four faults 346 s side by side (README; earlier runs of 5904302 and 50afa5d: 1592 and 1764 s); still over the CPU column a job and shown out of reach (design note "CPU a job against the plan's column", three or more attempts a bench): div 3.0 to 3.3 CPU-minutes a point (plan 2), model 5.7 to 8.4 a corner (plan 5) in that run; phases 8.8 to 9.8 minutes of wall time a corner at load 10 (plan 8; 7.2 to 7.8 CPU-minutes at load 4 to 5) (pending: cpu-budget) |
 | R-18 | the flip-flop's output stage did not suppress the discharge | the output stage rebuilt (node c precharged through b while the clock is low, stage 2's clocked foot shared; spice/tspc_dff.sp); bench dff (row dff_qb_droop <= 10 %, D held at 0 and 1, 3 and 6 GHz, both clock phases) and presc row presc_node_droop | met: qb_droop_pct 6.97 to 8.13 % (dff, tt ss ff, 0 and 105 C), against 57.3 % for the old cell (tt, a run outside signoff); presc node droop 7.34 to 8.40 %; clk-to-q 8.6 to 14.0 ps |
 
 ## Misses found since the review (each with its test or run)

@@ -1,19 +1,24 @@
-# CPU a job against the plan's column: div, phases and model stay over it
+# CPU a job against the plan's column: div and model stay over it, phases at its edge
 
 **What is over.** The architecture's plan ("Benches and figures", CPU-min column; design review
-R-17) gives each CI job a CPU allowance. In the clean-clone CI runs of 5904302 and 50afa5d (1592
-and 1764 s on 8 cores, SIGNOFF PASS) three benches took more than theirs:
+R-17) gives each CI job a CPU allowance; the column sums to 183 CPU-minutes, about 220 with the
+four faults, for 30 to 35 minutes of wall time on 8 cores. The CI run of 8296c0a on a clean clone
+(2026-12-22, SIGNOFF PASS) took 1590 s of wall time and 169 CPU-minutes in all, build, tests and
+faults included (user and system time of `.ci/run` and every process it waited for, by
+/usr/bin/time): the budget holds as a sum. A job at a time, from the CPU time of each simulator
+process sampled every 3 s during that run (a process's last 3 s and any shorter process are not
+counted, so short-run benches read low), three benches take more than their column:
 
-| bench | plan | best measured | run |
+| bench | plan | in the CI run of 8296c0a | other runs |
 |---|---|---|---|
-| div | 2 CPU-min a point | 2.9 to 3.2 a point (one ngspice; 2.8 to 2.9 with `-j 2` at one corner) | CI runs above; `signoff sim ... div --corner tt|ss|ff -j 2` |
-| phases | 8 CPU-min a corner | 7.9 to 10.2 a corner in CI (one ngspice); since the fourth change below 7.2 to 7.8 at load 4 to 5 | CI runs above; `signoff sim ... phases --corner tt,ss,ff -j 3` |
-| model | 5 CPU-min a corner | 9.8 at tt (two workers, load 2 to 3, 6.1 minutes of wall time) | `signoff sim signoff/pll.toml model --corner tt`, 2026-12-22 |
+| div | 2 CPU-min a point | 3.0 to 3.3 a point (two long transients: the sampling misses at most 6 s) | 2.8 to 2.9 with `-j 2` at one corner; CI runs of 5904302 and 50afa5d: 2.9 to 3.2 |
+| phases | 8 CPU-min a corner | 8.8 to 9.8 minutes of wall time a corner at load 10 (one ngspice at a time; sampled 4.4 to 5.0, which misses up to 3.4 over its 68 to 70 runs) | 7.2 to 7.8 at load 4 to 5 (`signoff sim ... phases --corner tt,ss,ff -j 3`, one ngspice each: its CPU) |
+| model | 5 CPU-min a corner | tt 8.4, ss 5.7, ff 6.7 (two workers; its runs are long) | 9.8 at tt, load 2 to 3 (`signoff sim signoff/pll.toml model --corner tt`) |
 
-The rest are within their column (loop 11.6 to 12.8 of 20, flow 7.5 of 10, ring 1.6 to 1.8 of
-2, presc 1.0 to 1.3 of 2, bias 1.2 to 1.4 and cp 0.7 to 0.9 of 1.5 a point). CI's wall time,
-the review's test for R-17, is within its 30-minute aim in both runs. Every figure here is a
-cost of the schematic benches; none is a figure of a row.
+The rest are within their column in that run (loop 12.3 to 13.0 of 20, ring 1.7 to 1.9 of 2, bias
+0.9 to 1.0, cp 0.6 to 0.8 and pfd 0.5 to 0.6 of 1.5 a point; flow 7.5 of 10 in an earlier run: its
+tools were not sampled). CI's wall time, the review's test for R-17, is within its 30-minute aim.
+Every figure here is a cost of the schematic benches; none is a figure of a row.
 
 **Attempts, each recorded with what was changed and what it gave.**
 
@@ -75,7 +80,8 @@ model (docs/notes/model-bench-measurements.md, model-isf-kicks.md, and below):
   picks (about half) would save about 2.7 CPU-minutes at tt and 1.4 at ss and ff, leaving about 7
   and 5.6.
 
-**Best figures.** div 2.9 CPU-minutes a point, phases 7.9 a corner (10.2 at its worst corner),
-model 9.8 at tt; CI wall time 1592 to 1764 s. These are a plan's allowances, not rows of the
+**Best figures.** div 2.8 CPU-minutes a point, phases 7.2 to 7.8 a corner at load 4 to 5 (8.8
+to 9.8 minutes of wall time in CI), model 5.7 to 8.4 a corner in CI; CI 1590 s and 169
+CPU-minutes in all (the CI run of 8296c0a). These are a plan's allowances, not rows of the
 specification or of the locked limits; the list of what is not met (signoff/pending) keeps the
 row with these figures.
