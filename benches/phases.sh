@@ -298,12 +298,11 @@ ERRNOM=$ERR
 # within a few mV of VNOM and at ff gave a slope 10 % under the seeds' own secants (six seeds of 30
 # needed a second correction; docs/notes/phases-bench-time.md)
 DVK=0.03
-for side in lo hi; do
-    if [ $side = lo ]; then vk=$(calc "$VNOM - $DVK"); else vk=$(calc "$VNOM + $DVK"); fi
-    start_from nom.state.ic
-    run "k_$side" "$vk" "$BAND" 150e-12 450e-12 1
-    [ $side = lo ] && fklo=$F
-done
+start_from nom.state.ic
+run k_lo "$(calc "$VNOM - $DVK")" "$BAND" 150e-12 450e-12 1
+fklo=$F
+start_from nom.state.ic
+run k_hi "$(calc "$VNOM + $DVK")" "$BAND" 150e-12 450e-12 1
 K=$(calc "($F - $fklo) / (2 * $DVK)")
 awk -v k="$K" 'BEGIN { exit !(k > 0) }' || die "slope for the seeds: frequency does not rise with vctrl (band $BAND)"
 
