@@ -21,7 +21,7 @@ include rtl/rtl.mk
 include tb/tb.mk
 include model/model.mk
 
-# The jitter budget's integrator (an estimate; docs/jitter-budget.md).
+# The jitter budget's integrator (an estimate; doc/jitter-budget.md).
 $(BIN)/jitter-budget: benches/jitter/budget.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $<
@@ -41,7 +41,7 @@ clean:
 
 # The all-transistor settling run of the loop, at the typical corner unless LOOP_FULL_CORNER names
 # others (e.g. ss,ff: one ngspice a corner, two side by side). Design review DR-7: over an hour a
-# corner, never in CI; its cost: docs/notes/loop-slice-timing.md; its record: docs/loop-full.md.
+# corner, never in CI; its cost: doc/notes/loop-slice-timing.md; its record: doc/loop-full.md.
 # It runs past the loop bench's 60-minute time-out (67 minutes at tt on the tree of a1d6d22):
 # through a copy of the configuration in build/ (not under signoff/, so CI never runs it) with
 # patience = 5 (every time-out five times).
@@ -61,13 +61,13 @@ loop-compare: all
 	bash benches/loop_compare.sh $(LOOP_FULL_DIR) $(LOOP_SPLIT_DIR)
 
 # The prescaler bench on every grid point from 1.0 to 10.0 GHz (the check of the interval that the
-# bench's default run rests on), at each corner; its record is docs/notes/presc-full-scan.md.
+# bench's default run rests on), at each corner; its record is doc/notes/presc-full-scan.md.
 presc-full: all
 	for c in tt ss ff; do PRESC_FULL=1 signoff sim signoff/pll.toml presc --corner $$c || exit 1; done
 
 # The logic through the stock OpenROAD flow on ASAP7 (flow/run.sh, one core, never part of `make`):
 # a routed block under build/flow/ and its timing at slow and fast. layout-png renders that run's
-# GDS into docs/plots/layout.png (klayout in $PYTHON_EXE; by hand, never in CI).
+# GDS into doc/plots/layout.png (klayout in $PYTHON_EXE; by hand, never in CI).
 .PHONY: flow layout-png
 flow:
 	bash flow/run.sh
@@ -84,18 +84,18 @@ RUN       ?= build/signoff/pll/spec
 RUN_LABEL ?=
 J         ?= 1
 
-# docs/plots/*.png: tuning curves (tt, ss, ff), lock transient, phase noise by source (the model's
+# doc/plots/*.png: tuning curves (tt, ss, ff), lock transient, phase noise by source (the model's
 # `pllmodel noise` table), phase spacing of the 30 seeds. A plot whose inputs are missing is not
 # drawn and the target fails, naming it.
 plots: setup $(BIN)/pllmodel
-	$(PY) docs/plots/plots.py --run $(RUN) --label "$(RUN_LABEL)" --out docs/plots --pllmodel $(BIN)/pllmodel
+	$(PY) doc/plots/plots.py --run $(RUN) --label "$(RUN_LABEL)" --out doc/plots --pllmodel $(BIN)/pllmodel
 
-# The generated tables of docs/datasheet.md (between its "generated" markers; the prose around
+# The generated tables of doc/datasheet.md (between its "generated" markers; the prose around
 # them is written by hand): rows by corner, power, jitter by source, area estimate, wire load; and
 # the README's results table (its run and rows blocks) from the same run.
 datasheet: setup
-	$(PY) docs/tools/datasheet.py --run $(RUN) --label "$(RUN_LABEL)" --file docs/datasheet.md
-	$(PY) docs/tools/datasheet.py --run $(RUN) --label "$(RUN_LABEL)" --file README.md --blocks run,rows
+	$(PY) doc/tools/datasheet.py --run $(RUN) --label "$(RUN_LABEL)" --file doc/datasheet.md
+	$(PY) doc/tools/datasheet.py --run $(RUN) --label "$(RUN_LABEL)" --file README.md --blocks run,rows
 
 # sim_record DIR BENCH OPTIONS: one `signoff sim` of BENCH with OPTIONS into DIR/BENCH (its own
 # folder: a default run writes build/signoff/pll.sim.BENCH or build/signoff/pll, never these), and
@@ -112,7 +112,7 @@ endef
 
 # Doubled wire load (outside CI; about the CPU of a whole sign-off, J cores at a time): every
 # transistor bench with cw = 0.3 fF on every local net, each row at its own corners and
-# temperatures (no --corner: a row held at tt stays at tt); docs/wire-load.md sets each row's
+# temperatures (no --corner: a row held at tt stays at tt); doc/wire-load.md sets each row's
 # worst figure beside RUN's (cw = 0.15 fF).
 WIRE2_BENCHES ?= ring presc div cp bias pfd lpf dff loop model phases
 WIRE2_DIR     ?= build/signoff/wire2
@@ -120,11 +120,11 @@ wire2: all
 	$(foreach b,$(WIRE2_BENCHES),$(call sim_record,$(WIRE2_DIR),$(b),--at cw=3e-16))
 	$(MAKE) --no-print-directory wire2-doc
 wire2-doc:
-	$(PY) docs/tools/wire_load.py --base $(RUN) --base-label "$(RUN_LABEL)" --runs $(WIRE2_DIR) \
-	  --out docs/wire-load.md $(WIRE2_BENCHES)
+	$(PY) doc/tools/wire_load.py --base $(RUN) --base-label "$(RUN_LABEL)" --runs $(WIRE2_DIR) \
+	  --out doc/wire-load.md $(WIRE2_BENCHES)
 
 # Range crossings (outside CI): each block's shortest bench (BLOCK=BENCH) at four points that the
-# specification's corners do not pair; docs/crossings.md records every run, failures too.
+# specification's corners do not pair; doc/crossings.md records every run, failures too.
 CROSS_BLOCKS       ?= ring=ring presc=presc divider=div pump=cp filter=lpf pfd=pfd bias=bias \
                       flip-flop=dff buffers=phases
 CROSS_DIR          ?= build/signoff/crossings
@@ -138,4 +138,4 @@ crossings: all
 	$(foreach p,$(CROSS_POINTS),$(foreach b,$(CROSS_BENCHES),$(call sim_record,$(CROSS_DIR)/$(p),$(b),$(CROSS_$(p)))))
 	$(MAKE) --no-print-directory crossings-doc
 crossings-doc:
-	$(PY) docs/tools/crossings.py --runs $(CROSS_DIR) --out docs/crossings.md $(CROSS_BLOCKS)
+	$(PY) doc/tools/crossings.py --runs $(CROSS_DIR) --out doc/crossings.md $(CROSS_BLOCKS)

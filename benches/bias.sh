@@ -13,15 +13,15 @@
 # Run 1 (bias-start): the supply ramps from 0 to VDD in 1 us with en high; en falls at 1.7 us; 2 us.
 # Run 2 (bias-dead): the same ramp with the bias core held dead; bias_ok must read low; 1.4 us.
 # Largest time step: run 1 0.05 ns (at 0.1 ns the step still collapses at the edge of bias_ok at ss
-# and ff, 0 C, at 0.2 ns at tt, 0 C: docs/notes/bias-timestep-collapse.md), run 2 0.5 ns (nothing
+# and ff, 0 C, at 0.2 ns at tt, 0 C: doc/notes/bias-timestep-collapse.md), run 2 0.5 ns (nothing
 # switches there; was 0.05 ns). The step control does not shorten the step at the edge of bias_ok
 # (the step stays at its largest through it, and trap rings on the gate's nodes), so where a run
 # stalls there it is run again from the start at half the largest step, at most twice (run 1: 0.05,
 # 0.025, 0.0125 ns; run 2: 0.5, 0.25, 0.125 ns); the figures come from the first run that reaches
 # its end, whose log is kept as the deck's NAME.log and its largest step is named on stderr (the
-# doubled wire load, tt 0 C: docs/notes/bias-start-wire2-stall.md). The decks judge bias_ok and
+# doubled wire load, tt 0 C: doc/notes/bias-start-wire2-stall.md). The decks judge bias_ok and
 # the currents with vector expressions (until 2026-12-22 loops of ngspice's control language over
-# every time point, about half of the bench's time: docs/notes/bias-bench-cost.md).
+# every time point, about half of the bench's time: doc/notes/bias-bench-cost.md).
 # Figures (schematic, at the corner that signoff gives): from run 1 start_ns, ibias_ua, iunit_ua,
 # iunit_err_pct, ibias_off_na, settle_ns, ok_lead_ns, ok_early; from run 2 ok_when_dead (their
 # definitions in the decks' headers).

@@ -132,7 +132,7 @@ tlog=$W/track/cp-track.log
 # source (Vlv, 2 ns ramps) at VL, then VM, then VH; at each level codes 20, 40 and 63 in turn, each
 # with up alone then dn alone steering (20 ps edges, the largest step 500 ps: at ff 0 C, 100 ps and
 # 1 ns edges stopped the run, "Timestep too small", at a steering or code change, as in
-# docs/notes/cp-step-stall.md; 20 ps edges ran at every corner). Each level settles for DSET; a
+# doc/notes/cp-step-stall.md; 20 ps edges ran at every corner). Each level settles for DSET; a
 # state after a code step holds for DCODE, one after a steering change for DSTEER (the replica loop
 # settles a 0.2 VDD step of vctrl to 1 mV of its midpoint in ~60 ns); the current is the mean over
 # the last 5 ns of the state (Vct, a 0 V source in series, reads it).

@@ -23,7 +23,7 @@
 # E(0) moves a load out of its window or next to a pin change and that pair counts as bad.
 # Each transient stops 5 clk periods after E(6) = E(0) + 5 (14 + 15 + ... + 19): 522 T.
 # Largest time step: 6.7 ps (T/50) at 3.0 GHz, 5 ps at 6.0 GHz (about 46 steps a period; was 2 ps:
-# at 5 ps the fb edges moved 0.8 ps and power_uw 1 %, at tt 0 C, docs/notes/div-bench-cost.md).
+# at 5 ps the fb edges moved 0.8 ps and power_uw 1 %, at tt 0 C, doc/notes/div-bench-cost.md).
 # A run whose step stalls (the models can, on the driver's inner node, at a larger step) is rerun
 # once at each finer step of 4 (3.0 GHz only), 2, 1 and 0.5 ps (no step is tried twice).
 # Figures (schematic, at the corner that signoff gives): bad_ratios (of 12 pairs), power_uw (the

@@ -3,7 +3,7 @@
 # signoff gives (architecture, "Benches and figures"; definitions of the loop figures).
 #
 # The whole settling run on transistors takes longer than 30 minutes a corner (design review DR-7;
-# the slice timing is in docs/notes/loop-slice-timing.md), so this bench runs the split:
+# the slice timing is in doc/notes/loop-slice-timing.md), so this bench runs the split:
 #   1. fit:    the ring with its buffers, loads and bias, measured here at this corner: the band
 #              nearest 4.75 GHz at VM, then f(vctrl) at five points of the window; the pump code is
 #              set as the calibration sets it (code = round(K0 N / dcount), dcount from the VL and VH
@@ -24,7 +24,7 @@
 # beside the trial that follows it if it is kept), then the settling run and, after it, the
 # replay's three decks (one at a time) beside the cycles runs; the model's replay when both sides
 # are through. Each run's CPU and wall time go to loop.txt in the run folder (the cost:
-# docs/notes/loop-bench-time.md).
+# doc/notes/loop-bench-time.md).
 #
 # The decks are plain ngspice decks, benches/decks/loop-*.sp; each run has a folder of its own
 # (fit_TAG/, settle/, replay/; the cycles in the bench's folder) with header.inc (signoff's corner
@@ -32,7 +32,7 @@
 #
 # Development aids: LOOP_STANDIN="cp lpf" replaces those blocks in the settling run by the behavioural
 # stand-ins of benches/standin/ (deck loop-settle-standin.sp: how the loop was first closed,
-# docs/notes/loop-swaps.md; no other set of stand-ins); LOOP_K0
+# doc/notes/loop-swaps.md; no other set of stand-ins); LOOP_K0
 # sets the trim constant in place of the logic's. They serve a bench run by hand (SIGNOFF_* set by
 # hand, the run folder outside build/signoff); under signoff any LOOP_* setting other than
 # LOOP_FULL (the recorded make target loop-full) ends the bench with an error (design review R-11).
@@ -82,7 +82,7 @@ HALF=$(calc "$VDD / 2")
 # dcount = count(VH) - count(VL) of pclk over 128 reference cycles with S = 0). It is a constant of
 # the logic, the same at every corner: the bench reads the default of the top's named parameter K0
 # in rtl/pll_ctrl.sv, so that the bench and the logic use one number (its choice:
-# docs/notes/loop-trim-clip.md).
+# doc/notes/loop-trim-clip.md).
 rtl_k0() {
     local f=$ROOT/rtl/pll_ctrl.sv lines v
     [ -f "$f" ] || die "no logic top $f to read the trim constant K0 from"
@@ -144,7 +144,7 @@ timed_deck() {
 # bias, vco, 8 phbuf with 4 sampler loads each, 8 divider taps with clk_load. Frequency at the CMOS
 # output of phase buffer 0.
 # ring_run TAG BAND VPWL TSTOP: one run in the folder fit_TAG, vctrl driven through 1 kohm from the
-# PWL VPWL. The ASAP7 models can stall the step control at an edge (docs/notes/loop-step-windows.md):
+# PWL VPWL. The ASAP7 models can stall the step control at an edge (doc/notes/loop-step-windows.md):
 # a run that stalls is run again with a finer largest step before it counts as a failure.
 ring_run() {
     local tag=$1 band=$2 vpwl=$3 tstop=$4
@@ -272,7 +272,7 @@ fit_derive() { # from FIT_V and FIT_F (GHz): FTAB, VLOCK, KVCO, CODE
 
 # ---------------------------------------------------------------- 2. settle
 # Time steps: the ASAP7 models stall ngspice's step control at a fast edge when the largest step is
-# over about 3 ps (docs/notes/loop-step-windows.md), and 2 ps everywhere makes 0.5 us cost an hour.
+# over about 3 ps (doc/notes/loop-step-windows.md), and 2 ps everywhere makes 0.5 us cost an hour.
 # Between edges nothing in the settling run moves fast, so the largest step is 50 ps, and a bench
 # source Vbrk (into its own resistor, connected to nothing else) puts breakpoints every 6 ps in a
 # window around each reference edge, rising and falling, where the fb edges of the settling run lie
@@ -313,7 +313,7 @@ settle_run() {
         brk_lines 1e-9 "$TREF" 126 "$1" "$2"
     }
     # breakpoints every 6 ps, windows of 190 ps after cycle 20; if the step control stalls, every
-    # 4 ps and 250 ps (the first windows, docs/notes/loop-step-windows.md)
+    # 4 ps and 250 ps (the first windows, doc/notes/loop-step-windows.md)
     settle_values 6e-12 190e-12 >values.inc
     if ! timed_deck settle_6p "$deck" settle.log; then
         settle_values 4e-12 250e-12 >values.inc
@@ -328,10 +328,10 @@ settle_run() {
 # Every block on transistors (decks loop-cycles-*.sp: spice/pll.sp), the eight phases each loaded by
 # four lane samplers on the lanes' own supply (outside the IP), the reference through 500 ohm with
 # 20 ps edges. The whole loop has no DC operating point that ngspice can find: the divider's dynamic
-# nodes are held only by off devices (docs/notes/div-op-floating.md). Nor may it start from node
+# nodes are held only by off devices (doc/notes/div-op-floating.md). Nor may it start from node
 # voltages alone (uic): the devices' internal nodes then start from 0 V and the kick moves the
 # ring's tail-gate filter node by 17 mV, which its 800 kohm keeps for microseconds (12 % of ring
-# frequency at tt; docs/notes/loop-cycles-restart.md). So run A starts from an initial solution
+# frequency at tt; doc/notes/loop-cycles-restart.md). So run A starts from an initial solution
 # with held nodes: the ring in one state of its cycle, the filter at the lock voltage and every
 # node of the divider at 0 V (the names from a two-point run, loop-cycles-names.sp), every other
 # node and every internal node solved; rstb is low for 3 ns and the pump off. Run A writes its last
@@ -346,7 +346,7 @@ cycles_values() {
 }
 
 # cycles_spice TAG DECK TSTOP TEN REFPWL [LOG]: runs the deck at a largest step of 3 ps, and again
-# at 2 ps if the step control stalls (docs/notes/loop-step-windows.md); a failure at 2 ps ends the
+# at 2 ps if the step control stalls (doc/notes/loop-step-windows.md); a failure at 2 ps ends the
 # bench.
 cycles_spice() {
     local tag=$1 deck=$2 log=${6:-$2.log}
@@ -484,7 +484,7 @@ full_run() {
 # by straight lines in the stand-in) gives N fref. The model's ring is the same five points joined
 # by a monotone cubic, which at that voltage runs up to 0.2 % away from N fref (at ss, where the
 # curve bends most), so the model starts at its own lock voltage, f = N fref on its own curve: the
-# same state, in lock with the same phase step (docs/notes/loop-model-replay.md). Prints
+# same state, in lock with the same phase step (doc/notes/loop-model-replay.md). Prints
 # model_err_pct (the row model_agreement) and model_speed_s (the replay's wall time, no row).
 REPLAY_NV=11   # vctrl points of the pump's tables over 0.25..0.75 VDD
 

@@ -22,7 +22,7 @@
 # their own (settle, leak) with header.inc (signoff's corner header and cells; for settle also the
 # vco's input vco_in) and values.inc (stop time, step, start). Should the settling transient's
 # operating point fail ("transient op failed", as at 0 C with the disabled pump in an earlier
-# version; docs/notes/lpf-preset-edge-collapse.md) where a plain op of the same netlist converges:
+# version; doc/notes/lpf-preset-edge-collapse.md) where a plain op of the same netlist converges:
 # "opic" (the first retry) runs that op alone (opmode 1, which writes its node voltages as .ic
 # lines, lpf_op.ic) and starts the transient from them (uic); "uic" (the last retry) starts with
 # vctrl and rc at the VL tap voltage and every other node at 0 V; both retries at a 50 ps largest
@@ -43,7 +43,7 @@ header_inc
 vco_input >>header.inc
 VALS=".param tstop=700n tmax=200p"
 # the retries without an operating point run at a 50 ps largest step: at 200 ps both stall on
-# vctrl at ss 0 C (docs/notes/lpf-fallback-starts.md)
+# vctrl at ss 0 C (doc/notes/lpf-fallback-starts.md)
 VALS_RETRY=".param tstop=700n tmax=50p"
 : >"$W/lpf.txt"
 TIMEFORMAT="lpf_settle: %U s user CPU, %R s wall"

@@ -55,14 +55,14 @@
 # only if the model printed it, and exits non-zero if any is missing.
 #
 # Accuracy of the ring table (tt, 25 C, bands 0, 8, 15 against a 21-point sweep of 0.25..0.75 VDD;
-# docs/notes/model-bench-measurements.md): through the model's monotone cubic the six points give f
+# doc/notes/model-bench-measurements.md): through the model's monotone cubic the six points give f
 # within 0.08 % and the local gain within 7.7 % (worst near VL, where the gain is least); a point
 # lags its settled value by up to 0.2 % (band 15); 5 ps steps read f 0.12 % low against 1 ps.
 # Cost (2026-12-22, schematic): `signoff sim ... model --corner tt` on a machine at load 2..3, two
 # workers: 9.8 CPU-minutes (584 s user, 3.5 s system), 6.1 minutes of wall time; one ring table
 # alone (tt, 25 C, by hand, load 3): 163 CPU-seconds. With three workers (before): 4.8 to 5.7
 # minutes of wall time a corner in CI. The ring's kicks and .noise take about 1.5 CPU-minutes, the
-# pump 0.3, the pfd 0.5, bias 0.3, the model 0.3. Its cost against the plan: docs/notes/cpu-budget.md.
+# pump 0.3, the pfd 0.5, bias 0.3, the model 0.3. Its cost against the plan: doc/notes/cpu-budget.md.
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR

@@ -27,7 +27,7 @@
 #     Run 1 (short: 0.15 ns settling, 0.45 ns measured) at the nominal vctrl gives the seed's f1;
 #     if its span holds no full cycle of out0 (possible under 4.44 GHz: two rising edges need up
 #     to two periods), it is run again from the same start with 0.9 ns measured (run 1b; the
-#     doubled wire load, ff: docs/notes/phases-first-run-span.md). One correction, a Newton step
+#     doubled wire load, ff: doc/notes/phases-first-run-span.md). One correction, a Newton step
 #     with K: v2 = v + (4.75 GHz - f1) / K; run 2 (long: 0.15 ns settling, then 11 periods of
 #     4.75 GHz) at v2 measures f and the spacing. If f is not within +/-0.5 % of 4.75 GHz, a
 #     second correction (secant through the two points) and a third run; outside after that, the
@@ -296,7 +296,7 @@ ERRNOM=$ERR
 # the slope for the seeds' first correction: the secant of the nominal ring over VNOM -+ 30 mV (about
 # -+ 4 % in f, the spread of the seeds' first runs), not the search's last two points, which lie
 # within a few mV of VNOM and at ff gave a slope 10 % under the seeds' own secants (six seeds of 30
-# needed a second correction; docs/notes/phases-bench-time.md)
+# needed a second correction; doc/notes/phases-bench-time.md)
 DVK=0.03
 start_from nom.state.ic
 run k_lo "$(calc "$VNOM - $DVK")" "$BAND" 150e-12 450e-12 1

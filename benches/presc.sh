@@ -23,7 +23,7 @@
 # state of the count cycle entered from its predecessor four times; presc45 holds no state but its
 # three flops, and every dynamic node is precharged or evaluated within each clk period, so a
 # cycle that repeats exactly repeats for good (design review R-12; the earlier count of 10 output
-# periods gave the same verdict at every grid point of every corner: docs/notes/presc-bench-time.md).
+# periods gave the same verdict at every grid point of every corner: doc/notes/presc-bench-time.md).
 # A dead output (no edge) is a point that does not work (ratio_ok 0), never an error of the bench;
 # a transient that ngspice cannot finish is an error.
 # Grid points simulated: every 0.2 GHz point from 2.6 to 6.0 GHz, 18 points; glitches are

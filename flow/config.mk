@@ -22,7 +22,7 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 # About 2,170 cells and 285 um2 after synthesis (2,870 and 323 um2 routed, with taps, ties, the
 # tree and repair buffers): a square core at 25 % utilisation (1,146 um2) and a placement density
 # of 0.35 spread the flip-flops' pins apart, so the detailed router's first pass leaves 448
-# violations instead of 552 and its last passes are short (docs/notes/flow-route-time.md: at 40 %
+# violations instead of 552 and its last passes are short (doc/notes/flow-route-time.md: at 40 %
 # and 0.55, 704 um2, the detailed router took 11 CPU-minutes, here 10); the shorter wires of the
 # denser core bought nothing (setup slack 56 ps here against 45 ps there).
 export CORE_UTILIZATION  = 25
@@ -30,7 +30,7 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.35
 # Two sites of padding each side at global placement and one at detailed placement: fewer pins
-# side by side on M1, so the router's pin access and first passes are shorter (docs/notes/
+# side by side on M1, so the router's pin access and first passes are shorter (doc/notes/
 # flow-route-time.md: 15.3 CPU-minutes for the whole flow against 18.7 without).
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
@@ -43,7 +43,7 @@ export SETUP_SLACK_MARGIN = 20
 # A small block: no last-gasp setup search. Two threads: detailed routing uses both (2.3 minutes
 # of wall time for 4.4 CPU-minutes on a quiet machine, 1.9 threads), global routing 1.6; the other
 # steps run on one. The project's CI shares eight cores, and the flow bench holds two of them
-# (docs/notes/flow-route-time.md: 3 or 4 threads would take the run from 4.5 to about 3.6 or 3.3
+# (doc/notes/flow-route-time.md: 3 or 4 threads would take the run from 4.5 to about 3.6 or 3.3
 # minutes, estimated, with the cores free).
 export SKIP_LAST_GASP = 1
 export NUM_CORES      = 2

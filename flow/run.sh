@@ -9,7 +9,7 @@
 #                        corner, one corner's Liberty loaded alone, on the extracted final block:
 #                        REPORTS/7_timing_slow.rpt and 7_timing_fast.rpt. Every run starts afresh.
 #   flow/run.sh --png    streams the last run's 6_final.def out to 6_final.gds (ORFS's `do-gds`,
-#                        klayout) and renders it into docs/plots/layout.png (klayout in
+#                        klayout) and renders it into doc/plots/layout.png (klayout in
 #                        $PYTHON_EXE; by hand, never in CI, which reads nothing from the GDS).
 #
 # Outputs go under FLOW_WORK (default build/flow/, ignored by git; never under $FLOW_HOME):
@@ -24,7 +24,7 @@ WORK=${FLOW_WORK:-$ROOT/build/flow}
 SUB=asap7/pll_ctrl/base
 RESULTS=$WORK/results/$SUB
 REPORTS=$WORK/reports/$SUB
-PNG=$ROOT/docs/plots/layout.png
+PNG=$ROOT/doc/plots/layout.png
 
 die() { echo "flow/run.sh: $*" >&2; exit 1; }
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || die "FLOW_HOME does not hold the ORFS flow"

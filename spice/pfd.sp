@@ -20,7 +20,7 @@
 *   on (~10 ps), so there is no dead zone. The delay sits in the gate capacitor, not in a chain of
 *   gates: a gate load follows the corner's oxide as the drive does, so its delay varies 1.1x from
 *   ff 0 C to ss 105 C where a wire-loaded gate varies 2x and a gate chain 1.65x
-*   (docs/notes/pfd-reset-wire2.md).
+*   (doc/notes/pfd-reset-wire2.md).
 * Outputs: up = three inverters from x, upb = inverter, transmission gate, inverter: the two
 *   paths are matched so that up and upb cross within a few ps.
 

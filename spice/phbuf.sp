@@ -23,11 +23,11 @@
 * mirror load is nfin 20 at 8 Lmin: at 2 Lmin its threshold mismatch, at a low current density, was
 * the largest term of the rising edge's delay sigma; the longer gate lowers both its sigma and its
 * gm/I (30 seeds, one buffer, 4.75 GHz: 0.327 ps at tt, 25 C; 0.365 and 0.351 ps at ss, 0 and 105 C;
-* design decks, docs/notes/phbuf-sigma-slow-cold.md). The mirror turns off more slowly than it turns
+* design decks, doc/notes/phbuf-sigma-slow-cold.md). The mirror turns off more slowly than it turns
 * on, so o1 falls later than it rises; the first inverter's PMOS (nfin 28 against the NMOS's 20)
 * raises its threshold and the output inverter's NMOS is the stronger, which bring the duty to 48 to
 * 49 % cold and 43 to 46 % hot (ideal CML drive, tt, ss, ff, 3.5 and 4.75 GHz;
-* docs/notes/phbuf-duty.md).
+* doc/notes/phbuf-duty.md).
 .subckt phbuf inp inn out vdd vss
 Rr vdd nb {8.2k*rs} $ reference: (vdd - Vgs) / 8.2 k, 30 uA at tt (22 uA at ss) into the diode Mr
 Cnb nb vss {50f*cs} $ tail gate bypass: 50 fF against about 3 kohm of the diode, a pole near 1 GHz

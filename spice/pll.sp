@@ -38,7 +38,7 @@ Xb7 ph7 ph3 out7 vdd vss phbuf
 * equal to the prescaler's clock pin. Every ring node then carries the same load (the inp of lane
 * buffer k and tap k, the inn of lane buffer k+4 and tap k+4). Four taps, one a differential pair,
 * put an input-pair gate on ph0..3 and a Miller-loaded one on ph4..7: up to 0.19 ps of spacing
-* error with no mismatch (docs/notes/phbuf-tap-loads.md); eight taps: under 0.01 ps.
+* error with no mismatch (doc/notes/phbuf-tap-loads.md); eight taps: under 0.01 ps.
 * Chosen over lane buffer 0 driving the prescaler (and lane buffers 1..7 a clk_load each) because:
 * every lane output carries only its four sampler loads, equal by construction, so the lanes' edges
 * do not rest on clk_load matching the prescaler's pin (clk_load ties the clocked drains to the

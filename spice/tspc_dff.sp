@@ -15,7 +15,7 @@
 *            low and qb falls through Mn4, Mn5 and Mn3 as clk rises.
 * Design review R-18: the earlier output stage (b device on top, its own clocked foot under c) let
 * c empty while clk was high and refill from the floating qb while clk was low, qb 0.70 -> 0.54 V
-* with d held low (docs/notes/dff-discharge-suppression.md). The bench dff measures QB's departure
+* with d held low (doc/notes/dff-discharge-suppression.md). The bench dff measures QB's departure
 * from its rail with d held at 0 and at 1 over both clock phases, and clk-to-q.
 * Lengths are Lmin (20n): the cell must toggle at 6 GHz at ss, 105 C, 0.665 V (presc45).
 .subckt tspc_dff d clk qb vdd vss

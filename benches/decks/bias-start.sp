@@ -23,9 +23,9 @@
 *   ok_early      1 if bias_ok was high (over half the present supply, the supply over 0.3 V) at any
 *                 time before both currents were within 5 % of final, else 0
 * Time step: values.inc sets tmax, the largest step (the bench: 0.05 ns; at 0.1 ns the step control
-* loses the fast edge of bias_ok at ss and ff, 0 C, docs/notes/bias-timestep-collapse.md). The step
+* loses the fast edge of bias_ok at ss and ff, 0 C, doc/notes/bias-timestep-collapse.md). The step
 * control does not shorten the step at that edge, so a run can still stall there (the doubled wire
-* load, tt 0 C, docs/notes/bias-start-wire2-stall.md): the bench then runs the deck again at 0.025 ns
+* load, tt 0 C, doc/notes/bias-start-wire2-stall.md): the bench then runs the deck again at 0.025 ns
 * and then 0.0125 ns.
 *
 * By hand: in a folder holding this corner's header.inc (.include of the kit's models with .temp and

@@ -13,7 +13,7 @@
 * the logic's pclk counter) and {cw} wires. Vpm carries the divider's supply current.
 * The transient starts without an operating point (uic: every node at 0 V, supply on at t = 0): with
 * clk low at 0 C the floating dynamic nodes of the counters leave the DC solution singular
-* (docs/notes/div-op-floating.md); rstb is low through that start and writes every counter node.
+* (doc/notes/div-op-floating.md); rstb is low through that start and writes every counter node.
 * It writes div.txt (time, v(clk), v(fb), i(vpm)); the bench counts clk periods in each fb period
 * of each N's window (pllmeas ratio) and averages the supply current over the judged fb periods
 * (pllmeas mean).

@@ -6,8 +6,8 @@
 * the reference through 500 ohm with 20 ps edges. bfast and the presets low (the ring's tail filter
 * in, the filter released), the pump held off until ten (far past the run's end), the divider in
 * reset for the first 3 ns. The whole loop has no DC operating point that ngspice can find (the
-* divider's dynamic nodes are held only by off devices, docs/notes/div-op-floating.md), and a start
-* from node voltages alone kicks the ring's tail filter (docs/notes/loop-cycles-restart.md), so the
+* divider's dynamic nodes are held only by off devices, doc/notes/div-op-floating.md), and a start
+* from node voltages alone kicks the ring's tail filter (doc/notes/loop-cycles-restart.md), so the
 * run starts from an initial solution with held nodes: the ring in one state of its cycle (CML
 * levels), both filter nodes at the lock voltage, and every node of the divider at 0 V
 * (cycles_div0.ic in the run folder, made from loop-cycles-names.sp's node list). Writes cyclesA.dat

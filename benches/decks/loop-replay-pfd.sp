@@ -5,7 +5,7 @@
 * inputs in phase, 2 ns period), loaded by the pump's steering-switch gates. The widths of up and dn
 * at 50 % in the fourth cycle (RESET in the log); the bench takes their mean as the reset pulse.
 * Largest step tmax: 4 ps, then 2 and 1 ps where the step control stalls
-* (docs/notes/loop-step-windows.md).
+* (doc/notes/loop-step-windows.md).
 * By hand: header.inc (corner and cells) and values.inc, for example
 *     .param tmax=4p
 * then `ngspice -b benches/decks/loop-replay-pfd.sp`.

@@ -2,7 +2,7 @@
 *
 * The settling run of loop-settle.sp with the pump and the filter replaced by the behavioural
 * stand-ins of benches/standin/ (LOOP_STANDIN="cp lpf", a hand run only: how the loop was first
-* closed, docs/notes/loop-swaps.md). As loop-settle.sp: the closed loop at N = NDIV with the pfd, the
+* closed, doc/notes/loop-swaps.md). As loop-settle.sp: the closed loop at N = NDIV with the pfd, the
 * pump, the filter, the reference buffer and the bias on transistors, and the ring with the divider
 * as the phase-domain stand-in of benches/standin/vcodiv_bhv.sp on the tuning curve that the fit
 * measured at this corner (fv0..fv4, ff0..ff4). It starts at the lock voltage on both filter nodes
@@ -11,7 +11,7 @@
 * cycles and the replay's theta(k) from it.
 * Time steps: up to 50 ps; the values file's Vbrk (a PWL into its own resistor, tied to nothing
 * else) puts breakpoints in windows around the reference edges where the fast events lie
-* (docs/notes/loop-step-windows.md).
+* (doc/notes/loop-step-windows.md).
 * By hand: header.inc (corner and cells) and values.inc, for example
 *     .param NDIV=19 FREF=250e6 c5=0 c4=1 c3=0 c2=1 c1=1 c0=1 vlock=0.35 tau0=-1.21
 *     .param fv0=0.21 ff0=3.9e9 fv1=0.28 ff1=4.3e9 fv2=0.35 ff2=4.75e9 fv3=0.42 ff3=5.2e9 fv4=0.49 ff4=5.6e9
@@ -33,7 +33,7 @@ Xrefbuf refin ref vdd 0 refbuf
 Venb enb 0 {vdd}
 * en's PWL corners every 4 ps to 0.62 ns are breakpoints only (en stays at vdd): without them the
 * step control stalled at 0.544 ns at tt and ff on the pfd's reset release (rstb charging its gate
-* capacitor; docs/notes/loop-settle-en-stall.md)
+* capacitor; doc/notes/loop-settle-en-stall.md)
 Ven en 0 pwl(0 0 0.5n 0 0.52n {vdd}
 + 0.524n {vdd} 0.528n {vdd} 0.532n {vdd} 0.536n {vdd} 0.540n {vdd}
 + 0.544n {vdd} 0.548n {vdd} 0.552n {vdd} 0.556n {vdd} 0.560n {vdd}

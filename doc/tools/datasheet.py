@@ -1,8 +1,8 @@
 #!/usr/bin/python3
-"""The generated tables of docs/datasheet.md, from one sign-off run.
+"""The generated tables of doc/datasheet.md, from one sign-off run.
 
-    /usr/bin/python3 docs/tools/datasheet.py --run RUN [--label TEXT] --file docs/datasheet.md
-    /usr/bin/python3 docs/tools/datasheet.py --run RUN [--label TEXT] --file README.md --blocks run,rows
+    /usr/bin/python3 doc/tools/datasheet.py --run RUN [--label TEXT] --file doc/datasheet.md
+    /usr/bin/python3 doc/tools/datasheet.py --run RUN [--label TEXT] --file README.md --blocks run,rows
 
 The datasheet is written by hand except between the markers
     <!-- generated: NAME -->  ...  <!-- end: NAME -->
@@ -11,11 +11,11 @@ that FILE holds, all five unless given: the README holds run and rows). Sources:
   run     the run's label (TEXT, else the folder and the date of its values.csv)
   rows    every [[spec]] row of the configuration: limit, each corner's least..greatest over its
           points (values.csv), signoff's worst, where and status (table.md), the kind of figure,
-          and the worst at the doubled wire load (docs/wire-load.md, when it exists)
+          and the worst at the doubled wire load (doc/wire-load.md, when it exists)
   power   the power and current figures that the benches print (RUN/BENCH/<point>/command.log)
   jitter  the model's random-jitter estimate by source at each corner, at the N of the largest
           total (RUN/model/<corner>/pllmodel.out, its "rj ... (estimate: ...)" notes)
-  area    docs/tools/area.py's count of spice/
+  area    doc/tools/area.py's count of spice/
 A source that is missing leaves its table saying so, and the script exits 1 after writing.
 """
 import argparse
@@ -83,8 +83,8 @@ def span(vals):
 
 
 def wire_worst():
-    """{row: '0.3 fF worst (movement)'} from docs/wire-load.md, if it exists."""
-    path = "docs/wire-load.md"
+    """{row: '0.3 fF worst (movement)'} from doc/wire-load.md, if it exists."""
+    path = "doc/wire-load.md"
     out = {}
     if not os.path.isfile(path):
         return out, False

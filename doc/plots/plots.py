@@ -1,8 +1,8 @@
 #!/usr/bin/python3
 """Plots of one sign-off run: the ring's tuning curves, the loop's lock transient, the phase noise
-by source and the phase-spacing histogram, as small PNGs in docs/plots/.
+by source and the phase-spacing histogram, as small PNGs in doc/plots/.
 
-    /usr/bin/python3 docs/plots/plots.py [--run RUN] [--label TEXT] [--out DIR] [--pllmodel BIN]
+    /usr/bin/python3 doc/plots/plots.py [--run RUN] [--label TEXT] [--out DIR] [--pllmodel BIN]
                                          [PLOT ...]
 
 RUN is a folder that `signoff run` writes (default build/signoff/pll/spec): each bench at each
@@ -300,7 +300,7 @@ def main():
     ap.add_argument("plots", nargs="*", metavar="PLOT", help="tuning, lock, noise, phases")
     ap.add_argument("--run", default="build/signoff/pll/spec")
     ap.add_argument("--label", default="")
-    ap.add_argument("--out", default="docs/plots")
+    ap.add_argument("--out", default="doc/plots")
     ap.add_argument("--pllmodel", default="build/bin/pllmodel")
     a = ap.parse_args()
     bad = [p for p in a.plots if p not in PLOTS]

@@ -1,8 +1,8 @@
 #!/usr/bin/python3
 """Area estimate of the analog blocks, counted from the schematics in spice/ (an estimate: there is
-no layout). Prints a markdown table; docs/tools/datasheet.py puts it in the datasheet.
+no layout). Prints a markdown table; doc/tools/datasheet.py puts it in the datasheet.
 
-    /usr/bin/python3 docs/tools/area.py
+    /usr/bin/python3 doc/tools/area.py
 
 Per device, from the kit's layout rules ("ASAP7: A 7-nm finFET predictive process design kit",
 Clark et al., Microelectronics Journal, 2016; as spice/junction.inc states them):

@@ -10,12 +10,12 @@ ran one after the other (about 35 minutes a corner in CI).
 
 **Fix.**
 - Run B goes on from run A's last state (wrnodev, then an initial solution that holds it:
-  docs/notes/loop-cycles-restart.md) and runs ten reference cycles: edges 0..4 aligned with the
+  doc/notes/loop-cycles-restart.md) and runs ten reference cycles: edges 0..4 aligned with the
   divider (started in lock), 5..7 with the reference 15 ps late, 8..10 15 ps early. The edges are
   three each side, not five: ten cycles cannot hold five and five and the aligned locked cycles
   the spur needs.
 - spur_dbc on the four cycles after the first aligned edge, the line fitted together with the
-  tone and removed (`pllmeas spur --detrend`, docs/notes/meas-detrend-tone.md).
+  tone and removed (`pllmeas spur --detrend`, doc/notes/meas-detrend-tone.md).
 - sign_ok (`pllmeas sign`): the net pump charge of each shifted span, less the aligned cycles'
   charge per edge, must be at least half of the charge that the nominal pump (code x 0.5 uA) gives
   for the phase errors that the run really had at the pfd's inputs, in the right direction.

@@ -8,7 +8,7 @@ models with ideal passives scaled by the corner (rs, cs) and 0.15 fF of wire on 
 the control logic is SystemVerilog (rtl/pll_ctrl.sv); loop dynamics, lock time and random jitter
 come from the loop model (model/), its parameters fitted on the schematics at each corner.
 
-The tables between "generated" markers are written by `make datasheet` (docs/tools/datasheet.py)
+The tables between "generated" markers are written by `make datasheet` (doc/tools/datasheet.py)
 from one sign-off run; everything else is written by hand. Each figure says whether it is from the
 schematic or the model. Random jitter is an estimate.
 
@@ -77,7 +77,7 @@ at each corner: tt (0.70 V, 25 C), ss (0.665 V, 105 C), ff (0.735 V, 0 C); block
 105 C of each corner, so a corner's column gives the least and greatest of its points. Worst, where
 and status are signoff's own (signoff words every status "on the schematic"; the kind column says
 what made the figure). The last column is the doubled wire load (cw = 0.3 fF), from the wire
-load record of `make wire2` (the record "Doubled wire load" in docs/wire-load.md).
+load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md).
 
 <!-- generated: rows -->
 | row | figure | limit | tt | ss | ff | worst (where) | status | kind | worst at cw 0.3 fF; movement |
@@ -182,7 +182,7 @@ largest total at each corner; each source's output phase noise shaped by the loo
 trim. Ring and tail-filter resistor from the ring's impulse sensitivity and .noise, the pump from
 its .noise, the filter's R thermal, the reference at the specification's -150 dBc/Hz floor;
 divider, PFD and reference buffer (div) and the phase buffers (buf) are the architecture's
-allocations, not measured. The phase-noise curves by source are docs/plots/phase_noise_*.png.
+allocations, not measured. The phase-noise curves by source are doc/plots/phase_noise_*.png.
 
 <!-- generated: jitter -->
 | corner | N (largest total) | total rj (ps) | by source (ps, RSS to the total) |
@@ -194,7 +194,7 @@ allocations, not measured. The phase-noise curves by source are docs/plots/phase
 
 ## Area (estimate)
 
-Counted by docs/tools/area.py from spice/ (its header states the rules): transistors at nfin x
+Counted by doc/tools/area.py from spice/ (its header states the rules): transistors at nfin x
 27 nm fin pitch x 54 nm contacted gate pitch x (l / 20 nm); capacitors as MOS capacitance at the
 gate capacitance of a fin (0.09 fF at l = 40 nm); resistors at 500 ohm/sq, 54 nm wide on a 108 nm
 pitch. Device area only: wells, taps, guard rings and routing come on top. The filter and
@@ -225,16 +225,16 @@ Total (estimate): about 2000 um2, the analog blocks' device area of the table ab
 devices only) and the logic's core (1146 um2, placed and routed at 25 % utilisation); wells, taps,
 guard rings, the analog routing and the macro's assembly are not counted.
 
-Layout: docs/plots/layout.png, the logic's routed block (`flow/run.sh --png` on a run of the same
+Layout: doc/plots/layout.png, the logic's routed block (`flow/run.sh --png` on a run of the same
 flow configuration and logic; the analog blocks have no layout: pre-layout design).
 
 ## Plots
 
 From the same run as the tables (each plot's title names its run):
 
-- Tuning curves, 16 bands at the corner's own temperature: docs/plots/tuning_tt.png, tuning_ss.png,
+- Tuning curves, 16 bands at the corner's own temperature: doc/plots/tuning_tt.png, tuning_ss.png,
   tuning_ff.png (schematic).
 - Lock transient after a phase step, schematic settling run and the model's replay:
-  docs/plots/lock_transient.png.
-- Phase noise by source: docs/plots/phase_noise_tt.png, _ss, _ff (model estimate).
-- Phase spacing over the mismatch seeds: docs/plots/phase_spacing.png (schematic).
+  doc/plots/lock_transient.png.
+- Phase noise by source: doc/plots/phase_noise_tt.png, _ss, _ff (model estimate).
+- Phase spacing over the mismatch seeds: doc/plots/phase_spacing.png (schematic).

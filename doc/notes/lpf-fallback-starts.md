@@ -1,7 +1,7 @@
 # lpf bench: the two retry starts of the settling run stalled at ss 0 C
 
 **What failed.** The lpf bench's settling run starts from its operating point and has two retries
-for a failed operating point (docs/notes/lpf-preset-edge-collapse.md): "opic" (the operating
+for a failed operating point (doc/notes/lpf-preset-edge-collapse.md): "opic" (the operating
 point alone, its node voltages as .ic lines, then the transient with uic) and "uic" (vctrl and rc
 at the VL tap, every other node at 0 V). Run by hand at ss 0 C on the deck as it was and on its
 plain-deck form (benches/decks/lpf-settle.sp) with the same values, both retries stopped at a

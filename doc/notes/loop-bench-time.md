@@ -2,7 +2,7 @@
 
 **What failed.** The loop bench is the longest CI job and starts after thirty block jobs. In the
 CI run of commit 8382474 it took 20.9 to 22.8 CPU-minutes and 14.3 to 16.1 minutes of wall time a
-corner (docs/notes/loop-cycles-ten.md), against about 11 minutes of wall that CI's 30 to 35 can
+corner (doc/notes/loop-cycles-ten.md), against about 11 minutes of wall that CI's 30 to 35 can
 hold. The wall time is one chain: the fit (its runs one after another), then run A and run B of the
 cycles (the settling run beside them, done 5 to 7 minutes earlier), then the replay's three decks.
 
@@ -47,7 +47,7 @@ load of 9 to 10 on 8 cores during the runs after the change, so the CPU of each 
 
 The figures after the change: tt band 12, code 23, lock_err_ps 5.933 (5.932 before), count_err 0,
 sign_ok 1, spur_dbc -67.55, power_mw 5.081 (5.081), model_err_pct 4.18 (6.04; the replay's start,
-docs/notes/loop-model-replay.md); ss band 15, code 26, lock_err_ps 8.554 (8.554), count_err 0,
+doc/notes/loop-model-replay.md); ss band 15, code 26, lock_err_ps 8.554 (8.554), count_err 0,
 sign_ok 1, spur_dbc -65.38 (-65.42), power_mw 3.570 (3.571), model_err_pct 5.72 (29.46). The ss
 run had its tuning curve as two runs (its lock voltage 0.15 mV and Kvco 0.4 % off the one run's);
 tt's fit table is the CI run's to seven digits. The ff run came after the filter and the trim

@@ -14,7 +14,7 @@ apply): at least 250,000 time points, about 2.3 hours a corner, against 30 minut
 DR-7). So CI runs the split: the settling run with the ring and divider behavioural (pfd, cp, lpf,
 refbuf and bias on transistors; about 10 minutes a corner) and fourteen reference cycles all on
 transistors started in lock (about 20 minutes a corner). The all-transistor settling run is the
-make target `loop-full`. Run since (docs/loop-full.md): 4026 CPU-seconds at tt on the tree of a1d6d22
+make target `loop-full`. Run since (doc/loop-full.md): 4026 CPU-seconds at tt on the tree of a1d6d22
 (67 minutes at light load), about half this estimate.
 
 **Run.** benches/loop.sh, cycles run A, tt, 25 C.

@@ -35,4 +35,4 @@ were not rerun after the change (the code sources were wrong above 100 ns in eve
 **Later.** Since every device has junction areas (design review R-2) the tracking run (20 ps
 edges, largest step 200 ps) no longer stalls at ff 0 C or anywhere else; the breakpoint windows are
 gone. The stall is still there for slower edges: the quasi-static dc run stopped at ff 0 C with
-100 ps and 1 ns edges and ran with 20 ps ones (docs/notes/cp-bench-time.md).
+100 ps and 1 ns edges and ran with 20 ps ones (doc/notes/cp-bench-time.md).

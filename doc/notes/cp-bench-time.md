@@ -14,7 +14,7 @@ iterations, 1.3 s each). For the later failure: the deck's operating point is ha
 (reset and op: code 40, up alone, VH) some states failed gmin and source stepping alike.
 
 **Fix.** benches/cp.sh:
-- No breakpoint windows. The step stall that they were for (docs/notes/cp-step-stall.md, ff 0 C)
+- No breakpoint windows. The step stall that they were for (doc/notes/cp-step-stall.md, ff 0 C)
   does not occur since every device has junction areas: the new deck without them finished at tt
   0 C and ff 0 C, and the bench has since run at every corner. The sources' PWL corners set the
   steps through the edges. Against a reference at a 2 ps largest step everywhere (old deck, tt 0 C,
@@ -34,7 +34,7 @@ iterations, 1.3 s each). For the later failure: the deck's operating point is ha
   code step they were 0.07..0.09 % off, and with 100 / 100 / 40 ns every current read 0.15 % high
   (the mismatch figure moved by 0.006 %). Its sources switch in 20 ps with a largest step of 500 ps:
   at ff 0 C, 100 ps and 1 ns edges stopped it ("Timestep too small" at a steering or code change,
-  the stall of docs/notes/cp-step-stall.md); 20 ps edges ran at every corner and temperature, with
+  the stall of doc/notes/cp-step-stall.md); 20 ps edges ran at every corner and temperature, with
   the same figures at 200 and at 500 ps to 1e-4 % (and 40 % less CPU at 500 ps).
 - The bench's times are integer picoseconds in bash, not one awk call a number (10 s of a run).
 

@@ -20,10 +20,10 @@ operating point), against about 1 minute for the default run: so CI keeps the de
 
 **Since.** The flop's output stage changed (design review R-18, 2026-12-22) and the bench's driver
 is now sized as the phase buffer's output stage; the default run now simulates every point of
-2.6..6.0 GHz, and the bench judges 4 output periods a modulus (docs/notes/presc-bench-time.md).
+2.6..6.0 GHz, and the bench judges 4 output periods a modulus (doc/notes/presc-bench-time.md).
 
 **Repeated, 2026-12-22** with the R-18 flop, the phase-buffer driver and the bench of
-docs/notes/presc-bench-time.md: `PRESC_FULL=1 signoff sim signoff/pll.toml presc --corner C -j 1`
+doc/notes/presc-bench-time.md: `PRESC_FULL=1 signoff sim signoff/pll.toml presc --corner C -j 1`
 for tt, ss and ff (what `make presc-full` runs, one job at a time), schematic. Every one of the 46
 points from 1.0 to 10.0 GHz worked in both moduli at all six corner points (at least 4
 consecutive output periods of exactly 4 and of exactly 5 clock periods, no glitch from 3.0 to 6.0

@@ -17,7 +17,7 @@ ns, about 7.7 CPU-minutes; the plan's 8 minutes leave nothing for the first runs
 the band and vctrl search or the operating points.
 
 **Fix (what was done).**
-- Operating points from an earlier run's state, not cold (docs/notes/phases-start.md): 0.3 to 0.5
+- Operating points from an earlier run's state, not cold (doc/notes/phases-start.md): 0.3 to 0.5
   s each instead of 3.9 to 4.9 s (60 runs a corner).
 - The seed's first run measures one period or more after 0.15 ns (0.6 ns in all, not 0.85 ns);
   its frequency only sets the Newton step, and the run that the spacing comes from is checked

@@ -17,4 +17,4 @@ decks that still take values through `$&` take only numbers that six digits hold
 deck's sweep ends and steps, the pfd deck's largest step).
 
 **Runs.** tt, the run that failed (its settling figure, lock_err_ps = 5.933, was printed into the
-log before the end), and the same command after the fix (docs/notes/loop-bench-time.md).
+log before the end), and the same command after the fix (doc/notes/loop-bench-time.md).

@@ -33,7 +33,7 @@ therefore comes from six transients of their own, 23 clk periods at a 1 ps large
 **Cost.** About 5 s a grid transient (39 devices), 40 of them with the ends, and about 40 s of
 hold runs: 210 to 275 s of wall time a corner with the two temperatures side by side on the
 loaded machine, about 3.5 to 4.6 CPU-minutes a corner point, against the 2 asked for (since cut
-to 1.8 to 1.9 with the same figures: docs/notes/presc-bench-time.md).
+to 1.8 to 1.9 with the same figures: doc/notes/presc-bench-time.md).
 
 **Runs.** `signoff sim signoff/pll.toml presc --corner tt|ss|ff` (schematic, 2026-12-22, the R-18
 flop, driver read from spice/phbuf.sp as it stood that day): every grid point from 2.6 to 6.0 GHz

@@ -40,4 +40,4 @@ moduli) the same, and every hold run's level the same to 0.001 % of VDD; at tt a
 worked before and after. The power moves by 0.04 % (its window is now 4 output periods instead of
 10). At ff 0 C five runs of a job (1.0, 2.6 and 2.8 GHz) still stall at their first step and go
 again at 4 ps. The ff "before" is the CI run of commit 8382474 and the earlier rerun recorded in
-docs/notes/presc-grid-every-point.md.
+doc/notes/presc-grid-every-point.md.

@@ -63,4 +63,4 @@ files, by hand):
 The loop bench's own runs after the fix (`signoff sim signoff/pll.toml loop --corner C`, the
 model against the schematic settling run): tt 4.18 % (6.04 before) and ss 5.72 % with the CI run's
 filter; ff 3.46 % after the filter and trim constant changed in the tree (R 7.8 kohm, C2 = C1/40,
-K0 504), and ss 6.91 % with it. Not run: tt with the new filter. Their costs: docs/notes/loop-bench-time.md.
+K0 504), and ss 6.91 % with it. Not run: tt with the new filter. Their costs: doc/notes/loop-bench-time.md.

@@ -22,7 +22,7 @@ Every figure here is a cost of the schematic benches; none is a figure of a row.
 
 **Attempts, each recorded with what was changed and what it gave.**
 
-div (docs/notes/div-bench-cost.md):
+div (doc/notes/div-bench-cost.md):
 1. Each transient stopped after the judged periods, 5 ps largest step at 6.0 GHz, power over the
    judged periods, a plain deck: 10.6 to 7.7 CPU-minutes a point (five judged periods).
 2. A larger largest step (10 and 15 ps at 3.0 GHz, 10 and 20 ps at 6.0 GHz): the step collapsed
@@ -33,7 +33,7 @@ div (docs/notes/div-bench-cost.md):
 4. A larger step at 3.0 GHz only (8.33, 10 ps): 16 to 29 % less for that run, the fb edges moved by
    1.9 to 2.6 ps against a 2 ps run. Not taken.
 
-phases (docs/notes/phases-bench-time.md, phases-start.md):
+phases (doc/notes/phases-bench-time.md, phases-start.md):
 1. Operating points from an earlier run's state instead of cold: 0.3 to 0.5 s a run instead of 3.9
    to 4.9 s (60 runs a corner).
 2. The seed's first run shortened (0.85 to 0.6 ns) and the band search's runs (1.05 to 0.8 ns).
@@ -43,7 +43,7 @@ phases (docs/notes/phases-bench-time.md, phases-start.md):
    search's last two points: no seed needs a second correction at any corner (six at ff did), 7.2
    to 7.8 CPU-minutes a corner at load 4 to 5 (`signoff sim ... phases --corner tt,ss,ff -j 3`).
 
-model (docs/notes/model-bench-measurements.md, model-isf-kicks.md, and below):
+model (doc/notes/model-bench-measurements.md, model-isf-kicks.md, and below):
 1. The ring table paused at zero crossings instead of fixed windows: a point costs 60 ps, the wait
    to the next crossing and one period, instead of a window sized for the slowest band at the
    slowest corner (about twice the period).

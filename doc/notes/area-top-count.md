@@ -1,6 +1,6 @@
 # area estimate: the top level's own devices counted as the whole macro
 
-**What failed.** The first run of the area count (docs/tools/area.py) printed a row "pll (its own
+**What failed.** The first run of the area count (doc/tools/area.py) printed a row "pll (its own
 devices)" of 18182 fins and 860 um2, the sum of every block, so the analog total read 1719 um2,
 twice the blocks' sum.
 
@@ -12,4 +12,4 @@ so the original entry, children and all, won, and the whole hierarchy was counte
 wire loads ({cw}, not counted), so it has no row of its own now: total 860 um2, equal to the sum of
 the blocks.
 
-**Run.** `/usr/bin/python3 docs/tools/area.py` on the spice/ of this tree (a count, no simulation).
+**Run.** `/usr/bin/python3 doc/tools/area.py` on the spice/ of this tree (a count, no simulation).

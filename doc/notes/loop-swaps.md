@@ -26,4 +26,4 @@ tail settles on the pump's static error.
 
 Then the all-transistor cycles (every block on transistors, spice/pll.sp) were added: the whole
 loop had no DC operating point, so the bench starts from the operating point of the loop with the
-divider's clock load in the divider's place (docs/notes/loop-slice-timing.md for the cost).
+divider's clock load in the divider's place (doc/notes/loop-slice-timing.md for the cost).
