@@ -28,6 +28,7 @@ $(BIN)/jitter-budget: benches/jitter/budget.cpp
 
 test: all meas-test
 	bash tests/junctions.sh
+	bash tests/fits_check.sh
 
 loop: all
 	signoff sim signoff/pll.toml loop --corner tt
