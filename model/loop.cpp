@@ -69,6 +69,8 @@ struct Loop::Impl {
     };
     std::deque<Write> writes;
     double step_t = kInf, step = 0;
+    long shift_k0 = 0;            // grid index of the first shifted rising edge
+    std::vector<double> shifts;   // its shift and the following ones'
     struct Window {
         double t0, t1, factor;
     };
@@ -208,6 +210,7 @@ struct Loop::Impl {
     double ref_time(long k, bool rise) const {
         double g = (k + (rise ? 0.25 : 0.75)) * Tref;
         if (g >= step_t) g += step;
+        if (k >= shift_k0 && k - shift_k0 < static_cast<long>(shifts.size())) g += shifts[k - shift_k0];
         return g;
     }
     bool stopped(double tt) const {
@@ -367,6 +370,13 @@ void Loop::stop_ref(double t0, double t1) { impl_->stops.emplace_back(t0, t1); }
 void Loop::ref_phase_step(double t, double step) {
     impl_->step_t = t;
     impl_->step = step;
+}
+void Loop::ref_edge_shifts(double t, const std::vector<double>& shifts) {
+    impl_->shifts.clear();
+    long k = 0;
+    while (impl_->ref_time(k, true) < t) ++k;
+    impl_->shift_k0 = k;
+    impl_->shifts = shifts;
 }
 void Loop::delay_bias_ok(double extra) {
     impl_->bias_extra = extra;

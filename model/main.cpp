@@ -30,8 +30,10 @@
 //       n, band, code, step (s: fb's first edge this much after the reference's), cycles, and
 //       optionally vctrl (the start on both filter nodes; else the model's own lock voltage, where
 //       f(vctrl, band, temp) = N fref) and theta_tran (the transistor run's theta(k), s, one a
-//       reference cycle from the first). The pump is enabled 0.5 ns before the first reference
-//       edge. Prints `theta K PS` for each cycle k (t_fb - t_ref in ps), then model_err_pct =
+//       reference cycle from the first) and ref_shift (s, one a reference edge from the first: that
+//       edge moved off the grid, positive later; the loop bench's ten all-transistor cycles, whose
+//       reference is 15 ps late on edges 5..7 and early on 8..10). The pump is enabled 0.5 ns
+//       before the first reference edge. Prints `theta K PS` for each cycle k (t_fb - t_ref in ps), then model_err_pct =
 //       greatest |theta_model(k) - theta_tran(k)| / greatest |theta_tran(k)| x 100 over the
 //       transistor's cycles (when theta_tran is given), and model_speed_s, the wall time of the
 //       replay (not a row). PARAMS needs only the keys the replay reads (params.hpp, for_replay):
@@ -254,6 +256,14 @@ int replay(const std::string& params, const std::string& stepfile) {
     const double t_ref0 = t_fb0 - step;
     if (t_ref0 < 0.6e-9) throw std::runtime_error("replay: step too large for the first cycle");
     loop.ref_phase_step(0, t_ref0 - 1.25 * tref);
+    if (st.has("ref_shift")) {
+        const auto& sh = st.list("ref_shift");
+        if (sh.empty() || static_cast<int>(sh.size()) > cycles)
+            throw std::runtime_error("replay: ref_shift has " + std::to_string(sh.size()) + " values for " +
+                                     std::to_string(cycles) + " cycles");
+        if (sh[0] != 0) throw std::runtime_error("replay: ref_shift of the first edge must be 0 (step sets it)");
+        loop.ref_edge_shifts(t_ref0 - 0.25 * tref, sh);
+    }
     loop.run_until(t_ref0 - 0.5e-9);
     pins.en_pump = true;
     loop.set_pins(pins);

@@ -116,6 +116,11 @@ public:
     void stop_ref(double t0, double t1);
     // Every reference edge from t on is delayed by step (s; the replay's 200 ps phase step).
     void ref_phase_step(double t, double step);
+    // The rising reference edges from the first one at or after t (on the grid as it stands,
+    // ref_phase_step included) are moved by shifts[0], shifts[1], ... in turn (s; positive: later),
+    // each falling edge with its rising one; the edges after the list keep the grid (the loop
+    // bench's ten cycles: edges 15 ps late, then early).
+    void ref_edge_shifts(double t, const std::vector<double>& shifts);
     // bias_ok rises at bias.start + extra after the bias enable at t = 0.
     void delay_bias_ok(double extra);
     // pclk edges as the logic sees them: delayed by offset + a normal draw of rms sigma, seeded;

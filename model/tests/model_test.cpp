@@ -302,6 +302,46 @@ std::string first_cycle_closed_form() {
 // ---------------------------------------------------------------- with the Verilated logic
 // A cold start at N = 17 with the hand-estimated set locks within the 4 us budget, N reads back,
 // and the ring ends at N fref (within 0.1 %).
+// Reference edges moved one by one (Loop::ref_edge_shifts), with the pump's currents at zero so that
+// vctrl holds: the ring at 0.35 V runs at 4.75 GHz, fb every N/f0 = 4.000 ns = Tref from 4.000 ns,
+// the reference's edge 1 put 200 ps before it (3.8 ns) and then moved by 0, +15, -15 ps, the rest on
+// the grid: theta(k) = t_fb - t_ref = 200, 185, 215, 200, 200 ps and t_ref(k) = 3.8 ns + k Tref + shift.
+std::string ref_edge_shifts_one_by_one() {
+    pll::Params p = tt();
+    p.set("lpf.leak", 0.0);
+    for (const char* k : {"cp.iup.c", "cp.idn.c"})
+        for (const char* c : {"20", "40", "63"}) p.set(std::string(k) + c, std::vector<double>(5, 0.0));
+    std::vector<double> f;
+    for (double v : p.list("ring.vctrl")) f.push_back(4.75e9 + 5e9 * (v - 0.35));
+    p.set(pll::ring_key(25, 5), f);
+    pll::Loop loop(p, pll::Loop::Control::Manual);
+    loop.set_state(0.35, 0.35);
+    pll::Pins pins;
+    pins.band = 5;
+    pins.code = 40;
+    pins.pre = 0;
+    pins.en_pump = false;
+    pins.p = 4;
+    pins.s = 3;
+    loop.set_pins(pins);
+    loop.ref_phase_step(0, 3.8e-9 - 5e-9);
+    loop.ref_edge_shifts(3.8e-9 - 1e-9, {0.0, 15e-12, -15e-12});
+    loop.run_until(3.3e-9);
+    pins.en_pump = true;
+    loop.set_pins(pins);
+    loop.run_until(3.8e-9 + 4.5 * 4e-9);
+    const auto& e = loop.phase_errors();
+    const double shift[5] = {0, 15e-12, -15e-12, 0, 0};
+    if (e.size() < 5) return fmt("%g PFD pairs (expected %g)", static_cast<double>(e.size()), 5.0);
+    for (int k = 0; k < 5; ++k) {
+        const double tr = 3.8e-9 + k * 4e-9 + shift[k];
+        if (std::fabs(e[k].t_ref - tr) > 1e-16) return fmt("reference edge at %.6g s (expected %.6g)", e[k].t_ref, tr);
+        if (std::fabs(e[k].theta - (200e-12 - shift[k])) > 1e-15)
+            return fmt("theta %.6f ps (expected %.6f ps)", e[k].theta * 1e12, (200e-12 - shift[k]) * 1e12);
+    }
+    return "";
+}
+
 std::string cold_start_n17() {
     const pll::Params p = tt();
     pll::Loop loop(p);
@@ -509,6 +549,7 @@ int main(int argc, char** argv) {
     check("divider_counts_12_23", divider_counts);
     check("pfd_wide_and_reset", pfd_wide);
     check("first_cycle_closed_form", first_cycle_closed_form);
+    check("ref_edge_shifts_one_by_one", ref_edge_shifts_one_by_one);
     check("cold_start_n17_logic", cold_start_n17);
     check("params_loads", [] { tt(); return std::string(); });
     check("params_missing_key", [] { return params_fail("model_params_missing.txt", "missing key lpf.c2"); });
