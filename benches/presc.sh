@@ -36,8 +36,8 @@
 # prescaler fails at the top of its range because its loop no longer closes within a period and
 # at the bottom because its dynamic nodes leak away within a period, both monotonic in the
 # period. PRESC_FULL=1 instead simulates every grid point from 1.0 to 10.0 GHz (the check of that
-# assumption, `make presc-full`; its last record is of the earlier flop, before design review
-# R-18's output stage, and of the earlier driver).
+# assumption, `make presc-full`; its record, doc/notes/presc-full-scan.md, ends with the run of
+# 2026-12-22 on design review R-18's flop and the phase-buffer driver, which the tree still has).
 # Hold levels (R-18): separate transients of 4 + 2 x modulus clk periods (two whole count cycles
 # after the first three periods) at 2.6 GHz (the lowest grid point, the longest hold), 3.0 and
 # 6.0 GHz (as the dff bench), both moduli, at a 1 ps largest step: the levels are coupling peaks a

@@ -192,12 +192,13 @@ def main():
     if not os.path.isfile(vc):
         sys.exit(f"datasheet: {vc}: no such file (give a run folder with RUN=)")
     d = datetime.datetime.fromtimestamp(os.path.getmtime(vc), datetime.timezone.utc)
-    label = a.label or f"run {a.run} of {d:%Y-%m-%d %H:%M} UTC"
+    label = a.label or f"the run of {d:%Y-%m-%d %H:%M} UTC"
+    shown = runs.where(a.run)
     problems = []
     text = open(a.file).read()
     try:
         if "run" in blocks:
-            text = replace_block(text, "run", [f"Figures of: {label} (`{a.run}`)."])
+            text = replace_block(text, "run", [f"Figures of: {label}" + (f" (`{shown}`)." if shown else ".")])
         if "rows" in blocks:
             text = replace_block(text, "rows", rows_table(a.run, rows, transistor))
         if "power" in blocks:

@@ -18,6 +18,14 @@ class RunError(Exception):
     """A run folder or file that cannot be read."""
 
 
+def where(path):
+    """A run folder as a generated document names it: its path relative to the project (the scripts
+    run from the project's root) when it lies inside it, else nothing: a folder of this machine
+    outside the project means nothing to a reader of a committed file (the label names the run)."""
+    rel = os.path.relpath(os.path.abspath(path))
+    return "" if rel == ".." or rel.startswith(".." + os.sep) else rel
+
+
 def config_rows(config=CONFIG):
     """The [[spec]] rows of the configuration and its includes, in order: dicts with name, figure,
     bench (the figure's prefix), about, unit, min, max, corners, at, stretch."""

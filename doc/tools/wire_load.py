@@ -29,7 +29,8 @@ def main():
     a = ap.parse_args()
 
     rows, benches = runs.config_rows()
-    base_label = a.base_label or f"the default run in {a.base}"
+    base_label = a.base_label or "the default run"
+    base_where = runs.where(a.base)
     try:
         base = runs.read_table(a.base, rows)
     except runs.RunError as e:
@@ -75,8 +76,8 @@ def main():
     w("are signoff's own (its table.md of each run). Movement is the 0.3 fF worst less the 0.15 fF worst")
     w("(the two may sit at different points).")
     w("")
-    w(f"- cw = 0.15 fF: {base_label} (`{a.base}`).")
-    w(f"- cw = 0.3 fF: one `signoff sim` a bench, folder `{a.runs}/BENCH/spec`:")
+    w(f"- cw = 0.15 fF: {base_label}" + (f" (`{base_where}`)." if base_where else "."))
+    w(f"- cw = 0.3 fF: one `signoff sim` a bench, folder `{runs.where(a.runs) or '(outside the project)'}/BENCH/spec`:")
     w("")
     w("| bench | state | command | CPU | finished |")
     w("|---|---|---|---|---|")

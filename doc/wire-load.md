@@ -11,7 +11,7 @@ tt), figures from ngspice on the schematics, or from the loop model where the ro
 are signoff's own (its table.md of each run). Movement is the 0.3 fF worst less the 0.15 fF worst
 (the two may sit at different points).
 
-- cw = 0.15 fF: CI run of commit 5904302 (2026-12-22) (`/tmp/ci_clone/build/signoff/pll/spec`).
+- cw = 0.15 fF: CI run of commit 5904302 (2026-12-22).
 - cw = 0.3 fF: one `signoff sim` a bench, folder `build/signoff/wire2/BENCH/spec`:
 
 | bench | state | command | CPU | finished |
