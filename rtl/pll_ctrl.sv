@@ -15,6 +15,9 @@
 // clock is stopped (design review R-15); the sequencer takes over the same levels once it has
 // seen ref_lost, before it acknowledges it, so the release of the override changes nothing.
 // A refused write of N (regs) reads as cal_fail and holds lock low (second review, case 5).
+// The status read on rdata is the reference domain's own: ref_lost there is the synchronised
+// lost_s, and lock and lol are the lock detector's gated by it, so no pclk-domain bit reaches
+// rdata without a synchroniser (architecture, Logic). The pins keep the asynchronous override.
 //
 // pre: 00 released, 01 VL (0.30 VDD), 10 VM (0.50 VDD), 11 VH (0.70 VDD). N = 4P + S.
 module pll_ctrl #(
@@ -73,6 +76,7 @@ module pll_ctrl #(
     logic [1:0]    pre_seq;
     logic          en_seq, rstb_seq, cal_fail_seq, run, lock_q, lol_q;
     logic [7:0]    dcount8;
+    logic [3:0]    status_ref;  // {ref_lost, cal_fail, lol, lock} in the reference domain
 
     reset_sync u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .rst_out_n(rst_ref_n));
     reset_sync u_rst_p   (.clk(pclk),    .rst_n(rst_n), .rst_out_n(rst_p_n));
@@ -98,7 +102,7 @@ module pll_ctrl #(
         .n_start(n_start),
         .refused(refused),
         .cal_end(cal_end),
-        .status ({ref_lost, cal_fail, lol, lock}),
+        .status (status_ref),
         .band   (band),
         .code   (code),
         .dcount8(dcount8)
@@ -182,4 +186,7 @@ module pll_ctrl #(
     assign lock     = lock_q & ~ref_lost & ~refused;
     assign lol      = lol_q | ref_lost;
     assign cal_fail = cal_fail_seq | refused;
+
+    // the status for the register port: the pins' equations with lost_s for ref_lost
+    assign status_ref = {lost_s, cal_fail, lol_q | lost_s, lock_q & ~lost_s & ~refused};
 endmodule

@@ -7,12 +7,20 @@
 // pclk cycles over four periods (`per4`), so the watchdog needs no knowledge of the divider
 // ratio or the band (pclk is ring/4 during calibration, P pclk a reference period in lock).
 // `ref_lost` rises when the WATCH_PERIODS-th reference edge after the last one seen has not
-// come: the trip is WATCH_PERIODS - 1 measured periods with no edge after the last one seen,
-// which the synchroniser's lag (up to two pclk cycles) and the ring's fall while the PFD holds
-// dn (vctrl runs to the clamp within a few ns once the reference stops: up to about 17 % slower
-// pclk) stretch to at most about WATCH_PERIODS periods after the last edge. A watchdog that
-// waited WATCH_PERIODS whole periods after the last edge seen would act only in the fourth
-// period after it (design review R-15 asks for lock and en low within 3 periods of the stop).
+// come: the trip is one pclk cycle past WATCH_PERIODS - 1 measured periods with no edge after
+// the last one seen (gap > thr below). The extra cycle is the margin of design review R-28: one
+// missing edge makes a gap of WATCH_PERIODS - 1 periods, which the synchroniser may see one pclk
+// cycle long, and that must not trip. The synchroniser's lag (up to two pclk cycles), the margin
+// (about a third of a period at N = 14, 15, where P = 3, a quarter at N = 16..19) and the ring's
+// fall while the PFD holds dn (the pump's step through the filter resistor: about 20 % slower
+// pclk in the loop model) stretch the trip to at most about WATCH_PERIODS periods after the last
+// edge (in the loop model, lock and en low 2.0 to 2.9 periods after the first missing edge). A
+// watchdog that waited WATCH_PERIODS whole periods after the last edge seen would act only in
+// the fourth period after it (design review R-15 asks for lock and en low within 3 periods of
+// the stop). The same fall shortens the gaps of missing edges counted in pclk cycles: at P = 3
+// two missing edges (a gap of WATCH_PERIODS periods, nine pclk cycles at the locked rate) last
+// about eight slowed cycles and may be seen as seven, one short of the trip (design note
+// doc/notes/logic-watchdog-two-missing.md).
 // Normal gaps are one period +/- one pclk cycle, far from the trip. A pclk that runs faster
 // lengthens the gaps counted in its cycles: the sequencer's changes of band, preset, P, S and
 // the divider's reset (which move pclk's rate by up to about 2x during calibration) arrive as
@@ -56,11 +64,14 @@ module ref_watch #(
     assign ref_edge    = (tog_s != tog_d);
     assign rate_change = (rate_s != rate_d);
 
-    // no edge for WATCH_PERIODS - 1 periods: gap + 1 >= (WATCH_PERIODS - 1) x per4 / 4, that is
-    // gap >= thr = ceil((WATCH_PERIODS - 1) x per4 / 4) - 1 = ((WATCH_PERIODS - 1) x per4 - 1) / 4,
-    // held in a register so that the pclk path is one 8-bit compare
+    // At the k-th pclk edge after the edge seen, gap reads k - 1 and ref_lost takes trip: it
+    // rises there after k = gap + 1 cycles with no edge. WATCH_PERIODS - 1 periods with no edge
+    // is gap + 1 >= (WATCH_PERIODS - 1) x per4 / 4, that is gap >= thr with
+    // thr = ceil((WATCH_PERIODS - 1) x per4 / 4) - 1 = ((WATCH_PERIODS - 1) x per4 - 1) / 4; one
+    // pclk cycle of margin past that (R-28) is gap > thr. thr is held in a register so that the
+    // pclk path is one 8-bit compare
     assign span = (GW+2)'(WATCH_PERIODS - 1) * {2'b00, per4};
-    assign trip = armed && !ref_edge && (gap >= thr);
+    assign trip = armed && !ref_edge && (gap > thr);
 
     always_ff @(posedge pclk or negedge rst_p_n) begin
         if (!rst_p_n) begin

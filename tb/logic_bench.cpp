@@ -4,9 +4,9 @@
 // logic.failures).
 //
 // Usage: logic-bench FIT... (parameters files fitted at a corner, e.g. model/fits/tt.txt). The
-// cold starts (every N 14..19), the lock holds and the reference stops run with every fit; the
-// other cases with the first fit (the typical corner), except the edge band of design review
-// DR-2, which runs with the fit whose corner is ff. Each case prints one line, `case NAME: pass`
+// cold starts (every N 14..19), the lock holds, the reference stops and the missing edges run
+// with every fit; the other cases with the first fit (the typical corner), except the edge band
+// of design review DR-2, which runs with the fit whose corner is ff. Each case prints one line, `case NAME: pass`
 // or `case NAME: FAIL reason`, then the bench prints `failures = N`. A case that cannot run (a missing key, an exception) fails.
 // Every random draw is seeded (fixed seeds); the model itself is deterministic.
 //
@@ -37,6 +37,25 @@
 //                      low (and pre VM, rstb_div low, lol high) within 3 reference periods of the
 //                      first missing edge, held through the outage; relock within 4 us of its
 //                      return [DR-9, R-15]
+//   miss_one_C_nN      N = 14 and 19, fit C, in lock: one reference edge missing (the reference
+//                      stopped over one period), 24 times with the pclk-to-reference phase swept
+//                      over a pclk period and 10 ps rms of seeded jitter: no ref_lost, lock stays
+//                      high, no LOL, the loop never opened
+//   miss_two_C_nN      the same with two edges missing, at 12 phases of the sweep: ref_lost rises
+//                      (with lock and en_pump low; it may rise after the returned edge, before the
+//                      pclk domain has seen it), and the loop relocks within 4 us of the return
+//                      with ref_lost cleared, each time
+//   rewrite_locked     locked at N = 17, N = 17 written again: lock stays high for 5 us, the loop
+//                      never opens, band, code and the register N unchanged
+//   rewrite_unlocked   N = 19 (the value held since reset) written again during calibration, 1 us
+//                      after reset release: not locked, so the write recalibrates: the band search
+//                      starts again and the loop locks within 4 us of the write
+//   rewrite_refused    locked at N = 19, N = 13 written (refused, cal_fail), then N = 19 (the
+//                      value held) written: with cal_fail set it recalibrates, and the loop locks
+//                      at 19 with cal_fail low [R-29, second review case 5]
+//   status_sync        the status register (0x1) against the pins through a reference stop: it
+//                      shows ref_lost, lol and lock as the reference domain has them (through the
+//                      synchroniser), never ahead of that domain, and agrees with the pins in lock
 //   late_bias          bias_ok 1 us late: nothing moves before it; the search starts after it and
 //                      the loop locks within 4 us of it [DR-11]
 //   recount_off        N = 14 or 19 (the one whose clean band lies farther from band 8), the ring
@@ -46,7 +65,9 @@
 //                      clean start, and the loop locks within 4 us [DR-11]
 //   bfast_release      bfast high through the band search, low at least 16 cycles before the
 //                      first Kvco preset and through both Kvco counts
+#include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <exception>
 #include <functional>
@@ -393,6 +414,282 @@ std::string case_ref_stop(const pll::Params& p, int n, std::string& info) {
     return "";
 }
 
+// Drops the second reference rising edge after now (missing = 1) or it and the one after
+// (missing = 2): the reference is stopped from half a period before the first of them for
+// `missing` periods. Returns the time of the first missing edge.
+double drop_edges(pll::Loop& loop, const Recorder& rec, int missing) {
+    const double T = tref(loop.params());
+    const double t_miss = rec.s.back().t + 2 * T, t0 = t_miss - 0.5 * T;
+    loop.stop_ref(t0, t0 + missing * T);
+    return t_miss;
+}
+
+// One missing reference edge in lock, 24 times, the pclk phase swept over a pclk period with
+// seeded jitter as in case_hold: never ref_lost, the loop never opened, lock held and no LOL.
+// Every step is judged (a step starts locked or the case cannot judge it), and the reason names
+// how many steps broke each check.
+std::string case_miss_one(const pll::Params& p, int n, std::string& info) {
+    pll::Loop loop(p);
+    double tl = cold_start(loop, n);
+    if (tl < 0) return "no lock within 4 us, " + state(loop);
+    loop.run_until(loop.time() + 0.5e-6);
+    Recorder rec;
+    rec.attach(loop);
+    const int steps = 24;
+    const double T = tref(p), tpclk = T / (n >> 2), sigma = 10e-12;
+    const double settle = 0.1e-6, after = 1.0e-6;  // a step: the new phase, then the gap and its wake
+    int n_lost = 0, n_open = 0, n_unlock = 0, n_gaps = 0;
+    double low_max = 0;  // longest time with lock low after a missing edge
+    for (int k = 0; k < steps; ++k) {
+        loop.pclk_jitter(tpclk * k / steps, sigma, 3000 + static_cast<std::uint64_t>(k));
+        loop.run_until(loop.time() + settle);
+        if (!loop.pins().lock)
+            return "step " + std::to_string(k) + " did not start locked (the previous missing edge's wake outlasted " +
+                   fmt("%.1f us", (settle + after) * 1e6) + "), " + state(loop);
+        const size_t i0 = rec.s.size();
+        const double t_miss = drop_edges(loop, rec, 1);
+        // finely through the gap: ref_lost (sticky until the reference domain acknowledges
+        // it) and the forced pins show at any instant
+        bool lost = false, open = false;
+        for (double t = t_miss - 0.5 * T; t < t_miss + 3 * T; t += 0.05e-9) {
+            loop.run_until(t);
+            auto q = loop.pins();
+            lost = lost || q.ref_lost;
+            open = open || !q.en_pump || q.pre != kPreRel || !q.rstb_div;
+        }
+        loop.run_until(t_miss + after);
+        double t_fall = -1, t_rise = -1;
+        for (size_t i = i0; i < rec.s.size(); ++i) {
+            const auto& s = rec.s[i];
+            lost = lost || s.pins.ref_lost;
+            open = open || !s.pins.en_pump || s.pins.pre != kPreRel || !s.pins.rstb_div;
+            if ((!s.pins.lock || s.pins.lol) && t_fall < 0) t_fall = s.t;
+            if (t_fall >= 0 && s.pins.lock && t_rise < 0) t_rise = s.t;
+            if (i > i0) {
+                const double g = (s.t - rec.s[i - 1].t) / T;
+                if (g > 1.5 && g < 2.5) ++n_gaps;
+                else if (g >= 2.5) return "step " + std::to_string(k) + ": a gap of " + fmt("%.2f", g) + " periods (the case drops one edge)";
+            }
+        }
+        n_lost += lost;
+        n_open += open;
+        if (t_fall >= 0) {
+            ++n_unlock;
+            low_max = std::max(low_max, (t_rise < 0 ? loop.time() : t_rise) - t_fall);
+        }
+    }
+    if (n_gaps != steps) return "the case set up " + std::to_string(n_gaps) + " missing edges, not " + std::to_string(steps);
+    std::string why;
+    auto add = [&](const std::string& w) { why += (why.empty() ? "" : "; ") + w; };
+    const std::string of = " of " + std::to_string(steps) + " missing edges";
+    if (n_open) add("the loop opened after " + std::to_string(n_open) + of);
+    if (n_unlock)
+        add("lock low or LOL after " + std::to_string(n_unlock) + of + " (up to " + fmt("%.2f us", low_max * 1e6) + " each)");
+    if (!why.empty() || n_lost) add("ref_lost after " + std::to_string(n_lost) + of);
+    if (!why.empty()) return why;
+    std::string r = check_running(loop, n);
+    if (!r.empty()) return r;
+    info = std::to_string(steps) + " single missing edges, phase 0 to " +
+           fmt("%.0f ps", tpclk * (steps - 1) / steps * 1e12) + " of a pclk period";
+    return "";
+}
+
+// Two missing reference edges in lock, at 12 phases of the same sweep: each time ref_lost rises
+// (with lock and en_pump low) and the loop relocks within 4 us of the return with ref_lost
+// cleared. Every phase is judged; the reason names the phases that broke a check.
+std::string case_miss_two(const pll::Params& p, int n, std::string& info) {
+    pll::Loop loop(p);
+    double tl = cold_start(loop, n);
+    if (tl < 0) return "no lock within 4 us, " + state(loop);
+    loop.run_until(loop.time() + 0.5e-6);
+    Recorder rec;
+    rec.attach(loop);
+    const int phases = 12;
+    const double T = tref(p), tpclk = T / (n >> 2), sigma = 10e-12;
+    double worst_trip = 0, worst_relock = 0;
+    std::string no_trip, bad;
+    for (int k = 0; k < phases; ++k) {
+        const double offset = tpclk * k / phases;
+        loop.pclk_jitter(offset, sigma, 4000 + static_cast<std::uint64_t>(k));
+        loop.run_until(loop.time() + 0.1e-6);
+        const std::string step = "phase " + std::to_string(k) + " (" + fmt("%.0f ps", offset * 1e12) + ")";
+        if (!loop.pins().lock) return step + " did not start locked, " + state(loop);
+        const double t_miss = drop_edges(loop, rec, 2), t_ret = t_miss + 2 * T;
+        // the returned edge reaches the pclk domain through its synchroniser (up to about three
+        // pclk cycles of the slowed ring, under a period): ref_lost rises by then or not at all
+        double t_trip = -1;
+        for (double t = t_miss - 0.5 * T; t < t_ret + 2 * T; t += 0.05e-9) {
+            loop.run_until(t);
+            auto q = loop.pins();
+            if (q.ref_lost) {
+                if (q.lock || q.en_pump || !q.lol) bad += "; " + step + ": ref_lost without lock and en low";
+                t_trip = t;
+                break;
+            }
+        }
+        if (t_trip < 0) no_trip += (no_trip.empty() ? "" : ", ") + step;
+        else worst_trip = std::max(worst_trip, (t_trip - t_miss) / T);
+        // relock (through the restart after ref_lost, or through the lock detector without it)
+        bool fell = t_trip >= 0;
+        loop.run_until(t_ret + kLockBudget, [&](const pll::Loop& l) {
+            fell = fell || !l.pins().lock;
+            return fell && l.pins().lock;
+        });
+        if (!loop.pins().lock) return step + ": no relock within 4 us of the return, " + state(loop);
+        worst_relock = std::max(worst_relock, loop.time() - t_ret);
+        loop.run_until(loop.time() + 0.3e-6);
+        if (loop.pins().ref_lost) return step + ": ref_lost still set after the relock";
+        std::string r = check_running(loop, n);
+        if (!r.empty()) return step + ": after the relock: " + r;
+    }
+    std::string why;
+    if (!no_trip.empty()) why = "no ref_lost at " + no_trip + " of " + std::to_string(phases) + " phases";
+    if (!bad.empty()) why += (why.empty() ? bad.substr(2) : bad);
+    if (!why.empty()) return why;
+    info = std::to_string(phases) + " double gaps: ref_lost at most " + fmt("%.2f", worst_trip) +
+           " periods after the first missing edge, relock at most " + fmt("%.2f us", worst_relock * 1e6) +
+           " after the return";
+    return "";
+}
+
+// The register N written with the value it holds: in lock (no cal_fail) nothing happens; when
+// not locked the write recalibrates as any valid write does.
+std::string case_rewrite_locked(const pll::Params& p, std::string& info) {
+    const int n = 17;
+    pll::Loop loop(p);
+    double tl = cold_start(loop, n);
+    if (tl < 0) return "no lock at N 17, " + state(loop);
+    loop.run_until(loop.time() + 0.5e-6);
+    const auto q0 = loop.pins();
+    const int dc0 = loop.read_reg(4);
+    Recorder rec;
+    rec.attach(loop);
+    const double tw = loop.time() + 0.01e-6, hold = 5e-6;
+    loop.write_reg(tw, 0x0, n);
+    loop.run_until(tw + hold + 0.1e-6);
+    int edges = 0;
+    for (const auto& s : rec.s) {
+        ++edges;
+        const std::string when = fmt("%.0f ns after the rewrite", (s.t - tw) * 1e9);
+        if (!s.pins.lock || s.pins.lol) return "lock low or LOL " + when;
+        if (!s.pins.en_pump || s.pins.pre != kPreRel || !s.pins.rstb_div) return "the loop opened " + when;
+        if (s.pins.band != q0.band || s.pins.code != q0.code) return "band or code changed " + when + " (a recalibration)";
+        if (s.pins.cal_fail) return "cal_fail " + when;
+    }
+    if (rec.s.empty() || rec.s.back().t < tw + hold) return "the run did not reach 5 us after the rewrite";
+    if (loop.read_reg(0) != n) return "register N reads " + std::to_string(loop.read_reg(0));
+    if (loop.read_reg(4) != dc0) return "dcount changed (" + std::to_string(dc0) + " to " + std::to_string(loop.read_reg(4)) + ")";
+    std::string r = check_running(loop, n);
+    if (!r.empty()) return r;
+    info = "lock held at all " + std::to_string(edges) + " reference edges after the rewrite, band " +
+           std::to_string(q0.band) + ", code " + std::to_string(q0.code);
+    return "";
+}
+
+std::string case_rewrite_unlocked(const pll::Params& p, std::string& info) {
+    pll::Loop loop(p);
+    Recorder rec;
+    rec.attach(loop);
+    loop.release_reset(kRelease);
+    const double tw = kRelease + 1.0e-6;  // in calibration: band search or Kvco counts
+    loop.write_reg(tw, 0x0, kNReset);
+    loop.run_until(tw + kLockBudget, [](const pll::Loop& l) { return l.pins().lock; });
+    if (!loop.pins().lock) return "no lock within 4 us of the rewrite, " + state(loop);
+    double tl = loop.lock_time() + kRelease;
+    // the search ran again after the write: band 8 (its first step) set again after the write
+    bool in_search = false, again = false;
+    int prev = -1;
+    for (const auto& s : rec.s) {
+        if (s.t < tw) {
+            if (s.pins.bfast && s.pins.pre == kPreVM && !s.pins.en_pump && s.pins.band != 8) in_search = true;
+        } else if (s.pins.band == 8 && prev != 8) {
+            again = true;
+        }
+        prev = s.pins.band;
+    }
+    if (!in_search) return "could not set the case up: the search had not left band 8 by the write";
+    if (!again) return "the search did not start again after the rewrite";
+    if (tl < tw) return "lock rose before the rewrite";
+    loop.run_until(loop.time() + 0.5e-6);
+    std::string r = check_running(loop, kNReset);
+    if (!r.empty()) return r;
+    info = "search restarted, lock " + fmt("%.2f us", (tl - tw) * 1e6) + " after the rewrite";
+    return "";
+}
+
+std::string case_rewrite_refused(const pll::Params& p, std::string& info) {
+    pll::Loop loop(p);
+    double tl = cold_start(loop, kNReset);
+    if (tl < 0) return "no first lock at N 19, " + state(loop);
+    loop.run_until(loop.time() + 0.5e-6);
+    const double tr = loop.time() + 0.01e-6;
+    loop.write_reg(tr, 0x0, 13);
+    loop.run_until(tr + 0.5e-6);
+    if (!loop.pins().cal_fail || loop.pins().lock) return "the refused N did not set cal_fail, " + state(loop);
+    Recorder rec;
+    rec.attach(loop);
+    const double tw = loop.time() + 0.01e-6;
+    loop.write_reg(tw, 0x0, kNReset);
+    loop.run_until(tw + kLockBudget, [&](const pll::Loop& l) { return l.time() > tw + 8e-9 && l.pins().lock; });
+    if (!loop.pins().lock) return "no lock within 4 us of rewriting N 19 with cal_fail set, " + state(loop);
+    const double t19 = loop.time() - tw;
+    bool opened = false;
+    for (const auto& s : rec.s)
+        if (!s.pins.en_pump) opened = true;
+    if (!opened) return "the rewrite with cal_fail set did not recalibrate (the loop never opened)";
+    loop.run_until(loop.time() + 0.5e-6);
+    std::string r = check_running(loop, kNReset);
+    if (!r.empty()) return r;
+    info = "recalibrated, lock " + fmt("%.2f us", t19 * 1e6) + " after the rewrite, cal_fail low";
+    return "";
+}
+
+// The status register through a reference stop: read in the reference domain through its
+// synchroniser, so while the reference is stopped it holds what that domain last had, and it
+// shows ref_lost and LOL after the return.
+std::string case_status_sync(const pll::Params& p, std::string& info) {
+    const int n = kNReset;
+    pll::Loop loop(p);
+    double tl = cold_start(loop, n);
+    if (tl < 0) return "no lock, " + state(loop);
+    loop.run_until(loop.time() + 0.5e-6);
+    const int st_lock = loop.read_reg(1);
+    if (st_lock != 0x1) return "status reads " + std::to_string(st_lock) + " in lock, not 1 (lock only)";
+    std::vector<std::pair<double, int>> st;  // status at every reference edge
+    loop.on_ref_edge([&](const pll::Loop& l) { st.emplace_back(l.time(), l.read_reg(1)); });
+    const double T = tref(p);
+    const double t0 = loop.time() + 10.37 * T, t1 = t0 + 0.5e-6;
+    loop.stop_ref(t0, t1);
+    bool pin_lost = false;
+    for (double t = t0; t < t1; t += 0.5e-9) {
+        loop.run_until(t);
+        if (loop.pins().ref_lost) pin_lost = true;
+        const int r = loop.read_reg(1);
+        if (pin_lost && r != st_lock)
+            return "status changed to " + std::to_string(r) + " while the reference was stopped (at " +
+                   fmt("%.3f us", t * 1e6) + "): a bit reached rdata outside the reference domain";
+    }
+    if (!pin_lost) return "the pin ref_lost never rose in the outage";
+    size_t k0 = st.size();
+    loop.run_until(t1 + kLockBudget, [](const pll::Loop& l) { return l.pins().lock; });
+    if (!loop.pins().lock) return "no relock, " + state(loop);
+    loop.run_until(loop.time() + 0.2e-6);
+    bool seen_lost = false, seen_lol = false;
+    int first_lost = -1;
+    for (size_t i = k0; i < st.size(); ++i) {
+        if ((st[i].second & 0x8) && first_lost < 0) first_lost = static_cast<int>(i - k0);
+        seen_lost = seen_lost || (st[i].second & 0x8);
+        seen_lol = seen_lol || (st[i].second & 0x2);
+    }
+    if (!seen_lost) return "status never showed ref_lost after the return";
+    if (!seen_lol) return "status never showed LOL after the return";
+    const int st_end = loop.read_reg(1);
+    if (st_end != 0x1) return "status reads " + std::to_string(st_end) + " after the relock, not 1";
+    info = "status held through the stop, ref_lost read from reference edge " + std::to_string(first_lost + 1) +
+           " after the return, 1 again after the relock";
+    return "";
+}
+
 std::string case_late_bias(const pll::Params& p, std::string& info) {
     pll::Loop loop(p);
     Recorder rec;
@@ -526,6 +823,18 @@ int main(int argc, char** argv) {
             run_case("ref_stop_" + p.corner() + "_n" + std::to_string(n),
                      [&](std::string& info) { return case_ref_stop(p, n, info); });
     }
+    for (const auto& p : fits) {
+        for (int n : {14, 19})
+            run_case("miss_one_" + p.corner() + "_n" + std::to_string(n),
+                     [&](std::string& info) { return case_miss_one(p, n, info); });
+        for (int n : {14, 19})
+            run_case("miss_two_" + p.corner() + "_n" + std::to_string(n),
+                     [&](std::string& info) { return case_miss_two(p, n, info); });
+    }
+    run_case("rewrite_locked", [&](std::string& info) { return case_rewrite_locked(tt, info); });
+    run_case("rewrite_unlocked", [&](std::string& info) { return case_rewrite_unlocked(tt, info); });
+    run_case("rewrite_refused", [&](std::string& info) { return case_rewrite_refused(tt, info); });
+    run_case("status_sync", [&](std::string& info) { return case_status_sync(tt, info); });
     for (int bad : {13, 20})
         run_case("refuse_n" + std::to_string(bad) + "_reset",
                  [&](std::string& info) { return case_refuse_reset(tt, bad, info); });
