@@ -52,7 +52,12 @@ Control logic `pll_ctrl` (rtl/pll_ctrl.sv), clocked by the buffered reference:
 | rdata[7:0] | out | the register at addr (combinational) |
 
 Registers: 0x0 N (reset 19; writes of 14..19 accepted), 0x1 status {ref_lost, cal_fail, lol,
-lock} (read only), 0x2 band, 0x3 code, 0x4 dcount[7:0] (read only); others read 0.
+lock} (read only), 0x2 band, 0x3 code, 0x4 dcount[7:0] (read only); others read 0. Writing N with
+the value it already holds while lock is high and cal_fail low does nothing (the loop stays locked,
+no recalibration), and recalibrates, as any valid write does, when not locked or with cal_fail set.
+Status is read in the clk_ref domain, ref_lost through a two-flop synchroniser: its bits follow the
+pins up to two reference cycles late and hold while the reference is stopped (the pins show a loss
+at once).
 
 ## Modes
 
