@@ -110,6 +110,20 @@ phbuf_stage() {
     echo "$s"
 }
 
+bits() { # bits VALUE WIDTH: the binary digits, most significant first, as 0/1 words
+    local v=$1 w=$2 i out=""
+    for ((i = w - 1; i >= 0; i--)); do out="$out $(((v >> i) & 1))"; done
+    echo $out
+}
+# bit_params PREFIX VALUE WIDTH: the .param words PREFIX(WIDTH-1)=b .. PREFIX0=b that set a bus
+# (the decks' sources are {PREFIXk*vdd})
+bit_params() {
+    local b i out=""
+    b=($(bits "$2" "$3"))
+    for ((i = 0; i < $3; i++)); do out="$out $1$(($3 - 1 - i))=${b[$i]}"; done
+    echo "${out# }"
+}
+
 # ---------------------------------------------------------------- plain decks
 # A bench's decks are plain ngspice files in benches/decks/ that a designer can run by hand: each
 # begins with ".include header.inc" (models, corner and cells) and ".include values.inc" (the run's
@@ -152,4 +166,26 @@ try_deck() {
 # run_deck NAME [LOG]: as try_deck, but a failure ends the bench.
 run_deck() {
     try_deck "$@" || die "ngspice failed on benches/decks/$1.sp in $(pwd) (see ${2:-$1.log})"
+}
+
+# pfd_cp_zero_params LOG: from the log of benches/decks/pfd-cp-zero.sp (the pfd driving the pump at
+# zero phase error), the loop model's keys `pfd.reset = S` (the mean of the up and dn widths) and
+# `cp.q0 = C` (the net switching charge a reset delivers into vctrl, signed), with a comment line
+# giving both widths and the three cycles' charges; fails unless each line is there once, both
+# widths are positive and the three cycles agree (the greatest less the least within 20 % of the
+# mean's size, or 5 aC): a pump that has not settled into its cycle gives no q0.
+pfd_cp_zero_params() {
+    awk '
+        $1 == "RESET" && NF == 3 { ru = $2; rd = $3; nr++ }
+        $1 == "Q0" && NF == 2 { q0 = $2; nq++ }
+        $1 == "QCYCLES" && NF == 4 { a = $2; b = $3; c = $4; nc++ }
+        END {
+            if (nr != 1 || nq != 1 || nc != 1 || !(ru > 0) || !(rd > 0) || q0 == "") exit 1
+            hi = a; if (b > hi) hi = b; if (c > hi) hi = c
+            lo = a; if (b < lo) lo = b; if (c < lo) lo = c
+            m = (a + b + c) / 3; if (m < 0) m = -m
+            if (hi - lo > 0.2 * m && hi - lo > 5e-18) exit 2
+            printf "# pfd into the pump at zero error: up %.4g ps, dn %.4g ps; charge a cycle %.4g %.4g %.4g C\n", ru * 1e12, rd * 1e12, a, b, c
+            printf "pfd.reset = %.6g\ncp.q0 = %.6g\n", (ru + rd) / 2, q0
+        }' "$1"
 }

@@ -9,8 +9,9 @@
 #              set as the calibration sets it (code = round(K0 N / dcount), dcount from the VL and VH
 #              counts), with K0 the logic's own parameter (rtl/pll_ctrl.sv): trim_clipped.
 #   2. settle: pfd, cp, lpf, refbuf and bias on transistors, the ring and divider phase-domain
-#              behavioural from the fit of step 1; from the preset codes and the lock voltage with a
-#              200 ps phase step, 0.5 us: lock_err_ps (run "settle").
+#              behavioural from the fit of step 1, ibias and vctrl loaded by the vco's own input
+#              (its bias diode and V-to-I, design review R-24); from the preset codes and the lock
+#              voltage with a 200 ps phase step, 0.5 us: lock_err_ps (run "settle").
 #   3. cycles: every block on transistors (spice/pll.sp), started in lock: a free run to find the
 #              divider's phase, then from its last state ten reference cycles: five edges aligned
 #              (the spur on the four cycles after the first, trend removed), three with the
@@ -18,17 +19,20 @@
 #              (run "cycles").
 #   4. replay: the loop model's replay of step 2's phase step (pllmodel replay) from a parameters file
 #              of this bench's own runs (the ring fit of step 1, the pump at the trim code, the pfd's
-#              reset pulse, the filter's R, C1, C2 and leakage from three short decks):
-#              model_err_pct against step 2's theta(k), and model_speed_s.
+#              reset pulse and the pump's switching charge at zero error, the filter's R, C1, C2 and
+#              leakage from three short decks): model_err_pct against step 2's theta(k), and
+#              model_speed_s; then the model's replay of step 3's ten cycles from their own start:
+#              cycles_model_err_pct (design review R-26).
 # Two ngspice at once, never more (design review R-12): the band search's runs in pairs (each trial
 # beside the trial that follows it if it is kept), then the settling run and, after it, the
 # replay's three decks (one at a time) beside the cycles runs; the model's replay when both sides
 # are through. Each run's CPU and wall time go to loop.txt in the run folder (the cost:
 # doc/notes/loop-bench-time.md).
 #
-# The decks are plain ngspice decks, benches/decks/loop-*.sp; each run has a folder of its own
-# (fit_TAG/, settle/, replay/; the cycles in the bench's folder) with header.inc (signoff's corner
-# header and cells, and the parents a deck needs) and values.inc (the run's own values) beside it.
+# The decks are plain ngspice decks, benches/decks/loop-*.sp and pfd-cp-zero.sp; each run has a
+# folder of its own (fit_TAG/, settle/, replay/; the cycles in the bench's folder) with header.inc
+# (signoff's corner header and cells, and the parents and the vco_in subcircuit a deck needs) and
+# values.inc (the run's own values) beside it.
 #
 # Development aids: LOOP_STANDIN="cp lpf" replaces those blocks in the settling run by the behavioural
 # stand-ins of benches/standin/ (deck loop-settle-standin.sp: how the loop was first closed,
@@ -103,23 +107,21 @@ lpf_cap() {
 }
 LPF_C1=$(lpf_cap C1)
 LPF_C2=$(lpf_cap C2)
-# The nominal unit current of the pump's DAC (spice/cp.sp: Icp = code x Iunit, Iunit 0.5 uA from
-# the bias's 5 uA into ten fins): the pump current that sign_ok expects (definitions, loop.sign_ok).
-IUNIT=0.5e-6
+# The corner's unit current of the pump's DAC, the pump current that sign_ok expects (definitions,
+# loop.sign_ok; design review R-23): ratiometric, Iunit = 0.6 VDD / Rb / 10 (spice/bias.sp: the
+# amplifier holds 0.6 VDD across Rb, and the cp's iunit diode has ten unit fins), Rb read from that
+# file (its value {Xk*rs}) and scaled by the corner's rs, as the bias bench's iunit_err_pct
+# reads it: 0.47 uA at tt, 0.37 uA at ss, 0.61 uA at ff. (A fixed 0.5 uA let a pump at 40 % of its
+# current pass the half-charge test at ff.)
+bias_rb() {
+    local f=$ROOT/spice/bias.sp v
+    v=$(sed -n -E 's/^Rb [^ ]+ [^ ]+ \{([0-9.]+)k\*rs\}.*/\1/p' "$f")
+    [ "$(printf '%s\n' "$v" | grep -c .)" = 1 ] || die "spice/bias.sp: not one resistor Rb written {Xk*rs} (found: ${v:-none})"
+    calc "$v * 1e3"
+}
+[ -n "${SIGNOFF_RS:-}" ] || die "SIGNOFF_RS is not set: run this bench through signoff"
+IUNIT=$(calc "0.6 * $VDD / ($(bias_rb) * $SIGNOFF_RS) / 10")
 
-bits() { # bits VALUE WIDTH: the binary digits, most significant first, as 0/1 words
-    local v=$1 w=$2 i out=""
-    for ((i = w - 1; i >= 0; i--)); do out="$out $(((v >> i) & 1))"; done
-    echo $out
-}
-# bit_params PREFIX VALUE WIDTH: the .param words PREFIX(WIDTH-1)=b .. PREFIX0=b that set a bus
-# (the decks' sources are {PREFIXk*vdd})
-bit_params() {
-    local b i out=""
-    b=($(bits "$2" "$3"))
-    for ((i = 0; i < $3; i++)); do out="$out $1$(($3 - 1 - i))=${b[$i]}"; done
-    echo "${out# }"
-}
 
 # timed_deck TAG NAME [LOG]: try_deck in the current folder, with the run's CPU (user + system of
 # ngspice, from bash's times in a subshell of its own) and wall time in loop.txt; returns
@@ -304,6 +306,7 @@ settle_run() {
     mkdir -p "$W/settle"
     cd "$W/settle"
     header_inc
+    vco_input >>header.inc
     settle_values() { # settle_values GAP LATE_WIDTH
         echo "* loop settle (written by benches/loop.sh): N $NDIV, band $BAND, code $CODE"
         echo ".param NDIV=$NDIV FREF=$FREF $(bit_params c "$CODE" 6) vlock=$VLOCK tau0=$tau0"
@@ -423,6 +426,8 @@ cycles_run() {
     tb=$(calc "${fbk[$CYC_EDGES]} + 0.35e-9")
     ten=$(calc "$fb0 - 0.5e-9")
     cycles_spice cyclesB loop-cycles-b "$tb" "$ten" "$(ref_pwl "${edges[@]}")"
+    CYC_FREF=$(calc "1 / $tref_b")
+    CYC_FROM=$(calc "$fb0 - 0.3e-9")
     echo "cycles: ring $fa GHz (reference period $tref_b s), run A's last fb edge $fb_a, refbuf delay ${drb} ps; run B: first aligned edge $fb0, end $tb" >>"$W/loop.txt"
     # quiet points 0.3 ns after each pump event; the spans of the figures
     q() { calc "${fbk[$1]} + 0.3e-9"; }
@@ -470,14 +475,17 @@ full_run() {
 # parameters file, keys of the replay): the ring fit of step 1 (band BAND, its five vctrl points,
 # this temperature), and three short decks in the folder replay/, one ngspice at a time after the
 # settling run (beside the cycles runs):
-#   loop-replay-cp.sp   the pump at code CODE fed by the settling run's bias and diode: DC sweeps
+#   loop-replay-cp.sp   the pump at code CODE fed by the settling run's bias and loads: DC sweeps
 #                       of vctrl over 0.25..0.75 VDD with up alone, dn alone and neither steering
 #                       (Iup = I(up) - I(neither), Idn = I(neither) - I(dn): the clamp and leakage
 #                       cancel); the clamp levels at code 63 (where a stuck pump parks vctrl)
 #   loop-replay-lpf.sp  the lpf cell released: the leakage into vctrl at VM and the AC admittance of
 #                       vctrl, fitted here to Y = s C2 + s C1 / (1 + s R C1) (C2 at 1 GHz, R and C1
 #                       from 1 / (Y - s C2) near the zero, three rounds)
-#   loop-replay-pfd.sp  the pfd's reset pulse at zero error: the mean of up's and dn's widths
+#   pfd-cp-zero.sp      the pfd driving the pump at code CODE at zero phase error, vctrl held at
+#                       VLOCK: the mean of up's and dn's widths (pfd.reset), and the net charge a
+#                       reset delivers into vctrl beyond the pump's tables (cp.q0: the static phase
+#                       offset, design review R-30)
 # theta_tran(k) = t_fb - t_ref of the settling run's k-th rising reference edge and the rising fb
 # edge nearest it (pllmeas edges at VDD/2), over the 0.5 us run; the step is theta_tran(0). The
 # settling run starts in lock: at the voltage where its ring's table (the fit's five points joined
@@ -497,6 +505,7 @@ replay_decks() {
     mkdir -p "$W/replay"
     cd "$W/replay"
     header_inc
+    vco_input >>header.inc
     {
         echo "* loop replay-cp (written by benches/loop.sh): code $CODE"
         echo ".param $(bit_params c "$CODE" 6) nv=$REPLAY_NV"
@@ -506,20 +515,20 @@ replay_decks() {
     echo "* loop replay-lpf (written by benches/loop.sh): no values" >values.inc
     timed_deck replay_lpf loop-replay-lpf || die "ngspice failed on benches/decks/loop-replay-lpf.sp (see $W/replay/loop-replay-lpf.log)"
     deck_ends loop-replay-lpf.log || die "replay: the lpf deck did not reach its end (see $W/replay/loop-replay-lpf.log)"
-    # the pfd at 4 ps steps, then (a stalled run) at 2 and 1 ps
-    for step in 4p 2p 1p; do
+    # the pfd into the pump at 2 ps steps, then (a stalled run) at 1 ps
+    for step in 2e-12 1e-12; do
         {
-            echo "* loop replay-pfd (written by benches/loop.sh): largest step $step"
-            echo ".param tmax=$step"
+            echo "* pfd-cp-zero (written by benches/loop.sh): code $CODE, vctrl held at the lock voltage, largest step $step"
+            echo ".param $(bit_params c "$CODE" 6) vq=$VLOCK tmax=$step"
         } >values.inc
-        if timed_deck "replay_pfd_$step" loop-replay-pfd && deck_ends loop-replay-pfd.log; then ok=1; break; fi
-        mv loop-replay-pfd.log "loop-replay-pfd.$step.log"
+        if timed_deck "replay_pfdcp_$step" pfd-cp-zero && deck_ends pfd-cp-zero.log; then ok=1; break; fi
+        mv pfd-cp-zero.log "pfd-cp-zero.$step.log"
     done
-    [ -n "$ok" ] || die "ngspice failed on benches/decks/loop-replay-pfd.sp at every step (see $W/replay/loop-replay-pfd.*.log)"
+    [ -n "$ok" ] || die "ngspice failed on benches/decks/pfd-cp-zero.sp at every step (see $W/replay/pfd-cp-zero.*.log)"
     echo "time replay decks: wall $(calc "$(date +%s.%N) - $t0") s ($SIGNOFF_CORNER)" >>"$W/loop.txt"
 }
 
-replay_params() { # the replay's parameters file on stdout
+replay_params() { # replay_params FREF: the replay's parameters file on stdout (FREF, Hz, the reference of the run replayed)
     local i vl="" fl="" lo hi
     for i in 0 1 2 3 4; do
         vl="$vl $(calc "${FIT_V[$i]}")"
@@ -528,7 +537,7 @@ replay_params() { # the replay's parameters file on stdout
     echo "# the loop model's replay parameters, from the loop bench's own runs at corner $SIGNOFF_CORNER (generated by benches/loop.sh)"
     echo "corner = $SIGNOFF_CORNER"
     echo "vdd = $VDD"
-    echo "fref = $FREF"
+    echo "fref = $1"
     echo "temp = $SIGNOFF_TEMP"
     echo "# the ring fit of the settling run (step 1): band $BAND"
     echo "ring.vctrl =$vl"
@@ -545,8 +554,7 @@ replay_params() { # the replay's parameters file on stdout
     [ -n "$lo" ] && [ -n "$hi" ] || die "replay: no clamp level (see $W/replay/loop-replay-cp.log)"
     echo "cp.clamp_lo = $lo"
     echo "cp.clamp_hi = $hi"
-    awk '$1 == "RESET" { r = ($2 + $3) / 2; n++ } END { if (n != 1 || !(r > 0)) exit 1; printf "pfd.reset = %.6g\n", r }' \
-        "$W/replay/loop-replay-pfd.log" || die "replay: no pfd reset pulse (see $W/replay/loop-replay-pfd.log)"
+    pfd_cp_zero_params "$W/replay/pfd-cp-zero.log" || die "replay: no pfd reset pulse or switching charge (see $W/replay/pfd-cp-zero.log)"
     { grep -E '^LEAK ' "$W/replay/loop-replay-lpf.log"; awk '{ print "Y", $1, $2, $3 }' "$W/replay/replay_lpf_y.txt"; } | awk '
         function cabs(a, b) { return sqrt(a * a + b * b) }
         function near(fx,   k, bst) { bst = 1; for (k = 1; k <= n; k++) if ((log(f[k] / fx)) ^ 2 < (log(f[bst] / fx)) ^ 2) bst = k; return bst }
@@ -598,15 +606,15 @@ replay_step() {
     echo "theta_tran = $theta"
 }
 
-# theta_pairs REF_EDGES FB_EDGES CYCLES: t_fb - t_ref of each of the first CYCLES reference edges and
-# the fb edge nearest it (pllmeas edges files), on one line; fails if fewer than 100 edges of
-# either or a pair lies more than Tref/2 apart.
+# theta_pairs REF_EDGES FB_EDGES CYCLES [LEAST]: t_fb - t_ref of each of the first CYCLES reference
+# edges and the fb edge nearest it (pllmeas edges files), on one line; fails if fewer than LEAST
+# (100 unless given) edges of either or a pair lies more than Tref/2 apart.
 theta_pairs() {
-    awk -v tref="$TREF" -v cyc="$3" '
+    awk -v tref="$TREF" -v cyc="$3" -v least="${4:-100}" '
         FNR == 1 { f++ }
         $1 == "edge" && $2 == "=" { if (f == 1) r[++nr] = $3; else b[++nb] = $3 }
         END {
-            if (nr < 100 || nb < 100) exit 1
+            if (nr < least || nb < least) exit 1
             j = 1
             for (k = 1; k <= nr && k <= cyc; k++) {
                 while (j < nb && (b[j + 1] - r[k]) ^ 2 < (b[j] - r[k]) ^ 2) j++
@@ -621,14 +629,60 @@ theta_pairs() {
 # replay_model: the parameters and step files in replay/ and pllmodel replay; prints model_err_pct
 # and model_speed_s.
 replay_model() {
-    replay_params >"$W/replay/replay_params.txt"
+    replay_params "$FREF" >"$W/replay/replay_params.txt"
     replay_step "$W/settle/settle.dat" "v(ref)" "v(fb)" 125 >"$W/replay/replay_step.txt"
-    [ -x "$ROOT/build/bin/pllmodel" ] || die "the loop model $ROOT/build/bin/pllmodel is not built (run make)"
-    "$ROOT/build/bin/pllmodel" replay "$W/replay/replay_params.txt" "$W/replay/replay_step.txt" >"$W/replay/replay.out" 2>"$W/replay/replay.err" ||
-        die "pllmodel replay failed (see $W/replay/replay.err)"
-    grep -E '^model_err_pct = -?[0-9]' "$W/replay/replay.out" | grep -q . || die "pllmodel replay printed no model_err_pct"
+    run_replay replay
     grep -E '^model_speed_s = -?[0-9]' "$W/replay/replay.out" | grep -q . || die "pllmodel replay printed no model_speed_s"
     grep -E '^model_(err_pct|speed_s) = ' "$W/replay/replay.out"
+}
+
+# run_replay TAG: pllmodel replay on replay/TAG_params.txt (replay_params.txt for TAG replay) and
+# replay/TAG_step.txt, its output in replay/TAG.out and .err; ends the bench unless it printed
+# model_err_pct.
+run_replay() {
+    local tag=$1 params=$W/replay/$1_params.txt step=$W/replay/$1_step.txt
+    [ "$tag" = replay ] && params=$W/replay/replay_params.txt
+    [ -x "$ROOT/build/bin/pllmodel" ] || die "the loop model $ROOT/build/bin/pllmodel is not built (run make)"
+    "$ROOT/build/bin/pllmodel" replay "$params" "$step" >"$W/replay/$tag.out" 2>"$W/replay/$tag.err" ||
+        die "pllmodel replay failed (see $W/replay/$tag.err)"
+    grep -E '^model_err_pct = -?[0-9]' "$W/replay/$tag.out" | grep -q . || die "pllmodel replay printed no model_err_pct ($tag)"
+}
+
+# The model's replay of the ten all-transistor cycles (design review R-26; loop.cycles_model_err_pct):
+# the same parameters (this bench's ring fit, and the pump, filter and pfd of the replay's decks) with
+# the reference of run B, N periods of run A's ring (CYC_FREF), so that the model too starts in lock,
+# at its own vctrl where its ring runs at that frequency (at the transistor run's vctrl, the fit's
+# lock voltage, the loop's ring runs up to 1 % away from the fit: see run B in cycles_run); its first
+# edge theta_tran(0) from fb as in run B, then the reference edges of run B: 15 ps late on edges
+# 5..7, early on 8..10 (cyc_shift). theta_tran(k) = t_fb - t_ref at the pfd's inputs (v(xpll.ref)
+# and v(fb) of cyclesB.dat) for edges 0..10. Prints cycles_model_err_pct.
+CYC_FREF=""
+CYC_FROM=""
+cycles_replay() {
+    local theta k sh=""
+    [ -n "$CYC_FREF" ] && [ -n "$CYC_FROM" ] || die "cycles replay: run B's reference was not set"
+    replay_params "$CYC_FREF" >"$W/replay/cycles_params.txt"
+    "$MEAS" edges "$W/cyclesB.dat" "v(xpll.ref)" --level "$HALF" --from "$CYC_FROM" --min $((CYC_EDGES + 1)) \
+        >"$W/replay/cycles_ref.txt" || die "cycles replay: no reference edges in run B"
+    "$MEAS" edges "$W/cyclesB.dat" "v(fb)" --level "$HALF" --from "$CYC_FROM" --min $((CYC_EDGES + 1)) \
+        >"$W/replay/cycles_fb.txt" || die "cycles replay: no fb edges in run B"
+    theta=$(theta_pairs "$W/replay/cycles_ref.txt" "$W/replay/cycles_fb.txt" $((CYC_EDGES + 1)) $((CYC_EDGES + 1))) ||
+        die "cycles replay: the edges of run B do not pair"
+    for k in $(seq 0 "$CYC_EDGES"); do sh="$sh $(cyc_shift "$k")"; done
+    set -- $theta
+    [ $# = $((CYC_EDGES + 1)) ] || die "cycles replay: $# of $((CYC_EDGES + 1)) pairs in run B"
+    {
+        echo "# the loop bench's ten all-transistor cycles (run B), theta_tran(k) = t_fb - t_ref, s"
+        echo "n = $NDIV"
+        echo "band = $BAND"
+        echo "code = $CODE"
+        echo "step = $1"
+        echo "cycles = $#"
+        echo "ref_shift =$sh"
+        echo "theta_tran = $theta"
+    } >"$W/replay/cycles_step.txt"
+    run_replay cycles
+    sed -n 's/^model_err_pct = /cycles_model_err_pct = /p' "$W/replay/cycles.out"
 }
 
 # ---------------------------------------------------------------- main
@@ -685,6 +739,7 @@ main() {
         local tr
         tr=$(date +%s.%N)
         replay_model
+        cycles_replay
         echo "time replay model: wall $(calc "$(date +%s.%N) - $tr") s ($SIGNOFF_CORNER)" >>"$W/loop.txt"
     fi
     echo "time bench: wall $(calc "$(date +%s.%N) - $t0") s ($SIGNOFF_CORNER)" >>"$W/loop.txt"

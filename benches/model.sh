@@ -25,6 +25,11 @@
 #                I(neither), Idn = I(neither) - I(dn), so the clamp and leakage cancel. The clamp:
 #                code 63 with dn (up) held, the vctrl at which the clamp's pull-up (pull-down)
 #                balances it: where a stuck pump parks vctrl.
+#   pfd-cp-zero  (pfdcp) the pfd driving the pump at code 40 at zero phase error, vctrl held at VM
+#                (the reference's 4 ns period; the bias's ibias into the vco's input): the net
+#                charge a reset delivers into vctrl beyond the pump's tables, cp.q0, the cause of
+#                the static phase offset (design review R-30); the model applies it at each reset,
+#                the same at every code and vctrl.
 #   model-pfd    (pfd) the pfd with both inputs through refbuf from 500 ohm, 20 ps sources (2 ns
 #                period), loaded by the pump's steering gates (as benches/pfd.sh): the reset pulse
 #                (mean of up and dn, 50 % crossings) at zero error, then one cycle a step of +2..+40
@@ -265,6 +270,19 @@ block_runs() {
         mv model-pfd.log "model-pfd.$step.log"
         [ $step = 2e-12 ] && die "ngspice failed on benches/decks/model-pfd.sp at every step (see $W/pfd/model-pfd.*.log)"
     done
+    # the pfd driving the pump at zero phase error (code 40, vctrl held at VM): the pump's switching
+    # charge a reset, cp.q0 (design review R-30); at 2 ps steps, then (a stalled run) at 1 ps
+    plain_dir pfdcp
+    vco_input >>header.inc
+    for step in 2e-12 1e-12; do
+        {
+            echo "* pfd-cp-zero (written by benches/model.sh): code 40, vctrl held at VM, largest step $step"
+            echo ".param $(bit_params c 40 6) vq=$(calc "0.5 * $VDD") tmax=$step"
+        } >values.inc
+        if try_deck pfd-cp-zero && ngspice_ok_end pfd-cp-zero.log; then break; fi
+        mv pfd-cp-zero.log "pfd-cp-zero.$step.log"
+        [ $step = 1e-12 ] && die "ngspice failed on benches/decks/pfd-cp-zero.sp at every step (see $W/pfdcp/pfd-cp-zero.*.log)"
+    done
     plain_dir lpf
     echo "* benches/decks/model-lpf.sp takes no per-run values" >values.inc
     run_deck model-lpf
@@ -388,6 +406,9 @@ cp_rows() {
     [ -n "$lo" ] && [ -n "$hi" ] || die "cp: no clamp level (see $W/cp/model-cp.log)"
     echo "cp.clamp_lo = $lo"
     echo "cp.clamp_hi = $hi"
+    # the switching charge of a reset (pfd-cp-zero; its pfd.reset is not taken: the pfd deck's is)
+    pfd_cp_zero_params "$W/pfdcp/pfd-cp-zero.log" | grep -E '^(# |cp\.q0 = )' ||
+        die "cp: no switching charge at zero error (see $W/pfdcp/pfd-cp-zero.log)"
 }
 
 pfd_rows() {

@@ -1,7 +1,7 @@
 // loop.cpp: the event-driven loop (pll_model.hpp): the blocks, and the one loop of events.
 //
 // Events: reference edges (rising at (k + 1/4) Tref, falling at (k + 3/4) Tref, k = 0, 1, ...),
-// the PFD's reset, pclk edges as the logic sees them, the stimulus' own times (rst_n, bias_ok,
+// the PFD's reset (which also delivers the pump's switching charge cp.q0 into vctrl), pclk edges as the logic sees them, the stimulus' own times (rst_n, bias_ok,
 // the ring's scaling windows) and two that the analog state makes: the ring reaching the divider's
 // next pclk edge (rising or falling; fb with the rising one that ends the count) and the filter
 // meeting or leaving the clamp. Between two events every input of the filter is constant, so the
@@ -47,7 +47,7 @@ struct Loop::Impl {
     Pfd pfd;
     std::unique_ptr<Logic> logic;
 
-    const double Tref, vdd, leak, bias_start;
+    const double Tref, vdd, leak, bias_start, q0;
     double bias_extra = 0;
 
     // state
@@ -95,7 +95,8 @@ struct Loop::Impl {
 
     Impl(const Loop& owner, const Params& p, Control c)
         : self(owner), P(p), control(c), lpf(p), cp(p), ring(p), pfd(p), Tref(1.0 / p.get("fref")),
-          vdd(p.get("vdd")), leak(p.get("lpf.leak")), bias_start(p.get("bias.start")), temp(p.get("temp")) {
+          vdd(p.get("vdd")), leak(p.get("lpf.leak")), bias_start(p.get("bias.start")), q0(p.get("cp.q0")),
+          temp(p.get("temp")) {
         P.check();
         if (control == Control::Logic) logic = make_logic();
     }
@@ -330,6 +331,9 @@ struct Loop::Impl {
             if (t_fix == pfd.reset_at) {
                 const Pfd::Pair pr = pfd.reset(t);
                 if (pr.done) errs.push_back(PhaseError{pr.t_ref, pr.theta, lpf.v});
+                // the pump's switching charge of this reset (cp.q0), beyond its current tables
+                lpf.inject(q0);
+                lpf.update_clamp(drive());
             }
             while (!seen.empty() && seen.front().first <= t + kEps) {
                 in.pclk = seen.front().second;

@@ -88,6 +88,12 @@ void Lpf::step(double tau, const Drive& d) {
     u = uu;
 }
 
+void Lpf::inject(double q) {
+    if (clamped) return;
+    const double vv = v + q / C2;
+    v = (v >= Vlo && v <= Vhi) ? std::min(std::max(vv, Vlo), Vhi) : vv;
+}
+
 void Lpf::update_clamp(const Drive& d) {
     if (clamped) {
         const double pu = push(u, d);

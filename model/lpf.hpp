@@ -36,6 +36,10 @@ public:
     double next_mode_change(const Drive& d, double horizon) const;
     // Changes the clamp's state if it engages or releases now (call at a mode change or event).
     void update_clamp(const Drive& d);
+    // A charge q delivered into vctrl at once (the pump's switching charge at a PFD reset):
+    // v += q / C2, the R-C1 node unchanged; held at its level while the clamp holds v, and never
+    // carried past a clamp level from inside.
+    void inject(double q);
 
     double v = 0;      // vctrl, V
     double u = 0;      // the R-C1 node, V

@@ -146,8 +146,8 @@ void Params::require(const std::vector<std::string>& keys) const {
 
 void Params::check_replay(int band, int code) const {
     require({"vdd", "fref", "temp", "ring.vctrl", ring_key(get("temp"), band), "cp.vctrl", "cp.clamp_lo",
-             "cp.clamp_hi", "pfd.reset", "lpf.r", "lpf.c1", "lpf.c2", "lpf.leak"});
-    for (const char* k : {"vdd", "fref", "temp", "cp.clamp_lo", "cp.clamp_hi", "pfd.reset", "lpf.r", "lpf.c1",
+             "cp.clamp_hi", "cp.q0", "pfd.reset", "lpf.r", "lpf.c1", "lpf.c2", "lpf.leak"});
+    for (const char* k : {"vdd", "fref", "temp", "cp.clamp_lo", "cp.clamp_hi", "cp.q0", "pfd.reset", "lpf.r", "lpf.c1",
                           "lpf.c2", "lpf.leak"})
         get(k);
     auto ascending = [&](const std::string& k) {
@@ -212,7 +212,7 @@ void Params::check() const {
         check_replay(replay_band_, replay_code_);
         return;
     }
-    for (const char* k : {"vdd", "fref", "temp", "temp_far", "cp.clamp_lo", "cp.clamp_hi", "pfd.reset",
+    for (const char* k : {"vdd", "fref", "temp", "temp_far", "cp.clamp_lo", "cp.clamp_hi", "cp.q0", "pfd.reset",
                           "pfd.wide_window", "lpf.r", "lpf.c1", "lpf.c2", "lpf.leak", "lpf.ladder_r", "bias.start",
                           "noise.fo", "noise.cp.code", "noise.ref", "noise.div", "noise.buf"})
         get(k);

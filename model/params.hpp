@@ -22,6 +22,11 @@
 //   cp.clamp_lo            vctrl clamp, lower level, V (0.25 VDD in the design)
 //   cp.clamp_hi            vctrl clamp, upper level, V (0.75 VDD)
 //   pfd.reset              reset pulse at zero phase error (up and dn both on), s
+//   cp.q0                  net charge into vctrl of one PFD reset at zero phase error, C, signed
+//                          (positive raises vctrl): the pump's switching beyond its current tables
+//                          (charge injection, feedthrough, the dump node's error, the difference of
+//                          the two reset pulses), measured with the pfd driving the pump at one code
+//                          and vctrl; the static phase offset is -cp.q0 / Icp (design review R-30)
 //   pfd.wide_window        least one-sided error that sets `wide`, s
 //   lpf.r                  R, ohm
 //   lpf.c1                 C1, F
@@ -56,7 +61,7 @@
 // The replay (pllmodel replay: the loop bench's phase step from preset codes, no logic) reads
 // fewer keys: vdd, fref, temp, ring.vctrl and the ring's table of the replay's band at temp
 // (ring.f.t<temp>.b<band>), cp.vctrl and the pump's tables at the replay's code (cp.iup.c<code>,
-// cp.idn.c<code>; or the three codes 20 40 63), cp.clamp_lo, cp.clamp_hi, pfd.reset, lpf.r,
+// cp.idn.c<code>; or the three codes 20 40 63), cp.clamp_lo, cp.clamp_hi, cp.q0, pfd.reset, lpf.r,
 // lpf.c1, lpf.c2, lpf.leak. for_replay() checks those only (check() then checks the same) and
 // completes the keys that the loop's blocks load but a replay never reads, so that no use of them
 // can pass unseen: the other bands' tables NaN (the band is fixed), the pump's tables at 20 40 63

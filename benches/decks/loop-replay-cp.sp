@@ -1,13 +1,14 @@
 * loop replay-cp: the pump's currents against vctrl at the trim code, and its clamp
 *
 * For the loop model's replay (the fourth step of the loop bench, benches/loop.sh): the pump at the
-* trim code (c5..c0) fed by the settling run's bias and diode, up, upb, dn and dnb at full CMOS
+* trim code (c5..c0) fed by the settling run's bias and loads, up, upb, dn and dnb at full CMOS
 * levels, vctrl forced by Vct. DC sweeps of vctrl over 0.25..0.75 VDD in nv points with neither
 * switch steering (state 0), up alone (1) and dn alone (2): replay_cp_sS.txt hold i(Vct), from which
 * the bench takes Iup = I(1) - I(0) and Idn = I(0) - I(2) (the clamp and the leakage cancel). Then
 * the clamp at code 63 with dn (then up) held: the vctrl where the current balances, where a stuck
 * pump parks vctrl (CLAMP lo, CLAMP hi in the log).
-* By hand: header.inc (corner and cells) and values.inc, for example
+* By hand: header.inc (corner, cells and the subcircuit vco_in: the vco cell's vctrl input and bias
+* diode, benches/lib.sh vco_input) and values.inc, for example
 *     .param c5=0 c4=1 c3=0 c2=1 c1=1 c0=1 nv=11
 * then `ngspice -b benches/decks/loop-replay-cp.sp`.
 .include header.inc
@@ -16,7 +17,9 @@
 Vdd vdd 0 {vdd}
 Venb enb 0 {vdd}
 Xbias enb ibias iunit bias_ok vdd 0 bias
-NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+* ibias into the vco's own bias diode and vctrl into its vctrl input (vco_in of header.inc), as in the
+* settling run
+Xvin vctrl ibias vdd 0 vco_in
 Vcode5 code5 0 {c5*vdd}
 Vcode4 code4 0 {c4*vdd}
 Vcode3 code3 0 {c3*vdd}

@@ -10,7 +10,8 @@
 * Time steps: up to 50 ps; the values file's Vbrk (a PWL into its own resistor, tied to nothing
 * else) puts breakpoints in windows around the reference edges where the fast events lie
 * (doc/notes/loop-step-windows.md).
-* By hand: header.inc (corner and cells) and values.inc, for example
+* By hand: header.inc (corner, cells and the subcircuit vco_in: the vco cell's vctrl input and bias
+* diode, benches/lib.sh vco_input) and values.inc, for example
 *     .param NDIV=19 FREF=250e6 c5=0 c4=1 c3=0 c2=1 c1=1 c0=1 vlock=0.35 tau0=-1.21
 *     .param fv0=0.21 ff0=3.9e9 fv1=0.28 ff1=4.3e9 fv2=0.35 ff2=4.75e9 fv3=0.42 ff3=5.2e9 fv4=0.49 ff4=5.6e9
 *     Vbrk brk 0 pwl(0 0 ...)
@@ -47,9 +48,11 @@ Vcode0 code0 0 {c0*vdd}
 Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd 0 cp
 * the filter released (both presets low)
 Xlpf vctrl 0 0 vdd 0 lpf
-* the bias; its ibias output into a copy of the ring's bias diode
+* the bias; its ibias output into the vco's own bias diode, and vctrl into the vco's vctrl input
+* (vco_in of header.inc: the vco cell's Mdb, V-to-I and mirror, as the cp and lpf benches load them;
+* design review R-24)
 Xbias enb ibias iunit bias_ok vdd 0 bias
-NMdb ibias ibias 0 0 nmos_lvt l=40n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Xvin vctrl ibias vdd 0 vco_in
 Xvd vctrl fb vdd 0 vcodiv_bhv
 .ic v(vctrl)={vlock} v(xlpf.rc)={vlock} v(xvd.tau)={tau0}
 .option method=trap

@@ -471,7 +471,7 @@ struct TmpFile {
 bool replay_key(const std::string& k) {
     for (const char* r : {"corner", "vdd", "fref", "temp", "ring.vctrl", "ring.f.t25.b12", "cp.vctrl", "cp.iup.c20",
                           "cp.idn.c20", "cp.iup.c40", "cp.idn.c40", "cp.iup.c63", "cp.idn.c63", "cp.clamp_lo",
-                          "cp.clamp_hi", "pfd.reset", "lpf.r", "lpf.c1", "lpf.c2", "lpf.leak"})
+                          "cp.clamp_hi", "cp.q0", "pfd.reset", "lpf.r", "lpf.c1", "lpf.c2", "lpf.leak"})
         if (k == r) return true;
     return false;
 }
@@ -494,6 +494,33 @@ std::string replay_only_keys(const std::string& pllmodel) {
     std::string out;
     while (std::fgets(line, sizeof line, f)) out += line;
     if (pclose(f) == 0 || out.find(" = ") != std::string::npos) return "corner took the replay's keys only";
+    return "";
+}
+
+// The static phase offset that the pump's switching charge makes (design review R-30): with up and
+// dn matched (Iup = Idn = code x 0.5 uA at every vctrl, 15.5 uA at the step's code 31), no leakage
+// and cp.q0 = -0.1 fC a reset, the charge a cycle Icp theta + q0 is zero at theta = -q0 / Icp =
+// 6.452 ps: the replay's 200 ps step settles there (within 0.1 ps over the last ten cycles); with
+// cp.q0 = +0.1 fC at -6.452 ps.
+std::string replay_carries_offset(const std::string& pllmodel) {
+    for (double q0 : {-0.1e-15, 0.1e-15}) {
+        std::string text = cut_params([](const std::string& k) {
+            return k.rfind("cp.iup.", 0) != 0 && k.rfind("cp.idn.", 0) != 0 && k != "cp.q0" && k != "lpf.leak";
+        });
+        char buf[512];
+        std::snprintf(buf, sizeof buf,
+                      "cp.iup.c20 = 10e-6 10e-6 10e-6 10e-6 10e-6\ncp.idn.c20 = 10e-6 10e-6 10e-6 10e-6 10e-6\n"
+                      "cp.iup.c40 = 20e-6 20e-6 20e-6 20e-6 20e-6\ncp.idn.c40 = 20e-6 20e-6 20e-6 20e-6 20e-6\n"
+                      "cp.iup.c63 = 31.5e-6 31.5e-6 31.5e-6 31.5e-6 31.5e-6\ncp.idn.c63 = 31.5e-6 31.5e-6 31.5e-6 31.5e-6 31.5e-6\n"
+                      "lpf.leak = 0\ncp.q0 = %.6g\n", q0);
+        text += buf;
+        const TmpFile tf("offset_params.txt", text);
+        const ReplayRun r = run_replay(pllmodel, tf.path);
+        if (r.rc != 0 || r.theta.size() != 125) return "exit " + std::to_string(r.rc) + ": " + r.out.substr(0, 200);
+        const double expect = -q0 / 15.5e-6 * 1e12;
+        for (size_t k = 115; k < r.theta.size(); ++k)
+            if (std::fabs(r.theta[k] - expect) > 0.1) return fmt("theta(%g) %.4f ps", k, r.theta[k]) + fmt(", expected %.4f ps (by %g)", expect, q0);
+    }
     return "";
 }
 
@@ -557,6 +584,7 @@ int main(int argc, char** argv) {
     check("params_garbled_line", [] { return params_fail("model_params_noeq.txt", "not `key = value`"); });
     check("replay_settles", [&] { return replay_settles(pllmodel); });
     check("corner_refuses_missing_key", [&] { return corner_refuses(pllmodel); });
+    check("replay_carries_offset", [&] { return replay_carries_offset(pllmodel); });
     check("replay_only_its_keys", [&] { return replay_only_keys(pllmodel); });
     check("replay_code_table_only", [&] { return replay_code_table(pllmodel); });
     check("replay_missing_lpf_leak", [&] { return replay_missing(pllmodel, "lpf.leak"); });
