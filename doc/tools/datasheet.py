@@ -36,7 +36,8 @@ KIND = {
 }
 LOOP_KIND = {
     "lock_err_ps": "schematic, loop settling run (split)",
-    "model_err_pct": "model against the schematic settling run",
+    "model_err_pct": "model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared)",
+    "cycles_model_err_pct": "model against the ten all-transistor cycles",
     "trim_clipped": "schematic, loop fit",
 }
 POWER = [  # (bench, figure, what)
