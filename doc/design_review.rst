@@ -363,8 +363,8 @@ Review of the signed-off brief (R-19 to R-30)
 =============================================
 
 The design stood on the schematics (SIGNOFF PASS, 69 of 69 rows at tt, ss and ff, four faults
-caught); these findings hide behind figures that pass. R-23 to R-29 are under repair: their rows
-name the test or run of the repair, and their figures are entered when it is run.
+caught); these findings hide behind figures that pass. R-23 to R-29 are repaired on the tree of
+the change that closes them; R-19 to R-22 and R-30 stay open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -422,13 +422,20 @@ name the test or run of the repair, and their figures are entered when it is run
      - loop bench: sign_ok's expected charge from the corner's ratiometric unit current 0.6 VDD /
        (90 kohm x rs) / 10; hand check on a patched copy with a pump at 40 % of its current at ff:
        sign_ok = 0 (doc/notes/loop-sign-unit.md)
-     - in progress
+     - fixed: the unit current from spice/bias.sp's Rb and the corner's rs and VDD (0.47 / 0.37 /
+       0.61 uA at tt / ss / ff); hand check, a copy with the pump at 40 % (iunit diode 25 fins), loop
+       bench at ff: late and early charges 0.43 and 0.40 of the expected, sign_ok = 0 (the typical
+       0.5 uA gave 0.53 and 0.49); on the tree sign_ok = 1 at tt, ss, ff (loop, schematic, tree of
+       857a190; doc/notes/loop-sign-unit.md)
    * - R-24
      - the split settling run does not load bias and vctrl with their next stages
      - medium: split run at another bias point
      - loop bench: the split settling run loads ibias with the vco's own bias diode (16 fins) and
        vctrl with the vco's vctrl input; loop rows rerun at tt, ss, ff
-     - in progress
+     - fixed: decks loop-settle.sp, loop-settle-standin.sp and loop-replay-cp.sp load ibias and
+       vctrl with the vco cell's own input (vco_in: Mdb 16 fins, the V-to-I and mirror); lock_err_ps
+       6.099 / 8.143 / 4.438 ps at tt / ss / ff, as before to 0.03 fs at tt (loop, schematic, tree
+       of 857a190)
    * - R-25
      - the logic bench runs on committed fits that nothing ties to the tree
      - high: stale fits judge a change
@@ -441,13 +448,20 @@ name the test or run of the repair, and their figures are entered when it is run
      - loop bench: the model replays the ten all-transistor cycles (row cycles_model,
        loop.cycles_model_err_pct <= 20 at every corner); model_agreement is worded as against the
        split run; doc/loop-full.md is the all-transistor comparison
-     - in progress
+     - fixed: cycles_model_err_pct 3.78 / 5.25 / 2.37 % at tt / ss / ff (limit 20; loop, schematic
+       and model, tree of 857a190); its first run missed (23.3 % at tt by hand) until the model
+       carried the pump's switching charge at each reset, cp.q0 (doc/notes/loop-cycles-replay-offset.md);
+       model_agreement 2.01 / 1.81 / 1.37 % with it; the README and the datasheet's kind column say
+       what each row compares
    * - R-27
      - two statements about runs are stale; a machine path in a committed file
      - low: stale statements, a machine path
      - README's statement about the commits after its CI run, benches/presc.sh's statement about its
        full-grid record, and no machine path in a committed file (the datasheet's run line)
-     - in progress
+     - fixed: the generators name a run by its label, and a run folder only by its path inside the
+       project (doc/tools/runs.py, where); doc/wire-load.md's line edited to match; benches/presc.sh
+       names its record (doc/notes/presc-full-scan.md, the R-18 flop, 2026-12-22); the README's
+       statement rewritten with the CI run that closes the change
    * - R-28
      - the reference watchdog has no margin at one missing edge
      - high: one missing edge trips ref_lost
@@ -467,10 +481,14 @@ name the test or run of the repair, and their figures are entered when it is run
      - loop bench prints the static offset apart from the settling residual; the model's replay
        settles to the same offset within 1 ps (figure loop.offset_ps, abs <= 4 ps at every corner)
      - open: pending (signoff/pending); the settling run (split) ends at +6.1 ps tt, +8.1 ss, +4.4
-       ff after the 197 ps step while the model's replay settles to 0 (lock transient plot, CI run
-       of 8296c0a); lock_err_ps 6.10 / 8.14 / 4.44 ps (rows lock_typical, lock_corners; split; CI
-       run of 8296c0a) and 5.36 / 7.19 / 3.40 ps in the all-transistor run (doc/loop-full.md), each
-       a greatest error, not the offset alone
+       ff after the 197 ps step (lock transient plot, CI run of 8296c0a); lock_err_ps 6.10 / 8.14 /
+       4.44 ps (rows lock_typical, lock_corners; split; CI run of 8296c0a) and 5.36 / 7.19 / 3.40 ps
+       in the all-transistor run (doc/loop-full.md), each a greatest error, not the offset alone.
+       Cause measured: the pfd driving the pump at zero error delivers -0.158 fC a reset at tt
+       (code 48, the lock voltage; -0.022 fC of it the two reset pulses' difference), a zero at
+       +6.7 ps; the model now carries it (cp.q0, its replay settles to the offset;
+       doc/notes/loop-cycles-replay-offset.md). The circuits' repair and the row loop.offset_ps are
+       not built
 
 Review of the fractional and spread plan (F-1 to F-5)
 =====================================================

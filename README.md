@@ -51,10 +51,14 @@ table as the datasheet's) from one run of CI on a clean clone of commit 8296c0a,
 (`bash .ci/run`: `signoff run signoff/pll.toml`, every bench at tt (0.70 V, 25 C), ss (0.665 V,
 105 C) and ff (0.735 V, 0 C), the block rows at 0 C and 105 C at each corner). The commits after it
 change docs and their generators only. The loop's figures name their run: "settling" is the split
-run (pfd, cp, lpf, refbuf and bias on transistors, ring and divider phase-domain behavioural, fitted
-at the corner), "cycles" is every block on transistors, ten reference cycles started in lock;
-model_agreement is the model's replay of the settling run's own step from the loop bench's own
-block measurements. The last column is the doubled wire load (cw = 0.3 fF) of `make wire2`
+run (pfd, cp, lpf, refbuf and bias on transistors, loaded by the vco's input; ring and divider
+phase-domain behavioural, fitted at the corner), "cycles" is every block on transistors, ten
+reference cycles started in lock. Two rows compare the model: model_agreement is the model's
+replay of the split settling run's own step, whose ring and divider are the model's own fit, so it
+compares the pump, filter and PFD only; cycles_model is the model's replay of the ten
+all-transistor cycles from their own start (the reference shifts of that run). The model against
+an all-transistor settling run is `make loop-full`, recorded in doc/loop-full.md (on an earlier
+tree, named there). The last column is the doubled wire load (cw = 0.3 fF) of `make wire2`
 (doc/wire-load.md).
 
 <!-- generated: run -->
@@ -156,10 +160,12 @@ signoff and the ASAP7 kit under `$PDK_ROOT`); each installs the Debian packages 
 
     make loop     # the typical-corner closed loop (bench loop at tt) and the datasheet table
     make test     # the project's tests (measurement tool, model, logic lint, synthesis and
-                  # reset test, junction areas on every device)
+                  # reset test, junction areas on every device, the fits check)
 
 `make signoff` runs the whole sign-off (`signoff run signoff/pll.toml`, every bench at every corner;
-see the CI time above); `.ci/run` is what CI runs on every landing. `make model-fits` reruns the
+see the CI time above); `.ci/run` is what CI runs on every landing: after the sign-off it compares
+the committed model fits (model/fits, which the logic bench runs on) with that run's model bench,
+key for key, and fails on any difference (model/check_fits.sh). `make model-fits` reruns the
 model bench at tt, ss and ff and writes the logic bench's parameter sets (model/fits). `make
 loop-full` is the all-transistor settling run of the loop (over an hour at tt; its record: doc/loop-full.md).
 
