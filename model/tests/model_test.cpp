@@ -252,6 +252,34 @@ std::string pfd_wide() {
 // ---------------------------------------------------------------- the event loop, no logic
 // The first cycle of the replay's phase step, against its closed form. A linear ring (band 5:
 // f = 4.75 GHz + 5 GHz/V (vctrl - 0.35 V)), flat pump currents (20 uA at code 40), no leakage,
+// The hand-estimated set for a manual step: band 5 a straight line through 4.75 GHz at 0.35 V
+// (5 GHz/V), no leakage, and the pump's tables flat at `unit` A a code (Iup = Idn = code x unit at
+// every vctrl, as the tables at codes 20, 40, 63 give it).
+pll::Params step_set(double unit) {
+    pll::Params p = tt();
+    p.set("lpf.leak", 0.0);
+    for (const char* k : {"cp.iup.c", "cp.idn.c"})
+        for (int c : {20, 40, 63}) p.set(std::string(k) + std::to_string(c), std::vector<double>(5, c * unit));
+    std::vector<double> f;
+    for (double v : p.list("ring.vctrl")) f.push_back(4.75e9 + 5e9 * (v - 0.35));
+    p.set(pll::ring_key(25, 5), f);
+    return p;
+}
+
+// A manual loop on step_set at vctrl 0.35 V (both nodes), band 5, code 40, N 19, pump off; the
+// reference's grid edge 1 (5 ns) moved to 3.8 ns, 200 ps before fb's first edge (4.000 ns).
+void step_start(pll::Loop& loop, pll::Pins& pins) {
+    loop.set_state(0.35, 0.35);
+    pins.band = 5;
+    pins.code = 40;
+    pins.pre = 0;
+    pins.en_pump = false;
+    pins.p = 4;
+    pins.s = 3;
+    loop.set_pins(pins);
+    loop.ref_phase_step(0, 3.8e-9 - 5e-9);
+}
+
 // vctrl = 0.35 V on both nodes: the ring runs at f0 = 4.75 GHz, so the divider's first fb edge
 // would come at N/f0 = 4.000 ns; the reference's is put 200 ps before it (3.8 ns). From the
 // reference edge up alone drives I into the filter, so (lpf.hpp, released)
@@ -260,27 +288,9 @@ std::string pfd_wide() {
 //   f0 T + Kvco J(T) = f0 x 200 ps,  J(T) = I/(C1 + C2) [T^2/2 + R (C1 - Cs)(T - R Cs (1 - exp(-T/(R Cs))))]
 // (Newton on T below; about 198.8 ps). theta(0) = T.
 std::string first_cycle_closed_form() {
-    pll::Params p = tt();
-    p.set("lpf.leak", 0.0);
-    for (const char* k : {"cp.iup.c", "cp.idn.c"}) {
-        p.set(std::string(k) + "20", std::vector<double>(5, 10e-6));
-        p.set(std::string(k) + "40", std::vector<double>(5, 20e-6));
-        p.set(std::string(k) + "63", std::vector<double>(5, 31.5e-6));
-    }
-    std::vector<double> f;
-    for (double v : p.list("ring.vctrl")) f.push_back(4.75e9 + 5e9 * (v - 0.35));
-    p.set(pll::ring_key(25, 5), f);
-    pll::Loop loop(p, pll::Loop::Control::Manual);
-    loop.set_state(0.35, 0.35);
+    pll::Loop loop(step_set(0.5e-6), pll::Loop::Control::Manual);
     pll::Pins pins;
-    pins.band = 5;
-    pins.code = 40;
-    pins.pre = 0;
-    pins.en_pump = false;
-    pins.p = 4;
-    pins.s = 3;
-    loop.set_pins(pins);
-    loop.ref_phase_step(0, 3.8e-9 - 5e-9);  // grid edge 1 (5 ns) moved to 3.8 ns
+    step_start(loop, pins);
     loop.run_until(3.3e-9);
     pins.en_pump = true;
     loop.set_pins(pins);
@@ -299,32 +309,14 @@ std::string first_cycle_closed_form() {
     return "";
 }
 
-// ---------------------------------------------------------------- with the Verilated logic
-// A cold start at N = 17 with the hand-estimated set locks within the 4 us budget, N reads back,
-// and the ring ends at N fref (within 0.1 %).
 // Reference edges moved one by one (Loop::ref_edge_shifts), with the pump's currents at zero so that
 // vctrl holds: the ring at 0.35 V runs at 4.75 GHz, fb every N/f0 = 4.000 ns = Tref from 4.000 ns,
 // the reference's edge 1 put 200 ps before it (3.8 ns) and then moved by 0, +15, -15 ps, the rest on
 // the grid: theta(k) = t_fb - t_ref = 200, 185, 215, 200, 200 ps and t_ref(k) = 3.8 ns + k Tref + shift.
 std::string ref_edge_shifts_one_by_one() {
-    pll::Params p = tt();
-    p.set("lpf.leak", 0.0);
-    for (const char* k : {"cp.iup.c", "cp.idn.c"})
-        for (const char* c : {"20", "40", "63"}) p.set(std::string(k) + c, std::vector<double>(5, 0.0));
-    std::vector<double> f;
-    for (double v : p.list("ring.vctrl")) f.push_back(4.75e9 + 5e9 * (v - 0.35));
-    p.set(pll::ring_key(25, 5), f);
-    pll::Loop loop(p, pll::Loop::Control::Manual);
-    loop.set_state(0.35, 0.35);
+    pll::Loop loop(step_set(0.0), pll::Loop::Control::Manual);
     pll::Pins pins;
-    pins.band = 5;
-    pins.code = 40;
-    pins.pre = 0;
-    pins.en_pump = false;
-    pins.p = 4;
-    pins.s = 3;
-    loop.set_pins(pins);
-    loop.ref_phase_step(0, 3.8e-9 - 5e-9);
+    step_start(loop, pins);
     loop.ref_edge_shifts(3.8e-9 - 1e-9, {0.0, 15e-12, -15e-12});
     loop.run_until(3.3e-9);
     pins.en_pump = true;
@@ -342,6 +334,9 @@ std::string ref_edge_shifts_one_by_one() {
     return "";
 }
 
+// ---------------------------------------------------------------- with the Verilated logic
+// A cold start at N = 17 with the hand-estimated set locks within the 4 us budget, N reads back,
+// and the ring ends at N fref (within 0.1 %).
 std::string cold_start_n17() {
     const pll::Params p = tt();
     pll::Loop loop(p);
