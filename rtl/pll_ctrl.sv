@@ -5,8 +5,10 @@
 //           lock_det, regs, and the reference side of the pclk counter's handshake;
 //   pclk    (the prescaler's output, which needs no reset and runs whenever the ring does):
 //           the pclk counter and the reference watchdog ref_watch.
-// Crossings: single bits through two-flop synchronisers (sync2ff), the pclk count by the toggle
-// handshake of pclk_count; rst_n is asserted asynchronously in both domains and released
+// Crossings: single bits through two-flop synchronisers (sync2ff): into pclk the reference
+// marker ref_tog, ack, rate_tog and the loop state en_seq (the watchdog's margin, design review
+// R-28), into clk_ref ref_lost; the pclk count by the toggle handshake of pclk_count (its req and
+// ack through sync2ff as well); rst_n is asserted asynchronously in both domains and released
 // through a reset synchroniser in each. The asynchronous inputs bias_ok and wide are
 // synchronised into the reference domain.
 //
@@ -176,6 +178,7 @@ module pll_ctrl #(
         .ref_tog (ref_tog),
         .ack     (ack),
         .rate_tog(rate_tog),
+        .closed  (en_seq),
         .ref_lost(ref_lost)
     );
 

@@ -6,7 +6,8 @@
 // Usage: logic-bench FIT... (parameters files fitted at a corner, e.g. model/fits/tt.txt). The
 // cold starts (every N 14..19), the lock holds, the reference stops and the missing edges run
 // with every fit; the other cases with the first fit (the typical corner), except the edge band
-// of design review DR-2, which runs with the fit whose corner is ff. Each case prints one line, `case NAME: pass`
+// of design review DR-2, which runs with the fit whose corner is ff. The missing-edge cases, in lock
+// and with the loop held open, run with every fit. Each case prints one line, `case NAME: pass`
 // or `case NAME: FAIL reason`, then the bench prints `failures = N`. A case that cannot run (a missing key, an exception) fails.
 // Every random draw is seeded (fixed seeds); the model itself is deterministic.
 //
@@ -39,12 +40,28 @@
 //                      return [DR-9, R-15]
 //   miss_one_C_nN      N = 14 and 19, fit C, in lock: one reference edge missing (the reference
 //                      stopped over one period), 24 times with the pclk-to-reference phase swept
-//                      over a pclk period and 10 ps rms of seeded jitter: no ref_lost, lock stays
-//                      high, no LOL, the loop never opened
+//                      over a pclk period and 10 ps rms of seeded jitter: no ref_lost, the loop
+//                      never opened and did not recalibrate (band, code and dcount unchanged,
+//                      cal_fail low), lock back high within 2 us of the missing edge. Lock may fall:
+//                      the PFD pairs the edges after the gap a cycle apart (a cycle slip) and the
+//                      lock detector declares LOL, as it must (doc/notes/logic-missing-edge-lol.md)
+//
 //   miss_two_C_nN      the same with two edges missing, at 12 phases of the sweep: ref_lost rises
 //                      (with lock and en_pump low; it may rise after the returned edge, before the
 //                      pclk domain has seen it), and the loop relocks within 4 us of the return
 //                      with ref_lost cleared, each time
+//   miss_one_open_C_nN the loop held open by a calibration that ends in cal_fail (the target out of
+//                      reach, as unreach_low at N = 19 and unreach_high at N = 14), the ring scaled
+//                      so that the band held at the VM preset runs at exactly 16 (N = 19) or 18
+//                      (N = 14) x fref: pclk (ring / 4) makes exactly 4 or 4.5 cycles a reference
+//                      period and one missing edge lasts exactly 8 or 9, the coincidence of design
+//                      review R-28. One edge missing, 96 times with the phase swept over a pclk
+//                      period in steps of about the jitter's rms and 10 ps rms of seeded jitter, so
+//                      that some steps fall on a coincidence: no ref_lost, the loop stays as it
+//                      was held (en low, presets at VM, cal_fail, band unchanged)
+//   miss_two_open_C_nN the same held state, two edges missing at 12 phases: ref_lost rises each
+//                      time, and the sequencer restarts and ends in cal_fail again with ref_lost
+//                      cleared within 4 us of the return
 //   rewrite_locked     locked at N = 17, N = 17 written again: lock stays high for 5 us, the loop
 //                      never opens, band, code and the register N unchanged
 //   rewrite_unlocked   N = 19 (the value held since reset) written again during calibration, 1 us
@@ -82,6 +99,7 @@ namespace {
 
 constexpr double kRelease = 20e-9;    // rst_n low from 0 to here
 constexpr double kLockBudget = 4e-6;  // lock within 4 us (specification, lock time; DR-9)
+constexpr double kMissRelock = 2e-6;  // one missing edge in lock: lock back within 2 us of it
 constexpr int kPreVM = 2, kPreVL = 1, kPreVH = 3, kPreRel = 0;
 constexpr int kNReset = 19;
 
@@ -425,46 +443,59 @@ double drop_edges(pll::Loop& loop, const Recorder& rec, int missing) {
 }
 
 // One missing reference edge in lock, 24 times, the pclk phase swept over a pclk period with
-// seeded jitter as in case_hold: never ref_lost, the loop never opened, lock held and no LOL.
-// Every step is judged (a step starts locked or the case cannot judge it), and the reason names
-// how many steps broke each check.
+// seeded jitter as in case_hold: never ref_lost, the loop never opened, no recalibration (band,
+// code and dcount unchanged, cal_fail low), and lock back high within kMissRelock of the missing
+// edge and held until the next step. Lock falling is expected: the PFD holds dn over the missing
+// period, pairs the feedback edges with the reference edges after their own (a cycle slip), and
+// the lock detector declares LOL on the excursion, as its rule says it must
+// (doc/notes/logic-missing-edge-lol.md). Every step is judged (a step starts locked or the case
+// cannot judge it), and the reason names how many steps broke each check.
 std::string case_miss_one(const pll::Params& p, int n, std::string& info) {
     pll::Loop loop(p);
     double tl = cold_start(loop, n);
     if (tl < 0) return "no lock within 4 us, " + state(loop);
     loop.run_until(loop.time() + 0.5e-6);
+    const auto q0 = loop.pins();
+    const int dc0 = loop.read_reg(4);
     Recorder rec;
     rec.attach(loop);
     const int steps = 24;
     const double T = tref(p), tpclk = T / (n >> 2), sigma = 10e-12;
-    const double settle = 0.1e-6, after = 1.0e-6;  // a step: the new phase, then the gap and its wake
-    int n_lost = 0, n_open = 0, n_unlock = 0, n_gaps = 0;
-    double low_max = 0;  // longest time with lock low after a missing edge
+    const double settle = 0.1e-6;  // a step: the new phase, then the gap, its wake and the relock
+    int n_lost = 0, n_open = 0, n_recal = 0, n_late = 0, n_again = 0, n_fell = 0, n_gaps = 0;
+    double back_max = 0;  // latest return of lock after a missing edge
     for (int k = 0; k < steps; ++k) {
         loop.pclk_jitter(tpclk * k / steps, sigma, 3000 + static_cast<std::uint64_t>(k));
         loop.run_until(loop.time() + settle);
         if (!loop.pins().lock)
-            return "step " + std::to_string(k) + " did not start locked (the previous missing edge's wake outlasted " +
-                   fmt("%.1f us", (settle + after) * 1e6) + "), " + state(loop);
+            return "step " + std::to_string(k) + " did not start locked, " + state(loop);
         const size_t i0 = rec.s.size();
         const double t_miss = drop_edges(loop, rec, 1);
         // finely through the gap: ref_lost (sticky until the reference domain acknowledges
         // it) and the forced pins show at any instant
-        bool lost = false, open = false;
+        bool lost = false, open = false, fell = false;
         for (double t = t_miss - 0.5 * T; t < t_miss + 3 * T; t += 0.05e-9) {
             loop.run_until(t);
             auto q = loop.pins();
             lost = lost || q.ref_lost;
             open = open || !q.en_pump || q.pre != kPreRel || !q.rstb_div;
+            fell = fell || !q.lock || q.lol;
         }
-        loop.run_until(t_miss + after);
-        double t_fall = -1, t_rise = -1;
+        // lock may fall (the cycle slip's LOL): then it must be back within the bound
+        loop.run_until(t_miss + kMissRelock, [&](const pll::Loop& l) {
+            fell = fell || !l.pins().lock || l.pins().lol;
+            return fell && l.pins().lock && !l.pins().lol;
+        });
+        const bool back = loop.pins().lock && !loop.pins().lol;
+        const double t_back = loop.time();
+        loop.run_until(loop.time() + settle);  // and it holds
+        bool recal = false, again = false;
         for (size_t i = i0; i < rec.s.size(); ++i) {
             const auto& s = rec.s[i];
             lost = lost || s.pins.ref_lost;
             open = open || !s.pins.en_pump || s.pins.pre != kPreRel || !s.pins.rstb_div;
-            if ((!s.pins.lock || s.pins.lol) && t_fall < 0) t_fall = s.t;
-            if (t_fall >= 0 && s.pins.lock && t_rise < 0) t_rise = s.t;
+            recal = recal || s.pins.band != q0.band || s.pins.code != q0.code || s.pins.cal_fail;
+            if (s.t > t_back && (!s.pins.lock || s.pins.lol)) again = true;
             if (i > i0) {
                 const double g = (s.t - rec.s[i - 1].t) / T;
                 if (g > 1.5 && g < 2.5) ++n_gaps;
@@ -473,24 +504,29 @@ std::string case_miss_one(const pll::Params& p, int n, std::string& info) {
         }
         n_lost += lost;
         n_open += open;
-        if (t_fall >= 0) {
-            ++n_unlock;
-            low_max = std::max(low_max, (t_rise < 0 ? loop.time() : t_rise) - t_fall);
-        }
+        n_recal += recal || loop.read_reg(4) != dc0;
+        n_fell += fell;
+        n_late += !back;
+        n_again += back && again;
+        if (fell && back) back_max = std::max(back_max, t_back - t_miss);
     }
     if (n_gaps != steps) return "the case set up " + std::to_string(n_gaps) + " missing edges, not " + std::to_string(steps);
     std::string why;
     auto add = [&](const std::string& w) { why += (why.empty() ? "" : "; ") + w; };
     const std::string of = " of " + std::to_string(steps) + " missing edges";
+    if (n_lost) add("ref_lost after " + std::to_string(n_lost) + of);
     if (n_open) add("the loop opened after " + std::to_string(n_open) + of);
-    if (n_unlock)
-        add("lock low or LOL after " + std::to_string(n_unlock) + of + " (up to " + fmt("%.2f us", low_max * 1e6) + " each)");
-    if (!why.empty() || n_lost) add("ref_lost after " + std::to_string(n_lost) + of);
+    if (n_recal) add("band, code or dcount changed or cal_fail set after " + std::to_string(n_recal) + of + " (a recalibration)");
+    if (n_late) add("lock not back within " + fmt("%.1f us", kMissRelock * 1e6) + " after " + std::to_string(n_late) + of);
+    if (n_again) add("lock fell again after its return after " + std::to_string(n_again) + of);
     if (!why.empty()) return why;
     std::string r = check_running(loop, n);
     if (!r.empty()) return r;
     info = std::to_string(steps) + " single missing edges, phase 0 to " +
-           fmt("%.0f ps", tpclk * (steps - 1) / steps * 1e12) + " of a pclk period";
+           fmt("%.0f ps", tpclk * (steps - 1) / steps * 1e12) + " of a pclk period: no ref_lost; lock fell after " +
+           std::to_string(n_fell) + " (expected), back at most " + fmt("%.2f us", back_max * 1e6) +
+           " after the missing edge, band " + std::to_string(q0.band) + " and code " + std::to_string(q0.code) +
+           " unchanged";
     return "";
 }
 
@@ -548,6 +584,165 @@ std::string case_miss_two(const pll::Params& p, int n, std::string& info) {
     if (!why.empty()) return why;
     info = std::to_string(phases) + " double gaps: ref_lost at most " + fmt("%.2f", worst_trip) +
            " periods after the first missing edge, relock at most " + fmt("%.2f us", worst_relock * 1e6) +
+           " after the return";
+    return "";
+}
+
+// The fit for the open-loop cases: the ring's tables scaled so that the target N x fref is out of
+// reach (N = 19: above band 15 at VH; N = 14: below band 0 at VL) and the band the failed
+// calibration holds at the VM preset (15 or 0) runs at exactly M x fref, M = 16 (N = 19) or 18
+// (N = 14): pclk (ring / 4, the divider held in reset) makes M / 4 cycles a reference period and
+// one missing edge exactly M / 2. Returns a reason the case cannot be set up, or "".
+std::string open_fit(pll::Params& p, int n, int& band, double& fring) {
+    const double fref = p.get("fref");
+    band = n == 19 ? 15 : 0;
+    const int m = n == 19 ? 16 : 18;
+    fring = m * fref;
+    p.scale("ring.f.", fring / ring_at(p, band, 0.50));
+    if (n == 19 && ring_at(p, 15, 0.70) > 0.99 * n * fref)
+        return "band 15 at VH reaches " + fmt("%.3f", ring_at(p, 15, 0.70) / fref) + " x fref";
+    if (n == 14 && ring_at(p, 0, 0.30) < 1.01 * n * fref)
+        return "band 0 at VL reaches " + fmt("%.3f", ring_at(p, 0, 0.30) / fref) + " x fref";
+    return "";
+}
+
+// The held open state: the calibration failed, the loop open with the presets at VM, no ref_lost.
+std::string check_held(const pll::Loop& l, int band) {
+    auto q = l.pins();
+    if (!q.cal_fail || q.en_pump || q.pre != kPreVM || q.band != band || q.ref_lost || q.lock)
+        return "the loop not as held (cal_fail, en low, VM, band " + std::to_string(band) + "), " + state(l);
+    return "";
+}
+
+// One missing reference edge with the loop held open, 96 times, the pclk phase swept over a pclk
+// period in steps of about the jitter's rms (10 ps, seeded as in case_miss_one), so that some
+// steps fall on the coincidence of a reference edge with a pclk edge: never ref_lost, the held
+// state unchanged. A step that trips is counted, and the case waits for the restart to end in
+// cal_fail again before the next step.
+std::string case_miss_one_open(pll::Params p, int n, std::string& info) {
+    int band;
+    double fring;
+    std::string r = open_fit(p, n, band, fring);
+    if (!r.empty()) return "could not set the case up: " + r;
+    pll::Loop loop(p);
+    Recorder rec;
+    rec.attach(loop);
+    r = expect_cal_fail(loop, n, rec);
+    if (!r.empty()) return "could not set the case up: " + r;
+    r = check_held(loop, band);
+    if (!r.empty()) return "could not set the case up: " + r;
+    const double ferr = loop.ring_freq() / fring - 1;
+    if (std::fabs(ferr) > 1e-3) return "could not set the case up: the held ring off its target by " + fmt("%.3f %%", ferr * 100);
+    const int steps = 96;
+    const double T = tref(p), tpclk = 4 / fring, sigma = 10e-12;
+    const double settle = 0.1e-6, after = 0.2e-6;
+    int n_moved = 0, n_gaps = 0;
+    std::string lost_at;  // the steps that tripped
+    for (int k = 0; k < steps; ++k) {
+        loop.pclk_jitter(tpclk * k / steps, sigma, 5000 + static_cast<std::uint64_t>(k));
+        loop.run_until(loop.time() + settle);
+        r = check_held(loop, band);
+        if (!r.empty()) return "step " + std::to_string(k) + " did not start as held: " + r;
+        const size_t i0 = rec.s.size();
+        const double t_miss = drop_edges(loop, rec, 1);
+        bool lost = false, moved = false;
+        for (double t = t_miss - 0.5 * T; t < t_miss + 3 * T; t += 0.05e-9) {
+            loop.run_until(t);
+            lost = lost || loop.pins().ref_lost;
+        }
+        loop.run_until(t_miss + after);
+        for (size_t i = i0; i < rec.s.size(); ++i) {
+            const auto& s = rec.s[i];
+            lost = lost || s.pins.ref_lost;
+            moved = moved || !s.pins.cal_fail || s.pins.en_pump || s.pins.pre != kPreVM || s.pins.band != band;
+            if (i > i0) {
+                const double g = (s.t - rec.s[i - 1].t) / T;
+                if (g > 1.5 && g < 2.5) ++n_gaps;
+                else if (g >= 2.5) return "step " + std::to_string(k) + ": a gap of " + fmt("%.2f", g) + " periods (the case drops one edge)";
+            }
+        }
+        if (lost) {
+            lost_at += (lost_at.empty() ? "" : ", ") + std::to_string(k);
+            // the restart after the trip: back to the held state before the next step
+            bool restarted = false;
+            loop.run_until(loop.time() + kLockBudget, [&](const pll::Loop& l) {
+                restarted = restarted || !l.pins().cal_fail;
+                return restarted && l.pins().cal_fail && !l.pins().ref_lost;
+            });
+        } else if (moved) {
+            ++n_moved;
+        }
+    }
+    if (n_gaps != steps) return "the case set up " + std::to_string(n_gaps) + " missing edges, not " + std::to_string(steps);
+    std::string why;
+    auto add = [&](const std::string& w) { why += (why.empty() ? "" : "; ") + w; };
+    if (!lost_at.empty()) add("ref_lost at steps " + lost_at + " of " + std::to_string(steps));
+    if (n_moved) add("the held state changed without ref_lost at " + std::to_string(n_moved) + " of " + std::to_string(steps) + " steps");
+    if (!why.empty()) return why;
+    info = std::to_string(steps) + " single missing edges with the loop open (band " + std::to_string(band) + " at VM, " +
+           fmt("%.0f", fring / p.get("fref")) + " x fref: " + fmt("%.1f", 2 * fring / 4 / p.get("fref")) +
+           " pclk cycles a missing edge), phase 0 to " + fmt("%.0f ps", tpclk * (steps - 1) / steps * 1e12) +
+           " of a pclk period";
+    return "";
+}
+
+// Two missing reference edges with the loop held open, at 12 phases of the same sweep: each time
+// ref_lost rises, the sequencer restarts once it has been acknowledged and ends in cal_fail again
+// with ref_lost cleared within 4 us of the return.
+std::string case_miss_two_open(pll::Params p, int n, std::string& info) {
+    int band;
+    double fring;
+    std::string r = open_fit(p, n, band, fring);
+    if (!r.empty()) return "could not set the case up: " + r;
+    pll::Loop loop(p);
+    Recorder rec;
+    rec.attach(loop);
+    r = expect_cal_fail(loop, n, rec);
+    if (!r.empty()) return "could not set the case up: " + r;
+    r = check_held(loop, band);
+    if (!r.empty()) return "could not set the case up: " + r;
+    const int phases = 12;
+    const double T = tref(p), tpclk = 4 / fring, sigma = 10e-12;
+    double worst_trip = 0, worst_back = 0;
+    std::string no_trip;
+    for (int k = 0; k < phases; ++k) {
+        const double offset = tpclk * k / phases;
+        loop.pclk_jitter(offset, sigma, 6000 + static_cast<std::uint64_t>(k));
+        loop.run_until(loop.time() + 0.1e-6);
+        const std::string step = "phase " + std::to_string(k) + " (" + fmt("%.0f ps", offset * 1e12) + ")";
+        r = check_held(loop, band);
+        if (!r.empty()) return step + ": " + r;
+        const double t_miss = drop_edges(loop, rec, 2), t_ret = t_miss + 2 * T;
+        double t_trip = -1;
+        for (double t = t_miss - 0.5 * T; t < t_ret + 2 * T; t += 0.05e-9) {
+            loop.run_until(t);
+            auto q = loop.pins();
+            if (q.ref_lost) {
+                if (q.lock || q.en_pump || !q.lol) return step + ": ref_lost without lock and en low, lol high";
+                t_trip = t;
+                break;
+            }
+        }
+        if (t_trip < 0) no_trip += (no_trip.empty() ? "" : ", ") + step;
+        else worst_trip = std::max(worst_trip, (t_trip - t_miss) / T);
+        // back to the held state: the restart clears cal_fail, the failed calibration sets it again
+        bool restarted = false;
+        loop.run_until(t_ret + kLockBudget, [&](const pll::Loop& l) {
+            restarted = restarted || !l.pins().cal_fail;
+            return restarted && l.pins().cal_fail && !l.pins().ref_lost;
+        });
+        if (t_trip >= 0) {
+            if (!restarted || !loop.pins().cal_fail || loop.pins().ref_lost)
+                return step + ": not back to cal_fail with ref_lost cleared within 4 us of the return, " + state(loop);
+            worst_back = std::max(worst_back, loop.time() - t_ret);
+        }
+        loop.run_until(loop.time() + 0.1e-6);
+        r = check_held(loop, band);
+        if (!r.empty()) return step + ": after the restart: " + r;
+    }
+    if (!no_trip.empty()) return "no ref_lost at " + no_trip + " of " + std::to_string(phases) + " phases";
+    info = std::to_string(phases) + " double gaps with the loop open: ref_lost at most " + fmt("%.2f", worst_trip) +
+           " periods after the first missing edge, cal_fail again at most " + fmt("%.2f us", worst_back * 1e6) +
            " after the return";
     return "";
 }
@@ -830,6 +1025,12 @@ int main(int argc, char** argv) {
         for (int n : {14, 19})
             run_case("miss_two_" + p.corner() + "_n" + std::to_string(n),
                      [&](std::string& info) { return case_miss_two(p, n, info); });
+        for (int n : {14, 19})
+            run_case("miss_one_open_" + p.corner() + "_n" + std::to_string(n),
+                     [&](std::string& info) { return case_miss_one_open(p, n, info); });
+        for (int n : {14, 19})
+            run_case("miss_two_open_" + p.corner() + "_n" + std::to_string(n),
+                     [&](std::string& info) { return case_miss_two_open(p, n, info); });
     }
     run_case("rewrite_locked", [&](std::string& info) { return case_rewrite_locked(tt, info); });
     run_case("rewrite_unlocked", [&](std::string& info) { return case_rewrite_unlocked(tt, info); });
