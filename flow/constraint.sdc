@@ -26,9 +26,10 @@ set port_in [get_ports {wr addr[*] wdata[*]}]
 set_input_delay -clock clk_ref -max [expr {$io_pct * $ref_period}] $port_in
 set_input_delay -clock clk_ref -min 0.0 $port_in
 
-# Every output is a clk_ref-domain level (rdata is a mux of clk_ref registers by addr), except
-# the watchdog's override: ref_lost, a pclk flop, reaches en_pump, pre, rstb_div, lock, lol,
-# ref_lost and rdata through gates (design review R-15). Budgets are counted against clk_ref.
+# Every output is a clk_ref-domain level (rdata is a mux of clk_ref registers by addr; the status
+# on it takes ref_lost through its two-flop synchroniser u_lost_sync, so no pclk flop reaches
+# rdata), except the watchdog's override: ref_lost, a pclk flop, reaches en_pump, pre, rstb_div,
+# lock, lol and ref_lost through gates (design review R-15). Budgets are counted against clk_ref.
 set_output_delay -clock clk_ref -max [expr {$io_pct * $ref_period}] [all_outputs]
 set_output_delay -clock clk_ref -min 0.0 [all_outputs]
 
@@ -41,9 +42,11 @@ set_max_delay -ignore_clock_latency $pclk_period -from $async_in
 set_false_path -hold -from $async_in
 
 # The crossings between the two asynchronous clocks: single bits into two-flop synchronisers
-# (req, ack, ref_tog, rate_tog, ref_lost) and the pclk count `held`, taken by the handshake two
-# edges after it settles. Each path is bounded at one pclk period, clock latency aside, and has
-# no hold check (the receiving flop samples it at an unrelated edge).
+# (into pclk the count's req, ref_tog, the watchdog's ack, rate_tog and the loop state en_seq,
+# which sets the watchdog's margin (design review R-28); into clk_ref the count's return toggle
+# and ref_lost) and the pclk count `held`, taken by the handshake two edges after it settles.
+# Each path is bounded at one pclk period, clock latency aside, and has no hold check (the
+# receiving flop samples it at an unrelated edge).
 set_max_delay -ignore_clock_latency $pclk_period -from [get_clocks clk_ref] -to [get_clocks pclk]
 set_max_delay -ignore_clock_latency $pclk_period -from [get_clocks pclk] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks pclk]
