@@ -88,6 +88,7 @@
 #include <cstdio>
 #include <exception>
 #include <functional>
+#include <memory>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -614,23 +615,38 @@ std::string check_held(const pll::Loop& l, int band) {
     return "";
 }
 
+// The open-loop cases' start: the fit of open_fit, then a cold start at N to the held state (the
+// failed calibration, loop open, presets at VM), with the reference edges recorded. Returns a
+// reason the case cannot be set up, or "".
+struct HeldOpen {
+    int band = 0;
+    double fring = 0;
+    std::unique_ptr<pll::Loop> loop;
+    Recorder rec;
+};
+std::string hold_open(pll::Params& p, int n, HeldOpen& h) {
+    std::string r = open_fit(p, n, h.band, h.fring);
+    if (!r.empty()) return r;
+    h.loop = std::make_unique<pll::Loop>(p);
+    h.rec.attach(*h.loop);
+    r = expect_cal_fail(*h.loop, n, h.rec);
+    if (!r.empty()) return r;
+    return check_held(*h.loop, h.band);
+}
+
 // One missing reference edge with the loop held open, 96 times, the pclk phase swept over a pclk
 // period in steps of about the jitter's rms (10 ps, seeded as in case_miss_one), so that some
 // steps fall on the coincidence of a reference edge with a pclk edge: never ref_lost, the held
 // state unchanged. A step that trips is counted, and the case waits for the restart to end in
 // cal_fail again before the next step.
 std::string case_miss_one_open(pll::Params p, int n, std::string& info) {
-    int band;
-    double fring;
-    std::string r = open_fit(p, n, band, fring);
+    HeldOpen h;
+    std::string r = hold_open(p, n, h);
     if (!r.empty()) return "could not set the case up: " + r;
-    pll::Loop loop(p);
-    Recorder rec;
-    rec.attach(loop);
-    r = expect_cal_fail(loop, n, rec);
-    if (!r.empty()) return "could not set the case up: " + r;
-    r = check_held(loop, band);
-    if (!r.empty()) return "could not set the case up: " + r;
+    pll::Loop& loop = *h.loop;
+    Recorder& rec = h.rec;
+    const int band = h.band;
+    const double fring = h.fring;
     const double ferr = loop.ring_freq() / fring - 1;
     if (std::fabs(ferr) > 1e-3) return "could not set the case up: the held ring off its target by " + fmt("%.3f %%", ferr * 100);
     const int steps = 96;
@@ -690,17 +706,13 @@ std::string case_miss_one_open(pll::Params p, int n, std::string& info) {
 // ref_lost rises, the sequencer restarts once it has been acknowledged and ends in cal_fail again
 // with ref_lost cleared within 4 us of the return.
 std::string case_miss_two_open(pll::Params p, int n, std::string& info) {
-    int band;
-    double fring;
-    std::string r = open_fit(p, n, band, fring);
+    HeldOpen h;
+    std::string r = hold_open(p, n, h);
     if (!r.empty()) return "could not set the case up: " + r;
-    pll::Loop loop(p);
-    Recorder rec;
-    rec.attach(loop);
-    r = expect_cal_fail(loop, n, rec);
-    if (!r.empty()) return "could not set the case up: " + r;
-    r = check_held(loop, band);
-    if (!r.empty()) return "could not set the case up: " + r;
+    pll::Loop& loop = *h.loop;
+    Recorder& rec = h.rec;
+    const int band = h.band;
+    const double fring = h.fring;
     const int phases = 12;
     const double T = tref(p), tpclk = 4 / fring, sigma = 10e-12;
     double worst_trip = 0, worst_back = 0;
