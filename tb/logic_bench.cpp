@@ -355,11 +355,17 @@ std::string case_tilt(pll::Params p, double tilt, int n, bool centre, const std:
     return "";
 }
 
+// A cold start at N that locks, then runs on for `settle` s: "" or the reason it did not lock.
+std::string settle_locked(pll::Loop& loop, int n, double settle) {
+    if (cold_start(loop, n) < 0) return "no lock within 4 us, " + state(loop);
+    loop.run_until(loop.time() + settle);
+    return "";
+}
+
 std::string case_hold(const pll::Params& p, int n, std::string& info) {
     pll::Loop loop(p);
-    double tl = cold_start(loop, n);
-    if (tl < 0) return "no lock within 4 us, " + state(loop);
-    loop.run_until(loop.time() + 0.5e-6);
+    std::string r0 = settle_locked(loop, n, 0.5e-6);
+    if (!r0.empty()) return r0;
     Recorder rec;
     rec.attach(loop);
     const int steps = 24;
@@ -381,9 +387,8 @@ std::string case_hold(const pll::Params& p, int n, std::string& info) {
 
 std::string case_ref_stop(const pll::Params& p, int n, std::string& info) {
     pll::Loop loop(p);
-    double tl = cold_start(loop, n);
-    if (tl < 0) return "no lock within 4 us, " + state(loop);
-    loop.run_until(loop.time() + 1e-6);
+    std::string r0 = settle_locked(loop, n, 1e-6);
+    if (!r0.empty()) return r0;
     Recorder rec;
     rec.attach(loop);
     const double T = tref(p);
@@ -453,9 +458,8 @@ double drop_edges(pll::Loop& loop, const Recorder& rec, int missing) {
 // cannot judge it), and the reason names how many steps broke each check.
 std::string case_miss_one(const pll::Params& p, int n, std::string& info) {
     pll::Loop loop(p);
-    double tl = cold_start(loop, n);
-    if (tl < 0) return "no lock within 4 us, " + state(loop);
-    loop.run_until(loop.time() + 0.5e-6);
+    std::string r0 = settle_locked(loop, n, 0.5e-6);
+    if (!r0.empty()) return r0;
     const auto q0 = loop.pins();
     const int dc0 = loop.read_reg(4);
     Recorder rec;
@@ -536,9 +540,8 @@ std::string case_miss_one(const pll::Params& p, int n, std::string& info) {
 // cleared. Every phase is judged; the reason names the phases that broke a check.
 std::string case_miss_two(const pll::Params& p, int n, std::string& info) {
     pll::Loop loop(p);
-    double tl = cold_start(loop, n);
-    if (tl < 0) return "no lock within 4 us, " + state(loop);
-    loop.run_until(loop.time() + 0.5e-6);
+    std::string r0 = settle_locked(loop, n, 0.5e-6);
+    if (!r0.empty()) return r0;
     Recorder rec;
     rec.attach(loop);
     const int phases = 12;
