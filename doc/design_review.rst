@@ -465,15 +465,31 @@ the change that closes them; R-19 to R-22 and R-30 stay open in signoff/pending.
    * - R-28
      - the reference watchdog has no margin at one missing edge
      - high: one missing edge trips ref_lost
-     - logic: the watchdog trips on a gap greater than its threshold; logic cases one missing
-       reference edge (pclk swept, seeded jitter: no ref_lost) and two missing (ref_lost)
-     - in progress
+     - logic: the watchdog's margin; logic cases one missing reference edge (pclk swept, seeded
+       jitter: no ref_lost) and two missing (ref_lost), in closed loop and with the loop open
+     - fixed: while the loop is open (en low) the watchdog trips on a gap greater than its
+       threshold (one pclk of margin); while it is closed on a gap at or over it, since the ring
+       slows about 20 % over a missing edge (the PFD holds dn) and a greater-than trip let two
+       missing edges pass at N 14 (doc/notes/logic-watchdog-two-missing.md); the loop state crosses
+       into the pclk domain through a synchroniser. Logic bench (model fits of tt, ss, ff): 72
+       cases, failures = 0; miss_one (N 14, 19, every fit, 24 phases): no ref_lost, lock back within
+       0.52 us with band and code unchanged (lock falls on the PFD's cycle slip, as it must;
+       doc/notes/logic-missing-edge-lol.md); miss_two: ref_lost every time, within 2.36 periods;
+       miss_one_open (96 phases) and miss_two_open: no ref_lost and ref_lost; ref_stop: lock and en
+       low 1.77 to 2.10 periods after the stop. A hole left: a four-period measurement read one
+       pclk long near a coincidence raises the threshold by one (2 of 4320 sweep runs on
+       placeholder fits, 0 of 8640 on the committed ones; the watchdog's header says so). The
+       status on rdata is read in the clk_ref domain (ref_lost through its synchroniser; case
+       status_sync). Flow: setup slack 0.0495 ns, hold 0.0224 ns, 0 violations
    * - R-29
      - writing the value already held drops lock for 2.8 us
      - high: lock drops on a rewrite
      - logic: a write of the value held, while locked with no cal_fail, does nothing; logic case:
        the same N written twice in lock, lock stays high
-     - in progress
+     - fixed: logic case rewrite_locked passes (lock high at every reference edge for 5 us after
+       the rewrite; band, code, N and dcount unchanged); a rewrite while unlocked or with cal_fail
+       still recalibrates (cases rewrite_unlocked, rewrite_refused: relock 2.43 and 2.42 us after
+       the write); logic bench, model fits of tt, ss, ff
    * - R-30
      - the loop settles to a static phase offset that the plan does not allow and the model does not
        have
