@@ -441,7 +441,11 @@ the change that closes them; R-19 to R-22 and R-30 stay open in signoff/pending.
      - high: stale fits judge a change
      - .ci/run compares each committed model/fits file with the CI run's model-bench parameters and
        fails on any difference, naming corner and key; tried once on a copy with a changed fit
-     - in progress
+     - fixed: model/check_fits.sh after the sign-off in .ci/run, with its own test in make test
+       (tests/fits_check.sh: same, a value changed, a key added, a file missing); in the clone of the
+       CI run of 04f5bbf, that step on its run folder: "fits: tt same, ss same, ff same"; with
+       lpf.c2 of model/fits/ss.txt changed to 3.3e-13 it printed "fits: ss: key lpf.c2 differs:
+       committed 3.3e-13, run 3.7202e-13" and exited 1, which ends .ci/run with status 1
    * - R-26
      - model_agreement compares the model with a run whose ring and divider are the model's own fit
      - medium: the row's meaning overstated
@@ -452,7 +456,9 @@ the change that closes them; R-19 to R-22 and R-30 stay open in signoff/pending.
        and model, tree of 857a190); its first run missed (23.3 % at tt by hand) until the model
        carried the pump's switching charge at each reset, cp.q0 (doc/notes/loop-cycles-replay-offset.md);
        model_agreement 2.01 / 1.81 / 1.37 % with it; the README and the datasheet's kind column say
-       what each row compares
+       what each row compares; make loop-full rerun at tt (doc/loop-full.md): lock_err_ps 5.36 ps,
+       full against split 3.03 %, the model against the full run 2.66 % (3.53 % before cp.q0); ss
+       and ff not rerun
    * - R-27
      - two statements about runs are stale; a machine path in a committed file
      - low: stale statements, a machine path

@@ -1,5 +1,18 @@
 # The all-transistor settling run (make loop-full) at tt, ss and ff
 
+**Rerun at tt, 2026-12-23** (this tree's loop bench and model; circuits unchanged since a1d6d22):
+`make loop-full` (tt, schematic, one ngspice thread; the tree of 29ca8f6, whose circuits,
+loop bench and model are those of the CI run of 04f5bbf), 3786 CPU-seconds for the full run
+(4105 s of wall time, the machine at a load of 1 to 13 from a CI run beside it). lock_err_ps =
+5.36 ps, as in the run of a1d6d22 below. `make loop-compare` against the split run of the CI run
+of 04f5bbf at tt (band 12, code 48): full against split 3.03 %; the model's replay of the full
+run's step against it 2.66 % (was 3.53 % below: the model now carries the pump's switching charge
+at each reset, cp.q0, so its replay settles to the offset as the transistors do;
+doc/notes/loop-cycles-replay-offset.md). ss and ff were not rerun: their record below is of the same
+circuits with the model before cp.q0.
+
+The runs below are the record of the earlier trees.
+
 **Run.** `make loop-full` at the typical corner (tt, 0.70 V, 25 C; schematic, every block on
 transistors: pfd, cp, lpf, refbuf, bias, the ring with its sixteen phase buffers and loads, the
 divider), on the tree of commit a1d6d22 (the filter of R 7.8 kohm, C1 7 pF, C2 0.32 pF, K0 504,
