@@ -13,7 +13,7 @@ from one sign-off run; everything else is written by hand. Each figure says whet
 schematic or the model. Random jitter is an estimate.
 
 <!-- generated: run -->
-Figures of: CI run of commit 8296c0a (2026-12-22) (`/tmp/ci_final/build/signoff/pll/spec`).
+Figures of: CI run of commit 04f5bbf (2026-12-23).
 <!-- end: run -->
 
 ## Pins
@@ -97,24 +97,24 @@ load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md)
 | div_ratio | div.bad_ratios | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench div | 0  (tt cw=3e-16 temp=0); +0 |
 | cp_track | cp.track_err_mv | <= 10 mV | 5.67 .. 6.445 | 4.375 .. 5.29 | 8.259 .. 9.19 | 9.1901 (ff temp=105) | met on the schematic | schematic, bench cp | 9.1703 mV (ff cw=3e-16 temp=105); -0.0198 (-0.2 %) |
 | bias_start | bias.start_ns | <= 300 ns | 166.9 .. 174.5 | 234.3 .. 245.3 | 119.6 .. 124.5 | 245.3 (ss temp=105) | met on the schematic | schematic, bench bias | 245.65 ns (ss cw=3e-16 temp=105); +0.35 (+0.1 %) |
-| bw_low | model.bw_min_mhz | >= 5 MHz | 9.383 | 7.888 | 9.628 | 7.888 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 7.5995 MHz (ss cw=3e-16); -0.2885 (-3.7 %) |
-| bw_high | model.bw_max_mhz | <= 12 MHz | 9.591 | 9.283 | 9.819 | 9.8192 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 9.9116 MHz (ff cw=3e-16); +0.0924 (+0.9 %) |
+| bw_low | model.bw_min_mhz | >= 5 MHz | 9.383 | 7.888 | 9.628 | 7.8879 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 7.5994 MHz (ss cw=3e-16); -0.2885 (-3.7 %) |
+| bw_high | model.bw_max_mhz | <= 12 MHz | 9.591 | 9.283 | 9.819 | 9.8191 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 9.9116 MHz (ff cw=3e-16); +0.0925 (+0.9 %) |
 | phase_margin | model.pm_min_deg | >= 50 deg | 57.94 | 59.55 | 53.47 | 53.467 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 53.524 deg (ff cw=3e-16); +0.057 (+0.1 %) |
-| lock_time | model.lock_time_us | <= 4 us | 2.625 | 2.733 | 2.637 | 2.733 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.717 us (ss cw=3e-16); -0.016 (-0.6 %) |
-| jitter | model.rj_ps | <= 3 ps | 2.357 | 2.847 | 2.09 | 2.8468 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.8429 ps (ss cw=3e-16); -0.0039 (-0.1 %) |
-| jitter_stretch (stretch) | model.rj_ps | <= 2.5 ps | 2.357 | 2.847 | 2.09 | 2.8468 (ss) | missed on the schematic (stretch) | model (fitted on the schematics at the corner) | 2.8429 ps (ss cw=3e-16); -0.0039 (-0.1 %) |
-| phase_spacing | phases.err_max_ps | <= 3 ps | 1.405 | 1.831 | 1.383 | 1.8313 (ss) | met on the schematic | schematic, bench phases | 1.8339 ps (ss cw=3e-16); +0.0069 (+0.4 %) |
+| lock_time | model.lock_time_us | <= 4 us | 2.621 | 2.721 | 2.641 | 2.721 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.705 us (ss cw=3e-16); -0.016 (-0.6 %) |
+| jitter | model.rj_ps | <= 3 ps | 2.357 | 2.847 | 2.09 | 2.8468 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.8428 ps (ss cw=3e-16); -0.004 (-0.1 %) |
+| jitter_stretch (stretch) | model.rj_ps | <= 2.5 ps | 2.357 | 2.847 | 2.09 | 2.8468 (ss) | missed on the schematic (stretch) | model (fitted on the schematics at the corner) | 2.8428 ps (ss cw=3e-16); -0.004 (-0.1 %) |
+| phase_spacing | phases.err_max_ps | <= 3 ps | 1.405 | 1.831 | 1.383 | 1.8313 (ss) | met on the schematic | schematic, bench phases | 1.8355 ps (ss cw=3e-16); +0.0042 (+0.2 %) |
 | lock_typical | loop.lock_err_ps | <= 10 ps | 6.099 |  |  | 6.099 (tt) | met on the schematic | schematic, loop settling run (split) | 8.1916 ps (tt cw=3e-16); +2.093 (+34.3 %) |
-| lock_corners | loop.lock_err_ps | <= 10 ps | 6.099 | 8.143 | 4.438 | 8.1432 (ss) | met on the schematic | schematic, loop settling run (split) | 8.7179 ps (ss cw=3e-16); +0.5747 (+7.1 %) |
+| lock_corners | loop.lock_err_ps | <= 10 ps | 6.099 | 8.143 | 4.438 | 8.1433 (ss) | met on the schematic | schematic, loop settling run (split) | 8.718 ps (ss cw=3e-16); +0.5747 (+7.1 %) |
 | loop_count | loop.count_err | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 0  (tt cw=3e-16); +0 |
 | loop_sign | loop.sign_ok | >= 1 | 1 | 1 | 1 | 1 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 1  (tt cw=3e-16); +0 (+0.0 %) |
 | ref_spur | loop.spur_dbc | <= -35 dBc | -62.08 | -60.7 | -60.51 | -60.513 (ff) | met on the schematic | schematic, loop cycles (all transistors) | -59.481 dBc (ff cw=3e-16); +1.032 (+1.7 %) |
 | power | loop.power_mw | <= 36 mW | 5.091 |  |  | 5.0907 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 5.1636 mW (tt cw=3e-16); +0.0729 (+1.4 %) |
-| model_agreement | loop.model_err_pct | <= 20 % | 4.364 | 5.491 | 2.821 | 5.4907 (ss) | met on the schematic | model against the schematic settling run | 7.6219 % (ss cw=3e-16); +2.131 (+38.8 %) |
+| model_agreement | loop.model_err_pct | <= 20 % | 2.007 | 1.81 | 1.367 | 2.0071 (tt) | met on the schematic | model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared) | 4.1966 % (ss cw=3e-16); +2.19 (+109.1 %) |
 | logic_bench | logic.failures | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
 | logic_reset | logic.x_outputs | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 0.05634 |  |  | 0.05634 (tt) | met | logic flow | (no transistors) |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.02344 |  |  | 0.02344 (tt) | met | logic flow | (no transistors) |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 0.04953 |  |  | 0.04953 (tt) | met | logic flow | (no transistors) |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.02243 |  |  | 0.02243 (tt) | met | logic flow | (no transistors) |
 | flow_route | flow.route_violations | <= 0 | 0 |  |  | 0 (tt) | met | logic flow | (no transistors) |
 | pfd_reset_min | pfd.reset_min_ps | >= 30 ps | 39.1 .. 41.3 | 45.76 .. 48.82 | 35.24 .. 36.86 | 35.236 (ff temp=0) | met on the schematic | schematic, bench pfd | 36.938 ps (ff cw=3e-16 temp=0); +1.702 (+4.8 %) |
 | pfd_reset_max | pfd.reset_max_ps | <= 60 ps | 40.05 .. 42.55 | 46.78 .. 50.19 | 36.09 .. 38.03 | 50.19 (ss temp=105) | met on the schematic | schematic, bench pfd | 53.555 ps (ss cw=3e-16 temp=105); +3.365 (+6.7 %) |
@@ -132,6 +132,7 @@ load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md)
 | model_drift | model.drift_pct | <= 3 % | 0.6396 | 1.51 | 1.246 | 1.5096 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 1.519 % (ss cw=3e-16); +0.0094 (+0.6 %) |
 | model_kvco_drift | model.kvco_drift_pct | <= 10 % | 3.727 | 3.266 | 4.406 | 4.4061 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 4.269 % (ff cw=3e-16); -0.1371 (-3.1 %) |
 | model_drift_fail | model.drift_fail | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | model (fitted on the schematics at the corner) | 0  (tt cw=3e-16); +0 |
+| cycles_model | loop.cycles_model_err_pct | <= 20 % | 3.779 | 5.245 | 2.366 | 5.2454 (ss) | met on the schematic | model against the ten all-transistor cycles | 10.318 % (ss cw=3e-16); +5.073 (+96.7 %) |
 | loop_trim | loop.trim_clipped | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop fit | 0  (tt cw=3e-16); +0 |
 | ring_kvco_b0 | ring.kvco_b0_ghz_per_v | >= 0.1 GHz/V | 4.198 .. 4.41 | 3.859 .. 4.006 | 4.293 .. 4.583 | 3.8591 (ss temp=105) | met on the schematic | schematic, bench ring | 3.8332 GHz/V (ss cw=3e-16 temp=105); -0.0259 (-0.7 %) |
 | ring_kvco_b1 | ring.kvco_b1_ghz_per_v | >= 0.1 GHz/V | 4.288 .. 4.513 | 3.924 .. 4.065 | 4.402 .. 4.708 | 3.9239 (ss temp=105) | met on the schematic | schematic, bench ring | 3.8951 GHz/V (ss cw=3e-16 temp=105); -0.0288 (-0.7 %) |

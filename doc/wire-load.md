@@ -11,22 +11,22 @@ tt), figures from ngspice on the schematics, or from the loop model where the ro
 are signoff's own (its table.md of each run). Movement is the 0.3 fF worst less the 0.15 fF worst
 (the two may sit at different points).
 
-- cw = 0.15 fF: CI run of commit 5904302 (2026-12-22).
+- cw = 0.15 fF: CI run of commit 04f5bbf (2026-12-23).
 - cw = 0.3 fF: one `signoff sim` a bench, folder `build/signoff/wire2/BENCH/spec`:
 
 | bench | state | command | CPU | finished |
 |---|---|---|---|---|
-| ring | ran | `signoff sim signoff/pll.toml ring --at cw=3e-16 -j 4 --out build/signoff/wire2/ring` | cpu 537.59+1.90 s wall 178.32 s | 2026-12-22 15:32 UTC |
-| presc | ran | `signoff sim signoff/pll.toml presc --at cw=3e-16 -j 4 --out build/signoff/wire2/presc` | cpu 358.25+6.89 s wall 123.71 s | 2026-12-22 15:34 UTC |
-| div | ran | `signoff sim signoff/pll.toml div --at cw=3e-16 -j 4 --out build/signoff/wire2/div` | cpu 1269.43+2.95 s wall 918.42 s | 2026-12-22 15:51 UTC |
-| cp | ran | `signoff sim signoff/pll.toml cp --at cw=3e-16 -j 4 --out build/signoff/wire2/cp` | cpu 322.55+4.52 s wall 157.54 s | 2026-12-22 15:53 UTC |
-| bias | ran | `signoff sim signoff/pll.toml bias --at cw=3e-16 -j 4 --out build/signoff/wire2/bias` | cpu 499.64+2.09 s wall 175.56 s | 2026-12-22 15:56 UTC |
-| pfd | ran | `signoff sim signoff/pll.toml pfd --at cw=3e-16 -j 4 --out build/signoff/wire2/pfd` | cpu 193.16+0.78 s wall 63.45 s | 2026-12-22 15:57 UTC |
-| lpf | ran | `signoff sim signoff/pll.toml lpf --at cw=3e-16 -j 4 --out build/signoff/wire2/lpf` | cpu 52.17+0.42 s wall 17.59 s | 2026-12-22 15:58 UTC |
-| dff | ran | `signoff sim signoff/pll.toml dff --at cw=3e-16 -j 4 --out build/signoff/wire2/dff` | cpu 48.48+0.73 s wall 16.72 s | 2026-12-22 15:58 UTC |
-| loop | ran | `signoff sim signoff/pll.toml loop --at cw=3e-16 -j 3 --out build/signoff/wire2/loop` | cpu 2518.26+6.33 s wall 1079.80 s | 2026-12-22 15:53 UTC |
-| model | ran | `signoff sim signoff/pll.toml model --at cw=3e-16 -j 3 --out build/signoff/wire2/model` | cpu 1329.90+8.63 s wall 542.14 s | 2026-12-22 15:44 UTC |
-| phases | ran | `signoff sim signoff/pll.toml phases --at cw=3e-16 -j 3 --out build/signoff/wire2/phases` | cpu 1321.62+10.82 s wall 758.19 s | 2026-12-22 15:57 UTC |
+| ring | ran | `signoff sim signoff/pll.toml ring --at cw=3e-16 -j 8 --out build/signoff/wire2/ring` | cpu 594.51+2.12 s wall 109.94 s | 2026-12-23 01:45 UTC |
+| presc | ran | `signoff sim signoff/pll.toml presc --at cw=3e-16 -j 8 --out build/signoff/wire2/presc` | cpu 511.89+10.04 s wall 90.61 s | 2026-12-23 01:46 UTC |
+| div | ran | `signoff sim signoff/pll.toml div --at cw=3e-16 -j 8 --out build/signoff/wire2/div` | cpu 1212.69+2.70 s wall 211.34 s | 2026-12-23 01:50 UTC |
+| cp | ran | `signoff sim signoff/pll.toml cp --at cw=3e-16 -j 8 --out build/signoff/wire2/cp` | cpu 254.17+4.40 s wall 52.49 s | 2026-12-23 01:51 UTC |
+| bias | ran | `signoff sim signoff/pll.toml bias --at cw=3e-16 -j 8 --out build/signoff/wire2/bias` | cpu 460.58+1.83 s wall 152.94 s | 2026-12-23 01:53 UTC |
+| pfd | ran | `signoff sim signoff/pll.toml pfd --at cw=3e-16 -j 8 --out build/signoff/wire2/pfd` | cpu 193.32+0.85 s wall 35.22 s | 2026-12-23 01:54 UTC |
+| lpf | ran | `signoff sim signoff/pll.toml lpf --at cw=3e-16 -j 8 --out build/signoff/wire2/lpf` | cpu 51.22+0.40 s wall 9.66 s | 2026-12-23 01:54 UTC |
+| dff | ran | `signoff sim signoff/pll.toml dff --at cw=3e-16 -j 8 --out build/signoff/wire2/dff` | cpu 45.88+0.58 s wall 8.15 s | 2026-12-23 01:54 UTC |
+| loop | ran | `signoff sim signoff/pll.toml loop --at cw=3e-16 -j 8 --out build/signoff/wire2/loop` | cpu 2067.31+5.42 s wall 440.31 s | 2026-12-23 02:01 UTC |
+| model | ran | `signoff sim signoff/pll.toml model --at cw=3e-16 -j 8 --out build/signoff/wire2/model` | cpu 1121.15+7.70 s wall 285.87 s | 2026-12-23 02:06 UTC |
+| phases | ran | `signoff sim signoff/pll.toml phases --at cw=3e-16 -j 8 --out build/signoff/wire2/phases` | cpu 988.99+11.16 s wall 353.82 s | 2026-12-23 02:12 UTC |
 
 | row | limit | bench | worst at 0.15 fF (where) | status at 0.15 fF | worst at 0.3 fF (where) | status at 0.3 fF | movement |
 |---|---|---|---|---|---|---|---|
@@ -40,20 +40,20 @@ are signoff's own (its table.md of each run). Movement is the 0.3 fF worst less 
 | div_ratio | <= 0 | div | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
 | cp_track | <= 10 mV | cp | 9.1901 mV (ff temp=105) | met on the schematic | 9.1703 mV (ff cw=3e-16 temp=105) | met on the schematic | -0.0198 (-0.2 %) |
 | bias_start | <= 300 ns | bias | 245.3 ns (ss temp=105) | met on the schematic | 245.65 ns (ss cw=3e-16 temp=105) | met on the schematic | +0.35 (+0.1 %) |
-| bw_low | >= 5 MHz | model | 7.888 MHz (ss) | met on the schematic | 7.5995 MHz (ss cw=3e-16) | met on the schematic | -0.2885 (-3.7 %) |
-| bw_high | <= 12 MHz | model | 9.8192 MHz (ff) | met on the schematic | 9.9116 MHz (ff cw=3e-16) | met on the schematic | +0.0924 (+0.9 %) |
+| bw_low | >= 5 MHz | model | 7.8879 MHz (ss) | met on the schematic | 7.5994 MHz (ss cw=3e-16) | met on the schematic | -0.2885 (-3.7 %) |
+| bw_high | <= 12 MHz | model | 9.8191 MHz (ff) | met on the schematic | 9.9116 MHz (ff cw=3e-16) | met on the schematic | +0.0925 (+0.9 %) |
 | phase_margin | >= 50 deg | model | 53.467 deg (ff) | met on the schematic | 53.524 deg (ff cw=3e-16) | met on the schematic | +0.057 (+0.1 %) |
-| lock_time | <= 4 us | model | 2.733 us (ss) | met on the schematic | 2.717 us (ss cw=3e-16) | met on the schematic | -0.016 (-0.6 %) |
-| jitter | <= 3 ps | model | 2.8468 ps (ss) | met on the schematic | 2.8429 ps (ss cw=3e-16) | met on the schematic | -0.0039 (-0.1 %) |
-| jitter_stretch | <= 2.5 ps | model | 2.8468 ps (ss) | missed on the schematic (stretch) | 2.8429 ps (ss cw=3e-16) | missed on the schematic (stretch) | -0.0039 (-0.1 %) |
-| phase_spacing | <= 3 ps | phases | 1.827 ps (ss) | met on the schematic | 1.8339 ps (ss cw=3e-16) | met on the schematic | +0.0069 (+0.4 %) |
+| lock_time | <= 4 us | model | 2.721 us (ss) | met on the schematic | 2.705 us (ss cw=3e-16) | met on the schematic | -0.016 (-0.6 %) |
+| jitter | <= 3 ps | model | 2.8468 ps (ss) | met on the schematic | 2.8428 ps (ss cw=3e-16) | met on the schematic | -0.004 (-0.1 %) |
+| jitter_stretch | <= 2.5 ps | model | 2.8468 ps (ss) | missed on the schematic (stretch) | 2.8428 ps (ss cw=3e-16) | missed on the schematic (stretch) | -0.004 (-0.1 %) |
+| phase_spacing | <= 3 ps | phases | 1.8313 ps (ss) | met on the schematic | 1.8355 ps (ss cw=3e-16) | met on the schematic | +0.0042 (+0.2 %) |
 | lock_typical | <= 10 ps | loop | 6.099 ps (tt) | met on the schematic | 8.1916 ps (tt cw=3e-16) | met on the schematic | +2.093 (+34.3 %) |
-| lock_corners | <= 10 ps | loop | 8.1432 ps (ss) | met on the schematic | 8.7179 ps (ss cw=3e-16) | met on the schematic | +0.5747 (+7.1 %) |
+| lock_corners | <= 10 ps | loop | 8.1433 ps (ss) | met on the schematic | 8.718 ps (ss cw=3e-16) | met on the schematic | +0.5747 (+7.1 %) |
 | loop_count | <= 0 | loop | 0  (tt) | met on the schematic | 0  (tt cw=3e-16) | met on the schematic | +0 |
 | loop_sign | >= 1 | loop | 1  (tt) | met on the schematic | 1  (tt cw=3e-16) | met on the schematic | +0 (+0.0 %) |
 | ref_spur | <= -35 dBc | loop | -60.513 dBc (ff) | met on the schematic | -59.481 dBc (ff cw=3e-16) | met on the schematic | +1.032 (+1.7 %) |
 | power | <= 36 mW | loop | 5.0907 mW (tt) | met on the schematic | 5.1636 mW (tt cw=3e-16) | met on the schematic | +0.0729 (+1.4 %) |
-| model_agreement | <= 20 % | loop | 5.4907 % (ss) | met on the schematic | 7.6219 % (ss cw=3e-16) | met on the schematic | +2.131 (+38.8 %) |
+| model_agreement | <= 20 % | loop | 2.0071 % (tt) | met on the schematic | 4.1966 % (ss cw=3e-16) | met on the schematic | +2.19 (+109.1 %) |
 | pfd_reset_min | >= 30 ps | pfd | 35.236 ps (ff temp=0) | met on the schematic | 36.938 ps (ff cw=3e-16 temp=0) | met on the schematic | +1.702 (+4.8 %) |
 | pfd_reset_max | <= 60 ps | pfd | 50.19 ps (ss temp=105) | met on the schematic | 53.555 ps (ss cw=3e-16 temp=105) | met on the schematic | +3.365 (+6.7 %) |
 | pfd_wide_zero | <= 0 | pfd | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
@@ -70,6 +70,7 @@ are signoff's own (its table.md of each run). Movement is the 0.3 fF worst less 
 | model_drift | <= 3 % | model | 1.5096 % (ss) | met on the schematic | 1.519 % (ss cw=3e-16) | met on the schematic | +0.0094 (+0.6 %) |
 | model_kvco_drift | <= 10 % | model | 4.4061 % (ff) | met on the schematic | 4.269 % (ff cw=3e-16) | met on the schematic | -0.1371 (-3.1 %) |
 | model_drift_fail | <= 0 | model | 0  (tt) | met on the schematic | 0  (tt cw=3e-16) | met on the schematic | +0 |
+| cycles_model | <= 20 % | loop | 5.2454 % (ss) | met on the schematic | 10.318 % (ss cw=3e-16) | met on the schematic | +5.073 (+96.7 %) |
 | loop_trim | <= 0 | loop | 0  (tt) | met on the schematic | 0  (tt cw=3e-16) | met on the schematic | +0 |
 | ring_kvco_b0 | >= 0.1 GHz/V | ring | 3.8591 GHz/V (ss temp=105) | met on the schematic | 3.8332 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0259 (-0.7 %) |
 | ring_kvco_b1 | >= 0.1 GHz/V | ring | 3.9239 GHz/V (ss temp=105) | met on the schematic | 3.8951 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0288 (-0.7 %) |
