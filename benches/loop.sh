@@ -636,12 +636,10 @@ replay_model() {
     grep -E '^model_(err_pct|speed_s) = ' "$W/replay/replay.out"
 }
 
-# run_replay TAG: pllmodel replay on replay/TAG_params.txt (replay_params.txt for TAG replay) and
-# replay/TAG_step.txt, its output in replay/TAG.out and .err; ends the bench unless it printed
-# model_err_pct.
+# run_replay TAG: pllmodel replay on replay/TAG_params.txt and replay/TAG_step.txt, its output in
+# replay/TAG.out and .err; ends the bench unless it printed model_err_pct.
 run_replay() {
     local tag=$1 params=$W/replay/$1_params.txt step=$W/replay/$1_step.txt
-    [ "$tag" = replay ] && params=$W/replay/replay_params.txt
     [ -x "$ROOT/build/bin/pllmodel" ] || die "the loop model $ROOT/build/bin/pllmodel is not built (run make)"
     "$ROOT/build/bin/pllmodel" replay "$params" "$step" >"$W/replay/$tag.out" 2>"$W/replay/$tag.err" ||
         die "pllmodel replay failed (see $W/replay/$tag.err)"
