@@ -25,8 +25,17 @@
 #   icp_ua_code40             (Iup + Idn) / 2 into vctrl at VM, code 40 (schematic)
 #   updn_mismatch_pct         abs(Iup - Idn) / icp x 100 at VM, code 40 (schematic)
 #   updn_mismatch_window_pct  the same, greatest over VL, VM, VH and codes 20, 40, 63 (schematic)
-# Each run's CPU and wall time go to cp.txt in the run folder (design review R-12, R-17: 1.5
-# CPU-minutes a point).
+#   clamp_trip_low_mv, clamp_trip_high_mv  vctrl where the low and the high clamp trip, on a slow ramp
+#                      after the levels (no row; design review R-22) (schematic)
+# Run "seeds": the dc run again for 20 fixed seeds of threshold mismatch on every device of the pump
+# (design review R-20, R-22; see below):
+#   mismatch_seed_pct  greatest abs(Iup - Idn) / mean x 100 over the 20 seeds, VL, VM, VH and codes
+#                      20, 40, 63 (row <= 3) (schematic); worst_seed, its seed (no row)
+#   clamp_margin_mv    least over the 20 seeds of VL - the low trip and the high trip - VH (row >= 0:
+#                      no clamp current at VL or VH) (schematic); clamp_margin_seed, its seed (no row)
+# Each run's CPU and wall time go to cp.txt in the run folder (design review R-12, R-17). Measured
+# (tt 105 C, this tree, a machine shared with other runs): track 55 s, dc 26 s, seeds 208 s (about
+# 10 s a seed): 4.8 CPU-minutes a point, of which the seeds 3.5.
 # The runs are the plain decks benches/decks/cp-track.sp and cp-dc.sp, each in a folder of its own
 # (track, dc) with header.inc (signoff's corner header and cells, and the vco's input vco_in) and
 # values.inc (the runs' times and their PWL sources, which this script writes).
@@ -140,7 +149,14 @@ DSET=150000
 DCODE=120000
 DSTEER=50000
 DLEV=$((DSET + 3 * DCODE + 3 * DSTEER))
-DTEND=$((3 * DLEV))
+# Then the clamps' trip levels (design review R-22): vctrl ramps from 0.66 to 0.78 VDD in TRAMP
+# (50 ns after the last state), back to 0.70 VDD in TRAMP (the high clamp lets go as slowly as it took
+# hold: a 2 ns step back stopped the run, "Timestep too small", at the clamp's release, tt 0 C, and a
+# 100 ns step the seeds' runs at their 2 ns largest step), in 50 ns to 0.34 VDD and, 100 ns later, from
+# there down to 0.22 VDD in TRAMP; a trip is vctrl where the clamp's switch drive crosses VDD/2 (84 mV
+# in 400 ns: 0.2 mV/ns)
+TRAMP=400000
+DTEND=$((3 * DLEV + 50000 + TRAMP + TRAMP + 150000 + TRAMP + 10000))
 dc_state_end() { # dc_state_end LEVEL STATE(0..5): end of that state, ps (even states follow a code step)
     echo $(($1 * DLEV + DSET + ($2 / 2 + 1) * DCODE + (($2 + 1) / 2) * DSTEER))
 }
@@ -169,21 +185,109 @@ dc_pwl() { # dc_pwl KIND: the PWL text of the level source (lv), of a code bit (
             prev=$v
         done
     done
+    if [ "$kind" = lv ]; then # the clamps' ramps (see TRAMP)
+        local c0=$((3 * DLEV)) h0 h1 l0 l1
+        h0=$((c0 + 50000)); h1=$((h0 + TRAMP)); l0=$((h1 + TRAMP + 150000)); l1=$((l0 + TRAMP))
+        out="$out ${c0}p $prev $((c0 + 2000))p {0.66*vdd} ${h0}p {0.66*vdd} ${h1}p {0.78*vdd}"
+        out="$out $((h1 + TRAMP))p {0.70*vdd} $((h1 + TRAMP + 50000))p {0.34*vdd} ${l0}p {0.34*vdd} ${l1}p {0.22*vdd}"
+    fi
     echo "$out"
 }
 run_header "$W/dc"
 {
     echo "* cp currents: times in ps (benches/cp.sh), level, code and steering sources"
-    echo ".param dset=${DSET}p dcode=${DCODE}p dsteer=${DSTEER}p dlev=${DLEV}p tstop=${DTEND}p"
+    echo ".param dset=${DSET}p dcode=${DCODE}p dsteer=${DSTEER}p dlev=${DLEV}p tramp=${TRAMP}p tclamp=$((3 * DLEV))p tstop=${DTEND}p tmax=500p"
     for b in 5 4 3 2 1 0; do echo "Vc$b code$b 0 pwl($(dc_pwl bit$b))"; done
     for n in ups upbs dns dnbs; do echo "V$n $n 0 pwl($(dc_pwl $n))"; done
     echo "Vlv lv 0 pwl($(dc_pwl lv))"
 } >"$W/dc/values.inc"
+echo "* no mismatch" >"$W/dc/mismatch.inc"
 cd "$W/dc"
 TIMEFORMAT="cp_dc: %U s user CPU, %R s wall"
 { time run_deck cp-dc 2>&3; } 3>&2 2>>"$W/cp.txt"
 cd "$W"
 dlog=$W/dc/cp-dc.log
 
+
+# ---------------- run "seeds" ----------------
+# The dc run again for each of 20 fixed seeds (1..20) of device mismatch (design review R-20, R-22),
+# in folder seeds: every MOS device of the pump (the cp cell of the netlist; not the bias, the vco's
+# input or the deck's drivers) gets the BSIM-CMG instance parameter delvtrand, drawn from N(0, sigma),
+# sigma = 12 mV x sqrt(20 nm / (L x nfin)) (the kit's mismatch rule, tool notes), by the phases
+# bench's rule: a Park-Miller generator started from the seed (x = (seed x 7919 + 104729) mod
+# (2^31 - 1), eight draws discarded), Box-Muller, in the order of the netlist's device lines, written
+# as alter lines to mismatch.inc (and as a table to draws_SEED.txt). Largest step 1 ns (at 2 ns the
+# currents were those at 500 ps to 0.004 % of mismatch, tt 25 C, but the clamp's release in the ramps
+# stopped seed 1 at tt 0 C, "Timestep too small"); a seed's run that stalls runs once more at 500 ps
+# (seed 2 at tt 0 C; listed in seeds/reruns.txt); one ngspice at a time, a count of 20 seeds.
+NSEED=20
+draws() { # draws SEED: mismatch.inc and draws_SEED.txt in the current folder
+    awk -v seed="$1" -v tab="draws_$1.txt" '
+        function uni() { x = (16807 * x) % 2147483647; return x / 2147483647 }
+        function gauss(  u1, u2) { u1 = uni(); u2 = uni(); return sqrt(-2 * log(u1)) * cos(6.283185307179586 * u2) }
+        tolower($1) == ".subckt" { inside = (tolower($2) == "cp"); next }
+        tolower($1) == ".ends" { inside = 0; next }
+        inside && $1 ~ /^[Xx]/ { nested = 1 }
+        inside && $1 ~ /^[Nn][Mm]/ && $6 ~ /mos_/ {
+            line = $0; sub(/[ \t]\$.*/, "", line)
+            l = line; sub(/.* l=/, "", l); sub(/ .*/, "", l)
+            nf = line; sub(/.* nfin=/, "", nf); sub(/ .*/, "", nf)
+            if (l !~ /^[0-9.]+n$/ || nf !~ /^[0-9]+$/) { bad = bad " " $1; next }
+            sub(/n$/, "", l)
+            n++; dev[n] = tolower($1); sg[n] = 0.012 * sqrt(20 / (l * nf))
+        }
+        END {
+            if (bad != "") { print "bad device line:" bad > "/dev/stderr"; exit 1 }
+            if (nested || n < 100) { print "cp cell: " n " devices, nested " nested > "/dev/stderr"; exit 1 }
+            x = (seed * 7919 + 104729) % 2147483647
+            for (i = 0; i < 8; i++) uni()
+            print "* delvtrand draws of seed " seed " (benches/cp.sh): N(0, 12 mV sqrt(20 nm / (L nfin)))"
+            print ".control"
+            for (i = 1; i <= n; i++) {
+                v = gauss() * sg[i]
+                printf "alter @n.xcp.%s[delvtrand] = %.6e\n", dev[i], v
+                printf "%s %.4e %.6e\n", dev[i], sg[i], v > tab
+            }
+            print ".endc"
+            print "* devices drawn: " n
+        }' "$SIGNOFF_NETLIST" >mismatch.inc || die "seed $1: no mismatch draws"
+}
+mkdir -p "$W/seeds"
+cp "$W/dc/header.inc" "$W/seeds/header.inc"
+sed 's/ tmax=500p$/ tmax=1n/' "$W/dc/values.inc" >"$W/seeds/values.inc"
+grep -q ' tmax=1n$' "$W/seeds/values.inc" || die "seeds: no largest step in values.inc"
+cd "$W/seeds"
+: >seeds.txt
+TIMEFORMAT="cp_seeds: %U s user CPU, %R s wall (20 seeds)"
+{
+    time {
+        for ((s = 1; s <= NSEED; s++)); do
+            draws "$s"
+            # a run that stalls (the clamp's edge after a long step) runs again at 500 ps, as the nominal run
+            if ! try_deck cp-dc "seed_$s.log"; then
+                sed 's/ tmax=1n$/ tmax=500p/' values.inc >values_500p.inc
+                mv values.inc values_1n.inc && cp values_500p.inc values.inc
+                try_deck cp-dc "seed_$s.log" || { mv values_1n.inc values.inc; die "ngspice failed on benches/decks/cp-dc.sp for seed $s at 1 ns and 500 ps (see seeds/seed_$s.fail.log)"; }
+                mv values_1n.inc values.inc
+                echo "seed $s: rerun at a 500 ps largest step" >>reruns.txt
+            fi
+            awk -v s="$s" '$1 == "code" && $3 == "level" && $9 == "mismatch" { m = $10 + 0; if (m > w) w = m; n++ }
+                $1 == "figure" && $2 == "clamp_trip_low_mv" { lo = $4 } $1 == "figure" && $2 == "clamp_trip_high_mv" { hi = $4 }
+                END { if (n != 9 || lo == "" || hi == "") exit 1; printf "%d %.6g %.6g %.6g\n", s, w, lo, hi }' \
+                "seed_$s.log" >>seeds.txt || die "seed $s: no currents or trip levels in seeds/seed_$s.log"
+        done
+    } 2>&3
+} 3>&2 2>>"$W/cp.txt"
+cd "$W"
+
 print_figures "$tlog" 1
-print_figures "$dlog" 3
+print_figures "$dlog" 5
+# mismatch_seed_pct: the greatest mismatch over the seeds, levels and codes; clamp_margin_mv: the least,
+# over the seeds, of VL - the low trip and the high trip - VH (VL, VH = 0.3, 0.7 VDD)
+awk -v vdd="$SIGNOFF_VDD" -v n="$NSEED" '
+    NF == 4 { k++; if ($2 > w) { w = $2; ws = $1 }
+        m = 300 * vdd - $3; if ($4 - 700 * vdd < m) m = $4 - 700 * vdd
+        if (k == 1 || m < mm) { mm = m; ms = $1 } }
+    END { if (k != n) exit 1
+        printf "mismatch_seed_pct = %.6g\nworst_seed = %d\nclamp_margin_mv = %.6g\nclamp_margin_seed = %d\n", w, ws, mm, ms }' \
+    "$W/seeds/seeds.txt" || die "seeds: $(wc -l <"$W/seeds/seeds.txt") of $NSEED seeds in seeds/seeds.txt"

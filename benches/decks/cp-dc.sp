@@ -9,14 +9,22 @@
 * steering change for dsteer; the current is the mean over the last 5 ns of the state, read on the
 * pump's side alone by Vct (0 V, in series): the vco's input sits on the level source ahead of the
 * ammeter, and the filter is left off (its own current would count as the pump's).
+* After the three levels, the clamps' trip levels (design review R-22): vctrl ramps slowly from
+* 0.66 to 0.78 VDD (tramp), back to 0.70 VDD as slowly, then from 0.34 down to 0.22 VDD, and the trip is vctrl where the clamp's
+* switch drive (xcp.hon rising, xcp.lonb falling) crosses VDD/2; a level not crossed inside the ramp
+* ends the run with an error.
 * Prints "figure NAME = VALUE": icp_ua_code40 ((Iup + Idn) / 2 at VM, code 40), updn_mismatch_pct
 * (abs(Iup - Idn) / icp x 100 at VM, code 40), updn_mismatch_window_pct (the same, greatest over
-* VL, VM, VH and codes 20, 40, 63).
-* By hand, in a folder of its own: header.inc (as for cp-track.sp) and values.inc:
-* `.param dset=150n dcode=120n dsteer=50n dlev=660n tstop=1980n` and the PWL sources that the bench
-* writes; then `ngspice -b benches/decks/cp-dc.sp`.
+* VL, VM, VH and codes 20, 40, 63), clamp_trip_low_mv and clamp_trip_high_mv (vctrl at the trips),
+* and "code C level L iup I idn I mismatch M" for each state.
+* The same deck runs the bench's 20 mismatch seeds: mismatch.inc holds the seed's delvtrand draws
+* as alter lines in a .control block, run before the transient ("* no mismatch" for the nominal run).
+* By hand, in a folder of its own: header.inc (as for cp-track.sp), mismatch.inc and values.inc:
+* `.param dset=150n dcode=120n dsteer=50n dlev=660n tramp=400n tclamp=1980n tstop=3390n tmax=500p`
+* and the PWL sources that the bench writes; then `ngspice -b benches/decks/cp-dc.sp`.
 .include header.inc
 .include values.inc
+.include mismatch.inc
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -34,8 +42,12 @@ Ndnn dn dns 0 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_
 Ndnbp dnb dnbs vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
 Ndnbn dnb dnbs 0 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
 
-* the largest step is 500 ps (the same figures as at 200 ps to 1e-4 %)
+* the largest step tmax: 500 ps for the nominal run (the same figures as at 200 ps to 1e-4 %), 1 ns
+* for the seeds (benches/cp.sh)
 .option method=trap
+.csparam tmax={tmax}
+.csparam tramp={tramp}
+.csparam tclamp={tclamp}
 .csparam tstop={tstop}
 .csparam dset={dset}
 .csparam dcode={dcode}
@@ -44,7 +56,7 @@ Ndnbn dnb dnbs 0 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*s
 
 .control
 set numdgt=12
-tran 10p $&tstop 0 500p
+tran 10p $&tstop 0 $&tmax
 rusage time
 let tend = time[length(time) - 1]
 if tend lt tstop - 1e-12
@@ -94,9 +106,35 @@ while l < 3
   end
   let l = l + 1
 end
+* the clamps' trips: the ramp up starts 50 ns after tclamp, the ramp down tramp + 150 ns after its end (vctrl comes back to 0.70 VDD in tramp, to 0.34 VDD in 50 ns)
+let half = 0.5 * v(vdd)[length(time) - 1]
+let th0 = tclamp + 50e-9
+let th1 = th0 + tramp
+let tl0 = th1 + tramp + 150e-9
+let tl1 = tl0 + tramp
+let hstart = 1
+let lstart = 0
+meas tran hstart find v(xcp.hon) at=$&th0
+meas tran lstart find v(xcp.lonb) at=$&tl0
+if hstart gt half or lstart lt half
+  echo "bench error: a clamp is on at the start of its ramp"
+  quit 1
+end
+let vth = -1
+let vtl = -1
+meas tran vth find v(lv) when v(xcp.hon)=$&half rise=1 from=$&th0 to=$&th1
+meas tran vtl find v(lv) when v(xcp.lonb)=$&half fall=1 from=$&tl0 to=$&tl1
+if vth lt 0 or vtl lt 0
+  echo "bench error: a clamp did not trip inside its ramp"
+  quit 1
+end
+let vthmv = vth * 1e3
+let vtlmv = vtl * 1e3
 let icpua = icp40 * 1e6
 echo "figure icp_ua_code40 = $&icpua"
 echo "figure updn_mismatch_pct = $&m40"
 echo "figure updn_mismatch_window_pct = $&mm"
+echo "figure clamp_trip_low_mv = $&vtlmv"
+echo "figure clamp_trip_high_mv = $&vthmv"
 .endc
 .end

@@ -1,0 +1,14 @@
+# cp: track_err_mv over 10 mV with twice the pump current and the present filter
+
+**What failed.** With Icp = code x 2 Iunit the cp bench gives track_err_mv 10.14 (tt 0 C) and 10.87
+(tt 105 C) against 10 mV.
+
+**Cause.** The bench's single-sided 50 ps puts code x 2 Iunit x 50 ps on C2 before the dump amplifier
+can move: 60 uA x 50 ps = 3 fC on the filter's 0.32 pF, 9.4 mV at code 63, twice what it was; the
+dump node falls 0.75 mV meanwhile (the sink's 60 uA on Cdump). C2 was sized for this row at the
+old current (spice/lpf.sp notes: C2 is the floor that the tracking row sets).
+
+**Fix.** Not in this block: the filter changes with the pump current (its R falls to match), and a
+C2 doubled with C1 brings the step back to its old size. Kept apart from the pump on purpose: a
+capacitor from vctrl to the dump node would move dump with vctrl but closes a positive loop through
+the follower (vctrl -> dump -> vctrl at about 0.9 of the follower's gain).
