@@ -34,8 +34,8 @@
 #   clamp_margin_mv    least over the 20 seeds of VL - the low trip and the high trip - VH (row >= 0:
 #                      no clamp current at VL or VH) (schematic); clamp_margin_seed, its seed (no row)
 # Each run's CPU and wall time go to cp.txt in the run folder (design review R-12, R-17). Measured
-# (tt 105 C, this tree, a machine shared with other runs): track 55 s, dc 26 s, seeds 208 s (about
-# 10 s a seed): 4.8 CPU-minutes a point, of which the seeds 3.5.
+# (this tree, a machine shared with other runs): tt 105 C track 55 s, dc 26 s, seeds 208 s (about
+# 10 s a seed): 4.8 CPU-minutes a point; ss 0 C seeds 658 s (14 of 20 seeds rerun at 500 ps): 12.4.
 # The runs are the plain decks benches/decks/cp-track.sp and cp-dc.sp, each in a folder of its own
 # (track, dc) with header.inc (signoff's corner header and cells, and the vco's input vco_in) and
 # values.inc (the runs' times and their PWL sources, which this script writes).

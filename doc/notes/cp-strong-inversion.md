@@ -31,10 +31,12 @@ outputs sit at other drain voltages than their diodes (DIBL of l 80n to 320n dev
 **Runs.** `signoff sim signoff/pll.toml cp --corner tt` on this tree (schematic): tt 105 C
 updn_mismatch_window_pct 1.78 (VH, code 63: the nominal's remaining systematic part),
 mismatch_seed_pct 2.48 (seed 1), icp_ua_code40 38.4; tt 0 C stopped at seed 2 ("Timestep too small"
-in the clamp ramp at a 1 ns step; the bench now reruns such a seed at 500 ps). ss and ff: see the
-report of this change. Icp falls at the window's ends (strong inversion at 0.2 V of drain headroom):
+in the clamp ramp at a 1 ns step; the bench now reruns such a seed at 500 ps). ss (same tree,
+with the rerun): 0 C window 0.92 %, mismatch_seed_pct 1.89 (seed 1), track 6.88 mV; 105 C window
+3.87 % (VH, code 63: up 44.6 uA, dn 46.4 uA) and mismatch_seed_pct 4.74 (seed 17): both rows missed
+at ss 105 C. ff not run, nor tt 0 C since the rerun was added. Icp falls at the window's ends (strong inversion at 0.2 V of drain headroom):
 at tt 105 C code 63 (mean of up and dn), VL 50.6 uA, VM 59.8 uA, VH 60.7 uA (-15 % at VL); at 0.5 uA a fin it was -4.5 %.
 
-**Left.** The nominal VH mismatch hot (1.8 % at tt 105 C) is the next item: rm sits 1.6 mV under
+**Left.** The nominal VH mismatch hot (1.8 % at tt 105 C, 3.9 % at ss 105 C) is the next item: rm sits 1.6 mV under
 vctrl there (the DAC gates' leakage through the gate-line switches into vbs, ~30 nA at 105 C, and the
 NMOS pair's mirrors), and the source replica at 0.18 V of drain headroom moves ~1 % a millivolt.
