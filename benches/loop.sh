@@ -21,7 +21,11 @@
 #              of this bench's own runs (the ring fit of step 1, the pump at the trim code, the pfd's
 #              reset pulse and the pump's switching charge at zero error, the filter's R, C1, C2 and
 #              leakage from three short decks): model_err_pct against step 2's theta(k), and
-#              model_speed_s; then the model's replay of step 3's ten cycles from their own start:
+#              model_speed_s; the static phase offset (design review R-30): offset_ps, the mean of
+#              step 2's theta(k) over its last ten reference cycles (k = 115..124), apart from the
+#              settling residual settle_resid_ps (the greatest |theta(k) - offset| over the same
+#              cycles), and offset_model_err_ps, |the model's mean over the same cycles -
+#              offset_ps|; then the model's replay of step 3's ten cycles from their own start:
 #              cycles_model_err_pct (design review R-26).
 # Two ngspice at once, never more (design review R-12): the band search's runs in pairs (each trial
 # beside the trial that follows it if it is kept), then the settling run and, after it, the
@@ -634,6 +638,18 @@ replay_model() {
     run_replay replay
     grep -E '^model_speed_s = -?[0-9]' "$W/replay/replay.out" | grep -q . || die "pllmodel replay printed no model_speed_s"
     grep -E '^model_(err_pct|speed_s) = ' "$W/replay/replay.out"
+    # the static offset over the last ten of the 125 cycles, transistors (step file) and model
+    awk '$1 == "theta_tran" && $2 == "=" { for (i = 3; i <= NF; i++) tr[nt++] = $i * 1e12 }
+         $1 == "theta" && NF == 3 { mo[$2] = $3; nm++ }
+         END {
+             if (nt != 125 || nm != 125) exit 1
+             for (k = 115; k < 125; k++) { a += tr[k]; b += mo[k] }
+             a /= 10; b /= 10
+             for (k = 115; k < 125; k++) { d = tr[k] - a; if (d < 0) d = -d; if (d > r) r = d }
+             printf "offset_ps = %.4f\nsettle_resid_ps = %.4f\n", a, r
+             d = b - a; if (d < 0) d = -d
+             printf "offset_model_ps = %.4f\noffset_model_err_ps = %.4f\n", b, d
+         }' "$W/replay/replay_step.txt" "$W/replay/replay.out" || die "replay: not 125 cycles of theta in the step file and the model's replay"
 }
 
 # run_replay TAG: pllmodel replay on replay/TAG_params.txt and replay/TAG_step.txt, its output in

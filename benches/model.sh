@@ -49,15 +49,23 @@
 #                jitter budget measured them (an estimate): the ring in lock (its tail filter in,
 #                bfast low) at the band nearest 4.75 GHz at VM: impulse sensitivity from NK charge
 #                kicks (the transient paused at each crossing and kick), .noise at each kick's bias
-#                point (the tail-filter resistor Rtf's share separated by its own noise generator);
-#                the pump's .noise with both currents steered into vctrl at code 40.
-#   model-tailkl (noise), ring-filter (filter)   the tail-gate filter resistor Rtf's second route,
-#                frequency modulation through the tails' gate line: the ring's |df/dv| of the line
-#                at the same lock point (the line held at v(ibias) -+ 2 mV through 1 ohm), and Rtf
-#                and Ctf from the line's admittance at 1 MHz (the ring bench's filter deck).
+#                point, from which the sources common to every stage are taken out (the string
+#                common of values.inc: the sum of their own noise generators, COMMON_SRC below;
+#                they are frequency modulation, counted once in the lines that follow); the
+#                pump's .noise with both currents steered into vctrl at code 40.
+#   model-linekl (noise), model-fm (fm)   the lines common to every stage as frequency modulation
+#                (design review R-16, R-19; definitions, model.rj_ps every line): the ring's df/dv
+#                of the tails' gate line ibf (held at v(ibias) -+ 2 mV through 1 ohm) and of the
+#                loads' gate line vbp (-+ 2 uA put into it, its mean read) at the same lock point;
+#                then, on the vco with bias alone at the lock vctrl (not oscillating), .noise of
+#                the V-to-I and its mirror referred to vctrl (through the lock point's Kvco), of
+#                the tails' gate line (Rtf, bias and its diode) and of the replica's own devices
+#                on vbp.
 # Then `pllmodel corner model_params.txt` prints the figures; this bench passes on exactly
-# bw_min_mhz bw_max_mhz pm_min_deg lock_time_us rj_ps drift_pct kvco_drift_pct drift_fail, each
-# only if the model printed it, and exits non-zero if any is missing.
+# bw_min_mhz bw_max_mhz pm_min_deg lock_time_us rj_ps drift_pct kvco_drift_pct drift_fail and each
+# line's share of rj_ps at the worst N (rj_ring_ps rj_tail_ps rj_load_ps rj_vtoi_ps rj_cp_ps
+# rj_r_ps rj_ref_ps rj_div_ps rj_buf_ps), each only if the model printed it, and exits non-zero if
+# any is missing.
 #
 # Accuracy of the ring table (tt, 25 C, bands 0, 8, 15 against a 21-point sweep of 0.25..0.75 VDD;
 # doc/notes/model-bench-measurements.md): through the model's monotone cubic the six points give f
@@ -105,6 +113,14 @@ NK=12              # ring kicks for the impulse sensitivity (and bias points of 
 DQ=2e-15           # charge of a kick (about 4 % of a phase node's swing charge)
 ISF_STEP=5e-12     # largest time step of the kick run
 NOISE_CODE=40      # the code of model-cpnoise
+# The vco's sources common to every stage, by the names of spice/vco.sp (frequency modulation in
+# the model, never read through the ring's ISF): the V-to-I and its mirror, the tails' gate line
+# (its filter resistor, the bias diode, the bypass) and the replica half-stage that sets the loads'
+# gate line; with them every device of the bias cell (its noise reaches the ring only through the
+# tails' gate line).
+VCO_VTOI=(Mv Rdeg Mpa Mpb Mnb)
+VCO_LINE=(Rtf Mdb Mbyp)
+VCO_REPLICA=(Mrtf Mrtv Mrin Mrl1 Mrl2)
 
 LOAD_IBIAS=$(pin_diode vco ibias Nvd ibias) || exit 1
 LOAD_IUNIT=$(pin_diode cp iunit Ncd iunit) || exit 1
@@ -154,7 +170,7 @@ try_stopped() {
     return 1
 }
 
-# try_lock_deck NAME WHAT CSPARAMS: runs the ring-in-lock deck NAME (model-isf, model-tailkl) in the
+# try_lock_deck NAME WHAT CSPARAMS: runs the ring-in-lock deck NAME (model-isf, model-linekl) in the
 # current folder at the noise run's band and vctrl, with KLU at the largest step ISF_STEP, then with
 # ngspice's default solver at ISF_STEP (KLU's operating point gave NaN at ff, 0 C) and at 2 ps,
 # until one reaches its end; each failed try's log kept as NAME.SOLVER.STEP.fail.log
@@ -223,6 +239,31 @@ ring_rows() {
 CP_CODES=(20 40 63)
 
 # ---------------------------------------------------------------- noise
+# noise_sum PATH CELL [NAMES...]: the ngspice expression summing the squared output noise of the
+# named devices of CELL (all of its devices and resistors when no name is given) in the instance
+# PATH (e.g. xdut.xvco): onoise_<kind>.<path>.<name>^2, names as the netlist has them (signoff
+# writes a device M.. as NM..); fails if a name is not in the cell.
+noise_sum() {
+    local path=$1 cell=$2
+    shift 2
+    awk -v cell="$cell" -v path="$path" -v want=" $* " '
+        $1 == ".subckt" { inside = ($2 == cell); next }
+        $1 == ".ends" { inside = 0; next }
+        inside && $1 ~ /^[NRnr]/ {
+            nm = $1; orig = nm
+            if (nm ~ /^[Nn][Mm]/) orig = substr(nm, 2)
+            if (want != "  " && index(want, " " orig " ") == 0) next
+            e = e sprintf("%sonoise_%s.%s.%s^2", (e == "" ? "" : " + "), tolower(substr(nm, 1, 1)), path, tolower(nm))
+            got[orig] = 1
+        }
+        END {
+            n = split(want, w, " ")
+            for (i = 1; i <= n; i++) if (!(w[i] in got)) { print "noise_sum: no device " w[i] " in cell " cell > "/dev/stderr"; exit 1 }
+            if (e == "") exit 1
+            print e
+        }' "$SIGNOFF_NETLIST"
+}
+
 # the ring as ring_dut loads it, with the tail filter in (bfast low), as in lock
 lock_dut() {
     awk '$1 == ".subckt" && $2 == "ring_dut" { $2 = "ring_lock_dut"; n1++ }
@@ -249,10 +290,11 @@ TEMPS=("$TCI" "$TFAR")
 # signoff tool's notes: a bench that runs decks side by side holds one core token for two, so two at
 # most), so that the bench's wall time is its longest chain, not the sum of its runs:
 #   noise_chain   the ring's table at the corner's temperature, then the ring in lock at the band
-#                 nearest 4.75 GHz (kicks, .noise, the tail line's gain); writes noise/lock_point.txt;
-#                 at tt (25 C, inside the range) then the ring's table at the other end of 0..105 C
+#                 nearest 4.75 GHz (kicks, .noise, the two lines' gains, the lines' .noise); writes
+#                 noise/lock_point.txt; at tt (25 C, inside the range) then the ring's table at the
+#                 other end of 0..105 C
 #   block_chain   the ring's table at the far end of 0..105 C, then the blocks (pump, pfd, lpf, bias,
-#                 the tail-gate filter, the pump's .noise)
+#                 the pump's .noise)
 # A worker that fails ends the bench once both have stopped (its message on stderr).
 
 # ---- the blocks
@@ -300,11 +342,6 @@ block_runs() {
         mv model-bias.log "model-bias.$step.log"
         [ $step = 1e-11 ] && die "ngspice failed on benches/decks/model-bias.sp at every step (see $W/bias/model-bias.*.log)"
     done
-    cd "$W"
-    # the tail-gate filter's R and C (the ring bench's deck: the line's admittance at 1 MHz)
-    plain_dir filter
-    echo "* benches/decks/ring-filter.sp takes no per-run values" >values.inc
-    run_deck ring-filter
     plain_dir cpnoise
     { echo "* the vco's input diode on ibias, as the cells have it (benches/model.sh)"; echo "$LOAD_IBIAS"; } >values.inc
     run_deck model-cpnoise
@@ -351,10 +388,17 @@ noise_chain() {
     [ "$(wc -l <isf.pts)" = "$NK" ] || die "isf: $(wc -l <isf.pts) of $NK kicks measured"
     TP=$(sed -n 's/^ISFT //p' model-isf.log)
     [ -n "$TP" ] || die "isf: no period"
+    local common cvco cbias
+    cvco=$(noise_sum xdut.xvco vco "${VCO_VTOI[@]}" "${VCO_LINE[@]}" "${VCO_REPLICA[@]}") ||
+        die "psd: the vco has not the common-source devices ${VCO_VTOI[*]} ${VCO_LINE[*]} ${VCO_REPLICA[*]}"
+    cbias=$(noise_sum xdut.xbias bias) || die "psd: no device in the bias cell"
+    common="$cvco + $cbias"
     {
-        echo "* band $NB, vctrl $NVFR VDD; the phases at the start of each kick of the isf run (benches/model.sh)"
+        echo "* band $NB, vctrl $NVFR VDD; the phases at the start of each kick of the isf run; the sources"
+        echo "* common to every stage, taken out of the ring's spectra (benches/model.sh)"
         echo "$NOISE_PARAMS"
         echo ".control"
+        echo "set common = \"$common\""
         for p in 0 1 2 3 4 5 6 7; do
             echo "compose p$p values $(awk -v c=$((p + 5)) '{ printf " %s", $c }' isf.pts)"
         done
@@ -362,8 +406,21 @@ noise_chain() {
     } >values.inc
     run_deck model-psd
     ngspice_ok_end model-psd.log || die "psd: the deck did not reach its end (see $W/noise/model-psd.log)"
-    # the ring's gain from the tails' gate line (the same lock point), line steps of +-2 mV
-    try_lock_deck model-tailkl "the line stepped by -+2 mV" "dl0=2e-3"
+    # the ring's gains from the tails' and the loads' gate lines (the same lock point)
+    try_lock_deck model-linekl "ibf stepped by -+2 mV, -+2 uA into vbp" "dl0=2e-3 di0=2e-6"
+    # the three lines' noise on the vco with bias alone, at the lock point's band and vctrl
+    local loadsrc
+    loadsrc=$(noise_sum xvco vco "${VCO_REPLICA[@]}") || die "fm: the vco has not the replica devices ${VCO_REPLICA[*]}"
+    plain_dir fm
+    {
+        echo "* band $NB, vctrl $NVFR VDD; the replica's own noise generators (benches/model.sh)"
+        echo "$NOISE_PARAMS"
+        echo ".control"
+        echo "set loadsrc = \"$loadsrc\""
+        echo ".endc"
+    } >values.inc
+    run_deck model-fm
+    ngspice_ok_end model-fm.log || die "fm: the deck did not reach its end (see $W/fm/model-fm.log)"
     echo "$NB $NVFR $TP" >"$W/noise/lock_point.txt"
 }
 
@@ -479,15 +536,16 @@ bias_rows() {
 
 # noise rows: the ring's free-running phase noise from the ISF and the node noise (jitter budget,
 # Method): L(f) = [M <h^2 S_w> + Mc <h sqrt(S_slow(f))>^2] / (2 (2 pi f)^2), M = 8 nodes with
-# independent white noise S_w (S_i at f0), Mc = 64: the slow part (flicker and the bias line) taken
-# as common to all eight nodes; noise.ring without Rtf's generator, noise.tail Rtf's alone
+# independent white noise S_w (S_i at f0), Mc = 64: the slow part (the devices' flicker) taken as
+# common to all eight nodes; noise.ring without the sources common to every stage (column 3 of
+# psd_K), which the model counts as frequency modulation (fm_rows)
 noise_rows() {
     local k
     for ((k = 0; k < NK; k++)); do [ -s "$W/noise/psd_$k" ] || die "noise: no spectrum at bias point $k"; done
-    # lines: PSD k f S_total S_rtf
+    # lines: PSD k f S_total S_common
     for ((k = 0; k < NK; k++)); do awk -v k=$k '{ print "PSD", k, $1, $2, $3 }' "$W/noise/psd_$k"; done | awk -v f0="$(calc "1 / $TP")" -v ptsf="$W/noise/isf.pts" '
         function lg(x) { return log(x > 1e-300 ? x : 1e-300) }
-        function interp(k, fx, c,   i, a) {       # log-log in column c (1 total, 2 Rtf) of point k
+        function interp(k, fx, c,   i, a) {       # log-log in column c (1 total, 2 common) of point k
             if (fx <= F[k, 1]) return V[c, k, 1]
             for (i = 2; i <= nf[k]; i++) if (fx <= F[k, i]) {
                 a = (lg(fx) - lg(F[k, i - 1])) / (lg(F[k, i]) - lg(F[k, i - 1]))
@@ -499,28 +557,29 @@ noise_rows() {
         $1 == "PSD" { k = $2; nf[k]++; F[k, nf[k]] = $3; V[1, k, nf[k]] = $4; V[2, k, nf[k]] = $5 }
         END {
             if (np < 8) exit 1
-            for (k = 0; k < np; k++) { if (nf[k] < 10) exit 2; sw[k] = interp(k, f0, 1) }
+            for (k = 0; k < np; k++) {
+                if (nf[k] < 10) exit 2
+                sw[k] = interp(k, f0, 1) - interp(k, f0, 2)
+                if (!(sw[k] > 0)) exit 3
+            }
             pi = 3.14159265358979
             nfo = split("1e4 3e4 1e5 3e5 1e6 3e6 1e7 3e7 1e8 3e8 1e9", fo, " ")
-            lr = "noise.ring ="; lt = "noise.tail ="
+            lr = "noise.ring ="
             for (j = 1; j <= nfo; j++) {
-                w2 = (2 * pi * fo[j]) ^ 2; white = 0; slow = 0; tail = 0
+                w2 = (2 * pi * fo[j]) ^ 2; white = 0; slow = 0
                 for (k = 0; k < np; k++) {
-                    st = interp(k, fo[j], 1); sr = interp(k, fo[j], 2)
+                    st = interp(k, fo[j], 1) - interp(k, fo[j], 2)
                     white += h[k] ^ 2 * sw[k]
-                    x = st - sr - sw[k]; if (x < 0) x = 0
+                    x = st - sw[k]; if (x < 0) x = 0
                     slow += h[k] * sqrt(x)
-                    tail += h[k] * sqrt(sr)
                 }
-                white /= np; slow /= np; tail /= np
+                white /= np; slow /= np
                 lring = (8 * white + 64 * slow ^ 2) / (2 * w2)
-                ltail = 64 * tail ^ 2 / (2 * w2)
                 lr = lr sprintf(" %.2f", 10 * lg(lring) / log(10))
-                lt = lt sprintf(" %.2f", 10 * lg(ltail) / log(10))
             }
             printf "noise.fo = %.7g\n", f0
             l = "noise.foff ="; for (j = 1; j <= nfo; j++) l = l " " fo[j]; print l
-            print lr; print lt
+            print lr
         }' || die "noise: the ring's spectra are missing or short (see $W/noise/model-psd.log)"
     awk '{ f = f " " $1; s = s sprintf(" %.4g", $2); n++ }
          END { if (n < 10) exit 1; print "noise.cp.f =" f; print "noise.cp.s =" s }' "$W/cpnoise/cp_noise.txt" ||
@@ -528,20 +587,29 @@ noise_rows() {
     echo "noise.cp.code = $NOISE_CODE"
 }
 
-# the tail-gate filter's FM route (the model's jitter estimate): |df/dv| of the line at the noise
-# run's lock point; Rtf = 1 / Re(Y) and Ctf = Im(Y) / (2 pi f) of the line's admittance at 1 MHz
-# (ring-filter: Rtf's noise current meets Ctf with the tails' gates and Mbyp's junction)
-tail_rows() {
-    awk '$1 == "KL" { k = $4; if (k < 0) { k = -k; s = "falls" } else s = "rises"; n++ }
-         END { if (n != 1 || !(k > 0)) exit 1
-               printf "# tails gate line: f %s with its voltage, %.4g GHz/V (steps of -+2 mV, f %.5g and %.5g GHz)\n", s, k / 1e9, fm / 1e9, fp / 1e9
-               printf "noise.tail.kl = %.6g\n", k }
-         $1 == "KL" { fm = $2; fp = $3 }' "$W/noise/model-tailkl.log" ||
-        die "noise: no gain of the tails' gate line (see $W/noise/model-tailkl.log)"
-    awk '$1 == "FIG" && $2 == "ctf_pf" { c = $4 * 1e-12 } $1 == "FIG" && $2 == "filt_pole_khz" { fp = $4 * 1e3 }
-         END { if (!(c > 0) || !(fp > 0)) exit 1
-               printf "noise.tail.rtf = %.6g\nnoise.tail.ctf = %.6g\n", 1 / (2 * 3.14159265358979 * fp * c), c }' "$W/filter/ring-filter.log" ||
-        die "noise: no tail-gate filter R and C (see $W/filter/ring-filter.log)"
+# the lines common to every stage as frequency modulation (the model's jitter estimate): the ring's
+# df/dv of the tails' and the loads' gate lines at the noise run's lock point (model-linekl), and
+# the three spectra of model-fm on one frequency grid
+fm_rows() {
+    awk '$1 == "KL" { k = $4; fm = $2; fp = $3; n++ }
+         END { if (n != 1 || !(k != 0)) exit 1
+               printf "# tails gate line: %.4g GHz/V (steps of -+2 mV, f %.5g and %.5g GHz)\n", k / 1e9, fm / 1e9, fp / 1e9
+               printf "noise.tail.kl = %.6g\n", k }' "$W/noise/model-linekl.log" ||
+        die "noise: no gain of the tails' gate line (see $W/noise/model-linekl.log)"
+    awk '$1 == "KP" { k = $4; fm = $2; fp = $3; vm = $5; vp = $6; n++ }
+         END { if (n != 1 || !(k != 0) || !(vp > vm)) exit 1
+               printf "# loads gate line: %.4g GHz/V (-+2 uA into it: %.5g and %.5g V, f %.5g and %.5g GHz)\n", k / 1e9, vm, vp, fm / 1e9, fp / 1e9
+               printf "noise.load.kp = %.6g\n", k }' "$W/noise/model-linekl.log" ||
+        die "noise: no gain of the loads' gate line (see $W/noise/model-linekl.log)"
+    local t
+    for t in vtoi tail load; do [ -s "$W/fm/fm_$t.txt" ] || die "fm: no spectrum fm_$t.txt (see $W/fm/model-fm.log)"; done
+    paste "$W/fm/fm_vtoi.txt" "$W/fm/fm_tail.txt" "$W/fm/fm_load.txt" | awk '
+        NF == 6 && $1 == $3 && $1 == $5 && $1 > 0 && $2 >= 0 && $4 >= 0 && $6 >= 0 {
+            f = f " " $1; v = v sprintf(" %.4g", $2); t = t sprintf(" %.4g", $4); l = l sprintf(" %.4g", $6); n++; next }
+        { bad = 1 }
+        END { if (bad || n < 10) exit 1
+              print "noise.fm.f =" f; print "noise.vtoi.s =" v; print "noise.tail.s =" t; print "noise.load.s =" l }' ||
+        die "fm: the three spectra do not line up (see $W/fm)"
 }
 
 {
@@ -561,10 +629,12 @@ tail_rows() {
     pfd_rows
     lpf_rows
     bias_rows
-    echo "# random-jitter sources (estimates): ring and tail-filter resistor from ISF x .noise at band $NB,"
-    echo "# vctrl $(calc "$NVFR * $VDD") V; pump .noise with both currents into vctrl"
+    echo "# random-jitter sources (estimates): the ring from ISF x .noise at band $NB, vctrl $(calc "$NVFR * $VDD") V,"
+    echo "# without the sources common to every stage; those as frequency modulation: the V-to-I referred"
+    echo "# to vctrl, the tails' and the loads' gate lines with their gains; pump .noise with both currents"
+    echo "# into vctrl"
     noise_rows
-    tail_rows
+    fm_rows
     echo "# reference floor: the specification's -150 dBc/Hz"
     echo "noise.ref = -150"
     echo "# divider, PFD, refbuf: NOT measured: the architecture's allocation of 0.4 ps as a floor at the"
@@ -578,7 +648,8 @@ tail_rows() {
 MRC=0
 "$MODEL" corner "$PARAMS" >"$W/pllmodel.out" 2>"$W/pllmodel.err" || MRC=$?
 missing=0
-for name in bw_min_mhz bw_max_mhz pm_min_deg lock_time_us rj_ps drift_pct kvco_drift_pct drift_fail; do
+for name in bw_min_mhz bw_max_mhz pm_min_deg lock_time_us rj_ps drift_pct kvco_drift_pct drift_fail \
+    rj_ring_ps rj_tail_ps rj_load_ps rj_vtoi_ps rj_cp_ps rj_r_ps rj_ref_ps rj_div_ps rj_buf_ps; do
     line=$(grep -E "^$name = -?[0-9][0-9.eE+-]*$" "$W/pllmodel.out" || true)
     if [ -n "$line" ] && [ "$(printf '%s\n' "$line" | wc -l)" = 1 ]; then
         echo "$line"

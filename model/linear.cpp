@@ -9,18 +9,24 @@
 // fc is where |L| = 1 (|L| falls monotonically in f), PM = 180 deg + arg L(j 2 pi fc).
 //
 // Random jitter, an estimate: each source's phase noise at the output, shaped by the same L
-// (G = L, H = G/(1 + G)), integrated from 100 kHz to 125 MHz:
-//   ring, tail   L_free(f) (fout/fo)^2 |1/(1 + G)|^2        (free-running spectra, noise.ring/.tail)
-//   tail FM      Kl^2 4 k T Rtf / (1 + (f/fp)^2) / (2 f^2) (fout/fo)^2 |1/(1 + G)|^2,
-//                fp = 1/(2 pi Rtf Ctf): the tail-gate filter resistor Rtf's noise voltage on the
-//                tails' gate line (Ctf to ground, the bias diode's low impedance on the other side)
-//                moving all four tails at once, frequency modulation through the line's df/dv Kl
-//                (noise.tail.kl at noise.fo, noise.tail.rtf, noise.tail.ctf). noise.tail is the
-//                same resistor through the ring's ISF (its mean, nearly zero); both are counted,
-//                an upper bound: the two routes are one noise source seen two ways
-//   pump         (2 pi/Icp)^2 S_cp(f)/2 |N H|^2, S_cp = noise.cp.s (code/noise.cp.code) pfd.reset/Tref
-//   R            4 k T R |2 pi Kvco/s C1/(C1 + C2 + s R C1 C2)|^2 / 2 |1/(1 + G)|^2
-//   reference    10^(noise.ref/10) |N H|^2,    divider/PFD/refbuf  10^(noise.div/10) |N H|^2
+// (G = L, H = G/(1 + G)), integrated from 100 kHz to 125 MHz. Every device's noise is in exactly
+// one line (definitions, model.rj_ps every line; design review R-19): a source common to all four
+// tails or referred to vctrl is frequency modulation through its measured gain, never read through
+// the ISF's mean.
+//   ring      L_free(f) (fout/fo)^2 |1/(1 + G)|^2: the ring's own devices, its buffers' and loads'
+//             (ISF x .noise, noise.ring; the common sources below taken out of it by the bench)
+//   tail      Kl^2 S_l(f) / (2 f^2) (fout/fo)^2 |1/(1 + G)|^2: the tails' gate line (the filter
+//             resistor Rtf with bias's noise through the diode and the filter), S_l = noise.tail.s
+//             in V^2/Hz on the line, moving all four tails at once through the line's df/dv Kl
+//             (noise.tail.kl at noise.fo)
+//   load      Kp^2 S_p(f) / (2 f^2) (fout/fo)^2 |1/(1 + G)|^2: the loads' gate line vbp, the
+//             replica half-stage's own noise (noise.load.s, V^2/Hz) moving every load at once
+//             through the line's df/dv Kp (noise.load.kp at noise.fo)
+//   vtoi      Kvco^2 S_v(f) / (2 f^2) |1/(1 + G)|^2: the V-to-I and its mirror, S_v = noise.vtoi.s
+//             in V^2/Hz referred to vctrl, through the lock point's Kvco
+//   pump      (2 pi/Icp)^2 S_cp(f)/2 |N H|^2, S_cp = noise.cp.s (code/noise.cp.code) pfd.reset/Tref
+//   R         4 k T R |2 pi Kvco/s C1/(C1 + C2 + s R C1 C2)|^2 / 2 |1/(1 + G)|^2
+//   reference 10^(noise.ref/10) |N H|^2,    divider/PFD/refbuf  10^(noise.div/10) |N H|^2
 //   rj = sqrt(int 2 L(f) df) / (2 pi fout) each; buffers add noise.buf; the total is the RSS.
 // noise_at() gives the same terms at one offset (the table of pllmodel noise); the buffers' white
 // jitter appears there as the flat L(f) that integrates to noise.buf over the band.
@@ -117,11 +123,11 @@ namespace {
 // The estimate's sources at one lock point: L(f) of each at the output (a ratio, not dB), in the
 // order of noise_sources(); buf is the flat equivalent of noise.buf over f1..f2.
 struct Sources {
-    static constexpr int kN = 8;
+    static constexpr int kN = 9;
     static constexpr double f1 = 100e3, f2 = 125e6;
     Gain g;
-    double r, c1, c2, kt, n, fscale, cp_scale, lref, ldiv, kl, rtf, fp, fout, lbuf;
-    const std::vector<double>&foff, &lring, &ltail, &cpf, &cps;
+    double r, c1, c2, kt, n, fscale, cp_scale, lref, ldiv, kl, kp, fout, lbuf;
+    const std::vector<double>&foff, &lring, &cpf, &cps, &fmf, &stail, &sload, &svtoi;
     double icp, kvco;
     Sources(const Params& p, const LoopPoint& lp)
         : g(gain_of(p, lp)),
@@ -135,19 +141,27 @@ struct Sources {
           lref(std::pow(10.0, p.get("noise.ref") / 10)),
           ldiv(std::pow(10.0, p.get("noise.div") / 10)),
           kl(p.get("noise.tail.kl")),
-          rtf(p.get("noise.tail.rtf")),
-          fp(1 / (2 * kPi * rtf * p.get("noise.tail.ctf"))),
+          kp(p.get("noise.load.kp")),
           fout(lp.fout),
           lbuf(std::pow(2 * kPi * lp.fout * p.get("noise.buf"), 2) / (2 * (f2 - f1))),
           foff(p.list("noise.foff")),
           lring(p.list("noise.ring")),
-          ltail(p.list("noise.tail")),
           cpf(p.list("noise.cp.f")),
           cps(p.list("noise.cp.s")),
+          fmf(p.list("noise.fm.f")),
+          stail(p.list("noise.tail.s")),
+          sload(p.list("noise.load.s")),
+          svtoi(p.list("noise.vtoi.s")),
           icp(lp.icp),
           kvco(lp.kvco) {
-        if (!(kl >= 0) || !(rtf > 0) || !(fp > 0))
-            throw std::runtime_error("noise.tail.kl, noise.tail.rtf, noise.tail.ctf: not a gain >= 0 and a resistor and capacitor > 0");
+        if (!std::isfinite(kl) || !std::isfinite(kp))
+            throw std::runtime_error("noise.tail.kl, noise.load.kp: not a gain");
+        if (fmf.size() < 2 || stail.size() != fmf.size() || sload.size() != fmf.size() || svtoi.size() != fmf.size())
+            throw std::runtime_error("noise.fm.f, noise.tail.s, noise.load.s, noise.vtoi.s: not spectra of one length >= 2");
+        for (size_t i = 0; i < fmf.size(); ++i)
+            if (!(fmf[i] > 0) || (i > 0 && !(fmf[i] > fmf[i - 1])) || !(stail[i] >= 0) || !(sload[i] >= 0) ||
+                !(svtoi[i] >= 0))
+                throw std::runtime_error("noise.fm.f, noise.tail.s, noise.load.s, noise.vtoi.s: frequencies not ascending or a spectrum below 0");
     }
     void at(double f, double* l) const {
         const cd G = g.at(f);
@@ -156,19 +170,20 @@ struct Sources {
         const cd s(0, 2 * kPi * f);
         const cd gr = 2 * kPi * kvco / s * c1 / (c1 + c2 + s * r * c1 * c2);
         l[0] = interp_loglog(foff, lring, f, true) * fscale * hv;
-        l[1] = interp_loglog(foff, ltail, f, true) * fscale * hv;
-        l[2] = kl * kl * 4 * kt * rtf / (1 + std::pow(f / fp, 2)) / (2 * f * f) * fscale * hv;
-        l[3] = std::pow(2 * kPi / icp, 2) * interp_loglog(cpf, cps, f, false) * cp_scale / 2 * hin;
-        l[4] = 4 * kt * r * std::norm(gr) / 2 * hv;
-        l[5] = lref * hin;
-        l[6] = ldiv * hin;
-        l[7] = (f >= f1 && f <= f2) ? lbuf : 0;
+        l[1] = kl * kl * interp_loglog(fmf, stail, f, false) / (2 * f * f) * fscale * hv;
+        l[2] = kp * kp * interp_loglog(fmf, sload, f, false) / (2 * f * f) * fscale * hv;
+        l[3] = kvco * kvco * interp_loglog(fmf, svtoi, f, false) / (2 * f * f) * hv;
+        l[4] = std::pow(2 * kPi / icp, 2) * interp_loglog(cpf, cps, f, false) * cp_scale / 2 * hin;
+        l[5] = 4 * kt * r * std::norm(gr) / 2 * hv;
+        l[6] = lref * hin;
+        l[7] = ldiv * hin;
+        l[8] = (f >= f1 && f <= f2) ? lbuf : 0;
     }
 };
 }  // namespace
 
 const std::vector<std::string>& noise_sources() {
-    static const std::vector<std::string> names = {"ring", "tail", "tail_fm", "pump", "R", "ref", "div", "buf"};
+    static const std::vector<std::string> names = {"ring", "tail", "load", "vtoi", "pump", "R", "ref", "div", "buf"};
     return names;
 }
 
@@ -184,7 +199,7 @@ JitterEstimate jitter(const Params& p, const LoopPoint& lp) {
     JitterEstimate je;
     if (!(lp.fc > 0)) return je;
     const Sources src(p, lp);
-    const int steps = 4000, ns = 7;  // the buffers' jitter is noise.buf itself, not integrated
+    const int steps = 4000, ns = 8;  // the buffers' jitter is noise.buf itself, not integrated
     double var[ns] = {}, prev[Sources::kN] = {}, fprev = 0, l[Sources::kN];
     for (int i = 0; i <= steps; ++i) {
         const double f = Sources::f1 * std::pow(Sources::f2 / Sources::f1, static_cast<double>(i) / steps);
@@ -197,14 +212,15 @@ JitterEstimate jitter(const Params& p, const LoopPoint& lp) {
     auto ps = [&](double v) { return std::sqrt(v) / (2 * kPi * lp.fout) * 1e12; };
     je.ring_ps = ps(var[0]);
     je.tail_ps = ps(var[1]);
-    je.tail_fm_ps = ps(var[2]);
-    je.cp_ps = ps(var[3]);
-    je.r_ps = ps(var[4]);
-    je.ref_ps = ps(var[5]);
-    je.div_ps = ps(var[6]);
+    je.load_ps = ps(var[2]);
+    je.vtoi_ps = ps(var[3]);
+    je.cp_ps = ps(var[4]);
+    je.r_ps = ps(var[5]);
+    je.ref_ps = ps(var[6]);
+    je.div_ps = ps(var[7]);
     je.buf_ps = p.get("noise.buf") * 1e12;
     double tot = 0;
-    for (double x : {je.ring_ps, je.tail_ps, je.tail_fm_ps, je.cp_ps, je.r_ps, je.ref_ps, je.div_ps, je.buf_ps})
+    for (double x : {je.ring_ps, je.tail_ps, je.load_ps, je.vtoi_ps, je.cp_ps, je.r_ps, je.ref_ps, je.div_ps, je.buf_ps})
         tot += x * x;
     je.rj_ps = std::sqrt(tot);
     return je;

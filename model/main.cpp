@@ -8,6 +8,9 @@
 //                                              the lock flag), least and greatest over N
 //         lock_time_us                         reset release to the lock flag, greatest over N
 //         rj_ps                                the random-jitter estimate, greatest over N
+//         rj_ring_ps rj_tail_ps rj_load_ps      each line's share of the estimate at the N that
+//         rj_vtoi_ps rj_cp_ps rj_r_ps          sets rj_ps (the worst N; linear.cpp: every
+//         rj_ref_ps rj_div_ps rj_buf_ps        device's noise in exactly one line)
 //         drift_pct, kvco_drift_pct            for the bands the calibration picked: greatest
 //                                              half-spread of f(VM) and of the local Kvco(VM)
 //                                              between 0 C and 105 C
@@ -21,7 +24,7 @@
 //   pllmodel noise PARAMS
 //       The random-jitter estimate's phase noise by source at the corner's worst N (the N whose
 //       estimate sets rj_ps), each N cold-started and taken 1 us after its lock flag as in corner.
-//       Prints `# n N band B fout F rj_ps R (estimate)`, then `# f_hz ring tail tail_fm pump R ref
+//       Prints `# n N band B fout F rj_ps R (estimate)`, then `# f_hz ring tail load vtoi pump R ref
 //       div buf total` and one line an offset, 100 kHz..125 MHz at 10 a decade: L(f) at the output,
 //       dBc/Hz, each source as the estimate sums it (buf: the flat L(f) that integrates to noise.buf
 //       over the band); total is their sum.
@@ -48,6 +51,7 @@
 #include <exception>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "pll_model.hpp"
@@ -110,6 +114,7 @@ int corner(const std::string& path) {
     const pll::Ring ring(p);
     bool all_locked = true;
     double bw_min = 1e30, bw_max = 0, pm_min = 1e30, tl_max = 0, rj_max = 0;
+    pll::JitterEstimate rj_worst;
     double drift = 0, kdrift = 0;
     int drift_fail = 0;
     for (int n = 14; n <= 19; ++n) {
@@ -130,17 +135,20 @@ int corner(const std::string& path) {
                 const pll::LoopPoint lp = loop.lock_point();
                 const pll::JitterEstimate je = pll::jitter(p, lp);
                 std::printf("note: N %d band %d code %d vctrl %.4f V lock %.3f us fc %.3f MHz PM %.2f deg "
-                            "Kvco %.3f GHz/V Icp %.2f uA rj %.3f ps (estimate: ring %.2f tail %.2f tail_fm %.2f "
+                            "Kvco %.3f GHz/V Icp %.2f uA rj %.3f ps (estimate: ring %.2f tail %.2f load %.2f vtoi %.2f "
                             "pump %.2f R %.2f ref %.2f div %.2f buf %.2f)\n",
                             n, lp.band, lp.code, lp.vctrl, tl * 1e6, lp.fc / 1e6, lp.pm_deg, lp.kvco / 1e9,
-                            lp.icp * 1e6, je.rj_ps, je.ring_ps, je.tail_ps, je.tail_fm_ps, je.cp_ps, je.r_ps,
+                            lp.icp * 1e6, je.rj_ps, je.ring_ps, je.tail_ps, je.load_ps, je.vtoi_ps, je.cp_ps, je.r_ps,
                             je.ref_ps, je.div_ps, je.buf_ps);
                 if (!(lp.fc > 0)) all_locked = false;
                 bw_min = std::min(bw_min, lp.fc);
                 bw_max = std::max(bw_max, lp.fc);
                 pm_min = std::min(pm_min, lp.pm_deg);
                 tl_max = std::max(tl_max, tl);
-                rj_max = std::max(rj_max, je.rj_ps);
+                if (je.rj_ps > rj_max) {
+                    rj_max = je.rj_ps;
+                    rj_worst = je;
+                }
                 // drift of the band picked: half-spreads between 0 C and 105 C at VM
                 const int b = lp.band;
                 const double f0 = ring.f(vm, b, 0), f1 = ring.f(vm, b, 105);
@@ -159,6 +167,11 @@ int corner(const std::string& path) {
         std::printf("pm_min_deg = %.3f\n", pm_min);
         std::printf("lock_time_us = %.4f\n", tl_max * 1e6);
         std::printf("rj_ps = %.4f\n", rj_max);
+        const std::pair<const char*, double> shares[] = {
+            {"ring", rj_worst.ring_ps}, {"tail", rj_worst.tail_ps}, {"load", rj_worst.load_ps}, {"vtoi", rj_worst.vtoi_ps},
+            {"cp", rj_worst.cp_ps},     {"r", rj_worst.r_ps},       {"ref", rj_worst.ref_ps},
+            {"div", rj_worst.div_ps},   {"buf", rj_worst.buf_ps}};
+        for (const auto& sh : shares) std::printf("rj_%s_ps = %.4f\n", sh.first, sh.second);
         std::printf("drift_pct = %.4f\n", drift);
         std::printf("kvco_drift_pct = %.4f\n", kdrift);
     }

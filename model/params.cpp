@@ -242,7 +242,6 @@ void Params::check() const {
     }
     const size_t nf = ascending("noise.foff", 2);
     same("noise.ring", nf);
-    same("noise.tail", nf);
     const size_t ncp = ascending("noise.cp.f", 2);
     same("noise.cp.s", ncp);
     for (const char* k : {"lpf.r", "lpf.c1", "lpf.c2", "lpf.ladder_r", "fref", "vdd", "noise.fo", "noise.cp.code"})

@@ -35,18 +35,24 @@
 //   lpf.ladder_r           source resistance of a preset tap into vctrl and into the R-C1 node, ohm
 //   bias.start             bias_ok delay after the bias enable, s
 // Random-jitter sources (an estimate; each a free-running or input-referred spectrum):
-//   noise.fo               carrier at which noise.ring and noise.tail were measured, Hz; the ring's
+//   noise.fo               carrier at which noise.ring and noise.tail.kl were measured, Hz; the ring's
 //                          spectra are scaled to the lock frequency fout by (fout / noise.fo)^2
 //   noise.foff             offsets of the ring's spectra, Hz (ascending; interpolated log-log,
 //                          held at the ends)
 //   noise.ring             free-running ring phase noise at those offsets, dBc/Hz: the ring's own
-//                          devices and its bias line through the tail filter (ISF x .noise)
-//   noise.tail             the tail-gate filter resistor's share, free-running, dBc/Hz (design
-//                          review R-16: its own line)
-//   noise.tail.kl          df/dv of the tails' gate line at noise.fo, Hz/V; noise.tail.rtf and
-//   noise.tail.rtf         noise.tail.ctf, the tail-gate filter's resistor (ohm) and capacitor
-//   noise.tail.ctf         (F): Rtf's noise as frequency modulation through the line (linear.cpp;
-//                          read by the jitter estimate only, which fails without them)
+//                          devices, its buffers and loads (ISF x .noise), without the sources common
+//                          to all tails (the tails' gate line, bias, the V-to-I and its mirror),
+//                          which are frequency modulation below (design review R-19)
+//   noise.tail.kl          df/dv of the tails' gate line at noise.fo, Hz/V
+//   noise.fm.f             frequencies of the three spectra below, Hz (ascending)
+//   noise.tail.s           the noise on the tails' gate line (filter resistor, bias, diode), V^2/Hz:
+//                          frequency modulation through noise.tail.kl
+//   noise.load.kp          df/dv of the loads' gate line vbp at noise.fo, Hz/V
+//   noise.load.s           the replica half-stage's own noise on vbp, V^2/Hz: frequency modulation
+//                          through noise.load.kp
+//   noise.vtoi.s           the V-to-I and its mirror referred to vctrl, V^2/Hz: frequency modulation
+//                          through the lock point's Kvco (these are read by the jitter
+//                          estimate only, which fails without them)
 //   noise.cp.f             frequencies of the pump's noise, Hz (ascending)
 //   noise.cp.s             the pump's noise current with both currents steered into vctrl, A^2/Hz
 //                          (.noise), at code noise.cp.code; scaled in proportion to the code and

@@ -77,7 +77,7 @@ struct LoopPoint {
 // The random-jitter estimate (labelled an estimate everywhere it is printed): each source's
 // phase noise shaped by the same L, integrated 100 kHz..125 MHz, sigma = sqrt(int 2 L df)/(2 pi fout).
 struct JitterEstimate {
-    double ring_ps = 0, tail_ps = 0, tail_fm_ps = 0, cp_ps = 0, r_ps = 0, ref_ps = 0, div_ps = 0, buf_ps = 0;
+    double ring_ps = 0, tail_ps = 0, load_ps = 0, vtoi_ps = 0, cp_ps = 0, r_ps = 0, ref_ps = 0, div_ps = 0, buf_ps = 0;
     double rj_ps = 0;  // RSS of the above
 };
 
@@ -86,7 +86,7 @@ LoopPoint linearise(const Params& p, int n, int band, int code, double vctrl, do
 // The jitter estimate at a linearised lock point.
 JitterEstimate jitter(const Params& p, const LoopPoint& lp);
 // The same sources' L(f) at the output at offset f (ratios, not dB), in the order of
-// noise_sources(): ring, tail, tail_fm, pump, R, ref, div, buf (linear.cpp); throws without fc.
+// noise_sources(): ring, tail, load, vtoi, pump, R, ref, div, buf (linear.cpp); throws without fc.
 const std::vector<std::string>& noise_sources();
 std::vector<double> noise_at(const Params& p, const LoopPoint& lp, double f);
 

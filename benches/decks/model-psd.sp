@@ -4,14 +4,18 @@
 * eight phases held through noiseless 1 ohm at each bias point k of the vectors p0..p7 (the phases at
 * the start of each kick of the isf run): .noise of v(ph0) (the short-circuit current into ph0
 * through 1 ohm), 3 points a decade over 10 kHz..10 GHz, to psd_K (columns: f, the total density
-* squared, the share of the tail-filter resistor Rtf, by its own noise generator). KLU is not used
-* (it breaks .noise in ngspice 45). Used by benches/model.sh (noise.ring, noise.tail).
+* squared, the share of the sources common to every stage: the string common of values.inc, the sum
+* of their own squared noise generators, which the model counts as frequency modulation and the
+* bench takes out of the ring's line). The bench's vctrl source resistor Rvc is noiseless (it is no
+* part of the product). KLU is not used (it breaks .noise in ngspice 45). Used by benches/model.sh
+* (noise.ring).
 * By hand, in a run folder: header.inc (.include of signoff's corner header and of the cells),
 * ring_lock_dut.sp (benches/ring_dut.sp with its subcircuit renamed ring_lock_dut and the vco's bfast
 * pin on vss: the tail filter in, as in lock) and values.inc, e.g.
 *     .param vfr=0.5086 b3=1 b2=1 b1=0 b0=0
 *     .control
 *     compose p0 values 0.5515 0.6244 ...   (and p1 .. p7: one value a bias point)
+*     set common = "onoise_r.xdut.xvco.rtf^2 + onoise_n.xdut.xvco.nmv^2 + ..."
 *     .endc
 * then ngspice -b benches/decks/model-psd.sp.
 .include header.inc
@@ -21,7 +25,7 @@ Vring vddr 0 {vdd}
 Vbuf vddb 0 {vdd}
 Vdd vdd 0 {vdd}
 Vvc vcs 0 {vfr*vdd}
-Rvc vcs vctrl 500
+Rvc vcs vctrl 500 noisy=0
 Cvc vctrl 0 {20f*cs}
 Vb3 band3 0 {b3*vdd}
 Vb2 band2 0 {b2*vdd}
@@ -71,7 +75,7 @@ while k < length(p0)
   noise v(ph0) vf0 dec 3 1e4 1e10 1
   setplot noise1
   let si = onoise_spectrum*onoise_spectrum
-  let sr = onoise_r.xdut.xvco.rtf*onoise_r.xdut.xvco.rtf
+  let sr = $common
   wrdata psd_$&k si sr
   destroy all
   let k = k + 1

@@ -163,11 +163,13 @@ std::string loop_gain_by_hand() {
     return "";
 }
 
-// The tail-gate filter resistor as frequency modulation (jitter estimate, linear.cpp): at 1 MHz,
-// where noise.ring is a table point (-83 dBc/Hz), the ring line is L_ring (fout/fo)^2 |1/(1 + G)|^2,
-// so the FM line must be Kl^2 4 k T Rtf / (1 + (f/fp)^2) / (2 f^2) times the same factor; and the
-// estimate refuses a parameters file without the line's keys.
-std::string tail_fm_by_hand() {
+// The three frequency-modulation lines (jitter estimate, linear.cpp): at 1 MHz, where noise.ring is
+// a table point (-83 dBc/Hz), the ring line is L_ring (fout/fo)^2 |1/(1 + G)|^2, so the tails' gate
+// line must be Kl^2 S_l / (2 f^2) times the same factor, the loads' gate line Kp^2 S_p / (2 f^2)
+// times it, and the V-to-I line Kvco^2 S_v / (2 f^2)
+// |1/(1 + G)|^2 (no carrier scaling: Kvco is the lock point's own); the estimate refuses a
+// parameters file without the lines' keys.
+std::string fm_lines_by_hand() {
     pll::Params p = tt();
     std::vector<double> f;
     for (double v : p.list("ring.vctrl")) f.push_back(4.75e9 + 5e9 * (v - 0.35));
@@ -179,18 +181,32 @@ std::string tail_fm_by_hand() {
     } catch (const std::runtime_error& e) {
         if (std::string(e.what()).find("noise.tail.kl") == std::string::npos) return std::string("error: ") + e.what();
     }
-    const double kl = 30e9, rtf = 2.5e6, ctf = 7.5e-12, fo = 1e6, kt = 1.380649e-23 * (25 + 273.15);
+    const double kl = 30e9, sl = 4e-14, sv = 2.5e-16, kp = -13e9, sp = 1.2e-17, fo = 1e6;
     p.set("noise.tail.kl", kl);
-    p.set("noise.tail.rtf", rtf);
-    p.set("noise.tail.ctf", ctf);
+    p.set("noise.fm.f", std::vector<double>{1e4, 1e6, 1e9});
+    p.set("noise.tail.s", std::vector<double>{4e-10, sl, 4e-20});
+    p.set("noise.vtoi.s", std::vector<double>{1e-14, sv, sv});
+    p.set("noise.load.kp", kp);
+    p.set("noise.load.s", std::vector<double>{1e-15, sp, sp});
     const std::vector<double> l = pll::noise_at(p, lp, fo);
     const double shape = l[0] / std::pow(10.0, -83.0 / 10);  // (fout/fo)^2 |1/(1 + G)|^2
-    const double fp = 1 / (2 * 3.14159265358979323846 * rtf * ctf);
-    const double want = kl * kl * 4 * kt * rtf / (1 + std::pow(fo / fp, 2)) / (2 * fo * fo) * shape;
-    if (pll::noise_sources().at(2) != "tail_fm" || std::fabs(l[2] / want - 1) > 1e-9)
-        return fmt("tail_fm %.6g against %.6g by hand", l[2], want);
+    const double fscale = std::pow(lp.fout / p.get("noise.fo"), 2);
+    const double want_tail = kl * kl * sl / (2 * fo * fo) * shape;
+    const double want_vtoi = lp.kvco * lp.kvco * sv / (2 * fo * fo) * shape / fscale;
+    const double want_load = kp * kp * sp / (2 * fo * fo) * shape;
+    if (pll::noise_sources().at(1) != "tail" || std::fabs(l[1] / want_tail - 1) > 1e-9)
+        return fmt("tail %.6g against %.6g by hand", l[1], want_tail);
+    if (pll::noise_sources().at(2) != "load" || std::fabs(l[2] / want_load - 1) > 1e-9)
+        return fmt("load %.6g against %.6g by hand", l[2], want_load);
+    if (pll::noise_sources().at(3) != "vtoi" || std::fabs(l[3] / want_vtoi - 1) > 1e-9)
+        return fmt("vtoi %.6g against %.6g by hand", l[3], want_vtoi);
     const pll::JitterEstimate je = pll::jitter(p, lp);
-    if (!(je.tail_fm_ps > 0)) return fmt("tail_fm_ps %.4g (rj %.4g)", je.tail_fm_ps, je.rj_ps);
+    if (!(je.tail_ps > 0) || !(je.vtoi_ps > 0) || !(je.load_ps > 0))
+        return fmt("tail_ps %.4g vtoi_ps %.4g", je.tail_ps, je.vtoi_ps);
+    const double rss = std::sqrt(std::pow(je.ring_ps, 2) + std::pow(je.tail_ps, 2) + std::pow(je.load_ps, 2) + std::pow(je.vtoi_ps, 2) +
+                                 std::pow(je.cp_ps, 2) + std::pow(je.r_ps, 2) + std::pow(je.ref_ps, 2) +
+                                 std::pow(je.div_ps, 2) + std::pow(je.buf_ps, 2));
+    if (std::fabs(rss / je.rj_ps - 1) > 1e-12) return fmt("rj %.6g is not the RSS of its lines %.6g", je.rj_ps, rss);
     return "";
 }
 
@@ -567,7 +583,7 @@ int main(int argc, char** argv) {
     check("filter_preset_rk4", filter_preset);
     check("filter_clamp_hi", filter_clamp);
     check("loop_gain_by_hand", loop_gain_by_hand);
-    check("tail_fm_by_hand", tail_fm_by_hand);
+    check("fm_lines_by_hand", fm_lines_by_hand);
     check("divider_counts_12_23", divider_counts);
     check("pfd_wide_and_reset", pfd_wide);
     check("first_cycle_closed_form", first_cycle_closed_form);
