@@ -23,7 +23,7 @@
 //
 // pre: 00 released, 01 VL (0.30 VDD), 10 VM (0.50 VDD), 11 VH (0.70 VDD). N = 4P + S.
 module pll_ctrl #(
-    parameter int K0            = 504,  // pump trim: code = round(K0 N / dcount); fc 8..10 MHz with R 7.8 k (model)
+    parameter int K0            = 428,  // pump trim: code = round(K0 N / dcount); fc 8..10 MHz with R 4.6 k, 2 Iunit a code (model)
     parameter int PRESC         = 4,    // pclk = ring / PRESC during the counts (S = 0)
     parameter int BIAS_WAIT     = 50,   // start-up wait, reference cycles (0.2 us), and bias_ok
     parameter int STEP_WAIT     = 8,    // settling before each band-search count

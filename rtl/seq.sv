@@ -25,7 +25,7 @@
 //            returned to the pclk domain; when ref_lost falls, the search starts again (R-15).
 // A valid write of N (n_start) starts the search again from any state but bias and lost.
 module seq #(
-    parameter int K0            = 504,  // pump trim constant: code = round(K0 N / dcount)
+    parameter int K0            = 428,  // pump trim constant: code = round(K0 N / dcount)
     parameter int PRESC         = 4,    // pclk = ring / PRESC while S = 0
     parameter int BIAS_WAIT     = 50,   // cycles after reset before the search (0.2 us), and bias_ok
     parameter int STEP_WAIT     = 8,    // settling cycles before each search count
@@ -70,7 +70,7 @@ module seq #(
 );
     localparam logic [1:0] PRE_REL = 2'b00, PRE_VL = 2'b01, PRE_VM = 2'b10, PRE_VH = 2'b11;
     localparam int DW = CW + 1;        // signed dcount
-    localparam int NUMW = $clog2(K0 * 19 + 1);  // K0 x N at N = 19 (14 bits at K0 504)
+    localparam int NUMW = $clog2(K0 * 19 + 1);  // K0 x N at N = 19 (13 bits at K0 428)
     localparam int QW = NUMW + 2;      // trim_div quotient
 
     typedef enum logic [3:0] {
