@@ -25,7 +25,10 @@
 #                bands k = 0..14 of (f(VM, k+1) / f(VM, k) - 1) x 100, R-14), fvm_b8_ghz (f(VM) of
 #                band 8: the drift at a fixed band is the half-spread of this figure between the
 #                0 C and 105 C runs of a corner, R-1), tail_min_v (least over the 64 points of
-#                stage 0's tail node, each averaged over its measured period, R-3).
+#                stage 0's tail node, each averaged over its measured period, R-3), fvm_b15_min_ghz
+#                and fvm_b0_max_ghz (f(VM) of band 15 and of band 0 at this run's temperature: the
+#                band map's ends, R-21; the rows take the least of the first and the greatest of
+#                the second over the temperatures).
 #   ring-filter  the tail-gate filter, on the vco with bias alone, bfast low, vctrl at VM, not
 #                oscillating (small-signal, an estimate of the oscillating ring's): ctf_pf,
 #                filt_pole_khz, tailfilt_drop_mv, ibf_settle_ns (their definitions in the deck).
@@ -79,7 +82,7 @@ done
 [ "$(grep -c '^RING ' ring-table.log)" = 64 ] || die "ring: $(grep -c '^RING ' ring-table.log) of 64 points measured (see $W/table/ring-table.log)"
 grep -q '^FIG fmin_ghz = [0-9]' ring-table.log || die "ring: no band map in $W/table/ring-table.log"
 grep '^MAP ' ring-table.log | sed 's/^MAP //' >"$W/ring.map"
-print_figures ring-table.log 28 FIG
+print_figures ring-table.log 30 FIG
 
 # ---- the tail-gate filter
 mkdir -p "$W/filter"

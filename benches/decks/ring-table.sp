@@ -277,6 +277,13 @@ if nfound = 64
   echo "FIG tune_min_pct = $&tunemin"
   echo "FIG step_max_pct = $&stepmax"
   echo "FIG fvm_b8_ghz = $&fvm8"
+  * the band map's ends at VM (design review R-21): band 15 must reach 4.75 GHz and band 0 come
+  * down to 3.5 GHz at every corner and temperature; signoff takes the least of the first and the
+  * greatest of the second over the temperatures of a corner
+  let fvm15 = fm[15]/1e9
+  let fvm0 = fm[0]/1e9
+  echo "FIG fvm_b15_min_ghz = $&fvm15"
+  echo "FIG fvm_b0_max_ghz = $&fvm0"
   echo "FIG tail_min_v = $&tailmin"
   let k0 = kv[0]/1e9
   echo "FIG kvco_b0_ghz_per_v = $&k0"
