@@ -22,7 +22,17 @@
 *   ff 0 C to ss 105 C where a wire-loaded gate varies 2x and a gate chain 1.65x
 *   (doc/notes/pfd-reset-wire2.md).
 * Outputs: up = three inverters from x, upb = inverter, transmission gate, inverter: the two
-*   paths are matched so that up and upb cross within a few ps.
+*   paths are matched in delay. The complements upb and dnb that steer the pump's currents into
+*   vctrl (upb, the PMOS pair's vctrl side) and out of the dump (dnb, the NMOS pair's dump side) have
+*   skewed drivers (design review R-30, design note "pfd: the static phase offset from the pump's
+*   steering"): with matched drivers the pump delivered -0.335 fC a reset at zero error at code 48
+*   (tt; -0.35..-0.38 fC at ss, ff and hot), the sink's effective window about 7.5 ps longer than
+*   the source's, because each pair's switches turn off and on at different points of the crossing
+*   edges (NMOS switches with their sources near vctrl turn on high, PMOS low). upb with a weak
+*   pull-up and a strong pull-down, dnb the other way round, shift the crossings so that the source's
+*   window opens earlier and closes later and the sink's the reverse: -0.047..+0.040 fC at tt, ss and
+*   ff, 0 and 105 C (pfd-cp-zero, code 48, VM), within 1.3 ps of offset. up and dn themselves, whose
+*   widths are the reset rows, keep their matched drivers.
 
 .subckt pfd ref fb en up upb dn dnb wide vdd vss
 
@@ -46,8 +56,8 @@ Mo_up up i2u vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4
 Mo_un up i2u vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ output
 Mtgun tgu vdd i1u vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ always-on transmission gate: delay equal to an inverter
 Mtgup tgu vss i1u vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ always-on transmission gate
-Mob_up upb tgu vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}    $ output: drives the cp's upb gates
-Mob_un upb tgu vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}    $ output
+Mob_up upb tgu vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}    $ output upb, into the cp's vctrl-side PMOS switch gates: a weak pull-up (2 fins) and a strong pull-down (8 fins), so that the source is steered into vctrl early and out of it late (the static offset, design review R-30)
+Mob_un upb tgu vss vss nmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}    $ output upb: the strong pull-down (see above)
 
 * ================= dn flop (clock fb) =================
 Myd1p yd1 fb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ as the up flop
@@ -68,8 +78,8 @@ Mo_dp dn i2d vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4
 Mo_dn dn i2d vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ as the up flop
 Mtgdn tgd vdd i1d vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ as the up flop
 Mtgdp tgd vss i1d vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ as the up flop
-Mob_dp dnb tgd vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}    $ as the up flop
-Mob_dn dnb tgd vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}    $ as the up flop
+Mob_dp dnb tgd vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}    $ output dnb, into the cp's dump-side NMOS switch gates: a strong pull-up (8 fins) and a weak pull-down (2 fins), so that the sink is steered from vctrl late and back to the dump early (R-30)
+Mob_dn dnb tgd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}    $ output dnb: the weak pull-down (see above)
 
 * ================= reset: AOI21 with enable, gate-capacitor delay, y discharge =================
 Mrse rs1 enb vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}      $ rstb = AOI21(i1u, i1d, enb): the enable PMOS, static on; 8 fins so the series stack adds little
