@@ -116,7 +116,8 @@ LPF_C2=$(lpf_cap C2)
 # amplifier holds 0.6 VDD across Rb, and the cp's iunit diode has ten unit fins), Rb read from that
 # file (its value {Xk*rs}) and scaled by the corner's rs, as the bias bench's iunit_err_pct
 # reads it: 0.47 uA at tt, 0.37 uA at ss, 0.61 uA at ff. (A fixed 0.5 uA let a pump at 40 % of its
-# current pass the half-charge test at ff.)
+# current pass the half-charge test at ff.) The pump's LSB is two of these (spice/cp.sp: Icp = code
+# x 2 Iunit), which ICP_LSB carries.
 bias_rb() {
     local f=$ROOT/spice/bias.sp v
     v=$(sed -n -E 's/^Rb [^ ]+ [^ ]+ \{([0-9.]+)k\*rs\}.*/\1/p' "$f")
@@ -125,6 +126,7 @@ bias_rb() {
 }
 [ -n "${SIGNOFF_RS:-}" ] || die "SIGNOFF_RS is not set: run this bench through signoff"
 IUNIT=$(calc "0.6 * $VDD / ($(bias_rb) * $SIGNOFF_RS) / 10")
+ICP_LSB=$(calc "2 * $IUNIT")
 
 
 # timed_deck TAG NAME [LOG]: try_deck in the current folder, with the run's CPU (user + system of
@@ -440,7 +442,7 @@ cycles_run() {
     "$MEAS" count "$W/cyclesB.dat" "v(out0)" "v(fb)" --level "$HALF" --n "$NDIV" --from "$w0" --to "$tb" --min "$CYC_EDGES" --until "$tb" \
         >"$W/cycles_count.meas" || die "count_err could not be measured"
     "$MEAS" sign "$W/cyclesB.dat" "v(vctrl)" "v(xpll.xlpf.$LPF_RC)" "v(xpll.ref)" "v(fb)" --level "$HALF" \
-        --icp "$(calc "$CODE * $IUNIT")" --c2 "$(calc "$LPF_C2 * $SIGNOFF_CS")" --c1 "$(calc "$LPF_C1 * $SIGNOFF_CS")" \
+        --icp "$(calc "$CODE * $ICP_LSB")" --c2 "$(calc "$LPF_C2 * $SIGNOFF_CS")" --c1 "$(calc "$LPF_C1 * $SIGNOFF_CS")" \
         --base-from "$w0" --base-to "$(q 4)" --late-from "$(q 4)" --late-to "$(q 7)" --early-from "$(q 7)" --early-to "$(q 10)" \
         --until "$tb" >"$W/cycles_sign.meas" || die "sign_ok could not be measured"
     "$MEAS" spur "$W/cyclesB.dat" "v(vctrl)" --fref "$(calc "1 / $tref_b")" --kvco "$KVCO" --from "$w0" --to "$(q 4)" --detrend \

@@ -27,7 +27,7 @@ Cp::Cp(const Params& p) : v_(p.list("cp.vctrl")) {
 
 double Cp::current(const std::vector<std::vector<double>>& t, double vctrl, int code) const {
     const double i20 = table(v_, t[0], vctrl), i40 = table(v_, t[1], vctrl), i63 = table(v_, t[2], vctrl);
-    if (code <= kCodes[0]) return i20 * code / kCodes[0];  // Icp = code x Iunit below the table
+    if (code <= kCodes[0]) return i20 * code / kCodes[0];  // Icp in proportion to the code below the table
     if (code <= kCodes[1]) return i20 + (i40 - i20) * (code - kCodes[0]) / (kCodes[1] - kCodes[0]);
     return i40 + (i63 - i40) * (code - kCodes[1]) / (kCodes[2] - kCodes[1]);
 }

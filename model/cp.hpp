@@ -2,7 +2,7 @@
 //
 // Iup(vctrl, code) and Idn(vctrl, code) are the tables cp.iup.c<C> and cp.idn.c<C> at cp.vctrl,
 // linear in vctrl between points (held at the ends) and linear in the code between the measured
-// codes 20, 40 and 63 (below 20 in proportion to the code: Icp = code x Iunit). The current into
+// codes 20, 40 and 63 (below 20 in proportion to the code: Icp = code x 2 Iunit). The current into
 // vctrl while the PFD holds up or dn:
 //   up alone   +Iup      dn alone   -Idn      both (the reset pulse)   Iup - Idn      en low   0
 #pragma once

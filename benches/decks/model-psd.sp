@@ -50,8 +50,11 @@ Vf7 f7 0 dc 0.5
 Rf7 f7 ph7 1 noisy=0
 * gmin stepping in ten fixed steps (gminsteps=10) in place of ngspice's dynamic gmin stepping, which
 * is slow on this circuit: the same operating points (each
-* bias point's): the same spectra (to 1e-5), a seventh of the CPU
-.option method=trap gminsteps=10
+* bias point's): the same spectra (to 1e-5), a seventh of the CPU. gmin 1e-15 (ngspice's default
+* 1e-12): with the ring at twice its size, the fixed steps from 1e-12 failed at the fourth and fifth
+* bias points at tt and ff (and source stepping after them); from 1e-15 every point converges, and the
+* points that converged before give the same spectra to 1e-8.
+.option method=trap gminsteps=10 gmin=1e-15
 .control
 set wr_singlescale
 let k = 0

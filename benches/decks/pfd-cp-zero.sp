@@ -6,12 +6,14 @@
 * inputs in phase, the reference's 4 ns period) and drives the pump (spice/cp.sp) at code c5..c0,
 * which the bias feeds; the bias's ibias goes into the vco's own input (vco_in of header.inc), and
 * vctrl is held at vq by a source (vctrl does not move, so what flows into it is the pump's alone).
-* Measured over the third to fifth cycles: the charge into vctrl in each cycle (4 ns from 0.5 ns
-* before its edge), less the quiet current between pulses (its mean over 1.9 ns before the fifth
+* Measured over the ninth to eleventh cycles (the pump's gate lines take a few cycles to settle to
+* the pulses' kick-back: at ss the third to fifth cycles gave 0.051, 0.040, 0.032 fC, the ninth to
+* eleventh 0.0188 fC each, as the 13th to 15th): the charge into vctrl in each cycle (4 ns from 0.5
+* ns before its edge), less the quiet current between pulses (its mean over 1.9 ns before the tenth
 * edge) times the period: Q0 in the log, the mean of the three (the net charge one reset delivers
 * beyond the pump's current tables: charge injection, feedthrough, the dump node's error and the
 * difference of the two pulses), and the three charges as measured (QCYCLES); the widths of up and
-* dn at 50 % in the fifth cycle (RESET in the log).
+* dn at 50 % in the tenth cycle (RESET in the log).
 * Largest step tmax: 2 ps, then 1 ps where the step control stalls (doc/notes/loop-step-windows.md).
 * By hand: header.inc (corner, cells and the subcircuit vco_in: the vco cell's vctrl input and bias
 * diode, benches/lib.sh vco_input) and values.inc, for example
@@ -50,20 +52,20 @@ Vq vq 0 dc {vq}
 .csparam tmax={tmax}
 
 .control
-tran 1p 21n 0 $&tmax
+tran 1p 45n 0 $&tmax
 let tend = time[length(time) - 1]
-if tend lt 21e-9 - 1e-12
+if tend lt 45e-9 - 1e-12
   echo "bench error: the transient stopped early"
   quit 1
 end
-meas tran qa integ i(Vct) from=8.5n to=12.5n
-meas tran qb integ i(Vct) from=12.5n to=16.5n
-meas tran qc integ i(Vct) from=16.5n to=20.5n
-meas tran iq avg i(Vct) from=15.0n to=16.9n
+meas tran qa integ i(Vct) from=32.5n to=36.5n
+meas tran qb integ i(Vct) from=36.5n to=40.5n
+meas tran qc integ i(Vct) from=40.5n to=44.5n
+meas tran iq avg i(Vct) from=39.0n to=40.9n
 let q0 = (qa + qb + qc) / 3 - iq * 4e-9
 let half = 0.5 * v(vdd)[length(time) - 1]
-meas tran wup trig v(up) val=$&half rise=1 td=16.5n targ v(up) val=$&half fall=1 td=16.5n
-meas tran wdn trig v(dn) val=$&half rise=1 td=16.5n targ v(dn) val=$&half fall=1 td=16.5n
+meas tran wup trig v(up) val=$&half rise=1 td=40.5n targ v(up) val=$&half fall=1 td=40.5n
+meas tran wdn trig v(dn) val=$&half rise=1 td=40.5n targ v(dn) val=$&half fall=1 td=40.5n
 echo "Q0 $&q0"
 echo "QCYCLES $&qa $&qb $&qc"
 echo "IQUIET $&iq"

@@ -28,7 +28,7 @@ Analog macro `pll` (spice/pll.sp), supply `vdd` / `vss` at 0.70 V nominal:
 | bfast | in | high bypasses the ring's tail-gate low-pass (start-up and band search) |
 | pre1, pre0 | in | filter preset: 00 released, 01 VL (0.30 VDD), 10 VM (0.50 VDD), 11 VH (0.70 VDD) |
 | band3..band0 | in | ring band; a higher code is a higher frequency |
-| code5..code0 | in | pump current, Icp = code x Iunit, codes 20..63 in use |
+| code5..code0 | in | pump current, Icp = code x 2 Iunit, codes 20..63 in use |
 | p2..p0, s1, s0 | in | divider ratio N = 4P + S |
 | rstb | in | divider reset, low |
 | out0..out7 | out | the eight phases (CMOS), out k at k x 45 degrees, each to four lane samplers |

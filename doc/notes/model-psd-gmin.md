@@ -1,0 +1,16 @@
+# model-psd: two of the ring's bias points failed their operating point
+
+**What failed.** With the ring at twice its size (spice/vco.sp), the model bench's noise deck
+stopped at tt and ff: "Transient op failed, timestep too small" at the fourth and fifth of the
+twelve bias points (gmin stepping in ten fixed steps, then source stepping, then the transient op
+all failed), so their spectra were missing.
+
+**Cause.** The ten fixed gmin steps (gminsteps=10, kept because ngspice's dynamic stepping costs
+seven times the CPU here) end at ngspice's default gmin of 1e-12 S; at these two points a load
+device's internal drain node has almost no conductance of its own, and the last steps did not
+converge.
+
+**Fix (benches/decks/model-psd.sp).** gmin 1e-15: every point converges at tt (hand run of the
+deck in the model bench's tt folder, all twelve points, 25 s of CPU), and the points that converged
+before give the same spectra to 1e-8 relative. An rshunt of 1e12 ohm also converged but moved the
+spectra by 1e-6 and adds a noise source of its own; it was not kept.
