@@ -404,7 +404,16 @@ noise_chain() {
         done
         echo ".endc"
     } >values.inc
-    run_deck model-psd
+    # fixed gmin steps first; where a bias point fails that way (the larger ring's fourth point at tt,
+    # its first at ff), the whole deck again with ngspice's dynamic gmin stepping (doc/notes/model-psd-gmin.md)
+    echo ".option method=trap gminsteps=10 gmin=1e-15" >opts.inc
+    if ! try_deck model-psd; then
+        mv model-psd.fail.log model-psd.fixed-steps.fail.log
+        echo "psd: a bias point failed with fixed gmin steps (model-psd.fixed-steps.fail.log); run again with dynamic gmin stepping" >>"$W/noise/reruns.txt"
+        rm -f psd_*
+        echo ".option method=trap gmin=1e-15" >opts.inc
+        run_deck model-psd
+    fi
     ngspice_ok_end model-psd.log || die "psd: the deck did not reach its end (see $W/noise/model-psd.log)"
     # the ring's gains from the tails' and the loads' gate lines (the same lock point)
     try_lock_deck model-linekl "ibf stepped by -+2 mV, -+2 uA into vbp" "dl0=2e-3 di0=2e-6"

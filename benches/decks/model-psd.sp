@@ -11,7 +11,8 @@
 * (noise.ring).
 * By hand, in a run folder: header.inc (.include of signoff's corner header and of the cells),
 * ring_lock_dut.sp (benches/ring_dut.sp with its subcircuit renamed ring_lock_dut and the vco's bfast
-* pin on vss: the tail filter in, as in lock) and values.inc, e.g.
+* pin on vss: the tail filter in, as in lock), opts.inc (`.option method=trap gminsteps=10 gmin=1e-15`)
+* and values.inc, e.g.
 *     .param vfr=0.5086 b3=1 b2=1 b1=0 b0=0
 *     .control
 *     compose p0 values 0.5515 0.6244 ...   (and p1 .. p7: one value a bias point)
@@ -48,13 +49,11 @@ Vf6 f6 0 dc 0.5
 Rf6 f6 ph6 1 noisy=0
 Vf7 f7 0 dc 0.5
 Rf7 f7 ph7 1 noisy=0
-* gmin stepping in ten fixed steps (gminsteps=10) in place of ngspice's dynamic gmin stepping, which
-* is slow on this circuit: the same operating points (each
-* bias point's): the same spectra (to 1e-5), a seventh of the CPU. gmin 1e-15 (ngspice's default
-* 1e-12): with the ring at twice its size, the fixed steps from 1e-12 failed at the fourth and fifth
-* bias points at tt and ff (and source stepping after them); from 1e-15 every point converges, and the
-* points that converged before give the same spectra to 1e-8.
-.option method=trap gminsteps=10 gmin=1e-15
+* The options (opts.inc, written by the bench): first gmin stepping in ten fixed steps to a gmin of
+* 1e-15 (gminsteps=10 gmin=1e-15), a seventh of the CPU of ngspice's dynamic gmin stepping with the
+* same spectra (to 1e-5); where a bias point fails that way, the bench runs the deck again with the
+* dynamic stepping (doc/notes/model-psd-gmin.md).
+.include opts.inc
 .control
 set wr_singlescale
 let k = 0

@@ -10,7 +10,13 @@ seven times the CPU here) end at ngspice's default gmin of 1e-12 S; at these two
 device's internal drain node has almost no conductance of its own, and the last steps did not
 converge.
 
-**Fix (benches/decks/model-psd.sp).** gmin 1e-15: every point converges at tt (hand run of the
-deck in the model bench's tt folder, all twelve points, 25 s of CPU), and the points that converged
-before give the same spectra to 1e-8 relative. An rshunt of 1e12 ohm also converged but moved the
-spectra by 1e-6 and adds a noise source of its own; it was not kept.
+**Fix (benches/decks/model-psd.sp, benches/model.sh).** First gmin 1e-15 with the ten fixed steps:
+every point converged at tt (hand run of the deck in the model bench's tt folder, all twelve
+points, 25 s of CPU), and the points that converged before gave the same spectra to 1e-8 relative.
+At ff the first point then failed the same way (model bench, ff, tree of this change). Hand runs of
+that point (ff folder): ten fixed steps to 1e-12 or to 1e-18 did not converge in a minute; twenty
+fixed steps to 1e-15, or ngspice's dynamic gmin stepping to 1e-15 (8.7 s against 2.7 s), or an
+rshunt of 1e12 ohm converged. So the bench runs the deck with ten fixed steps to 1e-15 and, where a
+point fails, the whole deck again with the dynamic stepping (noise/reruns.txt says so; the failed
+log is kept). An rshunt was not kept: it moved the spectra by 1e-6 and adds a noise source of its
+own.
