@@ -185,10 +185,14 @@ block alone in its bench, loaded as in the loop.
 
 The loop model's estimate (bench model), integrated from 100 kHz to 125 MHz at the N with the
 largest total at each corner; each source's output phase noise shaped by the loop at that N's
-trim. Ring and tail-filter resistor from the ring's impulse sensitivity and .noise, the pump from
-its .noise, the filter's R thermal, the reference at the specification's -150 dBc/Hz floor;
-divider, PFD and reference buffer (div) and the phase buffers (buf) are the architecture's
-allocations, not measured. The phase-noise curves by source are doc/plots/phase_noise_*.png.
+trim, every device's noise in exactly one line (definitions, model.rj_ps every line). ring: the
+ring's own devices through its impulse sensitivity and .noise; tail: the tails' gate line (the
+tail filter's resistor with the bias) as frequency modulation through its measured df/dv; load:
+the replica that sets the loads' gate line, the same way; vtoi: the V-to-I chain and its mirror
+referred to vctrl, through the lock point's Kvco; pump: its .noise while both currents flow; R:
+the filter resistor's thermal noise; ref: the specification's -150 dBc/Hz floor; div (divider,
+PFD and reference buffer) and buf (the phase buffers) are the architecture's allocations, not
+measured. The phase-noise curves by source are doc/plots/phase_noise_*.png.
 
 <!-- generated: jitter -->
 | corner | N (largest total) | total rj (ps) | by source (ps, RSS to the total) |
