@@ -67,7 +67,10 @@ Cbn2 vbn vss {1p*cs}                             $ holds vbn when a bit's gate (
 * source weakens. Loop: DC gain (gm_ota / gm_diode) x gm_rep x r_rm ~ (12 uS / 16 uS) x ~20, code-
 * independent (gm_rep and 1/r_rm both scale with the code); dominant pole at vbs (Cbs with the source
 * gates, 0.7..1.6 pF: gm_diode / C ~ 2 MHz), unity gain ~ 15 MHz; rm carries only its wiring and the
-* switches' drains (tens of fF against r_rm ~ 50..150 kohm: > 100 MHz).
+* switches' drains (tens of fF against r_rm ~ 50..150 kohm: > 100 MHz). Measured (dc run, ss 105 C,
+* doc/notes/cp-dc-unsettled.md): a code step settles with a time constant of ~35 ns at VM and ~110 ns
+* at VH, where the source replica near the edge of saturation gives little gain at rm; 4x the pairs'
+* tails cut the VH figure to ~45 ns, and 8x with 32-fin pairs and mirrors oscillated at VM at ff 0 C.
 Cbs vbs vdd {1.5p*cs}                            $ the loop's dominant pole with the source gates (0.2..0.6 pF): unity gain gm_ota x gm_rep r_rm / (2 pi C) ~ 15 MHz; holds vbs against steering kick-back
 * vbs has no diode: a diode's gm loads the amplifiers' output, and where the window's ends need vbs away
 * from the diode's own level the amplifiers must carry the difference: with a 2-LSB diode (16 uS) rm sat

@@ -41,3 +41,29 @@ iterations, 1.3 s each). For the later failure: the deck's operating point is ha
 **Run.** Hand runs of the bench outside signoff and `signoff sim signoff/pll.toml cp --corner
 tt|ss|ff` (schematic), on a machine at a load of 6 to 9 on 8 cores; each run folder's cp.txt holds
 its CPU times (the report of the last runs gives them).
+
+## Round 2: 4.8 to 12.4 CPU-minutes a point with the 20 seeds
+
+**What failed.** With the seeds' runs (design review R-20, R-22: 20 quasi-static transients, the
+trips from slow ramps) the bench took 4.8 CPU-minutes a point at tt 105 C and 12.4 at ss 0 C (14 of
+20 seeds stalled at a clamp's edge and ran again at a 500 ps largest step), against about 2.5.
+
+**Cause.** Each seed repeated the whole 3.4 us transient (10 to 33 s), and the clamp ramps at the
+end of it were where the step control stalled.
+
+**Fix.** The figures are operating points (doc/notes/cp-dc-unsettled.md): one nominal transient
+gives every state's node voltages, and one ngspice a state finds its nominal and 20 seeds'
+operating points from them, each seed from the last one's solution (0.5 s of analysis a state; the
+rest of each run, about 1.2 s, reads the kit). The trips come from .dc sweeps on a copy of the
+clamps alone (on the whole pump each sweep's first point took 2 to 5 s of gmin and source stepping
+at tt 0 C, and an operating point after the level source moved did the same). The nominal
+transient's largest step went from 500 ps to 1 ns (35 % less CPU, the currents within 1.7e-4) and
+the tracking run's from 200 ps to 500 ps (12 % less; 6.8980 against 6.8987 mV at tt 105 C,
+5.9385 against 5.9373 at tt 0 C, 9.9528 against 9.9540 at ff 105 C). The transient now holds each state long enough to settle (400 ns
+after a code step, 700 ns at VH), 5.4 us in all.
+
+**Runs.** `signoff sim signoff/pll.toml cp --corner tt|ss|ff` (schematic), the machine shared with
+six other ngspice runs (load 4 to 9 on 8 cores), CPU a point (track + dc + ops + clamp): tt 0 C
+146 s (86 + 27 + 24 + 9), tt 105 C 127 s, ss 0 C 162 s (84 + 40 + 28 + 11), ss 105 C 132 s, ff 0 C
+146 s, ff 105 C 111 s: 1.8 to 2.7 CPU-minutes, against about 2.5 on a quiet machine (not measured
+on one). The track run is the largest part and was not changed but for its largest step.

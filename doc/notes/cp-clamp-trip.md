@@ -18,3 +18,12 @@ clear. Offset by the mismatch rule: pair 1.06 mV a device, loads 1.5 mV: about 2
 
 **Runs.** cp bench, tt 105 C (schematic): nominal trips 191.08 / 509.18 mV, clamp_margin_mv 12.5
 (seed 11) over the 20 seeds. The clamp current is 256 Iunit (twice the code-63 pump).
+
+**Round 2.** The trips are now .dc sweeps of vctrl from VL down to 0.25 VDD and from VH up to
+0.75 VDD, 0.5 mV a step (the seeds' on a copy of the clamps alone, checked against the whole pump's
+nominal sweeps: 0.0000 mV apart at every corner and temperature; doc/notes/cp-dc-unsettled.md).
+`signoff sim signoff/pll.toml cp --corner tt|ss|ff` (schematic): nominal trips 192.27 / 507.73 mV
+(tt 0 C), 182.75 / 482.25 (ss), 202.25 / 532.75 (ff 0 C): 16.8 to 18.3 mV clear of VL and VH,
+against 10.4 mV (4 sigma by the mismatch rule, design review R-22); over the 20 seeds
+clamp_margin_mv 11.25 (tt), 10.58 and 10.25 (ss 0 / 105 C), 12.25 (ff), always seed 11. Every
+seed's trip lies between VL and 0.25 VDD and between VH and 0.75 VDD (the sweeps' end checks).

@@ -37,6 +37,12 @@ with the rerun): 0 C window 0.92 %, mismatch_seed_pct 1.89 (seed 1), track 6.88 
 at ss 105 C. ff not run, nor tt 0 C since the rerun was added. Icp falls at the window's ends (strong inversion at 0.2 V of drain headroom):
 at tt 105 C code 63 (mean of up and dn), VL 50.6 uA, VM 59.8 uA, VH 60.7 uA (-15 % at VL); at 0.5 uA a fin it was -4.5 %.
 
-**Left.** The nominal VH mismatch hot (1.8 % at tt 105 C, 3.9 % at ss 105 C) is the next item: rm sits 1.6 mV under
-vctrl there (the DAC gates' leakage through the gate-line switches into vbs, ~30 nA at 105 C, and the
-NMOS pair's mirrors), and the source replica at 0.18 V of drain headroom moves ~1 % a millivolt.
+**Left.** Round 2 (doc/notes/cp-dc-unsettled.md): the hot VH figures above were the dc run's
+transient read 120 ns after a code step, before the replica loop had settled; as operating points
+the window is 0.42 % at tt 105 C and 0.88 % at ss 105 C (VH, code 63) and the seeds' worst 1.72 %
+and 2.24 % (seed 1), every corner and temperature within both rows (signoff's cp runs, schematic).
+The leakage into vbs is not what sets rm under vctrl at rest: with 4x the transconductors' current
+rm stayed 3.2 mV under vctrl at VH, code 20, ss 105 C (the same as with 1x), so it is the
+transconductors' systematic offset (their mirrors' drains); 8x with 32-fin pairs and mirrors cut
+it to 2.0 mV but oscillated at ff 0 C. Still open: that offset (about 1 % of up/dn at VH hot), the
+loop's slow settling at VH hot, and the Icp droop at the window's ends.
