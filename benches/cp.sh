@@ -42,11 +42,12 @@
 #   clamp_margin_mv    least over the 20 seeds of VL - the low trip and the high trip - VH (row >= 0:
 #                      no clamp current at VL or VH) (schematic); clamp_margin_seed, its seed (no row)
 # Each run's CPU and wall time go to cp.txt in the run folder (design review R-12, R-17). Measured
-# (signoff's runs of this bench at tt, ss and ff, the machine shared with six other ngspice runs):
-# 1.8 to 2.7 CPU-minutes a point, most at 0 C (tt 0 C: track 86 s, dc 27 s, ops 24 s, clamp 9 s; ss
-# 0 C: 84, 40, 28 and 11 s), the track run 57 to 86 s of it; each state's ngspice in run "ops"
-# spends about 1.2 s reading the kit. Round 1 (the seeds as 20 quasi-static transients) took 4.8 to
-# 12.4 CPU-minutes a point.
+# (signoff's runs of this bench at tt, ss and ff): on a machine shared with other runs, 2.1 to 2.5
+# CPU-minutes a point at tt and ss (tt 0 C: track 85 s, dc 25 s, ops 25 s, clamp 12 s) and 2.4 to
+# 3.1 at ff (ff 0 C: 115, 36, 27 and 9 s); with no other runs, ff 0 C 2.7 (track 105 s) and ff 105 C
+# 2.3. The track run is the largest part; each state's run in "ops" takes about 1 s, nearly all of
+# it its 21 operating points. Round 1 (the seeds as 20 quasi-static transients) took 4.8 to 12.4
+# CPU-minutes a point.
 # The runs are the plain decks benches/decks/cp-track.sp, cp-dc.sp, cp-op.sp and cp-clamp.sp, each in
 # a folder of its own (track, dc, ops/s00..s17, ops/clamp) with header.inc (signoff's corner header
 # and cells, the vco's input vco_in; for cp-clamp.sp also the clamps' copy cp_clamp) and values.inc

@@ -53,17 +53,21 @@ end of it were where the step control stalled.
 
 **Fix.** The figures are operating points (doc/notes/cp-dc-unsettled.md): one nominal transient
 gives every state's node voltages, and one ngspice a state finds its nominal and 20 seeds'
-operating points from them, each seed from the last one's solution (0.5 s of analysis a state; the
-rest of each run, about 1.2 s, reads the kit). The trips come from .dc sweeps on a copy of the
+operating points from them, each seed from the last one's solution (about 1 s a state, nearly all
+of it the 21 operating points, 45 ms each). The trips come from .dc sweeps on a copy of the
 clamps alone (on the whole pump each sweep's first point took 2 to 5 s of gmin and source stepping
 at tt 0 C, and an operating point after the level source moved did the same). The nominal
 transient's largest step went from 500 ps to 1 ns (35 % less CPU, the currents within 1.7e-4) and
 the tracking run's from 200 ps to 500 ps (12 % less; 6.8980 against 6.8987 mV at tt 105 C,
-5.9385 against 5.9373 at tt 0 C, 9.9528 against 9.9540 at ff 105 C). The transient now holds each state long enough to settle (400 ns
-after a code step, 700 ns at VH), 5.4 us in all.
+5.9385 against 5.9373 at tt 0 C, 9.9528 against 9.9540 at ff 105 C). The transient now holds
+each state long enough to settle (400 ns after a code step, 700 ns at VH), 5.4 us in all.
 
-**Runs.** `signoff sim signoff/pll.toml cp --corner tt|ss|ff` (schematic), the machine shared with
-six other ngspice runs (load 4 to 9 on 8 cores), CPU a point (track + dc + ops + clamp): tt 0 C
-146 s (86 + 27 + 24 + 9), tt 105 C 127 s, ss 0 C 162 s (84 + 40 + 28 + 11), ss 105 C 132 s, ff 0 C
-146 s, ff 105 C 111 s: 1.8 to 2.7 CPU-minutes, against about 2.5 on a quiet machine (not measured
-on one). The track run is the largest part and was not changed but for its largest step.
+**Runs.** `signoff sim signoff/pll.toml cp --corner tt|ss|ff` (schematic) on commit cdc2817's
+bench, the machine shared with other runs (load up to 9 on 8 cores); CPU a point (track + dc + ops + clamp):
+tt 0 C 147 s (85 + 25 + 25 + 12), tt 105 C 127 s, ss 0 C 152 s (79 + 35 + 27 + 10), ss 105 C
+128 s, ff 0 C 187 s (115 + 36 + 27 + 9), ff 105 C 143 s. ff again with no other runs on the
+machine (load under 2, the bench's own two): 164 s (0 C; track 105 s) and 137 s (105 C). So 2.1 to 2.5 CPU-minutes at tt and ss, and
+ff 0 C over the 2.5 by about 10 % even on a quiet machine.
+
+**Left.** The tracking run (57 to 115 s a point), unchanged but for its largest step: 132 steering
+events with 20 ps edges set its steps. A cheaper run would have to keep every code at VL, VM and VH.
