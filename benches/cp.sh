@@ -44,10 +44,10 @@
 # Each run's CPU and wall time go to cp.txt in the run folder (design review R-12, R-17). Measured
 # (signoff's runs of this bench at tt, ss and ff): on a machine shared with other runs, 2.1 to 2.5
 # CPU-minutes a point at tt and ss (tt 0 C: track 85 s, dc 25 s, ops 25 s, clamp 12 s) and 2.4 to
-# 3.1 at ff (ff 0 C: 115, 36, 27 and 9 s); with no other runs, ff 0 C 2.7 (track 105 s) and ff 105 C
-# 2.3. The track run is the largest part; each state's run in "ops" takes about 1 s, nearly all of
-# it its 21 operating points. Round 1 (the seeds as 20 quasi-static transients) took 4.8 to 12.4
-# CPU-minutes a point.
+# 3.1 at ff (ff 0 C: 115, 36, 27 and 9 s); with no other runs, ff 0 C 2.7 to 2.9 (track 105 s) and
+# ff 105 C 2.2 to 2.3. The track run is the largest part; each state's run in "ops" takes about 1 s,
+# nearly all of it its 21 operating points. Round 1 (the seeds as 20 quasi-static transients) took
+# 4.8 to 12.4 CPU-minutes a point.
 # The runs are the plain decks benches/decks/cp-track.sp, cp-dc.sp, cp-op.sp and cp-clamp.sp, each in
 # a folder of its own (track, dc, ops/s00..s17, ops/clamp) with header.inc (signoff's corner header
 # and cells, the vco's input vco_in; for cp-clamp.sp also the clamps' copy cp_clamp) and values.inc

@@ -63,11 +63,12 @@ the tracking run's from 200 ps to 500 ps (12 % less; 6.8980 against 6.8987 mV at
 each state long enough to settle (400 ns after a code step, 700 ns at VH), 5.4 us in all.
 
 **Runs.** `signoff sim signoff/pll.toml cp --corner tt|ss|ff` (schematic) on commit cdc2817's
-bench, the machine shared with other runs (load up to 9 on 8 cores); CPU a point (track + dc + ops + clamp):
-tt 0 C 147 s (85 + 25 + 25 + 12), tt 105 C 127 s, ss 0 C 152 s (79 + 35 + 27 + 10), ss 105 C
-128 s, ff 0 C 187 s (115 + 36 + 27 + 9), ff 105 C 143 s. ff again with no other runs on the
-machine (load under 2, the bench's own two): 164 s (0 C; track 105 s) and 137 s (105 C). So 2.1 to 2.5 CPU-minutes at tt and ss, and
-ff 0 C over the 2.5 by about 10 % even on a quiet machine.
+bench, the machine shared with other runs (load up to 9 on 8 cores); CPU a point (track + dc +
+ops + clamp): tt 0 C 147 s (85 + 25 + 25 + 12), tt 105 C 127 s, ss 0 C 152 s (79 + 35 + 27 + 10),
+ss 105 C 128 s, ff 0 C 187 s (115 + 36 + 27 + 9), ff 105 C 143 s. ff again with no other runs on
+the machine (load under 2, the bench's own two), twice: 164 and 176 s at 0 C (track 105 and
+104 s), 137 and 129 s at 105 C. So 2.1 to 2.5 CPU-minutes a point at tt and ss, and 2.7 to 2.9 at
+ff 0 C, over the 2.5 even on a quiet machine.
 
 **Left.** The tracking run (57 to 115 s a point), unchanged but for its largest step: 132 steering
 events with 20 ps edges set its steps. A cheaper run would have to keep every code at VL, VM and VH.

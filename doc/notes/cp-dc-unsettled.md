@@ -36,7 +36,9 @@ gave the operating points' currents to 5e-5 and the mismatch to 0.009 % at tt 10
   current within 1e-3). At ss 105 C: 0.015 % and 3.9e-5 at a 500 ps largest step; 1 ns moved the
   transient's currents by up to 1.7e-4 (at ss 105 C with a 500 ns hold at VH: 0.028 %, 3.5e-4).
   The check is what catches a loop that oscillates: an operating point shows no oscillation (see
-  the attempts below).
+  the attempts below). The seeds have no such check in the bench; by hand, the dc transient with
+  the worst seed's draws (seed 1, ss 105 C, the run's folder of commit cdc2817) read 2.231 % at
+  VH, code 63 against the operating point's 2.243 %, and within 0.02 % at every state.
 - The clamps' trips (design review R-22): for each seed a .dc sweep of vctrl from VL down to
   0.25 VDD and from VH up to 0.75 VDD (0.5 mV a step) on a copy of the clamps alone (cp-clamp.sp:
   the comparators, the ladder and the bias lines they hang on, copied from the cp cell with their
