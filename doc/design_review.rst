@@ -364,7 +364,8 @@ Review of the signed-off brief (R-19 to R-30)
 
 The design stood on the schematics (SIGNOFF PASS, 69 of 69 rows at tt, ss and ff, four faults
 caught); these findings hide behind figures that pass. R-23 to R-29 are repaired on the tree of
-the change that closes them; R-19 to R-22 and R-30 stay open in signoff/pending.
+the change that closes them; R-19 to R-22 and R-30 by the redesign of the vco, pump, filter and
+pfd that follows them, each with a project row.
 
 .. list-table::
    :header-rows: 1
@@ -382,12 +383,12 @@ the change that closes them; R-19 to R-22 and R-30 stay open in signoff/pending.
      - model rj_ps with the V-to-I line and each source's share printed, every corner; the stretch
        row met (figure model.rj_ps with every line; project row rj_margin, <= 2.5 ps at every
        corner)
-     - open: pending (signoff/pending); the V-to-I chain's line counted by hand (.noise of the chain
-       referred to vctrl at VM, 16.9 nV/rtHz at 1 MHz at tt, 20.6 at ss, through the model's R-line
-       transfer): 1.63 ps tt, 1.98 ss, 1.47 ff, which would take the worst corner's estimate to
-       about 3.3 to 3.5 ps against 3 ps (estimates; design review, Review of the signed-off brief,
-       R-19); the model's estimate without that line 2.85 ps at ss, 2.36 tt, 2.09 ff (model
-       estimate; CI run of 8296c0a)
+     - met: model.rj_ps with every line 1.483 ps tt, 1.905 ss, 1.321 ff (project row rj_margin,
+       <= 2.5 ps; the specification's jitter row and its stretch met), each line's share printed
+       (rj_ring_ps .. rj_buf_ps; largest at ss: ring 1.14, R 0.88, V-to-I 0.77 ps); model bench,
+       tt ss ff, on the tree of the vco, lpf, pfd and pump changes (2026-12-23). Before the
+       redesign, every line counted: 2.582 / 3.245 / 2.261 ps. The attempts: design note "jitter:
+       the quieter vctrl path, pump and ring"; the budget: doc/jitter-budget.md
    * - R-20
      - the pump's up/dn match holds only without device mismatch
      - high: seeded mismatch up to 10.9 %
@@ -402,11 +403,10 @@ the change that closes them; R-19 to R-22 and R-30 stay open in signoff/pending.
      - medium: residual and fc margin at top
      - ring bench prints f at VM of bands 0 and 15; a project row on each (figures
        ring.fvm_b15_min_ghz >= 4.75 and ring.fvm_b0_max_ghz <= 3.5)
-     - open: pending (signoff/pending); band 15 at VM 4.53 GHz at ss 105 C, so N = 19 locks at 0.371
-       V, 46 mV above VM, with a residual of 4.8 % against the 2.75 % the plan allows (design
-       review, Review of the signed-off brief, R-21); bw_low 7.89 MHz there (model, ss; CI run of
-       8296c0a); fmax 5.13 GHz at ss 105 C (row range_high; ring; CI run of 8296c0a), 5.08 GHz at
-       0.3 fF (doc/wire-load.md)
+     - met: f at VM of band 15 at least 4.989 GHz (ss 105 C), of band 0 at most 3.363 GHz (ff 105
+       C) (project rows ring_band15 and ring_band0; ring, tt ss ff, 0 and 105 C; on the tree of the
+       vco change, 2026-12-23); every range, overlap, step and drift row still met; design note
+       "ring: the band map centred, on a ring of twice the size"
    * - R-22
      - the pump's low clamp trips next to VL at ss
      - high: clamp can bias dcount
@@ -502,15 +502,14 @@ the change that closes them; R-19 to R-22 and R-30 stay open in signoff/pending.
      - high: offset near the 10 ps row
      - loop bench prints the static offset apart from the settling residual; the model's replay
        settles to the same offset within 1 ps (figure loop.offset_ps, abs <= 4 ps at every corner)
-     - open: pending (signoff/pending); the settling run (split) ends at +6.1 ps tt, +8.1 ss, +4.4
-       ff after the 197 ps step (lock transient plot, CI run of 8296c0a); lock_err_ps 6.10 / 8.14 /
-       4.44 ps (rows lock_typical, lock_corners; split; CI run of 8296c0a) and 5.36 / 7.19 / 3.40 ps
-       in the all-transistor run (doc/loop-full.md), each a greatest error, not the offset alone.
-       Cause measured: the pfd driving the pump at zero error delivers -0.158 fC a reset at tt
-       (code 48, the lock voltage; -0.022 fC of it the two reset pulses' difference), a zero at
-       +6.7 ps; the model now carries it (cp.q0, its replay settles to the offset;
-       doc/notes/loop-cycles-replay-offset.md). The circuits' repair and the row loop.offset_ps are
-       not built
+     - met: loop.offset_ps +0.11 ps tt, -0.79 ss, -0.48 ff (project row loop_offset, abs <= 4 ps;
+       was +6.1 / +8.1 / +4.4 ps), the model's replay within 0.55 / 0.80 / 0.06 ps of it (row
+       loop_offset_model, <= 1 ps); loop bench, tt ss ff, on the tree of the vco, lpf, pfd and pump
+       changes (2026-12-23). Cause: the pump's source and sink saw different switching charge (the
+       complements' edges); the pfd's upb and dnb drivers are skewed so the two windows match
+       (design note "pfd: the static phase offset from the pump's steering"); the model carries the charge a reset delivers
+       (cp.q0, measured after the gate lines settle: design note "pfd-cp-zero: the switching charge
+       read before the pump's gate lines settled")
 
 Review of the fractional and spread plan (F-1 to F-5)
 =====================================================
