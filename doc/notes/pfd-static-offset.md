@@ -5,7 +5,7 @@ settling run at N = 19, CI run of 8296c0a) against the plan's 4 ps. The pump del
 charge at zero phase error (benches/decks/pfd-cp-zero.sp: the pfd driving the real pump, vctrl
 held, inputs in phase): -0.158 fC a reset at tt with 1 Iunit a code (design note "loop: the model's
 replay of the ten cycles and the static offset"). With the pump at twice its current a code and
-strong-inversion units (design note "cp: units in strong inversion") it became -0.335 fC at code
+strong-inversion units (design note "cp: up/dn match with device mismatch, and twice the pump current") it became -0.335 fC at code
 48 (tt 25 C), -0.382 (tt 105 C), -0.345 (ss 105 C), -0.361 fC (ff 0 C): the offset did not fall with
 the doubled current, so the charge is a time, not a fixed injection: the sink's effective window
 about 7.5 ps longer than the source's.
@@ -42,3 +42,10 @@ signoff/pll.toml pfd`, every corner, 0 and 105 C): reset_min 35.8 ps (ff 0 C), r
 (ss 105 C), wide at zero error 0, at +-40 ps 1, en_off and up_leads 1: every row met, the reset
 widths within 0.6 ps of before. The loop bench prints the settled offset (loop.offset_ps) and the
 model carries the measured charge (cp.q0).
+
+**Later runs.** Those Q0 figures were read on the deck's third to fifth cycles, before the pump's
+gate lines settled (design note "pfd-cp-zero: the switching charge read before the pump's gate lines
+settled"): at ss 25 C, code 40, VM the settled figure is -0.003 fC where the early cycles gave
++0.019. The loop bench on the whole change (pfd, pump, filter, vco; `signoff sim signoff/pll.toml
+loop --corner tt`, then `ss,ff`, schematic, 2026-12-23): loop.offset_ps +0.11 (tt), -0.79 (ss),
+-0.48 ps (ff), the model's replay within 0.55, 0.80 and 0.06 ps of them.
