@@ -394,10 +394,14 @@ pfd that follows them, each with a project row.
      - high: seeded mismatch up to 10.9 %
      - cp bench: 20 fixed seeds of DELVTRAND at VL, VM, VH; row on the worst seed (cp mismatch <= 3
        %), every corner, hot and cold (figure cp.mismatch_seed_pct)
-     - open: pending (signoff/pending); without device mismatch 0.74 to 1.00 % (row cp_mismatch; cp,
-       tt ss ff, 0 and 105 C; CI run of 8296c0a); 20 seeds on all 111 devices at ss and tt, 105 C,
-       code 48, VM: 5.2 % rms, worst 10.9 %, 8 of 20 over 3 % (the review's runs, outside the
-       project; design review, Review of the signed-off brief, R-20)
+     - met: cp.mismatch_seed_pct 1.61 / 1.72 % (tt 0 / 105 C), 1.65 / 2.24 (ss), 1.59 / 1.61 (ff)
+       (project row cp_mismatch_seeds, <= 3 %; 20 fixed seeds of DELVTRAND on every MOS device of
+       the pump at VL, VM, VH and codes 20, 40, 63, each state's operating point); without mismatch
+       the window's worst 0.08..0.88 % (row cp_mismatch); cp bench, tt ss ff, 0 and 105 C, on the
+       tree of the pump's change (2026-12-23). Units and replica in strong inversion (NMOS nfin 1
+       and PMOS nfin 2 at l 800n, 2 Iunit a code), a full replica DAC; design notes "cp: up/dn match
+       with device mismatch, and twice the pump current" and "cp: the dc run read the replica
+       loop half settled (the VH mismatch hot)"
    * - R-21
      - the band map runs out at the top at ss 105 C
      - medium: residual and fc margin at top
@@ -412,10 +416,12 @@ pfd that follows them, each with a project row.
      - high: clamp can bias dcount
      - cp bench seeds (R-20) also report the clamp's trip points; a row on the worst seed's distance
        to VL and VH (figure cp.clamp_margin_mv)
-     - open: pending (signoff/pending); the low clamp parks vctrl at 0.186 V at ss against the VL
-       tap at 0.202 V (16 mV; 32 to 36 mV at tt and ff), against a comparator offset of about 15 mV
-       sigma from the mismatch rule (design review, Review of the signed-off brief, R-22); no seed
-       run in the project yet
+     - met: cp.clamp_margin_mv at least 10.25 mV (ss 105 C; 11.25 tt, 12.25 ff) over the 20 seeds
+       (project row cp_clamp_margin, >= 0); the nominal trips 16.8..18.3 mV clear of VL and VH
+       against 10.4 mV, four sigma of the comparators' offset by the mismatch rule; taps at 0.275 and
+       0.725 VDD; cp bench, tt ss ff, 0 and 105 C, on the tree of the pump's change (2026-12-23);
+       design note "cp: the low clamp tripped next to VL". Not run: a transient in which a clamp
+       holds vctrl inside 0.25..0.75 VDD with the seeds
    * - R-23
      - loop_sign's expected charge assumes the typical unit current
      - high: a weak pump passes at ff

@@ -1,129 +1,95 @@
-# Random-jitter budget: second estimate (schematic sensitivities and device noise)
+# Random-jitter budget: every noise source in one line (model estimate)
 
 **This is an estimate.** ngspice has no periodic noise analysis and its devices are silent in
-transient, so no number here is a simulated jitter. The ring's phase noise comes from its impulse
-sensitivity function (ISF, from small charge kicks in one noiseless transient) and from .noise at
-the bias points of one cycle. The pump comes from its own .noise and an assumed duty. The loop
-filter's resistor is 4kTR. The tail-gate filter's resistor Rtf (design review R-6, R-16) is its own
-line, by two routes (below). All of it is shaped by the linear loop model of the architecture, "Loop
-budget". It is set against the architecture, "Jitter, spacing and power budgets" and against the
-specification's random-jitter row (3 ps; stretch 2.5 ps), 100 kHz to 125 MHz. The first estimate
-(2.89 to 4.20 ps) was made on the first-cut ring and bias; everything below replaces it.
-
-**Since this estimate.** The row is judged on the model bench's estimate at every corner and N
-(definitions, model.rj_ps), which takes its spectra from the same kind of runs at the corner. Two
-changes there follow from this table: the pump's noise current (design note "cp: the pump's noise
-current was the largest random-jitter source") and a wider loop on a lower filter R (K0 504, R 7.8
-kohm, C1/C2 40; design note "jitter: the third attempt, a wider loop on a lower filter R"). The
-model now also counts Rtf as frequency modulation (point 2 below), from the line's gain Kl, Rtf and
-Ctf at the corner (keys noise.tail.kl, .rtf, .ctf; Kl 23.8, 32.9, 35.8 GHz/V at ss, tt, ff). The loop of the table below (R 12 kohm, Icp 14.5 uA, fc 8.17 MHz) is the design as
-it was then.
+transient, so no number here is a simulated jitter. Each line is a device group's measured noise at
+the corner (.noise at the lock point, on the schematics), carried to the output by the loop model's
+own transfer (model/linear.cpp) and integrated from 100 kHz to 125 MHz (the specification's
+random-jitter row, 3 ps; the plan's 2.5 ps at every corner, which leaves room under 3 ps for the
+fractional mode's quantisation: architecture, "Jitter budget"; project row rj_margin). Every
+device's noise is in exactly one line (definitions, model.rj_ps every line; design review R-19).
 
 ## What was run
 
-All runs are on schematics: the blocks in spice/ as of this change (vco with the tail-gate filter
-in, bfast low as in lock: Rtf 2.5 Mohm x rs and Ctf a 7.5 pF capacitor x cs, design note "ring: the
-tail-gate filter resistor's noise"; bias with its falling-with-temperature branch; phbuf,
-sampler_load and clk_load as they stand in the tree; the pump as in its earlier run, below), at the
-typical corner: tt models, 0.70 V, 25 C,
-rs = cs = 1, cw = 0.15 fF. They were run outside signoff with a header of the same form as
-signoff's (models, .temp, vdd, rs, cs, cw, the junction geometry) and the cells renamed for the
-OSDI devices as signoff does. No run here is a signoff bench.
+The model bench (`signoff sim signoff/pll.toml model --corner tt,ss` on commit 206d61a and
+`--corner ff` on commit 2d9a737, whose blocks and model bench are the same; schematic blocks, each
+corner at its own temperature: tt 25 C, ss 105 C, ff 0 C; 2026-12-23). Their parameters files are
+the committed model/fits, so every later run that passes model/check_fits.sh gives the same
+figures. Its decks, one line each:
 
-| step | command (from the project's root, SIGNOFF_* set for tt at 25 C) | result |
-|---|---|---|
-| vctrl for 4.75 GHz | `bash benches/noise.sh 12 4.75e9` (its first deck) | band 12: f = 4.285, 4.733, 5.142 GHz at 0.40, 0.50, 0.60 VDD; 4.75 GHz at vctrl = 0.504 VDD; local Kvco 5.85 GHz/V (0.5..0.6 VDD) |
-| ISF | same run, second deck: 32 kicks of 0.5 fC into ph0, one every 4 cycles, 1/32 of a cycle apart | measured period 210.37 ps; h(tau) rms 0.0123 rad/fC, mean -0.00084 rad/fC |
-| ring noise | same run, third deck: the 8 phases held at each kick's voltages through noiseless 1 ohm, .op and .noise, 10 kHz..10 GHz, with each device's share | short-circuit noise current into ph0 at each of the 32 bias points, and Rtf's share of it |
-| pump noise | `bash benches/noise_cp.sh 40`, an earlier run, not repeated with the filter change (its spectrum file copied into the run folder) | both currents steered into vctrl at VM: 3.75e-22 A^2/Hz at 1 MHz, 4.3e-22 at 10 MHz, 1.1e-21 at 10 kHz |
-| the line's gain | design decks of the loaded ring (tt, 25 C, band 12, VM), bias replaced by an ideal 66 and then 70 uA into the vco; run with the earlier filter, not repeated (the filter passes DC: the line's voltage moved by under 1 mV with the change, bench ring tailfilt_drop_mv) | f 4.8015 -> 4.9399 GHz while ibf moved 0.35461 -> 0.35881 V: df/dv of the tails' gate line, Kl = 33 GHz/V |
-| integration | `make`, then `build/bin/jitter-budget DIR 4.75e9 5.85e9 icp=14.5e-6 mc=8 kvline=33e9 rtf=2.5e6 ctf=7.56e-12` (and `mc=64`) | the table below |
-
-CPU of benches/noise.sh: 921 s (all three decks; the machine was shared with other runs).
-The first run of this estimate (filter Rtf 800 kohm with 2.75 pF of MOS gate) gave the Rtf line
-1.05 ps as frequency modulation, 0.11 / 0.32 ps through the ISF, the ring line 1.75 / 1.78 ps and
-the RSS 3.51..3.53 ps estimated; that run's tree also had other blocks as they were then, so the
-ring line's change below is not the filter's alone.
-The pump run's bias had its ibias output into a 2-fin diode (benches/noise_cp.sh then; now 16
-fins, as the vco's Mdb, not rerun); its iunit path does not depend on that load, and the same deck
-with iunit from a noiseless source gave the same spectrum (point 3 below). The bias in these runs
-had its pass device and iunit copy at 80 nm without the series resistor Rsd of spice/bias.sp now
-(design note "bias: the pump's unit current sat 3.8..5.3 % above"): iunit 4.85 instead of 4.71 uA.
-
-The loop in the integrator: R = 12 kohm, C1 = 7 pF, C2 = C1/20, N = 19, fref = 250 MHz with
-the e^(-s Tref/2) sampling delay, Kvco = 5.85 GHz/V (the local slope measured above), and
-Icp = 14.5 uA, the pump current that puts the unity-gain frequency at 8.17 MHz (the trim's
-target, 8.2 MHz). The pump's noise was taken at code 40. It flows into vctrl only while both
-currents are steered there, which is the PFD's reset pulse in lock; the duty assumed is 45 ps of
-each 4 ns. Rtf = 2.5 Mohm and Ctf = 7.56 pF, the line's capacitance (bench ring,
-`signoff sim signoff/pll.toml ring --corner tt`: ctf_pf 7.566 pF at 0 C and 7.559 pF at 105 C):
-a pole at 8.4 kHz.
-
-## Sources, integrated 100 kHz..125 MHz at N = 19, 4.75 GHz, tt (estimate)
-
-| source | made by | ps rms (estimate) | architecture budget |
+| line | what it is | measured by | carried by |
 |---|---|---|---|
-| ring, every device but Rtf: slow noise independent node to node (mc = 8) / common to all eight (mc = 64) | ISF + .noise, integrator | 1.83 / 1.85 | 1.5 |
-| tail-gate filter resistor Rtf, through the ISF's mean (mc = 8 / 64) | ISF + .noise (Rtf's share), integrator | 0.03 / 0.09 | 0.3 |
-| tail-gate filter resistor Rtf, as frequency modulation | Kl and 4kTRtf through the pole, integrator | 0.22 | 0.3 |
-| pump (.noise x duty) | noise_cp.sh, integrator | 2.56 | 1.4 with R |
-| loop filter R, 4kTR | integrator | 1.27 | (with the pump) |
-| reference, -150 dBc/Hz floor | integrator | 0.12 | 0.2 |
-| divider, PFD, refbuf | allocation, not estimated | 0.4 | 0.4 |
-| phase buffers | allocation, not estimated | 0.3 | 0.3 |
-| **RSS, Rtf through the ISF's mean** | | **3.43 .. 3.44** (3.39 .. 3.41 estimated, with 0.5 allocated) | 2.1 |
-| **RSS, Rtf as frequency modulation** | | **3.44 .. 3.45** (3.40 .. 3.41 estimated, with 0.5 allocated) | 2.1 |
+| ring | the ring's own devices (stages, loads, band bank) | model-isf.sp (impulse sensitivity from charge kicks) and model-psd.sp (.noise into ph0 at 12 bias points of a cycle, the common sources below taken out) | the ISF, L = M <h^2 S> / (2 (2 pi f)^2), shaped by 1/(1 + G) |
+| tail | the tails' gate line: the tail filter's resistor Rtf with bias's noise through the diode and the filter | model-fm.sp (.noise at ibf, the vco and bias not oscillating, at the lock point's vctrl) | frequency modulation, Kl^2 S / (2 f^2), Kl the line's measured df/dv (model-linekl.sp: ibf held 2 mV either side) |
+| load | the replica half-stage that sets the loads' gate line vbp | model-fm.sp (the replica's own sources at vbp) | frequency modulation through Kp (model-linekl.sp: 2 uA either way into vbp) |
+| vtoi | the V-to-I chain and its mirror (Mv, Rdeg, Mpa, Mpb, Mnb) | model-fm.sp (.noise at vb referred to vctrl) | frequency modulation through the lock point's Kvco |
+| pump | the pump with both currents steered into vctrl, code 40 | model-cpnoise.sp (.noise) | duty of the reset pulse, through the pump's transfer |
+| R | the filter resistor | 4kTR, R fitted from the lpf cell's AC run | the R transfer |
+| ref | the reference | the specification's -150 dBc/Hz floor | the reference transfer |
+| div | divider, PFD and reference buffer | an allocation, not measured: a flat floor of -138 dBc/Hz (noise.div) | the reference transfer |
+| buf | the phase buffers | the architecture's allocation (0.3 ps), not measured | added in RSS |
 
-The free-running ring without Rtf is at -82.6 dBc/Hz at 1 MHz and -102.6 dBc/Hz at 10 MHz (the
-run before the filter change: -83.0 and -103.0; the first estimate: -80.1 and -100.3 with bias's
-noise unfiltered). Rtf alone, as frequency modulation, is at -88.0 dBc/Hz at 1 MHz free-running
-(the same formula; -74.3 with the earlier filter); the loop takes most of it out below fc.
+Each line's share is printed at the N with the largest total (rj_ring_ps .. rj_buf_ps); the
+phase-noise curves by line are doc/plots/phase_noise_tt.png, _ss.png and _ff.png.
 
-## What the estimate says
+## Lines at the worst N (ps rms, model estimate)
 
-1. **The tail-gate filter took the bias line out of the ring's line.** The ring line no longer
-   depends on whether its slow noise is common to the nodes (1.83 against 1.85 ps; it was 2.37
-   against 3.86 ps with bias's noise mirrored 50x into the tails unfiltered). The ring is 0.33 ps
-   over its 1.5 ps budget at 3.3 mW (bench ring, tt: 3.26 mW at 0 C, 2.92 mW at 105 C).
-2. **Rtf's line depends on the route, and the FM route is the one to believe.** The line moves
-   all four tails at once, so it is frequency modulation. A charge kick into one node reads that
-   only through the ISF's mean, which is close to zero here (a thirtieth of its rms) and so is a
-   small difference of large numbers: the ISF route gives 0.03..0.09 ps, the FM route 0.22 ps,
-   within the 0.3 ps budget. The FM line below the pole is 4kTRtf Kl^2, which the loop mostly
-   removes; what is left is the part above the pole, 4kT / (Rtf (2 pi Ctf f)^2) Kl^2, set by Rtf
-   Ctf^2. With 800 kohm and 2.75 pF of MOS gate it was 1.05 ps; Rtf Ctf^2 is now 24x that (Rtf
-   2.5 Mohm, Ctf a 7.5 pF capacitor, which does not leak through Rtf as a MOS gate would), and
-   the line still settles through the bypass within the bias wait (bias_ok and at least 0.2 us,
-   bfast high): 31..93 ns small-signal (the filter deck of bench ring, tt, ss, ff) and 57..159 ns
-   from bias's start (a start-up transient run outside signoff; design note "ring: the tail-gate
-   filter resistor's noise"). At ff (Rtf x 0.8, Ctf x 0.85) Rtf Ctf^2 is 0.58x tt's: about
-   0.29 ps if Kl is the same there (not measured).
-3. **The pump's line grew from 1.09 to 2.56 ps.** Its .noise at code 40 is 3.75e-22 A^2/Hz at
-   1 MHz against 9.4e-23 in the first estimate. The same deck with bias's iunit output replaced by
-   a noiseless 4.83 uA gave the same spectrum (3.74e-22 A^2/Hz at 1 MHz), so the increase is the
-   pump's own (spice/cp.sp has changed since the first estimate), not its reference's. The pump
-   and the loop filter's R together are 2.86 ps against 1.4 ps: the largest miss.
-4. **The bias lines' noise as frequency modulation is not in the table.** The ring line carries
-   the bias's and Mdb's noise only through the ISF's mean, like Rtf's first route; by the FM
-   route it would be Kl^2 S_I / gm^2 of the line through the same pole. Not estimated here.
+| corner | N | total | ring | tail | load | vtoi | pump | R | ref | div | buf |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14 | 1.483 | 0.77 | 0.17 | 0.45 | 0.65 | 0.22 | 0.72 | 0.13 | 0.53 | 0.30 |
+| ss | 14 | 1.905 | 1.14 | 0.16 | 0.67 | 0.77 | 0.35 | 0.88 | 0.12 | 0.50 | 0.30 |
+| ff | 16 | 1.321 | 0.67 | 0.20 | 0.35 | 0.54 | 0.18 | 0.62 | 0.14 | 0.56 | 0.30 |
 
-## Method and its limits
+The loop at those points (model): fc 9.10 MHz, PM 57.3 deg, Kvco 4.09 GHz/V, Icp 43.1 uA (tt,
+code 46); 8.38 MHz, 59.1 deg, 3.97 GHz/V, 34.9 uA (ss, code 48); 9.48 MHz, 53.1 deg, 4.63 GHz/V,
+53.9 uA (ff, code 43). Over N = 14..19 the total moves by at most 0.04 ps at a corner.
 
-- h(tau) = -2 pi (shift of ph0's differential rising edge three cycles after the kick) / T / dq,
-  with T measured before the kicks. The kicks are 0.5 fC, about 1 % of a node's swing charge.
-- The phase noise is L(f) = [M <h^2 S_w> + Mc <h sqrt(S_slow(f))>^2] / (2 (2 pi f)^2). S_w is the
-  short-circuit noise current at f0, the noise that folds down from the harmonics. S_slow(f) is
-  the excess over it at f (flicker, and the bias lines below the filter's pole). The averages run
-  over the 32 bias points. M = 8 nodes are taken as independent. The slow part is shown both ways
-  (Mc = 8 and Mc = 64). The ring line uses S_i less Rtf's share (ngspice's per-device .noise
-  output); Rtf's ISF line uses its share alone.
-- The FM line takes Kl from two ideal bias currents 6 % apart at VM (a secant) and treats Rtf's
-  noise as a voltage on the line through Ctf alone: Mdb's low impedance on the other side, the
-  tails' gate capacitance counted in Ctf.
-- Not estimated: phase buffers, divider, PFD, refbuf, the V-to-I as a vctrl-referred source, and
-  the bias lines as frequency modulation (point 4).
-- One corner (tt, 25 C), one band, one N. The row is judged at the worst corner and N (model
-  bench), which this estimate does not cover.
-- Plots (phase noise by source) were not made here. The spectra are in the run folder's
-  budget_psd.txt (f, then L(f) of ring, pump, R, reference and Rtf by the ISF route), written by
-  the integrator.
+Measured inputs: the V-to-I referred to vctrl 11.3 / 7.5 / 7.0 nV/rtHz at 0.1 / 1 / 10 MHz (tt),
+12.5 / 8.8 / 8.3 (ss), 8.6 / 6.3 / 6.0 (ff); Kl -33.2 / -28.5 / -38.1 GHz/V and Kp -13.5 / -13.0 /
+-13.0 GHz/V (tt / ss / ff).
+
+## Against the plan
+
+The architecture's budget ("Jitter, spacing and power budgets"): ring 1.5 ps, the tail filter's
+resistor 0.3, every vctrl-referred source as frequency modulation 0.6, pump and filter R 1.2,
+divider, PFD and reference buffer 0.4, buffers 0.3, reference 0.2 (RSS 2.2 ps).
+
+| line | tt | ss | ff | budget |
+|---|---|---|---|---|
+| ring (own devices) | 0.77 | 1.14 | 0.67 | 1.5 |
+| tail, load and vtoi (frequency modulation, RSS) | 0.81 | 1.04 | 0.66 | 0.67 (0.3 and 0.6 in RSS) |
+| pump and R (RSS) | 0.75 | 0.95 | 0.65 | 1.2 |
+| div | 0.53 | 0.50 | 0.56 | 0.4 |
+| ref and buf (RSS) | 0.33 | 0.32 | 0.33 | 0.36 (0.2 and 0.3 in RSS) |
+| total | 1.48 | 1.91 | 1.32 | 2.2 (budget), 2.5 (plan), 3 (specification) |
+
+Two lines are over their shares: the frequency-modulation lines at ss (1.04 against 0.67 ps),
+mostly the loads' gate line, which the budget does not name (a line common to every stage, counted
+as frequency modulation since R-19), and the divider's line, the flat floor of the parameter
+noise.div (-138 dBc/Hz, an allocation, not measured) shaped by the loop: 0.50..0.56 ps where the
+budget allots 0.4.
+The ring and the pump with R are well under theirs, and the total is 0.6 ps under the plan's 2.5 ps
+at the worst corner.
+
+## How it got here
+
+The same estimate on commit 0624301's design, every line counted, was 2.58 / 3.25 / 2.26 ps
+(tt / ss / ff), over the specification's 3 ps at ss. The redesign (design note "jitter: the quieter
+vctrl path, pump and ring", with its attempts): the ring at twice its size and current, the V-to-I
+at a mirror gain of 12 and six times its current (design note "ring: the V-to-I's noise reached the
+four tails at 16.8 nV/rtHz (R-19)"), the pump at twice its current a code with units in strong
+inversion (design note "cp: up/dn match with device mismatch, and twice the pump current"), the
+filter R 4.6 kohm with C1 12 pF and C2 0.6 pF (design note "lpf: the presets did not settle a 12 pF
+C1 in 10 ns at ss") and K0 428. An earlier estimate of the first design by hand (the first and
+second estimates of this budget, 2.89 to 4.20 ps and 3.43 ps at tt) is superseded by the model
+bench's lines and not repeated here.
+
+## Limits of the estimate
+
+- The ring line takes M = 8 nodes as independent; its ISF comes from 0.5 fC kicks (about 1 % of a
+  node's swing charge) at one band and vctrl, the lock point's.
+- The frequency-modulation lines take each line's gain as one secant at the lock point (2 mV or
+  2 uA either side) and its spectrum from .noise with the ring not oscillating at that bias.
+- The pump's line assumes its noise flows only during the reset pulse (both currents into vctrl).
+- The divider, PFD and reference buffer (a -138 dBc/Hz floor) and the phase buffers (0.3 ps) are
+  allocations, not measured.
+- One temperature a corner (tt 25 C, ss 105 C, ff 0 C).
