@@ -361,18 +361,7 @@ op_run() {
 }
 # clamp_cell: the subcircuit cp_clamp (iunit vctrl vdd vss) of the cp cell's lines in CLAMP_DEVICES
 clamp_cell() {
-    local body d
-    body=$(awk -v want=" $CLAMP_DEVICES " '
-        tolower($1) == ".subckt" && tolower($2) == "cp" { inside = 1; next }
-        inside && tolower($1) == ".ends" { inside = 0 }
-        inside { n = $1; sub(/^[Nn][Mm]/, "M", n); if (index(tolower(want), " " tolower(n) " ")) print }' "$SIGNOFF_NETLIST")
-    for d in $CLAMP_DEVICES; do
-        printf '%s\n' "$body" | awk -v d="$d" '{ n = $1; sub(/^[Nn][Mm]/, "M", n) } tolower(n) == tolower(d) { f = 1 } END { exit !f }' ||
-            die "the cp cell of $SIGNOFF_NETLIST has no device $d (the clamps' copy)"
-    done
-    echo ".subckt cp_clamp iunit vctrl vdd vss"
-    printf '%s\n' "$body"
-    echo ".ends cp_clamp"
+    cell_devices cp cp_clamp "iunit vctrl vdd vss" "$CLAMP_DEVICES" "the clamps' copy"
 }
 TIMEFORMAT="cp_ops: %U s user CPU, %R s wall (18 states, 21 operating points each: nominal and 20 seeds)"
 {

@@ -79,24 +79,31 @@ print_figures() {
     sed -n "s/^$prefix //p" "$log"
 }
 
+# cell_devices CELL NAME PORTS DEVICES WHY: the lines of DEVICES (device names, M for a transistor)
+# copied from the subcircuit CELL of signoff's netlist, as a subcircuit NAME with PORTS; ends the
+# bench unless every one is found (WHY says what the copy is for).
+cell_devices() {
+    local cell=$1 name=$2 ports=$3 devices=$4 why=$5 body d
+    body=$(awk -v want=" $devices " -v cell="$cell" '
+        tolower($1) == ".subckt" && tolower($2) == cell { inside = 1; next }
+        inside && tolower($1) == ".ends" { inside = 0 }
+        inside { n = $1; sub(/^[Nn][Mm]/, "M", n); if (index(tolower(want), " " tolower(n) " ")) print }' "$SIGNOFF_NETLIST")
+    for d in $devices; do
+        printf '%s\n' "$body" | awk -v d="$d" '{ n = $1; sub(/^[Nn][Mm]/, "M", n) } tolower(n) == tolower(d) { f = 1 } END { exit !f }' ||
+            die "the $cell cell of $SIGNOFF_NETLIST has no device $d ($why)"
+    done
+    echo ".subckt $name $ports"
+    printf '%s\n' "$body"
+    echo ".ends $name"
+}
+
 # vco_input: the vco's vctrl input and bias diode as a subcircuit vco_in (vctrl ibias vdd vss), its
 # lines copied from the vco cell of signoff's netlist; ends the bench unless every one is found.
 # The load of vctrl in the cp and lpf benches (design review R-10): the ring itself would force ps
 # steps on the whole deck.
 VCO_IN_DEVICES="Mdb Mv Rdeg Mpa Mpb Mnb Cvs Cva Cvb Cw_vctrl"
 vco_input() {
-    local body d
-    body=$(awk -v want=" $VCO_IN_DEVICES " '
-        tolower($1) == ".subckt" && tolower($2) == "vco" { inside = 1; next }
-        inside && tolower($1) == ".ends" { inside = 0 }
-        inside { n = $1; sub(/^[Nn][Mm]/, "M", n); if (index(tolower(want), " " tolower(n) " ")) print }' "$SIGNOFF_NETLIST")
-    for d in $VCO_IN_DEVICES; do
-        printf '%s\n' "$body" | awk -v d="$d" '{ n = $1; sub(/^[Nn][Mm]/, "M", n) } tolower(n) == tolower(d) { f = 1 } END { exit !f }' ||
-            die "the vco cell of $SIGNOFF_NETLIST has no device $d (the vctrl input this bench loads vctrl with)"
-    done
-    echo ".subckt vco_in vctrl ibias vdd vss"
-    printf '%s\n' "$body"
-    echo ".ends vco_in"
+    cell_devices vco vco_in "vctrl ibias vdd vss" "$VCO_IN_DEVICES" "the vctrl input this bench loads vctrl with"
 }
 
 # phbuf_stage: the phase buffer's output stage (spice/phbuf.sp M5..M8, o1 -> o2 -> out) as the
