@@ -18,6 +18,9 @@ the follower (vctrl -> dump -> vctrl at about 0.9 of the follower's gain).
 105 C), 5.92 / 7.49 (ss), 9.01 / 9.95 (ff): met at every point, but at ff 105 C by 0.05 mV (9.954 mV
 at a 200 ps largest step, by hand on the run's folder). The step on C2 is still most of it: about
 80 uA x 50 ps at code 63 on 0.6 pF x 0.85 at ff, 7.8 mV.
+The same bench at tt on the merged tree (pump, filter, vco and pfd changes together, 2026-12-23):
+5.88 / 6.84 mV (tt 0 / 105 C), against the 5.94 / 6.90 above from an earlier run of the pump's
+branch; ff 105 C read 9.9528 mV in the pump branch's last run.
 
 **Left.** The ff 105 C margin. The figure is the bench's single-sided 50 ps on C2 before the dump
 amplifier can move, plus the amplifier's offset; a smaller share would take a faster dump loop or a
