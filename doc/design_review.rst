@@ -386,8 +386,8 @@ pfd that follows them, each with a project row.
      - met: model.rj_ps with every line 1.483 ps tt, 1.905 ss, 1.321 ff (project row rj_margin,
        <= 2.5 ps; the specification's jitter row and its stretch met), each line's share printed
        (rj_ring_ps .. rj_buf_ps; largest at ss: ring 1.14, R 0.88, V-to-I 0.77 ps); model bench,
-       tt ss ff, on the tree of the vco, lpf, pfd and pump changes (2026-12-23). Before the
-       redesign, every line counted: 2.582 / 3.245 / 2.261 ps. The attempts: design note "jitter:
+       tt ss ff, on the tree of the vco, lpf, pfd and pump changes (2026-12-23; the same figures
+       in the CI run of 695db77). Before the redesign, every line counted: 2.582 / 3.245 / 2.261 ps. The attempts: design note "jitter:
        the quieter vctrl path, pump and ring"; the budget: doc/jitter-budget.md
    * - R-20
      - the pump's up/dn match holds only without device mismatch
@@ -398,7 +398,7 @@ pfd that follows them, each with a project row.
        (project row cp_mismatch_seeds, <= 3 %; 20 fixed seeds of DELVTRAND on every MOS device of
        the pump at VL, VM, VH and codes 20, 40, 63, each state's operating point); without mismatch
        the window's worst 0.08..0.88 % (row cp_mismatch); cp bench, tt ss ff, 0 and 105 C, on the
-       tree of the pump's change (2026-12-23). Units and replica in strong inversion (NMOS nfin 1
+       tree of the pump's change (2026-12-23; the same figures in the CI run of 695db77). Units and replica in strong inversion (NMOS nfin 1
        and PMOS nfin 2 at l 800n, 2 Iunit a code), a full replica DAC; design notes "cp: up/dn match
        with device mismatch, and twice the pump current" and "cp: the dc run read the replica
        loop half settled (the VH mismatch hot)"
@@ -511,7 +511,7 @@ pfd that follows them, each with a project row.
      - met: loop.offset_ps +0.11 ps tt, -0.79 ss, -0.48 ff (project row loop_offset, abs <= 4 ps;
        was +6.1 / +8.1 / +4.4 ps), the model's replay within 0.55 / 0.80 / 0.06 ps of it (row
        loop_offset_model, <= 1 ps); loop bench, tt ss ff, on the tree of the vco, lpf, pfd and pump
-       changes (2026-12-23). Cause: the pump's source and sink saw different switching charge (the
+       changes (2026-12-23; the same figures in the CI run of 695db77). Cause: the pump's source and sink saw different switching charge (the
        complements' edges); the pfd's upb and dnb drivers are skewed so the two windows match
        (design note "pfd: the static phase offset from the pump's steering"); the model carries the charge a reset delivers
        (cp.q0, measured after the gate lines settle: design note "pfd-cp-zero: the switching charge
