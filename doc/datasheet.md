@@ -87,83 +87,83 @@ load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md)
 <!-- generated: rows -->
 | row | figure | limit | tt | ss | ff | worst (where) | status | kind | worst at cw 0.3 fF; movement |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | ring.fmin_ghz | <= 3.5 GHz | 2.619 .. 2.713 | 2.416 .. 2.578 | 2.797 .. 2.807 | 2.8065 (ff temp=105) | met on the schematic | schematic, bench ring | 2.7677 GHz (ff cw=3e-16 temp=105); -0.0125 (-0.4 %) |
-| range_high | ring.fmax_ghz | >= 4.75 GHz | 6.616 .. 6.909 | 5.607 .. 5.883 | 7.756 .. 7.992 | 5.6066 (ss temp=105) | met on the schematic | schematic, bench ring | 5.0782 GHz (ss cw=3e-16 temp=105); -0.0538 (-1.0 %) |
-| band_overlap | ring.overlap_min_pct | >= 10 % | 78.44 .. 80.63 | 77.31 .. 81 | 77.87 .. 78.26 | 77.305 (ss temp=0) | met on the schematic | schematic, bench ring | 85.103 % (ss cw=3e-16 temp=0); -0.027 (-0.0 %) |
+| range_low | ring.fmin_ghz | <= 3.5 GHz | 2.619 .. 2.713 | 2.416 .. 2.578 | 2.797 .. 2.807 | 2.8065 (ff temp=105) | met on the schematic | schematic, bench ring | 2.7999 GHz (ff cw=3e-16 temp=105); -0.0066 (-0.2 %) |
+| range_high | ring.fmax_ghz | >= 4.75 GHz | 6.616 .. 6.909 | 5.607 .. 5.883 | 7.756 .. 7.992 | 5.6066 (ss temp=105) | met on the schematic | schematic, bench ring | 5.5722 GHz (ss cw=3e-16 temp=105); -0.0344 (-0.6 %) |
+| band_overlap | ring.overlap_min_pct | >= 10 % | 78.44 .. 80.63 | 77.31 .. 81 | 77.87 .. 78.26 | 77.305 (ss temp=0) | met on the schematic | schematic, bench ring | 77.471 % (ss cw=3e-16 temp=0); +0.166 (+0.2 %) |
 | presc_fmax | presc.fmax_ghz | >= 6 GHz | 10 | 10 | 10 | 10 (tt temp=0) | met on the schematic | schematic, bench presc | 10 GHz (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | presc_fmin | presc.fmin_ghz | <= 3 GHz | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench presc | 1 GHz (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | presc_fmin_cal | presc.fmin_ghz | <= 2.6 GHz | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench presc | 1 GHz (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | presc_glitch | presc.glitches | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench presc | 0  (tt cw=3e-16 temp=0); +0 |
 | div_ratio | div.bad_ratios | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench div | 0  (tt cw=3e-16 temp=0); +0 |
-| cp_track | cp.track_err_mv | <= 10 mV | 5.881 .. 6.84 | 5.912 .. 7.489 | 8.904 .. 9.843 | 9.8434 (ff temp=105) | met on the schematic | schematic, bench cp | 9.1703 mV (ff cw=3e-16 temp=105); -0.0198 (-0.2 %) |
+| cp_track | cp.track_err_mv | <= 10 mV | 5.881 .. 6.84 | 5.912 .. 7.489 | 8.904 .. 9.843 | 9.8434 (ff temp=105) | met on the schematic | schematic, bench cp | 9.8184 mV (ff cw=3e-16 temp=105); -0.025 (-0.3 %) |
 | bias_start | bias.start_ns | <= 300 ns | 166.9 .. 174.5 | 234.3 .. 245.3 | 119.6 .. 124.5 | 245.3 (ss temp=105) | met on the schematic | schematic, bench bias | 245.65 ns (ss cw=3e-16 temp=105); +0.35 (+0.1 %) |
-| bw_low | model.bw_min_mhz | >= 5 MHz | 8.81 | 8.318 | 9.393 | 8.3182 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 7.5994 MHz (ss cw=3e-16); -0.2885 (-3.7 %) |
-| bw_high | model.bw_max_mhz | <= 12 MHz | 9.1 | 8.726 | 9.548 | 9.5477 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 9.9116 MHz (ff cw=3e-16); +0.0925 (+0.9 %) |
-| phase_margin | model.pm_min_deg | >= 50 deg | 57.27 | 58.99 | 52.98 | 52.977 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 53.524 deg (ff cw=3e-16); +0.057 (+0.1 %) |
-| lock_time | model.lock_time_us | <= 4 us | 2.617 | 2.725 | 2.629 | 2.725 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.705 us (ss cw=3e-16); -0.016 (-0.6 %) |
-| jitter | model.rj_ps | <= 3 ps | 1.483 | 1.905 | 1.321 | 1.9052 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.8428 ps (ss cw=3e-16); -0.004 (-0.1 %) |
-| jitter_stretch (stretch) | model.rj_ps | <= 2.5 ps | 1.483 | 1.905 | 1.321 | 1.9052 (ss) | met on the schematic (stretch) | model (fitted on the schematics at the corner) | 2.8428 ps (ss cw=3e-16); -0.004 (-0.1 %) |
-| phase_spacing | phases.err_max_ps | <= 3 ps | 1.354 | 1.853 | 1.254 | 1.8528 (ss) | met on the schematic | schematic, bench phases | 1.8355 ps (ss cw=3e-16); +0.0042 (+0.2 %) |
-| lock_typical | loop.lock_err_ps | <= 10 ps | 0.107 |  |  | 0.10697 (tt) | met on the schematic | schematic, loop settling run (split) | 8.1916 ps (tt cw=3e-16); +2.093 (+34.3 %) |
-| lock_corners | loop.lock_err_ps | <= 10 ps | 0.107 | 0.7948 | 0.4789 | 0.79482 (ss) | met on the schematic | schematic, loop settling run (split) | 8.718 ps (ss cw=3e-16); +0.5747 (+7.1 %) |
+| bw_low | model.bw_min_mhz | >= 5 MHz | 8.81 | 8.318 | 9.393 | 8.3182 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 8.2786 MHz (ss cw=3e-16); -0.0396 (-0.5 %) |
+| bw_high | model.bw_max_mhz | <= 12 MHz | 9.1 | 8.726 | 9.548 | 9.5477 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 9.6116 MHz (ff cw=3e-16); +0.0639 (+0.7 %) |
+| phase_margin | model.pm_min_deg | >= 50 deg | 57.27 | 58.99 | 52.98 | 52.977 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 52.926 deg (ff cw=3e-16); -0.051 (-0.1 %) |
+| lock_time | model.lock_time_us | <= 4 us | 2.617 | 2.725 | 2.629 | 2.725 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.705 us (ss cw=3e-16); -0.02 (-0.7 %) |
+| jitter | model.rj_ps | <= 3 ps | 1.483 | 1.905 | 1.321 | 1.9052 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 1.9008 ps (ss cw=3e-16); -0.0044 (-0.2 %) |
+| jitter_stretch (stretch) | model.rj_ps | <= 2.5 ps | 1.483 | 1.905 | 1.321 | 1.9052 (ss) | met on the schematic (stretch) | model (fitted on the schematics at the corner) | 1.9008 ps (ss cw=3e-16); -0.0044 (-0.2 %) |
+| phase_spacing | phases.err_max_ps | <= 3 ps | 1.354 | 1.853 | 1.254 | 1.8528 (ss) | met on the schematic | schematic, bench phases | 1.8862 ps (ss cw=3e-16); +0.0334 (+1.8 %) |
+| lock_typical | loop.lock_err_ps | <= 10 ps | 0.107 |  |  | 0.10697 (tt) | met on the schematic | schematic, loop settling run (split) | 0.48886 ps (tt cw=3e-16); +0.3819 (+357.0 %) |
+| lock_corners | loop.lock_err_ps | <= 10 ps | 0.107 | 0.7948 | 0.4789 | 0.79482 (ss) | met on the schematic | schematic, loop settling run (split) | 0.48886 ps (tt cw=3e-16); -0.306 (-38.5 %) |
 | loop_count | loop.count_err | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 0  (tt cw=3e-16); +0 |
 | loop_sign | loop.sign_ok | >= 1 | 1 | 1 | 1 | 1 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 1  (tt cw=3e-16); +0 (+0.0 %) |
-| ref_spur | loop.spur_dbc | <= -35 dBc | -83.09 | -74.55 | -69.38 | -69.377 (ff) | met on the schematic | schematic, loop cycles (all transistors) | -59.481 dBc (ff cw=3e-16); +1.032 (+1.7 %) |
-| power | loop.power_mw | <= 36 mW | 8.492 |  |  | 8.492 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 5.1636 mW (tt cw=3e-16); +0.0729 (+1.4 %) |
-| model_agreement | loop.model_err_pct | <= 20 % | 2.038 | 1.827 | 1.692 | 2.0376 (tt) | met on the schematic | model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared) | 4.1966 % (ss cw=3e-16); +2.19 (+109.1 %) |
+| ref_spur | loop.spur_dbc | <= -35 dBc | -83.09 | -74.55 | -69.38 | -69.377 (ff) | met on the schematic | schematic, loop cycles (all transistors) | -73.012 dBc (ss cw=3e-16); -3.635 (-5.2 %) |
+| power | loop.power_mw | <= 36 mW | 8.492 |  |  | 8.492 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 8.077 mW (tt cw=3e-16); -0.415 (-4.9 %) |
+| model_agreement | loop.model_err_pct | <= 20 % | 2.038 | 1.827 | 1.692 | 2.0376 (tt) | met on the schematic | model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared) | 1.7753 % (ss cw=3e-16); -0.2623 (-12.9 %) |
 | logic_bench | logic.failures | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
 | logic_reset | logic.x_outputs | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
 | flow_setup | flow.setup_slack_ns | >= 0 ns | 0.03932 |  |  | 0.03932 (tt) | met | logic flow | (no transistors) |
 | flow_hold | flow.hold_slack_ns | >= 0 ns | 0.02432 |  |  | 0.02432 (tt) | met | logic flow | (no transistors) |
 | flow_route | flow.route_violations | <= 0 | 0 |  |  | 0 (tt) | met | logic flow | (no transistors) |
-| pfd_reset_min | pfd.reset_min_ps | >= 30 ps | 39.75 .. 42.03 | 46.53 .. 49.55 | 35.81 .. 37.45 | 35.811 (ff temp=0) | met on the schematic | schematic, bench pfd | 36.938 ps (ff cw=3e-16 temp=0); +1.702 (+4.8 %) |
-| pfd_reset_max | pfd.reset_max_ps | <= 60 ps | 39.93 .. 42.6 | 46.67 .. 50.15 | 35.97 .. 37.94 | 50.152 (ss temp=105) | met on the schematic | schematic, bench pfd | 53.555 ps (ss cw=3e-16 temp=105); +3.365 (+6.7 %) |
+| pfd_reset_min | pfd.reset_min_ps | >= 30 ps | 39.75 .. 42.03 | 46.53 .. 49.55 | 35.81 .. 37.45 | 35.811 (ff temp=0) | met on the schematic | schematic, bench pfd | 37.495 ps (ff cw=3e-16 temp=0); +1.684 (+4.7 %) |
+| pfd_reset_max | pfd.reset_max_ps | <= 60 ps | 39.93 .. 42.6 | 46.67 .. 50.15 | 35.97 .. 37.94 | 50.152 (ss temp=105) | met on the schematic | schematic, bench pfd | 53.472 ps (ss cw=3e-16 temp=105); +3.32 (+6.6 %) |
 | pfd_wide_zero | pfd.wide_zero | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench pfd | 0  (tt cw=3e-16 temp=0); +0 |
 | pfd_wide_pos40 | pfd.wide_pos40 | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | pfd_wide_neg40 | pfd.wide_neg40 | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | pfd_en_off | pfd.en_off | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | pfd_up_leads | pfd.up_leads | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
-| cp_mismatch | cp.updn_mismatch_window_pct | <= 3 % | 0.08077 .. 0.422 | 0.2641 .. 0.8833 | 0.09459 .. 0.2291 | 0.88332 (ss temp=105) | met on the schematic | schematic, bench cp | 1.0008 % (ss cw=3e-16 temp=105); -0.0012 (-0.1 %) |
-| cp_mismatch_seeds | cp.mismatch_seed_pct | <= 3 % | 1.614 .. 1.717 | 1.652 .. 2.243 | 1.593 .. 1.614 | 2.2433 (ss temp=105) | met on the schematic | schematic, bench cp | not run |
-| cp_clamp_margin | cp.clamp_margin_mv | >= 0 mV | 11.25 .. 11.25 | 10.25 .. 10.58 | 12.25 | 10.253 (ss temp=105) | met on the schematic | schematic, bench cp | not run |
-| lpf_preset | lpf.settle_mv | <= 2 mV | 0.0428 .. 0.0585 | 0.8597 .. 0.9505 | 0.0037 .. 0.0125 | 0.9505 (ss temp=105) | met on the schematic | schematic, bench lpf | 1.4626 mV (ss cw=3e-16 temp=105); +0.0107 (+0.7 %) |
-| lpf_leak | lpf.leak_na | <= 10 nA | 1.044 .. 3.978 | 0.6389 .. 3.769 | 1.79 .. 4.463 | 4.4629 (ff temp=105) | met on the schematic | schematic, bench lpf | 2.4178 nA (ff cw=3e-16 temp=105); +0 (+0.0 %) |
+| cp_mismatch | cp.updn_mismatch_window_pct | <= 3 % | 0.08077 .. 0.422 | 0.2641 .. 0.8833 | 0.09459 .. 0.2291 | 0.88332 (ss temp=105) | met on the schematic | schematic, bench cp | 0.88332 % (ss cw=3e-16 temp=105); +0 (+0.0 %) |
+| cp_mismatch_seeds | cp.mismatch_seed_pct | <= 3 % | 1.614 .. 1.717 | 1.652 .. 2.243 | 1.593 .. 1.614 | 2.2433 (ss temp=105) | met on the schematic | schematic, bench cp | 2.2433 % (ss cw=3e-16 temp=105); +0 (+0.0 %) |
+| cp_clamp_margin | cp.clamp_margin_mv | >= 0 mV | 11.25 .. 11.25 | 10.25 .. 10.58 | 12.25 | 10.253 (ss temp=105) | met on the schematic | schematic, bench cp | 10.253 mV (ss cw=3e-16 temp=105); +0 (+0.0 %) |
+| lpf_preset | lpf.settle_mv | <= 2 mV | 0.0428 .. 0.0585 | 0.8597 .. 0.9505 | 0.0037 .. 0.0125 | 0.9505 (ss temp=105) | met on the schematic | schematic, bench lpf | 0.9564 mV (ss cw=3e-16 temp=105); +0.0059 (+0.6 %) |
+| lpf_leak | lpf.leak_na | <= 10 nA | 1.044 .. 3.978 | 0.6389 .. 3.769 | 1.79 .. 4.463 | 4.4629 (ff temp=105) | met on the schematic | schematic, bench lpf | 4.4629 nA (ff cw=3e-16 temp=105); +0 (+0.0 %) |
 | dff_qb_droop | dff.qb_droop_pct | <= 10 % | 7.213 .. 7.782 | 6.971 .. 7.486 | 7.789 .. 8.129 | 8.129 (ff temp=0) | met on the schematic | schematic, bench dff | 6.318 % (ff cw=3e-16 temp=0); -1.811 (-22.3 %) |
 | dff_clk_to_q | dff.clk_to_q_ps | <= 25 ps | 10.19 .. 11.41 | 12.52 .. 14.02 | 8.58 .. 9.61 | 14.02 (ss temp=105) | met on the schematic | schematic, bench dff | 17.87 ps (ss cw=3e-16 temp=105); +3.85 (+27.5 %) |
 | presc_node_droop | presc.node_droop_pct | <= 10 % | 7.497 .. 8.148 | 7.34 .. 7.908 | 7.738 .. 8.397 | 8.397 (ff temp=0) | met on the schematic | schematic, bench presc | 6.613 % (ff cw=3e-16 temp=0); -1.784 (-21.2 %) |
-| model_drift | model.drift_pct | <= 3 % | 1.173 | 2.117 | 0.7596 | 2.1172 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 1.519 % (ss cw=3e-16); +0.0094 (+0.6 %) |
-| model_kvco_drift | model.kvco_drift_pct | <= 10 % | 1.438 | 0.6847 | 2.039 | 2.0393 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 4.269 % (ff cw=3e-16); -0.1371 (-3.1 %) |
+| model_drift | model.drift_pct | <= 3 % | 1.173 | 2.117 | 0.7596 | 2.1172 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.123 % (ss cw=3e-16); +0.0058 (+0.3 %) |
+| model_kvco_drift | model.kvco_drift_pct | <= 10 % | 1.438 | 0.6847 | 2.039 | 2.0393 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 2.2487 % (ff cw=3e-16); +0.2094 (+10.3 %) |
 | model_drift_fail | model.drift_fail | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | model (fitted on the schematics at the corner) | 0  (tt cw=3e-16); +0 |
-| rj_margin | model.rj_ps | <= 2.5 ps | 1.483 | 1.905 | 1.321 | 1.9052 (ss) | met on the schematic | model (fitted on the schematics at the corner) | not run |
-| cycles_model | loop.cycles_model_err_pct | <= 20 % | 10.44 | 11.1 | 9.34 | 11.098 (ss) | met on the schematic | model against the ten all-transistor cycles | 10.318 % (ss cw=3e-16); +5.073 (+96.7 %) |
+| rj_margin | model.rj_ps | <= 2.5 ps | 1.483 | 1.905 | 1.321 | 1.9052 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 1.9008 ps (ss cw=3e-16); -0.0044 (-0.2 %) |
+| cycles_model | loop.cycles_model_err_pct | <= 20 % | 10.44 | 11.1 | 9.34 | 11.098 (ss) | met on the schematic | model against the ten all-transistor cycles | 19.26 % (ss cw=3e-16); +8.162 (+73.5 %) |
 | loop_trim | loop.trim_clipped | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop fit | 0  (tt cw=3e-16); +0 |
-| loop_offset | loop.offset_ps | >= -4 <= 4 ps | 0.1069 | -0.7884 | -0.4786 | -0.7884 (ss) | met on the schematic | schematic, loop cycles (all transistors) | not run |
-| loop_offset_model | loop.offset_model_err_ps | <= 1 ps | 0.5503 | 0.8036 | 0.061 | 0.8036 (ss) | met on the schematic | schematic, loop cycles (all transistors) | not run |
-| ring_kvco_b0 | ring.kvco_b0_ghz_per_v | >= 0.1 GHz/V | 3.677 .. 3.7 | 3.377 .. 3.39 | 3.753 .. 3.846 | 3.3766 (ss temp=0) | met on the schematic | schematic, bench ring | 3.8332 GHz/V (ss cw=3e-16 temp=105); -0.0259 (-0.7 %) |
-| ring_kvco_b1 | ring.kvco_b1_ghz_per_v | >= 0.1 GHz/V | 3.761 .. 3.793 | 3.419 .. 3.454 | 3.865 .. 3.965 | 3.4192 (ss temp=0) | met on the schematic | schematic, bench ring | 3.8951 GHz/V (ss cw=3e-16 temp=105); -0.0288 (-0.7 %) |
-| ring_kvco_b2 | ring.kvco_b2_ghz_per_v | >= 0.1 GHz/V | 3.875 .. 3.909 | 3.515 .. 3.55 | 3.987 .. 4.103 | 3.5149 (ss temp=0) | met on the schematic | schematic, bench ring | 3.9861 GHz/V (ss cw=3e-16 temp=105); -0.0308 (-0.8 %) |
-| ring_kvco_b3 | ring.kvco_b3_ghz_per_v | >= 0.1 GHz/V | 4.026 .. 4.063 | 3.685 .. 3.687 | 4.143 .. 4.256 | 3.685 (ss temp=0) | met on the schematic | schematic, bench ring | 4.1154 GHz/V (ss cw=3e-16 temp=105); -0.0291 (-0.7 %) |
-| ring_kvco_b4 | ring.kvco_b4_ghz_per_v | >= 0.1 GHz/V | 4.127 .. 4.17 | 3.719 .. 3.751 | 4.284 .. 4.403 | 3.7193 (ss temp=0) | met on the schematic | schematic, bench ring | 4.1771 GHz/V (ss cw=3e-16 temp=105); -0.0291 (-0.7 %) |
-| ring_kvco_b5 | ring.kvco_b5_ghz_per_v | >= 0.1 GHz/V | 4.3 .. 4.355 | 3.912 .. 3.927 | 4.459 .. 4.596 | 3.9124 (ss temp=105) | met on the schematic | schematic, bench ring | 4.3214 GHz/V (ss cw=3e-16 temp=105); -0.0402 (-0.9 %) |
-| ring_kvco_b6 | ring.kvco_b6_ghz_per_v | >= 0.1 GHz/V | 4.456 .. 4.522 | 4.042 .. 4.061 | 4.65 .. 4.787 | 4.0422 (ss temp=105) | met on the schematic | schematic, bench ring | 4.4369 GHz/V (ss cw=3e-16 temp=105); -0.0402 (-0.9 %) |
-| ring_kvco_b7 | ring.kvco_b7_ghz_per_v | >= 0.1 GHz/V | 4.572 .. 4.633 | 4.077 .. 4.111 | 4.799 .. 4.962 | 4.0767 (ss temp=0) | met on the schematic | schematic, bench ring | 4.5111 GHz/V (ss cw=3e-16 temp=105); -0.0303 (-0.7 %) |
-| ring_kvco_b8 | ring.kvco_b8_ghz_per_v | >= 0.1 GHz/V | 4.759 .. 4.818 | 4.206 .. 4.253 | 4.996 .. 5.194 | 4.2064 (ss temp=0) | met on the schematic | schematic, bench ring | 4.6318 GHz/V (ss cw=3e-16 temp=105); -0.0317 (-0.7 %) |
-| ring_kvco_b9 | ring.kvco_b9_ghz_per_v | >= 0.1 GHz/V | 4.995 .. 5.117 | 4.495 .. 4.545 | 5.284 .. 5.463 | 4.4951 (ss temp=105) | met on the schematic | schematic, bench ring | 4.8352 GHz/V (ss cw=3e-16 temp=105); -0.0422 (-0.9 %) |
-| ring_kvco_b10 | ring.kvco_b10_ghz_per_v | >= 0.1 GHz/V | 5.211 .. 5.339 | 4.659 .. 4.734 | 5.523 .. 5.751 | 4.6589 (ss temp=105) | met on the schematic | schematic, bench ring | 4.9644 GHz/V (ss cw=3e-16 temp=105); -0.0489 (-1.0 %) |
-| ring_kvco_b11 | ring.kvco_b11_ghz_per_v | >= 0.1 GHz/V | 5.356 .. 5.448 | 4.678 .. 4.705 | 5.756 .. 6.009 | 4.678 (ss temp=0) | met on the schematic | schematic, bench ring | 5.0219 GHz/V (ss cw=3e-16 temp=105); -0.0499 (-1.0 %) |
-| ring_kvco_b12 | ring.kvco_b12_ghz_per_v | >= 0.1 GHz/V | 5.701 .. 5.929 | 5.068 .. 5.162 | 6.17 .. 6.463 | 5.0681 (ss temp=105) | met on the schematic | schematic, bench ring | 5.3148 GHz/V (ss cw=3e-16 temp=105); -0.0341 (-0.6 %) |
-| ring_kvco_b13 | ring.kvco_b13_ghz_per_v | >= 0.1 GHz/V | 5.823 .. 5.971 | 5.016 .. 5.048 | 6.344 .. 6.681 | 5.0163 (ss temp=0) | met on the schematic | schematic, bench ring | 5.3432 GHz/V (ss cw=3e-16 temp=105); -0.0551 (-1.0 %) |
-| ring_kvco_b14 | ring.kvco_b14_ghz_per_v | >= 0.1 GHz/V | 6.101 .. 6.283 | 5.267 .. 5.289 | 6.707 .. 7.143 | 5.2673 (ss temp=0) | met on the schematic | schematic, bench ring | 5.5158 GHz/V (ss cw=3e-16 temp=105); -0.044 (-0.8 %) |
-| ring_kvco_b15 | ring.kvco_b15_ghz_per_v | >= 0.1 GHz/V | 6.702 .. 7.023 | 5.795 .. 6.048 | 7.396 .. 7.827 | 5.795 (ss temp=105) | met on the schematic | schematic, bench ring | 5.9012 GHz/V (ss cw=3e-16 temp=105); -0.0419 (-0.7 %) |
-| ring_tune | ring.tune_min_pct | >= 10 % | 12.98 .. 13.63 | 11.35 .. 12.79 | 13.7 .. 14.05 | 11.35 (ss temp=0) | met on the schematic | schematic, bench ring | 13.806 % (ss cw=3e-16 temp=0); -0.013 (-0.1 %) |
-| ring_step | ring.step_max_pct | <= 8 % | 6.206 .. 6.371 | 5.587 .. 5.695 | 7.079 .. 7.249 | 7.2487 (ff temp=0) | met on the schematic | schematic, bench ring | 5.2935 % (ff cw=3e-16 temp=0); -0.0348 (-0.7 %) |
-| ring_band15 | ring.fvm_b15_min_ghz | >= 4.75 GHz | 5.851 .. 6.07 | 4.989 .. 5.218 | 6.832 .. 6.96 | 4.9887 (ss temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_band0 | ring.fvm_b0_max_ghz | <= 3.5 GHz | 3.131 .. 3.167 | 2.856 .. 2.941 | 3.315 .. 3.363 | 3.3632 (ff temp=105) | met on the schematic | schematic, bench ring | not run |
-| ring_ctf | ring.ctf_pf | >= 2 pF | 7.62 .. 7.632 | 8.731 .. 8.741 | 6.514 .. 6.532 | 6.5143 (ff temp=105) | met on the schematic | schematic, bench ring | 6.4442 pF (ff cw=3e-16 temp=105); +0.0002 (+0.0 %) |
-| phbuf_power | ring.phbuf_power_uw | <= 130 uW | 107.1 .. 116.6 |  |  | 116.59 (tt temp=105) | met on the schematic | schematic, bench ring | 118.95 uW (tt cw=3e-16 temp=105); +4.3 (+3.8 %) |
+| loop_offset | loop.offset_ps | >= -4 <= 4 ps | 0.1069 | -0.7884 | -0.4786 | -0.7884 (ss) | met on the schematic | schematic, loop cycles (all transistors) | 0.4888 ps (tt cw=3e-16); +1.277 (+162.0 %) |
+| loop_offset_model | loop.offset_model_err_ps | <= 1 ps | 0.5503 | 0.8036 | 0.061 | 0.8036 (ss) | met on the schematic | schematic, loop cycles (all transistors) | 0.4958 ps (ss cw=3e-16); -0.3078 (-38.3 %) |
+| ring_kvco_b0 | ring.kvco_b0_ghz_per_v | >= 0.1 GHz/V | 3.677 .. 3.7 | 3.377 .. 3.39 | 3.753 .. 3.846 | 3.3766 (ss temp=0) | met on the schematic | schematic, bench ring | 3.3641 GHz/V (ss cw=3e-16 temp=0); -0.0125 (-0.4 %) |
+| ring_kvco_b1 | ring.kvco_b1_ghz_per_v | >= 0.1 GHz/V | 3.761 .. 3.793 | 3.419 .. 3.454 | 3.865 .. 3.965 | 3.4192 (ss temp=0) | met on the schematic | schematic, bench ring | 3.4035 GHz/V (ss cw=3e-16 temp=0); -0.0157 (-0.5 %) |
+| ring_kvco_b2 | ring.kvco_b2_ghz_per_v | >= 0.1 GHz/V | 3.875 .. 3.909 | 3.515 .. 3.55 | 3.987 .. 4.103 | 3.5149 (ss temp=0) | met on the schematic | schematic, bench ring | 3.4964 GHz/V (ss cw=3e-16 temp=0); -0.0185 (-0.5 %) |
+| ring_kvco_b3 | ring.kvco_b3_ghz_per_v | >= 0.1 GHz/V | 4.026 .. 4.063 | 3.685 .. 3.687 | 4.143 .. 4.256 | 3.685 (ss temp=0) | met on the schematic | schematic, bench ring | 3.6758 GHz/V (ss cw=3e-16 temp=105); -0.0092 (-0.2 %) |
+| ring_kvco_b4 | ring.kvco_b4_ghz_per_v | >= 0.1 GHz/V | 4.127 .. 4.17 | 3.719 .. 3.751 | 4.284 .. 4.403 | 3.7193 (ss temp=0) | met on the schematic | schematic, bench ring | 3.7002 GHz/V (ss cw=3e-16 temp=0); -0.0191 (-0.5 %) |
+| ring_kvco_b5 | ring.kvco_b5_ghz_per_v | >= 0.1 GHz/V | 4.3 .. 4.355 | 3.912 .. 3.927 | 4.459 .. 4.596 | 3.9124 (ss temp=105) | met on the schematic | schematic, bench ring | 3.9102 GHz/V (ss cw=3e-16 temp=105); -0.0022 (-0.1 %) |
+| ring_kvco_b6 | ring.kvco_b6_ghz_per_v | >= 0.1 GHz/V | 4.456 .. 4.522 | 4.042 .. 4.061 | 4.65 .. 4.787 | 4.0422 (ss temp=105) | met on the schematic | schematic, bench ring | 4.0305 GHz/V (ss cw=3e-16 temp=105); -0.0117 (-0.3 %) |
+| ring_kvco_b7 | ring.kvco_b7_ghz_per_v | >= 0.1 GHz/V | 4.572 .. 4.633 | 4.077 .. 4.111 | 4.799 .. 4.962 | 4.0767 (ss temp=0) | met on the schematic | schematic, bench ring | 4.0633 GHz/V (ss cw=3e-16 temp=0); -0.0134 (-0.3 %) |
+| ring_kvco_b8 | ring.kvco_b8_ghz_per_v | >= 0.1 GHz/V | 4.759 .. 4.818 | 4.206 .. 4.253 | 4.996 .. 5.194 | 4.2064 (ss temp=0) | met on the schematic | schematic, bench ring | 4.1914 GHz/V (ss cw=3e-16 temp=0); -0.015 (-0.4 %) |
+| ring_kvco_b9 | ring.kvco_b9_ghz_per_v | >= 0.1 GHz/V | 4.995 .. 5.117 | 4.495 .. 4.545 | 5.284 .. 5.463 | 4.4951 (ss temp=105) | met on the schematic | schematic, bench ring | 4.472 GHz/V (ss cw=3e-16 temp=105); -0.0231 (-0.5 %) |
+| ring_kvco_b10 | ring.kvco_b10_ghz_per_v | >= 0.1 GHz/V | 5.211 .. 5.339 | 4.659 .. 4.734 | 5.523 .. 5.751 | 4.6589 (ss temp=105) | met on the schematic | schematic, bench ring | 4.6315 GHz/V (ss cw=3e-16 temp=105); -0.0274 (-0.6 %) |
+| ring_kvco_b11 | ring.kvco_b11_ghz_per_v | >= 0.1 GHz/V | 5.356 .. 5.448 | 4.678 .. 4.705 | 5.756 .. 6.009 | 4.678 (ss temp=0) | met on the schematic | schematic, bench ring | 4.638 GHz/V (ss cw=3e-16 temp=0); -0.04 (-0.9 %) |
+| ring_kvco_b12 | ring.kvco_b12_ghz_per_v | >= 0.1 GHz/V | 5.701 .. 5.929 | 5.068 .. 5.162 | 6.17 .. 6.463 | 5.0681 (ss temp=105) | met on the schematic | schematic, bench ring | 5.0396 GHz/V (ss cw=3e-16 temp=105); -0.0285 (-0.6 %) |
+| ring_kvco_b13 | ring.kvco_b13_ghz_per_v | >= 0.1 GHz/V | 5.823 .. 5.971 | 5.016 .. 5.048 | 6.344 .. 6.681 | 5.0163 (ss temp=0) | met on the schematic | schematic, bench ring | 4.997 GHz/V (ss cw=3e-16 temp=0); -0.0193 (-0.4 %) |
+| ring_kvco_b14 | ring.kvco_b14_ghz_per_v | >= 0.1 GHz/V | 6.101 .. 6.283 | 5.267 .. 5.289 | 6.707 .. 7.143 | 5.2673 (ss temp=0) | met on the schematic | schematic, bench ring | 5.2276 GHz/V (ss cw=3e-16 temp=0); -0.0397 (-0.8 %) |
+| ring_kvco_b15 | ring.kvco_b15_ghz_per_v | >= 0.1 GHz/V | 6.702 .. 7.023 | 5.795 .. 6.048 | 7.396 .. 7.827 | 5.795 (ss temp=105) | met on the schematic | schematic, bench ring | 5.7672 GHz/V (ss cw=3e-16 temp=105); -0.0278 (-0.5 %) |
+| ring_tune | ring.tune_min_pct | >= 10 % | 12.98 .. 13.63 | 11.35 .. 12.79 | 13.7 .. 14.05 | 11.35 (ss temp=0) | met on the schematic | schematic, bench ring | 11.34 % (ss cw=3e-16 temp=0); -0.01 (-0.1 %) |
+| ring_step | ring.step_max_pct | <= 8 % | 6.206 .. 6.371 | 5.587 .. 5.695 | 7.079 .. 7.249 | 7.2487 (ff temp=0) | met on the schematic | schematic, bench ring | 7.1866 % (ff cw=3e-16 temp=0); -0.0621 (-0.9 %) |
+| ring_band15 | ring.fvm_b15_min_ghz | >= 4.75 GHz | 5.851 .. 6.07 | 4.989 .. 5.218 | 6.832 .. 6.96 | 4.9887 (ss temp=105) | met on the schematic | schematic, bench ring | 4.9586 GHz (ss cw=3e-16 temp=105); -0.0301 (-0.6 %) |
+| ring_band0 | ring.fvm_b0_max_ghz | <= 3.5 GHz | 3.131 .. 3.167 | 2.856 .. 2.941 | 3.315 .. 3.363 | 3.3632 (ff temp=105) | met on the schematic | schematic, bench ring | 3.3556 GHz (ff cw=3e-16 temp=105); -0.0076 (-0.2 %) |
+| ring_ctf | ring.ctf_pf | >= 2 pF | 7.62 .. 7.632 | 8.731 .. 8.741 | 6.514 .. 6.532 | 6.5143 (ff temp=105) | met on the schematic | schematic, bench ring | 6.5145 pF (ff cw=3e-16 temp=105); +0.0002 (+0.0 %) |
+| phbuf_power | ring.phbuf_power_uw | <= 130 uW | 107.1 .. 116.6 |  |  | 116.59 (tt temp=105) | met on the schematic | schematic, bench ring | 118.76 uW (tt cw=3e-16 temp=105); +2.17 (+1.9 %) |
 | bias_ok_early | bias.ok_early | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench bias | 0  (tt cw=3e-16 temp=0); +0 |
 | bias_ok_dead | bias.ok_when_dead | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench bias | 0  (tt cw=3e-16 temp=0); +0 |
-| bias_iunit | bias.iunit_err_pct | >= -5 <= 5 % | 0.919 .. 2.167 | 0.2562 .. 1.554 | 1.405 .. 2.592 | 2.592 (ff temp=105) | met on the schematic | schematic, bench bias | 2.5958 % (ff cw=3e-16 temp=105); +0 (+0.0 %) |
+| bias_iunit | bias.iunit_err_pct | >= -5 <= 5 % | 0.919 .. 2.167 | 0.2562 .. 1.554 | 1.405 .. 2.592 | 2.592 (ff temp=105) | met on the schematic | schematic, bench bias | 2.592 % (ff cw=3e-16 temp=105); +0 (+0.0 %) |
 | bias_ibias | bias.ibias_ua | >= 35 <= 100 uA | 49.26 .. 68.49 | 39.14 .. 55.8 | 66.52 .. 87.92 | 39.137 (ss temp=105) | met on the schematic | schematic, bench bias | 39.137 uA (ss cw=3e-16 temp=105); +0 (+0.0 %) |
 <!-- end: rows -->
 

@@ -11,88 +11,95 @@ tt), figures from ngspice on the schematics, or from the loop model where the ro
 are signoff's own (its table.md of each run). Movement is the 0.3 fF worst less the 0.15 fF worst
 (the two may sit at different points).
 
-- cw = 0.15 fF: CI run of commit 04f5bbf (2026-12-23).
+- cw = 0.15 fF: CI run of commit 695db77 (2026-12-23).
 - cw = 0.3 fF: one `signoff sim` a bench, folder `build/signoff/wire2/BENCH/spec`:
 
 | bench | state | command | CPU | finished |
 |---|---|---|---|---|
-| ring | ran | `signoff sim signoff/pll.toml ring --at cw=3e-16 -j 8 --out build/signoff/wire2/ring` | cpu 594.51+2.12 s wall 109.94 s | 2026-12-23 01:45 UTC |
-| presc | ran | `signoff sim signoff/pll.toml presc --at cw=3e-16 -j 8 --out build/signoff/wire2/presc` | cpu 511.89+10.04 s wall 90.61 s | 2026-12-23 01:46 UTC |
-| div | ran | `signoff sim signoff/pll.toml div --at cw=3e-16 -j 8 --out build/signoff/wire2/div` | cpu 1212.69+2.70 s wall 211.34 s | 2026-12-23 01:50 UTC |
-| cp | ran | `signoff sim signoff/pll.toml cp --at cw=3e-16 -j 8 --out build/signoff/wire2/cp` | cpu 254.17+4.40 s wall 52.49 s | 2026-12-23 01:51 UTC |
-| bias | ran | `signoff sim signoff/pll.toml bias --at cw=3e-16 -j 8 --out build/signoff/wire2/bias` | cpu 460.58+1.83 s wall 152.94 s | 2026-12-23 01:53 UTC |
-| pfd | ran | `signoff sim signoff/pll.toml pfd --at cw=3e-16 -j 8 --out build/signoff/wire2/pfd` | cpu 193.32+0.85 s wall 35.22 s | 2026-12-23 01:54 UTC |
-| lpf | ran | `signoff sim signoff/pll.toml lpf --at cw=3e-16 -j 8 --out build/signoff/wire2/lpf` | cpu 51.22+0.40 s wall 9.66 s | 2026-12-23 01:54 UTC |
-| dff | ran | `signoff sim signoff/pll.toml dff --at cw=3e-16 -j 8 --out build/signoff/wire2/dff` | cpu 45.88+0.58 s wall 8.15 s | 2026-12-23 01:54 UTC |
-| loop | ran | `signoff sim signoff/pll.toml loop --at cw=3e-16 -j 8 --out build/signoff/wire2/loop` | cpu 2067.31+5.42 s wall 440.31 s | 2026-12-23 02:01 UTC |
-| model | ran | `signoff sim signoff/pll.toml model --at cw=3e-16 -j 8 --out build/signoff/wire2/model` | cpu 1121.15+7.70 s wall 285.87 s | 2026-12-23 02:06 UTC |
-| phases | ran | `signoff sim signoff/pll.toml phases --at cw=3e-16 -j 8 --out build/signoff/wire2/phases` | cpu 988.99+11.16 s wall 353.82 s | 2026-12-23 02:12 UTC |
+| ring | ran | `signoff sim signoff/pll.toml ring --at cw=3e-16 -j 5 --out build/signoff/wire2/ring` | cpu 1239.48+3.25 s wall 401.20 s | 2026-12-23 06:48 UTC |
+| presc | ran | `signoff sim signoff/pll.toml presc --at cw=3e-16 -j 5 --out build/signoff/wire2/presc` | cpu 759.13+12.83 s wall 234.93 s | 2026-12-23 06:52 UTC |
+| div | ran | `signoff sim signoff/pll.toml div --at cw=3e-16 -j 5 --out build/signoff/wire2/div` | cpu 2049.12+4.94 s wall 695.58 s | 2026-12-23 07:03 UTC |
+| cp | ran | `signoff sim signoff/pll.toml cp --at cw=3e-16 -j 5 --out build/signoff/wire2/cp` | cpu 970.48+25.24 s wall 312.61 s | 2026-12-23 07:08 UTC |
+| bias | ran | `signoff sim signoff/pll.toml bias --at cw=3e-16 -j 5 --out build/signoff/wire2/bias` | cpu 1277.35+4.93 s wall 422.97 s | 2026-12-23 07:16 UTC |
+| pfd | ran | `signoff sim signoff/pll.toml pfd --at cw=3e-16 -j 5 --out build/signoff/wire2/pfd` | cpu 393.73+1.73 s wall 128.73 s | 2026-12-23 07:18 UTC |
+| lpf | ran | `signoff sim signoff/pll.toml lpf --at cw=3e-16 -j 5 --out build/signoff/wire2/lpf` | cpu 137.18+0.85 s wall 41.04 s | 2026-12-23 07:18 UTC |
+| dff | ran | `signoff sim signoff/pll.toml dff --at cw=3e-16 -j 5 --out build/signoff/wire2/dff` | cpu 96.89+1.25 s wall 30.61 s | 2026-12-23 07:19 UTC |
+| loop | ran | `signoff sim signoff/pll.toml loop --at cw=3e-16 -j 6 --out build/signoff/wire2/loop` | cpu 5346.57+13.15 s wall 1151.72 s | 2026-12-23 08:32 UTC |
+| model | ran | `signoff sim signoff/pll.toml model --at cw=3e-16 -j 6 --out build/signoff/wire2/model` | cpu 3402.22+15.77 s wall 746.44 s | 2026-12-23 08:45 UTC |
+| phases | ran | `signoff sim signoff/pll.toml phases --at cw=3e-16 -j 6 --out build/signoff/wire2/phases` | cpu 2432.38+17.96 s wall 885.59 s | 2026-12-23 08:59 UTC |
 
 | row | limit | bench | worst at 0.15 fF (where) | status at 0.15 fF | worst at 0.3 fF (where) | status at 0.3 fF | movement |
 |---|---|---|---|---|---|---|---|
-| range_low | <= 3.5 GHz | ring | 2.7802 GHz (ff temp=105) | met on the schematic | 2.7677 GHz (ff cw=3e-16 temp=105) | met on the schematic | -0.0125 (-0.4 %) |
-| range_high | >= 4.75 GHz | ring | 5.132 GHz (ss temp=105) | met on the schematic | 5.0782 GHz (ss cw=3e-16 temp=105) | met on the schematic | -0.0538 (-1.0 %) |
-| band_overlap | >= 10 % | ring | 85.13 % (ss temp=0) | met on the schematic | 85.103 % (ss cw=3e-16 temp=0) | met on the schematic | -0.027 (-0.0 %) |
+| range_low | <= 3.5 GHz | ring | 2.8065 GHz (ff temp=105) | met on the schematic | 2.7999 GHz (ff cw=3e-16 temp=105) | met on the schematic | -0.0066 (-0.2 %) |
+| range_high | >= 4.75 GHz | ring | 5.6066 GHz (ss temp=105) | met on the schematic | 5.5722 GHz (ss cw=3e-16 temp=105) | met on the schematic | -0.0344 (-0.6 %) |
+| band_overlap | >= 10 % | ring | 77.305 % (ss temp=0) | met on the schematic | 77.471 % (ss cw=3e-16 temp=0) | met on the schematic | +0.166 (+0.2 %) |
 | presc_fmax | >= 6 GHz | presc | 10 GHz (tt temp=0) | met on the schematic | 10 GHz (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
 | presc_fmin | <= 3 GHz | presc | 1 GHz (tt temp=0) | met on the schematic | 1 GHz (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
 | presc_fmin_cal | <= 2.6 GHz | presc | 1 GHz (tt temp=0) | met on the schematic | 1 GHz (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
 | presc_glitch | <= 0 | presc | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
 | div_ratio | <= 0 | div | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
-| cp_track | <= 10 mV | cp | 9.1901 mV (ff temp=105) | met on the schematic | 9.1703 mV (ff cw=3e-16 temp=105) | met on the schematic | -0.0198 (-0.2 %) |
+| cp_track | <= 10 mV | cp | 9.8434 mV (ff temp=105) | met on the schematic | 9.8184 mV (ff cw=3e-16 temp=105) | met on the schematic | -0.025 (-0.3 %) |
 | bias_start | <= 300 ns | bias | 245.3 ns (ss temp=105) | met on the schematic | 245.65 ns (ss cw=3e-16 temp=105) | met on the schematic | +0.35 (+0.1 %) |
-| bw_low | >= 5 MHz | model | 7.8879 MHz (ss) | met on the schematic | 7.5994 MHz (ss cw=3e-16) | met on the schematic | -0.2885 (-3.7 %) |
-| bw_high | <= 12 MHz | model | 9.8191 MHz (ff) | met on the schematic | 9.9116 MHz (ff cw=3e-16) | met on the schematic | +0.0925 (+0.9 %) |
-| phase_margin | >= 50 deg | model | 53.467 deg (ff) | met on the schematic | 53.524 deg (ff cw=3e-16) | met on the schematic | +0.057 (+0.1 %) |
-| lock_time | <= 4 us | model | 2.721 us (ss) | met on the schematic | 2.705 us (ss cw=3e-16) | met on the schematic | -0.016 (-0.6 %) |
-| jitter | <= 3 ps | model | 2.8468 ps (ss) | met on the schematic | 2.8428 ps (ss cw=3e-16) | met on the schematic | -0.004 (-0.1 %) |
-| jitter_stretch | <= 2.5 ps | model | 2.8468 ps (ss) | missed on the schematic (stretch) | 2.8428 ps (ss cw=3e-16) | missed on the schematic (stretch) | -0.004 (-0.1 %) |
-| phase_spacing | <= 3 ps | phases | 1.8313 ps (ss) | met on the schematic | 1.8355 ps (ss cw=3e-16) | met on the schematic | +0.0042 (+0.2 %) |
-| lock_typical | <= 10 ps | loop | 6.099 ps (tt) | met on the schematic | 8.1916 ps (tt cw=3e-16) | met on the schematic | +2.093 (+34.3 %) |
-| lock_corners | <= 10 ps | loop | 8.1433 ps (ss) | met on the schematic | 8.718 ps (ss cw=3e-16) | met on the schematic | +0.5747 (+7.1 %) |
+| bw_low | >= 5 MHz | model | 8.3182 MHz (ss) | met on the schematic | 8.2786 MHz (ss cw=3e-16) | met on the schematic | -0.0396 (-0.5 %) |
+| bw_high | <= 12 MHz | model | 9.5477 MHz (ff) | met on the schematic | 9.6116 MHz (ff cw=3e-16) | met on the schematic | +0.0639 (+0.7 %) |
+| phase_margin | >= 50 deg | model | 52.977 deg (ff) | met on the schematic | 52.926 deg (ff cw=3e-16) | met on the schematic | -0.051 (-0.1 %) |
+| lock_time | <= 4 us | model | 2.725 us (ss) | met on the schematic | 2.705 us (ss cw=3e-16) | met on the schematic | -0.02 (-0.7 %) |
+| jitter | <= 3 ps | model | 1.9052 ps (ss) | met on the schematic | 1.9008 ps (ss cw=3e-16) | met on the schematic | -0.0044 (-0.2 %) |
+| jitter_stretch | <= 2.5 ps | model | 1.9052 ps (ss) | met on the schematic (stretch) | 1.9008 ps (ss cw=3e-16) | met on the schematic (stretch) | -0.0044 (-0.2 %) |
+| phase_spacing | <= 3 ps | phases | 1.8528 ps (ss) | met on the schematic | 1.8862 ps (ss cw=3e-16) | met on the schematic | +0.0334 (+1.8 %) |
+| lock_typical | <= 10 ps | loop | 0.10697 ps (tt) | met on the schematic | 0.48886 ps (tt cw=3e-16) | met on the schematic | +0.3819 (+357.0 %) |
+| lock_corners | <= 10 ps | loop | 0.79482 ps (ss) | met on the schematic | 0.48886 ps (tt cw=3e-16) | met on the schematic | -0.306 (-38.5 %) |
 | loop_count | <= 0 | loop | 0  (tt) | met on the schematic | 0  (tt cw=3e-16) | met on the schematic | +0 |
 | loop_sign | >= 1 | loop | 1  (tt) | met on the schematic | 1  (tt cw=3e-16) | met on the schematic | +0 (+0.0 %) |
-| ref_spur | <= -35 dBc | loop | -60.513 dBc (ff) | met on the schematic | -59.481 dBc (ff cw=3e-16) | met on the schematic | +1.032 (+1.7 %) |
-| power | <= 36 mW | loop | 5.0907 mW (tt) | met on the schematic | 5.1636 mW (tt cw=3e-16) | met on the schematic | +0.0729 (+1.4 %) |
-| model_agreement | <= 20 % | loop | 2.0071 % (tt) | met on the schematic | 4.1966 % (ss cw=3e-16) | met on the schematic | +2.19 (+109.1 %) |
-| pfd_reset_min | >= 30 ps | pfd | 35.236 ps (ff temp=0) | met on the schematic | 36.938 ps (ff cw=3e-16 temp=0) | met on the schematic | +1.702 (+4.8 %) |
-| pfd_reset_max | <= 60 ps | pfd | 50.19 ps (ss temp=105) | met on the schematic | 53.555 ps (ss cw=3e-16 temp=105) | met on the schematic | +3.365 (+6.7 %) |
+| ref_spur | <= -35 dBc | loop | -69.377 dBc (ff) | met on the schematic | -73.012 dBc (ss cw=3e-16) | met on the schematic | -3.635 (-5.2 %) |
+| power | <= 36 mW | loop | 8.492 mW (tt) | met on the schematic | 8.077 mW (tt cw=3e-16) | met on the schematic | -0.415 (-4.9 %) |
+| model_agreement | <= 20 % | loop | 2.0376 % (tt) | met on the schematic | 1.7753 % (ss cw=3e-16) | met on the schematic | -0.2623 (-12.9 %) |
+| pfd_reset_min | >= 30 ps | pfd | 35.811 ps (ff temp=0) | met on the schematic | 37.495 ps (ff cw=3e-16 temp=0) | met on the schematic | +1.684 (+4.7 %) |
+| pfd_reset_max | <= 60 ps | pfd | 50.152 ps (ss temp=105) | met on the schematic | 53.472 ps (ss cw=3e-16 temp=105) | met on the schematic | +3.32 (+6.6 %) |
 | pfd_wide_zero | <= 0 | pfd | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
 | pfd_wide_pos40 | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | 1  (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
 | pfd_wide_neg40 | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | 1  (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
 | pfd_en_off | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | 1  (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
 | pfd_up_leads | >= 1 | pfd | 1  (tt temp=0) | met on the schematic | 1  (tt cw=3e-16 temp=0) | met on the schematic | +0 (+0.0 %) |
-| cp_mismatch | <= 3 % | cp | 1.002 % (ss temp=105) | met on the schematic | 1.0008 % (ss cw=3e-16 temp=105) | met on the schematic | -0.0012 (-0.1 %) |
-| lpf_preset | <= 2 mV | lpf | 1.4519 mV (ss temp=105) | met on the schematic | 1.4626 mV (ss cw=3e-16 temp=105) | met on the schematic | +0.0107 (+0.7 %) |
-| lpf_leak | <= 10 nA | lpf | 2.4178 nA (ff temp=105) | met on the schematic | 2.4178 nA (ff cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
+| cp_mismatch | <= 3 % | cp | 0.88332 % (ss temp=105) | met on the schematic | 0.88332 % (ss cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
+| cp_mismatch_seeds | <= 3 % | cp | 2.2433 % (ss temp=105) | met on the schematic | 2.2433 % (ss cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
+| cp_clamp_margin | >= 0 mV | cp | 10.253 mV (ss temp=105) | met on the schematic | 10.253 mV (ss cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
+| lpf_preset | <= 2 mV | lpf | 0.9505 mV (ss temp=105) | met on the schematic | 0.9564 mV (ss cw=3e-16 temp=105) | met on the schematic | +0.0059 (+0.6 %) |
+| lpf_leak | <= 10 nA | lpf | 4.4629 nA (ff temp=105) | met on the schematic | 4.4629 nA (ff cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
 | dff_qb_droop | <= 10 % | dff | 8.129 % (ff temp=0) | met on the schematic | 6.318 % (ff cw=3e-16 temp=0) | met on the schematic | -1.811 (-22.3 %) |
 | dff_clk_to_q | <= 25 ps | dff | 14.02 ps (ss temp=105) | met on the schematic | 17.87 ps (ss cw=3e-16 temp=105) | met on the schematic | +3.85 (+27.5 %) |
 | presc_node_droop | <= 10 % | presc | 8.397 % (ff temp=0) | met on the schematic | 6.613 % (ff cw=3e-16 temp=0) | met on the schematic | -1.784 (-21.2 %) |
-| model_drift | <= 3 % | model | 1.5096 % (ss) | met on the schematic | 1.519 % (ss cw=3e-16) | met on the schematic | +0.0094 (+0.6 %) |
-| model_kvco_drift | <= 10 % | model | 4.4061 % (ff) | met on the schematic | 4.269 % (ff cw=3e-16) | met on the schematic | -0.1371 (-3.1 %) |
+| model_drift | <= 3 % | model | 2.1172 % (ss) | met on the schematic | 2.123 % (ss cw=3e-16) | met on the schematic | +0.0058 (+0.3 %) |
+| model_kvco_drift | <= 10 % | model | 2.0393 % (ff) | met on the schematic | 2.2487 % (ff cw=3e-16) | met on the schematic | +0.2094 (+10.3 %) |
 | model_drift_fail | <= 0 | model | 0  (tt) | met on the schematic | 0  (tt cw=3e-16) | met on the schematic | +0 |
-| cycles_model | <= 20 % | loop | 5.2454 % (ss) | met on the schematic | 10.318 % (ss cw=3e-16) | met on the schematic | +5.073 (+96.7 %) |
+| rj_margin | <= 2.5 ps | model | 1.9052 ps (ss) | met on the schematic | 1.9008 ps (ss cw=3e-16) | met on the schematic | -0.0044 (-0.2 %) |
+| cycles_model | <= 20 % | loop | 11.098 % (ss) | met on the schematic | 19.26 % (ss cw=3e-16) | met on the schematic | +8.162 (+73.5 %) |
 | loop_trim | <= 0 | loop | 0  (tt) | met on the schematic | 0  (tt cw=3e-16) | met on the schematic | +0 |
-| ring_kvco_b0 | >= 0.1 GHz/V | ring | 3.8591 GHz/V (ss temp=105) | met on the schematic | 3.8332 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0259 (-0.7 %) |
-| ring_kvco_b1 | >= 0.1 GHz/V | ring | 3.9239 GHz/V (ss temp=105) | met on the schematic | 3.8951 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0288 (-0.7 %) |
-| ring_kvco_b2 | >= 0.1 GHz/V | ring | 4.0169 GHz/V (ss temp=105) | met on the schematic | 3.9861 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0308 (-0.8 %) |
-| ring_kvco_b3 | >= 0.1 GHz/V | ring | 4.1445 GHz/V (ss temp=105) | met on the schematic | 4.1154 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0291 (-0.7 %) |
-| ring_kvco_b4 | >= 0.1 GHz/V | ring | 4.2062 GHz/V (ss temp=105) | met on the schematic | 4.1771 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0291 (-0.7 %) |
-| ring_kvco_b5 | >= 0.1 GHz/V | ring | 4.3616 GHz/V (ss temp=105) | met on the schematic | 4.3214 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0402 (-0.9 %) |
-| ring_kvco_b6 | >= 0.1 GHz/V | ring | 4.4771 GHz/V (ss temp=105) | met on the schematic | 4.4369 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0402 (-0.9 %) |
-| ring_kvco_b7 | >= 0.1 GHz/V | ring | 4.5414 GHz/V (ss temp=105) | met on the schematic | 4.5111 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0303 (-0.7 %) |
-| ring_kvco_b8 | >= 0.1 GHz/V | ring | 4.6635 GHz/V (ss temp=105) | met on the schematic | 4.6318 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0317 (-0.7 %) |
-| ring_kvco_b9 | >= 0.1 GHz/V | ring | 4.8774 GHz/V (ss temp=105) | met on the schematic | 4.8352 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0422 (-0.9 %) |
-| ring_kvco_b10 | >= 0.1 GHz/V | ring | 5.0133 GHz/V (ss temp=105) | met on the schematic | 4.9644 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0489 (-1.0 %) |
-| ring_kvco_b11 | >= 0.1 GHz/V | ring | 5.0718 GHz/V (ss temp=105) | met on the schematic | 5.0219 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0499 (-1.0 %) |
-| ring_kvco_b12 | >= 0.1 GHz/V | ring | 5.3489 GHz/V (ss temp=105) | met on the schematic | 5.3148 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0341 (-0.6 %) |
-| ring_kvco_b13 | >= 0.1 GHz/V | ring | 5.3983 GHz/V (ss temp=105) | met on the schematic | 5.3432 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0551 (-1.0 %) |
-| ring_kvco_b14 | >= 0.1 GHz/V | ring | 5.5598 GHz/V (ss temp=105) | met on the schematic | 5.5158 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.044 (-0.8 %) |
-| ring_kvco_b15 | >= 0.1 GHz/V | ring | 5.9431 GHz/V (ss temp=105) | met on the schematic | 5.9012 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0419 (-0.7 %) |
-| ring_tune | >= 10 % | ring | 13.819 % (ss temp=0) | met on the schematic | 13.806 % (ss cw=3e-16 temp=0) | met on the schematic | -0.013 (-0.1 %) |
-| ring_step | <= 8 % | ring | 5.3283 % (ff temp=0) | met on the schematic | 5.2935 % (ff cw=3e-16 temp=0) | met on the schematic | -0.0348 (-0.7 %) |
-| ring_ctf | >= 2 pF | ring | 6.444 pF (ff temp=105) | met on the schematic | 6.4442 pF (ff cw=3e-16 temp=105) | met on the schematic | +0.0002 (+0.0 %) |
-| phbuf_power | <= 130 uW | ring | 114.65 uW (tt temp=105) | met on the schematic | 118.95 uW (tt cw=3e-16 temp=105) | met on the schematic | +4.3 (+3.8 %) |
+| loop_offset | >= -4 <= 4 ps | loop | -0.7884 ps (ss) | met on the schematic | 0.4888 ps (tt cw=3e-16) | met on the schematic | +1.277 (+162.0 %) |
+| loop_offset_model | <= 1 ps | loop | 0.8036 ps (ss) | met on the schematic | 0.4958 ps (ss cw=3e-16) | met on the schematic | -0.3078 (-38.3 %) |
+| ring_kvco_b0 | >= 0.1 GHz/V | ring | 3.3766 GHz/V (ss temp=0) | met on the schematic | 3.3641 GHz/V (ss cw=3e-16 temp=0) | met on the schematic | -0.0125 (-0.4 %) |
+| ring_kvco_b1 | >= 0.1 GHz/V | ring | 3.4192 GHz/V (ss temp=0) | met on the schematic | 3.4035 GHz/V (ss cw=3e-16 temp=0) | met on the schematic | -0.0157 (-0.5 %) |
+| ring_kvco_b2 | >= 0.1 GHz/V | ring | 3.5149 GHz/V (ss temp=0) | met on the schematic | 3.4964 GHz/V (ss cw=3e-16 temp=0) | met on the schematic | -0.0185 (-0.5 %) |
+| ring_kvco_b3 | >= 0.1 GHz/V | ring | 3.685 GHz/V (ss temp=0) | met on the schematic | 3.6758 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0092 (-0.2 %) |
+| ring_kvco_b4 | >= 0.1 GHz/V | ring | 3.7193 GHz/V (ss temp=0) | met on the schematic | 3.7002 GHz/V (ss cw=3e-16 temp=0) | met on the schematic | -0.0191 (-0.5 %) |
+| ring_kvco_b5 | >= 0.1 GHz/V | ring | 3.9124 GHz/V (ss temp=105) | met on the schematic | 3.9102 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0022 (-0.1 %) |
+| ring_kvco_b6 | >= 0.1 GHz/V | ring | 4.0422 GHz/V (ss temp=105) | met on the schematic | 4.0305 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0117 (-0.3 %) |
+| ring_kvco_b7 | >= 0.1 GHz/V | ring | 4.0767 GHz/V (ss temp=0) | met on the schematic | 4.0633 GHz/V (ss cw=3e-16 temp=0) | met on the schematic | -0.0134 (-0.3 %) |
+| ring_kvco_b8 | >= 0.1 GHz/V | ring | 4.2064 GHz/V (ss temp=0) | met on the schematic | 4.1914 GHz/V (ss cw=3e-16 temp=0) | met on the schematic | -0.015 (-0.4 %) |
+| ring_kvco_b9 | >= 0.1 GHz/V | ring | 4.4951 GHz/V (ss temp=105) | met on the schematic | 4.472 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0231 (-0.5 %) |
+| ring_kvco_b10 | >= 0.1 GHz/V | ring | 4.6589 GHz/V (ss temp=105) | met on the schematic | 4.6315 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0274 (-0.6 %) |
+| ring_kvco_b11 | >= 0.1 GHz/V | ring | 4.678 GHz/V (ss temp=0) | met on the schematic | 4.638 GHz/V (ss cw=3e-16 temp=0) | met on the schematic | -0.04 (-0.9 %) |
+| ring_kvco_b12 | >= 0.1 GHz/V | ring | 5.0681 GHz/V (ss temp=105) | met on the schematic | 5.0396 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0285 (-0.6 %) |
+| ring_kvco_b13 | >= 0.1 GHz/V | ring | 5.0163 GHz/V (ss temp=0) | met on the schematic | 4.997 GHz/V (ss cw=3e-16 temp=0) | met on the schematic | -0.0193 (-0.4 %) |
+| ring_kvco_b14 | >= 0.1 GHz/V | ring | 5.2673 GHz/V (ss temp=0) | met on the schematic | 5.2276 GHz/V (ss cw=3e-16 temp=0) | met on the schematic | -0.0397 (-0.8 %) |
+| ring_kvco_b15 | >= 0.1 GHz/V | ring | 5.795 GHz/V (ss temp=105) | met on the schematic | 5.7672 GHz/V (ss cw=3e-16 temp=105) | met on the schematic | -0.0278 (-0.5 %) |
+| ring_tune | >= 10 % | ring | 11.35 % (ss temp=0) | met on the schematic | 11.34 % (ss cw=3e-16 temp=0) | met on the schematic | -0.01 (-0.1 %) |
+| ring_step | <= 8 % | ring | 7.2487 % (ff temp=0) | met on the schematic | 7.1866 % (ff cw=3e-16 temp=0) | met on the schematic | -0.0621 (-0.9 %) |
+| ring_band15 | >= 4.75 GHz | ring | 4.9887 GHz (ss temp=105) | met on the schematic | 4.9586 GHz (ss cw=3e-16 temp=105) | met on the schematic | -0.0301 (-0.6 %) |
+| ring_band0 | <= 3.5 GHz | ring | 3.3632 GHz (ff temp=105) | met on the schematic | 3.3556 GHz (ff cw=3e-16 temp=105) | met on the schematic | -0.0076 (-0.2 %) |
+| ring_ctf | >= 2 pF | ring | 6.5143 pF (ff temp=105) | met on the schematic | 6.5145 pF (ff cw=3e-16 temp=105) | met on the schematic | +0.0002 (+0.0 %) |
+| phbuf_power | <= 130 uW | ring | 116.59 uW (tt temp=105) | met on the schematic | 118.76 uW (tt cw=3e-16 temp=105) | met on the schematic | +2.17 (+1.9 %) |
 | bias_ok_early | <= 0 | bias | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
 | bias_ok_dead | <= 0 | bias | 0  (tt temp=0) | met on the schematic | 0  (tt cw=3e-16 temp=0) | met on the schematic | +0 |
-| bias_iunit | >= -5 <= 5 % | bias | 2.5958 % (ff temp=105) | met on the schematic | 2.5958 % (ff cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
+| bias_iunit | >= -5 <= 5 % | bias | 2.592 % (ff temp=105) | met on the schematic | 2.592 % (ff cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
 | bias_ibias | >= 35 <= 100 uA | bias | 39.137 uA (ss temp=105) | met on the schematic | 39.137 uA (ss cw=3e-16 temp=105) | met on the schematic | +0 (+0.0 %) |
