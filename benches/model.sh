@@ -354,6 +354,13 @@ block_chain() {
     block_runs
 }
 
+# psd_complete FILE: a spectrum of model-psd.sp as its .noise writes it: 19 lines (3 a decade over
+# 1e4..1e10 Hz), each with three numbers (f, the total density squared, the common share)
+psd_complete() {
+    [ -s "$1" ] && awk 'NF != 3 { bad = 1 } { for (i = 1; i <= NF; i++) if ($i !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) bad = 1 }
+        END { exit (bad || NR != 19) }' "$1"
+}
+
 # ---- the band nearest 4.75 GHz at VM at the corner's temperature, its vctrl for 4.75 GHz, and the
 # ring in lock there
 noise_chain() {
@@ -403,18 +410,24 @@ noise_chain() {
             echo "compose p$p values $(awk -v c=$((p + 5)) '{ printf " %s", $c }' isf.pts)"
         done
         echo ".endc"
-    } >values.inc
-    # fixed gmin steps first; where a bias point fails that way (the larger ring's fourth point at tt,
-    # its first at ff), the whole deck again with ngspice's dynamic gmin stepping (doc/notes/model-psd-gmin.md)
+    } >values.common.inc
+    # fixed gmin steps first; the bias points that fail that way (the larger ring's fourth point at
+    # tt, its first at ff) again, alone, with ngspice's dynamic gmin stepping (doc/notes/model-psd-gmin.md)
+    rm -f psd_*
+    { cat values.common.inc; echo ".control"; echo "compose kidx values $(seq -s ' ' 0 $((NK - 1)))"; echo ".endc"; } >values.inc
     echo ".option method=trap gminsteps=10 gmin=1e-15" >opts.inc
     if ! try_deck model-psd; then
         mv model-psd.fail.log model-psd.fixed-steps.fail.log
-        echo "psd: a bias point failed with fixed gmin steps (model-psd.fixed-steps.fail.log); run again with dynamic gmin stepping" >>"$W/noise/reruns.txt"
-        rm -f psd_*
+        local k miss=()
+        for ((k = 0; k < NK; k++)); do psd_complete "psd_$k" || { rm -f "psd_$k"; miss+=("$k"); }; done
+        [ ${#miss[@]} -gt 0 ] || die "psd: the deck failed with every spectrum written (see $W/noise/model-psd.fixed-steps.fail.log)"
+        echo "psd: bias points ${miss[*]} failed with fixed gmin steps (model-psd.fixed-steps.fail.log); those again, alone, with dynamic gmin stepping (model-psd.log)" >>"$W/noise/reruns.txt"
+        { cat values.common.inc; echo ".control"; echo "compose kidx values ${miss[*]}"; echo ".endc"; } >values.inc
         echo ".option method=trap gmin=1e-15" >opts.inc
         run_deck model-psd
     fi
     ngspice_ok_end model-psd.log || die "psd: the deck did not reach its end (see $W/noise/model-psd.log)"
+    for ((k = 0; k < NK; k++)); do psd_complete "psd_$k" || die "psd: no complete spectrum at bias point $k (see $W/noise/model-psd.log)"; done
     # the ring's gains from the tails' and the loads' gate lines (the same lock point)
     try_lock_deck model-linekl "ibf stepped by -+2 mV, -+2 uA into vbp" "dl0=2e-3 di0=2e-6"
     # the three lines' noise on the vco with bias alone, at the lock point's band and vctrl

@@ -2,7 +2,8 @@
 *
 * The ring in lock as benches/decks/model-isf.sp has it (tail filter in, same band and vctrl), its
 * eight phases held through noiseless 1 ohm at each bias point k of the vectors p0..p7 (the phases at
-* the start of each kick of the isf run): .noise of v(ph0) (the short-circuit current into ph0
+* the start of each kick of the isf run), for each k in the vector kidx (all points, or the points that
+* a first run left without a spectrum): .noise of v(ph0) (the short-circuit current into ph0
 * through 1 ohm), 3 points a decade over 10 kHz..10 GHz, to psd_K (columns: f, the total density
 * squared, the share of the sources common to every stage: the string common of values.inc, the sum
 * of their own squared noise generators, which the model counts as frequency modulation and the
@@ -16,6 +17,7 @@
 *     .param vfr=0.5086 b3=1 b2=1 b1=0 b0=0
 *     .control
 *     compose p0 values 0.5515 0.6244 ...   (and p1 .. p7: one value a bias point)
+*     compose kidx values 0 1 2 3 4 5 6 7 8 9 10 11
 *     set common = "onoise_r.xdut.xvco.rtf^2 + onoise_n.xdut.xvco.nmv^2 + ..."
 *     .endc
 * then ngspice -b benches/decks/model-psd.sp.
@@ -56,8 +58,14 @@ Rf7 f7 ph7 1 noisy=0
 .include opts.inc
 .control
 set wr_singlescale
-let k = 0
-while k < length(p0)
+let j = 0
+while j < length(kidx)
+  * (a list of one point is a scalar, which ngspice does not index)
+  if length(kidx) = 1
+    let k = kidx
+  else
+    let k = kidx[j]
+  end
   let x = p0[k]
   alter vf0 dc = $&x
   let x = p1[k]
@@ -80,8 +88,8 @@ while k < length(p0)
   let sr = $common
   wrdata psd_$&k si sr
   destroy all
-  let k = k + 1
+  let j = j + 1
 end
-echo "DECKEND $&k"
+echo "DECKEND $&j"
 .endc
 .end

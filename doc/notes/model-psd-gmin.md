@@ -20,3 +20,10 @@ rshunt of 1e12 ohm converged. So the bench runs the deck with ten fixed steps to
 point fails, the whole deck again with the dynamic stepping (noise/reruns.txt says so; the failed
 log is kept). An rshunt was not kept: it moved the spectra by 1e-6 and adds a noise source of its
 own.
+
+**Since (2026-12-23).** The second pass runs only the points that the first left without a complete
+spectrum (the deck takes the list kidx), not all twelve. Model bench at ff on this tree (`signoff
+sim signoff/pll.toml model --corner ff`): point 0 failed the fixed steps and ran again alone;
+model_params.txt the same as the CI run of 695db77 line for line; 1168 CPU-seconds for the bench
+at a load of 5 to 8. The failing point's first try costs about 200 CPU-seconds of ngspice's source
+stepping and transient operating point; that cost stays.
