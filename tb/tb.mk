@@ -2,21 +2,27 @@
 #   build/bin/logic-bench   the Verilator bench: the logic's loops closed around the loop model
 #                           (model/model.mk builds the model and the Verilated pll_ctrl)
 #   build/tb/reset_tb.vvp   the Icarus reset test
-# `make test` runs the reset test (quick); the logic bench runs under signoff (bench logic).
+#   build/tb/frac_mod/frac_mod_bench   the self-checking bench of the fractional modulator alone
+#                           (Verilator, tb/frac_mod_bench.cpp)
+# `make test` runs the reset test and the modulator's bench (quick); the logic bench runs under
+# signoff (bench logic).
 TB_BUILD    := build/tb
 LOGIC_BENCH := $(BIN)/logic-bench
 RESET_TB    := $(TB_BUILD)/reset_tb.vvp
+FRAC_DIR    := $(TB_BUILD)/frac_mod
+FRAC_BENCH  := $(FRAC_DIR)/frac_mod_bench
+FRAC_RTL    := rtl/frac_mod.sv rtl/reset_sync.sv rtl/sync2ff.sv
 IVERILOG    ?= iverilog
 VVP         ?= vvp
 
-.PHONY: logic logic-reset
-all: $(RESET_TB)
+.PHONY: logic logic-reset frac-mod-test
+all: $(RESET_TB) $(FRAC_BENCH)
 # BUILD-IN-PROGRESS: the logic bench joins `all` with the model (the same condition as model.mk)
 ifneq ($(wildcard model/loop.cpp),)
 all: $(LOGIC_BENCH)
 endif
 logic: $(LOGIC_BENCH) $(RESET_TB)
-test: logic-reset
+test: logic-reset frac-mod-test
 
 # model/model.mk is included after this file: its variables are read in the prerequisites by
 # second expansion ($$), when they are set.
@@ -35,3 +41,11 @@ $(RESET_TB): tb/reset_tb.sv $(RTL_SRC)
 # the reset test: fails unless every output is known through the 100 cycles
 logic-reset: $(RESET_TB)
 	@out=$$($(VVP) -n $(RESET_TB)) && echo "$$out" && echo "$$out" | grep -qx 'x_outputs = 0'
+
+# the fractional modulator alone: Verilated with the bench as its main; fails on any failed case
+$(FRAC_BENCH): tb/frac_mod_bench.cpp $(FRAC_RTL)
+	@rm -rf $(FRAC_DIR) && mkdir -p $(FRAC_DIR)
+	$(VERILATOR) --cc --exe --build -j 1 --top-module frac_mod --no-timing -O3 -Wall \
+	    --Mdir $(FRAC_DIR) -o frac_mod_bench -CFLAGS "-std=c++17 -O2" $(FRAC_RTL) $(CURDIR)/tb/frac_mod_bench.cpp
+frac-mod-test: $(FRAC_BENCH)
+	$(FRAC_BENCH)
