@@ -18,6 +18,7 @@ public:
         top_->clk_ref = in.clk_ref;
         top_->rst_n = in.rst_n;
         top_->pclk = in.pclk;
+        top_->fb = in.fb;
         top_->wide = in.wide;
         top_->bias_ok = in.bias_ok;
         top_->wr = in.wr;
@@ -39,6 +40,13 @@ public:
         p.ref_lost = top_->ref_lost;
         p.rdata = top_->rdata;
         return p;
+    }
+
+    FracPins frac_pins() const override {
+        FracPins f;
+        f.step = top_->step;
+        f.frac_en = top_->frac_en;
+        return f;
     }
 
 private:

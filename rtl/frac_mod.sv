@@ -59,7 +59,6 @@ module frac_mod #(
     input  logic [23:0] f,          // ... F ...
     input  logic        frac,       // ... and the mode (fractional: F != 0 or frac_en)
     output logic        frac_en,    // the mode of the word in use (wq): changes only in reset
-    output logic        busy,       // a toggle not yet acknowledged
     // fb domain
     input  logic        fb,
     input  logic        rst_n,      // the chip's reset, asynchronous
@@ -74,6 +73,7 @@ module frac_mod #(
     // ---------------------------------------------------------------- reference domain
     logic        rstb_q;           // rstb_seq one cycle later
     logic        req, ack_r;
+    logic        busy;             // a toggle not yet acknowledged
     logic [4:0]  wq_n;
     logic [23:0] wq_f;
     logic        wq_frac;
@@ -142,16 +142,14 @@ module frac_mod #(
     logic signed [1:0] c;
     logic [4:0]        nc;    // N + c, 12..19 (regs refuses a word above 19.0)
 
-    always_comb begin
-        s1 = {1'b0, acc1} + {1'b0, w_f[20:0], lfsr[0]};
-        s2 = {1'b0, acc2} + {1'b0, s1[AW-1:0]};
-        c1 = s1[AW];
-        c2 = s2[AW];
-        y  = $signed({2'b00, c1}) + $signed({2'b00, c2}) - $signed({2'b00, c2_d});
-        m  = $signed({2'b00, w_f[23:21]}) + 5'(y);
-        c  = (m < 0) ? -2'sd1 : (m >= 5'sd8) ? 2'sd1 : 2'sd0;
-        nc = w_n + 5'(c);
-    end
+    assign s1 = {1'b0, acc1} + {1'b0, w_f[20:0], lfsr[0]};
+    assign s2 = {1'b0, acc2} + {1'b0, s1[AW-1:0]};
+    assign c1 = s1[AW];
+    assign c2 = s2[AW];
+    assign y  = $signed({2'b00, c1}) + $signed({2'b00, c2}) - $signed({2'b00, c2_d});
+    assign m  = $signed({2'b00, w_f[23:21]}) + 5'(y);
+    assign c  = (m < 0) ? -2'sd1 : (m >= 5'sd8) ? 2'sd1 : 2'sd0;
+    assign nc = w_n + 5'(c);
 
     always_ff @(posedge fb or negedge rst_m_n) begin
         if (!rst_m_n) begin

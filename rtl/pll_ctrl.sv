@@ -1,10 +1,13 @@
 // pll_ctrl: the PLL's control logic, top level (architecture, Logic and Start-up and calibration).
 //
-// Two clock domains:
+// Three clock domains:
 //   clk_ref (250 MHz reference): seq (start-up, band search, Kvco counts, reach check, trim),
 //           lock_det, regs, and the reference side of the pclk counter's handshake;
 //   pclk    (the prescaler's output, which needs no reset and runs whenever the ring does):
-//           the pclk counter and the reference watchdog ref_watch.
+//           the pclk counter and the reference watchdog ref_watch;
+//   fb      (the divider's output, the reference's rate in lock; stopped while the divider is held
+//           in reset): the fractional modulator frac_mod, reset with the divider and restarted
+//           from its reset state when the divider is released (frac_mod's header).
 // Crossings: single bits through two-flop synchronisers (sync2ff): into pclk the reference
 // marker ref_tog, ack, rate_tog and the loop state en_seq (the watchdog's margin, design review
 // R-28), into clk_ref ref_lost; the pclk count by the toggle handshake of pclk_count (its req and
@@ -20,6 +23,16 @@
 // The status read on rdata is the reference domain's own: ref_lost there is the synchronised
 // lost_s, and lock and lol are the lock detector's gated by it, so no pclk-domain bit reaches
 // rdata without a synchroniser (architecture, Logic). The pins keep the asynchronous override.
+//
+// The word N.F and the mode cross into fb by frac_mod's toggle handshake (taken while the divider
+// is in reset). In integer mode (F = 0 and frac_en low) p and s are the sequencer's, step is 0 and
+// the modulator is held: the pins are exactly those of the integer logic. In fractional mode
+// they are the sequencer's until the modulator has taken the word after the divider's release
+// (its `live`, an fb flop, rises at an fb edge at which its P and S equal the sequencer's), and
+// the modulator's fb flops from then on: P, S and step change one fb edge after the reload.
+// frac_en is the mode of the word in use (it changes only while the divider is in reset).
+// Not yet fractional: the band search, the Kvco counts and the trim use the integer N, and the
+// LOL count expects 16P +/- 1 of the sequencer's P (design review F-1, F-3).
 //
 // pre: 00 released, 01 VL (0.30 VDD), 10 VM (0.50 VDD), 11 VH (0.70 VDD). N = 4P + S.
 module pll_ctrl #(
@@ -46,6 +59,7 @@ module pll_ctrl #(
     input  logic       clk_ref,
     input  logic       rst_n,      // asynchronous, active low
     input  logic       pclk,
+    input  logic       fb,         // the divider's output (the third clock)
     input  logic       wide,
     input  logic       bias_ok,
     input  logic       wr,
@@ -59,6 +73,8 @@ module pll_ctrl #(
     output logic       rstb_div,
     output logic [2:0] p,
     output logic [1:0] s,
+    output logic [2:0] step,       // phsel's steps in the fb cycle (fractional mode; else 0)
+    output logic       frac_en,    // fractional mode (phsel, the pfd's fractional window)
     output logic       lock,
     output logic       lol,
     output logic       cal_fail,
@@ -78,6 +94,10 @@ module pll_ctrl #(
     logic [1:0]    pre_seq;
     logic          en_seq, rstb_seq, cal_fail_seq, run, lock_q, lol_q;
     logic [7:0]    dcount8;
+    logic [23:0]   f;
+    logic          frac, fm_live;
+    logic [2:0]    p_seq, p_fm;
+    logic [1:0]    s_seq, s_fm;
     logic [3:0]    status_ref;  // {ref_lost, cal_fail, lol, lock} in the reference domain
 
     reset_sync u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .rst_out_n(rst_ref_n));
@@ -101,6 +121,8 @@ module pll_ctrl #(
         .wdata  (wdata),
         .rdata  (rdata),
         .n      (n),
+        .f      (f),
+        .frac   (frac),
         .n_start(n_start),
         .refused(refused),
         .cal_end(cal_end),
@@ -132,8 +154,8 @@ module pll_ctrl #(
         .en      (en_seq),
         .bfast   (bfast),
         .rstb    (rstb_seq),
-        .p       (p),
-        .s       (s),
+        .p       (p_seq),
+        .s       (s_seq),
         .cal_fail(cal_fail_seq),
         .run     (run),
         .ack     (ack),
@@ -151,7 +173,7 @@ module pll_ctrl #(
         .run     (run),
         .wide    (wide_s),
         .lost    (lost_s),
-        .p       (p),
+        .p       (p_seq),
         .mark    (mark_lock),
         .cnt_done(cnt_done),
         .cnt     (cnt),
@@ -181,6 +203,27 @@ module pll_ctrl #(
         .closed  (en_seq),
         .ref_lost(ref_lost)
     );
+
+    frac_mod #(.N_RESET(N_RESET)) u_frac (
+        .clk_ref  (clk_ref),
+        .rst_ref_n(rst_ref_n),
+        .rstb_seq (rstb_seq),
+        .n        (n),
+        .f        (f),
+        .frac     (frac),
+        .frac_en  (frac_en),
+        .fb       (fb),
+        .rst_n    (rst_n),
+        .rstb_div (rstb_div),
+        .live     (fm_live),
+        .p        (p_fm),
+        .s        (s_fm),
+        .step     (step)
+    );
+
+    // the divider's counts: the modulator's once it has the word, else the sequencer's
+    assign p = fm_live ? p_fm : p_seq;
+    assign s = fm_live ? s_fm : s_seq;
 
     // the watchdog's override, asynchronous (R-15); a refused N holds lock low (case 5)
     assign en_pump  = en_seq & ~ref_lost;
