@@ -1,15 +1,19 @@
 # pll_ctrl: timing constraints for the stock OpenROAD flow on ASAP7. Units are the platform's
 # Liberty units: ps and fF. (The architecture, Logic: the reference at 4.0 ns, pclk at 0.67 ns,
 # 6.0 GHz / 4 at the prescaler's top, at the slow library with 5 % derate; the two clocks
-# asynchronous, each crossing a synchroniser or a handshake with its path bounded.)
+# asynchronous, each crossing a synchroniser or a handshake with its path bounded. The fractional
+# mode adds fb, the divider's output, as a third clock at 3.9 ns, the shortest fractional cycle
+# being 3.95 ns at N.F 14.06; asynchronous to both.)
 current_design pll_ctrl
 
 set ref_period  4000.0   ;# clk_ref, 250 MHz
 set pclk_period  670.0   ;# pclk at its fastest: 6.0 GHz / 4 (ring / 4 during the counts)
+set fb_period   3900.0   ;# fb, the divider's output: its shortest fractional cycle is 3.95 ns
 set io_pct         0.2   ;# the register port's and the pins' share of a reference period
 
 create_clock -name clk_ref -period $ref_period  [get_ports clk_ref]
 create_clock -name pclk    -period $pclk_period [get_ports pclk]
+create_clock -name fb      -period $fb_period   [get_ports fb]
 
 # 5 % on-chip variation, early and late, on cells and nets (definitions: flow.setup_slack_ns).
 set_timing_derate -early -cell_delay 0.95
@@ -56,3 +60,20 @@ set_false_path -hold -from [get_clocks pclk] -to [get_clocks clk_ref]
 # outputs): one pclk period beyond the pins' own budget, which the bound above would take from it.
 set_max_delay -ignore_clock_latency [expr {$pclk_period + $io_pct * $ref_period}] \
     -from [get_clocks pclk] -to [all_outputs]
+
+# The fb domain (frac_mod). Into fb: the word's toggle req (two-flop synchroniser), the held word wq
+# (N, F and the mode, stable from before the divider's release until its next reset, taken by the
+# handshake two fb edges after the toggle), and the divider's reset rstb_div (the sequencer's
+# clk_ref flop and the watchdog's pclk flop ref_lost through gates) into the modulator's reset
+# synchroniser. Out of fb: the return toggle (two-flop synchroniser on clk_ref), and the
+# modulator's P, S, step and live, which reach the pins p, s and step through the top's mux. Each
+# crossing is bounded at one pclk period, clock latency aside, with no hold check, as the others are.
+foreach {from to} {clk_ref fb fb clk_ref pclk fb fb pclk} {
+    set_max_delay -ignore_clock_latency $pclk_period -from [get_clocks $from] -to [get_clocks $to]
+    set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
+}
+# The modulator's outputs to the pins (fb flops through the mux to clk_ref-budgeted outputs): one
+# pclk period beyond the pins' own budget, as the watchdog's override; the divider takes them at
+# its next reload, at least 12 ring periods (2.5 ns) after the fb edge that set them.
+set_max_delay -ignore_clock_latency [expr {$pclk_period + $io_pct * $ref_period}] \
+    -from [get_clocks fb] -to [all_outputs]

@@ -45,14 +45,20 @@ Control logic `pll_ctrl` (rtl/pll_ctrl.sv), clocked by the buffered reference:
 | clk_ref | in | reference clock (250 MHz) |
 | rst_n | in | asynchronous reset, low |
 | pclk | in | prescaler output, the count clock of the band search, the gain counts and the watchdog |
+| fb | in | divider output, the fractional modulator's clock (stopped while the divider is in reset) |
 | wide, bias_ok | in | from the PFD and the bias |
 | wr, addr[3:0], wdata[7:0] | in | register write: a cycle with wr high writes wdata to addr |
 | band[3:0], code[5:0], pre[1:0], en_pump, bfast, rstb_div, p[2:0], s[1:0] | out | to the analog macro |
+| step[2:0], frac_en | out | to phsel and the PFD: taps to step in the present fb cycle (0 in integer mode), fractional mode |
 | lock, lol, cal_fail, ref_lost | out | status |
 | rdata[7:0] | out | the register at addr (combinational) |
 
 Registers: 0x0 N (reset 19; writes of 14..19 accepted), 0x1 status {ref_lost, cal_fail, lol,
-lock} (read only), 0x2 band, 0x3 code, 0x4 dcount[7:0] (read only); others read 0. Writing N with
+lock} (read only), 0x2 band, 0x3 code, 0x4 dcount[7:0] (read only), 0x5 F[7:0] and 0x6 F[15:8]
+(staged), 0x7 F[23:16] (the write of this byte takes the whole F), 0x8 {frac_en} (reset 0, F reset
+0); others read 0. A write of F (at 0x7) or frac_en recalibrates as a write of N does, with the same
+rewrite rule below; a word above 19.0 (N = 19 with F not 0) is refused as an N outside 14..19 is.
+The loop is in integer mode exactly when F = 0 and frac_en is low. Writing N with
 the value it already holds while lock is high and cal_fail low does nothing (the loop stays locked,
 no recalibration), and recalibrates, as any valid write does, when not locked or with cal_fail set.
 Status is read in the clk_ref domain, ref_lost through a two-flop synchroniser: its bits follow the
