@@ -8,9 +8,39 @@
 // counters reset (mc low, no fb); the prescaler needs no reset, so pclk runs on at ring / 4.
 // pclk rises at the end of each prescaler cycle and falls half a cycle (in ring phase) later; fb
 // rises with the pclk edge that ends the program count (retimed in the circuit: no extra delay here).
+//
+// Fractional mode (architecture, "Fractional-N and spread-spectrum mode"): the prescaler is
+// clocked by the tap that phsel selects, tap j lagging tap 0 by j/8 of the ring's period plus its
+// own spacing error e_j (seconds). At each reload a FracSource gives the next fb cycle's command
+// (the count N' + c, loaded as P = n >> 2, S = n & 3, and the steps a), and phsel takes the a
+// steps one a ring period from the start of that fb cycle (at most one a ring period: a prescaler
+// cycle of 4 or 5 ring periods takes up to 4 or 5 of them, so the a <= 7 steps fall in the first two
+// of the fb cycle's P >= 3). A step moves the pointer from tap j to tap j + 1 (7 to 0 like any
+// other); k steps in one prescaler cycle from tap j make the rising edge that ends it come
+//   k/8 + (e_{j+k} - e_j) f
+// of a ring cycle later, f the ring's frequency as the loop last gave it (set_ring_freq). A fb
+// period thus lasts exactly 8 (N' + c) + a eighths of the ring's period, plus the change of tap
+// error across it. With no source the divider is the integer divider above, edge for edge.
 #pragma once
 
+#include <array>
+
 namespace pll {
+
+// One fb cycle's command: the count that the counters load (n = N' + c = 4P + S) and the steps
+// that phsel takes in the same fb cycle (a, 0..7).
+struct FracCommand {
+    int n = 0;
+    int step = 0;
+};
+
+// Where the commands come from: the model's MASH 1-1 (frac_mod.hpp) until the Verilated
+// modulator drives P, S and step[2:0]; the same interface for both.
+class FracSource {
+public:
+    virtual ~FracSource() = default;
+    virtual FracCommand next() = 0;
+};
 
 class Divider {
 public:
@@ -31,7 +61,10 @@ public:
     void set(int p, int s, bool rstb) {
         p_next_ = p;
         s_next_ = s;
-        if (!rstb) count_ = 0;
+        if (!rstb) {
+            count_ = 0;
+            steps_left_ = 0;  // a reset drops the fb cycle's steps not yet taken (the pointer stays)
+        }
         if (rstb != rstb_) {
             armed_ = false;
             count_ = 0;
@@ -55,8 +88,16 @@ public:
             } else if (++count_ >= p_) {  // end of the program count: fb, reload
                 fb = true;
                 count_ = 0;
-                p_ = p_next_;
-                s_ = s_next_;
+                if (frac_) {
+                    const FracCommand c = frac_->next();
+                    p_ = c.n >> 2;
+                    s_ = c.n & 3;
+                    steps_left_ = c.step;
+                    last_ = c;
+                } else {
+                    p_ = p_next_;
+                    s_ = s_next_;
+                }
             }
         }
         begin_cycle(next_rise_);
@@ -66,14 +107,36 @@ public:
     int modulus() const { return modulus_; }
     int n() const { return 4 * p_ + s_; }
 
+    // Fractional mode: commands from src from the next reload on (nullptr: integer mode, the
+    // pointer parked where it is; the architecture parks it on tap 0 with the divider's reset).
+    void set_frac(FracSource* src) { frac_ = src; }
+    // The eight taps' spacing errors, s (tap j's edge later than j T/8 by err[j]); zero by default.
+    void set_tap_errors(const std::array<double, 8>& err) { tap_err_ = err; }
+    // The ring's frequency, Hz, that turns a tap's error into ring phase.
+    void set_ring_freq(double f) { freq_ = f; }
+    int pointer() const { return ptr_; }
+    FracCommand last_command() const { return last_; }
+
 private:
     int p_ = 4, s_ = 3, p_next_ = 4, s_next_ = 3, count_ = 0, modulus_ = 4;
     bool rstb_ = true, armed_ = false, rising_next_ = false;
     double next_rise_ = 0, next_fall_ = 0;
+    FracSource* frac_ = nullptr;
+    FracCommand last_;
+    int steps_left_ = 0, ptr_ = 0;
+    std::array<double, 8> tap_err_{};
+    double freq_ = 0;
     void begin_cycle(double phi) {
         modulus_ = (rstb_ && armed_ && count_ < s_) ? 5 : 4;
         next_fall_ = phi + modulus_ / 2.0;
         next_rise_ = phi + modulus_;
+        if (steps_left_ > 0 && rstb_ && armed_) {  // phsel steps once a ring period of this cycle
+            const int k = steps_left_ < modulus_ ? steps_left_ : modulus_;
+            const int to = (ptr_ + k) & 7;
+            next_rise_ += 0.125 * k + (tap_err_[to] - tap_err_[ptr_]) * freq_;
+            ptr_ = to;
+            steps_left_ -= k;
+        }
         rising_next_ = false;
     }
 };

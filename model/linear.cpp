@@ -67,7 +67,7 @@ struct Gain {
 };
 
 Gain gain_of(const Params& p, const LoopPoint& lp) {
-    return Gain{lp.icp, lp.kvco, static_cast<double>(lp.n), p.get("lpf.r"), p.get("lpf.c1"), p.get("lpf.c2"),
+    return Gain{lp.icp, lp.kvco, lp.nf > 0 ? lp.nf : static_cast<double>(lp.n), p.get("lpf.r"), p.get("lpf.c1"), p.get("lpf.c2"),
                 1.0 / p.get("fref")};
 }
 
@@ -90,10 +90,16 @@ double interp_loglog(const std::vector<double>& x, const std::vector<double>& y,
 }  // namespace
 
 LoopPoint linearise(const Params& p, int n, int band, int code, double vctrl, double temp) {
+    return linearise_nf(p, n, band, code, vctrl, temp);
+}
+
+LoopPoint linearise_nf(const Params& p, double nf, int band, int code, double vctrl, double temp) {
+    const int n = static_cast<int>(std::lround(nf));
     Ring ring(p);
     Cp cp(p);
     LoopPoint lp;
     lp.n = n;
+    if (nf != n) lp.nf = nf;
     lp.band = band;
     lp.code = code;
     lp.vctrl = vctrl;
@@ -135,7 +141,7 @@ struct Sources {
           c1(p.get("lpf.c1")),
           c2(p.get("lpf.c2")),
           kt(kB * (p.get("temp") + 273.15)),
-          n(lp.n),
+          n(lp.nf > 0 ? lp.nf : lp.n),
           fscale(std::pow(lp.fout / p.get("noise.fo"), 2)),
           cp_scale(lp.code / p.get("noise.cp.code") * p.get("pfd.reset") * p.get("fref")),
           lref(std::pow(10.0, p.get("noise.ref") / 10)),
@@ -224,6 +230,33 @@ JitterEstimate jitter(const Params& p, const LoopPoint& lp) {
         tot += x * x;
     je.rj_ps = std::sqrt(tot);
     return je;
+}
+
+}  // namespace pll
+
+namespace pll {
+
+// The linear estimate of the fractional mode's quantisation line (architecture, "Fractional-N and
+// spread-spectrum mode"): a MASH of order m whose step is T/K, its error white with variance 1/12
+// of a step at fref, reaches the output's phase through the closed loop H = G/(1 + G):
+//   S(f) = (2 pi / K)^2 / (12 fref) |2 sin(pi f / fref)|^(2 (m - 1)) |H(f)|^2   rad^2/Hz, two-sided,
+// integrated 100 kHz..125 MHz on both sides: sigma = sqrt(2 int S df) / (2 pi fout).
+double quant_line_ps(const Params& p, const LoopPoint& lp, int k, int m) {
+    if (!(lp.fc > 0)) throw std::runtime_error("quant_line_ps: no unity-gain frequency at this lock point");
+    const Gain g = gain_of(p, lp);
+    const double fref = p.get("fref"), f1 = 100e3, f2 = 125e6;
+    const int steps = 4000;
+    double var = 0, prev = 0, fprev = 0;
+    for (int i = 0; i <= steps; ++i) {
+        const double f = f1 * std::pow(f2 / f1, static_cast<double>(i) / steps);
+        const cd G = g.at(f);
+        const double h2 = std::norm(G / (1.0 + G));
+        const double s = std::pow(2 * kPi / k, 2) / (12 * fref) * std::pow(2 * std::sin(kPi * f / fref), 2 * (m - 1)) * h2;
+        if (i > 0) var += (f - fprev) * (s + prev);  // 2 int S df, trapezoid
+        fprev = f;
+        prev = s;
+    }
+    return std::sqrt(var) / (2 * kPi * lp.fout) * 1e12;
 }
 
 }  // namespace pll

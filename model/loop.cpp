@@ -9,6 +9,7 @@
 // closed-form vctrl(t). The pump's current is taken at the interval's start, and an interval with
 // the pump on is cut at kPumpStep so that Iup(vctrl) and Idn(vctrl) follow vctrl.
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <deque>
 #include <limits>
@@ -91,7 +92,8 @@ struct Loop::Impl {
     std::vector<PhaseError> errs;
     double t_lock = -1;
     bool lock_prev = false;
-    std::vector<std::function<void(const Loop&)>> callbacks;
+    std::vector<std::function<void(const Loop&)>> callbacks, fb_callbacks;
+    bool frac = false;
 
     Impl(const Loop& owner, const Params& p, Control c)
         : self(owner), P(p), control(c), lpf(p), cp(p), ring(p), pfd(p), Tref(1.0 / p.get("fref")),
@@ -260,9 +262,13 @@ struct Loop::Impl {
 
     void ring_edge() {
         const bool rise = div.next_is_rise();
+        if (frac) div.set_ring_freq(scale_at(t) * ring.f(lpf.v, band(), temp));
         const bool fb = div.edge();
         push_seen(rise);
-        if (fb) pfd.fb_edge(t);
+        if (fb) {
+            pfd.fb_edge(t);
+            for (auto& cb : fb_callbacks) cb(self);
+        }
     }
 
     void ref_edge(bool rise) {
@@ -426,6 +432,20 @@ void Loop::set_state(double vctrl, double vrc) {
     impl_->lpf.clamped = 0;
 }
 void Loop::on_ref_edge(std::function<void(const Loop&)> cb) { impl_->callbacks.push_back(std::move(cb)); }
+
+void Loop::on_fb_edge(std::function<void(const Loop&)> cb) { impl_->fb_callbacks.push_back(std::move(cb)); }
+void Loop::set_frac(FracSource* src) {
+    impl_->frac = src != nullptr;
+    impl_->div.set_frac(src);
+}
+void Loop::set_tap_errors(const std::vector<double>& err) {
+    if (err.size() != 8) throw std::runtime_error("set_tap_errors: eight tap errors needed");
+    std::array<double, 8> e{};
+    for (int j = 0; j < 8; ++j) e[j] = err[j];
+    impl_->div.set_tap_errors(e);
+}
+void Loop::set_wide_window(double w) { impl_->pfd.set_window(w); }
+double Loop::ring_phase() const { return impl_->phi; }
 
 void Loop::run_until(double t) { impl_->run(t, nullptr, nullptr); }
 bool Loop::run_until(double t_max, const std::function<bool(const Loop&)>& cond) {

@@ -48,12 +48,14 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <exception>
 #include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
 
+#include "frac.hpp"
 #include "pll_model.hpp"
 #include "ring.hpp"
 
@@ -313,6 +315,83 @@ int replay(const std::string& params, const std::string& stepfile) {
     return rc;
 }
 
+// The fractional mode's figures (frac.hpp; definitions, model.frac_*), all from the model's MASH
+// 1-1 (frac_mod.hpp: the Verilated modulator is not in the logic yet) and the model's own band and
+// fractional trim (the logic has no fractional calibration yet).
+const double kFracNf[] = {14.0625, 15.99, 16.01, 16.5, 18.999};
+
+int frac(const std::string& path) {
+    const Params p = Params::load(path);
+    const std::clock_t c0 = std::clock();
+    const bool taps = p.has("taps.err");
+    std::vector<double> tap_err(8, 0.0);
+    if (taps) {
+        tap_err = p.list("taps.err");
+        if (tap_err.size() != 8) throw std::runtime_error("taps.err: eight tap errors needed");
+    }
+    double ferr = 0, qn = 0, qn_lin = 0, rj = 0, rj0 = 0, bw_min = 1e30, bw_max = 0, pm_min = 1e30, spur = -300, spur0 = -300;
+    double qn_nf = 0, rj_nf = 0;
+    for (double nf : kFracNf) {
+        pll::FracCase c;
+        c.nf = nf;
+        c.pump_matched = true;
+        const pll::FracResult q = pll::frac_run(p, c);
+        c.pump_matched = false;
+        c.tap_err = tap_err;
+        const pll::FracResult r = pll::frac_run(p, c);
+        const pll::JitterEstimate je = pll::jitter(p, r.lp);
+        const double tot = std::sqrt(je.rj_ps * je.rj_ps + r.jitter_ps * r.jitter_ps);
+        std::printf("note: N.F %.4f band %d code %d vctrl %.4f V fc %.3f MHz (target %.3f) PM %.2f deg: "
+                    "freq err %.4f ppm; quantisation alone (taps ideal, pump matched) %.4f ps, linear estimate %.4f ps; "
+                    "fitted pump, taps %s: %.4f ps, with the lines (%.4f ps) %.4f ps; largest tone %.1f dBc at %.4g MHz; CPU %.1f s\n",
+                    nf, r.lp.band, r.lp.code, r.lp.vctrl, r.lp.fc / 1e6, pll::frac_fc_target(nf) / 1e6, r.lp.pm_deg,
+                    q.freq_err_ppm, q.jitter_ps, q.lin_qn_ps, taps ? "measured" : "ideal", r.jitter_ps, je.rj_ps, tot,
+                    r.spur_dbc, r.spur_f / 1e6, q.cpu_s + r.cpu_s);
+        ferr = std::max({ferr, q.freq_err_ppm, r.freq_err_ppm});
+        if (q.jitter_ps > qn) {
+            qn = q.jitter_ps;
+            qn_nf = nf;
+            qn_lin = q.lin_qn_ps;
+        }
+        if (tot > (taps ? rj : rj0)) {
+            (taps ? rj : rj0) = tot;
+            rj_nf = nf;
+        }
+        bw_min = std::min(bw_min, r.lp.fc);
+        bw_max = std::max(bw_max, r.lp.fc);
+        pm_min = std::min(pm_min, r.lp.pm_deg);
+    }
+    // spurs at F = 1/8, 1/2 and 2^-10 (N' = 16)
+    for (double fr : {0.125, 0.5, 1.0 / 1024}) {
+        pll::FracCase c;
+        c.nf = 16 + fr;
+        c.tap_err = tap_err;
+        const pll::FracResult r = pll::frac_run(p, c);
+        std::printf("note: spur run N.F %.6f, taps %s: largest tone %.2f dBc at %.4g MHz, jitter %.4f ps; CPU %.1f s\n", c.nf,
+                    taps ? "measured" : "ideal", r.spur_dbc, r.spur_f / 1e6, r.jitter_ps, r.cpu_s);
+        (taps ? spur : spur0) = std::max(taps ? spur : spur0, r.spur_dbc);
+    }
+    std::printf("frac_freq_err_ppm = %.4f\n", ferr);
+    std::printf("frac_qn_ps = %.4f\n", qn);
+    std::printf("frac_qn_lin_ps = %.4f\n", qn_lin);
+    std::printf("note: frac_qn_ps at N.F %.4f; frac_qn_lin_ps the linear estimate at the same N.F (a check, no row)\n", qn_nf);
+    if (taps) {
+        std::printf("frac_rj_ps = %.4f\n", rj);
+        std::printf("frac_spur_dbc = %.3f\n", spur);
+    } else {
+        std::printf("note: no taps.err in the parameters (the worst seed's tap errors, not measured by this bench): "
+                    "frac_rj_ps and frac_spur_dbc not printed; the same with ideal taps: frac_rj_taps0_ps, frac_spur_taps0_dbc (no rows)\n");
+        std::printf("frac_rj_taps0_ps = %.4f\n", rj0);
+        std::printf("frac_spur_taps0_dbc = %.3f\n", spur0);
+    }
+    std::printf("note: frac_rj at N.F %.4f\n", rj_nf);
+    std::printf("frac_bw_min_mhz = %.4f\n", bw_min / 1e6);
+    std::printf("frac_bw_max_mhz = %.4f\n", bw_max / 1e6);
+    std::printf("frac_pm_min_deg = %.3f\n", pm_min);
+    std::printf("frac_cpu_s = %.2f\n", static_cast<double>(std::clock() - c0) / CLOCKS_PER_SEC);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -320,6 +399,7 @@ int main(int argc, char** argv) {
     try {
         if (argc == 3 && std::string(argv[1]) == "corner") return corner(argv[2]);
         if (argc == 3 && std::string(argv[1]) == "noise") return noise_table(argv[2]);
+        if (argc == 3 && std::string(argv[1]) == "frac") return frac(argv[2]);
         if (argc == 4 && std::string(argv[1]) == "replay") return replay(argv[2], argv[3]);
     } catch (const std::exception& e) {
         std::fprintf(stderr, "pllmodel: %s\n", e.what());

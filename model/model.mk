@@ -17,7 +17,7 @@ MODEL_CPPFLAGS := -Imodel
 MODEL_LIBS     := $(MODEL_LIB) $(MODEL_VL_LIBS)
 MODEL_LDLIBS   := -pthread
 MODEL_HDR      := $(wildcard model/*.hpp)
-MODEL_SRC      := params lpf cp ring linear loop logic_vl
+MODEL_SRC      := params lpf cp ring linear loop frac logic_vl
 MODEL_OBJ      := $(patsubst %,$(MODEL_DIR)/%.o,$(MODEL_SRC))
 MODEL_TEST     := $(MODEL_DIR)/model_test
 # the Verilated headers as system headers: the project's -Werror does not judge them

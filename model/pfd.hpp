@@ -65,9 +65,13 @@ public:
         }
     }
     bool en() const { return en_; }
+    // The window that sets `wide` from now on, s (the fractional window that frac_en selects, F-2).
+    void set_window(double w) { window_ = w; }
+    double window() const { return window_; }
 
 private:
-    const double reset_, window_;
+    const double reset_;
+    double window_;
     bool en_ = false, latch_ = false;
     double t_up_ = 0, t_dn_ = 0;
     bool one_sided() const { return up != dn; }

@@ -35,6 +35,8 @@
 
 namespace pll {
 
+class FracSource;  // divider.hpp: one fb cycle's count and steps a call
+
 // The logic's outputs as the analog blocks see them (and the register read port).
 struct Pins {
     int band = 0;          // band[3:0]
@@ -66,6 +68,7 @@ struct PhaseError {
 // Kvco the local slope df/dvctrl at the lock vctrl, Icp the mean of Iup and Idn there.
 struct LoopPoint {
     int n = 0, band = 0, code = 0;
+    double nf = 0;      // fractional mode: the division N.F that L uses in place of n (0: n)
     double vctrl = 0, temp = 0;
     double fout = 0;    // ring frequency at (vctrl, band, temp), Hz
     double kvco = 0;    // Hz/V
@@ -83,6 +86,10 @@ struct JitterEstimate {
 
 // fc and PM at (n, band, code, vctrl, temp); throws if a needed key is missing.
 LoopPoint linearise(const Params& p, int n, int band, int code, double vctrl, double temp);
+// The same at a fractional division nf (N.F; lp.n its nearest integer, lp.nf = nf).
+LoopPoint linearise_nf(const Params& p, double nf, int band, int code, double vctrl, double temp);
+// The linear estimate of the fractional quantisation line, ps (step T/k, MASH order m; linear.cpp).
+double quant_line_ps(const Params& p, const LoopPoint& lp, int k, int m);
 // The jitter estimate at a linearised lock point.
 JitterEstimate jitter(const Params& p, const LoopPoint& lp);
 // The same sources' L(f) at the output at offset f (ratios, not dB), in the order of
@@ -139,6 +146,16 @@ public:
     void set_state(double vctrl, double vrc);
     // Called after every reference rising edge has been handled (logic evaluated, PFD updated).
     void on_ref_edge(std::function<void(const Loop&)> cb);
+    // Called at every fb edge (the PFD has seen it): the loop at that instant.
+    void on_fb_edge(std::function<void(const Loop&)> cb);
+    // Fractional mode: the divider's count and phsel's steps from src at every reload from now on
+    // (the logic's P and S are not loaded meanwhile); nullptr returns to integer mode. The caller
+    // keeps src alive. The divider's taps carry the spacing errors err (s, tap j later than
+    // j T/8 by err[j]; zero unless set).
+    void set_frac(FracSource* src);
+    void set_tap_errors(const std::vector<double>& err);
+    // The PFD's `wide` window from now on, s (the fractional window; default pfd.wide_window).
+    void set_wide_window(double w);
 
     // ---- running ----
     void run_until(double t);
@@ -156,6 +173,7 @@ public:
     bool bias_ok() const;
     bool wide() const;           // the PFD's latched wide flag
     double ring_freq() const;    // Hz, now
+    double ring_phase() const;   // the ring's phase since t = 0, cycles (tap 0)
     // A register as the logic's read port gives it now (rdata at addr; combinational, no clock):
     // 0x0 N, 0x1 status, 0x2 band, 0x3 code, 0x4 dcount. Under Control::Manual: -1.
     int read_reg(int addr) const;

@@ -1,11 +1,14 @@
 // model_test: the loop model's tests with known answers. Usage: model_test CASES_DIR PLLMODEL
 // (tests/cases and build/bin/pllmodel). One line a test, `test NAME: pass` or `test NAME: FAIL why`,
 // then `N passed, N failed`; the exit status is 1 if any failed.
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <functional>
 #include <stdexcept>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -13,6 +16,8 @@
 
 #include "../cp.hpp"
 #include "../divider.hpp"
+#include "../frac.hpp"
+#include "../frac_mod.hpp"
 #include "../lpf.hpp"
 #include "../pfd.hpp"
 #include "../ring.hpp"
@@ -237,6 +242,116 @@ std::string divider_counts() {
         (void)rises;
     }
     return bad.empty() ? "" : "wrong counts:" + bad;
+}
+
+
+// ---------------------------------------------------------------- fractional mode
+// A fixed (c, a) sequence through the divider: each fb period is exactly 8 (N' + c) + a eighths of
+// the ring's period; with tap errors e_j (and the ring at f), the period gains e_end - e_start
+// times f, the change of the selected tap's error across it.
+struct FixedSource : pll::FracSource {
+    int n0 = 16, k = 0;
+    std::vector<std::pair<int, int>> ca = {{0, 3}, {1, 7}, {-1, 0}, {0, 7}, {-1, 5}, {1, 1}, {0, 0}, {0, 4}};
+    pll::FracCommand next() override {
+        const auto& x = ca[k++ % ca.size()];
+        return pll::FracCommand{n0 + x.first, x.second};
+    }
+};
+std::string frac_divider_commanded() {
+    std::string bad;
+    for (int with_err = 0; with_err < 2; ++with_err) {
+        FixedSource src;
+        pll::Divider div;
+        const double f = 4e9;
+        const std::array<double, 8> err = {0, 1.1e-12, -0.7e-12, 2.3e-12, 0.4e-12, -1.9e-12, 0.8e-12, -0.3e-12};
+        if (with_err) div.set_tap_errors(err);
+        div.set_ring_freq(f);
+        div.start(0.0, 4, 0, true);
+        div.set_frac(&src);
+        std::vector<double> fb;
+        while (fb.size() < 40) {
+            const double phi = div.next_edge();
+            if (div.edge()) fb.push_back(phi);
+        }
+        // period k (fb[k] to fb[k+1]) runs the command taken at fb[k], the k-th; the tap that
+        // makes fb[k] is the pointer after the steps of commands 0..k-1
+        int tap = 0;
+        for (size_t k = 0; k + 1 < fb.size(); ++k) {
+            const auto& x = src.ca[k % src.ca.size()];
+            double want = (8.0 * (src.n0 + x.first) + x.second) / 8.0;
+            const int next = (tap + x.second) & 7;
+            if (with_err) want += (err[next] - err[tap]) * f;
+            tap = next;
+            if (std::fabs(fb[k + 1] - fb[k] - want) > 1e-9) {
+                bad += fmt(" period %.0f: %.6f", static_cast<double>(k), fb[k + 1] - fb[k]);
+                break;
+            }
+        }
+    }
+    return bad.empty() ? "" : "fb periods not as commanded:" + bad;
+}
+
+// The MASH 1-1: y in {-1, 0, 1, 2}; over 2^21 cycles without dither the sum of m is exactly
+// 2^21 (8 F) within the two accumulators' residues (|sum - 2^21 8F| <= 2); with the dither its
+// mean is 8F + 8 (1/2) 2^-24; c in {-1, 0, 1}, a in 0..7, 8 (N' + c) + a = 8 N' + m.
+std::string mash11_known() {
+    for (int dither = 0; dither < 2; ++dither) {
+        pll::Mash11 m(15, static_cast<std::uint32_t>(0.99 * 16777216.0 + 0.5), dither);
+        pll::Mash11 m2 = m;
+        const long n = 1L << 21;
+        double sum = 0;
+        int mn = 99, mx = -99;
+        for (long k = 0; k < n; ++k) {
+            const pll::FracCommand c = m2.next();
+            const int mm = m.next_m();
+            if (8 * c.n + c.step != 8 * 15 + mm) return "command does not match m";
+            if (c.step < 0 || c.step > 7 || c.n < 14 || c.n > 16) return "c or a out of range";
+            sum += mm;
+            mn = std::min(mn, mm - 7);
+            mx = std::max(mx, mm - 7);
+        }
+        if (mn < -1 || mx > 2) return fmt("y from %.0f to %.0f", mn, mx);
+        const double want = 8 * (m.mean_ratio() - 15) * n;
+        if (std::fabs(sum - want) > (dither ? 2 + 8 * std::sqrt(n) / 4096.0 : 2.0))
+            return fmt("sum of m %.1f, expected %.1f", sum, want);
+    }
+    return "";
+}
+
+// Spectrum by hand: a phase tone of amplitude beta rad gives a spur of 20 log10(beta / 2) dBc; a
+// white sequence of variance v sampled at fs integrates to v over 0..fs/2.
+std::string spectrum_known() {
+    const double fs = 250e6, beta = 1e-3, fo = 1e9;
+    std::vector<double> x(16384);
+    std::mt19937_64 g(7);
+    std::normal_distribution<double> nd(0, 1e-4);
+    for (size_t k = 0; k < x.size(); ++k) x[k] = beta * std::sin(2 * M_PI * 3.3e6 * k / fs) + nd(g);
+    const pll::FracSpectrum sp = pll::phase_spectrum(x, fs, 4096);
+    double where = 0;
+    const double spur = pll::largest_spur_dbc(sp, 100e3, &where);
+    if (std::fabs(spur - 20 * std::log10(beta / 2)) > 0.5 || std::fabs(where - 3.3e6) > 0.1e6)
+        return fmt("spur %.2f dBc at %.4g Hz", spur, where);
+    std::vector<double> w(16384);
+    for (auto& v : w) v = nd(g);
+    const pll::FracSpectrum sw = pll::phase_spectrum(w, fs, 4096);
+    const double ps = pll::band_jitter_ps(sw, fo, 0, fs / 2);
+    const double want = 1e-4 / (2 * M_PI * fo) * 1e12;
+    if (std::fabs(ps / want - 1) > 0.05) return fmt("white: %.4g ps, expected %.4g", ps, want);
+    return "";
+}
+
+// The loop in fractional mode (the hand-estimated parameters, N.F = 16.01, the model's MASH 1-1):
+// the mean fout over 4096 fb cycles is N.F fref within 1 ppm, and the quantisation line agrees with
+// its linear estimate within 30 %.
+std::string frac_loop_mean() {
+    pll::FracCase c;
+    c.nf = 16.01;
+    c.pump_matched = true;
+    c.cycles = 4096;
+    const pll::FracResult r = pll::frac_run(tt(), c);
+    if (!(r.freq_err_ppm <= 1)) return fmt("mean fout off by %.4g ppm", r.freq_err_ppm, 0);
+    if (!(std::fabs(r.jitter_ps / r.lin_qn_ps - 1) < 0.3)) return fmt("quantisation %.4g ps, linear %.4g ps", r.jitter_ps, r.lin_qn_ps);
+    return "";
 }
 
 // ---------------------------------------------------------------- PFD
@@ -586,6 +701,10 @@ int main(int argc, char** argv) {
     check("fm_lines_by_hand", fm_lines_by_hand);
     check("divider_counts_12_23", divider_counts);
     check("pfd_wide_and_reset", pfd_wide);
+    check("frac_divider_commanded", frac_divider_commanded);
+    check("mash11_known", mash11_known);
+    check("spectrum_known", spectrum_known);
+    check("frac_loop_mean_16_01", frac_loop_mean);
     check("first_cycle_closed_form", first_cycle_closed_form);
     check("ref_edge_shifts_one_by_one", ref_edge_shifts_one_by_one);
     check("cold_start_n17_logic", cold_start_n17);
