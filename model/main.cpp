@@ -56,6 +56,7 @@
 #include <vector>
 
 #include "frac.hpp"
+#include "frac_mod.hpp"
 #include "pll_model.hpp"
 #include "ring.hpp"
 
@@ -371,6 +372,49 @@ int frac(const std::string& path) {
                     taps ? "measured" : "ideal", r.spur_dbc, r.spur_f / 1e6, r.jitter_ps, r.cpu_s);
         (taps ? spur : spur0) = std::max(taps ? spur : spur0, r.spur_dbc);
     }
+    // lock in fractional mode (F-1, F-2): the Verilated logic calibrates at the nearest integer N
+    // (it has no fractional word, trim or LOL count yet) and closes the loop; from the first
+    // reference edge with en_pump high the divider takes the MASH's commands and the PFD the window
+    // pfd.wide_window_frac (the integer pfd.wide_window where the parameters have none: the pfd has
+    // no frac_en yet). A case fails unless lock rises within 4 us of the loop closing and neither
+    // drops nor meets LOL over the next 100 us.
+    int lock_fail = 0;
+    const double wfrac = p.has("pfd.wide_window_frac") ? p.get("pfd.wide_window_frac") : p.get("pfd.wide_window");
+    for (double nf : kFracNf) {
+        const std::clock_t cl = std::clock();
+        Loop loop(p);
+        pll::Mash11 mash = pll::Mash11::from_word(nf);
+        const int n = static_cast<int>(std::lround(nf));
+        double t_close = -1, t_lock = -1;
+        bool drop = false, lol = false;
+        loop.on_ref_edge([&](const Loop& l) {
+            const pll::Pins pn = l.pins();
+            if (t_close < 0 && pn.en_pump) {
+                t_close = l.time();
+                loop.set_frac(&mash);
+                loop.set_tap_errors(tap_err);
+                loop.set_wide_window(wfrac);
+            }
+            if (t_close < 0) return;
+            if (t_lock < 0 && pn.lock) t_lock = l.time();
+            if (t_lock >= 0 && l.time() <= t_lock + 100e-6) {
+                drop = drop || !pn.lock;
+                lol = lol || pn.lol;
+            }
+        });
+        loop.release_reset(0);
+        if (n != 19) loop.write_reg(0.1e-6, 0x0, n);
+        loop.run_until(kLockWait, [&](const Loop& l) { return t_close >= 0 && l.time() > t_close + 4e-6; });
+        if (t_lock >= 0) loop.run_until(t_lock + 100e-6);
+        const bool fail = t_close < 0 || t_lock < 0 || t_lock - t_close > 4e-6 || drop || lol;
+        std::printf("note: lock case N.F %.4f (logic at N %d, window %.1f ps): %s: closed at %.3f us, lock %s, drop %d, lol %d; CPU %.1f s\n",
+                    nf, n, wfrac * 1e12, fail ? "FAIL" : "pass", t_close * 1e6,
+                    t_lock < 0 ? "never" : (std::to_string((t_lock - t_close) * 1e6).substr(0, 6) + " us after").c_str(),
+                    drop ? 1 : 0, lol ? 1 : 0, static_cast<double>(std::clock() - cl) / CLOCKS_PER_SEC);
+        if (fail) ++lock_fail;
+    }
+    std::printf("note: the spread cases (19.0, 14.5) are not run: the model has no spread profile yet\n");
+    std::printf("frac_lock_fail = %d\n", lock_fail);
     std::printf("frac_freq_err_ppm = %.4f\n", ferr);
     std::printf("frac_qn_ps = %.4f\n", qn);
     std::printf("frac_qn_lin_ps = %.4f\n", qn_lin);
