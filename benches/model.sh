@@ -65,7 +65,7 @@
 # bw_min_mhz bw_max_mhz pm_min_deg lock_time_us rj_ps drift_pct kvco_drift_pct drift_fail and each
 # line's share of rj_ps at the worst N (rj_ring_ps rj_tail_ps rj_load_ps rj_vtoi_ps rj_cp_ps
 # rj_r_ps rj_ref_ps rj_div_ps rj_buf_ps), each only if the model printed it, and exits non-zero if
-# any is missing.
+# any is missing. Then `pllmodel frac` prints the fractional mode's figures (see its block at the end).
 #
 # Accuracy of the ring table (tt, 25 C, bands 0, 8, 15 against a 21-point sweep of 0.25..0.75 VDD;
 # doc/notes/model-bench-measurements.md): through the model's monotone cubic the six points give f
@@ -667,5 +667,25 @@ for name in bw_min_mhz bw_max_mhz pm_min_deg lock_time_us rj_ps drift_pct kvco_d
         missing=1
     fi
 done
+# fractional mode (architecture, "Fractional-N and spread-spectrum mode"; definitions, model.frac_*):
+# `pllmodel frac` on the same parameters, the model's own MASH 1-1 (the logic has no modulator yet),
+# the model's band and fractional trim, taps ideal (this bench measures no tap errors: no
+# taps.err in the file), so frac_rj_ps and frac_spur_dbc are not printed; their ideal-tap versions
+# frac_rj_taps0_ps and frac_spur_taps0_dbc, the linear estimate frac_qn_lin_ps, the fractional bw
+# and PM (frac_bw_min_mhz, frac_bw_max_mhz, frac_pm_min_deg) and frac_cpu_s have no rows.
+FRC=0
+"$MODEL" frac "$PARAMS" >"$W/pllmodel_frac.out" 2>"$W/pllmodel_frac.err" || FRC=$?
+for name in frac_freq_err_ppm frac_qn_ps frac_qn_lin_ps frac_rj_taps0_ps frac_spur_taps0_dbc frac_lock_fail \
+    frac_bw_min_mhz frac_bw_max_mhz frac_pm_min_deg frac_cpu_s; do
+    line=$(grep -E "^$name = -?[0-9][0-9.eE+-]*$" "$W/pllmodel_frac.out" || true)
+    if [ -n "$line" ] && [ "$(printf '%s\n' "$line" | wc -l)" = 1 ]; then
+        echo "$line"
+    else
+        echo "bench error: the model printed no single figure $name (see $W/pllmodel_frac.out, $W/pllmodel_frac.err)" >&2
+        missing=1
+    fi
+done
+echo "bench note: frac_rj_ps and frac_spur_dbc need the worst seed's tap errors, which this bench does not measure: not printed" >&2
 [ "$MRC" = 0 ] || die "pllmodel exited $MRC (see $W/pllmodel.err)"
+[ "$FRC" = 0 ] || die "pllmodel frac exited $FRC (see $W/pllmodel_frac.err)"
 [ "$missing" = 0 ] || exit 1
