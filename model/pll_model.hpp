@@ -18,6 +18,11 @@
 //   and make the bench's binary depend on $(MODEL_LIBS).
 // A bench needs only this header; the Verilated classes stay inside the library.
 //
+// Fractional mode (frac.hpp, frac_mod.hpp): set_frac() gives the divider a FracSource of one
+// (count, steps) command a fb cycle, each fb period 8 (N' + c) + a eighths of the ring's period,
+// each tap delayed by its spacing error (set_tap_errors); until the logic has its modulator the
+// source is the model's MASH 1-1 (Mash11).
+//
 // Example: a cold start at N = 17, the register written at 0.1 us, run until lock or 10 us:
 //   pll::Params p = pll::Params::load("model/fits/tt.txt");
 //   pll::Loop loop(p);
