@@ -676,11 +676,13 @@ done
 # the model's band and fractional trim, taps ideal (this bench measures no tap errors: no
 # taps.err in the file), so frac_rj_ps and frac_spur_dbc are not printed; their ideal-tap versions
 # frac_rj_taps0_ps and frac_spur_taps0_dbc, the linear estimate frac_qn_lin_ps, the fractional bw
-# and PM (frac_bw_min_mhz, frac_bw_max_mhz, frac_pm_min_deg) and frac_cpu_s have no rows.
+# and PM (frac_bw_min_mhz, frac_bw_max_mhz, frac_pm_min_deg) and frac_cpu_s have no rows. The
+# lock cases (frac_lock_fail) and frac_vl_freq_err_ppm (no row) run the Verilated logic; the latter
+# with its own modulator (rtl/frac_mod) driving the divider through P, S and step.
 FRC=0
 "$MODEL" frac "$PARAMS" >"$W/pllmodel_frac.out" 2>"$W/pllmodel_frac.err" || FRC=$?
 for name in frac_freq_err_ppm frac_qn_ps frac_qn_lin_ps frac_rj_taps0_ps frac_spur_taps0_dbc frac_lock_fail \
-    frac_bw_min_mhz frac_bw_max_mhz frac_pm_min_deg frac_cpu_s; do
+    frac_vl_freq_err_ppm frac_bw_min_mhz frac_bw_max_mhz frac_pm_min_deg frac_cpu_s; do
     line=$(grep -E "^$name = -?[0-9][0-9.eE+-]*$" "$W/pllmodel_frac.out" || true)
     if [ -n "$line" ] && [ "$(printf '%s\n' "$line" | wc -l)" = 1 ]; then
         echo "$line"

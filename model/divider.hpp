@@ -115,6 +115,18 @@ public:
     // The ring's frequency, Hz, that turns a tap's error into ring phase.
     void set_ring_freq(double f) { freq_ = f; }
     int pointer() const { return ptr_; }
+    // The Verilated logic's step[2:0], which changes one fb edge after its P and S: called right
+    // after the fb edge (the reload), it gives phsel's steps for the fb cycle that edge began.
+    void add_steps(int k) {
+        steps_left_ = k;
+        if (k > 0 && rstb_ && armed_) {  // the cycle's first prescaler cycle has begun: its share now
+            const int n = steps_left_ < modulus_ ? steps_left_ : modulus_;
+            const int to = (ptr_ + n) & 7;
+            next_rise_ += 0.125 * n + (tap_err_[to] - tap_err_[ptr_]) * freq_;
+            ptr_ = to;
+            steps_left_ -= n;
+        }
+    }
     FracCommand last_command() const { return last_; }
 
 private:

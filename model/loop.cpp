@@ -93,7 +93,8 @@ struct Loop::Impl {
     double t_lock = -1;
     bool lock_prev = false;
     std::vector<std::function<void(const Loop&)>> callbacks, fb_callbacks;
-    bool frac = false;
+    bool frac = false;     // the divider driven by a FracSource of the caller
+    bool frac_en = false;  // the Verilated logic's frac_en
 
     Impl(const Loop& owner, const Params& p, Control c)
         : self(owner), P(p), control(c), lpf(p), cp(p), ring(p), pfd(p), Tref(1.0 / p.get("fref")),
@@ -262,12 +263,24 @@ struct Loop::Impl {
 
     void ring_edge() {
         const bool rise = div.next_is_rise();
-        if (frac) div.set_ring_freq(scale_at(t) * ring.f(lpf.v, band(), temp));
+        if (frac || frac_en) div.set_ring_freq(scale_at(t) * ring.f(lpf.v, band(), temp));
         const bool fb = div.edge();
         push_seen(rise);
         if (fb) {
             pfd.fb_edge(t);
+            if (control == Control::Logic && !frac) {
+                // the fb domain of the logic (frac_mod): clocked by this edge; its step[2:0] is
+                // phsel's for the fb cycle that begins here, its P and S the divider's next reload's
+                in.fb = true;
+                eval_logic();
+                const FracPins fp = logic->frac_pins();
+                frac_en = fp.frac_en;
+                if (frac_en) div.add_steps(fp.step);
+            }
             for (auto& cb : fb_callbacks) cb(self);
+        } else if (!rise && in.fb) {  // fb falls with the pclk edge after it
+            in.fb = false;
+            eval_logic();
         }
     }
 

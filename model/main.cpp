@@ -414,6 +414,64 @@ int frac(const std::string& path) {
         if (fail) ++lock_fail;
     }
     std::printf("note: the spread cases (19.0, 14.5) are not run: the model has no spread profile yet\n");
+    // The Verilated modulator (rtl/frac_mod through pll_ctrl's P, S and step): a cold start with N'
+    // and F written (0x0, then 0x5, 0x6, 0x7), the logic's own calibration (at the integer N', the
+    // logic's trim) and the integer window; 4 us after the loop closes, the mean fout over 4096 fb
+    // cycles and the output's jitter over 16384 reference cycles as in frac_run (taps ideal).
+    double vl_ferr = 0;
+    for (double nf : kFracNf) {
+        const std::clock_t cl = std::clock();
+        Loop loop(p);
+        const int ni = static_cast<int>(nf);
+        const long fw = std::lround((nf - ni) * 16777216.0);
+        double t_close = -1;
+        bool rec = false;
+        const int ncyc = 16384;
+        std::vector<double> xr, tfb, pfb;
+        loop.on_ref_edge([&](const Loop& l) {
+            if (t_close < 0 && l.pins().en_pump) t_close = l.time();
+            if (rec && static_cast<int>(xr.size()) < ncyc) xr.push_back(l.ring_phase());
+        });
+        loop.on_fb_edge([&](const Loop& l) {
+            if (rec && tfb.size() <= 4096) {
+                tfb.push_back(l.time());
+                pfb.push_back(l.ring_phase());
+            }
+        });
+        loop.release_reset(0);
+        if (ni != 19) loop.write_reg(0.1e-6, 0x0, ni);
+        loop.write_reg(0.11e-6, 0x5, static_cast<int>(fw & 0xff));
+        loop.write_reg(0.12e-6, 0x6, static_cast<int>((fw >> 8) & 0xff));
+        loop.write_reg(0.13e-6, 0x7, static_cast<int>((fw >> 16) & 0xff));
+        loop.run_until(kLockWait, [&](const Loop& l) { return t_close >= 0 && l.time() > t_close + 4e-6; });
+        if (t_close < 0) {
+            std::printf("note: Verilated modulator N.F %.4f: the loop never closed (cal_fail %d)\n", nf, loop.pins().cal_fail ? 1 : 0);
+            vl_ferr = 1e9;
+            continue;
+        }
+        rec = true;
+        loop.run_until(loop.time() + (ncyc + 4) / p.get("fref"));
+        if (tfb.size() <= 4096 || static_cast<int>(xr.size()) < ncyc) {
+            std::printf("note: Verilated modulator N.F %.4f: fewer cycles recorded than asked\n", nf);
+            vl_ferr = 1e9;
+            continue;
+        }
+        const double fout = (pfb.back() - pfb.front()) / (tfb.back() - tfb.front());
+        const double fe = std::fabs(fout / (nf * p.get("fref")) - 1) * 1e6;
+        std::vector<double> th(xr.size());
+        for (size_t k = 0; k < xr.size(); ++k) th[k] = 2 * M_PI * xr[k];
+        const pll::FracSpectrum sp = pll::phase_spectrum(th, p.get("fref"), 4096);
+        const double jit = pll::band_jitter_ps(sp, nf * p.get("fref"), 100e3, 125e6);
+        const pll::LoopPoint lp = pll::linearise_nf(p, nf, loop.pins().band, loop.pins().code, loop.vctrl(), loop.temp());
+        std::printf("note: Verilated modulator N.F %.4f: band %d code %d (the logic's, at N %d) vctrl %.4f V fc %.3f MHz "
+                    "PM %.2f deg; lock %d lol %d; freq err %.4f ppm; output jitter (quantisation, fitted pump, taps ideal) %.4f ps, "
+                    "linear estimate at that fc %.4f ps; CPU %.1f s\n",
+                    nf, loop.pins().band, loop.pins().code, ni, loop.vctrl(), lp.fc / 1e6, lp.pm_deg, loop.pins().lock ? 1 : 0,
+                    loop.pins().lol ? 1 : 0, fe, jit, lp.fc > 0 ? pll::quant_line_ps(p, lp, 8, 2) : -1.0,
+                    static_cast<double>(std::clock() - cl) / CLOCKS_PER_SEC);
+        vl_ferr = std::max(vl_ferr, fe);
+    }
+    std::printf("frac_vl_freq_err_ppm = %.4f\n", vl_ferr);
     std::printf("frac_lock_fail = %d\n", lock_fail);
     std::printf("frac_freq_err_ppm = %.4f\n", ferr);
     std::printf("frac_qn_ps = %.4f\n", qn);

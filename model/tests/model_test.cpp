@@ -354,6 +354,48 @@ std::string frac_loop_mean() {
     return "";
 }
 
+
+// The Verilated modulator drives the divider (pll_ctrl's P, S and step through the loop's fb
+// edges): a cold start with N' = 16 and F = 0.01 written (hand-estimated parameters); 4 us after
+// the loop closes, the mean fout over 4096 fb cycles is 16.01 fref within 1 ppm, and phsel took
+// steps (the fb periods are not all whole ring periods).
+std::string frac_verilated_mean() {
+    pll::Loop loop(tt());
+    const long fw = std::lround(0.01 * 16777216.0);
+    double t_close = -1;
+    bool rec = false;
+    std::vector<double> tfb, pfb;
+    loop.on_ref_edge([&](const pll::Loop& l) {
+        if (t_close < 0 && l.pins().en_pump) t_close = l.time();
+    });
+    loop.on_fb_edge([&](const pll::Loop& l) {
+        if (rec && tfb.size() <= 4096) {
+            tfb.push_back(l.time());
+            pfb.push_back(l.ring_phase());
+        }
+    });
+    loop.release_reset(0);
+    loop.write_reg(0.1e-6, 0x0, 16);
+    loop.write_reg(0.11e-6, 0x5, static_cast<int>(fw & 0xff));
+    loop.write_reg(0.12e-6, 0x6, static_cast<int>((fw >> 8) & 0xff));
+    loop.write_reg(0.13e-6, 0x7, static_cast<int>((fw >> 16) & 0xff));
+    loop.run_until(20e-6, [&](const pll::Loop& l) { return t_close >= 0 && l.time() > t_close + 4e-6; });
+    if (t_close < 0) return "the loop never closed";
+    rec = true;
+    loop.run_until(loop.time() + 4200 * 4e-9);
+    if (tfb.size() <= 4096) return "fewer than 4097 fb edges";
+    int frac_periods = 0;
+    for (size_t k = 1; k < pfb.size(); ++k) {
+        const double d = pfb[k] - pfb[k - 1];
+        if (std::fabs(d - std::round(d)) > 0.06) ++frac_periods;
+    }
+    const double fout = (pfb.back() - pfb.front()) / (tfb.back() - tfb.front());
+    const double err = std::fabs(fout / (16.01 * 250e6) - 1) * 1e6;
+    if (!(err <= 1)) return fmt("mean fout off by %.4g ppm", err, 0);
+    if (frac_periods == 0) return "no fb period with phsel's steps";
+    return "";
+}
+
 // ---------------------------------------------------------------- PFD
 // wide (pfd.wide_window = 25 ps in the hand-estimated set): a 40 ps one-sided pulse sets the latch,
 // which the output takes at the falling reference edge; a 10 ps error leaves it low. The pair's
@@ -705,6 +747,7 @@ int main(int argc, char** argv) {
     check("mash11_known", mash11_known);
     check("spectrum_known", spectrum_known);
     check("frac_loop_mean_16_01", frac_loop_mean);
+    check("frac_verilated_mean_16_01", frac_verilated_mean);
     check("first_cycle_closed_form", first_cycle_closed_form);
     check("ref_edge_shifts_one_by_one", ref_edge_shifts_one_by_one);
     check("cold_start_n17_logic", cold_start_n17);
