@@ -76,10 +76,11 @@
 # alone (tt, 25 C, by hand, load 3): 163 CPU-seconds. With three workers (before): 4.8 to 5.7
 # minutes of wall time a corner in CI. The ring's kicks and .noise take about 1.5 CPU-minutes, the
 # pump 0.3, the pfd 0.5, bias 0.3, the model 0.3. Its cost against the plan: doc/notes/cpu-budget.md.
-# With the fractional mode (2026-12-23, tt, tree of ecc693c, machine at load 4..5): 21.1 CPU-minutes
-# (1268 s user, 7 s system), 11.6 minutes of wall time; `pllmodel frac` 21 CPU-seconds of it (ten
-# locked runs of 16384 reference cycles, three spur runs, five lock cases of 100 us), inside the
-# architecture's minute a corner for the modes.
+# With the fractional mode (2026-12-23, tt, machine at load 3..5): tree of ecc693c 21.1 CPU-minutes
+# (1268 s user), 11.6 minutes of wall time, `pllmodel frac` 21 CPU-seconds of it (ten locked runs
+# of 16384 reference cycles, three spur runs, five lock cases of up to 100 us); tree of 0437d02
+# (the Verilated modulator's five runs added) 24.6 CPU-minutes, 13.4 minutes of wall time,
+# `pllmodel frac` 26.8 CPU-seconds: inside the architecture's minute a corner for the modes.
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR

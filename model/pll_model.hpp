@@ -20,8 +20,9 @@
 //
 // Fractional mode (frac.hpp, frac_mod.hpp): set_frac() gives the divider a FracSource of one
 // (count, steps) command a fb cycle, each fb period 8 (N' + c) + a eighths of the ring's period,
-// each tap delayed by its spacing error (set_tap_errors); until the logic has its modulator the
-// source is the model's MASH 1-1 (Mash11).
+// each tap delayed by its spacing error (set_tap_errors): the model's MASH 1-1 (Mash11). Without
+// one, under Control::Logic, the Verilated pll_ctrl is clocked by fb too and, with frac_en high,
+// its own modulator drives the divider: P and S at the reload, step[2:0] one fb edge later.
 //
 // Example: a cold start at N = 17, the register written at 0.1 us, run until lock or 10 us:
 //   pll::Params p = pll::Params::load("model/fits/tt.txt");

@@ -5,8 +5,9 @@ fractional lock cases (N.F = 14.0625, 15.99, 16.01, 16.5, 18.999) three fail, mo
 = 3: 15.99 and 16.01 never raise lock within 4 us of the loop closing; 18.999 raises it 0.86 us after
 closing, then drops it with LOL. 14.0625 and 16.5 pass.
 
-**How the cases run.** The logic has no fractional mode yet (no F register, modulator, fractional
-trim, LOL count or frac_en), so the Verilated pll_ctrl calibrates at the nearest integer N and
+**How the cases run.** The logic the cases were written against had no fractional mode (no F
+register, modulator or frac_en; since merged: F, frac_en and frac_mod, but still no fractional
+calibration, trim or LOL count), so the Verilated pll_ctrl calibrates at the nearest integer N and
 closes the loop; from the first reference edge with en_pump high the divider takes the model's MASH
 1-1 commands and the PFD the window pfd.wide_window_frac, or the integer pfd.wide_window (22 ps at tt)
 where the parameters have none, as now.
@@ -25,3 +26,8 @@ integer LOL count (16P +/- 1 pclk edges over 16 cycles) trips. 14.0625 keeps P =
 logic's fractional LOL count (the sum of the loaded P +/- 2, F-1). When the logic and the pfd bench
 give them, the model takes frac_en and the count from the Verilated logic and the window from the
 parameters key pfd.wide_window_frac, and the cases run again.
+
+**With the logic's own modulator.** `pllmodel frac` also runs the merged logic with N' and F written
+(its frac_mod driving P, S and step, its integer calibration at N', the 22 ps window): 4 us after the
+loop closes, 15.99 has lock low and LOL high and 16.01 lock low; 14.0625, 16.5 and 18.999 read lock
+(model bench, tt, tree of 0437d02). The lock cases above do not use it yet.
