@@ -48,12 +48,15 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <exception>
 #include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
 
+#include "frac.hpp"
+#include "frac_mod.hpp"
 #include "pll_model.hpp"
 #include "ring.hpp"
 
@@ -313,6 +316,184 @@ int replay(const std::string& params, const std::string& stepfile) {
     return rc;
 }
 
+// The fractional mode's figures (frac.hpp; definitions, model.frac_*), all from the model's MASH
+// 1-1 (frac_mod.hpp: the Verilated modulator is not in the logic yet) and the model's own band and
+// fractional trim (the logic has no fractional calibration yet).
+const double kFracNf[] = {14.0625, 15.99, 16.01, 16.5, 18.999};
+
+int frac(const std::string& path) {
+    const Params p = Params::load(path);
+    const std::clock_t c0 = std::clock();
+    const bool taps = p.has("taps.err");
+    std::vector<double> tap_err(8, 0.0);
+    if (taps) {
+        tap_err = p.list("taps.err");
+        if (tap_err.size() != 8) throw std::runtime_error("taps.err: eight tap errors needed");
+    }
+    double ferr = 0, qn = 0, qn_lin = 0, rj = 0, rj0 = 0, bw_min = 1e30, bw_max = 0, pm_min = 1e30, spur = -300, spur0 = -300;
+    double qn_nf = 0, rj_nf = 0;
+    for (double nf : kFracNf) {
+        pll::FracCase c;
+        c.nf = nf;
+        c.pump_matched = true;
+        const pll::FracResult q = pll::frac_run(p, c);
+        c.pump_matched = false;
+        c.tap_err = tap_err;
+        const pll::FracResult r = pll::frac_run(p, c);
+        const pll::JitterEstimate je = pll::jitter(p, r.lp);
+        const double tot = std::sqrt(je.rj_ps * je.rj_ps + r.jitter_ps * r.jitter_ps);
+        std::printf("note: N.F %.4f band %d code %d vctrl %.4f V fc %.3f MHz (target %.3f) PM %.2f deg: "
+                    "freq err %.4f ppm; quantisation alone (taps ideal, pump matched) %.4f ps, linear estimate %.4f ps; "
+                    "fitted pump, taps %s: %.4f ps, with the lines (%.4f ps) %.4f ps; largest tone %.1f dBc at %.4g MHz; CPU %.1f s\n",
+                    nf, r.lp.band, r.lp.code, r.lp.vctrl, r.lp.fc / 1e6, pll::frac_fc_target(nf) / 1e6, r.lp.pm_deg,
+                    q.freq_err_ppm, q.jitter_ps, q.lin_qn_ps, taps ? "measured" : "ideal", r.jitter_ps, je.rj_ps, tot,
+                    r.spur_dbc, r.spur_f / 1e6, q.cpu_s + r.cpu_s);
+        ferr = std::max({ferr, q.freq_err_ppm, r.freq_err_ppm});
+        if (q.jitter_ps > qn) {
+            qn = q.jitter_ps;
+            qn_nf = nf;
+            qn_lin = q.lin_qn_ps;
+        }
+        if (tot > (taps ? rj : rj0)) {
+            (taps ? rj : rj0) = tot;
+            rj_nf = nf;
+        }
+        bw_min = std::min(bw_min, r.lp.fc);
+        bw_max = std::max(bw_max, r.lp.fc);
+        pm_min = std::min(pm_min, r.lp.pm_deg);
+    }
+    // spurs at F = 1/8, 1/2 and 2^-10 (N' = 16)
+    for (double fr : {0.125, 0.5, 1.0 / 1024}) {
+        pll::FracCase c;
+        c.nf = 16 + fr;
+        c.tap_err = tap_err;
+        const pll::FracResult r = pll::frac_run(p, c);
+        std::printf("note: spur run N.F %.6f, taps %s: largest tone %.2f dBc at %.4g MHz, jitter %.4f ps; CPU %.1f s\n", c.nf,
+                    taps ? "measured" : "ideal", r.spur_dbc, r.spur_f / 1e6, r.jitter_ps, r.cpu_s);
+        (taps ? spur : spur0) = std::max(taps ? spur : spur0, r.spur_dbc);
+    }
+    // lock in fractional mode (F-1, F-2): the Verilated logic calibrates at the nearest integer N
+    // (it has no fractional word, trim or LOL count yet) and closes the loop; from the first
+    // reference edge with en_pump high the divider takes the MASH's commands and the PFD the window
+    // pfd.wide_window_frac (the integer pfd.wide_window where the parameters have none: the pfd has
+    // no frac_en yet). A case fails unless lock rises within 4 us of the loop closing and neither
+    // drops nor meets LOL over the next 100 us.
+    int lock_fail = 0;
+    const double wfrac = p.has("pfd.wide_window_frac") ? p.get("pfd.wide_window_frac") : p.get("pfd.wide_window");
+    for (double nf : kFracNf) {
+        const std::clock_t cl = std::clock();
+        Loop loop(p);
+        pll::Mash11 mash = pll::Mash11::from_word(nf);
+        const int n = static_cast<int>(std::lround(nf));
+        double t_close = -1, t_lock = -1;
+        bool drop = false, lol = false;
+        loop.on_ref_edge([&](const Loop& l) {
+            const pll::Pins pn = l.pins();
+            if (t_close < 0 && pn.en_pump) {
+                t_close = l.time();
+                loop.set_frac(&mash);
+                loop.set_tap_errors(tap_err);
+                loop.set_wide_window(wfrac);
+            }
+            if (t_close < 0) return;
+            if (t_lock < 0 && pn.lock) t_lock = l.time();
+            if (t_lock >= 0 && l.time() <= t_lock + 100e-6) {
+                drop = drop || !pn.lock;
+                lol = lol || pn.lol;
+            }
+        });
+        loop.release_reset(0);
+        if (n != 19) loop.write_reg(0.1e-6, 0x0, n);
+        loop.run_until(kLockWait, [&](const Loop& l) { return t_close >= 0 && l.time() > t_close + 4e-6; });
+        if (t_lock >= 0) loop.run_until(t_lock + 100e-6);
+        const bool fail = t_close < 0 || t_lock < 0 || t_lock - t_close > 4e-6 || drop || lol;
+        std::printf("note: lock case N.F %.4f (logic at N %d, window %.1f ps): %s: closed at %.3f us, lock %s, drop %d, lol %d; CPU %.1f s\n",
+                    nf, n, wfrac * 1e12, fail ? "FAIL" : "pass", t_close * 1e6,
+                    t_lock < 0 ? "never" : (std::to_string((t_lock - t_close) * 1e6).substr(0, 6) + " us after").c_str(),
+                    drop ? 1 : 0, lol ? 1 : 0, static_cast<double>(std::clock() - cl) / CLOCKS_PER_SEC);
+        if (fail) ++lock_fail;
+    }
+    std::printf("note: the spread cases (19.0, 14.5) are not run: the model has no spread profile yet\n");
+    // The Verilated modulator (rtl/frac_mod through pll_ctrl's P, S and step): a cold start with N'
+    // and F written (0x0, then 0x5, 0x6, 0x7), the logic's own calibration (at the integer N', the
+    // logic's trim) and the integer window; 4 us after the loop closes, the mean fout over 4096 fb
+    // cycles and the output's jitter over 16384 reference cycles as in frac_run (taps ideal).
+    double vl_ferr = 0;
+    for (double nf : kFracNf) {
+        const std::clock_t cl = std::clock();
+        Loop loop(p);
+        const int ni = static_cast<int>(nf);
+        const long fw = std::lround((nf - ni) * 16777216.0);
+        double t_close = -1;
+        bool rec = false;
+        const int ncyc = 16384;
+        std::vector<double> xr, tfb, pfb;
+        loop.on_ref_edge([&](const Loop& l) {
+            if (t_close < 0 && l.pins().en_pump) t_close = l.time();
+            if (rec && static_cast<int>(xr.size()) < ncyc) xr.push_back(l.ring_phase());
+        });
+        loop.on_fb_edge([&](const Loop& l) {
+            if (rec && tfb.size() <= 4096) {
+                tfb.push_back(l.time());
+                pfb.push_back(l.ring_phase());
+            }
+        });
+        loop.release_reset(0);
+        if (ni != 19) loop.write_reg(0.1e-6, 0x0, ni);
+        loop.write_reg(0.11e-6, 0x5, static_cast<int>(fw & 0xff));
+        loop.write_reg(0.12e-6, 0x6, static_cast<int>((fw >> 8) & 0xff));
+        loop.write_reg(0.13e-6, 0x7, static_cast<int>((fw >> 16) & 0xff));
+        loop.run_until(kLockWait, [&](const Loop& l) { return t_close >= 0 && l.time() > t_close + 4e-6; });
+        if (t_close < 0) {
+            std::printf("note: Verilated modulator N.F %.4f: the loop never closed (cal_fail %d)\n", nf, loop.pins().cal_fail ? 1 : 0);
+            vl_ferr = 1e9;
+            continue;
+        }
+        rec = true;
+        loop.run_until(loop.time() + (ncyc + 4) / p.get("fref"));
+        if (tfb.size() <= 4096 || static_cast<int>(xr.size()) < ncyc) {
+            std::printf("note: Verilated modulator N.F %.4f: fewer cycles recorded than asked\n", nf);
+            vl_ferr = 1e9;
+            continue;
+        }
+        const double fout = (pfb.back() - pfb.front()) / (tfb.back() - tfb.front());
+        const double fe = std::fabs(fout / (nf * p.get("fref")) - 1) * 1e6;
+        std::vector<double> th(xr.size());
+        for (size_t k = 0; k < xr.size(); ++k) th[k] = 2 * M_PI * xr[k];
+        const pll::FracSpectrum sp = pll::phase_spectrum(th, p.get("fref"), 4096);
+        const double jit = pll::band_jitter_ps(sp, nf * p.get("fref"), 100e3, 125e6);
+        const pll::LoopPoint lp = pll::linearise_nf(p, nf, loop.pins().band, loop.pins().code, loop.vctrl(), loop.temp());
+        std::printf("note: Verilated modulator N.F %.4f: band %d code %d (the logic's, at N %d) vctrl %.4f V fc %.3f MHz "
+                    "PM %.2f deg; lock %d lol %d; freq err %.4f ppm; output jitter (quantisation, fitted pump, taps ideal) %.4f ps, "
+                    "linear estimate at that fc %.4f ps; CPU %.1f s\n",
+                    nf, loop.pins().band, loop.pins().code, ni, loop.vctrl(), lp.fc / 1e6, lp.pm_deg, loop.pins().lock ? 1 : 0,
+                    loop.pins().lol ? 1 : 0, fe, jit, lp.fc > 0 ? pll::quant_line_ps(p, lp, 8, 2) : -1.0,
+                    static_cast<double>(std::clock() - cl) / CLOCKS_PER_SEC);
+        vl_ferr = std::max(vl_ferr, fe);
+    }
+    std::printf("frac_vl_freq_err_ppm = %.4f\n", vl_ferr);
+    std::printf("frac_lock_fail = %d\n", lock_fail);
+    std::printf("frac_freq_err_ppm = %.4f\n", ferr);
+    std::printf("frac_qn_ps = %.4f\n", qn);
+    std::printf("frac_qn_lin_ps = %.4f\n", qn_lin);
+    std::printf("note: frac_qn_ps at N.F %.4f; frac_qn_lin_ps the linear estimate at the same N.F (a check, no row)\n", qn_nf);
+    if (taps) {
+        std::printf("frac_rj_ps = %.4f\n", rj);
+        std::printf("frac_spur_dbc = %.3f\n", spur);
+    } else {
+        std::printf("note: no taps.err in the parameters (the worst seed's tap errors, not measured by this bench): "
+                    "frac_rj_ps and frac_spur_dbc not printed; the same with ideal taps: frac_rj_taps0_ps, frac_spur_taps0_dbc (no rows)\n");
+        std::printf("frac_rj_taps0_ps = %.4f\n", rj0);
+        std::printf("frac_spur_taps0_dbc = %.3f\n", spur0);
+    }
+    std::printf("note: frac_rj at N.F %.4f\n", rj_nf);
+    std::printf("frac_bw_min_mhz = %.4f\n", bw_min / 1e6);
+    std::printf("frac_bw_max_mhz = %.4f\n", bw_max / 1e6);
+    std::printf("frac_pm_min_deg = %.3f\n", pm_min);
+    std::printf("frac_cpu_s = %.2f\n", static_cast<double>(std::clock() - c0) / CLOCKS_PER_SEC);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -320,6 +501,7 @@ int main(int argc, char** argv) {
     try {
         if (argc == 3 && std::string(argv[1]) == "corner") return corner(argv[2]);
         if (argc == 3 && std::string(argv[1]) == "noise") return noise_table(argv[2]);
+        if (argc == 3 && std::string(argv[1]) == "frac") return frac(argv[2]);
         if (argc == 4 && std::string(argv[1]) == "replay") return replay(argv[2], argv[3]);
     } catch (const std::exception& e) {
         std::fprintf(stderr, "pllmodel: %s\n", e.what());
