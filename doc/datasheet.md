@@ -13,7 +13,7 @@ from one sign-off run; everything else is written by hand. Each figure says whet
 schematic or the model. Random jitter is an estimate.
 
 <!-- generated: run -->
-Figures of: CI run of commit 695db77 (2026-12-23).
+Figures of: CI run of commit cf19610 (2026-12-23).
 <!-- end: run -->
 
 ## Pins
@@ -119,8 +119,8 @@ load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md)
 | model_agreement | loop.model_err_pct | <= 20 % | 2.038 | 1.827 | 1.692 | 2.0376 (tt) | met on the schematic | model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared) | 1.7753 % (ss cw=3e-16); -0.2623 (-12.9 %) |
 | logic_bench | logic.failures | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
 | logic_reset | logic.x_outputs | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 0.03932 |  |  | 0.03932 (tt) | met | logic flow | (no transistors) |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.02432 |  |  | 0.02432 (tt) | met | logic flow | (no transistors) |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 0.05072 |  |  | 0.05072 (tt) | met | logic flow | (no transistors) |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.02238 |  |  | 0.02238 (tt) | met | logic flow | (no transistors) |
 | flow_route | flow.route_violations | <= 0 | 0 |  |  | 0 (tt) | met | logic flow | (no transistors) |
 | pfd_reset_min | pfd.reset_min_ps | >= 30 ps | 39.75 .. 42.03 | 46.53 .. 49.55 | 35.81 .. 37.45 | 35.811 (ff temp=0) | met on the schematic | schematic, bench pfd | 37.495 ps (ff cw=3e-16 temp=0); +1.684 (+4.7 %) |
 | pfd_reset_max | pfd.reset_max_ps | <= 60 ps | 39.93 .. 42.6 | 46.67 .. 50.15 | 35.97 .. 37.94 | 50.152 (ss temp=105) | met on the schematic | schematic, bench pfd | 53.472 ps (ss cw=3e-16 temp=105); +3.32 (+6.6 %) |

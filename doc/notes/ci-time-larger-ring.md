@@ -75,3 +75,9 @@ ring tables, the thirty seeds, the divider at six points).
 3. A larger time step (ring table 8 and 10 ps; divider 8 to 20 ps) was tried before and moved
    figures or stopped the ring (the CPU-budget note); not repeated.
 The CI time stays over the aim, listed in signoff/pending with this run's figure.
+
+**The CI run of cf19610** (clean clone, empty HOME, the machine idle but for it; this tree with the
+fractional logic and model): SIGNOFF PASS, 77 of 77, 4 of 4 faults, the fits the same, 4135 s
+(spec check 2799 s, faults 1246 s), 408 CPU-minutes. The larger logic block costs the flow about
+25 CPU-minutes a run (917 s of wall time in a helper's run), the model's fractional runs about 25
+CPU-seconds a corner.
