@@ -674,37 +674,39 @@ fm_rows() {
 [ -x "$MODEL" ] || die "the loop model $MODEL is not built (run make): $PARAMS is written, no figure"
 MRC=0
 "$MODEL" corner "$PARAMS" >"$W/pllmodel.out" 2>"$W/pllmodel.err" || MRC=$?
+# copy_figures OUT ERR NAME...: each NAME's one "name = number" line of the model's output OUT, to
+# stdout; a name missing or printed twice is a bench error (naming OUT and ERR) and sets missing
 missing=0
-for name in bw_min_mhz bw_max_mhz pm_min_deg lock_time_us rj_ps drift_pct kvco_drift_pct drift_fail \
-    rj_ring_ps rj_tail_ps rj_load_ps rj_vtoi_ps rj_cp_ps rj_r_ps rj_ref_ps rj_div_ps rj_buf_ps; do
-    line=$(grep -E "^$name = -?[0-9][0-9.eE+-]*$" "$W/pllmodel.out" || true)
-    if [ -n "$line" ] && [ "$(printf '%s\n' "$line" | wc -l)" = 1 ]; then
-        echo "$line"
-    else
-        echo "bench error: the model printed no single figure $name (see $W/pllmodel.out, $W/pllmodel.err)" >&2
-        missing=1
-    fi
-done
+copy_figures() {
+    local out=$1 err=$2 name line
+    shift 2
+    for name in "$@"; do
+        line=$(grep -E "^$name = -?[0-9][0-9.eE+-]*$" "$out" || true)
+        if [ -n "$line" ] && [ "$(printf '%s\n' "$line" | wc -l)" = 1 ]; then
+            echo "$line"
+        else
+            echo "bench error: the model printed no single figure $name (see $out, $err)" >&2
+            missing=1
+        fi
+    done
+}
+copy_figures "$W/pllmodel.out" "$W/pllmodel.err" bw_min_mhz bw_max_mhz pm_min_deg lock_time_us rj_ps \
+    drift_pct kvco_drift_pct drift_fail rj_ring_ps rj_tail_ps rj_load_ps rj_vtoi_ps rj_cp_ps rj_r_ps \
+    rj_ref_ps rj_div_ps rj_buf_ps
 # fractional mode (architecture, "Fractional-N and spread-spectrum mode"; definitions, model.frac_*):
-# `pllmodel frac` on the same parameters, the model's own MASH 1-1 (the logic has no modulator yet),
-# the model's band and fractional trim, taps ideal (this bench measures no tap errors: no
-# taps.err in the file), so frac_rj_ps and frac_spur_dbc are not printed; their ideal-tap versions
-# frac_rj_taps0_ps and frac_spur_taps0_dbc, the linear estimate frac_qn_lin_ps, the fractional bw
-# and PM (frac_bw_min_mhz, frac_bw_max_mhz, frac_pm_min_deg) and frac_cpu_s have no rows. The
-# lock cases (frac_lock_fail) and frac_vl_freq_err_ppm (no row) run the Verilated logic; the latter
-# with its own modulator (rtl/frac_mod) driving the divider through P, S and step.
+# `pllmodel frac` on the same parameters, the model's own MASH 1-1 with the model's band and
+# fractional trim (the logic's modulator has no fractional trim yet), taps ideal (this bench
+# measures no tap errors: no taps.err in the file), so frac_rj_ps and frac_spur_dbc are not
+# printed; their ideal-tap versions frac_rj_taps0_ps and frac_spur_taps0_dbc, the linear estimate
+# frac_qn_lin_ps, the fractional bw and PM (frac_bw_min_mhz, frac_bw_max_mhz, frac_pm_min_deg) and
+# frac_cpu_s have no rows. The lock cases (frac_lock_fail) and frac_vl_freq_err_ppm (no row) run the
+# Verilated logic; the latter with its own modulator (rtl/frac_mod) driving the divider through P,
+# S and step.
 FRC=0
 "$MODEL" frac "$PARAMS" >"$W/pllmodel_frac.out" 2>"$W/pllmodel_frac.err" || FRC=$?
-for name in frac_freq_err_ppm frac_qn_ps frac_qn_lin_ps frac_rj_taps0_ps frac_spur_taps0_dbc frac_lock_fail \
-    frac_vl_freq_err_ppm frac_bw_min_mhz frac_bw_max_mhz frac_pm_min_deg frac_cpu_s; do
-    line=$(grep -E "^$name = -?[0-9][0-9.eE+-]*$" "$W/pllmodel_frac.out" || true)
-    if [ -n "$line" ] && [ "$(printf '%s\n' "$line" | wc -l)" = 1 ]; then
-        echo "$line"
-    else
-        echo "bench error: the model printed no single figure $name (see $W/pllmodel_frac.out, $W/pllmodel_frac.err)" >&2
-        missing=1
-    fi
-done
+copy_figures "$W/pllmodel_frac.out" "$W/pllmodel_frac.err" frac_freq_err_ppm frac_qn_ps frac_qn_lin_ps \
+    frac_rj_taps0_ps frac_spur_taps0_dbc frac_lock_fail frac_vl_freq_err_ppm frac_bw_min_mhz \
+    frac_bw_max_mhz frac_pm_min_deg frac_cpu_s
 echo "bench note: frac_rj_ps and frac_spur_dbc need the worst seed's tap errors, which this bench does not measure: not printed" >&2
 [ "$MRC" = 0 ] || die "pllmodel exited $MRC (see $W/pllmodel.err)"
 [ "$FRC" = 0 ] || die "pllmodel frac exited $FRC (see $W/pllmodel_frac.err)"
