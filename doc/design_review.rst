@@ -537,28 +537,28 @@ the fractional and spread modes").
      - the fractional LOL count expected N + c where the prescaler gives P
      - high: LOL after every fractional lock
      - logic cases at N.F 15.99 and 16.01 hold lock 100 us; model.frac_lock_fail = 0
-     - planned (the fractional and spread modes are not built yet)
+     - open: the model shows it (pllmodel frac, tt fits: 15.99 and 16.01 lock with a 60 ps window, then trip the 16P +/- 1 count); the logic's fractional count is not built
    * - F-2
      - ``wide`` trips on the modulator's own error, so fractional lock is never declared at ff
      - high: fractional lock never declared at ff
      - pfd.frac_window_ps at every corner; model cases at ff, N.F 14.99 and 16.01, lock and hold 100
        us
-     - planned (the fractional and spread modes are not built yet)
+     - open: the model shows it (pllmodel frac, tt fits, 22 ps window: 15.99 and 16.01 never lock, 18.999 drops); the pfd's second window is not built
    * - F-3
      - the quantisation budget was taken at the fastest ring
      - high: jitter 3.01 to 3.13 ps
      - model.frac_qn_ps and frac_rj_ps greatest over N.F from 14.06; fractional bw and PM rows
-     - planned (the fractional and spread modes are not built yet)
+     - open: the model's own fractional trim gives frac_qn_ps 1.28 / 1.18 / 1.36 ps (tt / ss / ff fits, printed without a row); the logic's trim is not built (1.69 ps at 14.0625 with its integer trim)
    * - F-4
      - the spread subtracted from F alone
      - high: output jumps to 5.0 GHz
      - model.ssc rows at N.F = 19.0 and 14.5; div.frac_bad_periods over every (c, a) pair
-     - planned (the fractional and spread modes are not built yet)
+     - planned (the spread mode is not built yet)
    * - F-5
      - the modes' CI cost was not budgeted
      - low: CI time over its aim
      - CI wall time in the README, <= 30 min
-     - planned (the fractional and spread modes are not built yet)
+     - open: CI of cf19610 took 4135 s (design note "CI: 72 minutes against the 30-minute aim"); pending row ci-wall-time
 
 Misses found since the reviews
 ==============================
