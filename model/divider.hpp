@@ -119,13 +119,7 @@ public:
     // after the fb edge (the reload), it gives phsel's steps for the fb cycle that edge began.
     void add_steps(int k) {
         steps_left_ = k;
-        if (k > 0 && rstb_ && armed_) {  // the cycle's first prescaler cycle has begun: its share now
-            const int n = steps_left_ < modulus_ ? steps_left_ : modulus_;
-            const int to = (ptr_ + n) & 7;
-            next_rise_ += 0.125 * n + (tap_err_[to] - tap_err_[ptr_]) * freq_;
-            ptr_ = to;
-            steps_left_ -= n;
-        }
+        take_share();  // the cycle's first prescaler cycle has begun: its share now
     }
     FracCommand last_command() const { return last_; }
 
@@ -142,14 +136,21 @@ private:
         modulus_ = (rstb_ && armed_ && count_ < s_) ? 5 : 4;
         next_fall_ = phi + modulus_ / 2.0;
         next_rise_ = phi + modulus_;
-        if (steps_left_ > 0 && rstb_ && armed_) {  // phsel steps once a ring period of this cycle
+        take_share();  // phsel steps once a ring period of this cycle
+        rising_next_ = false;
+    }
+
+    // take_share: while steps of this fb cycle are left and the divider runs, the pointer moves on
+    // by as many as this prescaler cycle takes (at most its modulus), each T/8 later, the taps'
+    // own errors included
+    void take_share() {
+        if (steps_left_ > 0 && rstb_ && armed_) {
             const int k = steps_left_ < modulus_ ? steps_left_ : modulus_;
             const int to = (ptr_ + k) & 7;
             next_rise_ += 0.125 * k + (tap_err_[to] - tap_err_[ptr_]) * freq_;
             ptr_ = to;
             steps_left_ -= k;
         }
-        rising_next_ = false;
     }
 };
 
