@@ -177,7 +177,7 @@ FracResult frac_run(const Params& p0, const FracCase& c) {
     res.nf = c.nf;
     res.lp = frac_lock_point(p, c.nf);
     res.lin_qn_ps = quant_line_ps(p, res.lp, 8, 2);
-    Mash11 mash = Mash11::from_word(c.nf, c.dither);
+    FracMod mash = FracMod::from_word(c.nf);
     const int n0 = static_cast<int>(c.nf);
     const Ring ring(p);
     const double tref = 1 / p.get("fref"), temp = p.get("temp");

@@ -1,21 +1,22 @@
-// frac_mod.hpp: the model's own MASH 1-1 modulator with LSB dither (architecture, "Fractional-N and
-// spread-spectrum mode", Division), the source of the fractional divider's commands until the
-// Verilated frac_mod (rtl/) drives P, S and step[2:0] through the logic; the same FracSource
-// interface (divider.hpp), so that one replaces the other.
+// frac_mod.hpp: the fractional modulator, a bit-exact copy of rtl/frac_mod.sv from the take of a
+// fractional word on (tb/frac_mod_bench.cpp compares the two over 2^16 fb cycles; design review
+// F-9; doc/notes/frac-modulator-choice.md). Each fb cycle's command, in the order the divider
+// receives them from the RTL's P, S and step: first {N, 0} (the outputs at the take), then
+// {N + c[k], a[k]} for k = 0, 1, ...
 //
-// The word W = N.F: N' the integer part, F' the 24-bit fraction. f3 = F'[23:21] goes to the output
-// directly; the other 21 bits x = F'[20:0] drive two cascaded 21-bit accumulators (M = 2^21):
-//   s1[n] = s1[n-1] + x + d[n],   c1[n] = carry of s1 (s1 mod M kept)
-//   s2[n] = s2[n-1] + s1[n],      c2[n] = carry of s2
-//   y[n]  = c1[n] + c2[n] - c2[n-1]            in {-1, 0, 1, 2}
-// d[n] in {0, 1} the pseudo-random LSB dither (a 23-bit maximal LFSR, x^23 + x^18 + 1, from a fixed
-// seed; reset() restarts it, so the spurs repeat). The output in eighths of the ring period:
-//   m[n] = f3 + y[n],  c = floor(m / 8) in {-1, 0, 1},  a = m mod 8 in 0..7,
-// and the fb cycle's command is count N' + c, steps a: 8 (N' + c) + a = 8 N' + m eighths. The
-// mean of y is (x + 1/2)/M with the dither (its mean 1/2 LSB); the residual frequency offset is
-// (1/2) 2^-24 / N.F at most, under 0.003 ppm at 14.
+// The word W = N.F, F 24 bits. In units of 2^-22 eighths of the ring period, with the 23-bit LFSR
+// (x^23 + x^18 + 1, seed 0x5A3C96, one step a cycle), v its top six bits and b its bit 0:
+//   X[k]  = 2F + b + v           (2F alone when F[20:0] = 0: the MASH stays idle)
+//   f3[k] = floor(X / 2^22) in 0..8,   x[k] = X mod 2^22
+//   s1 = acc1 + x,  c1 its carry, acc1 <- s1 mod 2^22
+//   s2 = acc2 + acc1(new), c2 its carry, acc2 <- s2 mod 2^22
+//   y[k] = c1 + c2[k] - c2[k-1] in {-1, 0, 1, 2},   m[k] = f3 + y in -1..10
+//   c = floor(m / 8) in {-1, 0, 1},  a = m mod 8,  the fb cycle lasts 8 (N + c) + a eighths.
+// The dither's mean, b + v = 32, sets the mean of m to 8F + 2^-17 (F[20:0] != 0): a fixed frequency
+// offset of 2^-17 / (8 N.F), 0.068 ppm at 14.0 and 0.050 ppm at 19.0 (mean_ratio()).
 #pragma once
 
+#include <cmath>
 #include <cstdint>
 #include <stdexcept>
 
@@ -23,64 +24,75 @@
 
 namespace pll {
 
-class Mash11 : public FracSource {
+class FracMod : public FracSource {
 public:
-    static constexpr std::uint32_t kSeed = 0x2a5b3c;  // the LFSR's fixed, nonzero seed
-    static constexpr int kBits = 21;
-    static constexpr std::uint32_t kM = 1u << kBits;
+    static constexpr std::uint32_t kSeed = 0x5A3C96;  // the RTL's LFSR_SEED
+    static constexpr int kDitherBits = 6;             // the RTL's DITHER_BITS
+    static constexpr int kAW = 22;                    // accumulator width
+    static constexpr std::uint32_t kM = 1u << kAW;
 
-    // n_int = N' (12..19), frac24 = F' (0..2^24 - 1); dither on or off (the known-answer tests).
-    Mash11(int n_int, std::uint32_t frac24, bool dither = true) : n_(n_int), f_(frac24 & 0xffffff), dither_(dither) {
-        if (n_int < 13 || n_int > 19) throw std::runtime_error("Mash11: N' outside 13..19");
+    // n = N, f24 = F (0..2^24 - 1); N.F from 14.0 to 19.0 as the register block takes it.
+    FracMod(int n, std::uint32_t f24) : n_(n), f_(f24 & 0xffffff) {
+        if (n < 14 || n > 19 || (n == 19 && f_ != 0)) throw std::runtime_error("FracMod: N.F outside 14.0..19.0");
         reset();
     }
-    // The word nearest N.F (W = N.F to 24 fraction bits).
-    static Mash11 from_word(double nf, bool dither = true) {
-        const int ni = static_cast<int>(nf);
-        const double fr = nf - ni;
-        std::uint32_t f = static_cast<std::uint32_t>(fr * 16777216.0 + 0.5);
-        if (f >= 16777216u) f = 16777215u;
-        return Mash11(ni, f, dither);
+    // The word with the 24-bit F nearest the fraction of nf.
+    static FracMod from_word(double nf) {
+        int n = static_cast<int>(std::floor(nf));
+        double fr = std::round((nf - n) * 16777216.0);
+        if (fr >= 16777216.0) {
+            ++n;
+            fr = 0;
+        }
+        return FracMod(n, static_cast<std::uint32_t>(fr));
     }
+    // The state at the take of the word (the RTL's reset and take).
     void reset() {
-        s1_ = s2_ = 0;
-        c2_prev_ = 0;
+        acc1_ = acc2_ = 0;
+        c2_d_ = 0;
         lfsr_ = kSeed;
-    }
-    // One fb cycle: the modulator's m, then the command.
-    int next_m() {
-        const std::uint32_t x = f_ & (kM - 1), f3 = f_ >> kBits;
-        const std::uint32_t d = dither_ ? dither_bit() : 0;
-        s1_ += x + d;
-        const int c1 = static_cast<int>(s1_ >> kBits);
-        s1_ &= kM - 1;
-        s2_ += s1_;
-        const int c2 = static_cast<int>(s2_ >> kBits);
-        s2_ &= kM - 1;
-        const int y = c1 + c2 - c2_prev_;
-        c2_prev_ = c2;
-        return static_cast<int>(f3) + y;
+        first_ = true;
     }
     FracCommand next() override {
+        if (first_) {
+            first_ = false;
+            return FracCommand{n_, 0};
+        }
         const int m = next_m();
-        const int c = m >= 8 ? 1 : (m < 0 ? -1 : 0);  // floor(m / 8), m in -1..9
+        const int c = m >= 8 ? 1 : (m < 0 ? -1 : 0);
         return FracCommand{n_ + c, m - 8 * c};
     }
-    // The word it divides by: N' + F' / 2^24 (the dither's half LSB on top: mean_ratio()).
+    // One modulated fb cycle: m in eighths (next() without its first command).
+    int next_m() {
+        std::uint32_t xd = 2 * f_;  // 26 bits at most
+        if (f_ & 0x1fffff) xd += (lfsr_ >> (23 - kDitherBits)) + (lfsr_ & 1u);
+        const std::uint32_t s1 = acc1_ + (xd & (kM - 1));
+        const int c1 = static_cast<int>(s1 >> kAW);
+        acc1_ = s1 & (kM - 1);
+        const std::uint32_t s2 = acc2_ + acc1_;
+        const int c2 = static_cast<int>(s2 >> kAW);
+        acc2_ = s2 & (kM - 1);
+        y_ = c1 + c2 - c2_d_;
+        c2_d_ = c2;
+        lfsr_ = ((lfsr_ << 1) | (((lfsr_ >> 22) ^ (lfsr_ >> 17)) & 1u)) & 0x7fffff;
+        return static_cast<int>(xd >> kAW) + y_;
+    }
+    int last_y() const { return y_; }  // the MASH's y of the last next_m()
+    int n() const { return n_; }
+    std::uint32_t f24() const { return f_; }
+    // The word it divides by, N + F / 2^24, and its long-run mean ratio (the dither's offset on top).
     double word() const { return n_ + f_ / 16777216.0; }
-    double mean_ratio() const { return word() + (dither_ ? 0.5 / 16777216.0 : 0.0); }
+    double mean_ratio() const { return word() + ((f_ & 0x1fffff) ? 32.0 / (8.0 * kM) : 0.0); }
 
 private:
     int n_;
     std::uint32_t f_;
-    bool dither_;
-    std::uint32_t s1_ = 0, s2_ = 0, lfsr_ = kSeed;
-    int c2_prev_ = 0;
-    std::uint32_t dither_bit() {  // x^23 + x^18 + 1, Fibonacci form
-        const std::uint32_t b = ((lfsr_ >> 22) ^ (lfsr_ >> 17)) & 1u;
-        lfsr_ = ((lfsr_ << 1) | b) & 0x7fffff;
-        return b;
-    }
+    std::uint32_t acc1_ = 0, acc2_ = 0, lfsr_ = kSeed;
+    int c2_d_ = 0, y_ = 0;
+    bool first_ = true;
 };
+
+// The name the model used before the bit-exact copy (model/main.cpp's lock cases); the same class.
+using Mash11 = FracMod;
 
 }  // namespace pll

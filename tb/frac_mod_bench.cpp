@@ -1,23 +1,22 @@
 // frac_mod_bench: the self-checking bench of rtl/frac_mod.sv alone (Verilator; run by `make test`).
 //
-// The bench drives the two clocks itself, alternating one clk_ref and one fb rising edge (fb runs
-// near the reference in lock), and loads each word as the top does: the divider held in reset
-// (rstb_seq and rstb_div low) for four reference cycles with the word at the inputs, then
-// released. It waits for `live` (the word taken in the fb domain), then reads, at every fb edge,
-// P, S and step, and rebuilds the modulator's output m[k] = 8(4P + S - N) + a in eighths from the
-// P and S of edge k and the step of edge k + 1 (step is a[k] one fb edge after its P and S). The
-// rebuilt sequence is compared, cycle by cycle, with the modulator's equations written out here
-// (MASH 1-1 on F[20:0] with the LFSR's dither bit, m = F[23:21] + y), so a misaligned step or a
-// wrong carry fails. Checks, one line a case (`case NAME ok|FAIL ...`), then `failures = N`:
-//   mean    the mean of m over 2^20 cycles is 8F within the count's resolution: the sum of m is
-//           an integer count of eighths, and a MASH 1-1's sum differs from the exact one by its
-//           residues, at most 1, plus the dither's mean (2^-23 an edge): |sum - 8 F M| <= 1 + M 2^-23
-//   range   every N.F of 14.0..19.0 on a grid (N 14..18 with 70 fractions, the two ends of F, the
-//           boundaries of f3, fixed-seed random ones; 19.0 and 14.0 exactly): y in {-1..2},
-//           N + c in 12..19, P in 3..4, P >= S, step in 0..7, over 4096 cycles each
+// The bench drives the two clocks itself, alternating one clk_ref and one fb rising edge, and loads
+// each word as the top does: the divider held in reset for four reference cycles with the word at
+// the inputs, then released. From the fb edge at which `live` rises (the take) it reads each fb
+// cycle's command: the count N + c = 4P + S of one edge and the steps a of the next (step is a one
+// fb edge after its P and S). Every command of every case is compared with the model's bit-exact
+// copy pll::FracMod (model/frac_mod.hpp): any difference fails the case. Cases, one line each
+// (`case NAME ok|FAIL ...`), then `failures = N`:
+//   mean    the sum of m = 8c + a over 2^20 cycles is 8F M plus the dither's offset (2^-17 eighths a
+//           cycle when F[20:0] != 0) within 2 eighths of residue and 2^-22 eighths a cycle
+//   range   N.F over a grid of 14.0..19.0 (N 14..18 with 70 fractions, 19.0 and 14.0 exactly),
+//           4096 cycles each: the MASH's y in -1..2, N + c in 12..19, P 3..4, P >= S, step 0..7
 //   repeat  one word, another, the first again, and the first after a divider reset alone: the
 //           same 4096-cycle sequence each time
 //   integer F = 0 with frac low: live stays low, step stays 0 over 2000 cycles
+//   kat     the known-answer test: 2^16 commands from the take at 14.01, 14.0625, 16.5, 18.999,
+//           19.0 and 14.0 (frac on), F = 2^-24 and 1 - 2^-24 and more, with the commands' FNV-1a
+//           hash (model/tests/model_test.cpp holds two of them)
 // Fixed seeds; limits by count.
 #include <cmath>
 #include <cstdint>
@@ -27,35 +26,13 @@
 #include <string>
 #include <vector>
 
+#include "../model/frac_mod.hpp"
 #include "Vfrac_mod.h"
 #include "verilated.h"
 
 namespace {
 
-constexpr uint32_t kLfsrSeed = 0x5A3C96;  // the RTL's LFSR_SEED
 constexpr uint32_t kFOne = 1u << 24;
-
-// The modulator's equations (architecture, Fractional-N and spread-spectrum mode), one cycle a call.
-struct Mash {
-    uint32_t f = 0, acc1 = 0, acc2 = 0, lfsr = kLfsrSeed;
-    int c2_d = 0;
-    uint64_t dither_sum = 0;
-    explicit Mash(uint32_t f_) : f(f_) {}
-    int next() {
-        const uint32_t mask = (1u << 22) - 1;
-        const uint32_t d = lfsr & 1u;
-        dither_sum += d;
-        const uint32_t x = ((f & ((1u << 21) - 1)) << 1) | d;
-        const uint32_t s1 = acc1 + x, c1 = s1 >> 22;
-        const uint32_t s2 = acc2 + (s1 & mask), c2 = s2 >> 22;
-        const int y = int(c1) + int(c2) - c2_d;
-        acc1 = s1 & mask;
-        acc2 = s2 & mask;
-        c2_d = int(c2);
-        lfsr = ((lfsr << 1) | (((lfsr >> 22) ^ (lfsr >> 17)) & 1u)) & ((1u << 23) - 1);
-        return int(f >> 21) + y;  // m = f3 + y
-    }
-};
 
 struct Edge {
     int p, s, step;
@@ -126,12 +103,14 @@ public:
         dut_->frac = frac;
         divider_reset();
     }
-    // After a release: the fb edges up to and including the one at which live rises (at most
-    // `limit`); returns the number of edges, or -1.
-    int wait_live(int limit) {
-        for (int k = 1; k <= limit; ++k)
-            if (cycle().live) return k;
-        return -1;
+    // After a release: the fb edges up to and including the one at which live rises (the take;
+    // at most `limit`); true with that edge's outputs in *take, false if live never rose.
+    bool wait_live(int limit, Edge* take) {
+        for (int k = 1; k <= limit; ++k) {
+            *take = cycle();
+            if (take->live) return true;
+        }
+        return false;
     }
 
 private:
@@ -146,57 +125,60 @@ void report(const std::string& name, bool ok, const std::string& detail) {
     if (!ok) ++failures;
 }
 
-// Loads (n, f), runs `cycles` modulated fb cycles and returns the rebuilt m sequence; checks on
-// the way every edge's range and the match with the equations. `err` gets the first problem.
+// Loads (n, f) (or, with reload false, only resets the divider), then takes `cycles` commands
+// from the take on and compares each with pll::FracMod; records m = 8c + a of the modulated ones
+// (all but the first, {N, 0}) and the ranges. `err` gets the first problem.
 struct Run {
     std::vector<int> m;
     std::string err;
     int nc_min = 99, nc_max = -99, y_min = 99, y_max = -99;
-    uint64_t dither_sum = 0;
+    uint64_t hash = 1469598103934665603ull;  // FNV-1a over every command's (N + c, a)
 };
 
 Run run_word(Bench& b, int n, uint32_t f, bool frac, int cycles, bool reload = true) {
     Run r;
     if (reload) b.load(n, f, frac);
     else b.divider_reset();
-    if (b.wait_live(8) < 0) {
+    Edge prev;
+    if (!b.wait_live(8, &prev)) {
         r.err = "live never rose";
         return r;
     }
-    Mash model(f);
-    // the take edge's outputs: P, S of N and step 0 are checked with the first modulated edge
-    Edge prev = b.cycle();  // edge 0: P, S of m[0]; step still 0 (a of the take cycle)
-    if (prev.step != 0 && r.err.empty()) r.err = "step not 0 at the first modulated edge";
-    char buf[160];
+    pll::FracMod model(n, f);
+    char buf[200];
     for (int k = 0; k < cycles; ++k) {
-        const Edge e = b.cycle();  // edge k + 1: step = a[k]
+        const Edge e = b.cycle();  // the next edge: its step is the a of prev's P and S
         const int nc = 4 * prev.p + prev.s;
-        const int m = 8 * (nc - n) + e.step;
-        const int want = model.next();
-        const int y = m - int(f >> 21);
-        r.m.push_back(m);
+        const pll::FracCommand want = model.next();
+        for (int v : {nc, e.step}) {
+            r.hash ^= static_cast<uint64_t>(v & 0xff);
+            r.hash *= 1099511628211ull;
+        }
+        if (k > 0) {
+            r.m.push_back(8 * (nc - n) + e.step);
+            r.y_min = std::min(r.y_min, model.last_y());
+            r.y_max = std::max(r.y_max, model.last_y());
+        }
         r.nc_min = std::min(r.nc_min, nc);
         r.nc_max = std::max(r.nc_max, nc);
-        r.y_min = std::min(r.y_min, y);
-        r.y_max = std::max(r.y_max, y);
         if (r.err.empty()) {
             if (!e.live || !prev.live) {
-                std::snprintf(buf, sizeof buf, "live fell at cycle %d", k);
+                std::snprintf(buf, sizeof buf, "live fell at command %d", k);
                 r.err = buf;
-            } else if (nc < 12 || nc > 19 || prev.p < 3 || prev.p > 4 || prev.p < prev.s) {
-                std::snprintf(buf, sizeof buf, "cycle %d: P %d S %d (N + c = %d)", k, prev.p, prev.s, nc);
+            } else if (nc != want.n || e.step != want.step) {
+                std::snprintf(buf, sizeof buf, "command %d: logic N + c %d a %d, model %d %d", k, nc, e.step, want.n,
+                              want.step);
                 r.err = buf;
-            } else if (y < -1 || y > 2) {
-                std::snprintf(buf, sizeof buf, "cycle %d: y = %d", k, y);
+            } else if (nc < 12 || nc > 19 || prev.p < 3 || prev.p > 4 || prev.p < prev.s || e.step > 7) {
+                std::snprintf(buf, sizeof buf, "command %d: P %d S %d (N + c = %d) step %d", k, prev.p, prev.s, nc, e.step);
                 r.err = buf;
-            } else if (m != want) {
-                std::snprintf(buf, sizeof buf, "cycle %d: m = %d, the equations give %d", k, m, want);
+            } else if (k > 0 && (model.last_y() < -1 || model.last_y() > 2)) {
+                std::snprintf(buf, sizeof buf, "command %d: y = %d", k, model.last_y());
                 r.err = buf;
             }
         }
         prev = e;
     }
-    r.dither_sum = model.dither_sum;
     return r;
 }
 
@@ -221,15 +203,18 @@ int main(int argc, char** argv) {
             {14, 1u}, {18, kFOne - 1}, {18, uint32_t(0.3 * kFOne)}, {16, kFOne / 8}, {15, kFOne / 2},
             {17, kFOne >> 10}, {14, 0x0F0F0Fu}, {17, 0xABCDEFu}};
         for (const W& w : words) {
-            Run r = run_word(b, w.n, w.f, true, M);
+            Run r = run_word(b, w.n, w.f, true, M + 1);  // the first command is {N, 0}
             long long sum = 0;
             for (int m : r.m) sum += m;
-            const double exact = double(M) * double(w.f) / double(1u << 21);  // 8 F M
+            // 8F eighths a cycle, and the dither's mean b + v = 32 in 2^-22 eighths when F[20:0] != 0
+            const double offset = (w.f & 0x1fffffu) ? 32.0 / double(1u << 22) : 0.0;
+            const double exact = double(M) * (double(w.f) / double(1u << 21) + offset);
             const double err = double(sum) - exact;
-            const double tol = 1.0 + double(M) / double(1u << 23);
+            const double tol = 2.0 + double(M) / double(1u << 22);
             const bool ok = r.err.empty() && std::fabs(err) <= tol;
-            std::snprintf(buf, sizeof buf, "sum %lld, 8FM %.6f, error %+.6f eighths (limit %.3f)%s%s",
-                          sum, exact, err, tol, r.err.empty() ? "" : "; ", r.err.c_str());
+            std::snprintf(buf, sizeof buf, "sum %lld, 8FM + offset %.6f, error %+.6f eighths (limit %.3f); offset %.4f ppm%s%s",
+                          sum, exact, err, tol, offset / (8.0 * (w.n + w.f / double(kFOne))) * 1e6,
+                          r.err.empty() ? "" : "; ", r.err.c_str());
             report("mean " + word_name(w.n, w.f), ok, buf);
         }
     }
@@ -261,7 +246,7 @@ int main(int argc, char** argv) {
                 }
             }
         }
-        std::snprintf(buf, sizeof buf, "%d words x 4096 cycles: N + c %d..%d, y %d..%d, %d bad%s%s",
+        std::snprintf(buf, sizeof buf, "%d words x 4096 commands: N + c %d..%d, y %d..%d, %d bad%s%s",
                       words, nc_min, nc_max, y_min, y_max, bad, first.empty() ? "" : "; first ",
                       first.c_str());
         report("range 14.0..18.99", bad == 0, buf);
@@ -302,6 +287,23 @@ int main(int argc, char** argv) {
         }
         std::snprintf(buf, sizeof buf, "2000 cycles: live high %d, step not 0 %d", live, step);
         report("integer 17.0", live == 0 && step == 0, buf);
+    }
+
+    // ------------------------------------------------ kat: the model's copy against the logic
+    {
+        struct W { int n; uint32_t f; };
+        auto fw = [](double fr) { return uint32_t(std::lround(fr * double(kFOne))); };
+        const std::vector<W> words = {
+            {14, fw(0.01)}, {14, fw(0.0625)}, {16, fw(0.5)}, {18, fw(0.999)}, {19, 0u}, {14, 0u},
+            {14, 1u}, {18, kFOne - 1}, {16, fw(0.01)}, {15, fw(0.99)}, {17, fw(0.3)}, {18, fw(0.97)},
+            {16, kFOne >> 10}, {16, kFOne - (kFOne >> 10)}, {14, fw(0.03)}, {14, fw(0.06)}};
+        for (const W& w : words) {
+            Run r = run_word(b, w.n, w.f, true, 1 << 16);
+            std::snprintf(buf, sizeof buf, "65536 commands equal to pll::FracMod: %s; N + c %d..%d, y %d..%d; hash %016llx%s%s",
+                          r.err.empty() ? "yes" : "no", r.nc_min, r.nc_max, r.y_min, r.y_max,
+                          static_cast<unsigned long long>(r.hash), r.err.empty() ? "" : "; ", r.err.c_str());
+            report("kat " + word_name(w.n, w.f), r.err.empty(), buf);
+        }
     }
 
     std::printf("failures = %d\n", failures);

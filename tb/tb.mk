@@ -2,8 +2,8 @@
 #   build/bin/logic-bench   the Verilator bench: the logic's loops closed around the loop model
 #                           (model/model.mk builds the model and the Verilated pll_ctrl)
 #   build/tb/reset_tb.vvp   the Icarus reset test
-#   build/tb/frac_mod/frac_mod_bench   the self-checking bench of the fractional modulator alone
-#                           (Verilator, tb/frac_mod_bench.cpp)
+#   build/tb/frac_mod/frac_mod_bench   the self-checking bench of the fractional modulator alone,
+#                           and its known-answer test against model/frac_mod.hpp (Verilator, tb/frac_mod_bench.cpp)
 # `make test` runs the reset test and the modulator's bench (quick); the logic bench runs under
 # signoff (bench logic).
 TB_BUILD    := build/tb
@@ -43,7 +43,7 @@ logic-reset: $(RESET_TB)
 	@out=$$($(VVP) -n $(RESET_TB)) && echo "$$out" && echo "$$out" | grep -qx 'x_outputs = 0'
 
 # the fractional modulator alone: Verilated with the bench as its main; fails on any failed case
-$(FRAC_BENCH): tb/frac_mod_bench.cpp $(FRAC_RTL)
+$(FRAC_BENCH): tb/frac_mod_bench.cpp model/frac_mod.hpp model/divider.hpp $(FRAC_RTL)
 	@rm -rf $(FRAC_DIR) && mkdir -p $(FRAC_DIR)
 	$(VERILATOR) --cc --exe --build -j 1 --top-module frac_mod --no-timing -O3 -Wall \
 	    --Mdir $(FRAC_DIR) -o frac_mod_bench -CFLAGS "-std=c++17 -O2" $(FRAC_RTL) $(CURDIR)/tb/frac_mod_bench.cpp

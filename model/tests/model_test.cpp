@@ -291,29 +291,47 @@ std::string frac_divider_commanded() {
     return bad.empty() ? "" : "fb periods not as commanded:" + bad;
 }
 
-// The MASH 1-1: y in {-1, 0, 1, 2}; over 2^21 cycles without dither the sum of m is exactly
-// 2^21 (8 F) within the two accumulators' residues (|sum - 2^21 8F| <= 2); with the dither its
-// mean is 8F + 8 (1/2) 2^-24; c in {-1, 0, 1}, a in 0..7, 8 (N' + c) + a = 8 N' + m.
-std::string mash11_known() {
-    for (int dither = 0; dither < 2; ++dither) {
-        pll::Mash11 m(15, static_cast<std::uint32_t>(0.99 * 16777216.0 + 0.5), dither);
-        pll::Mash11 m2 = m;
+// The modulator's bit-exact copy (model/frac_mod.hpp): from_word takes the nearest 24-bit F; the
+// first command is {N, 0}; y in {-1, 0, 1, 2}, c in {-1, 0, 1}, a in 0..7, 8 (N + c) + a = 8 N + m;
+// over 2^21 cycles the sum of m is 2^21 (8F + 2^-17) within 2 eighths of residue and 2^-22 eighths a
+// cycle (the dither's offset, F[20:0] != 0), and 2^21 8F exactly at F = 1/2 (the MASH idle); and
+// the FNV-1a hash of the first 2^16 commands equals the one the Verilated rtl/frac_mod gives
+// (tb/frac_mod_bench.cpp, case kat) at 14.01 and 14.0625.
+std::string fracmod_known() {
+    {
+        const pll::FracMod a = pll::FracMod::from_word(14.01), b = pll::FracMod::from_word(18.999999999);
+        if (a.n() != 14 || a.f24() != 0x028f5c) return fmt("from_word(14.01): %.0f, F %.0f", a.n(), a.f24());
+        if (b.n() != 19 || b.f24() != 0) return "from_word(18.999999999) is not 19.0";
+    }
+    for (const double nf : {15.99, 16.5}) {
+        pll::FracMod m = pll::FracMod::from_word(nf);
+        const pll::FracCommand c0 = m.next();
+        if (c0.n != m.n() || c0.step != 0) return "the first command is not {N, 0}";
         const long n = 1L << 21;
         double sum = 0;
-        int mn = 99, mx = -99;
         for (long k = 0; k < n; ++k) {
-            const pll::FracCommand c = m2.next();
-            const int mm = m.next_m();
-            if (8 * c.n + c.step != 8 * 15 + mm) return "command does not match m";
-            if (c.step < 0 || c.step > 7 || c.n < 14 || c.n > 16) return "c or a out of range";
+            const pll::FracCommand c = m.next();
+            const int mm = 8 * (c.n - m.n()) + c.step;
+            if (c.step < 0 || c.step > 7 || c.n < m.n() - 1 || c.n > m.n() + 1) return "c or a out of range";
+            if (m.last_y() < -1 || m.last_y() > 2) return fmt("y = %.0f", m.last_y(), 0);
             sum += mm;
-            mn = std::min(mn, mm - 7);
-            mx = std::max(mx, mm - 7);
         }
-        if (mn < -1 || mx > 2) return fmt("y from %.0f to %.0f", mn, mx);
-        const double want = 8 * (m.mean_ratio() - 15) * n;
-        if (std::fabs(sum - want) > (dither ? 2 + 8 * std::sqrt(n) / 4096.0 : 2.0))
-            return fmt("sum of m %.1f, expected %.1f", sum, want);
+        const double want = 8 * (m.mean_ratio() - m.n()) * n;
+        const double tol = (m.f24() & 0x1fffff) ? 2 + n / 4194304.0 : 0.0;
+        if (std::fabs(sum - want) > tol) return fmt("sum of m %.2f, expected %.2f", sum, want);
+    }
+    const std::pair<double, unsigned long long> kat[] = {{14.01, 0x4cafe3491b41714cull}, {14.0625, 0xe7032b736fea91bbull}};
+    for (const auto& k : kat) {
+        pll::FracMod m = pll::FracMod::from_word(k.first);
+        unsigned long long h = 1469598103934665603ull;
+        for (int i = 0; i < (1 << 16); ++i) {
+            const pll::FracCommand c = m.next();
+            for (int v : {c.n, c.step}) {
+                h ^= static_cast<unsigned long long>(v & 0xff);
+                h *= 1099511628211ull;
+            }
+        }
+        if (h != k.second) return fmt("N.F %.4f: hash %.0f differs from the logic's", k.first, static_cast<double>(h));
     }
     return "";
 }
@@ -744,7 +762,7 @@ int main(int argc, char** argv) {
     check("divider_counts_12_23", divider_counts);
     check("pfd_wide_and_reset", pfd_wide);
     check("frac_divider_commanded", frac_divider_commanded);
-    check("mash11_known", mash11_known);
+    check("fracmod_known", fracmod_known);
     check("spectrum_known", spectrum_known);
     check("frac_loop_mean_16_01", frac_loop_mean);
     check("frac_verilated_mean_16_01", frac_verilated_mean);
