@@ -15,6 +15,7 @@
 #include <limits>
 #include <random>
 #include <stdexcept>
+#include <string>
 
 #include "cp.hpp"
 #include "divider.hpp"
@@ -95,11 +96,13 @@ struct Loop::Impl {
     std::vector<std::function<void(const Loop&)>> callbacks, fb_callbacks;
     bool frac = false;     // the divider driven by a FracSource of the caller
     bool frac_en = false;  // the Verilated logic's frac_en
+    const double window_int;
+    double window_frac = -1;  // pfd.wide_window_frac once read
 
     Impl(const Loop& owner, const Params& p, Control c)
         : self(owner), P(p), control(c), lpf(p), cp(p), ring(p), pfd(p), Tref(1.0 / p.get("fref")),
           vdd(p.get("vdd")), leak(p.get("lpf.leak")), bias_start(p.get("bias.start")), q0(p.get("cp.q0")),
-          temp(p.get("temp")) {
+          temp(p.get("temp")), window_int(p.get("pfd.wide_window")) {
         P.check();
         if (control == Control::Logic) logic = make_logic();
     }
@@ -186,6 +189,21 @@ struct Loop::Impl {
         in.bias_ok = bias_ok_at(t);
         in.wide = pfd.wide;
         apply(logic->eval(in));
+        follow_frac_en(logic->frac_pins().frac_en);
+    }
+    // The pfd's window follows frac_en (F-2). The fractional window is read when the logic first
+    // raises frac_en, so that a parameters file without it fails every fractional run and no other.
+    void follow_frac_en(bool on) {
+        if (on == frac_en) return;
+        frac_en = on;
+        if (on && window_frac < 0) {
+            if (!P.has("pfd.wide_window_frac"))
+                throw std::runtime_error("params: missing key pfd.wide_window_frac (the logic raised frac_en at " +
+                                         std::to_string(t * 1e6) + " us)");
+            window_frac = P.get("pfd.wide_window_frac");
+            if (!(window_frac > 0)) throw std::runtime_error("params: pfd.wide_window_frac must be positive");
+        }
+        pfd.set_window(on ? window_frac : window_int);
     }
 
     void start() {
@@ -273,9 +291,7 @@ struct Loop::Impl {
                 // phsel's for the fb cycle that begins here, its P and S the divider's next reload's
                 in.fb = true;
                 eval_logic();
-                const FracPins fp = logic->frac_pins();
-                frac_en = fp.frac_en;
-                if (frac_en) div.add_steps(fp.step);
+                if (frac_en) div.add_steps(logic->frac_pins().step);
             }
             for (auto& cb : fb_callbacks) cb(self);
         } else if (!rise && in.fb) {  // fb falls with the pclk edge after it
@@ -457,7 +473,8 @@ void Loop::set_tap_errors(const std::vector<double>& err) {
     for (int j = 0; j < 8; ++j) e[j] = err[j];
     impl_->div.set_tap_errors(e);
 }
-void Loop::set_wide_window(double w) { impl_->pfd.set_window(w); }
+double Loop::wide_window() const { return impl_->pfd.window(); }
+bool Loop::frac_en() const { return impl_->frac_en; }
 double Loop::ring_phase() const { return impl_->phi; }
 
 void Loop::run_until(double t) { impl_->run(t, nullptr, nullptr); }

@@ -28,6 +28,9 @@
 //       div buf total` and one line an offset, 100 kHz..125 MHz at 10 a decade: L(f) at the output,
 //       dBc/Hz, each source as the estimate sums it (buf: the flat L(f) that integrates to noise.buf
 //       over the band); total is their sum.
+//   pllmodel frac PARAMS
+//       The fractional figures over the set of N.F (frac(), below), each with a note naming the
+//       N.F where it is worst; PARAMS needs pfd.wide_window_frac.
 //   pllmodel replay PARAMS STEPFILE
 //       The loop bench's phase step (from preset codes, no logic): STEPFILE (`key = value`) gives
 //       n, band, code, step (s: fb's first edge this much after the reference's), cycles, and
@@ -56,7 +59,6 @@
 #include <vector>
 
 #include "frac.hpp"
-#include "frac_mod.hpp"
 #include "pll_model.hpp"
 #include "ring.hpp"
 
@@ -316,180 +318,109 @@ int replay(const std::string& params, const std::string& stepfile) {
     return rc;
 }
 
-// The fractional mode's figures (frac.hpp; definitions, model.frac_*), all from the model's MASH
-// 1-1 (frac_mod.hpp: the Verilated modulator is not in the logic yet) and the model's own band and
-// fractional trim (the logic has no fractional calibration yet).
-const double kFracNf[] = {14.0625, 15.99, 16.01, 16.5, 18.999};
+// The fractional mode's figures (frac.hpp; definitions, model.frac_*). Every N.F of the set runs
+// three cold starts under the logic, which share the figures so:
+//   matched pump, taps ideal     frac_qn_ps (the quantisation line alone)
+//   fitted pump, each tap pattern  frac_freq_err_ppm, frac_rj_ps, frac_spur_dbc, frac_lock_fail,
+//                                frac_bw_*, frac_pm_min_deg; each figure the worse of the patterns
+// frac_rj_ps (an estimate) is the RSS of the integer lines at the run's lock point (pll::jitter)
+// and the run's own output jitter (quantisation folded by the fitted pump, and the taps' tones).
+std::string nf_text(const pll::FracWord& w) {
+    char buf[64];
+    std::snprintf(buf, sizeof buf, "%.6f", w.value());
+    return buf;
+}
 
 int frac(const std::string& path) {
     const Params p = Params::load(path);
     const std::clock_t c0 = std::clock();
-    const bool taps = p.has("taps.err");
-    std::vector<double> tap_err(8, 0.0);
-    if (taps) {
-        tap_err = p.list("taps.err");
-        if (tap_err.size() != 8) throw std::runtime_error("taps.err: eight tap errors needed");
+    const std::vector<pll::TapPattern> patterns = pll::tap_patterns(p);
+    for (const auto& tp : patterns) {
+        std::printf("note: tap pattern `%s`:", tp.name.c_str());
+        for (double e : tp.err) std::printf(" %.2f", e * 1e12);
+        std::printf(" ps (taps 0..7; adjacent spacing error up to %.2f ps)\n", pll::adjacent_spacing_max(tp.err) * 1e12);
     }
-    double ferr = 0, qn = 0, qn_lin = 0, rj = 0, rj0 = 0, bw_min = 1e30, bw_max = 0, pm_min = 1e30, spur = -300, spur0 = -300;
-    double qn_nf = 0, rj_nf = 0;
-    for (double nf : kFracNf) {
-        pll::FracCase c;
-        c.nf = nf;
-        c.pump_matched = true;
-        const pll::FracResult q = pll::frac_run(p, c);
-        c.pump_matched = false;
-        c.tap_err = tap_err;
-        const pll::FracResult r = pll::frac_run(p, c);
-        const pll::JitterEstimate je = pll::jitter(p, r.lp);
-        const double tot = std::sqrt(je.rj_ps * je.rj_ps + r.jitter_ps * r.jitter_ps);
-        std::printf("note: N.F %.4f band %d code %d vctrl %.4f V fc %.3f MHz (target %.3f) PM %.2f deg: "
-                    "freq err %.4f ppm; quantisation alone (taps ideal, pump matched) %.4f ps, linear estimate %.4f ps; "
-                    "fitted pump, taps %s: %.4f ps, with the lines (%.4f ps) %.4f ps; largest tone %.1f dBc at %.4g MHz; CPU %.1f s\n",
-                    nf, r.lp.band, r.lp.code, r.lp.vctrl, r.lp.fc / 1e6, pll::frac_fc_target(nf) / 1e6, r.lp.pm_deg,
-                    q.freq_err_ppm, q.jitter_ps, q.lin_qn_ps, taps ? "measured" : "ideal", r.jitter_ps, je.rj_ps, tot,
-                    r.spur_dbc, r.spur_f / 1e6, q.cpu_s + r.cpu_s);
-        ferr = std::max({ferr, q.freq_err_ppm, r.freq_err_ppm});
-        if (q.jitter_ps > qn) {
-            qn = q.jitter_ps;
-            qn_nf = nf;
-            qn_lin = q.lin_qn_ps;
+    if (!p.has("taps.err"))
+        std::printf("note: no taps.err in the parameters (the taps are not measured yet): each figure is the worse of the two patterns\n");
+    pll::Worst ferr{-1, ""}, qn{-1, ""}, rj{-1, ""}, spur{-1000, ""}, bw_min{1e30, ""}, bw_max{-1, ""}, pm_min{1e30, ""};
+    int lock_fail = 0, missing = 0;
+    std::string failed;
+    for (double nf : pll::frac_set()) {
+        const pll::FracWord w = pll::frac_word(nf);
+        const std::string at = "N.F " + nf_text(w);
+        pll::FracCase qc;
+        qc.nf = nf;
+        qc.pump_matched = true;
+        qc.watch_lock = false;
+        const pll::FracRun q = pll::frac_cold_start(p, qc);
+        if (!q.recorded || !(q.lp.fc > 0)) {
+            std::printf("note: %s quantisation run (taps ideal, pump matched): no record (%s)\n", at.c_str(), q.lock.verdict().c_str());
+            ++missing;
+        } else {
+            std::printf("note: %s quantisation line alone (taps ideal, pump matched): %.4f ps, linear estimate %.4f ps; "
+                        "largest tone %.2f dBc at %.4g MHz; band %d code %d vctrl %.4f V fc %.3f MHz; CPU %.1f s\n",
+                        at.c_str(), q.jitter_ps, pll::quant_line_ps(p, q.lp, 8, 2), q.spur_dbc, q.spur_f / 1e6, q.lp.band,
+                        q.lp.code, q.lp.vctrl, q.lp.fc / 1e6, q.cpu_s);
+            qn.more(q.jitter_ps, at);
         }
-        if (tot > (taps ? rj : rj0)) {
-            (taps ? rj : rj0) = tot;
-            rj_nf = nf;
-        }
-        bw_min = std::min(bw_min, r.lp.fc);
-        bw_max = std::max(bw_max, r.lp.fc);
-        pm_min = std::min(pm_min, r.lp.pm_deg);
-    }
-    // spurs at F = 1/8, 1/2 and 2^-10 (N' = 16)
-    for (double fr : {0.125, 0.5, 1.0 / 1024}) {
-        pll::FracCase c;
-        c.nf = 16 + fr;
-        c.tap_err = tap_err;
-        const pll::FracResult r = pll::frac_run(p, c);
-        std::printf("note: spur run N.F %.6f, taps %s: largest tone %.2f dBc at %.4g MHz, jitter %.4f ps; CPU %.1f s\n", c.nf,
-                    taps ? "measured" : "ideal", r.spur_dbc, r.spur_f / 1e6, r.jitter_ps, r.cpu_s);
-        (taps ? spur : spur0) = std::max(taps ? spur : spur0, r.spur_dbc);
-    }
-    // lock in fractional mode (F-1, F-2): the Verilated logic calibrates at the nearest integer N
-    // (it has no fractional word, trim or LOL count yet) and closes the loop; from the first
-    // reference edge with en_pump high the divider takes the MASH's commands and the PFD the window
-    // pfd.wide_window_frac (the integer pfd.wide_window where the parameters have none: the pfd has
-    // no frac_en yet). A case fails unless lock rises within 4 us of the loop closing and neither
-    // drops nor meets LOL over the next 100 us.
-    int lock_fail = 0;
-    const double wfrac = p.has("pfd.wide_window_frac") ? p.get("pfd.wide_window_frac") : p.get("pfd.wide_window");
-    for (double nf : kFracNf) {
-        const std::clock_t cl = std::clock();
-        Loop loop(p);
-        pll::Mash11 mash = pll::Mash11::from_word(nf);
-        const int n = static_cast<int>(std::lround(nf));
-        double t_close = -1, t_lock = -1;
-        bool drop = false, lol = false;
-        loop.on_ref_edge([&](const Loop& l) {
-            const pll::Pins pn = l.pins();
-            if (t_close < 0 && pn.en_pump) {
-                t_close = l.time();
-                loop.set_frac(&mash);
-                loop.set_tap_errors(tap_err);
-                loop.set_wide_window(wfrac);
+        bool case_fail = false;
+        for (const auto& tp : patterns) {
+            pll::FracCase c;
+            c.nf = nf;
+            c.tap_err = tp.err;
+            const pll::FracRun r = pll::frac_cold_start(p, c);
+            const std::string where = at + " (" + tp.name + ")";
+            if (!r.lock.pass()) case_fail = true;
+            if (!r.recorded || !(r.lp.fc > 0)) {
+                std::printf("note: %s F 0x%06x, %s: no record or no unity gain; lock %s; CPU %.1f s\n", at.c_str(), w.f,
+                            tp.name.c_str(), r.lock.verdict().c_str(), r.cpu_s);
+                ++missing;
+                continue;
             }
-            if (t_close < 0) return;
-            if (t_lock < 0 && pn.lock) t_lock = l.time();
-            if (t_lock >= 0 && l.time() <= t_lock + 100e-6) {
-                drop = drop || !pn.lock;
-                lol = lol || pn.lol;
-            }
-        });
-        loop.release_reset(0);
-        if (n != 19) loop.write_reg(0.1e-6, 0x0, n);
-        loop.run_until(kLockWait, [&](const Loop& l) { return t_close >= 0 && l.time() > t_close + 4e-6; });
-        if (t_lock >= 0) loop.run_until(t_lock + 100e-6);
-        const bool fail = t_close < 0 || t_lock < 0 || t_lock - t_close > 4e-6 || drop || lol;
-        std::printf("note: lock case N.F %.4f (logic at N %d, window %.1f ps): %s: closed at %.3f us, lock %s, drop %d, lol %d; CPU %.1f s\n",
-                    nf, n, wfrac * 1e12, fail ? "FAIL" : "pass", t_close * 1e6,
-                    t_lock < 0 ? "never" : (std::to_string((t_lock - t_close) * 1e6).substr(0, 6) + " us after").c_str(),
-                    drop ? 1 : 0, lol ? 1 : 0, static_cast<double>(std::clock() - cl) / CLOCKS_PER_SEC);
-        if (fail) ++lock_fail;
-    }
-    std::printf("note: the spread cases (19.0, 14.5) are not run: the model has no spread profile yet\n");
-    // The Verilated modulator (rtl/frac_mod through pll_ctrl's P, S and step): a cold start with N'
-    // and F written (0x0, then 0x5, 0x6, 0x7), the logic's own calibration (at the integer N', the
-    // logic's trim) and the integer window; 4 us after the loop closes, the mean fout over 4096 fb
-    // cycles and the output's jitter over 16384 reference cycles as in frac_run (taps ideal).
-    double vl_ferr = 0;
-    for (double nf : kFracNf) {
-        const std::clock_t cl = std::clock();
-        Loop loop(p);
-        const int ni = static_cast<int>(nf);
-        const long fw = std::lround((nf - ni) * 16777216.0);
-        double t_close = -1;
-        bool rec = false;
-        const int ncyc = 16384;
-        std::vector<double> xr, tfb, pfb;
-        loop.on_ref_edge([&](const Loop& l) {
-            if (t_close < 0 && l.pins().en_pump) t_close = l.time();
-            if (rec && static_cast<int>(xr.size()) < ncyc) xr.push_back(l.ring_phase());
-        });
-        loop.on_fb_edge([&](const Loop& l) {
-            if (rec && tfb.size() <= 4096) {
-                tfb.push_back(l.time());
-                pfb.push_back(l.ring_phase());
-            }
-        });
-        loop.release_reset(0);
-        if (ni != 19) loop.write_reg(0.1e-6, 0x0, ni);
-        loop.write_reg(0.11e-6, 0x5, static_cast<int>(fw & 0xff));
-        loop.write_reg(0.12e-6, 0x6, static_cast<int>((fw >> 8) & 0xff));
-        loop.write_reg(0.13e-6, 0x7, static_cast<int>((fw >> 16) & 0xff));
-        loop.run_until(kLockWait, [&](const Loop& l) { return t_close >= 0 && l.time() > t_close + 4e-6; });
-        if (t_close < 0) {
-            std::printf("note: Verilated modulator N.F %.4f: the loop never closed (cal_fail %d)\n", nf, loop.pins().cal_fail ? 1 : 0);
-            vl_ferr = 1e9;
-            continue;
+            const pll::JitterEstimate je = pll::jitter(p, r.lp);
+            const double tot = std::sqrt(je.rj_ps * je.rj_ps + r.jitter_ps * r.jitter_ps);
+            std::printf("note: %s F 0x%06x, %s: band %d code %d vctrl %.4f V fc %.3f MHz PM %.2f deg; freq err %.4f ppm; "
+                        "qn %.4f ps; rj %.4f ps (estimate: the run %.4f ps, the integer lines %.4f ps); largest spur %.2f dBc at %.4g MHz; "
+                        "lock %s; CPU %.1f s\n",
+                        at.c_str(), w.f, tp.name.c_str(), r.lp.band, r.lp.code, r.lp.vctrl, r.lp.fc / 1e6, r.lp.pm_deg,
+                        r.freq_err_ppm, q.recorded ? q.jitter_ps : -1.0, tot, r.jitter_ps, je.rj_ps, r.spur_dbc,
+                        r.spur_f / 1e6, r.lock.verdict().c_str(), r.cpu_s);
+            ferr.more(r.freq_err_ppm, where);
+            rj.more(tot, where);
+            char off[40];
+            std::snprintf(off, sizeof off, ", at %.4g MHz", r.spur_f / 1e6);
+            spur.more(r.spur_dbc, where + off);
+            bw_min.less(r.lp.fc, where);
+            bw_max.more(r.lp.fc, where);
+            pm_min.less(r.lp.pm_deg, where);
         }
-        rec = true;
-        loop.run_until(loop.time() + (ncyc + 4) / p.get("fref"));
-        if (tfb.size() <= 4096 || static_cast<int>(xr.size()) < ncyc) {
-            std::printf("note: Verilated modulator N.F %.4f: fewer cycles recorded than asked\n", nf);
-            vl_ferr = 1e9;
-            continue;
+        if (case_fail) {
+            ++lock_fail;
+            failed += " " + nf_text(w);
         }
-        const double fout = (pfb.back() - pfb.front()) / (tfb.back() - tfb.front());
-        const double fe = std::fabs(fout / (nf * p.get("fref")) - 1) * 1e6;
-        std::vector<double> th(xr.size());
-        for (size_t k = 0; k < xr.size(); ++k) th[k] = 2 * M_PI * xr[k];
-        const pll::FracSpectrum sp = pll::phase_spectrum(th, p.get("fref"), 4096);
-        const double jit = pll::band_jitter_ps(sp, nf * p.get("fref"), 100e3, 125e6);
-        const pll::LoopPoint lp = pll::linearise_nf(p, nf, loop.pins().band, loop.pins().code, loop.vctrl(), loop.temp());
-        std::printf("note: Verilated modulator N.F %.4f: band %d code %d (the logic's, at N %d) vctrl %.4f V fc %.3f MHz "
-                    "PM %.2f deg; lock %d lol %d; freq err %.4f ppm; output jitter (quantisation, fitted pump, taps ideal) %.4f ps, "
-                    "linear estimate at that fc %.4f ps; CPU %.1f s\n",
-                    nf, loop.pins().band, loop.pins().code, ni, loop.vctrl(), lp.fc / 1e6, lp.pm_deg, loop.pins().lock ? 1 : 0,
-                    loop.pins().lol ? 1 : 0, fe, jit, lp.fc > 0 ? pll::quant_line_ps(p, lp, 8, 2) : -1.0,
-                    static_cast<double>(std::clock() - cl) / CLOCKS_PER_SEC);
-        vl_ferr = std::max(vl_ferr, fe);
     }
-    std::printf("frac_vl_freq_err_ppm = %.4f\n", vl_ferr);
     std::printf("frac_lock_fail = %d\n", lock_fail);
-    std::printf("frac_freq_err_ppm = %.4f\n", ferr);
-    std::printf("frac_qn_ps = %.4f\n", qn);
-    std::printf("frac_qn_lin_ps = %.4f\n", qn_lin);
-    std::printf("note: frac_qn_ps at N.F %.4f; frac_qn_lin_ps the linear estimate at the same N.F (a check, no row)\n", qn_nf);
-    if (taps) {
-        std::printf("frac_rj_ps = %.4f\n", rj);
-        std::printf("frac_spur_dbc = %.3f\n", spur);
-    } else {
-        std::printf("note: no taps.err in the parameters (the worst seed's tap errors, not measured by this bench): "
-                    "frac_rj_ps and frac_spur_dbc not printed; the same with ideal taps: frac_rj_taps0_ps, frac_spur_taps0_dbc (no rows)\n");
-        std::printf("frac_rj_taps0_ps = %.4f\n", rj0);
-        std::printf("frac_spur_taps0_dbc = %.3f\n", spur0);
+    std::printf("note: frac_lock_fail: %s; the spread cases (19.0, 14.5) do not exist yet (no spread profile in the logic)\n",
+                lock_fail ? ("cases that fail at N.F" + failed).c_str() : "every case locks and holds");
+    if (missing) {
+        std::fprintf(stderr, "pllmodel: %d runs left no record: no other fractional figure\n", missing);
+        return 1;
     }
-    std::printf("note: frac_rj at N.F %.4f\n", rj_nf);
-    std::printf("frac_bw_min_mhz = %.4f\n", bw_min / 1e6);
-    std::printf("frac_bw_max_mhz = %.4f\n", bw_max / 1e6);
-    std::printf("frac_pm_min_deg = %.3f\n", pm_min);
+    std::printf("frac_freq_err_ppm = %.4f\n", ferr.value);
+    std::printf("note: frac_freq_err_ppm greatest at %s\n", ferr.where.c_str());
+    std::printf("frac_qn_ps = %.4f\n", qn.value);
+    std::printf("note: frac_qn_ps greatest at %s (a line of the jitter budget, no row)\n", qn.where.c_str());
+    std::printf("frac_rj_ps = %.4f\n", rj.value);
+    std::printf("note: frac_rj_ps greatest at %s (an estimate: the integer mode's random lines with the run's "
+                "quantisation, folding and tap tones, which are deterministic)\n", rj.where.c_str());
+    std::printf("frac_spur_dbc = %.3f\n", spur.value);
+    std::printf("note: frac_spur_dbc greatest at %s\n", spur.where.c_str());
+    std::printf("frac_bw_min_mhz = %.4f\n", bw_min.value / 1e6);
+    std::printf("note: frac_bw_min_mhz least at %s\n", bw_min.where.c_str());
+    std::printf("frac_bw_max_mhz = %.4f\n", bw_max.value / 1e6);
+    std::printf("note: frac_bw_max_mhz greatest at %s\n", bw_max.where.c_str());
+    std::printf("frac_pm_min_deg = %.3f\n", pm_min.value);
+    std::printf("note: frac_pm_min_deg least at %s\n", pm_min.where.c_str());
     std::printf("frac_cpu_s = %.2f\n", static_cast<double>(std::clock() - c0) / CLOCKS_PER_SEC);
     return 0;
 }
@@ -497,7 +428,7 @@ int frac(const std::string& path) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    const std::string usage = "usage: pllmodel corner PARAMS | pllmodel noise PARAMS | pllmodel replay PARAMS STEPFILE\n";
+    const std::string usage = "usage: pllmodel corner PARAMS | pllmodel noise PARAMS | pllmodel frac PARAMS | pllmodel replay PARAMS STEPFILE\n";
     try {
         if (argc == 3 && std::string(argv[1]) == "corner") return corner(argv[2]);
         if (argc == 3 && std::string(argv[1]) == "noise") return noise_table(argv[2]);

@@ -3,8 +3,9 @@
 // Format: one `key = value` a line; `#` starts a comment; values in SI units (V, A, s, ohm, F, Hz,
 // C for temperatures, dBc/Hz for phase noise); a list is space-separated numbers. `corner` is a
 // word, every other value is numbers. A line that is not a comment, blank or `key = value` with a
-// well-formed value is an error, and so is a key given twice. Every key listed below is required:
-// a missing one makes load() fail (the model never takes a default in its place).
+// well-formed value is an error, and so is a key given twice. Every key listed below is required
+// (the two fractional keys say when they are read): a missing one makes load() fail (the model
+// never takes a default in its place).
 //
 // Keys (the interfaces of the project, "Model parameters file"; the noise keys are the model's):
 //   corner                 the corner's name (tt, ss, ff)
@@ -28,6 +29,13 @@
 //                          the two reset pulses), measured with the pfd driving the pump at one code
 //                          and vctrl; the static phase offset is -cp.q0 / Icp (design review R-30)
 //   pfd.wide_window        least one-sided error that sets `wide`, s
+//   pfd.wide_window_frac   the same with frac_en high (the pfd's fractional window, design review
+//                          F-2), s. Read when the Verilated logic first raises frac_en, not by
+//                          load(): an integer run does not need it, and a fractional run without
+//                          it fails
+//   taps.err               optional: the divider taps' spacing errors, eight values in s (tap j
+//                          later than j T/8 by the j-th); when present the fractional figures
+//                          use them in place of the stated patterns (frac.hpp)
 //   lpf.r                  R, ohm
 //   lpf.c1                 C1, F
 //   lpf.c2                 C2, F

@@ -18,11 +18,11 @@
 //   and make the bench's binary depend on $(MODEL_LIBS).
 // A bench needs only this header; the Verilated classes stay inside the library.
 //
-// Fractional mode (frac.hpp, frac_mod.hpp): set_frac() gives the divider a FracSource of one
-// (count, steps) command a fb cycle, each fb period 8 (N' + c) + a eighths of the ring's period,
-// each tap delayed by its spacing error (set_tap_errors): the model's MASH 1-1 (Mash11). Without
-// one, under Control::Logic, the Verilated pll_ctrl is clocked by fb too and, with frac_en high,
-// its own modulator drives the divider: P and S at the reload, step[2:0] one fb edge later.
+// Fractional mode (frac.hpp): under Control::Logic the Verilated pll_ctrl is clocked by fb too
+// and, with frac_en high, its own modulator drives the divider (P and S at the reload, step[2:0]
+// one fb edge later), each fb period 8 (N' + c) + a eighths of the ring's period, each tap delayed
+// by its spacing error (set_tap_errors); the pfd's `wide` window is pfd.wide_window_frac while
+// frac_en is high. set_frac() puts a FracSource of the caller's in the logic's place.
 //
 // Example: a cold start at N = 17, the register written at 0.1 us, run until lock or 10 us:
 //   pll::Params p = pll::Params::load("model/fits/tt.txt");
@@ -160,8 +160,6 @@ public:
     // j T/8 by err[j]; zero unless set).
     void set_frac(FracSource* src);
     void set_tap_errors(const std::vector<double>& err);
-    // The PFD's `wide` window from now on, s (the fractional window; default pfd.wide_window).
-    void set_wide_window(double w);
 
     // ---- running ----
     void run_until(double t);
@@ -178,6 +176,8 @@ public:
     double temp() const;         // C
     bool bias_ok() const;
     bool wide() const;           // the PFD's latched wide flag
+    double wide_window() const;  // the PFD's window now, s (pfd.wide_window, or the fractional one)
+    bool frac_en() const;        // the logic's frac_en as the analog sees it
     double ring_freq() const;    // Hz, now
     double ring_phase() const;   // the ring's phase since t = 0, cycles (tap 0)
     // A register as the logic's read port gives it now (rdata at addr; combinational, no clock):

@@ -340,27 +340,223 @@ std::string spectrum_known() {
     return "";
 }
 
-// The loop in fractional mode (the hand-estimated parameters, N.F = 16.01, the model's MASH 1-1):
-// the mean fout over 4096 fb cycles is N.F fref within 1 ppm, and the quantisation line agrees with
-// its linear estimate within 30 %.
-std::string frac_loop_mean() {
-    pll::FracCase c;
-    c.nf = 16.01;
-    c.pump_matched = true;
-    c.cycles = 4096;
-    const pll::FracResult r = pll::frac_run(tt(), c);
-    if (!(r.freq_err_ppm <= 1)) return fmt("mean fout off by %.4g ppm", r.freq_err_ppm, 0);
-    if (!(std::fabs(r.jitter_ps / r.lin_qn_ps - 1) < 0.3)) return fmt("quantisation %.4g ps, linear %.4g ps", r.jitter_ps, r.lin_qn_ps);
+// Two phase tones of unequal level, planted at known offsets (20 log10(beta / 2) dBc each), in
+// both orders: the finder gives the larger one, its level within 0.5 dB and its offset within a
+// bin; a record with a sample that is not a number, or a spectrum of too few bins, fails.
+std::string spur_finder_both_orders() {
+    const double fs = 250e6, f_a = fs / 256, f_b = 7.5e6;
+    for (int order = 0; order < 2; ++order) {
+        const double beta_a = order ? 2e-3 : 6e-3, beta_b = order ? 6e-3 : 2e-3;
+        std::vector<double> x(16384);
+        std::mt19937_64 g(11);
+        std::normal_distribution<double> nd(0, 3e-5);
+        for (size_t k = 0; k < x.size(); ++k)
+            x[k] = beta_a * std::sin(2 * M_PI * f_a * k / fs) + beta_b * std::cos(2 * M_PI * f_b * k / fs) + nd(g);
+        double where = 0;
+        const double spur = pll::largest_spur_dbc(pll::phase_spectrum(x, fs, 4096), 100e3, &where);
+        const double want = 20 * std::log10(6e-3 / 2), want_f = order ? f_b : f_a;
+        if (std::fabs(spur - want) > 0.5 || std::fabs(where - want_f) > fs / 4096)
+            return fmt("spur %.2f dBc at %.5g Hz", spur, where) + fmt(", expected %.2f dBc at %.5g Hz", want, want_f);
+    }
+    std::vector<double> bad(8192, 0.0);
+    bad[100] = std::nan("");
+    try {
+        pll::phase_spectrum(bad, fs, 4096);
+        return "a record with NaN gave a spectrum";
+    } catch (const std::runtime_error&) {
+    }
+    pll::FracSpectrum few;
+    few.f = {0, 1e6, 2e6};
+    few.s = {1, 2, 1};
+    try {
+        pll::largest_spur_dbc(few, 0, nullptr);
+        return "a spectrum of three bins gave a spur";
+    } catch (const std::runtime_error&) {
+    }
     return "";
 }
 
+// Mean frequency over fb edges: a ring 0.37 ppm above or below 16.01 fref, edges every 16.01 of
+// its cycles (t = phi / f), reads 0.37 ppm both ways; one edge, unequal lengths or a NaN fail.
+std::string mean_freq_err_known() {
+    const double target = 16.01 * 250e6;
+    for (double sign : {1.0, -1.0}) {
+        const double f = target * (1 + sign * 0.37e-6);
+        std::vector<double> t, phi;
+        for (int k = 0; k <= 4096; ++k) {
+            phi.push_back(100.25 + 16.01 * k);
+            t.push_back(phi.back() / f);
+        }
+        const double e = pll::mean_freq_err_ppm(t, phi, target);
+        if (std::fabs(e - 0.37) > 1e-6) return fmt("%.6f ppm at sign %+.0f, expected 0.37", e, sign);
+    }
+    const std::vector<std::vector<double>> bad_t = {{1e-9}, {1e-9, 2e-9}, {1e-9, std::nan("")}};
+    const std::vector<std::vector<double>> bad_p = {{4.0}, {4.0}, {4.0, 20.0}};
+    for (size_t i = 0; i < bad_t.size(); ++i) {
+        try {
+            pll::mean_freq_err_ppm(bad_t[i], bad_p[i], target);
+            return "garbled edges " + std::to_string(i) + " gave a figure";
+        } catch (const std::runtime_error&) {
+        }
+    }
+    return "";
+}
+
+// The worst over the set: unequal values in both orders, the greatest and the least with the case
+// that set each.
+std::string worst_both_orders() {
+    const std::vector<std::pair<double, std::string>> up = {{1.0, "a"}, {3.0, "b"}, {2.0, "c"}};
+    for (int order = 0; order < 2; ++order) {
+        pll::Worst hi{-1e30, ""}, lo{1e30, ""};
+        for (size_t i = 0; i < up.size(); ++i) {
+            const auto& v = up[order ? up.size() - 1 - i : i];
+            hi.more(v.first, v.second);
+            lo.less(v.first, v.second);
+        }
+        if (hi.value != 3.0 || hi.where != "b" || lo.value != 1.0 || lo.where != "a")
+            return "greatest " + std::to_string(hi.value) + " at " + hi.where + ", least " + std::to_string(lo.value) + " at " + lo.where;
+    }
+    return "";
+}
+
+// The word a user writes: N' and F for N.F of the set and its ends (F = round(frac 2^24)); outside
+// 14.0..19.0, and 19 with a fraction, refused. The set holds its 20 distinct words.
+std::string frac_word_known() {
+    const struct {
+        double nf;
+        int n;
+        std::uint32_t f;
+    } known[] = {{14.0625, 14, 0x100000}, {16 + 1.0 / 1024, 16, 0x004000}, {19 - 1.0 / 1024, 18, 0xffc000},
+                 {18.999, 18, 16760439}, {14.0, 14, 0}, {19.0, 19, 0}, {14.999999999999, 15, 0}};
+    for (const auto& k : known) {
+        const pll::FracWord w = pll::frac_word(k.nf);
+        if (w.n != k.n || w.f != k.f) return fmt("N.F %.12g gave N %.0f", k.nf, w.n) + fmt(" F %.0f (expected %.0f)", w.f, k.f);
+    }
+    for (double nf : {13.99, 19.001, 18.9999999999}) {
+        try {
+            pll::frac_word(nf);
+            if (nf != 18.9999999999) return fmt("N.F %.10g taken", nf, 0);
+        } catch (const std::runtime_error&) {
+            if (nf == 18.9999999999) return "18.9999999999 (19.0 when rounded) refused";
+        }
+    }
+    const std::vector<double> set = pll::frac_set();
+    std::vector<double> words;
+    for (double nf : set) words.push_back(pll::frac_word(nf).value());
+    std::sort(words.begin(), words.end());
+    if (set.size() != 20 || std::unique(words.begin(), words.end()) != words.end()) return "the set is not 20 distinct words";
+    return "";
+}
+
+// The stated tap patterns sit at the specification's 3 ps between adjacent taps (7 to 0 included);
+// taps.err, when given, replaces both, and one of seven values fails.
+std::string tap_patterns_at_limit() {
+    pll::Params p = tt();
+    const auto pats = pll::tap_patterns(p);
+    if (pats.size() != 2) return "not two patterns";
+    for (const auto& tp : pats)
+        if (std::fabs(pll::adjacent_spacing_max(tp.err) - 3e-12) > 1e-18)
+            return tp.name + ": adjacent error " + std::to_string(pll::adjacent_spacing_max(tp.err) * 1e12) + " ps";
+    if (std::fabs(pll::adjacent_spacing_max({0, 0, 0, 0, 0, 0, 0, 1e-12}) - 1e-12) > 1e-18) return "the pair 7 to 0 not counted";
+    p.set("taps.err", std::vector<double>{0, 1e-12, 0, 0, 0, 0, 0, 0});
+    const auto one = pll::tap_patterns(p);
+    if (one.size() != 1 || one[0].name != "taps.err" || one[0].err[1] != 1e-12) return "taps.err not used alone";
+    p.set("taps.err", std::vector<double>(7, 0.0));
+    try {
+        pll::tap_patterns(p);
+        return "seven tap errors taken";
+    } catch (const std::runtime_error&) {
+    }
+    return "";
+}
+
+// The lock judgement on edge sequences at 250 MHz (closing at edge 10): lock at 4.000 us after
+// closing held 100 us passes; lock one edge later, a drop or LOL in the hold, a run that ends
+// before the hold is over, and a loop that never closes fail.
+std::string lock_watch_known() {
+    const double tref = 4e-9;
+    // (lock edge after closing, edge of a drop or -1, edge of LOL or -1, edges run after closing)
+    struct Seq {
+        long lock_at, drop_at, lol_at, run;
+        bool pass;
+    } seqs[] = {{1000, -1, -1, 1000 + 25000, true}, {1001, -1, -1, 1001 + 25000, false}, {300, 9000, -1, 30000, false},
+                {300, -1, 25300, 30000, false},     {300, -1, -1, 300 + 24999, false},  {-1, -1, -1, 0, false}};
+    for (const auto& q : seqs) {
+        pll::LockWatch w(250e6);
+        const long close = q.run > 0 ? 10 : 1L << 40;
+        for (long k = 0; k <= 10 + std::max(q.run, 2000L); ++k) {
+            const long i = k - close;
+            const bool en = i >= 0, lock = en && q.lock_at >= 0 && i >= q.lock_at && i != q.drop_at;
+            w.ref_edge(k * tref, en, lock, en && i == q.lol_at);
+            if (k >= 10 + q.run && q.run > 0) break;
+        }
+        if (w.pass() != q.pass) return fmt("lock at %.0f, drop at %.0f: ", q.lock_at, q.drop_at) + w.verdict();
+    }
+    return "";
+}
+
+// The loop under the logic with F written (hand-estimated parameters, N.F = 16.01): the pfd's
+// window is pfd.wide_window until frac_en rises and pfd.wide_window_frac after; without that key
+// the run fails, naming it, when frac_en rises (an integer start never reads it: cold_start_n17).
+std::string window_follows_frac_en() {
+    auto start = [](pll::Loop& loop) {
+        const long fw = std::lround(0.01 * 16777216.0);
+        loop.release_reset(0);
+        loop.write_reg(0.1e-6, 0x0, 16);
+        loop.write_reg(0.11e-6, 0x5, static_cast<int>(fw & 0xff));
+        loop.write_reg(0.12e-6, 0x6, static_cast<int>((fw >> 8) & 0xff));
+        loop.write_reg(0.13e-6, 0x7, static_cast<int>((fw >> 16) & 0xff));
+    };
+    {
+        pll::Loop loop(tt());
+        start(loop);
+        try {
+            loop.run_until(10e-6);
+            return "ran 10 us in fractional mode without pfd.wide_window_frac";
+        } catch (const std::runtime_error& e) {
+            if (std::string(e.what()).find("missing key pfd.wide_window_frac") == std::string::npos)
+                return std::string("error does not name the key: ") + e.what();
+        }
+    }
+    pll::Params p = tt();
+    p.set("pfd.wide_window_frac", 70e-12);
+    pll::Loop loop(p);
+    start(loop);
+    loop.run_until(0.05e-6);
+    if (loop.frac_en() || loop.wide_window() != 25e-12) return fmt("at 0.05 us frac_en %.0f, window %.4g s", loop.frac_en(), loop.wide_window());
+    if (!loop.run_until(10e-6, [](const pll::Loop& l) { return l.frac_en(); })) return "frac_en never rose";
+    if (loop.wide_window() != 70e-12) return fmt("window %.4g s with frac_en high", loop.wide_window(), 0);
+    return "";
+}
+
+// A fractional case (hand-estimated parameters with a 70 ps fractional window, N.F = 16.01, pump
+// matched, taps ideal, 4096 cycles): the record is complete, the mean fout over 4096 fb cycles is
+// N.F fref within 1 ppm, and the quantisation line agrees with its linear estimate at the run's
+// lock point within 30 %.
+std::string frac_cold_start_16_01() {
+    pll::Params p = tt();
+    p.set("pfd.wide_window_frac", 70e-12);
+    pll::FracCase c;
+    c.nf = 16.01;
+    c.pump_matched = true;
+    c.watch_lock = false;
+    c.cycles = 4096;
+    const pll::FracRun r = pll::frac_cold_start(p, c);
+    if (!r.recorded || !(r.lp.fc > 0)) return "no record: " + r.lock.verdict();
+    if (!(r.freq_err_ppm <= 1)) return fmt("mean fout off by %.4g ppm", r.freq_err_ppm, 0);
+    const double lin = pll::quant_line_ps(p, r.lp, 8, 2);
+    if (!(std::fabs(r.jitter_ps / lin - 1) < 0.3)) return fmt("quantisation %.4g ps, linear %.4g ps", r.jitter_ps, lin);
+    return "";
+}
 
 // The Verilated modulator drives the divider (pll_ctrl's P, S and step through the loop's fb
 // edges): a cold start with N' = 16 and F = 0.01 written (hand-estimated parameters); 4 us after
 // the loop closes, the mean fout over 4096 fb cycles is 16.01 fref within 1 ppm, and phsel took
 // steps (the fb periods are not all whole ring periods).
 std::string frac_verilated_mean() {
-    pll::Loop loop(tt());
+    pll::Params p = tt();
+    p.set("pfd.wide_window_frac", 70e-12);
+    pll::Loop loop(p);
     const long fw = std::lround(0.01 * 16777216.0);
     double t_close = -1;
     bool rec = false;
@@ -746,7 +942,14 @@ int main(int argc, char** argv) {
     check("frac_divider_commanded", frac_divider_commanded);
     check("mash11_known", mash11_known);
     check("spectrum_known", spectrum_known);
-    check("frac_loop_mean_16_01", frac_loop_mean);
+    check("spur_finder_both_orders", spur_finder_both_orders);
+    check("mean_freq_err_known", mean_freq_err_known);
+    check("worst_both_orders", worst_both_orders);
+    check("frac_word_known", frac_word_known);
+    check("tap_patterns_at_limit", tap_patterns_at_limit);
+    check("lock_watch_known", lock_watch_known);
+    check("window_follows_frac_en", window_follows_frac_en);
+    check("frac_cold_start_16_01", frac_cold_start_16_01);
     check("frac_verilated_mean_16_01", frac_verilated_mean);
     check("first_cycle_closed_form", first_cycle_closed_form);
     check("ref_edge_shifts_one_by_one", ref_edge_shifts_one_by_one);
