@@ -694,20 +694,18 @@ copy_figures "$W/pllmodel.out" "$W/pllmodel.err" bw_min_mhz bw_max_mhz pm_min_de
     drift_pct kvco_drift_pct drift_fail rj_ring_ps rj_tail_ps rj_load_ps rj_vtoi_ps rj_cp_ps rj_r_ps \
     rj_ref_ps rj_div_ps rj_buf_ps
 # fractional mode (architecture, "Fractional-N and spread-spectrum mode"; definitions, model.frac_*):
-# `pllmodel frac` on the same parameters, the model's own MASH 1-1 with the model's band and
-# fractional trim (the logic's modulator has no fractional trim yet), taps ideal (this bench
-# measures no tap errors: no taps.err in the file), so frac_rj_ps and frac_spur_dbc are not
-# printed; their ideal-tap versions frac_rj_taps0_ps and frac_spur_taps0_dbc, the linear estimate
-# frac_qn_lin_ps, the fractional bw and PM (frac_bw_min_mhz, frac_bw_max_mhz, frac_pm_min_deg) and
-# frac_cpu_s have no rows. The lock cases (frac_lock_fail) and frac_vl_freq_err_ppm (no row) run the
-# Verilated logic; the latter with its own modulator (rtl/frac_mod) driving the divider through P,
-# S and step.
+# `pllmodel frac` on the same parameters, every case a cold start under the Verilated logic with
+# its own modulator. The parameters need pfd.wide_window_frac, the pfd's fractional window: until
+# this bench measures it, pllmodel frac fails on the missing key and so does the bench. The tap
+# errors are not measured here either (no taps.err), so pllmodel uses its two stated patterns at
+# the specification's spacing limit and names them in its notes. frac_qn_ps and frac_cpu_s have no
+# rows.
 FRC=0
 "$MODEL" frac "$PARAMS" >"$W/pllmodel_frac.out" 2>"$W/pllmodel_frac.err" || FRC=$?
-copy_figures "$W/pllmodel_frac.out" "$W/pllmodel_frac.err" frac_freq_err_ppm frac_qn_ps frac_qn_lin_ps \
-    frac_rj_taps0_ps frac_spur_taps0_dbc frac_lock_fail frac_vl_freq_err_ppm frac_bw_min_mhz \
-    frac_bw_max_mhz frac_pm_min_deg frac_cpu_s
-echo "bench note: frac_rj_ps and frac_spur_dbc need the worst seed's tap errors, which this bench does not measure: not printed" >&2
+copy_figures "$W/pllmodel_frac.out" "$W/pllmodel_frac.err" frac_freq_err_ppm frac_qn_ps frac_rj_ps \
+    frac_spur_dbc frac_lock_fail frac_bw_min_mhz frac_bw_max_mhz frac_pm_min_deg frac_cpu_s
+# its notes but the per-case ones (the tap patterns, where each figure is worst) to the log
+grep '^note: ' "$W/pllmodel_frac.out" | grep -v '^note: N\.F ' | sed 's/^note: /bench note: /' >&2 || true
 [ "$MRC" = 0 ] || die "pllmodel exited $MRC (see $W/pllmodel.err)"
 [ "$FRC" = 0 ] || die "pllmodel frac exited $FRC (see $W/pllmodel_frac.err)"
 [ "$missing" = 0 ] || exit 1
