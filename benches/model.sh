@@ -76,11 +76,10 @@
 # alone (tt, 25 C, by hand, load 3): 163 CPU-seconds. With three workers (before): 4.8 to 5.7
 # minutes of wall time a corner in CI. The ring's kicks and .noise take about 1.5 CPU-minutes, the
 # pump 0.3, the pfd 0.5, bias 0.3, the model 0.3. Its cost against the plan: doc/notes/cpu-budget.md.
-# With the fractional mode (2026-12-23, tt, machine at load 3..5): tree of ecc693c 21.1 CPU-minutes
-# (1268 s user), 11.6 minutes of wall time, `pllmodel frac` 21 CPU-seconds of it (ten locked runs
-# of 16384 reference cycles, three spur runs, five lock cases of up to 100 us); tree of 0437d02
-# (the Verilated modulator's five runs added) 24.6 CPU-minutes, 13.4 minutes of wall time,
-# `pllmodel frac` 26.8 CPU-seconds: inside the architecture's minute a corner for the modes.
+# With the fractional mode: `pllmodel frac` takes 37 to 45 CPU-seconds a corner (60 cold starts
+# under the logic; tree of 8ba96b9 on the committed fits with a 70 ps fractional window), inside
+# the architecture's minute a corner for the modes. The bench at tt on the tree of 39ac1c1 took
+# 12.0 CPU-minutes and stopped on the missing window key before any fractional run.
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR

@@ -31,3 +31,9 @@ parameters key pfd.wide_window_frac, and the cases run again.
 (its frac_mod driving P, S and step, its integer calibration at N', the 22 ps window): 4 us after the
 loop closes, 15.99 has lock low and LOL high and 16.01 lock low; 14.0625, 16.5 and 18.999 read lock
 (model bench, tt, tree of 0437d02). The lock cases above do not use it yet.
+
+**Now.** The cases run under the logic's own modulator with N' and F written, and the pfd's window
+follows the logic's frac_en (pfd.wide_window_frac). On the committed fits of tt, ss and ff with a
+70 ps window added (model, tree of 8ba96b9), 4 of the 20 words of the set fail at each corner:
+15.99, 16.01, 16 - 2^-10 and 16 + 2^-10, each by LOL after lock, the F-1 case above. The other 16
+lock within 0.37 to 0.53 us and hold 100 us.

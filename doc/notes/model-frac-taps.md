@@ -2,9 +2,11 @@
 
 **What is missing.** model.frac_rj_ps and model.frac_spur_dbc are defined with the worst seed's tap
 errors. The model takes them as the parameters key `taps.err` (eight delays in s, tap j against
-j T/8, tap 0 the reference), but the model bench measures none, so `pllmodel frac` prints neither
-figure; it prints the same with ideal taps as frac_rj_taps0_ps and frac_spur_taps0_dbc (no rows).
-Benches share no results, so the phases bench's numbers cannot be copied in.
+j T/8, tap 0 the reference), but the model bench measures none. Until it does, `pllmodel frac`
+takes the worse of two stated patterns at the specification's 3 ps spacing limit (one tap 3 ps
+late; +/-1.5 ps alternating), which miss -50 dBc by about 16 dB at the near-integer fractions
+(design note 'loop model: how the fractional figures are made, and what they show'). Benches share
+no results, so the phases bench's numbers cannot be copied in.
 
 **How the model bench would measure them.** One seed, at the bench's own corner: the phases bench's
 deck (benches/decks/phases-ring.sp: the ring, eight lane buffers, eight tap buffers with their
