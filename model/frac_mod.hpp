@@ -92,7 +92,4 @@ private:
     bool first_ = true;
 };
 
-// The name the model used before the bit-exact copy (model/main.cpp's lock cases); the same class.
-using Mash11 = FracMod;
-
 }  // namespace pll

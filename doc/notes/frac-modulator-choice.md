@@ -115,8 +115,9 @@ window's residue, not the offset, sets it.
 reset and restart unchanged. Its output timing is also unchanged: P and S at fb edge k, step one
 edge later (the word's crossing: frac-word-while-fb-stopped.md). model/frac_mod.hpp is its
 bit-exact copy pll::FracMod. next() gives, from the take, {N, 0} and then {N + c[k], a[k]} in the
-divider's order. frac_run builds it where it built Mash11, and Mash11 is an alias of it for
-model/main.cpp's lock cases until that file's rewrite.
+divider's order. The model's fractional figures themselves come from the Verilated logic (design
+note "loop model: how the fractional figures are made"); the copy serves the modulator's bench and
+the model's tests.
 
 tb/frac_mod_bench.cpp compares every command of every case with pll::FracMod: mean, range,
 repeat, and kat. The case kat takes 16 words over 2^16 commands each: 14.01, 14.0625, 16.5,
