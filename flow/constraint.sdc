@@ -61,13 +61,15 @@ set_false_path -hold -from [get_clocks pclk] -to [get_clocks clk_ref]
 set_max_delay -ignore_clock_latency [expr {$pclk_period + $io_pct * $ref_period}] \
     -from [get_clocks pclk] -to [all_outputs]
 
-# The fb domain (frac_mod). Into fb: the word's toggle req (two-flop synchroniser), the held word wq
-# (N, F and the mode, stable from before the divider's release until its next reset, taken by the
-# handshake two fb edges after the toggle), and the divider's reset rstb_div (the sequencer's
-# clk_ref flop and the watchdog's pclk flop ref_lost through gates) into the modulator's reset
-# synchroniser. Out of fb: the return toggle (two-flop synchroniser on clk_ref), and the
-# modulator's P, S, step and live, which reach the pins p, s and step through the top's mux. Each
-# crossing is bounded at one pclk period, clock latency aside, with no hold check, as the others are.
+# The fb domain (frac_mod and the lock detector's fb count u_fb_count). Into fb: the word's toggle
+# req and the fb count's window toggle (two-flop synchronisers), the held word wq (N, F and the
+# mode, stable from before the divider's release until its next reset, taken by the handshake two
+# fb edges after the toggle), and the divider's reset rstb_div (the sequencer's clk_ref flop and
+# the watchdog's pclk flop ref_lost through gates) into the modulator's reset synchroniser. Out of
+# fb: the two return toggles (two-flop synchronisers on clk_ref), the fb count `held`, taken by its
+# handshake two edges after it settles, and the modulator's P, S, step and live, which reach the
+# pins p, s and step through the top's mux. Each crossing is bounded at one pclk period, clock
+# latency aside, with no hold check, as the others are.
 foreach {from to} {clk_ref fb fb clk_ref pclk fb fb pclk} {
     set_max_delay -ignore_clock_latency $pclk_period -from [get_clocks $from] -to [get_clocks $to]
     set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]

@@ -1,95 +1,96 @@
-// lock_det: lock and loss-of-lock detection, reference domain (architecture, Start-up and
-// calibration, "lock detect"; design review DR-3; second review, case 2).
-//
-// Runs while the sequencer has closed the loop (`run`). `wide` (the PFD's latched flag that the
-// phase error exceeds its window, synchronised) low for LOCK_CYCLES consecutive cycles sets
-// `lock`. While locked, loss of lock (`lol` set, `lock` cleared) is any of:
-//   - LOL_WIDE or more cycles with wide high among the last LOL_WINDOW;
-//   - the pclk count over a window of LOL_WINDOW cycles outside LOL_WINDOW x P +/- LOL_TOL: in
-//     closed loop the prescaler gives P pclk edges a reference period (S of them /5), and the
-//     sampling instant may fall on a pclk edge, so an exact count can read one either way;
-//   - ref_lost (`lost`, synchronised; the top also forces lock low and lol high at once).
-// After a loss the detector starts again: lock rises after LOCK_CYCLES more clean cycles, and
-// lol falls when lock rises again. lol is low from reset until the first loss.
+// lock_det: lock and loss-of-lock detection, reference domain, while the sequencer holds the loop
+// closed. Lock rises after LOCK_CYCLES consecutive cycles with `wide` low. Lock is lost on LOL_WIDE
+// wide cycles among the last LOL_WINDOW, on a count of fb edges over LOL_COUNT_WINDOW reference
+// cycles outside LOL_COUNT_WINDOW +/- LOL_COUNT_TOLERANCE (integer and fractional mode alike), or on
+// ref_lost; only a window wholly in lock is judged, and lock returns after LOCK_CYCLES clean cycles.
 module lock_det #(
-    parameter int LOCK_CYCLES = 64,  // consecutive cycles with wide low for lock
-    parameter int LOL_WIDE    = 4,   // cycles with wide high ...
-    parameter int LOL_WINDOW  = 16,  // ... among this many, or the pclk count window
-    parameter int LOL_TOL     = 1,   // pclk count tolerance around LOL_WINDOW x P
-    parameter int CW          = 12   // count width (pclk_count)
+    parameter int LOCK_CYCLES         = 64,  // consecutive cycles with wide low for lock
+    parameter int LOL_WIDE            = 4,   // cycles with wide high ...
+    parameter int LOL_WINDOW          = 16,  // ... among this many
+    parameter int LOL_COUNT_WINDOW    = 64,  // fb count window, reference cycles
+    parameter int LOL_COUNT_TOLERANCE = 1,   // fb count within LOL_COUNT_WINDOW +/- this
+    parameter int FW                  = 8    // fb count width
 ) (
     input  logic          clk,
     input  logic          rst_n,
     input  logic          run,        // loop closed by the sequencer
     input  logic          wide,       // synchronised
     input  logic          lost,       // ref_lost, synchronised
-    input  logic [2:0]    p,          // program count P of the running divider
-    // the pclk counter
+    // the fb counter
     output logic          mark,       // window boundary
+    input  logic          cnt_busy,
     input  logic          cnt_done,
-    input  logic [CW-1:0] cnt,
+    input  logic [FW-1:0] cnt,
     output logic          lock,       // low at once when the loop opens (run low)
     output logic          lol
 );
     localparam int LW = $clog2(LOCK_CYCLES + 1);
-    localparam int WW = $clog2(LOL_WINDOW);
     localparam int NW = $clog2(LOL_WINDOW + 1);
+    localparam int PW = $clog2(LOL_COUNT_WINDOW);
 
     logic [LW-1:0]         quiet;     // consecutive cycles with wide low
     logic [LOL_WINDOW-1:0] hist;      // wide over the last LOL_WINDOW cycles
     logic [NW-1:0]         nwide;     // ones in hist
     logic [NW-1:0]         nwide_next;
-    logic [WW-1:0]         phase;     // cycle within the count window
-    logic                  locked_at_mark;  // lock_q was high at the last boundary
-    logic                  check;     // the window now being counted lay wholly in lock
-    logic                  wide_loss, count_loss;
-    logic [CW-1:0]         target;
     logic                  wide_out;  // the sample leaving the window
+    logic [PW-1:0]         phase;     // cycle within the count window
+    logic                  steady;    // in lock since the last mark, which the counter took
+    logic                  check;     // the window the last mark closed lay wholly in lock
+    logic                  wide_loss, count_loss, count_missing;
     logic                  lock_q;
 
-    assign lock   = lock_q && run;
-    assign mark   = run && (phase == WW'(LOL_WINDOW - 1));
-    assign target = CW'(LOL_WINDOW) * CW'(p);
+    assign lock     = lock_q && run;
+    assign mark     = run && (phase == PW'(LOL_COUNT_WINDOW - 1));
     assign wide_out = hist[LOL_WINDOW-1];
 
+    // A count still unanswered at the next mark means fb has stopped: counted as a loss.
     always_comb begin
-        nwide_next = nwide + NW'(wide) - NW'(wide_out);
-        wide_loss  = lock_q && (nwide_next >= NW'(LOL_WIDE));
-        count_loss = lock_q && check && cnt_done &&
-                     ((cnt > target + CW'(LOL_TOL)) || (cnt + CW'(LOL_TOL) < target));
+        nwide_next    = nwide + NW'(wide) - NW'(wide_out);
+        wide_loss     = lock_q && (nwide_next >= NW'(LOL_WIDE));
+        count_loss    = lock_q && check && cnt_done &&
+                        ((cnt > FW'(LOL_COUNT_WINDOW + LOL_COUNT_TOLERANCE)) ||
+                         (cnt < FW'(LOL_COUNT_WINDOW - LOL_COUNT_TOLERANCE)));
+        count_missing = lock_q && check && mark && cnt_busy;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            quiet          <= '0;
-            hist           <= '0;
-            nwide          <= '0;
-            phase          <= '0;
-            locked_at_mark <= 1'b0;
-            check          <= 1'b0;
-            lock_q         <= 1'b0;
-            lol            <= 1'b0;
+            quiet  <= '0;
+            hist   <= '0;
+            nwide  <= '0;
+            phase  <= '0;
+            steady <= 1'b0;
+            check  <= 1'b0;
+            lock_q <= 1'b0;
+            lol    <= 1'b0;
         end else begin
             hist  <= {hist[LOL_WINDOW-2:0], wide};
             nwide <= nwide_next;
 
             if (!run || lost) begin
-                phase          <= '0;
-                quiet          <= '0;
-                locked_at_mark <= 1'b0;
-                check          <= 1'b0;
-                lock_q         <= 1'b0;
+                phase  <= '0;
+                quiet  <= '0;
+                steady <= 1'b0;
+                check  <= 1'b0;
+                lock_q <= 1'b0;
                 if (lost) lol <= 1'b1;
             end else begin
-                phase <= phase + WW'(1);
+                phase <= (phase == PW'(LOL_COUNT_WINDOW - 1)) ? '0 : phase + PW'(1);
+
+                // judge a window only if lock held from the mark that opened it to the one that
+                // closed it, and the counter took both
                 if (mark) begin
-                    locked_at_mark <= lock_q;
-                    check          <= lock_q && locked_at_mark;
+                    steady <= lock_q && !cnt_busy;
+                    check  <= lock_q && steady && !cnt_busy;
+                end else if (!lock_q) begin
+                    steady <= 1'b0;
                 end
-                if (wide_loss || count_loss) begin
+
+                if (wide_loss || count_loss || count_missing) begin
                     lock_q <= 1'b0;
                     lol    <= 1'b1;
                     quiet  <= '0;
+                    steady <= 1'b0;
                     check  <= 1'b0;
                 end else if (!lock_q) begin
                     if (wide) quiet <= '0;

@@ -1,60 +1,29 @@
-// pll_ctrl: the PLL's control logic, top level (architecture, Logic and Start-up and calibration).
-//
-// Three clock domains:
-//   clk_ref (250 MHz reference): seq (start-up, band search, Kvco counts, reach check, trim),
-//           lock_det, regs, and the reference side of the pclk counter's handshake;
-//   pclk    (the prescaler's output, which needs no reset and runs whenever the ring does):
-//           the pclk counter and the reference watchdog ref_watch;
-//   fb      (the divider's output, the reference's rate in lock; stopped while the divider is held
-//           in reset): the fractional modulator frac_mod, reset with the divider and restarted
-//           from its reset state when the divider is released (frac_mod's header).
-// Crossings: single bits through two-flop synchronisers (sync2ff): into pclk the reference
-// marker ref_tog, ack, rate_tog and the loop state en_seq (the watchdog's margin, design review
-// R-28), into clk_ref ref_lost; the pclk count by the toggle handshake of pclk_count (its req and
-// ack through sync2ff as well); rst_n is asserted asynchronously in both domains and released
-// through a reset synchroniser in each. The asynchronous inputs bias_ok and wide are
-// synchronised into the reference domain.
-//
-// ref_lost (a pclk-domain flop) forces, combinationally at the pins, en_pump low, pre to VM,
-// rstb_div low, lock low and lol high, because the reference domain cannot act while its
-// clock is stopped (design review R-15); the sequencer takes over the same levels once it has
-// seen ref_lost, before it acknowledges it, so the release of the override changes nothing.
-// A refused write of N (regs) reads as cal_fail and holds lock low (second review, case 5).
-// The status read on rdata is the reference domain's own: ref_lost there is the synchronised
-// lost_s, and lock and lol are the lock detector's gated by it, so no pclk-domain bit reaches
-// rdata without a synchroniser (architecture, Logic). The pins keep the asynchronous override.
-//
-// The word N.F and the mode cross into fb by frac_mod's toggle handshake (taken while the divider
-// is in reset). In integer mode (F = 0 and frac_en low) p and s are the sequencer's, step is 0 and
-// the modulator is held: the pins are exactly those of the integer logic. In fractional mode
-// they are the sequencer's until the modulator has taken the word after the divider's release
-// (its `live`, an fb flop, rises at an fb edge at which its P and S equal the sequencer's), and
-// the modulator's fb flops from then on: P, S and step change one fb edge after the reload.
-// frac_en is the mode of the word in use (it changes only while the divider is in reset).
-// Not yet fractional: the band search, the Kvco counts and the trim use the integer N, and the
-// LOL count expects 16P +/- 1 of the sequencer's P (design review F-1, F-3).
-//
-// pre: 00 released, 01 VL (0.30 VDD), 10 VM (0.50 VDD), 11 VH (0.70 VDD). N = 4P + S.
+// pll_ctrl: the PLL's control logic. The reference domain calibrates and closes the loop (seq),
+// detects lock (lock_det) and holds the registers; the pclk domain counts for the calibration and
+// watches the reference, and the fb domain runs the fractional modulator and the lock detector's fb
+// count. Every crossing is a two-flop synchroniser or a toggle handshake; ref_lost overrides the
+// loop's pins at once, as the reference domain cannot act while its clock is stopped.
 module pll_ctrl #(
-    parameter int K0            = 428,  // pump trim: code = round(K0 N / dcount); fc 8..10 MHz with R 4.6 k, 2 Iunit a code (model)
-    parameter int PRESC         = 4,    // pclk = ring / PRESC during the counts (S = 0)
-    parameter int BIAS_WAIT     = 50,   // start-up wait, reference cycles (0.2 us), and bias_ok
-    parameter int STEP_WAIT     = 8,    // settling before each band-search count
-    parameter int SEARCH_WINDOW = 16,   // band-search count window (target 4N)
-    parameter int FILTER_WAIT   = 16,   // bfast low to the first Kvco preset
-    parameter int KVCO_WAIT     = 8,    // settling after each Kvco preset
-    parameter int KVCO_WINDOW   = 128,  // Kvco count window (target 32N)
-    parameter int REACH_MARGIN  = 2,    // target inside [count(VL) + 2, count(VH) - 2]
-    parameter int CODE_MIN      = 20,   // pump DAC codes of the trim
-    parameter int CODE_MAX      = 63,
-    parameter int LOCK_CYCLES   = 64,   // consecutive cycles with wide low for lock
-    parameter int LOL_WIDE      = 4,    // LOL: this many cycles with wide high ...
-    parameter int LOL_WINDOW    = 16,   // ... in this many, and the pclk count window (16P)
-    parameter int LOL_TOL       = 1,    // LOL: pclk count outside LOL_WINDOW x P +/- LOL_TOL
-    parameter int WATCH_PERIODS = 3,    // ref_lost within this many reference periods with no edge
-    parameter int N_MIN         = 14,   // N accepted by the register block
-    parameter int N_MAX         = 19,
-    parameter int N_RESET       = 19
+    parameter int K0                  = 428,  // pump trim: code = round(K0 N.F / dcount); fc 8..10 MHz with R 4.6 k, 2 Iunit a code (model)
+    parameter int PRESC               = 4,    // pclk = ring / PRESC during the counts (S = 0)
+    parameter int BIAS_WAIT           = 50,   // start-up wait, reference cycles (0.2 us), and bias_ok
+    parameter int STEP_WAIT           = 8,    // settling before each band-search count
+    parameter int SEARCH_WINDOW       = 16,   // band-search count window (target 4 N.F)
+    parameter int FILTER_WAIT         = 16,   // bfast low to the first Kvco preset
+    parameter int KVCO_WAIT           = 8,    // settling after each Kvco preset
+    parameter int KVCO_WINDOW         = 128,  // Kvco count window (target 32 N.F)
+    parameter int REACH_MARGIN        = 2,    // target inside [count(VL) + 2, count(VH) - 2]
+    parameter int CODE_MIN            = 20,   // pump DAC codes of the trim
+    parameter int CODE_MAX            = 63,
+    parameter int LOCK_CYCLES         = 64,   // consecutive cycles with wide low for lock
+    parameter int LOL_WIDE            = 4,    // LOL: this many cycles with wide high ...
+    parameter int LOL_WINDOW          = 16,   // ... in this many
+    parameter int LOL_COUNT_WINDOW    = 64,   // LOL: fb edges over this many reference cycles ...
+    parameter int LOL_COUNT_TOLERANCE = 1,    // ... outside LOL_COUNT_WINDOW +/- this
+    parameter int WATCH_PERIODS       = 3,    // ref_lost within this many reference periods with no edge
+    parameter int N_MIN               = 14,   // N accepted by the register block
+    parameter int N_MAX               = 19,
+    parameter int N_RESET             = 19
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,      // asynchronous, active low
@@ -81,16 +50,21 @@ module pll_ctrl #(
     output logic       ref_lost,
     output logic [7:0] rdata
 );
-    localparam int CW = 12;  // pclk count width
+    localparam int CW = 12;  // pclk count width: 128 cycles of a 2.5 GHz pclk is 1280
+    localparam int FW = 8;   // fb count width: 64 cycles of a 500 MHz fb (6 GHz / 12) is 128
+    localparam int FRACTION_BITS = 24;
     localparam logic [1:0] PRE_VM = 2'b10;
 
-    logic          rst_ref_n, rst_p_n;
+    logic          rst_ref_n, rst_p_n, rst_fb_n;
     logic          bias_ok_s, wide_s, lost_s, ack;
     logic          ref_tog;
     logic [4:0]    n;
     logic          n_start, refused, cal_end, rate_tog;
-    logic          mark_seq, mark_lock, cnt_busy, cnt_done;
+    logic          mark_seq, cnt_busy, cnt_done;
     logic [CW-1:0] cnt;
+    logic          mark_lock, fb_busy, fb_done;
+    logic [FW-1:0] fb_cnt;
+    logic [FRACTION_BITS+4:0] word;
     logic [1:0]    pre_seq;
     logic          en_seq, rstb_seq, cal_fail_seq, run, lock_q, lol_q;
     logic [7:0]    dcount8;
@@ -102,6 +76,7 @@ module pll_ctrl #(
 
     reset_sync u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .rst_out_n(rst_ref_n));
     reset_sync u_rst_p   (.clk(pclk),    .rst_n(rst_n), .rst_out_n(rst_p_n));
+    reset_sync u_rst_fb  (.clk(fb),      .rst_n(rst_n), .rst_out_n(rst_fb_n));
 
     sync2ff u_bias_sync (.clk(clk_ref), .rst_n(rst_ref_n), .d(bias_ok),  .q(bias_ok_s));
     sync2ff u_wide_sync (.clk(clk_ref), .rst_n(rst_ref_n), .d(wide),     .q(wide_s));
@@ -132,17 +107,20 @@ module pll_ctrl #(
         .dcount8(dcount8)
     );
 
+    // the word the calibration counts against
+    assign word = {n, f};
+
     seq #(
         .K0(K0), .PRESC(PRESC), .BIAS_WAIT(BIAS_WAIT), .STEP_WAIT(STEP_WAIT),
         .SEARCH_WINDOW(SEARCH_WINDOW), .FILTER_WAIT(FILTER_WAIT), .KVCO_WAIT(KVCO_WAIT),
         .KVCO_WINDOW(KVCO_WINDOW), .REACH_MARGIN(REACH_MARGIN), .CODE_MIN(CODE_MIN),
-        .CODE_MAX(CODE_MAX), .CW(CW)
+        .CODE_MAX(CODE_MAX), .CW(CW), .FRACTION_BITS(FRACTION_BITS)
     ) u_seq (
         .clk     (clk_ref),
         .rst_n   (rst_ref_n),
         .bias_ok (bias_ok_s),
         .lost    (lost_s),
-        .n       (n),
+        .w       (word),
         .n_start (n_start),
         .mark    (mark_seq),
         .cnt_busy(cnt_busy),
@@ -164,32 +142,44 @@ module pll_ctrl #(
         .dcount8 (dcount8)
     );
 
+    edge_count #(.CW(CW)) u_pclk_count (
+        .clk_ref  (clk_ref),
+        .rst_ref_n(rst_ref_n),
+        .mark     (mark_seq),
+        .busy     (cnt_busy),
+        .done     (cnt_done),
+        .count    (cnt),
+        .clk      (pclk),
+        .rst_n    (rst_p_n)
+    );
+
     lock_det #(
         .LOCK_CYCLES(LOCK_CYCLES), .LOL_WIDE(LOL_WIDE), .LOL_WINDOW(LOL_WINDOW),
-        .LOL_TOL(LOL_TOL), .CW(CW)
+        .LOL_COUNT_WINDOW(LOL_COUNT_WINDOW), .LOL_COUNT_TOLERANCE(LOL_COUNT_TOLERANCE), .FW(FW)
     ) u_lock (
         .clk     (clk_ref),
         .rst_n   (rst_ref_n),
         .run     (run),
         .wide    (wide_s),
         .lost    (lost_s),
-        .p       (p_seq),
         .mark    (mark_lock),
-        .cnt_done(cnt_done),
-        .cnt     (cnt),
+        .cnt_busy(fb_busy),
+        .cnt_done(fb_done),
+        .cnt     (fb_cnt),
         .lock    (lock_q),
         .lol     (lol_q)
     );
 
-    pclk_count #(.CW(CW)) u_count (
+    // fb stops while the divider is held in reset, so its counter is reset by the chip reset only
+    edge_count #(.CW(FW)) u_fb_count (
         .clk_ref  (clk_ref),
         .rst_ref_n(rst_ref_n),
-        .mark     (mark_seq | mark_lock),
-        .busy     (cnt_busy),
-        .done     (cnt_done),
-        .count    (cnt),
-        .pclk     (pclk),
-        .rst_p_n  (rst_p_n)
+        .mark     (mark_lock),
+        .busy     (fb_busy),
+        .done     (fb_done),
+        .count    (fb_cnt),
+        .clk      (fb),
+        .rst_n    (rst_fb_n)
     );
 
     // until its first measurement the watchdog assumes 8 pclk cycles a reference period (twice

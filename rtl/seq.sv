@@ -1,51 +1,31 @@
-// seq: the start-up and calibration sequencer, reference domain (architecture, Start-up and
-// calibration; design review DR-2, DR-5, DR-11, R-6, R-15).
-//
-//   bias     bfast high (the ring's tail filter bypassed), loop open (en low, preset VM),
-//            divider in reset; wait for bias_ok and at least BIAS_WAIT cycles.
-//   search   4-step binary search of the band: each step sets the next bit, waits STEP_WAIT
-//            cycles, counts pclk (S = 0: the ring / PRESC) over SEARCH_WINDOW cycles and keeps
-//            the bit if the count is at most the target SEARCH_WINDOW x N / PRESC (4N): the
-//            highest band not above the target. Then both that band and its upper neighbour
-//            (the lower one for band 15) are counted again at VM and the nearer to the target
-//            kept. If the kept band's error is more than one band step (the two recounts'
-//            difference), a step of the search read a ring that was not ready and the search
-//            is repeated, once (DR-11); not when the target lies beyond band 15 or below band 0
-//            (no band is nearer: the reach check after the Kvco counts judges it).
-//   filter   bfast low, FILTER_WAIT cycles (R-6: released before the Kvco counts).
-//   kvco     preset VL, KVCO_WAIT cycles, count over KVCO_WINDOW cycles; the same at VH
-//            (target KVCO_WINDOW x N / PRESC = 32N); dcount = count(VH) - count(VL).
-//   check    cal_fail if dcount <= 0, or if the target is not inside
-//            [count(VL) + REACH_MARGIN, count(VH) - REACH_MARGIN] (DR-2).
-//   trim     code = round(K0 x N / dcount); outside CODE_MIN..CODE_MAX: cal_fail (the code
-//            then reads as the clipped value, CODE_MIN or CODE_MAX).
-//   closed   presets released, en high, divider running at N = 4P + S: lock_det runs.
-//   fail     loop open (en low), preset VM, cal_fail: never a silent lock.
-//   lost     ref_lost seen (synchronised): loop open, preset VM, divider reset, and `ack`
-//            returned to the pclk domain; when ref_lost falls, the search starts again (R-15).
-// A valid write of N (n_start) starts the search again from any state but bias and lost.
+// seq: the start-up and calibration sequencer, reference domain. After the bias wait it searches
+// the band by pclk counts at the VM preset, counts at VL and VH for Kvco, checks the reach, trims
+// the pump code and closes the loop; a failed calibration leaves the loop open with cal_fail, and
+// ref_lost holds it open until acknowledged. Every count is judged against the word in use, N.F,
+// exactly: the counts are scaled by 2^FRACTION_BITS, so a word with F = 0 decides as the integer N.
 module seq #(
-    parameter int K0            = 428,  // pump trim constant: code = round(K0 N / dcount)
+    parameter int K0            = 428,  // pump trim constant: code = round(K0 N.F / dcount)
     parameter int PRESC         = 4,    // pclk = ring / PRESC while S = 0
     parameter int BIAS_WAIT     = 50,   // cycles after reset before the search (0.2 us), and bias_ok
     parameter int STEP_WAIT     = 8,    // settling cycles before each search count
-    parameter int SEARCH_WINDOW = 16,   // search count window, cycles (target 4N)
+    parameter int SEARCH_WINDOW = 16,   // search count window, cycles (target 4 N.F)
     parameter int FILTER_WAIT   = 16,   // cycles from bfast low to the first Kvco preset
     parameter int KVCO_WAIT     = 8,    // settling cycles after each Kvco preset (DR-5)
-    parameter int KVCO_WINDOW   = 128,  // Kvco count window, cycles (target 32N)
+    parameter int KVCO_WINDOW   = 128,  // Kvco count window, cycles (target 32 N.F)
     parameter int REACH_MARGIN  = 2,    // counts by which the target must lie inside VL..VH
     parameter int CODE_MIN      = 20,   // pump DAC codes that the trim may give
     parameter int CODE_MAX      = 63,
     parameter int CODE_RESET    = 40,   // code before the first trim (the pump is off then)
     parameter int COUNT_TIMEOUT = 16,   // cycles to wait for a count before reading it as 0
-    parameter int CW            = 12    // count width (pclk_count)
+    parameter int CW            = 12,   // pclk count width
+    parameter int FRACTION_BITS = 24    // fraction bits of the word N.F
 ) (
     input  logic          clk,
     input  logic          rst_n,
     input  logic          bias_ok,   // synchronised
     input  logic          lost,      // ref_lost, synchronised
-    input  logic [4:0]    n,
-    input  logic          n_start,
+    input  logic [FRACTION_BITS+4:0] w,  // the word in use, {N, F}
+    input  logic          n_start,   // a valid write: recalibrate
     // the pclk counter
     output logic          mark,
     input  logic          cnt_busy,
@@ -69,9 +49,10 @@ module seq #(
     output logic [7:0]    dcount8    // dcount, saturated to 0..255, for the register block
 );
     localparam logic [1:0] PRE_REL = 2'b00, PRE_VL = 2'b01, PRE_VM = 2'b10, PRE_VH = 2'b11;
-    localparam int DW = CW + 1;        // signed dcount
-    localparam int NUMW = $clog2(K0 * 19 + 1);  // K0 x N at N = 19 (13 bits at K0 428)
-    localparam int QW = NUMW + 2;      // trim_div quotient
+    localparam int DW   = CW + 1;                               // signed dcount
+    localparam int SW   = CW + FRACTION_BITS + 1;               // counts x 2^FRACTION_BITS, targets
+    localparam int NUMW = $clog2(K0 + 1) + FRACTION_BITS + 5;   // K0 x N.F
+    localparam int QW   = ((NUMW - FRACTION_BITS > CW - 1) ? NUMW - FRACTION_BITS : CW - 1) + 1;
 
     typedef enum logic [3:0] {
         S_BIAS, S_SETTLE, S_WINDOW, S_RESULT, S_FILTER, S_CHECK, S_TRIM, S_CLOSED, S_FAIL, S_LOST
@@ -89,8 +70,10 @@ module seq #(
     logic            en_n, bfast_n, rstb_n, cal_fail_n, repeated, repeated_n, bias_done, bias_done_n;
     logic            mark_n, ack_n, div_start;
     logic [CW-1:0]   c_b, c_b_n, c_vl, c_vl_n, c_vh, c_vh_n;
-    logic [CW-1:0]   result, tgt_search, tgt_kvco;
-    logic [CW-1:0]   err_b, err_nb, err_pick, step;
+    logic [CW-1:0]   result;
+    logic [4:0]      n;          // the word's integer part
+    logic [SW-1:0]   tgt_search, tgt_kvco, margin;
+    logic [SW-1:0]   err_b, err_nb, err_pick, step;
     logic [3:0]      nb;
     logic [DW-1:0]   dcount;
     logic            reach_ok, code_ok, got, range_end;
@@ -100,23 +83,33 @@ module seq #(
     logic [7:0]      dcount_lo;  // dcount's low byte
     logic            div_done;
 
-    function automatic logic [CW-1:0] absdiff(input logic [CW-1:0] a, input logic [CW-1:0] b);
+    // a count in units of 2^-FRACTION_BITS, as the targets are
+    function automatic logic [SW-1:0] scaled(input logic [CW-1:0] count);
+        return SW'(count) << FRACTION_BITS;
+    endfunction
+
+    function automatic logic [SW-1:0] absdiff(input logic [SW-1:0] a, input logic [SW-1:0] b);
         return (a > b) ? a - b : b - a;
     endfunction
 
-    assign tgt_search = CW'(SEARCH_WINDOW / PRESC) * CW'(n);
-    assign tgt_kvco   = CW'(KVCO_WINDOW / PRESC) * CW'(n);
+    // targets on N.F
+    assign n          = w[FRACTION_BITS+:5];
+    assign tgt_search = SW'(SEARCH_WINDOW / PRESC) * SW'(w);
+    assign tgt_kvco   = SW'(KVCO_WINDOW / PRESC) * SW'(w);
+    assign margin     = SW'(REACH_MARGIN) << FRACTION_BITS;
+
     assign dcount     = {1'b0, c_vh} - {1'b0, c_vl};
     assign reach_ok   = ($signed(dcount) > 0) &&
-                        ({1'b0, tgt_kvco} >= {1'b0, c_vl} + DW'(REACH_MARGIN)) &&
-                        ({1'b0, tgt_kvco} + DW'(REACH_MARGIN) <= {1'b0, c_vh});
+                        (tgt_kvco >= scaled(c_vl) + margin) &&
+                        (tgt_kvco + margin <= scaled(c_vh));
     assign code_ok    = (quo >= QW'(CODE_MIN)) && (quo <= QW'(CODE_MAX));
     assign nb         = (found == 4'd15) ? 4'd14 : found + 4'd1;
-    assign err_b      = absdiff(c_b, tgt_search);
-    assign err_nb     = absdiff(result, tgt_search);     // upper neighbour, as it arrives
-    assign step       = absdiff(result, c_b);
+    assign err_b      = absdiff(scaled(c_b), tgt_search);
+    assign err_nb     = absdiff(scaled(result), tgt_search);  // upper neighbour, as it arrives
+    assign step       = absdiff(scaled(result), scaled(c_b));
     assign err_pick   = (err_nb < err_b) ? err_nb : err_b;
-    assign range_end  = (found == 4'd15 && c_b < tgt_search) || (found == 4'd0 && c_b > tgt_search);
+    assign range_end  = (found == 4'd15 && scaled(c_b) < tgt_search) ||
+                        (found == 4'd0 && scaled(c_b) > tgt_search);
     assign settle_len = (meas == M_VL || meas == M_VH) ? 8'(KVCO_WAIT) : 8'(STEP_WAIT);
     assign window_len = (meas == M_VL || meas == M_VH) ? 8'(KVCO_WINDOW) : 8'(SEARCH_WINDOW);
     assign quo6       = quo[5:0];
@@ -148,6 +141,7 @@ module seq #(
         div_start  = 1'b0;
 
         if (lost) begin
+            // reference lost: loop open, divider reset, acknowledged
             state_n = S_LOST;
             ack_n   = 1'b1;
             en_n    = 1'b0;
@@ -174,6 +168,7 @@ module seq #(
         end else begin
             case (state)
                 S_BIAS: begin
+                    // bias wait
                     if (timer >= 8'(BIAS_WAIT - 1) && bias_ok) begin
                         bias_done_n = 1'b1;
                         state_n     = S_SETTLE;
@@ -207,7 +202,7 @@ module seq #(
                         case (meas)
                             M_STEP: begin
                                 // keep the bit if this band is not above the target
-                                if (result > tgt_search) band_n[bit_idx] = 1'b0;
+                                if (scaled(result) > tgt_search) band_n[bit_idx] = 1'b0;
                                 if (bit_idx != 2'd0) begin
                                     bit_idx_n = bit_idx - 2'd1;
                                     band_n[bit_idx - 2'd1] = 1'b1;
@@ -217,14 +212,18 @@ module seq #(
                                 end
                             end
                             M_RC_B: begin
+                                // the found band again, then its upper neighbour
                                 c_b_n  = result;
                                 band_n = nb;
                                 meas_n = M_RC_NB;
                             end
                             M_RC_NB: begin
+                                // the nearer of the two
                                 band_n = (err_nb < err_b) ? nb : found;
                                 if (err_pick > step && !repeated && !range_end) begin
-                                    // more than one band off: the search again, once
+                                    // More than one band off: a step read a ring not yet ready, so
+                                    // search again, once. At either end of the range no band is
+                                    // nearer and the reach check judges the target.
                                     repeated_n = 1'b1;
                                     meas_n     = M_STEP;
                                     bit_idx_n  = 2'd3;
@@ -235,6 +234,7 @@ module seq #(
                                 end
                             end
                             M_VL: begin
+                                // Kvco counts
                                 c_vl_n = result;
                                 pre_n  = PRE_VH;
                                 meas_n = M_VH;
@@ -247,6 +247,7 @@ module seq #(
                     end
                 end
                 S_FILTER: begin
+                    // bfast low before the Kvco counts
                     if (timer == 8'(FILTER_WAIT - 1)) begin
                         pre_n   = PRE_VL;
                         meas_n  = M_VL;
@@ -255,6 +256,7 @@ module seq #(
                     end
                 end
                 S_CHECK: begin
+                    // reach check
                     if (reach_ok) begin
                         div_start = 1'b1;
                         state_n   = S_TRIM;
@@ -265,6 +267,7 @@ module seq #(
                     end
                 end
                 S_TRIM: begin
+                    // trim; a code out of range reads as the clipped value
                     if (div_done) begin
                         if (code_ok) begin
                             code_n  = quo6;
@@ -285,11 +288,12 @@ module seq #(
         end
     end
 
-    trim_div #(.NUMW(NUMW), .DENW(CW), .QW(QW)) u_div (
+    // code = round(K0 x N.F / dcount)
+    trim_div #(.NUMW(NUMW), .DENW(CW), .FRACTION_BITS(FRACTION_BITS), .QW(QW)) u_div (
         .clk  (clk),
         .rst_n(rst_n),
         .start(div_start),
-        .num  (NUMW'(K0) * NUMW'(n)),
+        .num  (NUMW'(K0) * NUMW'(w)),
         .den  (c_vh - c_vl),
         .done (div_done),
         .quo  (quo)

@@ -4,7 +4,8 @@
 #   build/tb/reset_tb.vvp   the Icarus reset test
 #   build/tb/frac_mod/frac_mod_bench   the self-checking bench of the fractional modulator alone
 #                           (Verilator, tb/frac_mod_bench.cpp)
-# `make test` runs the reset test and the modulator's bench (quick); the logic bench runs under
+#   build/tb/trim_div/trim_div_bench   the trim's division against round(K0 N.F / dcount)
+# `make test` runs the reset test and the two small benches (quick); the logic bench runs under
 # signoff (bench logic).
 TB_BUILD    := build/tb
 LOGIC_BENCH := $(BIN)/logic-bench
@@ -12,17 +13,19 @@ RESET_TB    := $(TB_BUILD)/reset_tb.vvp
 FRAC_DIR    := $(TB_BUILD)/frac_mod
 FRAC_BENCH  := $(FRAC_DIR)/frac_mod_bench
 FRAC_RTL    := rtl/frac_mod.sv rtl/reset_sync.sv rtl/sync2ff.sv
+TRIM_DIR    := $(TB_BUILD)/trim_div
+TRIM_BENCH  := $(TRIM_DIR)/trim_div_bench
 IVERILOG    ?= iverilog
 VVP         ?= vvp
 
-.PHONY: logic logic-reset frac-mod-test
-all: $(RESET_TB) $(FRAC_BENCH)
+.PHONY: logic logic-reset frac-mod-test trim-div-test
+all: $(RESET_TB) $(FRAC_BENCH) $(TRIM_BENCH)
 # BUILD-IN-PROGRESS: the logic bench joins `all` with the model (the same condition as model.mk)
 ifneq ($(wildcard model/loop.cpp),)
 all: $(LOGIC_BENCH)
 endif
 logic: $(LOGIC_BENCH) $(RESET_TB)
-test: logic-reset frac-mod-test
+test: logic-reset frac-mod-test trim-div-test
 
 # model/model.mk is included after this file: its variables are read in the prerequisites by
 # second expansion ($$), when they are set.
@@ -49,3 +52,12 @@ $(FRAC_BENCH): tb/frac_mod_bench.cpp $(FRAC_RTL)
 	    --Mdir $(FRAC_DIR) -o frac_mod_bench -CFLAGS "-std=c++17 -O2" $(FRAC_RTL) $(CURDIR)/tb/frac_mod_bench.cpp
 frac-mod-test: $(FRAC_BENCH)
 	$(FRAC_BENCH)
+
+# the trim's division alone, at the sequencer's widths (NUMW 38, DENW 12, FRACTION_BITS 24)
+$(TRIM_BENCH): tb/trim_div_bench.cpp rtl/trim_div.sv
+	@rm -rf $(TRIM_DIR) && mkdir -p $(TRIM_DIR)
+	$(VERILATOR) --cc --exe --build -j 1 --top-module trim_div --no-timing -O3 -Wall \
+	    -GNUMW=38 -GDENW=12 -GFRACTION_BITS=24 \
+	    --Mdir $(TRIM_DIR) -o trim_div_bench -CFLAGS "-std=c++17 -O2" rtl/trim_div.sv $(CURDIR)/tb/trim_div_bench.cpp
+trim-div-test: $(TRIM_BENCH)
+	$(TRIM_BENCH)
