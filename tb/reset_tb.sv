@@ -1,22 +1,32 @@
-// reset_tb: the logic's reset test in Icarus (definitions, logic.x_outputs).
-// Every register of pll_ctrl starts unknown (the logic has no initial values and this bench
-// gives it none); every input is driven from t = 0; rst_n is held low for 10 reference cycles
-// with both clocks running, then released, and the bench runs 100 clk_ref cycles with pclk
-// running (1.13 GHz, asynchronous to the 250 MHz reference) and fb running (a free clock of
-// 4.1 ns here: the bench has no divider, so fb does not stop while rstb_div is low), while it
-// reads every register address and writes N once, then F's three bytes and the mode. Every output is checked every 0.1 ns of those 100 cycles; an
-// output with any bit X or Z at any check counts once. Prints `x_outputs = N`.
+// reset_tb: the logic's reset test in Icarus, run twice side by side (definitions, logic.x_outputs).
 `timescale 1ns / 1ps
-module reset_tb;
-    localparam real TREF  = 4.0;     // 250 MHz
-    localparam real TPCLK = 0.885;   // 1.13 GHz: the ring at 4.52 GHz / 4
-    localparam real TFB   = 4.1;     // fb, near the reference
-    localparam int  NOUT  = 15;   // output ports of pll_ctrl
 
-    logic       clk_ref = 1'b0, pclk = 1'b0, fb = 1'b0, rst_n = 1'b0;
+// One run: every register of pll_ctrl starts unknown, every input is driven from t = 0, and each
+// output is checked every 0.1 ns; an output unknown (X or Z) at any check counts once.
+//   fb running  rst_n low from t = 0 for 10 reference cycles with every clock running (fb free:
+//               the bench has no divider), checked over the 100 cycles after the release.
+//   fb stopped  as at start-up: rst_n high for 3 cycles, then low for 10, with fb held low from
+//               t = 0 through the reset (the divider held, rstb_div low) until 20 cycles after the
+//               release, when it starts as a free clock; checked from the fall of rst_n to 100
+//               cycles after the release. fb does not wait for rstb_div, which stays low through
+//               the 100 cycles (the sequencer is still in its bias wait and band search).
+module reset_run #(
+    parameter bit FB_STOPPED = 1'b0
+) (
+    output integer x_outputs,
+    output bit     finished
+);
+    localparam real TREF     = 4.0;    // 250 MHz
+    localparam real TPCLK    = 0.885;  // 1.13 GHz: the ring at 4.52 GHz / 4
+    localparam real TFB      = 4.1;    // fb, near the reference
+    localparam int  NOUT     = 15;     // output ports of pll_ctrl
+    localparam int  FB_START = 20;     // fb stopped: cycles after the release at which fb starts
+
+    logic       clk_ref = 1'b0, pclk = 1'b0, fb = 1'b0, rst_n = FB_STOPPED;
     logic       wide = 1'b0, bias_ok = 1'b1, wr = 1'b0;
     logic [3:0] addr = 4'h0;
     logic [7:0] wdata = 8'h00;
+    bit         fb_on = !FB_STOPPED;
 
     logic [3:0] band;
     logic [5:0] code;
@@ -30,16 +40,16 @@ module reset_tb;
         .clk_ref(clk_ref), .rst_n(rst_n), .pclk(pclk), .fb(fb), .wide(wide), .bias_ok(bias_ok),
         .wr(wr), .addr(addr), .wdata(wdata),
         .band(band), .code(code), .pre(pre), .en_pump(en_pump), .bfast(bfast),
-        .rstb_div(rstb_div), .p(p), .s(s), .step(step), .frac_en(frac_en), .lock(lock), .lol(lol), .cal_fail(cal_fail),
-        .ref_lost(ref_lost), .rdata(rdata)
+        .rstb_div(rstb_div), .p(p), .s(s), .step(step), .frac_en(frac_en), .lock(lock), .lol(lol),
+        .cal_fail(cal_fail), .ref_lost(ref_lost), .rdata(rdata)
     );
 
     always #(TREF / 2) clk_ref = ~clk_ref;
     always #(TPCLK / 2) pclk = ~pclk;
-    always #(TFB / 2) fb = ~fb;
+    always #(TFB / 2) fb = fb_on ? ~fb : 1'b0;
 
     bit unknown [NOUT];
-    integer i, cycles, x_outputs;
+    integer i, cycles;
 
     task automatic check_outputs;
         if ($isunknown(band))     unknown[0]  = 1;
@@ -59,8 +69,8 @@ module reset_tb;
         if ($isunknown(frac_en))  unknown[14] = 1;
     endtask
 
-    // inputs: the register port reads every address in turn and writes N = 17 once; wide
-    // pulses now and then (the PFD's flag while the loop is open is not meaningful, but driven)
+    // The register port reads every address in turn, writes N = 17 once, then F = 0x4CCCCD (0.3)
+    // and frac_en; wide pulses now and then (not meaningful with the loop open, but driven).
     always @(negedge clk_ref) begin
         addr  <= addr + 4'h1;
         wdata <= wdata + 8'h35;
@@ -69,7 +79,7 @@ module reset_tb;
             addr  <= 4'h0;
             wdata <= 8'd17;
         end
-        if (cycles >= 60 && cycles <= 63) begin  // F = 0x4CCCCD (0.3), then frac_en
+        if (cycles >= 60 && cycles <= 63) begin
             addr  <= 4'(cycles - 55);
             wdata <= (cycles == 60) ? 8'hCD : (cycles == 61) ? 8'hCC : (cycles == 62) ? 8'h4C : 8'h01;
         end
@@ -77,12 +87,24 @@ module reset_tb;
     end
 
     initial begin
-        cycles = -10;
+        finished = 0;
+        cycles = -13;
         for (i = 0; i < NOUT; i = i + 1) unknown[i] = 0;
-        repeat (10) @(posedge clk_ref);
-        #(TREF / 4) rst_n = 1'b1;
+        if (FB_STOPPED) begin
+            // rst_n falls from high, and the reset itself is checked
+            repeat (3) @(posedge clk_ref);
+            #(TREF / 4) rst_n = 1'b0;
+            cycles = -10;
+            repeat (10 * 40) #0.1 check_outputs();
+        end else begin
+            cycles = -10;
+            repeat (10) @(posedge clk_ref);
+            #(TREF / 4);
+        end
+        rst_n = 1'b1;
         cycles = 0;
         while (cycles < 100) begin
+            if (FB_STOPPED && cycles == FB_START) fb_on = 1;
             repeat (40) begin
                 #0.1 check_outputs();
             end
@@ -90,7 +112,22 @@ module reset_tb;
         end
         x_outputs = 0;
         for (i = 0; i < NOUT; i = i + 1) x_outputs = x_outputs + unknown[i];
-        $display("x_outputs = %0d", x_outputs);
+        finished = 1;
+    end
+endmodule
+
+module reset_tb;
+    integer x_running, x_stopped;
+    bit     done_running, done_stopped;
+
+    reset_run #(.FB_STOPPED(1'b0)) u_running (.x_outputs(x_running), .finished(done_running));
+    reset_run #(.FB_STOPPED(1'b1)) u_stopped (.x_outputs(x_stopped), .finished(done_stopped));
+
+    initial begin
+        wait (done_running && done_stopped);
+        $display("x_outputs_fb_running = %0d", x_running);
+        $display("x_outputs_fb_stopped = %0d", x_stopped);
+        $display("x_outputs = %0d", x_running + x_stopped);
         $finish(0);
     end
 endmodule
