@@ -53,7 +53,8 @@ Design review of the plan (DR-1 to DR-11)
      - high: wide every cycle, wrong LOL
      - pfd bench: rows pfd_wide_zero, pfd_wide_pos40, pfd_wide_neg40 at every corner, hot and cold;
        logic cases ``hold_*`` (N = 14..19 in lock, the pclk-to-reference phase swept over a pclk
-       period with seeded jitter: no LOL; LOL count 16P +/- 1)
+       period with seeded jitter: no LOL; LOL count of fb edges over 64 cycles, 64 +/- 1, since
+       ccd6c12, before it 16P +/- 1 pclk edges)
      - met: wide low at 0 ps, high at +40 and -40 ps at all six points (pfd, tt ss ff; CI run of
        5904302) with the reset into a gate capacitor, whose wide detector delays by a copy of the
        reset's inverter dl, not of the capacitor (doc/notes/pfd-reset-wire2.md); hold cases pass at
@@ -146,7 +147,8 @@ The finding is what held for the plan; the test or run is where the design handl
        instant sits on a pclk edge
      - high: false LOL in lock
      - the logic: LOL on a count outside 16P +/- 1, smaller errors left to ``wide``
-       (rtl/lock_det.sv); logic cases ``hold_*`` sweep the pclk-to-reference phase over a pclk
+       (rtl/lock_det.sv); since ccd6c12 the count is of fb edges over 64 cycles, 64 +/- 1, by the
+       same handshake (F-10); logic cases ``hold_*`` sweep the pclk-to-reference phase over a pclk
        period with seeded jitter at N = 14..19
      - met: no LOL in any hold case (logic)
    * - case 3
@@ -537,7 +539,7 @@ the fractional and spread modes").
      - the fractional LOL count expected N + c where the prescaler gives P
      - high: LOL after every fractional lock
      - logic cases at N.F 15.99 and 16.01 hold lock 100 us; model.frac_lock_fail = 0
-     - open: the model shows it (pllmodel frac, tt fits: 15.99 and 16.01 lock with a 60 ps window, then trip the 16P +/- 1 count); the logic's fractional count is not built
+     - open: the model shows it (pllmodel frac, tt fits: 15.99 and 16.01 lock with a 60 ps window, then trip the 16P +/- 1 count); the logic counts fb edges over 64 cycles, 64 +/- 1, in both modes since ccd6c12 (design note "logic: the calibration on N.F and loss of lock by an fb count"; integer logic cases unchanged); the fractional logic cases are not built
    * - F-2
      - ``wide`` trips on the modulator's own error, so fractional lock is never declared at ff
      - high: fractional lock never declared at ff
@@ -548,7 +550,7 @@ the fractional and spread modes").
      - the quantisation budget was taken at the fastest ring
      - high: jitter 3.01 to 3.13 ps
      - model.frac_qn_ps and frac_rj_ps greatest over N.F from 14.06; fractional bw and PM rows
-     - open: the model's own fractional trim gives frac_qn_ps 1.28 / 1.18 / 1.36 ps (tt / ss / ff fits, printed without a row); the logic's trim is not built (1.69 ps at 14.0625 with its integer trim)
+     - open: the model's own fractional trim gives frac_qn_ps 1.28 / 1.18 / 1.36 ps (tt / ss / ff fits, printed without a row); since ccd6c12 the logic's counts and trim are on N.F with the integer K0 (F-6; pllmodel frac, tt fits: 15.99 band 6 code 48 against N 16's band 6 code 47); the fractional rows are not built
    * - F-4
      - the spread subtracted from F alone
      - high: output jumps to 5.0 GHz

@@ -28,10 +28,11 @@ currents steered to its dump node) while a filter preset is on.
 Start-up (architecture, "Start-up and calibration"; the logic `pll_ctrl` in rtl/): after reset the
 sequencer holds `bfast` high (the ring's tail-gate low-pass bypassed) and waits for `bias_ok` and at
 least 0.2 us, searches the band in four binary steps by counting pclk over 16 reference cycles
-against 4N (then the nearer of two bands, with one repeat of a search that lands more than a band
+against 4 N.F (then the nearer of two bands, with one repeat of a search that lands more than a band
 off), releases `bfast` and waits 16 cycles, counts at VL and VH over 128 cycles (dcount), checks
-that the target lies inside the reach, sets the pump code round(K0 N / dcount) (20..63, else
-`cal_fail`), releases the presets and closes the loop; `lock` after 64 cycles with `wide` low. A
+that the target lies inside the reach, sets the pump code round(K0 N.F / dcount) (20..63, else
+`cal_fail`), releases the presets and closes the loop; `lock` after 64 cycles with `wide` low, and
+loss of lock on wide errors or an fb count over 64 cycles outside 64 +/- 1. A
 pclk-domain watchdog opens the loop at once when the reference stops (`ref_lost`) and the sequencer
 restarts on its return. A write of N outside 14..19 is refused: the loop runs on at the old N with
 `cal_fail` set and `lock` low until a valid N is written and calibrated.

@@ -69,12 +69,14 @@ at once).
 
 - **Calibration** (after reset or a valid write of N; the architecture, "Start-up and calibration"):
   bfast high; wait for bias_ok and at least 0.2 us; binary band search in four steps by counting
-  pclk over 16 reference cycles against 4N, then the nearer of two bands, with one repeat of a
+  pclk over 16 reference cycles against 4 N.F, then the nearer of two bands, with one repeat of a
   search that lands more than a band off; bfast low and 16 cycles; counts at VL and VH over 128
-  cycles (dcount); a check that the target lies inside the reach; the pump code set to
-  round(K0 N / dcount), in 20..63, else `cal_fail`.
+  cycles (dcount); a check that 32 N.F lies inside the reach; the pump code set to
+  round(K0 N.F / dcount), in 20..63, else `cal_fail`. Every comparison is exact on the word N.F
+  (F = 0 in integer mode, which then takes the integer decisions).
 - **Lock**: presets released, pump enabled, loop closed; `lock` after 64 reference cycles with
-  `wide` low; `lol` on repeated wide errors or a pclk count out of range.
+  `wide` low; `lol` on 4 wide cycles in 16, or on a count of fb edges over 64 reference cycles
+  outside 64 +/- 1 (both modes).
 - **Reference loss**: a pclk-domain watchdog opens the loop (pump off) within three reference
   periods of no edge and sets `ref_lost`; the sequencer restarts calibration when the reference
   returns.
