@@ -1,6 +1,6 @@
 // frac_mod.hpp: the fractional modulator, a bit-exact copy of rtl/frac_mod.sv from the take of a
 // fractional word on (tb/frac_mod_bench.cpp compares the two over 2^16 fb cycles; design review
-// F-9; doc/notes/frac-modulator-choice.md). Each fb cycle's command, in the order the divider
+// F-9; design note "frac_mod: the modulator's dither"). Each fb cycle's command, in the order the divider
 // receives them from the RTL's P, S and step: first {N, 0} (the outputs at the take), then
 // {N + c[k], a[k]} for k = 0, 1, ...
 //
