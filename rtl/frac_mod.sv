@@ -1,8 +1,8 @@
 // frac_mod: the fractional modulator, clocked by fb, giving the divider P, S and step[2:0] each fb
 // cycle so that it lasts 8(N + c) + a eighths of a ring period, m = 8c + a being a MASH 1-1 on the
 // 24-bit F with a 6-bit dither (design note "frac_mod: the modulator's dither"). The word crosses
-// from the reference domain by a toggle handshake at the divider's release; the modulator is reset with the
-// divider and restarts from the same state with each release, so its sequence repeats.
+// from the reference domain by a toggle handshake at the divider's release; the modulator is reset
+// with the divider and restarts from the same state with each release, so its sequence repeats.
 module frac_mod #(
     parameter int          N_RESET     = 19,
     parameter logic [22:0] LFSR_SEED   = 23'h5A_3C96,  // any non-zero state
