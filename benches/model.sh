@@ -697,12 +697,12 @@ copy_figures "$W/pllmodel.out" "$W/pllmodel.err" bw_min_mhz bw_max_mhz pm_min_de
 # its own modulator. The parameters need pfd.wide_window_frac, the pfd's fractional window: until
 # this bench measures it, pllmodel frac fails on the missing key and so does the bench. The tap
 # errors are not measured here either (no taps.err), so pllmodel uses its two stated patterns at
-# the specification's spacing limit and names them in its notes. frac_qn_ps and frac_cpu_s have no
-# rows.
+# the specification's spacing limit and names them in its notes. frac_qn_ps, frac_tone_ideal_dbc
+# (the modulator's own tones, taps ideal and pump matched) and frac_cpu_s have no rows.
 FRC=0
 "$MODEL" frac "$PARAMS" >"$W/pllmodel_frac.out" 2>"$W/pllmodel_frac.err" || FRC=$?
-copy_figures "$W/pllmodel_frac.out" "$W/pllmodel_frac.err" frac_freq_err_ppm frac_qn_ps frac_rj_ps \
-    frac_spur_dbc frac_lock_fail frac_bw_min_mhz frac_bw_max_mhz frac_pm_min_deg frac_cpu_s
+copy_figures "$W/pllmodel_frac.out" "$W/pllmodel_frac.err" frac_freq_err_ppm frac_qn_ps frac_tone_ideal_dbc \
+    frac_rj_ps frac_spur_dbc frac_lock_fail frac_bw_min_mhz frac_bw_max_mhz frac_pm_min_deg frac_cpu_s
 # its notes but the per-case ones (the tap patterns, where each figure is worst) to the log
 grep '^note: ' "$W/pllmodel_frac.out" | grep -v '^note: N\.F ' | sed 's/^note: /bench note: /' >&2 || true
 [ "$MRC" = 0 ] || die "pllmodel exited $MRC (see $W/pllmodel.err)"

@@ -320,7 +320,7 @@ int replay(const std::string& params, const std::string& stepfile) {
 
 // The fractional mode's figures (frac.hpp; definitions, model.frac_*). Every N.F of the set runs
 // three cold starts under the logic, which share the figures so:
-//   matched pump, taps ideal     frac_qn_ps (the quantisation line alone)
+//   matched pump, taps ideal     frac_qn_ps (the quantisation line alone), frac_tone_ideal_dbc
 //   fitted pump, each tap pattern  frac_freq_err_ppm, frac_rj_ps, frac_spur_dbc, frac_lock_fail,
 //                                frac_bw_*, frac_pm_min_deg; each figure the worse of the patterns
 // frac_rj_ps (an estimate) is the RSS of the integer lines at the run's lock point (pll::jitter)
@@ -342,7 +342,7 @@ int frac(const std::string& path) {
     }
     if (!p.has("taps.err"))
         std::printf("note: no taps.err in the parameters (the taps are not measured yet): each figure is the worse of the two patterns\n");
-    pll::Worst ferr{-1, ""}, qn{-1, ""}, rj{-1, ""}, spur{-1000, ""}, bw_min{1e30, ""}, bw_max{-1, ""}, pm_min{1e30, ""};
+    pll::Worst ferr{-1, ""}, qn{-1, ""}, tone{-1000, ""}, rj{-1, ""}, spur{-1000, ""}, bw_min{1e30, ""}, bw_max{-1, ""}, pm_min{1e30, ""};
     int lock_fail = 0, missing = 0;
     std::string failed;
     for (double nf : pll::frac_set()) {
@@ -362,6 +362,9 @@ int frac(const std::string& path) {
                         at.c_str(), q.jitter_ps, pll::quant_line_ps(p, q.lp, 8, 2), q.spur_dbc, q.spur_f / 1e6, q.lp.band,
                         q.lp.code, q.lp.vctrl, q.lp.fc / 1e6, q.cpu_s);
             qn.more(q.jitter_ps, at);
+            char off[40];
+            std::snprintf(off, sizeof off, ", at %.4g MHz", q.spur_f / 1e6);
+            tone.more(q.spur_dbc, at + off);
         }
         bool case_fail = false;
         for (const auto& tp : patterns) {
@@ -410,6 +413,10 @@ int frac(const std::string& path) {
     std::printf("note: frac_freq_err_ppm greatest at %s\n", ferr.where.c_str());
     std::printf("frac_qn_ps = %.4f\n", qn.value);
     std::printf("note: frac_qn_ps greatest at %s (a line of the jitter budget, no row)\n", qn.where.c_str());
+    // the modulator's own tones (design review F-8): a line, no row
+    std::printf("frac_tone_ideal_dbc = %.3f\n", tone.value);
+    std::printf("note: frac_tone_ideal_dbc (largest tone with ideal taps and a matched pump) greatest at %s\n",
+                tone.where.c_str());
     std::printf("frac_rj_ps = %.4f\n", rj.value);
     std::printf("note: frac_rj_ps greatest at %s (an estimate: the integer mode's random lines with the run's "
                 "quantisation, folding and tap tones, which are deterministic)\n", rj.where.c_str());
