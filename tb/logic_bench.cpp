@@ -385,13 +385,12 @@ std::string case_hold(const pll::Params& p, int n, std::string& info) {
     return "";
 }
 
-std::string case_ref_stop(const pll::Params& p, int n, std::string& info) {
-    pll::Loop loop(p);
-    std::string r0 = settle_locked(loop, n, 1e-6);
-    if (!r0.empty()) return r0;
-    Recorder rec;
-    rec.attach(loop);
-    const double T = tref(p);
+// The reference stopped for 1 us from about 10 reference periods on, in lock: lock and en_pump
+// low (with pre VM, rstb_div low, lol and ref_lost high) within 3 reference periods of the first
+// missing edge, held through the outage, and lock again within 4 us of the return. Returns a
+// reason, or "" with the periods to the forced state and the relock time in *periods and *relock.
+std::string ref_outage(pll::Loop& loop, const Recorder& rec, double* periods, double* relock) {
+    const double T = tref(loop.params());
     const double t0 = loop.time() + 10.37 * T, t1 = t0 + 1e-6;
     loop.stop_ref(t0, t1);
     loop.run_until(t0);
@@ -428,12 +427,25 @@ std::string case_ref_stop(const pll::Params& p, int n, std::string& info) {
     if (t_ret < 0) return "the reference did not return";
     loop.run_until(t_ret + kLockBudget, [](const pll::Loop& l) { return l.pins().lock; });
     if (!loop.pins().lock) return "no relock within 4 us of the return, " + state(loop);
-    double trl = loop.time() - t_ret;
+    *periods = (t_low - t_miss) / T;
+    *relock = loop.time() - t_ret;
+    return "";
+}
+
+std::string case_ref_stop(const pll::Params& p, int n, std::string& info) {
+    pll::Loop loop(p);
+    std::string r0 = settle_locked(loop, n, 1e-6);
+    if (!r0.empty()) return r0;
+    Recorder rec;
+    rec.attach(loop);
+    double periods = 0, trl = 0;
+    std::string r = ref_outage(loop, rec, &periods, &trl);
+    if (!r.empty()) return r;
     loop.run_until(loop.time() + 0.5e-6);
-    std::string r = check_running(loop, n);
+    r = check_running(loop, n);
     if (!r.empty()) return "after the relock: " + r;
     if (loop.pins().ref_lost) return "ref_lost still set after the relock";
-    info = "lock and en low " + fmt("%.2f", (t_low - t_miss) / T) + " periods after the first missing edge, relock " +
+    info = "lock and en low " + fmt("%.2f", periods) + " periods after the first missing edge, relock " +
            fmt("%.2f us", trl * 1e6) + " after the return";
     return "";
 }
