@@ -7,8 +7,10 @@
 // cold starts (every N 14..19), the lock holds, the reference stops and the missing edges run
 // with every fit; the other cases with the first fit (the typical corner), except the edge band
 // of design review DR-2, which runs with the fit whose corner is ff. The missing-edge cases, in lock
-// and with the loop held open, run with every fit. Each case prints one line, `case NAME: pass`
-// or `case NAME: FAIL reason`, then the bench prints `failures = N`. A case that cannot run (a missing key, an exception) fails.
+// and with the loop held open, run with every fit, and so do the fractional cases, which need the
+// fit's key pfd.wide_window_frac (the pfd's fractional window). Each case prints one line,
+// `case NAME: pass` or `case NAME: FAIL reason`, then the bench prints `failures = N`. A case that
+// cannot run (a missing key, an exception) fails.
 // Every random draw is seeded (fixed seeds); the model itself is deterministic.
 //
 // Cases (the finding each shows in brackets):
@@ -82,6 +84,22 @@
 //                      clean start, and the loop locks within 4 us [DR-11]
 //   bfast_release      bfast high through the band search, low at least 16 cycles before the
 //                      first Kvco preset and through both Kvco counts
+//   frac_hold_C_X      fractional mode at N.F = X (14.01, 15.99, 16.01, 18.999), fit C, a cold
+//                      start with N, then F written (0x0, 0x5..0x7): lock within 4 us of the loop
+//                      closing, then no drop and no LOL over 100 us, cal_fail low and the loop
+//                      closed throughout; the mean ring frequency over 4096 fb cycles from 4 us
+//                      after the closing within 1 ppm of N.F x fref; N, F, frac_en and the pfd's
+//                      fractional window as written [F-1, F-2, F-10]
+//   frac_lsb_C         the same at 14 + 2^-24
+//   frac_top_C         the same at 18 + 1 - 2^-24
+//   frac_n14_C/n19_C   the same at 14.0 and 19.0 exactly (F = 0, frac_en written)
+//   frac_ring_off_C    locked at 16.01, the ring 3 % fast for 2 us: lock falls and lol rises [F-10]
+//   frac_new_f_C       locked at 16.01, F of 16.99 written: the band search runs again, lock within
+//                      4 us of the write, then the mean frequency at 16.99 as in frac_hold
+//   frac_rewrite_f_C   locked at 16.01, the F held written again: lock stays high 5 us, the loop
+//                      never opens, band, code and dcount unchanged
+//   frac_ref_stop_C    locked at 15.99, the reference stopped as in ref_stop, relock within 4 us of
+//                      its return, then the mean frequency at 15.99 [DR-9, R-15]
 #include <algorithm>
 #include <cmath>
 #include <cstdint>
@@ -93,6 +111,7 @@
 #include <string>
 #include <vector>
 
+#include "frac.hpp"
 #include "pll_model.hpp"
 #include "ring.hpp"
 
@@ -1016,6 +1035,249 @@ std::string case_bfast(const pll::Params& p, std::string& info) {
     return "";
 }
 
+// ------------------------------------------------------------------------ fractional mode
+
+constexpr int kFreqCycles = 4096;     // fb cycles of the mean frequency
+constexpr double kFreqPpm = 1.0;      // definitions, model.frac_freq_err_ppm
+constexpr double kRecordDelay = 4e-6; // the mean frequency from the lock deadline on, as the model bench
+constexpr double kStartupMax = 20e-6; // longest calibration before the loop closes
+
+// N, then F low byte to high (0x7 takes the whole F), then frac_en when F = 0; one write a
+// reference cycle from t. Returns the time of the last write.
+double write_word(pll::Loop& loop, double t, const pll::FracWord& w, bool with_n = true) {
+    const double dt = 10e-9;
+    if (with_n) {
+        loop.write_reg(t, 0x0, w.n);
+        t += dt;
+    }
+    loop.write_reg(t, 0x5, static_cast<int>(w.f & 0xff));
+    loop.write_reg(t + dt, 0x6, static_cast<int>((w.f >> 8) & 0xff));
+    t += 2 * dt;
+    loop.write_reg(t, 0x7, static_cast<int>((w.f >> 16) & 0xff));
+    if (w.f == 0) {
+        t += dt;
+        loop.write_reg(t, 0x8, 1);
+    }
+    return t;
+}
+
+// Cold start in fractional mode: reset released at kRelease, the word written from 0.1 us on,
+// inside the bias wait
+void frac_start(pll::Loop& loop, const pll::FracWord& w) {
+    loop.release_reset(kRelease);
+    write_word(loop, kRelease + 0.1e-6, w);
+}
+
+// The ring's phase at consecutive fb edges once armed
+struct FbMeter {
+    bool armed = false;
+    std::vector<double> t, phi;
+    void attach(pll::Loop& loop) {
+        loop.on_fb_edge([this](const pll::Loop& l) {
+            if (!armed || full()) return;
+            t.push_back(l.time());
+            phi.push_back(l.ring_phase());
+        });
+    }
+    void arm() {
+        t.clear();
+        phi.clear();
+        armed = true;
+    }
+    bool full() const { return t.size() > static_cast<size_t>(kFreqCycles); }
+};
+
+// The mean ring frequency over kFreqCycles fb cycles from now against N.F fref: "" or the reason,
+// the error in *ppm.
+std::string mean_freq(pll::Loop& loop, FbMeter& meter, const pll::FracWord& w, double* ppm) {
+    const double T = tref(loop.params());
+    meter.arm();
+    loop.run_until(loop.time() + 1.1 * kFreqCycles * T, [&](const pll::Loop&) { return meter.full(); });
+    if (!meter.full()) return "only " + std::to_string(meter.t.size()) + " fb edges in " + fmt("%.1f us", 1.1 * kFreqCycles * T * 1e6);
+    *ppm = pll::mean_freq_err_ppm(meter.t, meter.phi, w.value() * loop.params().get("fref"));
+    if (*ppm > kFreqPpm)
+        return "mean ring frequency off N.F x fref by " + fmt("%.2f ppm", *ppm) + " over " + std::to_string(kFreqCycles) + " fb cycles";
+    return "";
+}
+
+// Running locked in fractional mode at w: the ring near N.F fref, frac_en and the pfd's fractional
+// window, N, F and the mode read back, the loop closed, cal_fail low
+std::string check_frac_running(const pll::Loop& l, const pll::FracWord& w) {
+    auto q = l.pins();
+    double ferr = l.ring_freq() / (w.value() * l.params().get("fref")) - 1;
+    if (std::fabs(ferr) > 0.005) return "ring off N.F x fref by " + fmt("%.2f %%", ferr * 100) + ", " + state(l);
+    if (!l.frac_en()) return "frac_en low, " + state(l);
+    if (l.wide_window() != l.params().get("pfd.wide_window_frac")) return "the pfd's window is not the fractional one";
+    if (l.read_reg(0) != w.n) return "register N reads " + std::to_string(l.read_reg(0));
+    const unsigned f = static_cast<unsigned>(l.read_reg(0x5) | l.read_reg(0x6) << 8 | l.read_reg(0x7) << 16);
+    if (f != w.f) return "register F reads " + std::to_string(f) + ", not " + std::to_string(w.f);
+    if (l.read_reg(0x8) != (w.f == 0 ? 1 : 0)) return "register mode reads " + std::to_string(l.read_reg(0x8));
+    if (q.cal_fail) return "cal_fail set, " + state(l);
+    if (!q.en_pump || q.pre != kPreRel) return "loop not closed, " + state(l);
+    return "";
+}
+
+// A fractional cold start at w that locks, then runs on for `settle` s: "" or the reason
+std::string frac_settle_locked(pll::Loop& loop, const pll::FracWord& w, double settle) {
+    frac_start(loop, w);
+    loop.run_until(kRelease + kStartupMax, [](const pll::Loop& l) { return l.pins().lock; });
+    if (!loop.pins().lock) return "no lock in fractional mode, " + state(loop);
+    loop.run_until(loop.time() + settle);
+    return check_frac_running(loop, w);
+}
+
+// Cold start at w: lock within 4 us of the loop closing (the first reference edge with en_pump
+// high), then no drop and no LOL over 100 us (LockWatch, as model.frac_lock_fail judges), cal_fail
+// and ref_lost low and the loop closed throughout, and the mean ring frequency over 4096 fb cycles
+// from 4 us after the closing within 1 ppm of N.F fref
+std::string case_frac_hold(const pll::Params& p, const pll::FracWord& w, std::string& info) {
+    pll::Loop loop(p);
+    const double fref = p.get("fref");
+    pll::LockWatch watch(fref);
+    FbMeter meter;
+    meter.attach(loop);
+    const long record_at = std::lround(kRecordDelay * fref);
+    long since_close = -1;
+    std::string bad;
+    loop.on_ref_edge([&](const pll::Loop& l) {
+        const auto q = l.pins();
+        watch.ref_edge(l.time(), q.en_pump, q.lock, q.lol);
+        if (!watch.closed()) return;
+        if (++since_close == record_at) meter.arm();
+        if (bad.empty() && (q.cal_fail || q.ref_lost || !q.en_pump || q.pre != kPreRel))
+            bad = "cal_fail, ref_lost or the loop open after it closed, " + state(l);
+    });
+    frac_start(loop, w);
+    loop.run_until(kRelease + kStartupMax + kLockBudget + 101e-6,
+                   [&](const pll::Loop&) { return watch.done() && meter.full(); });
+    if (!watch.closed()) return "the loop never closed, " + state(loop);
+    if (!watch.pass()) return watch.verdict().substr(6) + ", " + state(loop);
+    if (!bad.empty()) return bad;
+    if (!meter.full()) return "only " + std::to_string(meter.t.size()) + " fb edges recorded";
+    const double ppm = pll::mean_freq_err_ppm(meter.t, meter.phi, w.value() * fref);
+    if (ppm > kFreqPpm)
+        return "mean ring frequency off N.F x fref by " + fmt("%.2f ppm", ppm) + " over " + std::to_string(kFreqCycles) + " fb cycles";
+    std::string r = check_frac_running(loop, w);
+    if (!r.empty()) return r;
+    const auto q = loop.pins();
+    info = watch.verdict().substr(6) + ", mean f " + fmt("%.3f ppm", ppm) + " off, band " + std::to_string(q.band) +
+           ", code " + std::to_string(q.code);
+    return "";
+}
+
+// Locked at 16.01, the ring's frequency x 1.03 for 2 us: lock falls and lol rises
+std::string case_frac_ring_off(const pll::Params& p, std::string& info) {
+    const auto w = pll::frac_word(16.01);
+    pll::Loop loop(p);
+    std::string r = frac_settle_locked(loop, w, 1e-6);
+    if (!r.empty()) return r;
+    Recorder rec;
+    rec.attach(loop);
+    const double t0 = loop.time() + 0.01e-6, t1 = t0 + 2e-6;
+    loop.scale_ring(t0, t1, 1.03);
+    loop.run_until(t1);
+    double t_fall = -1, t_lol = -1;
+    for (const auto& s : rec.s) {
+        if (s.t < t0) continue;
+        if (t_fall < 0 && !s.pins.lock) t_fall = s.t;
+        if (t_lol < 0 && s.pins.lol) t_lol = s.t;
+    }
+    if (t_fall < 0 || t_lol < 0)
+        return std::string(t_fall < 0 ? "lock never fell" : "lock fell") + (t_lol < 0 ? ", lol never rose" : "") +
+               " in 2 us with the ring 3 % fast, " + state(loop);
+    info = "lock low " + fmt("%.0f ns", (t_fall - t0) * 1e9) + " and lol high " + fmt("%.0f ns", (t_lol - t0) * 1e9) +
+           " after the ring went 3 % fast";
+    return "";
+}
+
+// Locked at 16.01, F of 16.99 written: the loop opens and the band search runs again, lock within
+// 4 us of the write that takes F, then the mean frequency at 16.99
+std::string case_frac_new_f(const pll::Params& p, std::string& info) {
+    const auto w0 = pll::frac_word(16.01), w1 = pll::frac_word(16.99);
+    pll::Loop loop(p);
+    FbMeter meter;
+    meter.attach(loop);
+    std::string r = frac_settle_locked(loop, w0, 0.5e-6);
+    if (!r.empty()) return r;
+    Recorder rec;
+    rec.attach(loop);
+    const double tw = write_word(loop, loop.time() + 0.01e-6, w1, false);
+    bool searched = false;
+    loop.run_until(tw + kLockBudget, [&](const pll::Loop& l) {
+        const auto q = l.pins();
+        searched = searched || (!q.en_pump && q.bfast && q.pre == kPreVM);
+        return searched && q.lock;
+    });
+    if (!searched) return "no band search after F was written, " + state(loop);
+    if (!loop.pins().lock) return "no lock within 4 us of the write of F, " + state(loop);
+    const double tl = loop.time() - tw;
+    double t_close = -1;
+    for (const auto& s : rec.s)
+        if (s.t > tw && s.pins.en_pump && t_close < 0) t_close = s.t;
+    loop.run_until(t_close + kRecordDelay);
+    double ppm = 0;
+    r = mean_freq(loop, meter, w1, &ppm);
+    if (!r.empty()) return "after the relock: " + r;
+    r = check_frac_running(loop, w1);
+    if (!r.empty()) return "after the relock: " + r;
+    info = "search again, lock " + fmt("%.2f us", tl * 1e6) + " after the write, band " + std::to_string(loop.pins().band) +
+           ", mean f " + fmt("%.3f ppm", ppm) + " off 16.99 fref";
+    return "";
+}
+
+// Locked at 16.01, the F held written again (its three bytes): lock stays high 5 us, the loop never
+// opens, band, code and dcount unchanged
+std::string case_frac_rewrite_f(const pll::Params& p, std::string& info) {
+    const auto w = pll::frac_word(16.01);
+    pll::Loop loop(p);
+    std::string r = frac_settle_locked(loop, w, 0.5e-6);
+    if (!r.empty()) return r;
+    const auto q0 = loop.pins();
+    const int dc0 = loop.read_reg(4);
+    Recorder rec;
+    rec.attach(loop);
+    const double tw = write_word(loop, loop.time() + 0.01e-6, w, false), hold = 5e-6;
+    loop.run_until(tw + hold + 0.1e-6);
+    for (const auto& s : rec.s) {
+        const std::string when = fmt("%.0f ns after the rewrite", (s.t - tw) * 1e9);
+        if (!s.pins.lock || s.pins.lol) return "lock low or LOL " + when;
+        if (!s.pins.en_pump || s.pins.pre != kPreRel || !s.pins.rstb_div) return "the loop opened " + when;
+        if (s.pins.band != q0.band || s.pins.code != q0.code) return "band or code changed " + when + " (a recalibration)";
+        if (s.pins.cal_fail) return "cal_fail " + when;
+    }
+    if (rec.s.empty() || rec.s.back().t < tw + hold) return "the run did not reach 5 us after the rewrite";
+    if (loop.read_reg(4) != dc0) return "dcount changed (" + std::to_string(dc0) + " to " + std::to_string(loop.read_reg(4)) + ")";
+    r = check_frac_running(loop, w);
+    if (!r.empty()) return r;
+    info = "lock held 5 us after the rewrite, band " + std::to_string(q0.band) + ", code " + std::to_string(q0.code);
+    return "";
+}
+
+// Locked at 15.99, the reference stopped 1 us: as ref_stop, then the mean frequency at 15.99
+std::string case_frac_ref_stop(const pll::Params& p, std::string& info) {
+    const auto w = pll::frac_word(15.99);
+    pll::Loop loop(p);
+    FbMeter meter;
+    meter.attach(loop);
+    std::string r = frac_settle_locked(loop, w, 1e-6);
+    if (!r.empty()) return r;
+    Recorder rec;
+    rec.attach(loop);
+    double periods = 0, trl = 0;
+    r = ref_outage(loop, rec, &periods, &trl);
+    if (!r.empty()) return r;
+    loop.run_until(loop.time() + kRecordDelay);
+    double ppm = 0;
+    r = mean_freq(loop, meter, w, &ppm);
+    if (!r.empty()) return "after the relock: " + r;
+    r = check_frac_running(loop, w);
+    if (!r.empty()) return "after the relock: " + r;
+    if (loop.pins().ref_lost) return "ref_lost still set after the relock";
+    info = "lock and en low " + fmt("%.2f", periods) + " periods after the first missing edge, relock " +
+           fmt("%.2f us", trl * 1e6) + " after the return, mean f " + fmt("%.3f ppm", ppm) + " off";
+    return "";
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1058,6 +1320,20 @@ int main(int argc, char** argv) {
         for (int n : {14, 19})
             run_case("miss_two_open_" + p.corner() + "_n" + std::to_string(n),
                      [&](std::string& info) { return case_miss_two_open(p, n, info); });
+    }
+    for (const auto& p : fits) {
+        const std::string c = p.corner();
+        for (double nf : {14.01, 15.99, 16.01, 18.999})
+            run_case("frac_hold_" + c + "_" + fmt("%g", nf),
+                     [&](std::string& info) { return case_frac_hold(p, pll::frac_word(nf), info); });
+        run_case("frac_ring_off_" + c, [&](std::string& info) { return case_frac_ring_off(p, info); });
+        run_case("frac_new_f_" + c, [&](std::string& info) { return case_frac_new_f(p, info); });
+        run_case("frac_rewrite_f_" + c, [&](std::string& info) { return case_frac_rewrite_f(p, info); });
+        const std::vector<std::pair<std::string, pll::FracWord>> words = {
+            {"lsb", {14, 1u}}, {"top", {18, 0xffffffu}}, {"n14", {14, 0u}}, {"n19", {19, 0u}}};
+        for (const auto& nw : words)
+            run_case("frac_" + nw.first + "_" + c, [&](std::string& info) { return case_frac_hold(p, nw.second, info); });
+        run_case("frac_ref_stop_" + c, [&](std::string& info) { return case_frac_ref_stop(p, info); });
     }
     run_case("rewrite_locked", [&](std::string& info) { return case_rewrite_locked(tt, info); });
     run_case("rewrite_unlocked", [&](std::string& info) { return case_rewrite_unlocked(tt, info); });
