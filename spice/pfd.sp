@@ -1,42 +1,7 @@
-* pfd: tri-state phase-frequency detector with reset delay, enable and a latched wide-error flag.
-*
-* Ports: ref fb en up upb dn dnb wide vdd vss
-*   up/upb   up high (upb low) from a rising ref edge until the reset; dn/dnb the same for fb.
-*   en       low: the reset is held on, so both flops stay reset and up, dn stay low (the pump
-*            steers both currents to its dump node); no preset ever meets a live pump.
-*   wide     high for the reference cycle after one in which up & !dn or dn & !up was still high
-*            two gate delays after it began (an inverter and a copy of the reset path's inverter
-*            dl, design review DR-3); updated at each falling ref edge, so it is stable across the
-*            rising edge at which the logic samples it.
-*
-* Flop (one a side; clock ref for up, fb for dn): a dynamic edge-set, level-reset stage.
-*   y is precharged while the clock is low (and no reset, en high), x is pulled low by clock & y (the set),
-*   the reset discharges y and recharges x; so x falls once a rising edge, and a clock held high
-*   through the reset cannot set it again. A weak inverter keeps x (the reference can stop).
-* Reset: rstb = AOI21(i1u, i1d, !en) = !(i1u & i1d | !en) recharges x; dl = !rstb (or !en)
-*   discharges y. The reset pulse at zero error is three stages (the AOI, the x pull-up, the first
-*   inverter) and the fall of rstb into a gate capacitor: 35 ps (ff 0 C) to 50 ps (ss 105 C) at the
-*   wire estimate, 37 to 54 ps at twice it; longer than the pump's steering switches take to turn
-*   on (~10 ps), so there is no dead zone. The delay sits in the gate capacitor, not in a chain of
-*   gates: a gate load follows the corner's oxide as the drive does, so its delay varies 1.1x from
-*   ff 0 C to ss 105 C where a wire-loaded gate varies 2x and a gate chain 1.65x
-*   (doc/notes/pfd-reset-wire2.md).
-* Outputs: up = three inverters from x, upb = inverter, transmission gate, inverter: the two
-*   paths are matched in delay. The complements upb and dnb that steer the pump's currents into
-*   vctrl (upb, the PMOS pair's vctrl side) and out of the dump (dnb, the NMOS pair's dump side) have
-*   skewed drivers (design review R-30, design note "pfd: the static phase offset from the pump's
-*   steering"): with matched drivers the pump delivered -0.335 fC a reset at zero error at code 48
-*   (tt; -0.35..-0.38 fC at ss, ff and hot), the sink's effective window about 7.5 ps longer than
-*   the source's, because each pair's switches turn off and on at different points of the crossing
-*   edges (NMOS switches with their sources near vctrl turn on high, PMOS low). upb with a weak
-*   pull-up and a strong pull-down, dnb the other way round, shift the crossings so that the source's
-*   window opens earlier and closes later and the sink's the reverse: -0.047..+0.040 fC at tt, ss and
-*   ff, 0 and 105 C (pfd-cp-zero, code 48, VM), within 1.3 ps of offset. up and dn themselves, whose
-*   widths are the reset rows, keep their matched drivers.
+* pfd: tri-state phase-frequency detector with reset delay, enable and latched wide flag (two windows)
+.subckt pfd ref fb en frac_en up upb dn dnb wide vdd vss
 
-.subckt pfd ref fb en up upb dn dnb wide vdd vss
-
-* ================= up flop (clock ref) =================
+* up flop (clock ref)
 Myu1p yu1 ref vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ precharge y while ref is low: one fin, not timing-critical
 Myu2p yu2 dl yu1 vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ ... and no reset (no fight with the discharge)
 Myu3p yu enb yu2 vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ ... and en high
@@ -44,10 +9,10 @@ Myun yu dl vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*s
 Myen yu enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ en low holds y discharged
 Mxu1 xu ref mu vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ set stack, 2 fins: x falls within ~5 ps of ref
 Mxu2 mu yu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ set stack, enabled by the precharged y
-Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=12 asej={12*sdj_a} adej={12*sdj_a} psej={12*sdj_p} pdej={12*sdj_p}    $ reset recharges x (part of the reset pulse): 12 fins, so x's wire load adds little delay (6 fins with the gate-chain reset: 67.9 ps at ss 105 C at twice the wire)
+Mxup xu rstb vdd vdd pmos_lvt l=20n nfin=12 asej={12*sdj_a} adej={12*sdj_a} psej={12*sdj_p} pdej={12*sdj_p}     $ reset recharges x: 12 fins, so x's wire load adds little to the pulse
 Mkup xu i1u vdd vdd pmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ weak keeper (2 Lmin, 1 fin): loses to the set stack
 Mkun xu i1u vss vss nmos_lvt l=40n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ weak keeper: loses to the reset pull-up
-Mi1up i1u xu vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ first inverter (in the reset loop): drives the reset AOI, wide logic, outputs; 4 fins against the wire load
+Mi1up i1u xu vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}          $ first inverter (reset loop): 4 fins against the wire load
 Mi1un i1u xu vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ first inverter; its fall ends the pulse
 * up = inv(inv(i1u)); upb = inv(TG(i1u))
 Mi2up i2u i1u vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ second inverter of the up path
@@ -56,10 +21,10 @@ Mo_up up i2u vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4
 Mo_un up i2u vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ output
 Mtgun tgu vdd i1u vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ always-on transmission gate: delay equal to an inverter
 Mtgup tgu vss i1u vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ always-on transmission gate
-Mob_up upb tgu vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}    $ output upb, into the cp's vctrl-side PMOS switch gates: a weak pull-up (2 fins) and a strong pull-down (8 fins), so that the source is steered into vctrl early and out of it late (the static offset, design review R-30)
-Mob_un upb tgu vss vss nmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}    $ output upb: the strong pull-down (see above)
+Mob_up upb tgu vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ upb into the cp's vctrl-side PMOS switches: weak pull-up, strong pull-down (static offset)
+Mob_un upb tgu vss vss nmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}        $ upb: the strong pull-down
 
-* ================= dn flop (clock fb) =================
+* dn flop (clock fb)
 Myd1p yd1 fb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ as the up flop
 Myd2p yd2 dl yd1 vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ as the up flop
 Myd3p yd enb yd2 vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ as the up flop
@@ -78,28 +43,26 @@ Mo_dp dn i2d vdd vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4
 Mo_dn dn i2d vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ as the up flop
 Mtgdn tgd vdd i1d vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ as the up flop
 Mtgdp tgd vss i1d vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}     $ as the up flop
-Mob_dp dnb tgd vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}    $ output dnb, into the cp's dump-side NMOS switch gates: a strong pull-up (8 fins) and a weak pull-down (2 fins), so that the sink is steered from vctrl late and back to the dump early (R-30)
-Mob_dn dnb tgd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}    $ output dnb: the weak pull-down (see above)
+Mob_dp dnb tgd vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}        $ dnb into the cp's dump-side NMOS switches: strong pull-up, weak pull-down (static offset)
+Mob_dn dnb tgd vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}        $ dnb: the weak pull-down
 
-* ================= reset: AOI21 with enable, gate-capacitor delay, y discharge =================
-Mrse rs1 enb vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}      $ rstb = AOI21(i1u, i1d, enb): the enable PMOS, static on; 8 fins so the series stack adds little
+* reset: rstb = AOI21(i1u, i1d, enb) into a gate capacitor
+Mrse rs1 enb vdd vdd pmos_lvt l=20n nfin=8 asej={8*sdj_a} adej={8*sdj_a} psej={8*sdj_p} pdej={8*sdj_p}          $ enable PMOS, static on: 8 fins so the stack adds little
 Mrsu rstb i1u rs1 vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}     $ AOI pull-up (parallel pair), returns rstb high after x has risen
 Mrsd rstb i1d rs1 vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}     $ AOI pull-up
-Mrnu rstb i1u na1 vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}     $ AOI stack: its fall of rstb into Mcrs starts the reset; 4 fins against the wire load
+Mrnu rstb i1u na1 vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}         $ AOI stack: its fall into Mcrs starts the reset; 4 fins against the wire load
 Mrnd na1 i1d vss vss nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}      $ AOI stack
 Mrne rstb enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ en low holds rstb low (en is static): minimum
-Mcrs vss rstb vss vss nmos_lvt l=80n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}    $ the delay: gate capacitor on rstb, 20 fins at 4 Lmin; sets the pulse at 35 ps (ff 0 C) to 54 ps (ss 105 C, twice the wire), 16 fins gave 32.1 ps at ff 0 C
+Mcrs vss rstb vss vss nmos_lvt l=80n nfin=20 asej={20*sdj_a} adej={20*sdj_a} psej={20*sdj_p} pdej={20*sdj_p}    $ the reset delay: a gate load tracks the drive over corners; 20 fins at 4 Lmin
 * dl = !rstb: both flops set (or en low); discharges y so that a clock held high cannot set again
 Mdlp dl rstb vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ inverter, 2 fins: y's switches are small
 Mdln dl rstb vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ inverter
 Menp enb en vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ enb = !en, static: minimum
 Menn enb en vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ enb
 
-* ================= wide detector =================
-* su = i1u & delay(i1u) & !i1d, sd = i1d & delay(i1d) & !i1u (active-low NAND3 outputs)
-* cu2 = i1u delayed by the nu inverter (as the AOI) and a copy of the inverter dl: a threshold of two
-* gate delays. It lies between 30 and 40 ps of error at ss 105 C at twice the wire estimate, so the
-* reset's gate capacitor (about 17 ps there) is not copied into it.
+* integer window: su = NAND3(i1u, cu2, nd), sd = NAND3(i1d, cd2, nu)
+* cu2 is i1u two gate delays late. The reset's gate capacitor is not copied into it: with
+* it the window would pass 40 ps at ss 105 C with twice the wire.
 Mcu2p cu2 nu vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the inverter dl (up side)
 Mcu2n cu2 nu vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the inverter dl
 Mcd2p cd2 nd vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}      $ copy of the inverter dl (dn side)
@@ -154,8 +117,8 @@ Mc2p clrb r7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1
 Mc1n clrb r4 c1 vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}       $ NAND stack
 Mc2n c1 r7 vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ NAND stack
 * output flop: transmission-gate master-slave; master open while ref is high, closes as ref falls
-Mtm_n fm rb lq vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ master gate (on while ref high), minimum
-Mtm_p fm ra lq vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ master gate
+Mtm_n fm rb wide_sel vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ master gate (on while ref high), minimum
+Mtm_p fm ra wide_sel vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}        $ master gate
 Mfm_p fmb fm vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ master inverter
 Mfm_n fmb fm vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ master inverter
 Mff_p fmf fmb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}     $ master feedback inverter
@@ -171,7 +134,63 @@ Msf_n fsf wide vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej=
 Mtsf_n fs rb fsf vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ slave feedback gate (on while ref high)
 Mtsf_p fs ra fsf vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}      $ slave feedback gate
 
-* ================= wire load on every internal net =================
+* fractional window (frac_en high)
+Mfracb_p frac_enb frac_en vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p} $ frac_enb, static: minimum
+Mfracb_n frac_enb frac_en vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mupinv_p up_inv i1u vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ own inverter on i1u, one fin: the reset loop sees two fins more
+Mupinv_n up_inv i1u vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mupcopy_p up_copy up_inv vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mupcopy_n up_copy up_inv vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Muplate_p up_late up_copy vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Muplate_n up_late up_copy vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mdninv_p dn_inv i1d vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}   $ own inverter on i1d
+Mdninv_n dn_inv i1d vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mdncopy_p dn_copy dn_inv vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mdncopy_n dn_copy dn_inv vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mdnlate_p dn_late dn_copy vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mdnlate_n dn_late dn_copy vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+* timer = !(frac_en & (up_copy & dn_late | dn_copy & up_late)), discharged while one side alone is high.
+* The late copies are a stage behind the copies, so no branch conducts as the two pulses end together.
+Mtimer_up1 timer up_copy timer_up vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ 2 fins at Lmin: a saturated current that tracks the gate capacitor
+Mtimer_up2 timer_up dn_late timer_foot vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Mtimer_dn1 timer dn_copy timer_dn vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Mtimer_dn2 timer_dn up_late timer_foot vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p}
+Mtimer_foot timer_foot frac_en vss vss nmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ no discharge in integer mode
+Mtimer_p1 timer_pull up_copy vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p} $ recharge, one fin: little junction on timer
+Mtimer_p2 timer_pull dn_late vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mtimer_p3 timer dn_copy timer_pull vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mtimer_p4 timer up_late timer_pull vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mtimer_off timer frac_en vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p} $ frac_en low holds timer high
+Mtimer_cap vss timer vss vss nmos_lvt l=80n nfin=40 asej={40*sdj_a} adej={40*sdj_a} psej={40*sdj_p} pdej={40*sdj_p} $ the window: gate capacitor, 40 fins at 4 Lmin
+Mdone_p timer_done timer vdd vdd pmos_lvt l=20n nfin=2 asej={2*sdj_a} adej={2*sdj_a} psej={2*sdj_p} pdej={2*sdj_p} $ trips above VDD/2, while the stack is still saturated
+Mdone_n timer_done timer vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mset_p timer_setb timer_done vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mset_n timer_setb timer_done vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+* fractional latch: frac_latch = NAND2(timer_setb, frac_latchb); frac_latchb = NAND2(frac_latch, clrb)
+Mfl1p frac_latch timer_setb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mfl2p frac_latch frac_latchb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mfl1n frac_latch timer_setb frac_l1 vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mfl2n frac_l1 frac_latchb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mflb1p frac_latchb frac_latch vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mflb2p frac_latchb clrb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mflb1n frac_latchb frac_latch frac_l2 vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mflb2n frac_l2 clrb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+* window select into the output flop: wide_sel = NAND2(NAND2(lq, frac_enb), NAND2(frac_latch, frac_en))
+* Gates, not transmission gates: lq must not see wide_sel's load, or its clear pulse is too short.
+Mselint1p selint_b lq vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselint2p selint_b frac_enb vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselint1n selint_b lq sel_i1 vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselint2n sel_i1 frac_enb vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselfrac1p selfrac_b frac_latch vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselfrac2p selfrac_b frac_en vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselfrac1n selfrac_b frac_latch sel_f1 vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselfrac2n sel_f1 frac_en vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselout1p wide_sel selint_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselout2p wide_sel selfrac_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselout1n wide_sel selint_b sel_o1 vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+Mselout2n sel_o1 selfrac_b vss vss nmos_lvt l=20n nfin=1 asej={1*sdj_a} adej={1*sdj_a} psej={1*sdj_p} pdej={1*sdj_p}
+
+* wire load
 Cw1 yu1 vss {cw}
 Cw2 yu2 vss {cw}
 Cw3 yu vss {cw}
@@ -223,4 +242,28 @@ Cw48 fmb vss {cw}
 Cw49 fmf vss {cw}
 Cw50 fs vss {cw}
 Cw51 fsf vss {cw}
+Cw52 frac_enb vss {cw}
+Cw53 up_inv vss {cw}
+Cw54 dn_inv vss {cw}
+Cw55 up_copy vss {cw}
+Cw56 up_late vss {cw}
+Cw57 dn_copy vss {cw}
+Cw58 dn_late vss {cw}
+Cw59 timer vss {cw}
+Cw60 timer_up vss {cw}
+Cw61 timer_dn vss {cw}
+Cw62 timer_foot vss {cw}
+Cw63 timer_pull vss {cw}
+Cw64 timer_done vss {cw}
+Cw65 timer_setb vss {cw}
+Cw66 frac_latch vss {cw}
+Cw67 frac_latchb vss {cw}
+Cw68 frac_l1 vss {cw}
+Cw69 frac_l2 vss {cw}
+Cw70 selint_b vss {cw}
+Cw71 sel_i1 vss {cw}
+Cw72 selfrac_b vss {cw}
+Cw73 sel_f1 vss {cw}
+Cw74 wide_sel vss {cw}
+Cw75 sel_o1 vss {cw}
 .ends pfd

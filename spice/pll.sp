@@ -6,6 +6,7 @@
 *   refin               250 MHz reference input (CMOS), into refbuf
 *   en_bias             bias enable (high: on)
 *   en_pump             pfd enable (low holds up and dn low: the pump steers both currents to its dump)
+*   frac_en             fractional mode: the pfd's fractional wide window (low: integer)
 *   bfast               high bypasses the ring's tail-gate low-pass (start-up and band search, R-6)
 *   pre1 pre0           filter preset: 00 released, 01 VL, 10 VM, 11 VH
 *   band3..band0        ring band (higher code, higher frequency)
@@ -14,12 +15,12 @@
 *   out0..out7          the eight phases (CMOS), 45 degrees apart, each to four lane samplers
 *   fb pclk wide bias_ok vctrl   observation and logic outputs
 * Sign (design review DR-1): up raises vctrl, and a higher vctrl gives a higher frequency.
-.subckt pll refin en_bias en_pump bfast pre1 pre0 band3 band2 band1 band0
+.subckt pll refin en_bias en_pump frac_en bfast pre1 pre0 band3 band2 band1 band0
 + code5 code4 code3 code2 code1 code0 p2 p1 p0 s1 s0 rstb
 + out0 out1 out2 out3 out4 out5 out6 out7 fb pclk wide bias_ok vctrl vdd vss
 * reference path
 Xrefbuf refin ref vdd vss refbuf
-Xpfd ref fb en_pump up upb dn dnb wide vdd vss pfd
+Xpfd ref fb en_pump frac_en up upb dn dnb wide vdd vss pfd
 Xcp up upb dn dnb code5 code4 code3 code2 code1 code0 iunit vctrl vdd vss cp
 Xlpf vctrl pre1 pre0 vdd vss lpf
 Xbias en_bias ibias iunit bias_ok vdd vss bias

@@ -34,8 +34,8 @@ Vp1 p1 0 {p1*vdd}
 Vp0 p0 0 {p0*vdd}
 Vs1 s1 0 {s1*vdd}
 Vs0 s0 0 {s0*vdd}
-* bfast and the presets low: the ring's tail filter in and the filter released, as at lock
-Xpll refin en_bias en_pump 0 0 0 band3 band2 band1 band0 code5 code4 code3 code2 code1 code0
+* frac_en, bfast and the presets low: integer mode, the ring's tail filter in and the filter released, as at lock
+Xpll refin en_bias en_pump 0 0 0 0 band3 band2 band1 band0 code5 code4 code3 code2 code1 code0
 + p2 p1 p0 s1 s0 rstb out0 out1 out2 out3 out4 out5 out6 out7 fb pclk wide bias_ok vctrl vdd 0 pll
 Xs00 out0 vln 0 sampler_load
 Xs01 out0 vln 0 sampler_load

@@ -41,7 +41,7 @@ Ven en 0 pwl(0 0 0.5n 0 0.52n {vdd}
 + 0.564n {vdd} 0.568n {vdd} 0.572n {vdd} 0.576n {vdd} 0.580n {vdd}
 + 0.584n {vdd} 0.588n {vdd} 0.592n {vdd} 0.596n {vdd} 0.600n {vdd}
 + 0.604n {vdd} 0.608n {vdd} 0.612n {vdd} 0.616n {vdd} 0.620n {vdd})
-Xpfd ref fb en up upb dn dnb wide vdd 0 pfd
+Xpfd ref fb en 0 up upb dn dnb wide vdd 0 pfd
 * the pump's stand-in at the trim code (c5..c0 its bits)
 Xcp up upb dn dnb vctrl vdd 0 cp_bhv code={32*c5+16*c4+8*c3+4*c2+2*c1+c0}
 * the filter released (both presets low)

@@ -37,7 +37,7 @@ Ven en 0 pwl(0 0 0.5n 0 0.52n {vdd}
 + 0.564n {vdd} 0.568n {vdd} 0.572n {vdd} 0.576n {vdd} 0.580n {vdd}
 + 0.584n {vdd} 0.588n {vdd} 0.592n {vdd} 0.596n {vdd} 0.600n {vdd}
 + 0.604n {vdd} 0.608n {vdd} 0.612n {vdd} 0.616n {vdd} 0.620n {vdd})
-Xpfd ref fb en up upb dn dnb wide vdd 0 pfd
+Xpfd ref fb en 0 up upb dn dnb wide vdd 0 pfd
 * the pump at the trim code
 Vcode5 code5 0 {c5*vdd}
 Vcode4 code4 0 {c4*vdd}

@@ -25,7 +25,8 @@ Rr rs rin 500
 Rf fs fin 500
 Xrb rin ref vdd 0 refbuf
 Xfb fin fb vdd 0 refbuf
-Xp ref fb en up upb dn dnb wide vdd 0 pfd
+* integer mode: frac_en low
+Xp ref fb en 0 up upb dn dnb wide vdd 0 pfd
 * loads: the cp's steering-switch gates
 Nlu vc up vc vdd pmos_lvt l=20n nfin=12 asej={12*sdj_a} adej={12*sdj_a} psej={12*sdj_p} pdej={12*sdj_p}
 Nlub vc upb vc vdd pmos_lvt l=20n nfin=12 asej={12*sdj_a} adej={12*sdj_a} psej={12*sdj_p} pdej={12*sdj_p}

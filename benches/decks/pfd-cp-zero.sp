@@ -34,7 +34,7 @@ Crin rin 0 {20f*cs}
 Cfin fin 0 {20f*cs}
 Xrb rin ref vdd 0 refbuf
 Xfb fin fb vdd 0 refbuf
-Xp ref fb en up upb dn dnb wide vdd 0 pfd
+Xp ref fb en 0 up upb dn dnb wide vdd 0 pfd
 * the pump at the code, fed by the bias, its ibias into the vco's input
 Xbias enb ibias iunit bias_ok vdd 0 bias
 Xvin vq ibias vdd 0 vco_in
