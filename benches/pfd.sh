@@ -15,11 +15,17 @@
 #   wide_neg40   1 if wide is high with ref 40 ps behind fb, else 0
 #   en_off       1 if up and dn stay below 10 % of VDD while en is low with a 1 ns phase error
 #   up_leads     1 if up is the wider pulse with ref ahead (sign check), else 0
-# wide is read 1 ns before the end, a cycle after its last update (falling ref edge).
+# wide is read 1 ns before the end, a cycle after its last update (falling ref edge). These cases
+# hold frac_en low (integer mode).
+#   frac_window_ps  with frac_en high, the least error of either sign that sets wide (design review
+#                F-2): benches/decks/pfd-frac.sp, a bisection to 1 ps over 40..140 ps for each
+#                sign, each trial one short transient (a zero-error cycle, then the trial's cycle,
+#                latched at the following falling ref edge); no figure and a non-zero exit unless
+#                40 ps leaves wide low and 140 ps sets it.
 # The run's CPU and wall time go to pfd.txt in the run folder (design review R-12, R-17).
 # pulse widths use ngspice .meas (trig/targ): the measurement tool has no pulse-width subcommand.
-# The deck is the plain deck benches/decks/pfd-cases.sp, run in the run folder with header.inc
-# (signoff's corner header and cells) and values.inc (stop time and largest step).
+# The decks are the plain decks benches/decks/pfd-cases.sp and pfd-frac.sp, run in the run folder
+# with header.inc (signoff's corner header and cells) and values.inc (stop time and largest step).
 source "$(dirname "${BASH_SOURCE[0]}")/lib.sh"
 need_env
 W=$SIGNOFF_DIR
@@ -29,3 +35,18 @@ echo ".param tstop=13n tmax=2p" >values.inc
 TIMEFORMAT="pfd_cases: %U s user CPU, %R s wall"
 { time run_deck pfd-cases 2>&3; } 3>&2 2>"$W/pfd.txt"
 print_figures pfd-cases.log 7
+
+# pfd-frac.sp runs a trial whose transient stalls again at half the step (a STALL line in its log),
+# so its log may hold ngspice's abort messages: each must be one of those, and nothing else may fail
+run_frac() {
+    local aborted stalls
+    ngspice -b "$ROOT/benches/decks/pfd-frac.sp" >pfd-frac.log 2>&1 || die "ngspice failed on benches/decks/pfd-frac.sp in $W (see pfd-frac.log)"
+    aborted=$(grep -c -i 'simulation(s) aborted' pfd-frac.log || true)
+    stalls=$(grep -c '^STALL ' pfd-frac.log || true)
+    [ "$aborted" = "$stalls" ] || die "pfd-frac: $aborted aborted transients, $stalls run again (see $W/pfd-frac.log)"
+    grep -v -i -E 'timestep too small|simulation\(s\) aborted' pfd-frac.log >pfd-frac.checked.log
+    ! spice_failed pfd-frac.checked.log || die "pfd-frac: ngspice reports a failure (see $W/pfd-frac.log)"
+}
+TIMEFORMAT="pfd_frac: %U s user CPU, %R s wall"
+{ time run_frac 2>&3; } 3>&2 2>>"$W/pfd.txt"
+print_figures pfd-frac.log 1
