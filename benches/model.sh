@@ -35,7 +35,8 @@
 #                (mean of up and dn, 50 % crossings) at zero error, then one cycle a step of +2..+40
 #                ps and -2..-40 ps of error: wide as latched at each falling reference edge;
 #                pfd.wide_window is the least error on that 2 ps grid that sets it, the smaller of
-#                the two signs. A run that stalls is run again at 4, then 2 ps steps.
+#                the two signs; then, with frac_en high, +-56..106 ps on a 2 ps grid:
+#                pfd.wide_window_frac, likewise. A run that stalls is run again at 4, then 2 ps steps.
 #   model-lpf    (lpf) the lpf cell alone, presets released: AC admittance of vctrl to ground with
 #                vctrl at VM, fitted to Y = s C2 + s C1 / (1 + s R C1) (C2 at 1 GHz, R and C1 from
 #                1 / (Y - s C2) near the zero, iterated); the fit's worst error over 10 kHz..1 GHz
@@ -499,14 +500,29 @@ pfd_rows() {
     awk '
         $1 == "RESET" { r = ($2 + $3) / 2; ru = $2; rd = $3; nr++ }
         $1 == "WIDE" { e = $2; hi = ($3 > $4); if (hi) { if (e > 0 && (p == "" || e < p)) p = e; if (e < 0 && (m == "" || -e < m)) m = -e } }
+        # frac_en high: the least error of each sign that sets wide; the grid ends (56 and 106 ps)
+        # must leave it low and set it
+        $1 == "FRACWIDE" {
+            e = $2; a = (e < 0 ? -e : e); hi = ($3 > $4); nf++
+            if (hi && e > 0 && (fp == "" || e < fp)) fp = e
+            if (hi && e < 0 && (fm == "" || a < fm)) fm = a
+            if (a == 56 && hi) lowset = 1
+            if (a == 106 && !hi) highlow = 1
+            if (a == 56) nlow++
+            if (a == 106) nhigh++
+        }
         END {
             if (nr != 1 || !(r > 0)) exit 1
             if (p == "" || m == "") exit 2
+            if (nf != 52 || nlow != 2 || nhigh != 2 || lowset || highlow || fp == "" || fm == "") exit 3
             w = (p < m ? p : m)
+            wf = (fp < fm ? fp : fm)
             printf "pfd.reset = %.6g\n", r
             printf "# pfd reset pulses at zero error: up %.4g ps, dn %.4g ps; wide set from +%d ps and -%d ps (2 ps grid)\n", ru * 1e12, rd * 1e12, p, m
             printf "pfd.wide_window = %.6g\n", w * 1e-12
-        }' "$W/pfd/model-pfd.log" || die "pfd: no reset pulse, or wide never set within 40 ps (see $W/pfd/model-pfd.log)"
+            printf "# pfd with frac_en high: wide set from +%d ps and -%d ps (2 ps grid over 56..106 ps)\n", fp, fm
+            printf "pfd.wide_window_frac = %.6g\n", wf * 1e-12
+        }' "$W/pfd/model-pfd.log" || die "pfd: no reset pulse, wide never set within 40 ps, or the fractional window not inside 56..106 ps (see $W/pfd/model-pfd.log)"
 }
 
 lpf_rows() {

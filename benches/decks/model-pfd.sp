@@ -1,4 +1,4 @@
-* model-pfd: the pfd's reset pulse at zero error and the least phase error that sets wide
+* model-pfd: the pfd's reset pulse at zero error and the least phase error that sets wide, integer and fractional
 *
 * The pfd (spice/pfd.sp) with both inputs through refbuf from 500 ohm, 20 ps sources (20 fF of
 * wiring at each pin: without it ngspice's step control stalls on the bare gate node at steps over
@@ -10,7 +10,8 @@
 * 0.5 ns after its falling reference edge (2 ns + 2 ns k), where it is latched: one WIDE line a cycle
 * (error in ps, wide, half VDD). The bench takes pfd.reset (mean of the two widths) and
 * pfd.wide_window (the least error on the 2 ps grid that sets wide, the smaller of the two signs).
-* Used by benches/model.sh.
+* Then a second run with frac_en high and fb at 1 ns + 2 ns k + e_k, cycles 2..27 at +56..+106 ps
+* and 29..54 at -56..-106 ps (FRACWIDE lines): pfd.wide_window_frac. Used by benches/model.sh.
 * By hand, in a run folder: header.inc (.include of signoff's corner header and of the cells) and
 * values.inc with the largest time step, e.g.
 *     .csparam tmax=1e-11
@@ -19,6 +20,8 @@
 .include values.inc
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
+* integer mode first; the control section sets frac_en high for the second run
+Vfrac frac_en 0 0
 Vr rs 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)
 * fb: 20 ps edges at 1 ns + 2 ns k + e_k, e_k as the vector errs of the control section
 Vf fs 0 pwl(0 0
@@ -51,7 +54,7 @@ Crin rin 0 {20f*cs}
 Cfin fin 0 {20f*cs}
 Xrb rin ref vdd 0 refbuf
 Xfb fin fb vdd 0 refbuf
-Xp ref fb en up upb dn dnb wide vdd 0 pfd
+Xp ref fb en frac_en up upb dn dnb wide vdd 0 pfd
 * loads: the pump's steering-switch gates
 Nlu vc up vc vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
 Nlub vc upb vc vdd pmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
@@ -59,6 +62,7 @@ Nld vc dn vc 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p
 Nldb vc dnb vc 0 nmos_lvt l=20n nfin=4 asej={4*sdj_a} adej={4*sdj_a} psej={4*sdj_p} pdej={4*sdj_p}
 Vvc vc 0 {0.5*vdd}
 .option method=trap
+.csparam vsupply={vdd}
 .control
 * the error of each cycle (ps): cycles 0..3 zero, 4..23 +2..+40, 24..25 zero, 26..45 -2..-40
 let errs = vector(46)*0
@@ -68,6 +72,29 @@ while k < 24
   let errs[k + 22] = -2*(k - 3)
   let k = k + 1
 end
+* the fractional run's errors (ps) and fb's corners: 20 ps edges at 1 ns + 2 ns k + e_k, 1 ns high
+let nfrac = 55
+let ferrs = vector(nfrac)*0
+let k = 2
+while k < 28
+  let ferrs[k] = 56 + 2*(k - 2)
+  let ferrs[k + 27] = -56 - 2*(k - 2)
+  let k = k + 1
+end
+let fbpwl = vector(2 + 8*nfrac)*0
+let k = 0
+while k < nfrac
+  let trise = 1e-9 + 2e-9*k + ferrs[k]*1e-12
+  let j = 2 + 8*k
+  let fbpwl[j] = trise
+  let fbpwl[j + 2] = trise + 20e-12
+  let fbpwl[j + 3] = vsupply
+  let fbpwl[j + 4] = trise + 1e-9
+  let fbpwl[j + 5] = vsupply
+  let fbpwl[j + 6] = trise + 1.02e-9
+  let k = k + 1
+end
+let tfrac = 2e-9*nfrac + 1e-9
 tran 1p 93n 0 $&tmax
 let tend = time[length(time) - 1]
 if tend lt 93e-9 - 1e-12
@@ -91,6 +118,31 @@ while k < length(errs)
   end
   let e = errs[k]
   echo "WIDE $&e $&wv $&half"
+  let k = k + 1
+end
+* fractional run
+alter @vf[pwl] = fbpwl
+alter @vfrac[dc] = vsupply
+tran 1p $&tfrac 0 $&tmax
+let tend = time[length(time) - 1]
+if tend lt tfrac - 1e-12
+  echo "bench error: the fractional transient stopped early"
+  quit 1
+end
+let half = 0.5 * v(vdd)[length(time) - 1]
+let k = 2
+while k < nfrac
+  if ferrs[k] ne 0
+    let tk = (2*k + 2.5)*1e-9
+    let wv = -1e30
+    meas tran wv find v(wide) at=$&tk
+    if wv < -1e29
+      echo "bench error: no wide at fractional cycle $&k"
+      quit 1
+    end
+    let e = ferrs[k]
+    echo "FRACWIDE $&e $&wv $&half"
+  end
   let k = k + 1
 end
 echo "DECKEND 1"
