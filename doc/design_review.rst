@@ -543,7 +543,7 @@ the fractional and spread modes").
      - high: fractional lock never declared at ff
      - pfd.frac_window_ps at every corner; model cases at ff, N.F 14.99 and 16.01, lock and hold 100
        us
-     - open: the model shows it (pllmodel frac, tt fits, 22 ps window: 15.99 and 16.01 never lock, 18.999 drops); the pfd's second window is not built
+     - open: the model shows it (pllmodel frac, tt fits, 22 ps window: 15.99 and 16.01 never lock, 18.999 drops); the pfd's second window is built (frac_en): pfd.frac_window_ps 77 to 80 ps at tt, ss and ff, 0 and 105 C (pfd bench, schematic, tree of a6e5927) and pfd.wide_window_frac 78 to 80 ps from the model bench's pfd deck (by hand); the model's lock cases with it were not run
    * - F-3
      - the quantisation budget was taken at the fastest ring
      - high: jitter 3.01 to 3.13 ps
