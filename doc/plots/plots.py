@@ -7,7 +7,7 @@ by source and the phase-spacing histogram, as small PNGs in doc/plots/.
 
 RUN is a folder that `signoff run` writes (default build/signoff/pll/spec): each bench at each
 corner is RUN/BENCH/<corner> or RUN/BENCH/<corner>_temp_<T>. PLOT is any of tuning, lock, noise,
-phases (default: all). Each figure carries, in its title, the run it came from (TEXT, else the
+phases, fracspur (default: all). Each figure carries, in its title, the run it came from (TEXT, else the
 folder and the date of its values.csv) and whether it is schematic (ngspice on the transistor
 netlists) or model (the loop model, build/bin/pllmodel).
 
@@ -21,6 +21,9 @@ Sources:
            rows of numbers in dBc/Hz: the model's estimate.
   phases   RUN/phases/<c>/phases_seeds.txt: columns seed, k, spacing error (ps), '#' comments;
            the phases bench's 30 seeds on the schematic.
+  fracspur RUN/model/<c>/pllmodel_frac.out: the per-case notes of `pllmodel frac` (the largest
+           tone at each N.F of the set, taps ideal with a matched pump and with each tap pattern
+           with the fitted pump): the model.
 
 A plot whose inputs are missing or unreadable is not drawn: the script says why on stderr, draws
 the others, and exits 1. It never draws a plot from made-up or default data.
@@ -28,6 +31,7 @@ the others, and exits 1. It never draws a plot from made-up or default data.
 import argparse
 import datetime
 import os
+import re
 import subprocess
 import sys
 
@@ -43,6 +47,8 @@ F_LOW, F_HIGH = 3.5, 4.75   # GHz: the specification's range ends
 VL, VH = 0.30, 0.70         # x VDD: the vctrl window (architecture, Loop budget: ladder taps)
 V_OUTER = (0.25, 0.75)      # x VDD: the outer marks of the tuning plots
 SPACING_LIMIT_PS = 3.0      # phase_spacing row: adjacent-phase error at most 3 ps
+SPUR_LIMIT_DBC = -50.0      # frac_spur row: largest fractional tone
+TONE_FLOOR_DBC = -80.0      # the spur scan's lower edge
 
 
 class PlotError(Exception):
@@ -284,7 +290,51 @@ def plot_phases(run, label, out_dir, **_):
     return [save(fig, out_dir, "phase_spacing.png")]
 
 
-PLOTS = {"tuning": plot_tuning, "lock": plot_lock, "noise": plot_noise, "phases": plot_phases}
+# ---------------------------------------------------------------------------------------------
+def read_frac_tones(path):
+    """{case: [(N.F, dBc), ...]} from the per-case notes of `pllmodel frac`."""
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file (the model bench has not run in this run)")
+    ideal = re.compile(r"^note: N\.F ([0-9.]+) quantisation line alone .*?largest tone (-?[0-9.]+) dBc")
+    tapped = re.compile(r"^note: N\.F ([0-9.]+) F 0x[0-9a-f]+, ([^:]+): .*?largest spur (-?[0-9.]+) dBc")
+    out = {}
+    with open(path) as fh:
+        for line in fh:
+            m = ideal.match(line)
+            if m:
+                out.setdefault("taps ideal, pump matched", []).append((float(m.group(1)), float(m.group(2))))
+                continue
+            m = tapped.match(line)
+            if m:
+                out.setdefault(m.group(2) + ", fitted pump", []).append((float(m.group(1)), float(m.group(3))))
+    if not out:
+        raise PlotError(f"{path}: no per-case notes")
+    return out
+
+
+def plot_fracspur(run, label, out_dir, **_):
+    """The largest fractional tone at each N.F of the set, three corners, the model."""
+    data = {c: read_frac_tones(os.path.join(run, "model", c, "pllmodel_frac.out")) for c in CORNERS}
+    fig, axes = plt.subplots(1, 3, figsize=(12, 4.5), sharey=True)
+    for ax, c in zip(axes, CORNERS):
+        for (case, pts), mk in zip(sorted(data[c].items()), ("o", "s", "^", "v")):
+            pts.sort()
+            ax.plot([p[0] for p in pts], [max(p[1], TONE_FLOOR_DBC) for p in pts], mk, ms=4, label=case)
+        ax.axhline(SPUR_LIMIT_DBC, color="tab:red", ls="--", lw=1)
+        ax.set_title(f"corner {c}", fontsize=10)
+        ax.set_ylim(TONE_FLOOR_DBC - 2, -20)
+        ax.set_xlabel(f"N.F  (no tone over {TONE_FLOOR_DBC:.0f} dBc: drawn at it)")
+        ax.grid(True, lw=0.3)
+    axes[0].set_ylabel("largest tone (dBc); dashed: the -50 dBc row")
+    axes[0].legend(fontsize=7)
+    fig.suptitle(f"Fractional tones over the set of N.F: model (pllmodel frac, the logic's modulator)\n{label}",
+                 fontsize=10)
+    fig.tight_layout()
+    return [save(fig, out_dir, "frac_spur_scan.png")]
+
+
+PLOTS = {"tuning": plot_tuning, "lock": plot_lock, "noise": plot_noise, "phases": plot_phases,
+         "fracspur": plot_fracspur}
 
 
 def default_label(run):
@@ -297,7 +347,7 @@ def default_label(run):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("plots", nargs="*", metavar="PLOT", help="tuning, lock, noise, phases")
+    ap.add_argument("plots", nargs="*", metavar="PLOT", help="tuning, lock, noise, phases, fracspur")
     ap.add_argument("--run", default="build/signoff/pll/spec")
     ap.add_argument("--label", default="")
     ap.add_argument("--out", default="doc/plots")
