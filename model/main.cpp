@@ -21,6 +21,14 @@
 //                                              fails if vctrl leaves VL..VH or LOL rises at any
 //                                              reference edge after the freeze, or at the end fc
 //                                              leaves 5..12 MHz or PM < 50 deg (or it never locked)
+//   pllmodel bands PARAMS
+//       The bands whose tables the drift figures and cases of corner read at the far ends of
+//       0..105 C: each N = 14..19 cold-started as in corner, the band at its lock point (1 us after
+//       the lock flag; the codes that the drift case to temp_far2 freezes) and the band 1 us later
+//       (the codes that the drift case to temp_far freezes). Prints `note: N n band b b` (or that N
+//       did not lock, which needs no band: corner counts it as failed), then `bands = B ...`,
+//       ascending, each once. Runs at the corner's temperature alone, so PARAMS may lack every
+//       far-end table.
 //   pllmodel noise PARAMS
 //       The random-jitter estimate's phase noise by source at the corner's worst N (the N whose
 //       estimate sets rj_ps), each N cold-started and taken 1 us after its lock flag as in corner.
@@ -87,7 +95,8 @@ struct DriftResult {
     std::string why;
 };
 
-// Calibrated and locked (loop as cold_start left it), then the drift case to temp_far.
+// Calibrated and locked (loop as cold_start left it), then the drift case to temp_far. The band
+// frozen here is read at the far end: bands() takes the same steps to name it.
 DriftResult drift_case(Loop& loop, double temp_far, double vl, double vh) {
     DriftResult r;
     loop.run_until(loop.time() + kSettle);
@@ -182,6 +191,34 @@ int corner(const std::string& path) {
     }
     std::printf("drift_fail = %d\n", drift_fail);
     return all_locked ? 0 : 1;
+}
+
+// The bands that corner reads at the far ends (see the usage above): the same steps as corner's
+// cold start, lock point and drift case, up to the freeze.
+int bands(const std::string& path) {
+    const Params p = Params::load(path);
+    std::vector<int> picked;
+    for (int n = 14; n <= 19; ++n) {
+        Loop loop(p);
+        if (!cold_start(loop, n)) {
+            std::printf("note: N %d did not lock within %.0f us: no band (corner counts its drift cases as failed)\n", n,
+                        kLockWait * 1e6);
+            continue;
+        }
+        loop.run_until(loop.time() + kSettle);
+        const int at_lock_point = loop.lock_point().band;
+        loop.run_until(loop.time() + kSettle);
+        const int at_freeze = loop.pins().band;
+        std::printf("note: N %d band %d %d (lock point, drift case's freeze)\n", n, at_lock_point, at_freeze);
+        picked.push_back(at_lock_point);
+        picked.push_back(at_freeze);
+    }
+    std::sort(picked.begin(), picked.end());
+    picked.erase(std::unique(picked.begin(), picked.end()), picked.end());
+    std::printf("bands =");
+    for (int b : picked) std::printf(" %d", b);
+    std::printf("\n");
+    return 0;
 }
 
 // The estimate's L(f) by source at the worst N (see the usage above).
@@ -435,9 +472,11 @@ int frac(const std::string& path) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    const std::string usage = "usage: pllmodel corner PARAMS | pllmodel noise PARAMS | pllmodel frac PARAMS | pllmodel replay PARAMS STEPFILE\n";
+    const std::string usage =
+        "usage: pllmodel corner PARAMS | pllmodel bands PARAMS | pllmodel noise PARAMS | pllmodel frac PARAMS | pllmodel replay PARAMS STEPFILE\n";
     try {
         if (argc == 3 && std::string(argv[1]) == "corner") return corner(argv[2]);
+        if (argc == 3 && std::string(argv[1]) == "bands") return bands(argv[2]);
         if (argc == 3 && std::string(argv[1]) == "noise") return noise_table(argv[2]);
         if (argc == 3 && std::string(argv[1]) == "frac") return frac(argv[2]);
         if (argc == 4 && std::string(argv[1]) == "replay") return replay(argv[2], argv[3]);

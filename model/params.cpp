@@ -122,6 +122,7 @@ void Params::tilt_ring(double k) {
     const double vm = 0.5 * get("vdd");
     for (double t : temps())
         for (int b = 0; b < 16; ++b) {
+            if (!has(ring_key(t, b))) continue;
             auto& f = values_.at(ring_key(t, b));
             double fm = f.front();
             for (size_t i = 1; i < vv.size(); ++i)
@@ -186,9 +187,8 @@ void Params::for_replay(int band, int code) {
     replay_code_ = code;
     const double nan = std::numeric_limits<double>::quiet_NaN();
     const size_t nr = list("ring.vctrl").size();
-    for (double t : temps())
-        for (int b = 0; b < 16; ++b)
-            if (!has(ring_key(t, b))) values_[ring_key(t, b)] = std::vector<double>(nr, nan);
+    for (int b = 0; b < 16; ++b)
+        if (!has(ring_key(get("temp"), b))) values_[ring_key(get("temp"), b)] = std::vector<double>(nr, nan);
     const std::string cs = std::to_string(code);
     bool all = true;
     for (int c : kCpCodes) all = all && has("cp.iup.c" + std::to_string(c)) && has("cp.idn.c" + std::to_string(c));
@@ -232,9 +232,11 @@ void Params::check() const {
             throw std::runtime_error("params: " + k + " has " + std::to_string(list(k).size()) + " values, expected " +
                                      std::to_string(n));
     };
+    // every band at the corner's temperature; at the far ends the bands that are there
     const size_t nr = ascending("ring.vctrl", 2);
     for (double t : temps())
-        for (int b = 0; b < 16; ++b) same(ring_key(t, b), nr);
+        for (int b = 0; b < 16; ++b)
+            if (t == temp || has(ring_key(t, b))) same(ring_key(t, b), nr);
     const size_t nc = ascending("cp.vctrl", 2);
     for (int c : kCpCodes) {
         same("cp.iup.c" + std::to_string(c), nc);

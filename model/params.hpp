@@ -15,8 +15,12 @@
 //   temp_far               the other end of 0..105 C: 105 if temp < 52.5, else 0
 //   temp_far2              only when temp is neither 0 nor 105 (tt at 25 C): the second end (0)
 //   ring.vctrl             vctrl points of the ring's table, V (e.g. 0.25 .. 0.75 x VDD)
-//   ring.f.t<T>.b<B>       ring frequency at those points, Hz, band B = 0..15, T each measured
-//                          temperature as an integer (temp, temp_far and temp_far2 if given)
+//   ring.f.t<T>.b<B>       ring frequency at those points, Hz, band B, T each measured
+//                          temperature as an integer: at temp every band 0..15; at temp_far and
+//                          temp_far2 (if given) any of them, the model bench writing only the bands
+//                          that the drift figures and cases read (pllmodel bands). A query of the
+//                          ring that needs a band's table at a temperature that lacks it throws
+//                          (ring.hpp): no default, no interpolation over bands or from one end
 //   cp.vctrl               vctrl points of the pump's tables, V
 //   cp.iup.c<C>            source (up) current into vctrl at those points, A, C = 20, 40, 63
 //   cp.idn.c<C>            sink (dn) current out of vctrl, A (a positive number), C = 20, 40, 63
@@ -78,7 +82,8 @@
 // cp.idn.c<code>; or the three codes 20 40 63), cp.clamp_lo, cp.clamp_hi, cp.q0, pfd.reset, lpf.r,
 // lpf.c1, lpf.c2, lpf.leak. for_replay() checks those only (check() then checks the same) and
 // completes the keys that the loop's blocks load but a replay never reads, so that no use of them
-// can pass unseen: the other bands' tables NaN (the band is fixed), the pump's tables at 20 40 63
+// can pass unseen: the other bands' tables at temp NaN (the band is fixed; a table at another
+// temperature is not completed, and the ring throws if one is asked for), the pump's tables at 20 40 63
 // in proportion to the code from the code's own (exact at the code, the only one run),
 // lpf.ladder_r and pfd.wide_window NaN (a replay sets no preset and reads no `wide`), bias.start
 // +inf (no logic reads bias_ok). The noise keys are not loaded by the loop.
@@ -117,7 +122,8 @@ public:
     // The measured temperatures of the ring's tables (temp, then temp_far and temp_far2 where
     // present; check() requires temp_far).
     std::vector<double> temps() const;
-    // Throws unless every required key is present and every list has its expected length.
+    // Throws unless every required key is present and every list has its expected length (the
+    // ring's table at temp for every band, at the far ends for the bands that are given).
     void check() const;
     // The same for the replay's keys only (listed above), at one band and one pump code.
     void check_replay(int band, int code) const;

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
 
 namespace pll {
@@ -14,8 +15,13 @@ Ring::Ring(const Params& p) : v_(p.list("ring.vctrl")), temps_(p.temps()) {
         std::vector<Curve> bands;
         for (int b = 0; b < 16; ++b) {
             Curve c;
-            c.f = p.list(ring_key(t, b));
-            if (c.f.size() != n) throw std::runtime_error("ring: table length of " + ring_key(t, b));
+            c.key = ring_key(t, b);
+            if (!p.has(c.key)) {
+                bands.push_back(c);
+                continue;
+            }
+            c.f = p.list(c.key);
+            if (c.f.size() != n) throw std::runtime_error("ring: table length of " + c.key);
             // Fritsch-Carlson slopes: secants s_k; m_k = 0 where the secants change sign, else the
             // weighted harmonic mean; the ends by the three-point formula, limited the same way.
             std::vector<double> h(n - 1), s(n - 1);
@@ -69,21 +75,36 @@ double Ring::Curve::at(const std::vector<double>& v, double x, double* slope) co
     return h00 * f[k - 1] + h10 * h * m[k - 1] + h01 * f[k] + h11 * h * m[k];
 }
 
+const Ring::Curve& Ring::curve(size_t i, int band, double temp) const {
+    const Curve& c = curve_[i][band];
+    if (c.f.empty()) {
+        char at[40];
+        std::snprintf(at, sizeof at, "%g", temp);
+        throw std::runtime_error("ring: missing key " + c.key + " (band " + std::to_string(band) + " at " +
+                                 std::to_string(std::lround(temps_[i])) + " C), asked at " + at + " C");
+    }
+    return c;
+}
+
 double Ring::eval(double vctrl, int band, double temp, bool slope) const {
     band = std::min(std::max(band, 0), 15);
     double s1, s2;
     size_t i = 0;
     if (temp <= temps_.front()) {
-        double f = curve_.front()[band].at(v_, vctrl, &s1);
+        double f = curve(0, band, temp).at(v_, vctrl, &s1);
         return slope ? s1 : f;
     }
     if (temp >= temps_.back()) {
-        double f = curve_.back()[band].at(v_, vctrl, &s1);
+        double f = curve(temps_.size() - 1, band, temp).at(v_, vctrl, &s1);
         return slope ? s1 : f;
     }
     while (temp > temps_[i + 1]) ++i;
+    if (temp == temps_[i + 1]) {
+        double f = curve(i + 1, band, temp).at(v_, vctrl, &s1);
+        return slope ? s1 : f;
+    }
     const double w = (temp - temps_[i]) / (temps_[i + 1] - temps_[i]);
-    const double f1 = curve_[i][band].at(v_, vctrl, &s1), f2 = curve_[i + 1][band].at(v_, vctrl, &s2);
+    const double f1 = curve(i, band, temp).at(v_, vctrl, &s1), f2 = curve(i + 1, band, temp).at(v_, vctrl, &s2);
     return slope ? s1 + w * (s2 - s1) : f1 + w * (f2 - f1);
 }
 

@@ -9,7 +9,9 @@
 #include <functional>
 #include <stdexcept>
 #include <random>
+#include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <unistd.h>
@@ -941,6 +943,120 @@ std::string replay_missing(const std::string& pllmodel, const std::string& key) 
     return "";
 }
 
+// ---------------------------------------------------------------- the far ends' tables
+// The ring's tables at the far ends of 0..105 C may hold some bands only (params.hpp). The
+// hand-estimated set less band 7 at 105 C and at 0 C loads; band 7 at 25 C is its own table's
+// point at VM (0.35 V, the fourth point); wherever band 7 needs a far end (at 105, 60, 10 and 0 C,
+// and beyond the range) f and Kvco throw, naming the missing key; band 8 at 65 C, halfway between
+// 25 and 105 C, is the mean of its two table points at VM, exactly as the complete set gives it.
+std::string ring_far_band_missing() {
+    const pll::Params p = pll::Params::parse(
+        cut_params([](const std::string& k) { return k != "ring.f.t105.b7" && k != "ring.f.t0.b7"; }), "cut set");
+    const pll::Params full = tt();
+    const pll::Ring ring(p), ring_full(full);
+    const double vm = 0.35;
+    const double f7 = full.list("ring.f.t25.b7").at(3);
+    if (std::fabs(ring.f(vm, 7, 25) / f7 - 1) > 1e-12) return fmt("band 7 at 25 C: %.9g Hz, table %.9g Hz", ring.f(vm, 7, 25), f7);
+    for (double t : {105.0, 60.0, 10.0, 0.0, -5.0, 110.0}) {
+        const std::string key = t > 25 ? "ring.f.t105.b7" : "ring.f.t0.b7";
+        for (bool slope : {false, true}) {
+            try {
+                const double x = slope ? ring.kvco(vm, 7, t) : ring.f(vm, 7, t);
+                return fmt("band 7 at %g C gave %.6g", t, x);
+            } catch (const std::runtime_error& e) {
+                if (std::string(e.what()).find("missing key " + key) == std::string::npos)
+                    return "error does not name " + key + ": " + e.what();
+            }
+        }
+    }
+    const double a = full.list("ring.f.t25.b8").at(3), b = full.list("ring.f.t105.b8").at(3);
+    const double f65 = ring.f(vm, 8, 65);
+    if (std::fabs(f65 / (0.5 * (a + b)) - 1) > 1e-12) return fmt("band 8 at 65 C: %.9g Hz, by hand %.9g Hz", f65, 0.5 * (a + b));
+    if (f65 != ring_full.f(vm, 8, 65) || ring.kvco(0.30, 8, 65) != ring_full.kvco(0.30, 8, 65))
+        return fmt("band 8 at 65 C: %.9g Hz, the complete set %.9g Hz", f65, ring_full.f(vm, 8, 65));
+    return "";
+}
+
+// The check of the parameters: a band missing at the corner's temperature is an error that names
+// it; a far end's table of another length than ring.vctrl is one too.
+std::string params_ring_bands() {
+    try {
+        pll::Params::parse(cut_params([](const std::string& k) { return k != "ring.f.t25.b7"; }), "cut set");
+        return "loaded without ring.f.t25.b7";
+    } catch (const std::runtime_error& e) {
+        if (std::string(e.what()).find("missing key ring.f.t25.b7") == std::string::npos)
+            return std::string("error does not name ring.f.t25.b7: ") + e.what();
+    }
+    try {
+        pll::Params::parse(cut_params([](const std::string& k) { return k != "ring.f.t105.b7"; }) +
+                               "ring.f.t105.b7 = 3.4e9 3.5e9 3.6e9\n",
+                           "cut set");
+        return "loaded a three-point ring.f.t105.b7";
+    } catch (const std::runtime_error& e) {
+        if (std::string(e.what()).find("ring.f.t105.b7 has 3 values") == std::string::npos)
+            return std::string("error does not name ring.f.t105.b7: ") + e.what();
+    }
+    return "";
+}
+
+// pllmodel PARGS: exit status and the stdout/stderr text
+std::pair<int, std::string> run_pllmodel(const std::string& pllmodel, const std::string& args) {
+    const std::string cmd = pllmodel + " " + args + " 2>&1";
+    FILE* f = popen(cmd.c_str(), "r");
+    if (!f) return {-1, "cannot run " + cmd};
+    std::string out;
+    char line[1024];
+    while (std::fgets(line, sizeof line, f)) out += line;
+    return {pclose(f), out};
+}
+
+// pllmodel bands on the hand-estimated set (with the keys of the three frequency-modulation lines
+// that corner reads, as fm_lines_by_hand sets them): corner on the set whose far-end tables hold
+// only those bands runs to the end and prints the drift figures; with N = 14's band also missing
+// at 105 C it prints no figure, exits non-zero and names that table.
+std::string bands_enough_for_corner(const std::string& pllmodel) {
+    const std::string fm =
+        "noise.tail.kl = 30e9\nnoise.fm.f = 1e4 1e6 1e9\nnoise.tail.s = 4e-10 4e-14 4e-20\n"
+        "noise.vtoi.s = 1e-14 2.5e-16 2.5e-16\nnoise.load.kp = -13e9\nnoise.load.s = 1e-15 1.2e-17 1.2e-17\n";
+    const TmpFile all("bands_params.txt", cut_params([](const std::string&) { return true; }) + fm);
+    const auto listed = run_pllmodel(pllmodel, "bands " + all.path);
+    const auto at = listed.second.find("\nbands =");
+    int first = -1;
+    if (listed.first != 0 || at == std::string::npos || std::sscanf(listed.second.c_str(), "note: N 14 band %d", &first) != 1)
+        return "bands: exit " + std::to_string(listed.first) + ": " + listed.second.substr(0, 300);
+    std::vector<int> bands;
+    {
+        std::istringstream in(listed.second.substr(at + 8, listed.second.find('\n', at + 1) - at - 8));
+        int b;
+        while (in >> b) bands.push_back(b);
+    }
+    if (bands.empty() || std::find(bands.begin(), bands.end(), first) == bands.end())
+        return "bands: no list, or N 14's band not in it: " + listed.second.substr(0, 300);
+    for (int b : bands)
+        if (b < 0 || b > 15) return "bands: band " + std::to_string(b);
+    auto far_keep = [&](int drop) {
+        return [&bands, drop](const std::string& k) {
+            int t, b;
+            char tail;
+            if (std::sscanf(k.c_str(), "ring.f.t%d.b%d%c", &t, &b, &tail) != 2 || t == 25) return true;
+            if (t == 105 && b == drop) return false;
+            return std::find(bands.begin(), bands.end(), b) != bands.end();
+        };
+    };
+    const TmpFile cut("cut_params.txt", cut_params(far_keep(-1)) + fm);
+    const auto run = run_pllmodel(pllmodel, "corner " + cut.path);
+    for (const char* fig : {"bw_min_mhz", "drift_pct", "kvco_drift_pct", "drift_fail"})
+        if (run.first != 0 || ("\n" + run.second).find("\n" + std::string(fig) + " = ") == std::string::npos)
+            return "corner on the far ends' listed bands: exit " + std::to_string(run.first) + ", no " + fig + ": " +
+                   run.second.substr(0, 300);
+    const TmpFile less("less_params.txt", cut_params(far_keep(first)) + fm);
+    const auto fail = run_pllmodel(pllmodel, "corner " + less.path);
+    const std::string key = "ring.f.t105.b" + std::to_string(first);
+    if (fail.first == 0 || fail.second.find(" = ") != std::string::npos || fail.second.find("missing key " + key) == std::string::npos)
+        return "corner without " + key + ": exit " + std::to_string(fail.first) + ": " + fail.second.substr(0, 300);
+    return "";
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -984,6 +1100,9 @@ int main(int argc, char** argv) {
     check("replay_missing_lpf_leak", [&] { return replay_missing(pllmodel, "lpf.leak"); });
     check("replay_missing_band_table", [&] { return replay_missing(pllmodel, "ring.f.t25.b12"); });
     check("replay_missing_pfd_reset", [&] { return replay_missing(pllmodel, "pfd.reset"); });
+    check("ring_far_band_missing", ring_far_band_missing);
+    check("params_ring_bands", params_ring_bands);
+    check("bands_enough_for_corner", [&] { return bands_enough_for_corner(pllmodel); });
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }
