@@ -12,13 +12,16 @@
 # cells) and values.inc (this run's values):
 #   ring-table   (folders ring_tT) the ring bench's deck: the ring loaded as in the loop
 #                (benches/ring_dut.sp: 8 lane buffers with their sampler loads, 8 divider taps,
-#                bias), every band at each vctrl of RING_VFR, at the corner's temperature T and at the
-#                other end(s) of 0..105 C. Another temperature is run from a copy of the corner's
-#                header with its .temp line changed (header_tT.spice): process, supply, rs, cs and cw
-#                stay the corner's. One transient a temperature: the deck's control loop sets the
-#                band and vctrl sources, lets them settle, then stops the transient at three
-#                consecutive zero crossings of ph0 - ph4: f = 1 / (t3 - t1), one full period counted
-#                from crossings, never a window of seconds.
+#                bias) at each vctrl of RING_VFR: every band at the corner's temperature T; at the
+#                other end(s) of 0..105 C, once every other run is done, the bands that `pllmodel
+#                bands` names (those that the drift figures and cases read), each swept in the
+#                direction of the corner's table (see "the far ends" below). Another
+#                temperature is run from a copy of the corner's header with its .temp line changed
+#                (header_tT.spice): process, supply, rs, cs and cw stay the corner's. One transient
+#                a temperature: the deck's control loop sets the band and vctrl sources, lets them
+#                settle, then stops the transient at three consecutive zero crossings of ph0 - ph4:
+#                f = 1 / (t3 - t1), one full period counted from crossings, never a window of
+#                seconds.
 #   model-cp     (cp) the pump (spice/cp.sp) fed by bias, its up, upb, dn, dnb driven through
 #                inverters at full CMOS levels (as the pfd drives them), vctrl forced: DC sweeps with
 #                up alone, dn alone and neither steering, at codes 20, 40, 63. Iup = I(up) -
@@ -110,7 +113,7 @@ pin_diode() {
 # the smallest disturbance.
 RING_VFR=(0.30 0.35 0.45 0.55 0.65 0.70)
 GRAY=(0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8)
-RING_TSET=0.5e-9   # settling after a band step: under 0.05 % left (one band line at a time, Gray order)
+RING_TSET=0.5e-9   # settling after a band step: under 0.05 % left (one band line at a time, Gray order; at the far ends a step can change more)
 RING_DV=60e-12     # settling after a vctrl step before the first counted crossing
 CP_VFR=(0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75)   # the sweep of model-cp (the bench checks its length)
 NK=12              # ring kicks for the impulse sensitivity (and bias points of its .noise)
@@ -194,11 +197,13 @@ try_lock_deck() {
     die "ngspice failed on benches/decks/$name.sp with every solver and step (see $(pwd)/$name.*.fail.log)"
 }
 
-# measure_ring T: the ring's table at temperature T in $W/ring_tT (its header.inc: the corner's
-# header at T), bands in Gray order, the RING_VFR points; writes ring_tT.txt (band vfr f lines),
-# running a stalled run again at 2 and 1 ps steps
+# measure_ring T BAND...: the ring's table at temperature T in $W/ring_tT (its header.inc: the
+# corner's header at T), the bands given in Gray order, the RING_VFR points; writes ring_tT.txt
+# (band vfr f lines), running a stalled run again at 2 and 1 ps steps
 measure_ring() {
     local t=$1 hdr step v vl=""
+    shift
+    local bands=("$@")
     for v in "${RING_VFR[@]}"; do vl="$vl $v"; done
     hdr=$(header_at "$t")
     mkdir -p "$W/ring_t$t"
@@ -210,14 +215,14 @@ measure_ring() {
             echo "* band settling $RING_TSET s, vctrl settling $RING_DV s, largest time step $step s"
             echo ".csparam tband=$RING_TSET tvc=$RING_DV tmax=$step"
             echo ".control"
-            echo "compose bseq values ${GRAY[*]}"
+            echo "compose bseq values ${bands[*]}"
             echo "compose vfr values$vl"
             echo ".endc"
         } >values.inc
         if try_stopped ring-table; then
             grep '^RING ' ring-table.log | awk '{ print $2, $3, $4 }' >"$W/ring_t$t.txt"
-            [ "$(awk '$3 > 0' "$W/ring_t$t.txt" | wc -l)" = $((16 * ${#RING_VFR[@]})) ] ||
-                die "ring at $t C: $(wc -l <"$W/ring_t$t.txt") of $((16 * ${#RING_VFR[@]})) points measured (see $W/ring_t$t/ring-table.log)"
+            [ "$(awk '$3 > 0' "$W/ring_t$t.txt" | wc -l)" = $((${#bands[@]} * ${#RING_VFR[@]})) ] ||
+                die "ring at $t C: $(wc -l <"$W/ring_t$t.txt") of $((${#bands[@]} * ${#RING_VFR[@]})) points measured (see $W/ring_t$t/ring-table.log)"
             cd "$W"
             return 0
         fi
@@ -226,10 +231,12 @@ measure_ring() {
     die "ngspice failed on benches/decks/ring-table.sp at every step (see $W/ring_t$t/ring-table.*.fail.log)"
 }
 
-# ring_rows T: the parameter lines ring.f.tT.bB from ring_tT.txt (frequencies in vctrl order)
+# ring_rows T BAND...: the parameter lines ring.f.tT.bB of the bands given, from ring_tT.txt
+# (frequencies in vctrl order)
 ring_rows() {
     local t=$1 b v line
-    for ((b = 0; b < 16; b++)); do
+    shift
+    for b in "$@"; do
         line="ring.f.t$t.b$b ="
         for v in "${RING_VFR[@]}"; do
             line="$line $(awk -v b=$b -v v="$v" '$1 == b && ($2 - v) ^ 2 < 1e-10 { printf "%.7g", $3; n++ } END { if (n != 1) exit 1 }' "$W/ring_t$t.txt")" ||
@@ -295,11 +302,17 @@ TEMPS=("$TCI" "$TFAR")
 # most), so that the bench's wall time is its longest chain, not the sum of its runs:
 #   noise_chain   the ring's table at the corner's temperature, then the ring in lock at the band
 #                 nearest 4.75 GHz (kicks, .noise, the two lines' gains, the lines' .noise); writes
-#                 noise/lock_point.txt; at tt (25 C, inside the range) then the ring's table at the
-#                 other end of 0..105 C
-#   block_chain   the ring's table at the far end of 0..105 C, then the blocks (pump, pfd, lpf, bias,
-#                 the pump's .noise)
-# A worker that fails ends the bench once both have stopped (its message on stderr).
+#                 noise/lock_point.txt
+#   block_runs    the blocks (pump, pfd, lpf, bias, the pump's .noise)
+# Then the ring's tables at the far end(s) of 0..105 C, one worker a temperature (the far ends, below).
+# A worker that fails ends the bench once the others have stopped (its message on stderr).
+pids=()
+wait_workers() {
+    local p failed=0
+    for p in "${pids[@]}"; do wait "$p" || failed=$((failed + 1)); done
+    [ $failed = 0 ] || die "$failed of ${#pids[@]} workers of the model bench failed (their messages above)"
+    pids=()
+}
 
 # ---- the blocks
 block_runs() {
@@ -353,11 +366,6 @@ block_runs() {
     cd "$W"
 }
 
-block_chain() {
-    measure_ring "$TFAR"
-    block_runs
-}
-
 # psd_complete FILE: a spectrum of model-psd.sp as its .noise writes it: 19 lines (3 a decade over
 # 1e4..1e10 Hz), each with three numbers (f, the total density squared, the common share)
 psd_complete() {
@@ -368,7 +376,7 @@ psd_complete() {
 # ---- the band nearest 4.75 GHz at VM at the corner's temperature, its vctrl for 4.75 GHz, and the
 # ring in lock there
 noise_chain() {
-    measure_ring "$TCI"
+    measure_ring "$TCI" "${GRAY[@]}"
     # the band and vctrl (linear between the table's points; VM if no point pair brackets it)
     read -r NB NVFR < <(awk '
         function fat(b, x,   i) {      # f of band b at vctrl fraction x, linear between the points
@@ -450,20 +458,11 @@ noise_chain() {
     echo "$NB $NVFR $TP" >"$W/noise/lock_point.txt"
 }
 
-# the first worker: the noise chain, then (tt) the table at the other end
-noise_then_table() {
-    noise_chain
-    if [ -n "$TFAR2" ]; then measure_ring "$TFAR2"; fi
-}
-
-pids=()
-noise_then_table &
+noise_chain &
 pids+=($!)
-block_chain &
+block_runs &
 pids+=($!)
-failed=0
-for p in "${pids[@]}"; do wait "$p" || failed=$((failed + 1)); done
-[ $failed = 0 ] || die "$failed of ${#pids[@]} workers of the model bench failed (their messages above)"
+wait_workers
 read -r NB NVFR TP <"$W/noise/lock_point.txt" || die "no lock point from the noise runs"
 [ -n "${TP:-}" ] || die "no lock point from the noise runs"
 
@@ -638,7 +637,9 @@ fm_rows() {
         die "fm: the three spectra do not line up (see $W/fm)"
 }
 
-{
+# params_file T...: the parameters file, with the ring's tables at the temperatures given (the
+# corner's own every band, a far end's the bands of FAR_BANDS)
+params_file() {
     echo "# Loop model parameters of corner $SIGNOFF_CORNER ($SIGNOFF_PROCESS, $VDD V, $TC C), measured by the model"
     echo "# bench (benches/model.sh) in ngspice on the schematics of this tree: generated, do not edit."
     echo "corner = $SIGNOFF_CORNER"
@@ -649,7 +650,10 @@ fm_rows() {
     [ -n "$TFAR2" ] && echo "temp_far2 = $TFAR2"
     echo "# ring: the loop's load (benches/ring_dut.sp), one full period from zero crossings of ph0 - ph4"
     echo "ring.vctrl = $(ring_vctrl)"
-    for t in "${TEMPS[@]}"; do ring_rows "$t"; done
+    local t
+    for t in "$@"; do
+        if [ "$t" = "$TCI" ]; then ring_rows "$t" "${GRAY[@]}"; else ring_rows "$t" "${FAR_BANDS[@]}"; fi
+    done
     echo "# pump: Iup, Idn (A, both positive) against vctrl; clamp: where code 63 held parks vctrl"
     cp_rows
     pfd_rows
@@ -667,10 +671,44 @@ fm_rows() {
     echo "# reference input; phase buffers: NOT measured: the allocation of 0.3 ps"
     echo "noise.div = -138"
     echo "noise.buf = 0.3e-12"
-} >"$PARAMS"
+}
+
+# ---------------------------------------------------------------- the far ends
+# The bands whose tables the drift figures and cases read at the far end(s): the model's own
+# choice (`pllmodel bands` on the file with the corner's tables alone: the calibration at N = 14..19
+# and the codes that each drift case freezes), measured in Gray order from band 0, one worker a
+# temperature. The deck sweeps vctrl up and down in turn, band by band, and a point lags its
+# settled value (an upward sweep reads low, a downward one high), so each band must be swept as in
+# the corner's table: where a band would fall on the other parity, its Gray predecessor goes first.
+FAR_BANDS=()
+[ -x "$MODEL" ] || die "the loop model $MODEL is not built (run make): no far-end table, no figure"
+params_file "$TCI" >"$PARAMS"
+"$MODEL" bands "$PARAMS" >"$W/pllmodel_bands.out" 2>"$W/pllmodel_bands.err" ||
+    die "pllmodel bands exited non-zero (see $W/pllmodel_bands.err)"
+[ "$(grep -c '^bands =' "$W/pllmodel_bands.out")" = 1 ] || die "pllmodel bands printed not one list (see $W/pllmodel_bands.out)"
+listed=" $(sed -n 's/^bands =//p' "$W/pllmodel_bands.out") "
+for b in $listed; do
+    [[ " ${GRAY[*]} " == *" $b "* ]] || die "pllmodel bands named band $b (see $W/pllmodel_bands.out)"
+done
+for ((i = 0; i < 16; i++)); do
+    [[ "$listed" == *" ${GRAY[i]} "* ]] || continue
+    [ ${#FAR_BANDS[@]} = 0 ] && [ $i != 0 ] && FAR_BANDS=(0)
+    [ $((${#FAR_BANDS[@]} % 2)) = $((i % 2)) ] || FAR_BANDS+=("${GRAY[i - 1]}")
+    FAR_BANDS+=("${GRAY[i]}")
+done
+if [ ${#FAR_BANDS[@]} = 0 ]; then
+    echo "bench note: no N locked at $TCI C, so no band is read at the far ends and none is measured there" >&2
+else
+    echo "bench note: the ring at ${TEMPS[*]:1} C: bands ${FAR_BANDS[*]} (pllmodel bands:$listed)" >&2
+    for t in "${TEMPS[@]:1}"; do
+        measure_ring "$t" "${FAR_BANDS[@]}" &
+        pids+=($!)
+    done
+    wait_workers
+fi
+params_file "${TEMPS[@]}" >"$PARAMS"
 
 # ================================================================ the model
-[ -x "$MODEL" ] || die "the loop model $MODEL is not built (run make): $PARAMS is written, no figure"
 MRC=0
 "$MODEL" corner "$PARAMS" >"$W/pllmodel.out" 2>"$W/pllmodel.err" || MRC=$?
 # copy_figures OUT ERR NAME...: each NAME's one "name = number" line of the model's output OUT, to
