@@ -638,7 +638,7 @@ fm_rows() {
 }
 
 # params_file T...: the parameters file, with the ring's tables at the temperatures given (the
-# corner's own every band, a far end's the bands of FAR_BANDS)
+# corner's own every band, a far end's the bands of FAR_BANDS), each in band order
 params_file() {
     echo "# Loop model parameters of corner $SIGNOFF_CORNER ($SIGNOFF_PROCESS, $VDD V, $TC C), measured by the model"
     echo "# bench (benches/model.sh) in ngspice on the schematics of this tree: generated, do not edit."
@@ -652,7 +652,11 @@ params_file() {
     echo "ring.vctrl = $(ring_vctrl)"
     local t
     for t in "$@"; do
-        if [ "$t" = "$TCI" ]; then ring_rows "$t" "${GRAY[@]}"; else ring_rows "$t" "${FAR_BANDS[@]}"; fi
+        if [ "$t" = "$TCI" ]; then
+            ring_rows "$t" $(seq 0 15)
+        else
+            ring_rows "$t" $(printf '%s\n' "${FAR_BANDS[@]}" | sort -n)
+        fi
     done
     echo "# pump: Iup, Idn (A, both positive) against vctrl; clamp: where code 63 held parks vctrl"
     cp_rows
