@@ -73,12 +73,16 @@
 # Accuracy of the ring table (tt, 25 C, bands 0, 8, 15 against a 21-point sweep of 0.25..0.75 VDD;
 # doc/notes/model-bench-measurements.md): through the model's monotone cubic the six points give f
 # within 0.08 % and the local gain within 7.7 % (worst near VL, where the gain is least); a point
-# lags its settled value by up to 0.2 % (band 15); 5 ps steps read f 0.12 % low against 1 ps.
-# Cost (2026-12-22, schematic): `signoff sim ... model --corner tt` on a machine at load 2..3, two
-# workers: 9.8 CPU-minutes (584 s user, 3.5 s system), 6.1 minutes of wall time; one ring table
-# alone (tt, 25 C, by hand, load 3): 163 CPU-seconds. With three workers (before): 4.8 to 5.7
-# minutes of wall time a corner in CI. The ring's kicks and .noise take about 1.5 CPU-minutes, the
-# pump 0.3, the pfd 0.5, bias 0.3, the model 0.3. Its cost against the plan: doc/notes/cpu-budget.md.
+# lags its settled value by up to 0.2 % (band 15), and by 0.2 to 0.4 % either way in band 10 at
+# tt 105 C (up-sweeps low, down-sweeps high; design note "model bench: the ring at the far ends of
+# 0..105 C, for the drift rows' bands only"); 5 ps steps read f 0.12 % low against 1 ps.
+# Cost (schematic, two workers): `signoff sim ... model --corner tt` 648 CPU-seconds on the tree of
+# 7f746f6, with every band at every temperature; with the far ends' bands only, the far tables take
+# 73 CPU-seconds less at tt (12 bands of 16, twice), 44 at ss (10) and 62 at ff (8), as that note
+# measured. One ring table of 16 bands alone (tt, 25 C, by hand, load 3): 163 CPU-seconds. With
+# three workers (before): 4.8 to 5.7 minutes of wall time a corner in CI. The ring's kicks and
+# .noise take about 1.5 CPU-minutes, the pump 0.3, the pfd 0.5, bias 0.3, the model 0.3. Its cost
+# against the plan: doc/notes/cpu-budget.md.
 # With the fractional mode: `pllmodel frac` takes 37 to 45 CPU-seconds a corner (60 cold starts
 # under the logic; tree of 8ba96b9 on the committed fits with a 70 ps fractional window), inside
 # the architecture's minute a corner for the modes. The bench at tt on the tree of 39ac1c1 took
@@ -113,7 +117,7 @@ pin_diode() {
 # the smallest disturbance.
 RING_VFR=(0.30 0.35 0.45 0.55 0.65 0.70)
 GRAY=(0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8)
-RING_TSET=0.5e-9   # settling after a band step: under 0.05 % left (one band line at a time, Gray order; at the far ends a step can change more)
+RING_TSET=0.5e-9   # settling after a band step: under 0.05 % left when one band line changes (Gray order)
 RING_DV=60e-12     # settling after a vctrl step before the first counted crossing
 CP_VFR=(0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75)   # the sweep of model-cp (the bench checks its length)
 NK=12              # ring kicks for the impulse sensitivity (and bias points of its .noise)
@@ -684,6 +688,8 @@ params_file() {
 # temperature. The deck sweeps vctrl up and down in turn, band by band, and a point lags its
 # settled value (an upward sweep reads low, a downward one high), so each band must be swept as in
 # the corner's table: where a band would fall on the other parity, its Gray predecessor goes first.
+# A band that follows a skipped stretch of the order steps more than one band line, and its first
+# point reads up to 0.2 % off what the whole order gives.
 FAR_BANDS=()
 [ -x "$MODEL" ] || die "the loop model $MODEL is not built (run make): no far-end table, no figure"
 params_file "$TCI" >"$PARAMS"
