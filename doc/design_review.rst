@@ -6,7 +6,8 @@ Each finding of the project's design reviews, with its severity, the test or run
 its state, one table a review round: the design review of the plan (DR-1 to DR-11), the second
 review (cases 1 to 5), the review of the first loop (R-1 to R-12), the review of the revised plan
 (R-13 to R-17), the held-out check against the source paper's Table 1 (R-18), the review of the
-signed-off brief (R-19 to R-30) and the review of the fractional and spread plan (F-1 to F-5); then
+signed-off brief (R-19 to R-30), the review of the fractional and spread plan (F-1 to F-5) and the
+review of the jitter room and the first fractional parts (F-6 to F-10, R-31 to R-35); then
 the misses found since the reviews. "Schematic" figures come from transistor simulation in ngspice,
 "model" figures from the loop model (bench model, an estimate where it says so). Every figure names
 its run: a CI run by its commit, a record in doc/, or the runs ``signoff sim signoff/pll.toml BENCH
@@ -522,9 +523,11 @@ pfd that follows them, each with a project row.
 Review of the fractional and spread plan (F-1 to F-5)
 =====================================================
 
-The fractional and spread modes are not built yet; each row names the test or run that the plan
-gives it (the figures as defined in definitions, "Rows of the review of the signed-off brief and of
-the fractional and spread modes").
+The fractional mode's logic, model and pfd window are built; its transistor parts (phsel, the
+divider's per-cycle ratio, the fractional loop cycles) and the spread mode are not. Figures as
+defined in definitions, "Rows of the review of the signed-off brief and of the fractional and spread
+modes"; model figures from the model bench on the tree of 2223454 (``make model-fits``, the
+parameters that model/fits holds), logic figures from the logic bench on the same fits.
 
 .. list-table::
    :header-rows: 1
@@ -539,18 +542,27 @@ the fractional and spread modes").
      - the fractional LOL count expected N + c where the prescaler gives P
      - high: LOL after every fractional lock
      - logic cases at N.F 15.99 and 16.01 hold lock 100 us; model.frac_lock_fail = 0
-     - open: the model shows it (pllmodel frac, tt fits: 15.99 and 16.01 lock with a 60 ps window, then trip the 16P +/- 1 count); the logic counts fb edges over 64 cycles, 64 +/- 1, in both modes since ccd6c12 (design note "logic: the calibration on N.F and loss of lock by an fb count"; integer logic cases unchanged); the fractional logic cases are not built
+     - met: the logic counts fb edges over 64 reference cycles, 64 +/- 1, in both modes (design
+       note "logic: the calibration on N.F and loss of lock by an fb count"); logic cases
+       frac_hold at 14.01, 15.99, 16.01 and 18.999 pass at tt, ss and ff (lock 0.40 to 0.51 us
+       after the loop closes, held 100 us); frac_lock_fail 0 at tt, ss and ff (model)
    * - F-2
      - ``wide`` trips on the modulator's own error, so fractional lock is never declared at ff
      - high: fractional lock never declared at ff
      - pfd.frac_window_ps at every corner; model cases at ff, N.F 14.99 and 16.01, lock and hold 100
        us
-     - open: the model shows it (pllmodel frac, tt fits, 22 ps window: 15.99 and 16.01 never lock, 18.999 drops); the pfd's second window is built (frac_en): pfd.frac_window_ps 77 to 80 ps at tt, ss and ff, 0 and 105 C (pfd bench, schematic, tree of a6e5927) and pfd.wide_window_frac 78 to 80 ps from the model bench's pfd deck (by hand); the model's lock cases with it were not run
+     - met: the pfd's second window selected by frac_en (design note "pfd: the fractional wide
+       window"): pfd.frac_window_ps 77 to 80 ps at tt, ss and ff, 0 and 105 C (pfd bench,
+       schematic; row pfd_frac_window, 60..105.26 ps); the model bench's window 78 / 80 / 80 ps;
+       frac_lock_fail 0 over the set of N.F at every corner (model)
    * - F-3
      - the quantisation budget was taken at the fastest ring
      - high: jitter 3.01 to 3.13 ps
      - model.frac_qn_ps and frac_rj_ps greatest over N.F from 14.06; fractional bw and PM rows
-     - open: the model's own fractional trim gives frac_qn_ps 1.28 / 1.18 / 1.36 ps (tt / ss / ff fits, printed without a row); since ccd6c12 the logic's counts and trim are on N.F with the integer K0 (F-6; pllmodel frac, tt fits: 15.99 band 6 code 48 against N 16's band 6 code 47); the fractional rows are not built
+     - met: with the trim on N.F (F-6) frac_qn_ps 2.02 / 1.65 / 2.34 ps (tt / ss / ff, at 14.0625,
+       a line) and frac_rj_ps 2.62 / 2.65 / 2.80 ps, an estimate (row frac_jitter, 3 ps); the
+       quantisation line is over the plan's 1.8 ps at tt and ff and the total holds 3 ps by 0.2 ps
+       at ff (model)
    * - F-4
      - the spread subtracted from F alone
      - high: output jumps to 5.0 GHz
@@ -560,7 +572,89 @@ the fractional and spread modes").
      - the modes' CI cost was not budgeted
      - low: CI time over its aim
      - CI wall time in the README, <= 30 min
-     - open: CI of cf19610 took 4135 s (design note "CI: 72 minutes against the 30-minute aim"); pending row ci-wall-time
+     - open: pending row ci-wall-time (the README gives the last CI run's wall time and CPU)
+
+Review of the jitter room and the first fractional parts (F-6 to F-10, R-31 to R-35)
+===================================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 14 28 28
+
+   * - id
+     - finding
+     - severity
+     - test or run that shows it
+     - state
+   * - F-6
+     - the fractional trim breaks the phase margin row at ff
+     - high: PM 48.3 deg at ff
+     - rows frac_bw_low, frac_bw_high, frac_phase_margin and frac_jitter at every N.F of the set and
+       every corner
+     - met: the logic calibrates and trims on N.F with the integer K0 (no lower fractional fc):
+       fc 8.32 to 9.58 MHz, PM at least 57.27 / 58.98 / 52.98 deg (tt / ss / ff); frac_rj_ps 2.62 /
+       2.65 / 2.80 ps, an estimate (model)
+   * - F-7
+     - the fractional figures are taken at fractions where the modulator is idle
+     - medium: the worst case understated
+     - the model bench prints each fractional figure with the N.F where it is greatest
+     - done: pllmodel frac runs the set of twenty N.F (the busy ends, 14.0625, 16.5, 17.3, k + 2^-10
+       and k + 1 - 2^-10 for k = 14..18) and names where each figure is worst (model)
+   * - F-8
+     - MASH 1-1 with a one-LSB dither leaves tones at -40..-45 dBc
+     - high: spur row missed
+     - model.frac_spur_dbc (<= -50) greatest over the set with the taps' errors; the modulator's own
+       tones with ideal taps
+     - open: the modulator is MASH 1-1 on the word with a 6-bit dither (design note "frac_mod: the
+       modulator's dither", its candidates and spur scan): its own largest tone with ideal taps
+       -52.6 / -53.3 / -51.5 dBc (frac_tone_ideal_dbc, model); with the stated tap patterns at the
+       3 ps spacing limit the row reads -34.2 / -34.2 / -34.1 dBc, the taps' tone at 18.999, which
+       no modulator removes (design note "fractional spur: the stated tap patterns miss -50 dBc
+       whatever the modulator does", three attempts); pending row pll:spec:frac_spur until the
+       taps are measured
+   * - F-9
+     - the model's modulator is not the logic's
+     - high: fractional figures not the product's
+     - the model's test; the figures equal with either modulator
+     - met: every fractional figure comes from cold starts under the Verilated logic and its own
+       modulator (design note "loop model: how the fractional figures are made"); the model's copy
+       pll::FracMod equals the Verilated frac_mod command for command over 2^16 fb cycles at 16
+       words (the modulator's bench, case kat, in make test)
+   * - F-10
+     - the planned fractional LOL count is either blind or too tight
+     - high: LOL in lock or a blind count
+     - logic cases: lock held 100 us at 15.99 and 16.01 with the modulator running; a ring 3 % off
+       in fractional mode raises LOL
+     - met: the fb count over 64 reference cycles (F-1); frac_hold passes at 15.99 and 16.01 at every
+       fit and frac_ring_off raises LOL 30 ns after the ring jumps 3 % (logic bench); there
+       the ``wide`` rule trips first: no case shows the count rule alone in fractional mode
+       (design note "logic bench: the fractional cases")
+   * - R-31
+     - the dump amplifier's offset becomes a switching charge that no seeded figure sees
+     - high: static offset near 6.5 ps for a 3-sigma part
+     - cp.offset_seed_ps at every corner, hot and cold
+     - open: planned with the pump's repair (not built)
+   * - R-32
+     - the pump's own quiet current into vctrl is in no row and not in the model
+     - medium: offset 0.75 to 1.5 ps unseen
+     - cp.quiet_na at every corner, hot and cold; the model carries it
+     - open: planned with the pump's repair (not built)
+   * - R-33
+     - cp_track is judged with drivers the PFD no longer has
+     - medium: the row's margin unknown
+     - cp_track with the PFD's own output stages at ff 0 C and 105 C
+     - open: planned with the pump's repair (not built)
+   * - R-34
+     - the pump's switching-charge run accepts a run that has not settled
+     - medium: cp.q0 read early
+     - the bench's own test with a planted trend
+     - open: planned with the pump's repair (not built)
+   * - R-35
+     - netlist comments whose reasons are false, and headers that narrate history
+     - low: a statement
+     - read at the release: every device comment true for its size
+     - open: the pfd's netlist and the logic's headers are in the house style (this tree); the
+       other netlists are not
 
 Misses found since the reviews
 ==============================

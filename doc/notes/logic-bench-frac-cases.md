@@ -27,6 +27,11 @@ line `pfd.wide_window_frac = 70e-12` added, tree of 925761a. The committed fits 
 yet. All figures are from the model. Every case passes, failures = 0 (109 cases). Lock is given
 after the loop closes, the mean frequency as its error.
 
+With the fits that make model-fits then wrote (windows 78, 80 and 80 ps; `bash benches/logic.sh`
+on the tree of 2223454) every case passes as well, failures = 0, with lock 0.40 to 0.51 us after
+the closing and frac_ring_off's lock low and lol high 30 ns after the jump at every fit. The table
+is the run on the copies.
+
 | case | tt | ss | ff |
 |---|---|---|---|
 | frac_hold 14.01 | 0.432 us, 0.040 ppm | 0.524 us, 0.042 ppm | 0.440 us, 0.047 ppm |
