@@ -34,6 +34,8 @@ KIND = {
     "logic": "logic bench (model fits of tt, ss, ff)",
     "flow": "logic flow",
 }
+FRAC_KIND = ("model (fitted at the corner), fractional mode: the Verilated logic's modulator, the worst of "
+             "the set of N.F and of two stated tap patterns at the 3 ps spacing limit (taps not measured)")
 LOOP_KIND = {
     "lock_err_ps": "schematic, loop settling run (split)",
     "model_err_pct": "model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared)",
@@ -98,6 +100,8 @@ def wire_worst():
 
 def kind_of(r):
     b, fig = r["figure"].split(".", 1)
+    if b == "model" and fig.startswith("frac_"):
+        return FRAC_KIND
     if b == "loop":
         return LOOP_KIND.get(fig, "schematic, loop cycles (all transistors)")
     return KIND.get(b, f"schematic, bench {b}")
