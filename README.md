@@ -43,6 +43,18 @@ prescaler and taps 1 to 7 each driving `clk_load`, the prescaler's clock-pin gat
 is inp to two buffers and inn to two, and every lane output carries only its samplers. Each
 buffer's tail is biased by its own resistor-fed diode, not by the ring's common level.
 
+Fractional mode (architecture, "Fractional-N and spread-spectrum mode"): with F (registers 0x5 to
+0x7) not zero, or frac_en (0x8) set, the loop divides by N.F = 14.0 to 19.0 in steps of 2^-24. The
+divider counts in eighths of the ring's period, the eight divider taps selected in turn; the
+modulator frac_mod, clocked by fb, is a MASH 1-1 on the whole word with a 6-bit dither, and the
+model carries a bit-exact copy of it. The calibration and the trim work on N.F exactly, the lock
+detector counts fb edges over 64 reference cycles (64 +/- 1) in both modes, and frac_en selects the
+PFD's longer `wide` window (77 to 80 ps). Built: the logic, the model's fractional figures from the
+Verilated logic, the PFD's window, and the logic bench's fractional cases. Not built yet: the phase
+selector phsel and the divider's per-cycle ratio on transistors, and the spread mode. Every
+fractional row is met but the spur row, which the two stated tap patterns that stand in for the
+unmeasured taps miss (-34 dBc against -50 dBc; `signoff/pending`).
+
 ## Results
 
 Figures from transistor-level simulation of the schematics ("schematic") in ngspice, or from the
@@ -177,8 +189,9 @@ signoff and the ASAP7 kit under `$PDK_ROOT`); each installs the Debian packages 
 
     make loop     # the typical-corner closed loop (bench loop at tt) and the datasheet table
     make test     # the project's tests (measurement tool, model, logic lint, synthesis,
-                  # reset test and the fractional modulator's bench, junction areas on every
-                  # device, the fits check)
+                  # reset test with fb running and stopped, the fractional modulator's bench
+                  # with its known-answer test against the model's copy, the trim's division,
+                  # junction areas on every device, the fits check)
 
 `make signoff` runs the whole sign-off (`signoff run signoff/pll.toml`, every bench at every corner;
 see the CI time above); `.ci/run` is what CI runs on every landing: after the sign-off it compares

@@ -53,17 +53,25 @@ Control logic `pll_ctrl` (rtl/pll_ctrl.sv), clocked by the buffered reference:
 | lock, lol, cal_fail, ref_lost | out | status |
 | rdata[7:0] | out | the register at addr (combinational) |
 
-Registers: 0x0 N (reset 19; writes of 14..19 accepted), 0x1 status {ref_lost, cal_fail, lol,
-lock} (read only), 0x2 band, 0x3 code, 0x4 dcount[7:0] (read only), 0x5 F[7:0] and 0x6 F[15:8]
-(staged), 0x7 F[23:16] (the write of this byte takes the whole F), 0x8 {frac_en} (reset 0, F reset
-0); others read 0. A write of F (at 0x7) or frac_en recalibrates as a write of N does, with the same
-rewrite rule below; a word above 19.0 (N = 19 with F not 0) is refused as an N outside 14..19 is.
-The loop is in integer mode exactly when F = 0 and frac_en is low. Writing N with
-the value it already holds while lock is high and cal_fail low does nothing (the loop stays locked,
-no recalibration), and recalibrates, as any valid write does, when not locked or with cal_fail set.
-Status is read in the clk_ref domain, ref_lost through a two-flop synchroniser: its bits follow the
-pins up to two reference cycles late and hold while the reference is stopped (the pins show a loss
-at once).
+Registers (on clk_ref; a cycle with wr high writes wdata to addr, rdata reads addr at once):
+
+| addr | name | access | reset | what it does |
+|---|---|---|---|---|
+| 0x0 | N | read/write | 19 | the integer part, 14..19; a write outside is refused (cal_fail, lock low, the loop runs on at the old N) |
+| 0x1 | status | read | 0 | {ref_lost, cal_fail, lol, lock} in the clk_ref domain (ref_lost through a two-flop synchroniser) |
+| 0x2 | band | read | 8 | the band the calibration chose |
+| 0x3 | code | read | 40 | the pump code of the trim (clipped value after a trim out of range) |
+| 0x4 | dcount | read | 0 | count(VH) - count(VL) of the gain count, 0..255 |
+| 0x5, 0x6 | F[7:0], F[15:8] | read/write | 0 | staged; a read gives the byte of the F in use |
+| 0x7 | F[23:16] | read/write | 0 | the write of this byte takes the whole 24-bit F |
+| 0x8 | mode | read/write | 0 | bit 0 frac_en: fractional mode with F = 0 (N.F = 14.0 .. 19.0 exactly) |
+
+A valid write of N, F (at 0x7) or the mode recalibrates. Writing the value already held while lock
+is high and cal_fail low does nothing (the loop stays locked); with lock low or cal_fail set it
+recalibrates like any valid write. A word above 19.0 (N = 19 with F not 0) is refused as an N
+outside 14..19 is, so write N first when going down from 19.0 and F = 0 first when going up to it.
+The loop is in integer mode exactly when F = 0 and frac_en is low. Status bits follow the pins up to
+two reference cycles late and hold while the reference is stopped (the pins show a loss at once).
 
 ## Modes
 
@@ -82,6 +90,27 @@ at once).
   returns.
 - **Refused N**: a write of N outside 14..19 is refused: N stays, the loop runs on at the old N,
   `cal_fail` is set and `lock` held low until a valid N is written and calibrated.
+
+| mode | set by | division | lock detect | state |
+|---|---|---|---|---|
+| integer | F = 0, frac_en low | N = 4P + S, 14..19 | `wide` window about 16..28 ps; fb count 64 +/- 1 | signed off on the schematics |
+| fractional | F not 0 or frac_en high | N.F = 14.0..19.0 in steps of 2^-24 (14.9 Hz), eighths of the ring period by phase selection | the PFD's fractional window, 77..80 ps; fb count 64 +/- 1 | logic, model and PFD window built; phsel and the divider's per-cycle ratio not yet on transistors |
+| spread | (not built) | triangular down-spread on N.F | as fractional | planned |
+
+**Fractional mode.** The divider counts in eighths of the ring's period: each fb cycle lasts
+8(N' + c) + a eighths, where the counters load N' + c and the phase selector (phsel) steps a taps,
+each T/8 later. The modulator frac_mod, clocked by fb, is a MASH 1-1 on the whole word with a
+6-bit pseudo-random dither (none when the lower 21 bits of F are zero); its output m = 8c + a runs
+-1..10 eighths and its phase error at the PFD stays within one eighth (36 ps at 3.5 GHz). The
+dither's mean leaves a fixed frequency offset of 2^-17 eighths a cycle, +0.068 ppm at 14.0 and
++0.050 ppm near 19.0. The calibration and the trim work on the word N.F exactly, with the integer
+K0, so the loop bandwidth in fractional mode is that of the integer mode at the same frequency.
+frac_en selects the PFD's longer `wide` window, which the modulator's own error cannot trip. The
+fractional figures below come from the loop model with the Verilated logic over twenty words of
+N.F (the busy fractions at both ends, 14.0625, 16.5, 17.3 and k + 2^-10, k + 1 - 2^-10); until the
+taps are measured on the transistors they use two stated tap-error patterns at the specification's
+3 ps spacing limit, and the spur row misses with them (-34 dBc against -50 dBc; the modulator's own
+tones with ideal taps are -51.5 dBc or lower). See doc/plots/frac_spur_scan.png.
 
 ## Electrical characteristics
 
@@ -263,3 +292,5 @@ From the same run as the tables (each plot's title names its run):
   doc/plots/lock_transient.png.
 - Phase noise by source: doc/plots/phase_noise_tt.png, _ss, _ff (model estimate).
 - Phase spacing over the mismatch seeds: doc/plots/phase_spacing.png (schematic).
+- Fractional tones over the set of N.F, taps ideal and with each stated tap pattern:
+  doc/plots/frac_spur_scan.png (model).
