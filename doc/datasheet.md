@@ -13,7 +13,7 @@ from one sign-off run; everything else is written by hand. Each figure says whet
 schematic or the model. Random jitter is an estimate.
 
 <!-- generated: run -->
-Figures of: CI run of commit cf19610 (2026-12-23).
+Figures of: CI run of commit 2223454 (2026-12-24).
 <!-- end: run -->
 
 ## Pins
@@ -124,6 +124,24 @@ load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md)
 <!-- generated: rows -->
 | row | figure | limit | tt | ss | ff | worst (where) | status | kind | worst at cw 0.3 fF; movement |
 |---|---|---|---|---|---|---|---|---|---|
+| lock_typical | loop.lock_err_ps | <= 10 ps | 0.2257 |  |  | 0.2257 (tt) | met on the schematic | schematic, loop settling run (split) | 0.48886 ps (tt cw=3e-16); +0.3819 (+357.0 %) |
+| lock_corners | loop.lock_err_ps | <= 10 ps | 0.2257 | 0.6109 | 0.3619 | 0.61094 (ss) | met on the schematic | schematic, loop settling run (split) | 0.48886 ps (tt cw=3e-16); -0.306 (-38.5 %) |
+| loop_count | loop.count_err | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 0  (tt cw=3e-16); +0 |
+| loop_sign | loop.sign_ok | >= 1 | 1 | 1 | 1 | 1 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 1  (tt cw=3e-16); +0 (+0.0 %) |
+| ref_spur | loop.spur_dbc | <= -35 dBc | -79.86 | -74.35 | -72.84 | -72.844 (ff) | met on the schematic | schematic, loop cycles (all transistors) | -73.012 dBc (ss cw=3e-16); -3.635 (-5.2 %) |
+| power | loop.power_mw | <= 36 mW | 8.492 |  |  | 8.4924 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 8.077 mW (tt cw=3e-16); -0.415 (-4.9 %) |
+| model_agreement | loop.model_err_pct | <= 20 % | 2.009 | 1.914 | 1.703 | 2.0093 (tt) | met on the schematic | model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared) | 1.7753 % (ss cw=3e-16); -0.2623 (-12.9 %) |
+| bw_low | model.bw_min_mhz | >= 5 MHz | 8.81 | 8.318 | 9.392 | 8.3182 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 8.2786 MHz (ss cw=3e-16); -0.0396 (-0.5 %) |
+| bw_high | model.bw_max_mhz | <= 12 MHz | 9.1 | 8.726 | 9.548 | 9.5476 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 9.6116 MHz (ff cw=3e-16); +0.0639 (+0.7 %) |
+| phase_margin | model.pm_min_deg | >= 50 deg | 57.27 | 58.99 | 52.98 | 52.977 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 52.926 deg (ff cw=3e-16); -0.051 (-0.1 %) |
+| lock_time | model.lock_time_us | <= 4 us | 2.617 | 2.725 | 2.633 | 2.725 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.705 us (ss cw=3e-16); -0.02 (-0.7 %) |
+| jitter | model.rj_ps | <= 3 ps | 1.483 | 1.905 | 1.321 | 1.905 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 1.9008 ps (ss cw=3e-16); -0.0044 (-0.2 %) |
+| jitter_stretch (stretch) | model.rj_ps | <= 2.5 ps | 1.483 | 1.905 | 1.321 | 1.905 (ss) | met on the schematic (stretch) | model (fitted on the schematics at the corner) | 1.9008 ps (ss cw=3e-16); -0.0044 (-0.2 %) |
+| phase_spacing | phases.err_max_ps | <= 3 ps | 1.354 | 1.853 | 1.254 | 1.8528 (ss) | met on the schematic | schematic, bench phases | 1.8862 ps (ss cw=3e-16); +0.0334 (+1.8 %) |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 0.0443 |  |  | 0.0443 (tt) | met | logic flow | (no transistors) |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.02144 |  |  | 0.02144 (tt) | met | logic flow | (no transistors) |
+| flow_route | flow.route_violations | <= 0 | 0 |  |  | 0 (tt) | met | logic flow | (no transistors) |
+| div_ratio | div.bad_ratios | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench div | 0  (tt cw=3e-16 temp=0); +0 |
 | range_low | ring.fmin_ghz | <= 3.5 GHz | 2.619 .. 2.713 | 2.416 .. 2.578 | 2.797 .. 2.807 | 2.8065 (ff temp=105) | met on the schematic | schematic, bench ring | 2.7999 GHz (ff cw=3e-16 temp=105); -0.0066 (-0.2 %) |
 | range_high | ring.fmax_ghz | >= 4.75 GHz | 6.616 .. 6.909 | 5.607 .. 5.883 | 7.756 .. 7.992 | 5.6066 (ss temp=105) | met on the schematic | schematic, bench ring | 5.5722 GHz (ss cw=3e-16 temp=105); -0.0344 (-0.6 %) |
 | band_overlap | ring.overlap_min_pct | >= 10 % | 78.44 .. 80.63 | 77.31 .. 81 | 77.87 .. 78.26 | 77.305 (ss temp=0) | met on the schematic | schematic, bench ring | 77.471 % (ss cw=3e-16 temp=0); +0.166 (+0.2 %) |
@@ -131,35 +149,18 @@ load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md)
 | presc_fmin | presc.fmin_ghz | <= 3 GHz | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench presc | 1 GHz (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | presc_fmin_cal | presc.fmin_ghz | <= 2.6 GHz | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench presc | 1 GHz (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | presc_glitch | presc.glitches | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench presc | 0  (tt cw=3e-16 temp=0); +0 |
-| div_ratio | div.bad_ratios | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench div | 0  (tt cw=3e-16 temp=0); +0 |
 | cp_track | cp.track_err_mv | <= 10 mV | 5.881 .. 6.84 | 5.912 .. 7.489 | 8.904 .. 9.843 | 9.8434 (ff temp=105) | met on the schematic | schematic, bench cp | 9.8184 mV (ff cw=3e-16 temp=105); -0.025 (-0.3 %) |
 | bias_start | bias.start_ns | <= 300 ns | 166.9 .. 174.5 | 234.3 .. 245.3 | 119.6 .. 124.5 | 245.3 (ss temp=105) | met on the schematic | schematic, bench bias | 245.65 ns (ss cw=3e-16 temp=105); +0.35 (+0.1 %) |
-| bw_low | model.bw_min_mhz | >= 5 MHz | 8.81 | 8.318 | 9.393 | 8.3182 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 8.2786 MHz (ss cw=3e-16); -0.0396 (-0.5 %) |
-| bw_high | model.bw_max_mhz | <= 12 MHz | 9.1 | 8.726 | 9.548 | 9.5477 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 9.6116 MHz (ff cw=3e-16); +0.0639 (+0.7 %) |
-| phase_margin | model.pm_min_deg | >= 50 deg | 57.27 | 58.99 | 52.98 | 52.977 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 52.926 deg (ff cw=3e-16); -0.051 (-0.1 %) |
-| lock_time | model.lock_time_us | <= 4 us | 2.617 | 2.725 | 2.629 | 2.725 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.705 us (ss cw=3e-16); -0.02 (-0.7 %) |
-| jitter | model.rj_ps | <= 3 ps | 1.483 | 1.905 | 1.321 | 1.9052 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 1.9008 ps (ss cw=3e-16); -0.0044 (-0.2 %) |
-| jitter_stretch (stretch) | model.rj_ps | <= 2.5 ps | 1.483 | 1.905 | 1.321 | 1.9052 (ss) | met on the schematic (stretch) | model (fitted on the schematics at the corner) | 1.9008 ps (ss cw=3e-16); -0.0044 (-0.2 %) |
-| phase_spacing | phases.err_max_ps | <= 3 ps | 1.354 | 1.853 | 1.254 | 1.8528 (ss) | met on the schematic | schematic, bench phases | 1.8862 ps (ss cw=3e-16); +0.0334 (+1.8 %) |
-| lock_typical | loop.lock_err_ps | <= 10 ps | 0.107 |  |  | 0.10697 (tt) | met on the schematic | schematic, loop settling run (split) | 0.48886 ps (tt cw=3e-16); +0.3819 (+357.0 %) |
-| lock_corners | loop.lock_err_ps | <= 10 ps | 0.107 | 0.7948 | 0.4789 | 0.79482 (ss) | met on the schematic | schematic, loop settling run (split) | 0.48886 ps (tt cw=3e-16); -0.306 (-38.5 %) |
-| loop_count | loop.count_err | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 0  (tt cw=3e-16); +0 |
-| loop_sign | loop.sign_ok | >= 1 | 1 | 1 | 1 | 1 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 1  (tt cw=3e-16); +0 (+0.0 %) |
-| ref_spur | loop.spur_dbc | <= -35 dBc | -83.09 | -74.55 | -69.38 | -69.377 (ff) | met on the schematic | schematic, loop cycles (all transistors) | -73.012 dBc (ss cw=3e-16); -3.635 (-5.2 %) |
-| power | loop.power_mw | <= 36 mW | 8.492 |  |  | 8.492 (tt) | met on the schematic | schematic, loop cycles (all transistors) | 8.077 mW (tt cw=3e-16); -0.415 (-4.9 %) |
-| model_agreement | loop.model_err_pct | <= 20 % | 2.038 | 1.827 | 1.692 | 2.0376 (tt) | met on the schematic | model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared) | 1.7753 % (ss cw=3e-16); -0.2623 (-12.9 %) |
 | logic_bench | logic.failures | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
 | logic_reset | logic.x_outputs | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 0.05072 |  |  | 0.05072 (tt) | met | logic flow | (no transistors) |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.02238 |  |  | 0.02238 (tt) | met | logic flow | (no transistors) |
-| flow_route | flow.route_violations | <= 0 | 0 |  |  | 0 (tt) | met | logic flow | (no transistors) |
-| pfd_reset_min | pfd.reset_min_ps | >= 30 ps | 39.75 .. 42.03 | 46.53 .. 49.55 | 35.81 .. 37.45 | 35.811 (ff temp=0) | met on the schematic | schematic, bench pfd | 37.495 ps (ff cw=3e-16 temp=0); +1.684 (+4.7 %) |
-| pfd_reset_max | pfd.reset_max_ps | <= 60 ps | 39.93 .. 42.6 | 46.67 .. 50.15 | 35.97 .. 37.94 | 50.152 (ss temp=105) | met on the schematic | schematic, bench pfd | 53.472 ps (ss cw=3e-16 temp=105); +3.32 (+6.6 %) |
+| pfd_reset_min | pfd.reset_min_ps | >= 30 ps | 40.29 .. 42.5 | 47.14 .. 50.16 | 36.38 .. 37.97 | 36.376 (ff temp=0) | met on the schematic | schematic, bench pfd | 37.495 ps (ff cw=3e-16 temp=0); +1.684 (+4.7 %) |
+| pfd_reset_max | pfd.reset_max_ps | <= 60 ps | 40.46 .. 43.13 | 47.31 .. 50.83 | 36.53 .. 38.49 | 50.828 (ss temp=105) | met on the schematic | schematic, bench pfd | 53.472 ps (ss cw=3e-16 temp=105); +3.32 (+6.6 %) |
 | pfd_wide_zero | pfd.wide_zero | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench pfd | 0  (tt cw=3e-16 temp=0); +0 |
 | pfd_wide_pos40 | pfd.wide_pos40 | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | pfd_wide_neg40 | pfd.wide_neg40 | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | pfd_en_off | pfd.en_off | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | pfd_up_leads | pfd.up_leads | >= 1 | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench pfd | 1  (tt cw=3e-16 temp=0); +0 (+0.0 %) |
+| pfd_frac_window | pfd.frac_window_ps | >= 60 <= 105.26 ps | 77 | 80 | 79 | 77 (tt temp=0) | met on the schematic | schematic, bench pfd | not run |
 | cp_mismatch | cp.updn_mismatch_window_pct | <= 3 % | 0.08077 .. 0.422 | 0.2641 .. 0.8833 | 0.09459 .. 0.2291 | 0.88332 (ss temp=105) | met on the schematic | schematic, bench cp | 0.88332 % (ss cw=3e-16 temp=105); +0 (+0.0 %) |
 | cp_mismatch_seeds | cp.mismatch_seed_pct | <= 3 % | 1.614 .. 1.717 | 1.652 .. 2.243 | 1.593 .. 1.614 | 2.2433 (ss temp=105) | met on the schematic | schematic, bench cp | 2.2433 % (ss cw=3e-16 temp=105); +0 (+0.0 %) |
 | cp_clamp_margin | cp.clamp_margin_mv | >= 0 mV | 11.25 .. 11.25 | 10.25 .. 10.58 | 12.25 | 10.253 (ss temp=105) | met on the schematic | schematic, bench cp | 10.253 mV (ss cw=3e-16 temp=105); +0 (+0.0 %) |
@@ -168,14 +169,21 @@ load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md)
 | dff_qb_droop | dff.qb_droop_pct | <= 10 % | 7.213 .. 7.782 | 6.971 .. 7.486 | 7.789 .. 8.129 | 8.129 (ff temp=0) | met on the schematic | schematic, bench dff | 6.318 % (ff cw=3e-16 temp=0); -1.811 (-22.3 %) |
 | dff_clk_to_q | dff.clk_to_q_ps | <= 25 ps | 10.19 .. 11.41 | 12.52 .. 14.02 | 8.58 .. 9.61 | 14.02 (ss temp=105) | met on the schematic | schematic, bench dff | 17.87 ps (ss cw=3e-16 temp=105); +3.85 (+27.5 %) |
 | presc_node_droop | presc.node_droop_pct | <= 10 % | 7.497 .. 8.148 | 7.34 .. 7.908 | 7.738 .. 8.397 | 8.397 (ff temp=0) | met on the schematic | schematic, bench presc | 6.613 % (ff cw=3e-16 temp=0); -1.784 (-21.2 %) |
-| model_drift | model.drift_pct | <= 3 % | 1.173 | 2.117 | 0.7596 | 2.1172 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.123 % (ss cw=3e-16); +0.0058 (+0.3 %) |
-| model_kvco_drift | model.kvco_drift_pct | <= 10 % | 1.438 | 0.6847 | 2.039 | 2.0393 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 2.2487 % (ff cw=3e-16); +0.2094 (+10.3 %) |
+| model_drift | model.drift_pct | <= 3 % | 1.171 | 2.102 | 0.7596 | 2.1024 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 2.123 % (ss cw=3e-16); +0.0058 (+0.3 %) |
+| model_kvco_drift | model.kvco_drift_pct | <= 10 % | 1.579 | 0.6404 | 2.039 | 2.0393 (ff) | met on the schematic | model (fitted on the schematics at the corner) | 2.2487 % (ff cw=3e-16); +0.2094 (+10.3 %) |
 | model_drift_fail | model.drift_fail | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | model (fitted on the schematics at the corner) | 0  (tt cw=3e-16); +0 |
-| rj_margin | model.rj_ps | <= 2.5 ps | 1.483 | 1.905 | 1.321 | 1.9052 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 1.9008 ps (ss cw=3e-16); -0.0044 (-0.2 %) |
-| cycles_model | loop.cycles_model_err_pct | <= 20 % | 10.44 | 11.1 | 9.34 | 11.098 (ss) | met on the schematic | model against the ten all-transistor cycles | 19.26 % (ss cw=3e-16); +8.162 (+73.5 %) |
+| rj_margin | model.rj_ps | <= 2.5 ps | 1.483 | 1.905 | 1.321 | 1.905 (ss) | met on the schematic | model (fitted on the schematics at the corner) | 1.9008 ps (ss cw=3e-16); -0.0044 (-0.2 %) |
+| frac_freq_err | model.frac_freq_err_ppm | <= 1 ppm | 0.4152 | 0.3894 | 0.4181 | 0.4181 (ff) | met on the schematic | model (fitted at the corner), fractional mode: the Verilated logic's modulator, the worst of the set of N.F and of two stated tap patterns at the 3 ps spacing limit (taps not measured) | not run |
+| frac_jitter | model.frac_rj_ps | <= 3 ps | 2.622 | 2.65 | 2.804 | 2.8044 (ff) | met on the schematic | model (fitted at the corner), fractional mode: the Verilated logic's modulator, the worst of the set of N.F and of two stated tap patterns at the 3 ps spacing limit (taps not measured) | not run |
+| frac_spur | model.frac_spur_dbc | <= -50 dBc | -34.16 | -34.18 | -34.08 | -34.076 (ff) | missed on the schematic | model (fitted at the corner), fractional mode: the Verilated logic's modulator, the worst of the set of N.F and of two stated tap patterns at the 3 ps spacing limit (taps not measured) | not run |
+| frac_lock | model.frac_lock_fail | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | model (fitted at the corner), fractional mode: the Verilated logic's modulator, the worst of the set of N.F and of two stated tap patterns at the 3 ps spacing limit (taps not measured) | not run |
+| frac_bw_low | model.frac_bw_min_mhz | >= 5 MHz | 8.818 | 8.321 | 9.398 | 8.3211 (ss) | met on the schematic | model (fitted at the corner), fractional mode: the Verilated logic's modulator, the worst of the set of N.F and of two stated tap patterns at the 3 ps spacing limit (taps not measured) | not run |
+| frac_bw_high | model.frac_bw_max_mhz | <= 12 MHz | 9.1 | 8.736 | 9.584 | 9.5844 (ff) | met on the schematic | model (fitted at the corner), fractional mode: the Verilated logic's modulator, the worst of the set of N.F and of two stated tap patterns at the 3 ps spacing limit (taps not measured) | not run |
+| frac_phase_margin | model.frac_pm_min_deg | >= 50 deg | 57.27 | 58.98 | 52.98 | 52.982 (ff) | met on the schematic | model (fitted at the corner), fractional mode: the Verilated logic's modulator, the worst of the set of N.F and of two stated tap patterns at the 3 ps spacing limit (taps not measured) | not run |
+| cycles_model | loop.cycles_model_err_pct | <= 20 % | 9.672 | 12.04 | 7.657 | 12.044 (ss) | met on the schematic | model against the ten all-transistor cycles | 19.26 % (ss cw=3e-16); +8.162 (+73.5 %) |
 | loop_trim | loop.trim_clipped | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop fit | 0  (tt cw=3e-16); +0 |
-| loop_offset | loop.offset_ps | >= -4 <= 4 ps | 0.1069 | -0.7884 | -0.4786 | -0.7884 (ss) | met on the schematic | schematic, loop cycles (all transistors) | 0.4888 ps (tt cw=3e-16); +1.277 (+162.0 %) |
-| loop_offset_model | loop.offset_model_err_ps | <= 1 ps | 0.5503 | 0.8036 | 0.061 | 0.8036 (ss) | met on the schematic | schematic, loop cycles (all transistors) | 0.4958 ps (ss cw=3e-16); -0.3078 (-38.3 %) |
+| loop_offset | loop.offset_ps | >= -4 <= 4 ps | 0.2256 | -0.6051 | -0.3617 | -0.6051 (ss) | met on the schematic | schematic, loop cycles (all transistors) | 0.4888 ps (tt cw=3e-16); +1.277 (+162.0 %) |
+| loop_offset_model | loop.offset_model_err_ps | <= 1 ps | 0.3924 | 0.7863 | 0.0005 | 0.7863 (ss) | met on the schematic | schematic, loop cycles (all transistors) | 0.4958 ps (ss cw=3e-16); -0.3078 (-38.3 %) |
 | ring_kvco_b0 | ring.kvco_b0_ghz_per_v | >= 0.1 GHz/V | 3.677 .. 3.7 | 3.377 .. 3.39 | 3.753 .. 3.846 | 3.3766 (ss temp=0) | met on the schematic | schematic, bench ring | 3.3641 GHz/V (ss cw=3e-16 temp=0); -0.0125 (-0.4 %) |
 | ring_kvco_b1 | ring.kvco_b1_ghz_per_v | >= 0.1 GHz/V | 3.761 .. 3.793 | 3.419 .. 3.454 | 3.865 .. 3.965 | 3.4192 (ss temp=0) | met on the schematic | schematic, bench ring | 3.4035 GHz/V (ss cw=3e-16 temp=0); -0.0157 (-0.5 %) |
 | ring_kvco_b2 | ring.kvco_b2_ghz_per_v | >= 0.1 GHz/V | 3.875 .. 3.909 | 3.515 .. 3.55 | 3.987 .. 4.103 | 3.5149 (ss temp=0) | met on the schematic | schematic, bench ring | 3.4964 GHz/V (ss cw=3e-16 temp=0); -0.0185 (-0.5 %) |
@@ -259,7 +267,7 @@ would be MOM or MOS in a layout; as MOS they dominate the total.
 | block | instances | fins | transistors (um2) | capacitance (pF) | capacitors as MOS (um2) | resistance (kohm) | resistors (um2) | block total (um2) |
 |---|---|---|---|---|---|---|---|---|
 | refbuf | 1 | 18 | 0.03 | 0.00 | 0.0 | 0.0 | 0.00 | 0.03 |
-| pfd | 1 | 247 | 0.47 | 0.00 | 0.0 | 0.0 | 0.00 | 0.47 |
+| pfd | 1 | 341 | 0.78 | 0.00 | 0.0 | 0.0 | 0.00 | 0.78 |
 | cp | 1 | 1834 | 34.65 | 8.10 | 262.4 | 2201.3 | 25.68 | 322.76 |
 | lpf | 1 | 1946 | 2.84 | 12.60 | 408.2 | 104.8 | 1.22 | 412.30 |
 | bias | 1 | 309 | 1.08 | 0.80 | 25.9 | 2835.0 | 33.07 | 60.07 |
@@ -267,20 +275,21 @@ would be MOM or MOS in a layout; as MOS they dominate the total.
 | phbuf | 16 | 2784 | 14.04 | 0.80 | 25.9 | 131.2 | 1.53 | 41.49 |
 | clk_load | 7 | 210 | 0.31 | 0.00 | 0.0 | 0.0 | 0.00 | 0.31 |
 | divider | 1 | 419 | 0.87 | 0.00 | 0.0 | 0.0 | 0.00 | 0.87 |
-| **analog total** | | | | | | | | **1185** |
+| **analog total** | | | | | | | | **1186** |
 <!-- end: area -->
 
 Logic `pll_ctrl`: through the stock OpenROAD flow on the ASAP7 cells (flow/, bench flow; CI run of
-commit 5904302): core 1146.3 um2 at 25 % utilisation, standard cells 322.5 um2, 2870 cells (taps,
-fillers, the clock tree and repair buffers counted); setup slack 56 ps at the slow corner and hold
-slack 23 ps at the fast corner with the 5 % derate, 0 detailed-route violations.
+commit 2223454): core 2139.2 um2 at 25 % utilisation, standard cells 600.8 um2, 5249 cells (taps,
+fillers, the clock tree and repair buffers counted; the fractional modulator, the fb count and the
+trim on N.F took it from 2870 cells); setup slack 44 ps at the slow corner and hold slack 21 ps at
+the fast corner with the 5 % derate, three clocks (clk_ref, pclk, fb), 0 detailed-route violations.
 
-Total (estimate): about 2000 um2, the analog blocks' device area of the table above (860 um2,
-devices only) and the logic's core (1146 um2, placed and routed at 25 % utilisation); wells, taps,
+Total (estimate): about 3300 um2, the analog blocks' device area of the table above (1186 um2,
+devices only) and the logic's core (2139 um2, placed and routed at 25 % utilisation); wells, taps,
 guard rings, the analog routing and the macro's assembly are not counted.
 
-Layout: doc/plots/layout.png, the logic's routed block (`flow/run.sh --png` on a run of the same
-flow configuration and logic; the analog blocks have no layout: pre-layout design).
+Layout: doc/plots/layout.png, the logic's routed block (`flow/run.sh --png` on the flow run of the
+CI run of commit 2223454; the analog blocks have no layout: pre-layout design).
 
 ## Plots
 
