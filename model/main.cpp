@@ -362,6 +362,13 @@ int replay(const std::string& params, const std::string& stepfile) {
 //                                frac_bw_*, frac_pm_min_deg; each figure the worse of the patterns
 // frac_rj_ps (an estimate) is the RSS of the integer lines at the run's lock point (pll::jitter)
 // and the run's own output jitter (quantisation folded by the fitted pump, and the taps' tones).
+// where a tone stands, for the notes
+std::string tone_offset(double f) {
+    char buf[40];
+    std::snprintf(buf, sizeof buf, ", at %.4g MHz", f / 1e6);
+    return buf;
+}
+
 std::string nf_text(const pll::FracWord& w) {
     char buf[64];
     std::snprintf(buf, sizeof buf, "%.6f", w.value());
@@ -399,9 +406,7 @@ int frac(const std::string& path) {
                         at.c_str(), q.jitter_ps, pll::quant_line_ps(p, q.lp, 8, 2), q.spur_dbc, q.spur_f / 1e6, q.lp.band,
                         q.lp.code, q.lp.vctrl, q.lp.fc / 1e6, q.cpu_s);
             qn.more(q.jitter_ps, at);
-            char off[40];
-            std::snprintf(off, sizeof off, ", at %.4g MHz", q.spur_f / 1e6);
-            tone.more(q.spur_dbc, at + off);
+            tone.more(q.spur_dbc, at + tone_offset(q.spur_f));
         }
         bool case_fail = false;
         for (const auto& tp : patterns) {
@@ -427,9 +432,7 @@ int frac(const std::string& path) {
                         r.spur_f / 1e6, r.lock.verdict().c_str(), r.cpu_s);
             ferr.more(r.freq_err_ppm, where);
             rj.more(tot, where);
-            char off[40];
-            std::snprintf(off, sizeof off, ", at %.4g MHz", r.spur_f / 1e6);
-            spur.more(r.spur_dbc, where + off);
+            spur.more(r.spur_dbc, where + tone_offset(r.spur_f));
             bw_min.less(r.lp.fc, where);
             bw_max.more(r.lp.fc, where);
             pm_min.less(r.lp.pm_deg, where);
