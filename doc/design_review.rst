@@ -259,8 +259,9 @@ Review of the first loop (R-1 to R-12)
      - comparators whose nodes sit on a resistor to vss (low at zero current) and a supply
        comparator (spice/bias.sp); the bias bench loads ibias with the vco's input and iunit with
        the pump's; rows bias_ok_dead, bias_ok_early, bias_iunit, bias_ibias
-     - met at every corner, hot and cold (bias): bias_ok never high with the core dead, and rises 60
-       to 178 ns after both currents are within 5 % of final; bias_start 120 to 245 ns
+     - met at every corner, hot and cold (bias): bias_ok never high with the core dead, and on the
+       1 us supply ramp rises 60 to 178 ns after both currents are within 5 % of final;
+       bias_start 120 to 245 ns
    * - R-10
      - block benches did not load blocks with their next stage
      - high: cp_track over 10 mV hidden
@@ -707,3 +708,9 @@ Numbered here in order; each finding names the run that found it.
      - row phbuf_power, held at tt by the configuration (the architecture budgets the buffer at tt)
      - listed: a point outside the row's corner (doc/crossings.md); 114.6 uW at tt 105 C (limit 130;
        CI run of 5904302)
+   * - miss 7
+     - datasheet: bias_ok as currents within 5 % of final; bandwidth undefined; early writes' loss
+       unstated; offset rows' run misnamed; found by: a review of the datasheet
+     - low: a statement
+     - datasheet Pins, Modes, Registers; the generator's map
+     - done: stated (this tree)

@@ -41,6 +41,13 @@ LOOP_KIND = {
     "model_err_pct": "model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared)",
     "cycles_model_err_pct": "model against the ten all-transistor cycles",
     "trim_clipped": "schematic, loop fit",
+    "offset_ps": "schematic, loop settling run (split)",
+    "offset_model_err_ps": "model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared)",
+}
+RAMP_KIND = "schematic, bench bias (a 1 us supply ramp with en_bias high)"
+FIG_KIND = {  # figures whose run has a condition that the row's name does not say
+    "bias.start_ns": RAMP_KIND,
+    "bias.ok_early": RAMP_KIND,
 }
 POWER = [  # (bench, figure, what)
     ("loop", "power_mw", "every analog block, closed loop at 4.75 GHz, N = 19 (mW)"),
@@ -99,6 +106,8 @@ def wire_worst():
 
 
 def kind_of(r):
+    if r["figure"] in FIG_KIND:
+        return FIG_KIND[r["figure"]]
     b, fig = r["figure"].split(".", 1)
     if b == "model" and fig.startswith("frac_"):
         return FRAC_KIND

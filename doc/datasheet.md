@@ -35,7 +35,7 @@ Analog macro `pll` (spice/pll.sp), supply `vdd` / `vss` at 0.70 V nominal:
 | fb | out | divided feedback (N), to the PFD |
 | pclk | out | prescaler output (divide by 4 or 5), the logic's count clock |
 | wide | out | PFD phase error wider than its window (lock detect) |
-| bias_ok | out | bias currents within 5 % of final |
+| bias_ok | out | high once both bias currents are up and the supply has stopped rising; it does not mean that they are within 5 % of final, and it does not detect a slow supply ramp (Modes, Calibration) |
 | vctrl | out | control voltage (observation) |
 
 Control logic `pll_ctrl` (rtl/pll_ctrl.sv), clocked by the buffered reference:
@@ -72,11 +72,15 @@ recalibrates like any valid write. A word above 19.0 (N = 19 with F not 0) is re
 outside 14..19 is, so write N first when going down from 19.0 and F = 0 first when going up to it.
 The loop is in integer mode exactly when F = 0 and frac_en is low. Status bits follow the pins up to
 two reference cycles late and hold while the reference is stopped (the pins show a loss at once).
+A write is taken from the third rising edge of clk_ref after rst_n rises (the register block leaves
+reset through a two-flop synchroniser). An earlier write is lost, and no flag says so.
 
 ## Modes
 
 - **Calibration** (after reset or a valid write of N; the architecture, "Start-up and calibration"):
-  bfast high; wait for bias_ok and at least 0.2 us; binary band search in four steps by counting
+  bfast high; wait for bias_ok and at least 0.2 us (bias_ok does not mean that the bias currents
+  are within 5 % of final, and a slow supply ramp does not hold it low, so rst_n is released only
+  once the supply is within 0.665 to 0.735 V); binary band search in four steps by counting
   pclk over 16 reference cycles against 4 N.F, then the nearer of two bands, with one repeat of a
   search that lands more than a band off; bfast low and 16 cycles; counts at VL and VH over 128
   cycles (dcount); a check that 32 N.F lies inside the reach; the pump code set to
@@ -121,6 +125,10 @@ and status are signoff's own (signoff words every status "on the schematic"; the
 what made the figure). The last column is the doubled wire load (cw = 0.3 fF), from the wire
 load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md).
 
+Loop bandwidth (rows bw_low, bw_high, frac_bw_low and frac_bw_high) is the open-loop unity-gain
+frequency. The jitter transfer's -3 dB frequency lies above it, with some peaking; no run of the
+project computes that frequency or the peaking yet, so neither is given here.
+
 <!-- generated: rows -->
 | row | figure | limit | tt | ss | ff | worst (where) | status | kind | worst at cw 0.3 fF; movement |
 |---|---|---|---|---|---|---|---|---|---|
@@ -150,7 +158,7 @@ load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md)
 | presc_fmin_cal | presc.fmin_ghz | <= 2.6 GHz | 1 | 1 | 1 | 1 (tt temp=0) | met on the schematic | schematic, bench presc | 1 GHz (tt cw=3e-16 temp=0); +0 (+0.0 %) |
 | presc_glitch | presc.glitches | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench presc | 0  (tt cw=3e-16 temp=0); +0 |
 | cp_track | cp.track_err_mv | <= 10 mV | 5.881 .. 6.84 | 5.912 .. 7.489 | 8.904 .. 9.843 | 9.8434 (ff temp=105) | met on the schematic | schematic, bench cp | 9.8184 mV (ff cw=3e-16 temp=105); -0.025 (-0.3 %) |
-| bias_start | bias.start_ns | <= 300 ns | 166.9 .. 174.5 | 234.3 .. 245.3 | 119.6 .. 124.5 | 245.3 (ss temp=105) | met on the schematic | schematic, bench bias | 245.65 ns (ss cw=3e-16 temp=105); +0.35 (+0.1 %) |
+| bias_start | bias.start_ns | <= 300 ns | 166.9 .. 174.5 | 234.3 .. 245.3 | 119.6 .. 124.5 | 245.3 (ss temp=105) | met on the schematic | schematic, bench bias (a 1 us supply ramp with en_bias high) | 245.65 ns (ss cw=3e-16 temp=105); +0.35 (+0.1 %) |
 | logic_bench | logic.failures | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
 | logic_reset | logic.x_outputs | <= 0 | 0 |  |  | 0 (tt) | met | logic bench (model fits of tt, ss, ff) | (no transistors) |
 | pfd_reset_min | pfd.reset_min_ps | >= 30 ps | 40.29 .. 42.5 | 47.14 .. 50.16 | 36.38 .. 37.97 | 36.376 (ff temp=0) | met on the schematic | schematic, bench pfd | 37.495 ps (ff cw=3e-16 temp=0); +1.684 (+4.7 %) |
@@ -182,8 +190,8 @@ load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md)
 | frac_phase_margin | model.frac_pm_min_deg | >= 50 deg | 57.27 | 58.98 | 52.98 | 52.982 (ff) | met on the schematic | model (fitted at the corner), fractional mode: the Verilated logic's modulator, the worst of the set of N.F and of two stated tap patterns at the 3 ps spacing limit (taps not measured) | not run |
 | cycles_model | loop.cycles_model_err_pct | <= 20 % | 9.672 | 12.04 | 7.657 | 12.044 (ss) | met on the schematic | model against the ten all-transistor cycles | 19.26 % (ss cw=3e-16); +8.162 (+73.5 %) |
 | loop_trim | loop.trim_clipped | <= 0 | 0 | 0 | 0 | 0 (tt) | met on the schematic | schematic, loop fit | 0  (tt cw=3e-16); +0 |
-| loop_offset | loop.offset_ps | >= -4 <= 4 ps | 0.2256 | -0.6051 | -0.3617 | -0.6051 (ss) | met on the schematic | schematic, loop cycles (all transistors) | 0.4888 ps (tt cw=3e-16); +1.277 (+162.0 %) |
-| loop_offset_model | loop.offset_model_err_ps | <= 1 ps | 0.3924 | 0.7863 | 0.0005 | 0.7863 (ss) | met on the schematic | schematic, loop cycles (all transistors) | 0.4958 ps (ss cw=3e-16); -0.3078 (-38.3 %) |
+| loop_offset | loop.offset_ps | >= -4 <= 4 ps | 0.2256 | -0.6051 | -0.3617 | -0.6051 (ss) | met on the schematic | schematic, loop settling run (split) | 0.4888 ps (tt cw=3e-16); +1.277 (+162.0 %) |
+| loop_offset_model | loop.offset_model_err_ps | <= 1 ps | 0.3924 | 0.7863 | 0.0005 | 0.7863 (ss) | met on the schematic | model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared) | 0.4958 ps (ss cw=3e-16); -0.3078 (-38.3 %) |
 | ring_kvco_b0 | ring.kvco_b0_ghz_per_v | >= 0.1 GHz/V | 3.677 .. 3.7 | 3.377 .. 3.39 | 3.753 .. 3.846 | 3.3766 (ss temp=0) | met on the schematic | schematic, bench ring | 3.3641 GHz/V (ss cw=3e-16 temp=0); -0.0125 (-0.4 %) |
 | ring_kvco_b1 | ring.kvco_b1_ghz_per_v | >= 0.1 GHz/V | 3.761 .. 3.793 | 3.419 .. 3.454 | 3.865 .. 3.965 | 3.4192 (ss temp=0) | met on the schematic | schematic, bench ring | 3.4035 GHz/V (ss cw=3e-16 temp=0); -0.0157 (-0.5 %) |
 | ring_kvco_b2 | ring.kvco_b2_ghz_per_v | >= 0.1 GHz/V | 3.875 .. 3.909 | 3.515 .. 3.55 | 3.987 .. 4.103 | 3.5149 (ss temp=0) | met on the schematic | schematic, bench ring | 3.4964 GHz/V (ss cw=3e-16 temp=0); -0.0185 (-0.5 %) |
@@ -206,7 +214,7 @@ load record of `make wire2` (the record "Doubled wire load" in doc/wire-load.md)
 | ring_band0 | ring.fvm_b0_max_ghz | <= 3.5 GHz | 3.131 .. 3.167 | 2.856 .. 2.941 | 3.315 .. 3.363 | 3.3632 (ff temp=105) | met on the schematic | schematic, bench ring | 3.3556 GHz (ff cw=3e-16 temp=105); -0.0076 (-0.2 %) |
 | ring_ctf | ring.ctf_pf | >= 2 pF | 7.62 .. 7.632 | 8.731 .. 8.741 | 6.514 .. 6.532 | 6.5143 (ff temp=105) | met on the schematic | schematic, bench ring | 6.5145 pF (ff cw=3e-16 temp=105); +0.0002 (+0.0 %) |
 | phbuf_power | ring.phbuf_power_uw | <= 130 uW | 107.1 .. 116.6 |  |  | 116.59 (tt temp=105) | met on the schematic | schematic, bench ring | 118.76 uW (tt cw=3e-16 temp=105); +2.17 (+1.9 %) |
-| bias_ok_early | bias.ok_early | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench bias | 0  (tt cw=3e-16 temp=0); +0 |
+| bias_ok_early | bias.ok_early | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench bias (a 1 us supply ramp with en_bias high) | 0  (tt cw=3e-16 temp=0); +0 |
 | bias_ok_dead | bias.ok_when_dead | <= 0 | 0 | 0 | 0 | 0 (tt temp=0) | met on the schematic | schematic, bench bias | 0  (tt cw=3e-16 temp=0); +0 |
 | bias_iunit | bias.iunit_err_pct | >= -5 <= 5 % | 0.919 .. 2.167 | 0.2562 .. 1.554 | 1.405 .. 2.592 | 2.592 (ff temp=105) | met on the schematic | schematic, bench bias | 2.592 % (ff cw=3e-16 temp=105); +0 (+0.0 %) |
 | bias_ibias | bias.ibias_ua | >= 35 <= 100 uA | 49.26 .. 68.49 | 39.14 .. 55.8 | 66.52 .. 87.92 | 39.137 (ss temp=105) | met on the schematic | schematic, bench bias | 39.137 uA (ss cw=3e-16 temp=105); +0 (+0.0 %) |
