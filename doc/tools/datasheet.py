@@ -36,13 +36,16 @@ KIND = {
 }
 FRAC_KIND = ("model (fitted at the corner), fractional mode: the Verilated logic's modulator, the worst of "
              "the set of N.F and of two stated tap patterns at the 3 ps spacing limit (taps not measured)")
+SETTLE_KIND = "schematic, loop settling run (split)"
+SETTLE_MODEL_KIND = ("model against the split settling run (its ring and divider the model's fit: pump, filter and "
+                     "PFD compared)")
 LOOP_KIND = {
-    "lock_err_ps": "schematic, loop settling run (split)",
-    "model_err_pct": "model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared)",
+    "lock_err_ps": SETTLE_KIND,
+    "offset_ps": SETTLE_KIND,
+    "model_err_pct": SETTLE_MODEL_KIND,
+    "offset_model_err_ps": SETTLE_MODEL_KIND,
     "cycles_model_err_pct": "model against the ten all-transistor cycles",
     "trim_clipped": "schematic, loop fit",
-    "offset_ps": "schematic, loop settling run (split)",
-    "offset_model_err_ps": "model against the split settling run (its ring and divider the model's fit: pump, filter and PFD compared)",
 }
 RAMP_KIND = "schematic, bench bias (a 1 us supply ramp with en_bias high)"
 FIG_KIND = {  # figures whose run has a condition that the row's name does not say
